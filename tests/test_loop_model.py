@@ -1,0 +1,89 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+from loop_model import Loop, ModelError, bandwidth_and_margin, filter_impedance, fit_filter, pair_errors, simulate
+
+
+def nominal(**changes):
+    values = dict(ratio=16, f_ref=62.5e6, icp_up=32e-6, icp_dn=32e-6, kvco=250e6, f_start=1e9, v_start=0.85,
+                  r1=10e3, c1=30e-12, c2=2e-12, r3=10e3, c3=0.4e-12)
+    values.update(changes)
+    return Loop(**values)
+
+
+def test_bandwidth_and_margin_of_the_planned_loop():
+    bandwidth, margin, crossover = bandwidth_and_margin(nominal())
+    assert 2.3e6 < bandwidth < 2.8e6
+    assert 50 < margin < 58
+    assert 1.3e6 < crossover < 1.8e6
+
+
+def test_bandwidth_over_the_planned_gain_spread():
+    # the plan gives 2.0 to 3.1 MHz for 200 to 300 MHz/V
+    low, _, _ = bandwidth_and_margin(nominal(kvco=200e6))
+    high, _, _ = bandwidth_and_margin(nominal(kvco=300e6))
+    assert low == pytest.approx(2.0e6, rel=0.05)
+    assert high == pytest.approx(3.1e6, rel=0.05)
+
+
+def test_lagging_feedback_is_pulled_in():
+    history, state = simulate(nominal(), 20e-9, 21.0, 2e-6)
+    times, errors = history["a"]
+    assert errors[0] == pytest.approx(1e-9, abs=1e-12)
+    assert errors[1] < errors[0]
+    assert abs(errors[-1]) < 5e-12
+    # feedback lag means UP pulses, so the control voltage rose first
+    assert state[2] == pytest.approx(0.85, abs=1e-3)
+
+
+def test_leading_feedback_has_negative_error():
+    history, _ = simulate(nominal(), 20e-9, 19.0, 0.2e-6)
+    _, errors = history["a"]
+    assert errors[0] == pytest.approx(-1e-9, abs=1e-12)
+    assert -1e-9 < errors[3] < 0
+
+
+def test_cell_b_compares_falling_edges():
+    history, _ = simulate(nominal(), 20e-9, 21.0, 0.1e-6)
+    ref_a, _ = history["a"]
+    ref_b, errors_b = history["b"]
+    assert ref_b[0] - ref_a[0] == pytest.approx(8e-9, abs=1e-15)
+    assert errors_b[0] < 1e-9
+
+
+def test_frequency_error_alone_moves_the_phase():
+    history, _ = simulate(nominal(f_start=1.001e9, icp_up=0.0, icp_dn=0.0), 20e-9, 20.0, 0.1e-6)
+    _, errors = history["a"]
+    # 1 MHz fast over 16 ns moves the feedback 16 ps earlier each period
+    assert np.diff(errors)[1] == pytest.approx(-16e-12 * 1.0 / 1.001, rel=0.01)
+
+
+def test_pairing_skips_far_edges():
+    ref = [0.0, 16e-9, 32e-9]
+    fb = [1e-9, 40e-9]
+    times, errors = pair_errors(ref, fb, 16e-9)
+    assert list(times) == [0.0, 32e-9]
+    assert errors == pytest.approx([1e-9, 8e-9])
+
+
+def test_filter_fit_recovers_values():
+    loop = nominal(r1=12e3, c1=25e-12, c2=2.5e-12, r3=8e3, c3=0.5e-12)
+    f = np.logspace(4, 9, 80)
+    s = 2j * np.pi * f
+    y = s * loop.c2 + 1 / (loop.r1 + 1 / (s * loop.c1)) + 1 / (loop.r3 + 1 / (s * loop.c3))
+    values = fit_filter(f, 1 / y, filter_impedance(loop, f))
+    for key in ("r1", "c1", "c2", "r3", "c3"):
+        assert values[key] == pytest.approx(getattr(loop, key), rel=1e-3)
+
+
+def test_filter_fit_refuses_a_wrong_network():
+    f = np.logspace(4, 9, 80)
+    capacitor = 1 / (2j * np.pi * f * 30e-12)
+    leading = np.full(f.shape, 1j)
+    with pytest.raises(ModelError):
+        fit_filter(f, capacitor, leading)
