@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SIM := build/signoff/bazlo.sim
 
-.PHONY: lock test unit signoff osc dcc deps tools clean
+.PHONY: lock test unit signoff osc dcc blocks plots deps tools clean
 
 lock: deps tools
 	$(SIGNOFF) sim signoff/bazlo.toml loop --corner $(CORNER)
@@ -27,6 +27,16 @@ osc: deps tools
 
 dcc: deps tools
 	$(SIGNOFF) sim signoff/bazlo.toml dcc --corner $(CORNER)
+
+blocks: deps tools
+	@for bench in divider pump window_monitor powerup; do \
+		$(SIGNOFF) sim signoff/bazlo.toml $$bench --corner $(CORNER) || exit 1; \
+	done
+
+plots: osc
+	$(PYTHON) model/plot_bands.py doc/plots/tuning_$(CORNER).png \
+		"$(CORNER) -40 C" $(SIM).osc/spec/osc/$(CORNER)_temp_-40 $$(awk '/name = "$(CORNER)"/{f=1} f && /^vdd/{print $$3; exit}' signoff/bazlo.limits.toml) \
+		"$(CORNER) 125 C" $(SIM).osc/spec/osc/$(CORNER)_temp_125 $$(awk '/name = "$(CORNER)"/{f=1} f && /^vdd/{print $$3; exit}' signoff/bazlo.limits.toml)
 
 deps: build/.deps
 

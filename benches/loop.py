@@ -26,25 +26,36 @@ COMPARE_SPAN = 2e-6
 
 
 # oscillator at the ratio-16 target
+SEGMENT = 15e-9
+SETTLE = 5e-9
+
+
+def piecewise(levels):
+    points = [f"0 {levels[0]}"]
+    for k in range(1, len(levels)):
+        edge = k * SEGMENT
+        points += [f"{edge:.4e} {levels[k - 1]}", f"{edge + 200e-12:.4e} {levels[k]}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
 def oscillator(bench, vdd):
-    def run(cases):
-        lines = []
-        for band, vctrl in cases:
-            name = f"osc_{band}_{round(vctrl * 1000)}.txt"
-            lines += [f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(3)]
-            lines += [f"alter vctl dc={vctrl}", "tran 20p 50n 0 20p", f"wrdata {name} v(clk_p)", "destroy all"]
-        bench.run("osc", OSC_DECK + LOADS, lines)
+    def run(name, cases):
+        sources = [f"vb{bit} b{bit} 0 " + piecewise([vdd if band >> bit & 1 else 0 for band, _ in cases]) for bit in range(3)]
+        levels = [vctrl for _, vctrl in cases]
+        sources.append("vctl vctrl 0 " + (str(levels[0]) if len(set(levels)) == 1 else piecewise(levels)))
+        bench.run(name, OSC_DECK + "\n".join(sources) + LOADS,
+                  [f"tran 20p {len(cases) * SEGMENT:.4e} 0 20p", f"wrdata {name}.txt v(clk_p)"])
+        table = measure.read_table(bench.path(f"{name}.txt"))
+        t, v = table["time"], table["v(clk_p)"]
         result = {}
-        for band, vctrl in cases:
-            table = measure.read_table(bench.path(f"osc_{band}_{round(vctrl * 1000)}.txt"))
-            t, v = table["time"], table["v(clk_p)"]
-            keep = t > 15e-9
-            result[band, vctrl] = measure.frequency(t[keep], v[keep], vdd / 2)
+        for k, case in enumerate(cases):
+            keep = (t > k * SEGMENT + SETTLE) & (t < (k + 1) * SEGMENT)
+            result[case] = measure.frequency(t[keep], v[keep], vdd / 2)
         return result
 
-    coarse = run([(band, 0.85) for band in range(8)])
+    coarse = run("osc_bands", [(band, 0.85) for band in range(8)])
     band = min(range(8), key=lambda b: abs(coarse[b, 0.85] - F_TARGET))
-    fine = run([(band, 0.75), (band, 0.95)])
+    fine = run("osc_gain", [(band, 0.75), (band, 0.95)])
     kvco = (fine[band, 0.95] - fine[band, 0.75]) / 0.2
     vctrl = 0.85 + (F_TARGET - coarse[band, 0.85]) / kvco
     if not 0.5 <= vctrl <= 1.2:
@@ -65,11 +76,7 @@ xmonitor vctrl vlo vhi in_mon enable low high vdd 0 window_monitor
 OSC_DECK = """
 vdd vdd 0 {vdd}
 vload vddl 0 {vdd}
-vctl vctrl 0 0.85
 venable enable 0 {vdd}
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
 vratio0 ratio0 0 0
 vratio1 ratio1 0 {vdd}
 vrst rst 0 0
@@ -104,10 +111,10 @@ xmonitor cp vlo vhi in_mon enable low high vdd 0 window_monitor
 xv2i cp ioff enable vp vn vdd 0 v2i
 """
     lines = [
-        "op", "let i_idle = i(vcp)",
-        f"alter vup dc={vdd}", "alter vupb dc=0", "op", "let i_up = i(vcp)",
-        "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0", "op", "let i_dn = i(vcp)",
-        'echo "i_idle = $&i_idle"', 'echo "i_up = $&i_up"', 'echo "i_dn = $&i_dn"',
+        "op", "let i_idle = i(vcp)", 'echo "i_idle = $&i_idle"',
+        f"alter vup dc={vdd}", "alter vupb dc=0", "op", "let i_up = i(vcp)", 'echo "i_up = $&i_up"',
+        "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0", "op",
+        "let i_dn = i(vcp)", 'echo "i_dn = $&i_dn"',
     ]
     figures = bench.run("pump", body, lines)
     # i(vcp) is the current into the source's positive node, so UP current into cp reads positive
@@ -138,6 +145,45 @@ xfilter cp vctrl hold vmid vdd 0 filter
     return fit_filter(f, z_cp, z_ctrl)
 
 
+# corrector settled at 50 % duty, and its delay from the reference source
+DCC_DECK = """
+vdd vdd 0 {{vdd}}
+vload vddl 0 {{vdd}}
+vref ref_source 0 pulse(0 {{vdd}} 1n 300p 300p 7.7n 16n)
+rsource ref_source ref_in 50
+cpad ref_in 0 2p
+xdcc ref_in ref_clk ref_p ref_n vdd 0 dcc
+vfb fb 0 0
+vclear clear 0 {{vdd}}
+xpfd_a ref_p fb clear up_a upb_a dn_a dnb_a vdd 0 pfd
+xpfd_b ref_n fb clear up_b upb_b dn_b dnb_b vdd 0 pfd
+{loads}
+.save v(ref_in) v(ref_p) v(ref_n) v(xdcc.vtrim) v(xdcc.sense_p) v(xdcc.sense_n)
+* The corrector's edge timing needs the tighter tolerance with its 1 ns step between edges.
+.options reltol=1e-4
+"""
+
+DCC_CYCLES = 53
+
+
+def corrector(bench, vdd):
+    stop = 1e-9 + DCC_CYCLES / F_REF
+    bench.run("dcc", DCC_DECK.format(loads=CLOCK_PINS + REF_LOADS),
+              [f"tran 1n {stop:.4e} 0 1n", "wrdata dcc.txt v(ref_in) v(ref_p) v(ref_n) v(xdcc.vtrim) v(xdcc.sense_p) v(xdcc.sense_n)"])
+    table = measure.read_table(bench.path("dcc.txt"))
+    t = table["time"]
+    start = stop - 10 / F_REF
+    # from the start of each source pulse, so the pad's edge and RC are included
+    pulses = 1e-9 + np.arange(DCC_CYCLES) / F_REF
+    ref_p = measure.crossings(t, table["v(ref_p)"], vdd / 2, "rise")
+    delays = [ref_p[ref_p > edge][0] - edge for edge in pulses[pulses > start] if np.any(ref_p > edge)]
+    if len(delays) < 5:
+        raise SimulationError("the corrector gave too few ref_p edges")
+    window = t > start
+    state = {name: float(np.mean(table[f"v(xdcc.{name})"][window])) for name in ("vtrim", "sense_p", "sense_n")}
+    return float(np.mean(delays)), state
+
+
 # whole loop
 LOOP_DECK = """
 vdd vdd 0 {{vdd}}
@@ -148,24 +194,37 @@ cpad ref_in 0 2p
 xpll ref_in ref_clk fb_clk clk_p clk_n enable settle hold div_rst ratio0 ratio1 b0 b1 b2 vctrl_low vctrl_high vdd 0 bazlo
 {controls}
 {loads}
-.ic v(xpll.cp)={vctrl} v(xpll.o1)=0
+.ic v(xpll.cp)={vctrl} v(xpll.o1)=0 {dcc_state}
 .save v(xpll.ref_p) v(xpll.ref_n) v(xpll.fb_p) v(xpll.fb_n) v(clk_p) v(xpll.vctrl) v(xpll.cp) i(vdd)
+"""
+
+# Every flop clock pin is represented by the two inverters that switch on the clock pin of
+# sky130_fd_sc_hd__dfxtp_1 (its devices X16, X18, X19, X20), which carry the whole pin capacitance.
+# The pins on one net are lumped into one such load of their summed width to save simulation time.
+CLOCK_PINS = """
+.subckt clock_pins clk vdd vss pins=1
+xn1 clk_b clk vss vss sky130_fd_pr__nfet_01v8 w={0.42 * pins} l=0.15 ad={0.1218 * pins} as={0.1218 * pins} pd={2 * (0.42 * pins + 0.29)} ps={2 * (0.42 * pins + 0.29)}
+xp1 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w={0.64 * pins} l=0.15 ad={0.1856 * pins} as={0.1856 * pins} pd={2 * (0.64 * pins + 0.29)} ps={2 * (0.64 * pins + 0.29)}
+xn2 clk_d clk_b vss vss sky130_fd_pr__nfet_01v8 w={0.42 * pins} l=0.15 ad={0.1218 * pins} as={0.1218 * pins} pd={2 * (0.42 * pins + 0.29)} ps={2 * (0.42 * pins + 0.29)}
+xp2 clk_d clk_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={0.64 * pins} l=0.15 ad={0.1856 * pins} as={0.1856 * pins} pd={2 * (0.64 * pins + 0.29)} ps={2 * (0.64 * pins + 0.29)}
+c_internal clk_d vss {2e-15 * pins}
+.ends
 """
 
 REF_LOADS = """
 cw_ref_clk ref_clk 0 20f
-xref_load1 ref_clk 0 0 0 vddl vddl ref_q1 sky130_fd_sc_hd__dfxtp_1
-xref_load2 ref_clk 0 0 0 vddl vddl ref_q2 sky130_fd_sc_hd__dfxtp_1
+xref_load ref_clk vddl 0 clock_pins pins=2
 """
 
-LOADS = """
+LOADS = CLOCK_PINS + """
 cw_fb_clk fb_clk 0 10f
-xfb_load fb_clk 0 0 0 vddl vddl fb_q sky130_fd_sc_hd__dfxtp_1
+xfb_load fb_clk vddl 0 clock_pins pins=1
 cw_clk_p clk_p 0 50f
 cw_clk_n clk_n 0 50f
-""" + "\n".join(
-    f"x{pol}_load{k} clk_{pol} 0 0 0 vddl vddl {pol}_q{k} sky130_fd_sc_hd__dfxtp_1" for pol in "pn" for k in range(1, 5)
-)
+xp_load clk_p vddl 0 clock_pins pins=4
+xn_load clk_n vddl 0 clock_pins pins=4
+.options klu
+"""
 
 
 def main():
@@ -186,10 +245,14 @@ def main():
     for key, scale, unit in (("r1", 1e-3, "kohm"), ("c1", 1e12, "pf"), ("c2", 1e12, "pf"), ("r3", 1e-3, "kohm"), ("c3", 1e12, "pf")):
         bench.figure(f"{key}_{unit}", rc[key] * scale)
 
+    dcc_delay, dcc_state = corrector(bench, vdd)
+    bench.figure("dcc_delay_ns", dcc_delay * 1e9)
+    bench.figure("vtrim_v", dcc_state["vtrim"])
+    preset = " ".join(f"v(xpll.xdcc.{name})={value:.5f}" for name, value in dcc_state.items())
     controls = control_inputs(vdd, band=band, ratio=RATIO, release=RELEASE)
 
     # first feedback edge with the reference held low
-    first = LOOP_DECK.format(delay="1", controls=controls, loads=LOADS + REF_LOADS, vctrl=vctrl)
+    first = LOOP_DECK.format(delay="1", controls=controls, loads=LOADS + REF_LOADS, vctrl=vctrl, dcc_state=preset)
     bench.run("start", first, ["tran 20p 30n 0 20p", "wrdata start.txt v(xpll.fb_p) v(clk_p)"])
     table = measure.read_table(bench.path("start.txt"))
     fb_rises = measure.crossings(table["time"], table["v(xpll.fb_p)"], vdd / 2, "rise")
@@ -202,10 +265,9 @@ def main():
     f_start = (len(early) - 1) / (early[-1] - early[0])
 
     # reference edge placed so that fb_p lags ref_p by the initial error
-    path_delay = 0.25e-9 + reference_delay(bench, vdd)
-    delay = t_fb - INITIAL_ERROR - path_delay
+    delay = t_fb - INITIAL_ERROR - dcc_delay
     stop = delay + RUN_TIME
-    deck = LOOP_DECK.format(delay=f"{delay:.6e}", controls=controls, loads=LOADS + REF_LOADS, vctrl=vctrl)
+    deck = LOOP_DECK.format(delay=f"{delay:.6e}", controls=controls, loads=LOADS + REF_LOADS, vctrl=vctrl, dcc_state=preset)
     cpu = bench.run(
         "loop", deck,
         [f"tran 20p {stop:.6e} 0 20p", "wrdata loop.txt v(xpll.ref_p) v(xpll.ref_n) v(xpll.fb_p) v(xpll.fb_n) v(clk_p) v(xpll.vctrl) v(xpll.cp) i(vdd)"],
@@ -267,11 +329,6 @@ def main():
     np.savetxt(bench.path("compare.txt"), np.column_stack([t_a[compare], error_a[compare], model_error[:count]]),
                header="time error_transistor error_model")
     bench.figure("cpu_s", bench.cpu)
-
-
-def reference_delay(bench, vdd):
-    """Delay from the pad's mid-level to ref_p, with the corrector in its preset state."""
-    return bench.reference_delay
 
 
 if __name__ == "__main__":

@@ -1,0 +1,71 @@
+dcc power-up with the bias disabled, ref_clk from the first reference cycle
+.param period=16n
+.param edge=300p
+.param ramp=200n
+
+* supply ramp and pad
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vsrc src 0 pulse(0 {vdd} 0 {edge} {edge} {0.5*period-edge} {period})
+rsrc src ref_in 50
+cpad ref_in 0 2p
+
+xdcc ref_in ref_clk ref_p ref_n vdd 0 dcc
+
+* bias held off
+xbias 0 0 ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias
+xioff ioff ioff 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip_a ip_a ip_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip_b ip_b ip_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin_a in_a in_a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin_b in_b in_b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin_buf in_buf in_buf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin_mon in_mon in_mon 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_vmid vmid 0 50f
+cw_vlo vlo 0 50f
+cw_vhi vhi 0 50f
+
+* detector loads, held in reset
+xpfd_a ref_p 0 vdd up_a upb_a dn_a dnb_a vdd 0 pfd
+xpfd_b ref_n 0 vdd up_b upb_b dn_b dnb_b vdd 0 pfd
+cw_ref_p ref_p 0 5f
+cw_ref_n ref_n 0 5f
+
+* control logic clock load
+xff1 ref_clk 0 0 0 vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
+xff2 ref_clk 0 0 0 vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
+cw_ref_clk ref_clk 0 20f
+
+
+.control
+set num_threads=1
+let period = 16e-9
+let ramp = 200e-9
+tran 1n 400n 0 1n
+
+let vsupply = v(vdd)[length(v(vdd))-1]
+let half = vsupply/2
+let at90 = 0.9*ramp
+let first = -1
+meas tran first when v(ref_clk)=$&half rise=1 td=$&at90
+if first < 0
+  echo "error: no ref_clk edge after the supply ramp"
+  quit 1
+end
+let first_ref_clk_edge_ns = first*1e9
+
+* rising edges in the first ten reference cycles after the ramp
+let stop = ramp + 10*period
+let edges = 0
+let next = -1
+meas tran next when v(ref_clk)=$&half rise=1 td=$&ramp
+while next > 0 and next < stop
+  let edges = edges + 1
+  let from = next + period/4
+  let next = -1
+  meas tran next when v(ref_clk)=$&half rise=1 td=$&from
+end
+echo "first_ref_clk_edge_ns = $&first_ref_clk_edge_ns"
+echo "ref_clk_edges = $&edges"
+rusage time
+.endc
+.end

@@ -1,0 +1,127 @@
+.subckt dcc ref_in ref_clk ref_p ref_n vdd vss
+
+* receiver
+xrx1n rx_inv ref_in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small pad load
+xrx1p rx_inv ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice n for mobility
+xrx2n rx rx_inv vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives edge stage
+xrx2p rx rx_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice n for mobility
+xclkn ref_clk rx_inv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 ff logic load
+xclkp ref_clk rx_inv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n for mobility
+
+* reference current
+* The resistor feeds the diode straight from vdd, so the current is there as soon as the supply is.
+xrref vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 10 ua
+xnb1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, low overdrive for headroom
+xnb2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnp1 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xnp2 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xpb1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit, long for matching
+xpb2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit, long for matching
+
+* trim reference at five ninths of vdd
+xrvt vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=73 $ 80k
+xrvb vref vss vss sky130_fd_pr__res_high_po w=0.35 l=92 $ 100k
+
+* trim pair
+xtt1 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xtt2 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xtt3 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xtt4 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xrtu trim_tail trim_su vss sky130_fd_pr__res_high_po w=0.35 l=9 $ widens trim range
+xrtd trim_tail trim_sd vss sky130_fd_pr__res_high_po w=0.35 l=9 $ widens trim range
+xtu trim_up vtrim trim_su vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched pair
+xtd trim_dp vref trim_sd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched pair
+
+* up and down trim mirrors
+xpu1 trim_up trim_up vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vsg for pair headroom
+xpu2 stage_p trim_up vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vsg for pair headroom
+xpd1 trim_dp trim_dp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vsg for pair headroom
+xpd2 trim_dn trim_dp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vsg for pair headroom
+xnd1 trim_dn trim_dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units
+xnd2 stage_n trim_dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one to one
+
+* floor currents
+xpmin stage_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 5 ua floor
+xnmin stage_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua floor
+
+* starved edge stage
+xsp ramp rx stage_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
+xsn ramp rx stage_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
+xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ sets 2.5 ns edge
+xshn sharp ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small crowbar
+xshp sharp ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ threshold near mid-supply
+
+* phase split
+xpgn sharp vdd p1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches one inverter
+xpgp sharp vss p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ matches one inverter
+xn1n n1 sharp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slowed to match pass gate
+xn1p n1 sharp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slowed to match pass gate
+xp2n p2 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ split
+xp2p p2 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice n for mobility
+xn2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ split
+xn2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice n for mobility
+
+* edge alignment
+xxpn p2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xxpp p2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak keeper
+xxnn n2 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xxnp n2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak keeper
+
+* drivers
+xdpn ref_p p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfd input and wire
+xdpp ref_p p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n for mobility
+xdnn ref_n n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfd input and wire
+xdnp ref_n n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n for mobility
+
+* duty sense
+xrsp ref_p sense_p vss sky130_fd_pr__res_high_po w=0.35 l=92 $ 100k
+xrsn ref_n sense_n vss sky130_fd_pr__res_high_po w=0.35 l=92 $ 100k
+xcsp sense_p vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 40 ns with 100k
+xcsn sense_n vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 40 ns with 100k
+
+* integrator
+xot ota_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 ua
+xrop ota_tail ota_sp vss sky130_fd_pr__res_high_po w=0.35 l=180 $ lowers gm, widens range
+xron ota_tail ota_sn vss sky130_fd_pr__res_high_po w=0.35 l=180 $ lowers gm, widens range
+xoip ota_mirror sense_p ota_sp vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large for offset
+xoin vtrim sense_n ota_sn vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large for offset
+xrlp vdd ota_lp vss sky130_fd_pr__res_high_po w=0.35 l=180 $ load degeneration
+xrln vdd ota_ln vss sky130_fd_pr__res_high_po w=0.35 l=180 $ load degeneration
+xolp ota_mirror ota_mirror ota_lp vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ large for offset
+xoln vtrim ota_mirror ota_ln vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ large for offset
+
+* Splitting the integrating capacitor five to four between vdd and vss starts vtrim at vref
+* during the supply ramp, so the corrector powers up with zero correction.
+xcit vdd vtrim sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4 $ 0.42 pf
+xcib vtrim vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 $ 0.33 pf
+
+* wire loads
+cw_rx_inv rx_inv vss 1f
+cw_rx rx vss 1f
+cw_nbias nbias vss 3f
+cw_pbias pbias vss 2f
+cw_vref vref vss 1f
+cw_trim_tail trim_tail vss 1f
+cw_trim_su trim_su vss 0.5f
+cw_trim_sd trim_sd vss 0.5f
+cw_trim_up trim_up vss 1f
+cw_trim_dp trim_dp vss 1f
+cw_trim_dn trim_dn vss 1f
+cw_stage_p stage_p vss 1f
+cw_stage_n stage_n vss 1f
+cw_ramp ramp vss 1f
+cw_sharp sharp vss 1f
+cw_p1 p1 vss 0.5f
+cw_n1 n1 vss 0.5f
+cw_p2 p2 vss 1f
+cw_n2 n2 vss 1f
+cw_sense_p sense_p vss 1f
+cw_sense_n sense_n vss 1f
+cw_ota_tail ota_tail vss 0.5f
+cw_ota_sp ota_sp vss 0.5f
+cw_ota_sn ota_sn vss 0.5f
+cw_ota_lp ota_lp vss 0.5f
+cw_ota_ln ota_ln vss 0.5f
+cw_ota_mirror ota_mirror vss 1f
+cw_vtrim vtrim vss 2f
+.ends dcc

@@ -1,0 +1,49 @@
+# Bazlo
+
+Bazlo is an integer-N charge-pump PLL that clocks a 2 Gb/s half-rate serializer lane on SKY130. It multiplies a 62.5 MHz single-ended reference by 12, 14 or 16 to give 750, 875 or 1000 MHz in both polarities, from 1.71 to 1.89 V and -40 to 125 C. Two detector/pump cells share one loop filter. Cell A compares rising reference edges with rising feedback edges and cell B compares falling edges, so the loop is updated at 125 MHz and the main control-line ripple moves from 62.5 to 125 MHz. A duty-cycle corrector squares the reference to 50 % so that the falling edges carry the same phase information as the rising ones. The oscillator is a three-stage current-starved ring with an eight-band MIM bank. Every analog block is a hand-written transistor netlist on the SKY130 PDK.
+
+```
+           +-----+ ref_p  +-------+  up_a, dn_a  +--------+
+ref_in --->| dcc |------->| pfd A |------------->| pump A |--+
+ (pad)     |     |------->| pfd B |------------->| pump B |--+--> filter --> vctrl --> v2i --> ring --+--> out_buffer --> clk_p, clk_n
+           +-----+ ref_n  +-------+  up_b, dn_b  +--------+  |      |  ^                      |       |
+              |              ^   ^                    pump_buffer hold |                  band[2:0]  |
+              | ref_clk    fb_p  fb_n                 bias       window_monitor --> vctrl_low, vctrl_high
+              v              |   |                                                                   |
+        control logic <------+---+------ fb_clk ------ divider (/6, /7, /8 TSPC, then static /2) <---+
+```
+
+## Results
+
+Figures from the schematic (transistor netlists with junction areas and estimated wire loads), at the typical corner (tt, 1.8 V, 27 C) unless stated. The run that made each figure is named. No block is drawn yet, so no figure comes from an extracted layout. `signoff/pending` lists every row that is not met and every part of the specification that is not built.
+
+RESULTS_TABLE
+
+## Commands
+
+```
+make lock    # the closed transistor loop at typical, and doc/plots/lock_transient.png
+make test    # the unit tests, then signoff run on every configuration in signoff/
+```
+
+Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss` and `make dcc CORNER=ff` run one bench at one corner while designing.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off command. `signoff run signoff/bazlo.toml` runs every bench at every corner and judges the locked limits. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. |
+| ngspice 45 | every simulation, one thread a run |
+| SKY130A under `$PDK_ROOT` | device models (`libs.tech/combined`) and the sky130_fd_sc_hd netlists of the serializer load |
+| Python 3.11 | measurement code, the behavioural loop and plots (numpy, scipy, matplotlib, pytest) |
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `cells/` | one leaf block a file, and `bazlo.spice`, the top that connects them |
+| `benches/` | the signoff decks (`osc.sp`, `dcc.sp`), the command bench `loop.py`, block benches and the power-up deck |
+| `model/` | measurement code (`measure.py`), the behavioural loop (`loop_model.py`), ngspice runner and plots |
+| `signoff/` | configuration, the copy of the locked limits and the pending list |
+| `doc/` | datasheet, design review, design notes and plots |
+| `tests/` | tests of the measurement code and the model, with `tests/cases` |
