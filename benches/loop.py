@@ -17,7 +17,8 @@ from spice import Bench, SimulationError, control_inputs
 F_REF = 62.5e6
 RATIO = 16
 F_TARGET = F_REF * RATIO
-RELEASE = 3e-9
+RELEASE = 8e-9
+RING_START = 2e-9
 INITIAL_ERROR = 1e-9
 RUN_TIME = 2.5e-6
 LOCK_SPAN = 0.5e-6
@@ -131,6 +132,17 @@ vbias bias 0 {vctrl}
 rbias bias cp 1g
 iin 0 cp dc 0 ac 1
 xfilter cp vctrl hold vmid vdd 0 filter
+* the V-to-I and monitor gates belong to the third pole
+venable enable 0 {{vdd}}
+vsettle settle 0 0
+xbias enable settle ioff ip_a in_a ip_b in_b in_buf in_mon vmid_bias vlo vhi vdd 0 bias
+xv2i vctrl ioff enable vp vn vdd 0 v2i
+xmonitor vctrl vlo vhi in_mon enable low high vdd 0 window_monitor
+rip_a vdd ip_a 50k
+rip_b vdd ip_b 50k
+rin_a in_a 0 50k
+rin_b in_b 0 50k
+rin_buf in_buf 0 50k
 """
     lines = [
         "ac dec 20 10k 1g",
@@ -261,7 +273,9 @@ def main():
     if len(fb_rises) == 0:
         raise SimulationError("the divider gave no fb_p edge after release")
     t_fb = fb_rises[0]
-    early = clk_rises[(clk_rises > RELEASE) & (clk_rises < t_fb)]
+    early = clk_rises[(clk_rises > RING_START) & (clk_rises < t_fb)]
+    if len(early) < 3:
+        raise SimulationError("too few oscillator edges before the first feedback edge")
     f_start = (len(early) - 1) / (early[-1] - early[0])
 
     # reference edge placed so that fb_p lags ref_p by the initial error
@@ -308,14 +322,15 @@ def main():
     for name, frequency in (("ripple_62m5_mv", F_REF), ("ripple_125m_mv", 2 * F_REF)):
         bench.figure(name, measure.tone_amplitude(t, table["v(xpll.vctrl)"], frequency, start, t_end) * 1e3)
 
-    # behavioural loop from the same state
+    # behavioural loop from the same state, driven by the recorded reference edges
     spacing = measure.edge_spacing(edges["xpll.ref_p"][:10], edges["xpll.ref_n"])
     origin = t_fb - 2e-9
     loop = Loop(
         ratio=RATIO, f_ref=F_REF, icp_up=icp_up, icp_dn=icp_dn, kvco=kvco, f_start=f_start, v_start=vctrl,
         ref_duty=float(np.mean(spacing)), **rc,
     )
-    history, _ = simulate(loop, edges["xpll.ref_p"][0] - origin, f_start * 2e-9, COMPARE_SPAN + 20e-9)
+    reference = {"a": edges["xpll.ref_p"] - origin, "b": edges["xpll.ref_n"] - origin}
+    history, _ = simulate(loop, edges["xpll.ref_p"][0] - origin, f_start * 2e-9, COMPARE_SPAN + 20e-9, reference)
     model_t, model_error = history["a"]
     bandwidth, margin, _ = bandwidth_and_margin(loop)
     bench.figure("model_bw_mhz", bandwidth / 1e6)

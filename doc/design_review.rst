@@ -21,12 +21,12 @@ The plan was reviewed before design work by readers who had only the requirement
      - ``enable`` gated ``ref_clk`` and the corrector had no bias with ``enable`` low, so the logic never saw a clock and cold start deadlocked.
      - breaks lock
      - ``ref_clk`` comes from a self-biased receiver in ``dcc`` that ``enable`` never gates. The corrector has its own bias.
-     - ``benches/dcc_powerup.sp``, run from power-up with ``enable`` low.
+     - ``benches/dcc_powerup.sp`` (``make blocks``), run from power-up with ``enable`` low: at tt ``ref_clk`` gives its first edge on the first reference edge after the supply ramp and ten edges in ten cycles.
    * - R3
      - A corrector that delays one edge only could correct 40 % duty but not 60 %, leaving 10 % duty error and the integrator at a rail.
      - breaks ``duty_cycle``
      - Both edges pass through starved stages trimmed differentially, so zero correction sits mid-range. Trim range at least 15 % of duty.
-     - ``dcc`` bench at duty 0.4 and 0.6, eight mismatch samples at every corner, printing the integrator's distance from its rails.
+     - ``dcc`` bench at duty 0.4 and 0.6, eight mismatch samples at every corner, printing the integrator's distance from its rails (worst 0.47 % with 0.14 V of margin in the full signoff run).
    * - R4
      - With the reference stopped the logic froze with ``locked`` high while both detectors held ``dn`` and vctrl ran to a rail.
      - breaks lock status
@@ -41,7 +41,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - At 40 uA a cell the full closed loop peaked to a 3.2 MHz bandwidth, close to the 4.5 MHz limit, where a second-order formula gave 2.5 MHz.
      - eats margin on ``bandwidth_max``
      - 32 uA a cell. The model computes bandwidth from the whole transfer with C2, the third pole and the update delay.
-     - ``loop`` bench prints the fitted model's bandwidth and margin at 1 GHz. The sweep over bands and ratios belongs to the ``model`` bench, not built yet.
+     - ``loop`` bench prints the fitted model's bandwidth and margin at 1 GHz and ratio 16 at each corner it runs. The sweep over bands and ratios belongs to the ``model`` bench, not built yet.
    * - R7
      - The offset current carries about 90 % of the ring current, so the flicker noise of one short mirror device gave about 19 ps of jitter.
      - breaks ``jitter``
@@ -51,12 +51,12 @@ The plan was reviewed before design work by readers who had only the requirement
      - A binary bank without a fixed capacitor gave steps up to 14.5 %, so the top bands overlapped by 23 % and by about 12 % at -40 C.
      - breaks ``band_overlap``
      - A fixed C0 beside the bank with Cu at most 0.115 C0, and an LVT V-to-I with V0 at or below 0.4 V.
-     - ``osc`` bench at every corner and both temperature ends.
+     - ``osc`` bench at every corner and both temperature ends. The finding still holds in the first cut: the overlap fails at 125 C and the range at ss and ff (``signoff/pending``).
    * - R9
      - The transistor loop and the corrector bench overran their CPU budgets.
      - eats CI time
      - A 2.5 us loop run that measures only the blocks it needs, a short corrector run, and the CPU time printed by every bench.
-     - ``loop`` and ``dcc`` benches print their CPU time.
+     - Every signoff bench prints its CPU time. The tt loop run takes about 22 minutes of one core.
    * - R10
      - Reference edges set UP in both detectors while the divider is in reset. After release cell A can settle leading by half a cycle while cell B lags, so their pulses cancel in a stable point with exact counts. The pumps then conduct half the time.
      - breaks ``jitter``, false lock

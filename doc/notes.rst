@@ -78,3 +78,24 @@ Slow, then underdamped, correction loop
 
 ref_n 30 ps early
    The inverter path of the phase split was faster than the pass-gate path. A slower first split inverter leaves 5 to 6 ps at every corner.
+
+Benches and the closed loop
+---------------------------
+
+Corrector bench off by 1 to 4 % of duty in signoff runs
+   The deck steps 1 ns between reference edges, and with the default relative tolerance the corrector's ramp crossing was resolved to a few hundred ps, so the worst sample read 4.5 % against 0.26 % with ``reltol=1e-4``. The deck now sets ``reltol=1e-4`` itself. The loop bench's corrector run does the same.
+
+Divider bench failed on a time step and could not report a failure
+   With the default tolerance ngspice stopped with a time step too small at 25 ns, and the bench's failure flag was a vector, which ngspice drops with its plot at the next run, so a failed check still printed ``divide_ok = 1``. The bench sets ``reltol=1e-4`` and keeps the flag in a shell variable.
+
+Closed loop over its CPU budget
+   The first transistor loop had about 540 MOSFETs and took 34 minutes of one core for 2.5 us. Each detector was cut from 74 to 36 MOSFETs, the window monitor from 46 to 22 and the divider from 150 to 93, the serializer clock pins on one net are lumped into one load of their summed width, and the loop runs with KLU. The tt loop then took 22 minutes with the 150-MOSFET divider.
+
+Loop started with a corrector out of its operating point
+   The first runs started the corrector from a DC point with the reference held low, which railed its integrator. Its first edges came 1.7 ns late and cell B saw a 6 ns error, so the initial step was wrong in sign and size and the model could not follow. The loop bench now runs the corrector alone first, presets its trim and sense nodes to their settled values, and places the reference from the measured source-to-``ref_p`` delay (3.2 ns at tt), which gives an initial error of 0.95 ns.
+
+Oscillator bench too slow
+   One transient for each of the 48 band and vctrl points took about 21 minutes at tt, mostly in operating points and start-up. The deck now runs one transient that steps band and vctrl every 11 ns and reads each step back from the recorded sources, in about 3 minutes.
+
+Model comparison off by 19 % of the step
+   The behavioural loop first used ideal reference edges with the corrector's mean spacing over the first ten cycles, but the corrector still moves by about 1 % of a period over those cycles after its preset, so the model settled 50 ps high. The model is now driven by the reference edges recorded at both detectors. The filter fit also left out the V-to-I and monitor gates on vctrl (0.31 pF against 0.36 pF with them), and now includes them. The difference fell to 15.7 % of the step at tt.

@@ -93,12 +93,14 @@ def pair_errors(ref_times, fb_times, period):
     return np.array(kept), np.array(errors)
 
 
-def simulate(loop, first_ref, first_fb_phase, t_end):
+def simulate(loop, first_ref, first_fb_phase, t_end, reference=None):
     """Event-driven run from the preset state at t = 0.
 
     first_ref is the time of the first ref_p rising edge, first_fb_phase the oscillator phase
-    (cycles from t = 0) of the first fb_p rising edge. Returns, for each cell, the reference
-    edge times and phase errors (feedback minus reference, positive when feedback lags).
+    (cycles from t = 0) of the first fb_p rising edge. reference, when given, holds the recorded
+    reference edge times of each cell ("a", "b") and replaces the ideal edges. Returns, for each
+    cell, the reference edge times and phase errors (feedback minus reference, positive when
+    feedback lags).
     """
     prop = Propagator(loop)
     v0 = loop.v_start
@@ -107,7 +109,12 @@ def simulate(loop, first_ref, first_fb_phase, t_end):
     n = loop.ratio
     cells = ["a", "b"][: loop.cells]
 
-    next_ref = {"a": first_ref, "b": first_ref + loop.ref_duty * t_ref}
+    if reference is None:
+        queue = {"a": iter(()), "b": iter(())}
+        next_ref = {"a": first_ref, "b": first_ref + loop.ref_duty * t_ref}
+    else:
+        queue = {c: iter(np.asarray(reference[c], dtype=float)) for c in cells}
+        next_ref = {c: next(queue[c], np.inf) for c in cells}
     next_fb = {"a": first_fb_phase, "b": first_fb_phase + n / 2}
     up = dict.fromkeys(cells, False)
     dn = dict.fromkeys(cells, False)
@@ -135,7 +142,7 @@ def simulate(loop, first_ref, first_fb_phase, t_end):
         if kind == "ref":
             up[c] = True
             refs[c].append(t)
-            next_ref[c] += t_ref
+            next_ref[c] = next_ref[c] + t_ref if reference is None else next(queue[c], np.inf)
         elif kind == "fb":
             dn[c] = True
             fbs[c].append(t)

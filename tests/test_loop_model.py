@@ -87,3 +87,15 @@ def test_filter_fit_refuses_a_wrong_network():
     leading = np.full(f.shape, 1j)
     with pytest.raises(ModelError):
         fit_filter(f, capacitor, leading)
+
+
+def test_recorded_reference_edges_replace_the_ideal_ones():
+    loop = nominal()
+    ideal, _ = simulate(loop, 20e-9, 21.0, 0.3e-6)
+    edges = {"a": 20e-9 + np.arange(40) * 16e-9, "b": 28e-9 + np.arange(40) * 16e-9}
+    recorded, _ = simulate(loop, 20e-9, 21.0, 0.3e-6, edges)
+    assert recorded["a"][1] == pytest.approx(ideal["a"][1], abs=1e-13)
+    # cell B's reference 100 ps late gives 100 ps less error at its first comparison
+    edges["b"] = edges["b"] + 100e-12
+    shifted, _ = simulate(loop, 20e-9, 21.0, 0.3e-6, edges)
+    assert shifted["b"][1][0] == pytest.approx(ideal["b"][1][0] - 100e-12, abs=1e-13)

@@ -17,7 +17,21 @@ ref_in --->| dcc |------->| pfd A |------------->| pump A |--+
 
 Figures from the schematic (transistor netlists with junction areas and estimated wire loads), at the typical corner (tt, 1.8 V, 27 C) unless stated. The run that made each figure is named. No block is drawn yet, so no figure comes from an extracted layout. `signoff/pending` lists every row that is not met and every part of the specification that is not built.
 
-RESULTS_TABLE
+| Figure | Limit | Result | Run and corner | Source |
+|---|---|---|---|---|
+| Closed loop reaches and holds lock, ratio 16 | locked | locked; within 50 ps after 0.89 us from 0.94 ns | `loop`, tt | schematic |
+| Power in lock at 1 GHz, buffer and corrector included | at most 18 mW | 2.68 mW | `loop`, tt | schematic |
+| Static phase error in lock, cell A and cell B | | -25 ps and -38 ps | `loop`, tt | schematic |
+| vctrl ripple in lock at 62.5 and 125 MHz | | 0.044 mV and 0.0071 mV | `loop`, tt | schematic |
+| Model against transistors on the 1 ns phase step | at most 20 % | 15.7 % | `loop`, tt | model and schematic |
+| Closed-loop bandwidth and phase margin at 1 GHz, ratio 16 | 1.5 to 4.5 MHz, at least 45 deg | 2.8 MHz, 55.1 deg | `loop`, tt | model |
+| Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples | 50 +- 1 % | worst 0.47 % off (ss, 60 %) | `dcc`, tt, ss, ff | schematic |
+| Lowest frequency over 0.57 to 1.13 V | at most 750 MHz | 651 to 690 MHz at tt; 1021 MHz at ff (missed) | `osc`, every corner, -40 and 125 C | schematic |
+| Highest frequency over 0.57 to 1.13 V | at least 1000 MHz | 1324 to 1371 MHz at tt; 962 MHz at ss (missed) | `osc`, every corner, -40 and 125 C | schematic |
+| Band overlap over 0.57 to 1.13 V | at least 15 % | 18.0 % at tt, -40 C; a gap at 125 C (missed) | `osc`, every corner, -40 and 125 C | schematic |
+| Bandwidth and margin over bands and ratios, lock time, jitter, spur | | not built | | |
+
+The whole loop on transistors takes about 23 minutes of one core at tt for its 2.5 us run, and about 25 minutes with the block runs before it. The full `signoff run` takes about 45 minutes on 8 cores.
 
 ## Commands
 
