@@ -160,7 +160,7 @@ The ``loop`` bench measures the oscillator near 1 GHz, the pump current, the fil
 
 .. image:: plots/lock_transient.png
 
-The 62.5 MHz ripple is larger than the 125 MHz one in this run. Both are below 0.05 mV, and the 62.5 MHz part follows the 14 ps difference between the two cells' static phase errors, which comes from the detectors' and pumps' own skews and from the corrector's residual. The model, driven by the recorded reference edges of both cells, tracks the transistors within 16 % of the step. The transistor loop overshoots more than the model, and it settles 35 ps lower, because the model leaves out the detectors' and pumps' own skews. The oscillator gain and the 1 GHz control voltage are read from short stepped runs, and the loop locks 19 mV below the predicted control voltage, so the gain near the lock point is the first suspect. At ff the loop also locks in the same signoff run (3.24 mW, within 50 ps after 0.56 us, static errors of -16 and -28 ps, model bandwidth 3.5 MHz at 55 deg). At ss no band reaches 1000 MHz, so the loop bench stops before the closed-loop run there.
+The 62.5 MHz ripple is larger than the 125 MHz one in this run. Both are below 0.05 mV, and the 62.5 MHz part follows the 14 ps difference between the two cells' static phase errors, which comes from the detectors' and pumps' own skews and from the corrector's residual. The model, driven by the recorded reference edges of both cells, tracks the transistors within 16 % of the step. The transistor loop overshoots more than the model, and it settles 35 ps lower, because the model leaves out the detectors' and pumps' own skews. The oscillator gain and the 1 GHz control voltage are read from short stepped runs, and the loop locks 19 mV below the predicted control voltage, so the gain near the lock point is the first suspect. At ff the loop also locks in the same signoff run (3.24 mW, within 50 ps after 0.56 us, static errors of -16 and -28 ps, model within 3 % of the step, model bandwidth 3.5 MHz at 54 deg). At ss no band reaches 1000 MHz, so the loop bench stops before the closed-loop run there.
 
 Not yet built or not met
 ------------------------

@@ -56,7 +56,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - The transistor loop and the corrector bench overran their CPU budgets.
      - eats CI time
      - A 2.5 us loop run that measures only the blocks it needs, a short corrector run, and the CPU time printed by every bench.
-     - Every signoff bench prints its CPU time. The tt loop run takes about 22 minutes of one core.
+     - Every signoff bench prints its CPU time. The tt loop bench took 22 minutes of one core in the clean-clone CI run.
    * - R10
      - Reference edges set UP in both detectors while the divider is in reset. After release cell A can settle leading by half a cycle while cell B lags, so their pulses cancel in a stable point with exact counts. The pumps then conduct half the time.
      - breaks ``jitter``, false lock

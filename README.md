@@ -31,7 +31,7 @@ Figures from the schematic (transistor netlists with junction areas and estimate
 | Band overlap over 0.57 to 1.13 V | at least 15 % | 18.0 % at tt, -40 C; a gap at 125 C (missed) | `osc`, every corner, -40 and 125 C | schematic |
 | Bandwidth and margin over bands and ratios, lock time, jitter, spur | | not built | | |
 
-The whole loop on transistors takes about 23 minutes of one core at tt for its 2.5 us run, and about 25 minutes with the block runs before it. The full `signoff run` takes about 45 minutes on 8 cores.
+The whole loop on transistors took 20 minutes of one core at tt for its 2.5 us run, and 22 minutes with the block runs before it, in the clean-clone CI run. The full `signoff run` took 36 minutes on 8 cores in the clean-clone CI run.
 
 ## Commands
 
