@@ -14,13 +14,10 @@ xdcc ref_in ref_clk ref_p ref_n vdd 0 dcc
 * detector loads, held in reset
 xpfd_a ref_p 0 vdd up_a upb_a dn_a dnb_a vdd 0 pfd
 xpfd_b ref_n 0 vdd up_b upb_b dn_b dnb_b vdd 0 pfd
-cw_ref_p ref_p 0 5f
-cw_ref_n ref_n 0 5f
 
 * control logic clock load
 xff1 ref_clk 0 0 0 vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
 xff2 ref_clk 0 0 0 vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
-cw_ref_clk ref_clk 0 20f
 
 
 .options reltol=1e-4

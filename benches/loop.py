@@ -224,12 +224,10 @@ c_internal clk_d vss {2e-15 * pins}
 """
 
 REF_LOADS = """
-cw_ref_clk ref_clk 0 20f
 xref_load ref_clk vddl 0 clock_pins pins=2
 """
 
 LOADS = CLOCK_PINS + """
-cw_fb_clk fb_clk 0 10f
 xfb_load fb_clk vddl 0 clock_pins pins=1
 cw_clk_p clk_p 0 50f
 cw_clk_n clk_n 0 50f

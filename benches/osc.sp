@@ -46,12 +46,12 @@ vctrl vctrl 0 pwl(
 
 * bias and its reference loads
 xbias bias_enable settle ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias
-xload_ip_a ip_a ip_a vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
-xload_ip_b ip_b ip_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
-xload_in_a in_a in_a 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xload_in_b in_b in_b 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xload_in_buf in_buf in_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xload_in_mon in_mon in_mon 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xload_ip_a ip_a ip_a vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xload_ip_b ip_b ip_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xload_in_a in_a in_a 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xload_in_b in_b in_b 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xload_in_buf in_buf in_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+xload_in_mon in_mon in_mon 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
 
 * oscillator
 xv2i vctrl ioff enable vp vn vdd_osc 0 v2i
@@ -59,10 +59,7 @@ xring vp vn enable b0 b1 b2 o1 o2 o3 vdd_osc 0 ring
 
 * divider on o1, divide by 16, with the detector inputs as wire load
 xdivider o1 ratio0 ratio1 rst enable fb_p fb_n fb_clk vdd 0 divider
-cw_fb_p fb_p 0 5f
-cw_fb_n fb_n 0 5f
 xload_fb fb_clk vddl 0 clock_pin
-cw_fb_clk fb_clk 0 10f
 
 * output buffer on o2 into the serializer clock pins
 xout o2 enable clk_p clk_n vdd 0 out_buffer

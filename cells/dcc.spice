@@ -124,4 +124,7 @@ cw_ota_lp ota_lp vss 0.5f
 cw_ota_ln ota_ln vss 0.5f
 cw_ota_mirror ota_mirror vss 1f
 cw_vtrim vtrim vss 2f
+cw_ref_p ref_p vss 15f $ to both detectors
+cw_ref_n ref_n vss 15f $ to both detectors
+cw_ref_clk ref_clk vss 20f $ to the control logic
 .ends dcc

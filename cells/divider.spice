@@ -58,6 +58,9 @@ cw_tckb tckb vss 1.5f
 cw_m m vss 0.5f
 cw_mx mx vss 1f
 cw_m2 m2 vss 1f
+cw_fb_p fb_p vss 10f $ to detector a
+cw_fb_n fb_n vss 10f $ to detector b
+cw_fb_clk fb_clk vss 20f $ to the control logic
 .ends divider
 
 .subckt divider_inv_min y a vdd vss
