@@ -1,0 +1,750 @@
+`timescale 1ns / 1ps
+
+module bazlo_ctrl_tb;
+
+  localparam real REF_PERIOD = 16.0;
+  localparam real VMID = 0.85;
+  localparam real MONITOR_LOW = 0.55;
+  localparam real MONITOR_HIGH = 1.15;
+  localparam real RAIL_LOW = 0.5;
+  localparam real RAIL_HIGH = 1.2;
+  localparam real PROPORTIONAL = 0.075;
+  localparam real INTEGRAL = 0.005;
+
+  // oscillator bands, from tests/cases/osc_bands.txt through benches/logic.py
+  real band_frequency[0:7];
+  real band_gain[0:7];
+  initial begin
+`include "osc_bands.svh"
+  end
+
+  // stimulus and model settings
+  real  scale = 1.0;
+  real  drift = 1.0;
+  real  fb_skew = 0.0;
+  real  ref_duty = 0.5;
+  real  divider_delay = 1.0;
+  real  corrector_delay = 2.8;
+  bit   ref_running = 1;
+  bit   fb_stop = 0;
+  bit   force_high = 0;
+  bit   fb_gate = 0;
+
+  logic ref_clk = 0;
+  logic bench_clk = 1;
+  logic rst_n = 1;
+  logic fb_p = 0;
+  logic fb_clk = 0;
+  logic ref_model = 0;
+  logic vctrl_low = 0;
+  logic vctrl_high = 0;
+  logic [2:0] reg_addr = 3'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic reg_write = 0;
+  wire [7:0] reg_rdata;
+  wire enable, settle, hold, div_rst, locked, cal_fail;
+  wire [1:0] ratio;
+  wire [2:0] band;
+
+  bazlo_ctrl dut (
+      .ref_clk(ref_clk),
+      .fb_clk(fb_clk),
+      .rst_n(rst_n),
+      .vctrl_low(vctrl_low),
+      .vctrl_high(vctrl_high),
+      .reg_addr(reg_addr),
+      .reg_wdata(reg_wdata),
+      .reg_write(reg_write),
+      .reg_rdata(reg_rdata),
+      .enable(enable),
+      .settle(settle),
+      .hold(hold),
+      .div_rst(div_rst),
+      .ratio(ratio),
+      .band(band),
+      .locked(locked),
+      .cal_fail(cal_fail)
+  );
+
+  // clocks
+  always #(REF_PERIOD / 2) bench_clk = !bench_clk;
+
+  initial forever begin
+    if (ref_running) begin
+      ref_clk = 1;
+      #(REF_PERIOD * ref_duty);
+      ref_clk = 0;
+      #(REF_PERIOD * (1.0 - ref_duty));
+    end else begin
+      ref_clk = 0;
+      @(posedge bench_clk);
+    end
+  end
+
+  // reference as the detectors see it, after the corrector, squared to 50 %
+  always @(posedge ref_clk) begin
+    ref_model <= #(corrector_delay) 1'b1;
+    ref_model <= #(corrector_delay + REF_PERIOD / 2) 1'b0;
+  end
+
+  // loop filter and oscillator
+  real v_integral = VMID;
+  real v_proportional = 0.0;
+  real vctrl = VMID;
+  real detector_error[0:1] = '{0.0, 0.0};
+  real last_error = 0.0;
+
+  function automatic real clamp(input real value, input real low, input real high);
+    return value < low ? low : (value > high ? high : value);
+  endfunction
+
+  function automatic int divide_ratio(input logic [1:0] code);
+    return code == 2'd0 ? 12 : (code == 2'd1 ? 14 : 16);
+  endfunction
+
+  function automatic real oscillator(input int code, input real v);
+    return scale * drift * (band_frequency[code] + band_gain[code] * (v - VMID));
+  endfunction
+
+  task automatic update_vctrl;
+    vctrl = clamp(v_integral + v_proportional, RAIL_LOW, RAIL_HIGH);
+    vctrl_low = vctrl < MONITOR_LOW;
+    vctrl_high = vctrl > MONITOR_HIGH || force_high;
+  endtask
+
+  always @(force_high) update_vctrl();
+
+  // two tristate detectors, detector 0 on rising and detector 1 on falling edges, cleared while hold is asserted
+  bit  up_pending[0:1] = '{0, 0};
+  bit  down_pending[0:1] = '{0, 0};
+  real up_time[0:1] = '{0.0, 0.0};
+  real down_time[0:1] = '{0.0, 0.0};
+
+  task automatic apply_error(input int detector, input real error);
+    detector_error[detector] = error;
+    if (detector == 0) last_error = error;
+    v_proportional = PROPORTIONAL * (detector_error[0] + detector_error[1]) / 2;
+    v_integral = clamp(v_integral + INTEGRAL * error / 2, RAIL_LOW, RAIL_HIGH);
+    update_vctrl();
+  endtask
+
+  task automatic reference_edge(input int detector);
+    if (down_pending[detector]) begin
+      down_pending[detector] = 0;
+      apply_error(detector, down_time[detector] - $realtime);
+    end else if (up_pending[detector]) begin
+      apply_error(detector, $realtime - up_time[detector]);
+      up_time[detector] = $realtime;
+    end else begin
+      up_pending[detector] = 1;
+      up_time[detector] = $realtime;
+    end
+  endtask
+
+  task automatic feedback_edge(input int detector);
+    if (up_pending[detector]) begin
+      up_pending[detector] = 0;
+      apply_error(detector, $realtime - up_time[detector]);
+    end else if (down_pending[detector]) begin
+      apply_error(detector, down_time[detector] - $realtime);
+      down_time[detector] = $realtime;
+    end else begin
+      down_pending[detector] = 1;
+      down_time[detector] = $realtime;
+    end
+  endtask
+
+  always @(posedge hold) begin
+    up_pending = '{0, 0};
+    down_pending = '{0, 0};
+    detector_error = '{0.0, 0.0};
+    v_integral = VMID;
+    v_proportional = 0.0;
+    update_vctrl();
+  end
+
+  always @(posedge ref_model) if (!hold) reference_edge(0);
+  always @(negedge ref_model) if (!hold) reference_edge(1);
+  always @(posedge fb_p) if (!hold) feedback_edge(0);
+  always @(negedge fb_p) if (!hold) feedback_edge(1);
+
+  // divider, stopped and cleared while div_rst is high
+  logic fb_divided = 0;
+  wire  fb_running = enable && !div_rst && !fb_stop;
+
+  initial forever begin
+    wait (fb_running);
+    #(divide_ratio(ratio) / (2.0 * oscillator(band, vctrl)) * 1e9);
+    if (fb_running) fb_divided = !fb_divided;
+  end
+
+  always @(negedge fb_running) fb_divided = 0;
+
+  always @(fb_divided) fb_p <= #(divider_delay) fb_divided;
+
+  always @(fb_p or fb_gate) fb_clk <= #(fb_skew) fb_p && !fb_gate;
+
+  // checks
+  int    failures = 0;
+  string case_name = "";
+
+  task automatic check(input bit ok, input string what);
+    if (ok) $display("PASS %s: %s", case_name, what);
+    else begin
+      $display("FAIL %s: %s", case_name, what);
+      failures++;
+    end
+  endtask
+
+  // sequence monitors
+  int   cycle = 0;
+  int   search_windows = 0;
+  int   search_count_errors = 0;
+  int   search_div_rst_errors = 0;
+  int   settle_errors = 0;
+  int   settle_cycles = 0;
+  int   div_rst_pulses = 0;
+  int   div_rst_cycles = 0;
+  int   div_rst_last_cycles = 0;
+  int   div_rst_edge_errors = 0;
+  int   hold_edge_errors = 0;
+  int   hold_releases = 0;
+  int   fb_edges_since_release = 0;
+  int   window_length = 0;
+  real  expected_count = 0.0;
+  real  last_ref_fall = 0.0;
+  real  lock_time = 0.0;
+  real  lock_error = 0.0;
+  int   open_cycle = 0;
+  int   lock_losses = 0;
+  int   first_window_cycle = -1;
+  int   settle_fall_cycle = -1;
+  int   div_rst_rise_cycle = -1;
+  int   div_rst_fall_cycle = -1;
+  int   hold_fall_cycle = -1;
+  int   lock_cycle = -1;
+  int   last_window_close_cycle = -1;
+  int   launch_edge_errors = 0;
+  int   lock_windows = 0;
+  string search_lengths = "";
+
+  real last_ref_rise = 0.0;
+  real fb_phase = 0.0;
+
+  always @(posedge bench_clk) cycle++;
+  always @(posedge ref_clk) last_ref_rise = $realtime;
+  always @(posedge fb_p) fb_phase = $realtime - last_ref_rise;
+  always @(negedge ref_clk) last_ref_fall = $realtime;
+
+  always @(posedge dut.window_launch) begin
+    if ($realtime != last_ref_fall) launch_edge_errors++;
+    if (!dut.hold_flop && !locked) lock_windows++;
+    open_cycle = cycle;
+    if (first_window_cycle < 0) first_window_cycle = cycle;
+    if (settle) settle_errors++;
+    // the sequencer's own hold marks a search window, while a lost reference forces hold alone
+    if (dut.hold_flop) begin
+      search_windows++;
+      if (div_rst) search_div_rst_errors++;
+      expected_count = oscillator(band, VMID) / divide_ratio(ratio) * REF_PERIOD * 1e-9;
+    end
+  end
+
+  always @(negedge dut.window_launch) begin
+    window_length = cycle - open_cycle;
+    if ($realtime != last_ref_fall) launch_edge_errors++;
+    if (dut.hold_flop) begin
+      last_window_close_cycle = cycle;
+      search_lengths = {search_lengths, $sformatf(" %0d", window_length)};
+    end
+  end
+
+  always @(posedge ref_clk)
+    if (dut.window_done && dut.window_valid && dut.hold_flop) begin
+      if ($abs(dut.window_count - expected_count * window_length) > 1.0) begin
+        search_count_errors++;
+        $display("INFO %s: window of %0d cycles at band %0d counted %0d, model %.2f", case_name, window_length,
+                 band, dut.window_count, expected_count * window_length);
+      end
+    end
+
+  always @(posedge ref_clk) begin
+    if (settle) settle_cycles++;
+    if (div_rst && enable) div_rst_cycles++;
+  end
+
+  always @(negedge settle) settle_fall_cycle = cycle;
+
+  always @(posedge div_rst) begin
+    div_rst_cycles = 0;
+    fb_edges_since_release = 0;
+    if (enable) div_rst_rise_cycle = cycle;
+  end
+
+  always @(negedge div_rst) begin
+    if ($realtime != last_ref_rise) div_rst_edge_errors++;
+    if (div_rst_rise_cycle >= 0) begin
+      div_rst_pulses++;
+      div_rst_last_cycles = div_rst_cycles;
+      div_rst_fall_cycle = cycle;
+    end
+  end
+
+  always @(posedge fb_clk) if (!div_rst) fb_edges_since_release++;
+
+  always @(negedge hold) begin
+    hold_releases++;
+    hold_fall_cycle = cycle;
+    if ($realtime != last_ref_rise) hold_edge_errors++;
+    if (fb_edges_since_release != 0) hold_edge_errors++;
+  end
+
+  always @(posedge locked) begin
+    lock_time = $realtime;
+    lock_cycle = cycle;
+    lock_error = last_error;
+  end
+
+  always @(negedge locked) lock_losses++;
+
+  // register port
+  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+    @(negedge bench_clk);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_write = 1;
+    @(posedge ref_clk);
+    #1;
+    reg_write = 0;
+  endtask
+
+  task automatic read_register(input logic [2:0] address, output logic [7:0] data);
+    @(negedge bench_clk);
+    reg_addr = address;
+    @(posedge ref_clk);
+    #1;
+    data = reg_rdata;
+  endtask
+
+  // case control
+  real reset_release = 0.0;
+
+  task automatic start_case(input string name, input real part_scale);
+    case_name = name;
+    scale = part_scale;
+    drift = 1.0;
+    fb_skew = 0.0;
+    divider_delay = 1.0;
+    corrector_delay = 2.8;
+    ref_running = 1;
+    fb_stop = 0;
+    force_high = 0;
+    reg_write = 0;
+    reg_addr = 3'd0;
+    rst_n = 0;
+    repeat (4) @(posedge bench_clk);
+    search_windows = 0;
+    search_count_errors = 0;
+    search_div_rst_errors = 0;
+    settle_errors = 0;
+    settle_cycles = 0;
+    div_rst_pulses = 0;
+    div_rst_edge_errors = 0;
+    hold_edge_errors = 0;
+    hold_releases = 0;
+    lock_losses = 0;
+    lock_time = 0.0;
+    first_window_cycle = -1;
+    settle_fall_cycle = -1;
+    div_rst_rise_cycle = -1;
+    div_rst_fall_cycle = -1;
+    hold_fall_cycle = -1;
+    lock_cycle = -1;
+    last_window_close_cycle = -1;
+    launch_edge_errors = 0;
+    lock_windows = 0;
+    search_lengths = "";
+    fb_gate = 0;
+    @(negedge bench_clk);
+    rst_n = 1;
+    cycle = 0;
+    reset_release = $realtime;
+    repeat (3) @(posedge bench_clk);
+  endtask
+
+  task automatic wait_for_lock(input int cycles, output bit seen);
+    seen = 0;
+    for (int k = 0; k < cycles; k++) begin
+      @(posedge bench_clk);
+      if (locked) begin
+        seen = 1;
+        break;
+      end
+    end
+  endtask
+
+  task automatic wait_for_loss(input int cycles, output int taken);
+    taken = -1;
+    for (int k = 0; k < cycles; k++) begin
+      @(posedge bench_clk);
+      if (!locked) begin
+        taken = k;
+        break;
+      end
+    end
+  endtask
+
+  task automatic wait_cycles(input int cycles);
+    repeat (cycles) @(posedge bench_clk);
+  endtask
+
+  function automatic int nearest_band(input logic [1:0] code);
+    real target;
+    int  best;
+    target = divide_ratio(code) * 1e9 / REF_PERIOD;
+    best = 0;
+    for (int b = 1; b < 8; b++)
+      if ($abs(oscillator(b, VMID) - target) < $abs(oscillator(best, VMID) - target)) best = b;
+    return best;
+  endfunction
+
+  // the chosen band may differ from the nearest only inside two counts of a doubled window
+  function automatic bit band_is_nearest(input int chosen, input logic [1:0] code);
+    real target;
+    target = divide_ratio(code) * 1e9 / REF_PERIOD;
+    return $abs(oscillator(chosen, VMID) - target) <= $abs(oscillator(nearest_band(code), VMID) - target) + target * 2.0 / 64.0;
+  endfunction
+
+  task automatic check_cold_start(input logic [1:0] code);
+    bit seen;
+    logic [7:0] status;
+    wait_for_lock(940, seen);
+    check(seen, $sformatf("lock after reset release (%0.2f us)", seen ? (lock_time - reset_release) / 1000.0 : 0.0));
+    check(seen && lock_time - reset_release <= 10000.0, "lock within 10 us");
+    check(settle_cycles == 64, $sformatf("settle high for %0d reference cycles", settle_cycles));
+    check(settle_errors == 0, "settle low at every count");
+    check(search_windows == 4 || search_windows == 3, $sformatf("%0d search windows", search_windows));
+    check(search_count_errors == 0, "every search window within one count of the model");
+    check(search_lengths == " 32 32 64 64" || search_lengths == " 32 32 64", $sformatf("search windows of%s cycles", search_lengths));
+    check(launch_edge_errors == 0, "every window opened and closed on a falling ref_clk edge");
+    check(lock_windows >= 4, $sformatf("%0d lock windows after hold release", lock_windows));
+    check(search_div_rst_errors == 0, "divider running through the search");
+    check(div_rst_pulses == 1 && div_rst_last_cycles == 2, $sformatf("div_rst pulses %0d, last %0d cycles", div_rst_pulses, div_rst_last_cycles));
+    check(div_rst_edge_errors == 0, "div_rst released on a rising ref_clk edge");
+    check(hold_releases == 1 && hold_edge_errors == 0 && hold_fall_cycle == div_rst_fall_cycle,
+          "hold released once, with div_rst, before any fb_clk edge");
+    check(band_is_nearest(band, code), $sformatf("band %0d, nearest %0d", band, nearest_band(code)));
+    check(ratio == code, "ratio output");
+    check(!cal_fail, "no cal_fail");
+    check(seen && $abs(lock_error) < REF_PERIOD / 4, $sformatf("model phase error %0.3f ns at lock", lock_error));
+    read_register(3'd2, status);
+    check(status[2:0] == 3'b011, $sformatf("status 0x%02h", status));
+  endtask
+
+  task automatic show_timeline;
+    $display("INFO %s: cycles from reset release: settle falls %0d, first window %0d, last search window closes %0d, div_rst %0d to %0d, hold falls %0d, locked %0d",
+             case_name, settle_fall_cycle, first_window_cycle, last_window_close_cycle, div_rst_rise_cycle, div_rst_fall_cycle,
+             hold_fall_cycle, lock_cycle);
+  endtask
+
+  // cases
+  bit          seen;
+  int          taken;
+  logic [7:0]  data;
+  int          band_before;
+  int          opens_before;
+  real         stop_time;
+  real         target_top;
+  real         target_top_errors[0:2] = '{0.005, 0.02, 0.07};
+  real         duties[0:1] = '{0.4, 0.6};
+  real         corrector_delays[0:1] = '{1.0, 5.0};
+  real         divider_delays[0:1] = '{0.2, 3.0};
+
+  initial begin
+    $timeformat(-9, 2, " ns", 10);
+    wait_cycles(2);
+
+    start_case("cold_start_16", 1.0);
+    check_cold_start(2'd2);
+    show_timeline();
+    $display("LOCK ratio16 %0.3f", (lock_time - reset_release) / 1000.0);
+
+    start_case("cold_start_12", 1.0);
+    write_register(3'd0, 8'h21);
+    check_cold_start(2'd0);
+    show_timeline();
+    $display("LOCK ratio12 %0.3f", (lock_time - reset_release) / 1000.0);
+
+    start_case("cold_start_14", 1.0);
+    write_register(3'd0, 8'h23);
+    check_cold_start(2'd1);
+    show_timeline();
+    $display("LOCK ratio14 %0.3f", (lock_time - reset_release) / 1000.0);
+
+    // every band too slow: band 7 at 1.13 V stays below 1000 MHz
+    // reference duty at both ends of its range, before the corrector
+    foreach (duties[k]) begin
+      start_case($sformatf("duty_%0.0f", 100 * duties[k]), 1.0);
+      ref_duty = duties[k];
+      wait_for_lock(940, seen);
+      check(seen && lock_time - reset_release <= 10000.0, "locked within 10 us");
+      check(band == nearest_band(2'd2) && !cal_fail, $sformatf("band %0d", band));
+      check(hold_releases == 1 && hold_edge_errors == 0 && launch_edge_errors == 0, "hold released on a rising edge, windows on falling edges");
+      ref_duty = 0.5;
+    end
+
+    start_case("slow_part", 0.70);
+    wait_for_lock(700, seen);
+    check(!seen, "no lock");
+    check(cal_fail, "cal_fail");
+    check(band == 3'd7, $sformatf("end band kept (band %0d)", band));
+    check(hold && !div_rst, "parked in hold with the divider running");
+
+    // every band too fast: band 0 at 0.57 V stays above 750 MHz
+    start_case("fast_part", 1.30);
+    write_register(3'd0, 8'h21);
+    wait_for_lock(700, seen);
+    check(!seen, "no lock");
+    check(cal_fail, "cal_fail");
+    check(band == 3'd0, $sformatf("end band kept (band %0d)", band));
+
+    // band 7 about 4 % slow at vmid, inside its span
+    start_case("end_band_in_span", 0.786);
+    wait_for_lock(940, seen);
+    check(seen, "locked");
+    check(!cal_fail, "no cal_fail");
+    check(band == 3'd7, $sformatf("band %0d", band));
+    check(vctrl > VMID && vctrl < MONITOR_HIGH, $sformatf("vctrl %0.3f V inside the window", vctrl));
+
+    start_case("fb_stopped_in_search", 1.0);
+    wait (search_windows == 2);
+    @(posedge fb_p);
+    fb_stop = 1;
+    stop_time = $realtime;
+    for (int k = 0; k < 200 && !cal_fail; k++) @(posedge bench_clk);
+    check(cal_fail, "cal_fail");
+    check(cal_fail && ($realtime - stop_time) / REF_PERIOD <= 2 * 32 + 4,
+          $sformatf("cal_fail %0.0f cycles after fb_clk stopped", ($realtime - stop_time) / REF_PERIOD));
+    wait_cycles(100);
+    check(!locked && hold, "no lock, hold asserted");
+
+    start_case("ratio_write_locked", 1.0);
+    write_register(3'd0, 8'h23);
+    wait_for_lock(940, seen);
+    check(seen && band == nearest_band(2'd1), $sformatf("locked at ratio 14 in band %0d", band));
+    band_before = band;
+    search_windows = 0;
+    div_rst_pulses = 0;
+    write_register(3'd0, 8'h25);
+    wait_for_loss(4, taken);
+    check(taken >= 0, "locked falls on the ratio write");
+    wait_cycles(1);
+    check(hold, "hold asserted for the new search");
+    wait_for_lock(800, seen);
+    check(seen, "locked again");
+    check(search_windows >= 3, $sformatf("new search of %0d windows", search_windows));
+    check(band == nearest_band(2'd2) && band != band_before, $sformatf("band %0d at ratio 16", band));
+    check(ratio == 2'd2, "ratio output 16");
+
+    // the part slows by 8 %, beyond what band 5 can follow inside the window
+    start_case("vctrl_out_relock_off", 1.0);
+    write_register(3'd0, 8'h05);
+    wait_for_lock(940, seen);
+    check(seen, "locked");
+    band_before = band;
+    opens_before = search_windows;
+    drift = 0.92;
+    wait_for_loss(300, taken);
+    check(taken >= 0, "lock lost");
+    check(vctrl_high, "vctrl_high reported");
+    wait_cycles(300);
+    check(!locked, "stays unlocked");
+    check(!hold && band == band_before && search_windows == opens_before, "no new search");
+    read_register(3'd2, data);
+    check(data[3], $sformatf("lost lock sticky (status 0x%02h)", data));
+
+    // railed at the band top with 0.5, 2 and 7 % of frequency error
+    foreach (target_top_errors[k]) begin
+      drift = 1.0;
+      wait_for_lock(600, seen);
+      check(seen, "relocked once the part recovers");
+      target_top = band_frequency[band] + band_gain[band] * (RAIL_HIGH - VMID);
+      drift = 1e9 * (1.0 - target_top_errors[k]) / target_top;
+      wait_for_loss(600, taken);
+      check(taken >= 0, $sformatf("lock lost with the band top %0.1f %% below target", 100.0 * target_top_errors[k]));
+    end
+
+    start_case("vctrl_out_relock_on", 1.0);
+    wait_for_lock(940, seen);
+    check(seen, "locked");
+    band_before = band;
+    search_windows = 0;
+    drift = 0.92;
+    wait_for_loss(300, taken);
+    check(taken >= 0, "lock lost");
+    wait_for_lock(900, seen);
+    check(seen, "locked again");
+    check(search_windows >= 3, $sformatf("new search of %0d windows", search_windows));
+    check(band == nearest_band(2'd2) && band != band_before, $sformatf("band %0d after drift", band));
+    read_register(3'd2, data);
+    check(data[3], "lost lock sticky");
+
+    start_case("reference_stopped", 1.0);
+    wait_for_lock(940, seen);
+    check(seen, "locked");
+    band_before = band;
+    opens_before = search_windows;
+    @(negedge ref_clk);
+    ref_running = 0;
+    stop_time = $realtime + REF_PERIOD / 2;
+    wait (!locked);
+    check($realtime - stop_time <= 100.0, $sformatf("locked low %0.1f ns after the first missing edge", $realtime - stop_time));
+    check(hold, "hold asserted");
+    for (int k = 0; k < 125; k++) begin
+      @(posedge bench_clk);
+      if (!hold || locked) break;
+    end
+    check(hold && !locked, "hold held and locked low for 2 us without reference");
+    ref_running = 1;
+    wait_for_lock(600, seen);
+    check(seen, "relocked after the reference returns");
+    check(band == band_before && search_windows == opens_before, "band kept, no new search");
+    read_register(3'd2, data);
+    check(data[4] && !data[3], $sformatf("reference lost sticky (status 0x%02h)", data));
+    write_register(3'd2, 8'h10);
+    read_register(3'd2, data);
+    check(!data[4], "reference lost cleared by writing 1");
+
+    // fb_clk reaches the logic half a cycle after fb_p: the loop locks, the logic sees exact counts at the wrong phase
+    start_case("half_cycle_off", 1.0);
+    fb_skew = REF_PERIOD / 2;
+    wait_for_lock(1250, seen);
+    check(!seen, "no lock reported in 20 us");
+    check(div_rst_pulses >= 2, $sformatf("acquisition restarted (%0d divider restarts)", div_rst_pulses));
+    check($abs(fb_phase - corrector_delay) < 0.5 && $abs(last_error) < 0.1,
+          $sformatf("model locked with fb_p %0.2f ns after ref_clk", fb_phase));
+
+    // a part 3.5 % fast with a quick divider: fb_p leads ref_clk slightly after the restart
+    start_case("early_feedback", 1.03);
+    divider_delay = 0.2;
+    check_cold_start(2'd2);
+
+    // corrector and divider delays at both ends, ratio 12
+    foreach (corrector_delays[k]) begin
+      start_case($sformatf("delays_%0.1f_%0.1f", corrector_delays[k], divider_delays[k]), 1.0);
+      corrector_delay = corrector_delays[k];
+      divider_delay = divider_delays[k];
+      write_register(3'd0, 8'h21);
+      check_cold_start(2'd0);
+    end
+
+    // fb_clk held from the logic only, so the loop and vctrl stay put
+    start_case("wrong_windows", 1.0);
+    write_register(3'd0, 8'h05);
+    wait_for_lock(940, seen);
+    check(seen, "locked");
+    lock_losses = 0;
+    @(posedge dut.window_launch);
+    wait_cycles(4);
+    fb_gate = 1;
+    wait_cycles(3);
+    fb_gate = 0;
+    wait_cycles(100);
+    check(lock_losses == 0 && locked, "one short window keeps lock");
+    read_register(3'd3, data);
+    check(data == 8'd16, $sformatf("count %0d after it", data));
+    @(posedge dut.window_launch);
+    wait_cycles(4);
+    fb_gate = 1;
+    wait_cycles(100);
+    fb_gate = 0;
+    wait_cycles(2);
+    check(lock_losses == 1, "two wrong windows lose lock");
+    check(!vctrl_low && !vctrl_high, "vctrl inside the window throughout");
+    wait_for_lock(800, seen);
+    check(seen && search_windows == 4, "locked again without a search, relock off");
+
+    start_case("phase_sweep", 1.0);
+    wait_for_lock(940, seen);
+    check(seen, "locked");
+    lock_losses = 0;
+    for (int step = 0; step <= 16; step++) begin
+      fb_skew = step * REF_PERIOD / 16;
+      wait_cycles(80);
+    end
+    fb_skew = 0.0;
+    wait_cycles(80);
+    check(lock_losses == 0 && locked, $sformatf("no loss over 17 fb_clk phases (%0d losses)", lock_losses));
+    read_register(3'd2, data);
+    check(!data[3], "lost lock sticky clear");
+
+    start_case("preset_band", 1.0);
+    write_register(3'd1, 8'h05);
+    write_register(3'd0, 8'h3d);
+    wait_for_lock(300, seen);
+    check(seen, $sformatf("lock after reset release (%0.2f us)", seen ? (lock_time - reset_release) / 1000.0 : 0.0));
+    check(search_windows == 0, "no search");
+    check(band == 3'd5, "preset band");
+    check(hold_fall_cycle >= 0 && hold_fall_cycle <= 12, $sformatf("hold released at cycle %0d", hold_fall_cycle));
+    read_register(3'd0, data);
+    check(data == 8'h35, $sformatf("control 0x%02h, restart cleared", data));
+    force_high = 1;
+    wait_cycles(4);
+    force_high = 0;
+    check(!locked, "vctrl_high loses lock");
+    wait_for_lock(300, seen);
+    check(seen && search_windows == 0 && band == 3'd5, "relocked in the manual band without a search");
+
+    start_case("registers", 1.0);
+    read_register(3'd0, data);
+    check(data == 8'h25, $sformatf("control resets to 0x%02h", data));
+    read_register(3'd1, data);
+    check(data == 8'h04, $sformatf("band resets to 0x%02h", data));
+    read_register(3'd2, data);
+    check(data == 8'h00, $sformatf("status resets to 0x%02h", data));
+    read_register(3'd3, data);
+    check(data == 8'h00, $sformatf("count resets to 0x%02h", data));
+    for (int address = 4; address < 8; address++) begin
+      write_register(address[2:0], 8'hff);
+      read_register(address[2:0], data);
+      check(data == 8'h00, $sformatf("address %0d reads 0x%02h", address, data));
+    end
+    wait_for_lock(940, seen);
+    check(seen, "locked");
+    read_register(3'd3, data);
+    check(data == 8'd16, $sformatf("count %0d in lock", data));
+    write_register(3'd2, 8'h07);
+    read_register(3'd2, data);
+    check(data == 8'h03, $sformatf("locked and done not cleared by a write (0x%02h)", data));
+    write_register(3'd0, 8'h05);
+    read_register(3'd0, data);
+    check(data == 8'h05, $sformatf("relock cleared (0x%02h)", data));
+    write_register(3'd1, 8'h02);
+    read_register(3'd1, data);
+    check(data[2:0] == band && band != 3'd2, "band reads the selected band, not the manual value");
+    force_high = 1;
+    wait_cycles(4);
+    force_high = 0;
+    read_register(3'd2, data);
+    check(data[3] && !data[0], $sformatf("lost lock sticky set (0x%02h)", data));
+    write_register(3'd2, 8'h00);
+    read_register(3'd2, data);
+    check(data[3], "writing 0 leaves the sticky bit");
+    write_register(3'd2, 8'h08);
+    read_register(3'd2, data);
+    check(!data[3], "writing 1 clears it");
+    write_register(3'd0, 8'h15);
+    wait_cycles(2);
+    check(band == 3'd2, "manual band drives the band output");
+    write_register(3'd0, 8'h04);
+    wait_cycles(2);
+    check(!enable && hold && div_rst && !locked, "enable cleared turns the loop off");
+    write_register(3'd0, 8'h0d);
+    read_register(3'd0, data);
+    check(data == 8'h05, $sformatf("restart reads back 0 (0x%02h)", data));
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
