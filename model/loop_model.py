@@ -1,14 +1,11 @@
-"""Behavioural model of the Bazlo loop: two detector/pump cells, the third-order filter and a linear VCO."""
-
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import least_squares
 
-
-class ModelError(ValueError):
-    pass
+import transfer
+from transfer import ModelError
 
 
 @dataclass
@@ -160,38 +157,19 @@ def simulate(loop, first_ref, first_fb_phase, t_end, reference=None):
 
 def filter_impedance(loop, f):
     """Transimpedance from pump current to vctrl."""
-    s = 2j * np.pi * np.asarray(f)
-    y_cp = s * loop.c2 + 1.0 / (loop.r1 + 1.0 / (s * loop.c1)) + 1.0 / (loop.r3 + 1.0 / (s * loop.c3))
-    return (1.0 / y_cp) / (1.0 + s * loop.r3 * loop.c3)
+    return transfer.filter_impedance(f, loop.r1, loop.c1, loop.c2, loop.r3, loop.c3)
 
 
 def open_loop(loop, f, update_delay=None):
     """Open-loop gain of the phase loop, both cells acting, with the sampling delay."""
-    s = 2j * np.pi * np.asarray(f)
-    delay = 0.5 / (loop.cells * loop.f_ref) if update_delay is None else update_delay
+    values = {key: getattr(loop, key) for key in transfer.FILTER_KEYS}
     icp = 0.5 * (loop.icp_up + loop.icp_dn)
-    kd = loop.cells * icp / (2 * np.pi)
-    return kd * filter_impedance(loop, f) * 2 * np.pi * loop.kvco / s / loop.ratio * np.exp(-s * delay)
+    return transfer.open_loop(f, icp, loop.kvco, loop.ratio, values, loop.f_ref, loop.cells, update_delay)
 
 
 def bandwidth_and_margin(loop):
-    f = np.logspace(3, 8.5, 4000)
-    g = open_loop(loop, f)
-    closed = np.abs(g / (1 + g))
-    below = np.nonzero(closed < 10 ** (-3 / 20))[0]
-    peak = int(np.argmax(closed))
-    after = below[below > peak]
-    if len(after) == 0:
-        raise ModelError("closed loop never falls 3 dB in the sweep")
-    bandwidth = f[after[0]]
-    crossing = np.nonzero(np.abs(g) < 1)[0]
-    if len(crossing) == 0:
-        raise ModelError("open loop never crosses unity")
-    k = crossing[0]
-    phase = np.unwrap(np.angle(g))
-    phase -= 2 * np.pi * np.ceil(phase[0] / (2 * np.pi))
-    margin = 180 + np.degrees(phase[k])
-    return bandwidth, margin, f[k]
+    """Closed-loop -3 dB bandwidth, phase margin and unity-gain frequency from the whole transfer."""
+    return transfer.loop_figures(open_loop(loop, transfer.FREQUENCIES))
 
 
 def fit_filter(f, z_cp, z_ctrl):
