@@ -13,18 +13,24 @@ vi_pump vdd vdd_pump 0
 vi_buf vdd vdd_buf 0
 
 * clock drivers, 62.5 MHz with the feedback moved by dly
+* ref_n and fb_n are the complements, so cell B compares the falling edges half a period later.
 vrefp refp_src 0 pulse(0 {vdd} {t0} 100p 100p {period/2-100p} {period})
-vrefn refn_src 0 pulse(0 {vdd} {t0+period/2} 100p 100p {period/2-100p} {period})
+vrefn refn_src 0 pulse({vdd} 0 {t0} 100p 100p {period/2-100p} {period})
 vfbp fbp_src 0 pulse(0 {vdd} {t0+dly} 100p 100p {period/2-100p} {period})
-vfbn fbn_src 0 pulse(0 {vdd} {t0+period/2+dly} 100p 100p {period/2-100p} {period})
+vfbn fbn_src 0 pulse({vdd} 0 {t0+dly} 100p 100p {period/2-100p} {period})
 rrefp refp_src refp_in 50
 rrefn refn_src refn_in 50
 rfbp fbp_src fbp_in 50
 rfbn fbn_src fbn_in 50
-xdrefp refp_in ref_p vdd 0 drive
+xdrefp refp_in refp_drive vdd 0 drive
 xdrefn refn_in ref_n vdd 0 drive
-xdfbp fbp_in fb_p vdd 0 drive
+xdfbp fbp_in fbp_drive vdd 0 drive
 xdfbn fbn_in fb_n vdd 0 drive
+
+* input threshold ramps, zero unless ramp is set
+.param ramp=0
+vshift_ref ref_p refp_drive pwl(0 0 0.5n 0 2.5n {ramp*vdd} 4.5n 0)
+vshift_fb fb_p fbp_drive pwl(0 0 0.5n 0 2.5n {ramp*vdd} 4.5n 0)
 
 * hold releases both detectors together
 vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
@@ -37,15 +43,16 @@ xpump_b up_b upb_b dn_b dnb_b cp vbuf ip_b in_b vdd_pump 0 pump
 xbuffer cp vbuf in_buf vdd_buf 0 pump_buffer
 
 * bias, with diode stand-ins for the v2i and monitor references
-xbias vdd 0 ioff ip_a in_a ip_b in_b in_buf in_mon vmid_bias vlo vhi vdd 0 bias
+xbias vdd 0 0 ioff ip_a in_a ip_b in_b in_buf in_mon vmid_bias vlo vhi vdd 0 bias
 xioff ioff ioff 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmon in_mon in_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * loop filter, with cp held by the bench
-xfilter cp vctrl hold vmid vdd 0 filter
-* The hold switch ties vctrl to vmid before release, and vctrl then relaxes through the third
-* pole resistor into cp. vmid follows cp so this current stays out of the pump figures, and
-* the bias cell's own vmid is left on vmid_bias.
+* The filter's hold switch stays open in the transients, because its release would leave vctrl
+* relaxing into cp through the third pole for several ns. vmid follows cp, and the bias cell's
+* own vmid is left on vmid_bias.
+vhold_filter hold_filter 0 0
+xfilter cp vctrl hold_filter vmid vdd 0 filter
 vvmid vmid 0 {cp_level}
 vcp cp 0 {cp_level}
 
@@ -55,20 +62,101 @@ xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 cw_mid mid vss 1f
-cw_y y vss 5f
 .ends drive
+
+* The charge of one period is a difference of two pulses of about 8 fC, and with the default
+* tolerances the integral was off by up to 0.2 fC (7 ps) at ss and -40 C against 5 ps steps.
+.options reltol=1e-4 trtol=1
 
 .control
 set num_threads=1
 
+* detector input threshold, where the first inverter's output equals its input
+* A DC sweep needs gmin stepping at every point here, so the inputs are ramped up and down
+* over 2 ns each with the clocks held low, and the two crossings are averaged.
+alterparam ramp = 1
+alterparam t0 = 50e-9
+reset
+tran 10p 4.5n
+meas tran ref_up find v(ref_p) when v(xpfd_a.ref_n)=v(ref_p) cross=1
+meas tran ref_down find v(ref_p) when v(xpfd_a.ref_n)=v(ref_p) cross=2
+meas tran fb_up find v(fb_p) when v(xpfd_a.fb_n)=v(fb_p) cross=1
+meas tran fb_down find v(fb_p) when v(xpfd_a.fb_n)=v(fb_p) cross=2
+let threshold_ref_v = (ref_up + ref_down)/2
+let threshold_fb_v = (fb_up + fb_down)/2
+echo "threshold_ref_v = $&threshold_ref_v"
+echo "threshold_fb_v = $&threshold_fb_v"
+alterparam ramp = 0
+alterparam t0 = 2e-9
+
+* headroom at both window ends, both detectors cleared
+foreach level 500 1200
+  let volts = $level/1000
+  alterparam cp_level = $&volts
+  rusage time
+  reset
+  op
+  let m_tail = abs(@m.xbuffer.xnt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuffer.xnt.msky130_fd_pr__nfet_01v8[vdsat])
+  let m_input = abs(@m.xbuffer.xin1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbuffer.xin1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let m_follow = abs(@m.xbuffer.xin2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbuffer.xin2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let m_load = abs(@m.xbuffer.xpl2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuffer.xpl2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let m_source = abs(@m.xbuffer.xpo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuffer.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let m_sink = abs(@m.xbuffer.xno.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuffer.xno.msky130_fd_pr__nfet_01v8[vdsat])
+  let margins = vector(6)
+  let margins[0] = m_tail
+  let margins[1] = m_input
+  let margins[2] = m_follow
+  let margins[3] = m_load
+  let margins[4] = m_source
+  let margins[5] = m_sink
+  let buffer_margin = 1000*minimum(margins)
+  let up_margin = 1000*(abs(@m.xpump_a.xpsc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpump_a.xpsc.msky130_fd_pr__pfet_01v8[vdsat]))
+  let dn_margin = 1000*(abs(@m.xpump_a.xnsc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpump_a.xnsc.msky130_fd_pr__nfet_01v8[vdsat]))
+  let buffer_error = 1000*(v(vbuf) - v(cp))
+  echo "buffer_margin_mv_$level = $&buffer_margin"
+  let f_buffer_tail_margin_mv = 1000*m_tail
+  echo "buffer_tail_margin_mv_$level = $&f_buffer_tail_margin_mv"
+  let f_buffer_input_margin_mv = 1000*m_input
+  echo "buffer_input_margin_mv_$level = $&f_buffer_input_margin_mv"
+  let f_buffer_follower_margin_mv = 1000*m_follow
+  echo "buffer_follower_margin_mv_$level = $&f_buffer_follower_margin_mv"
+  let f_buffer_load_margin_mv = 1000*m_load
+  echo "buffer_load_margin_mv_$level = $&f_buffer_load_margin_mv"
+  let f_buffer_source_margin_mv = 1000*m_source
+  echo "buffer_source_margin_mv_$level = $&f_buffer_source_margin_mv"
+  let f_buffer_sink_margin_mv = 1000*m_sink
+  echo "buffer_sink_margin_mv_$level = $&f_buffer_sink_margin_mv"
+  echo "buffer_error_mv_$level = $&buffer_error"
+  echo "up_source_margin_mv_$level = $&up_margin"
+  echo "dn_sink_margin_mv_$level = $&dn_margin"
+end
+
+* hold switch conduction, 10 mV from vmid to the pump node with hold asserted
+let supply = v(vdd)
+alterparam cp_level = 0.85
+rusage time
+reset
+alter vvmid dc=0.86
+alter vhold_filter dc=$&supply
+op
+let hold_kohm = 0.01/(-i(vvmid))/1000
+let hold_nmos_kohm = 1/@m.xfilter.xmcn.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
+let hold_pmos_kohm = 1/@m.xfilter.xmcp.msky130_fd_pr__pfet_01v8_lvt[gds]/1000
+echo "hold_switch_kohm = $&hold_kohm"
+echo "hold_nmos_kohm = $&hold_nmos_kohm"
+echo "hold_pmos_kohm = $&hold_pmos_kohm"
+alter vvmid dc=0.85
+alter vhold_filter dc=0
+
 * pump current of cell A at three levels of cp
 * Each pulse of cell A lasts 6 ns, and its current is averaged over the middle, after the
-* switching transient. Cell B sees no edge before the run ends.
+* switching transient.
 foreach level 500 850 1200
   let volts = $level/1000
   alterparam cp_level = $&volts
   alterparam t0 = 2e-9
   alterparam dly = 6e-9
+  rusage time
   reset
   tran 20p 8n
   meas tran q_up integ i(vcp) from=5n to=7.5n
@@ -76,6 +164,7 @@ foreach level 500 850 1200
   echo "icp_up_ua_$level = $&icp"
   alterparam t0 = 8e-9
   alterparam dly = -6e-9
+  rusage time
   reset
   tran 20p 8n
   meas tran q_dn integ i(vcp) from=5n to=7.5n
@@ -83,71 +172,139 @@ foreach level 500 850 1200
   echo "icp_dn_ua_$level = $&icp"
 end
 
-* net charge of one reference cycle against phase error
-* Cell A fires at 2 ns and cell B at 10 ns, both from the reset state left by hold.
-alterparam cp_level = 0.85
+* net charge of each cell over one reference period against phase error
+* Cell A fires at 2 ns and cell B at 10 ns, both from the reset state left by hold. The
+* window ends come first, and the last run of the mid-window sweep (zero phase) also gives
+* the pulse timing and the supply power.
 alterparam t0 = 2e-9
-foreach skew -20 -10 10 20 0
+alterparam cp_level = 0.5
+foreach skew 20 5
+  let seconds = -$skew*1e-12
+  alterparam dly = $&seconds
+  rusage time
+  reset
+  tran 50p 18n
+  meas tran q_a integ i(vcp) from=1.5n to=9.5n
+  meas tran q_b integ i(vcp) from=9.5n to=17.5n
+  let charge_a = q_a*1e15
+  let charge_b = q_b*1e15
+  echo "charge_a_fc_500_m$skew = $&charge_a"
+  echo "charge_b_fc_500_m$skew = $&charge_b"
+end
+foreach skew 5 20 0
   let seconds = $skew*1e-12
   alterparam dly = $&seconds
+  rusage time
   reset
-  tran 10p 18n
-  meas tran q_net integ i(vcp) from=1.5n to=17.5n
-  let charge = q_net*1e15
-  set charge_$skew = "$&charge"
+  tran 50p 18n
+  meas tran q_a integ i(vcp) from=1.5n to=9.5n
+  meas tran q_b integ i(vcp) from=9.5n to=17.5n
+  let charge_a = q_a*1e15
+  let charge_b = q_b*1e15
+  echo "charge_a_fc_500_p$skew = $&charge_a"
+  echo "charge_b_fc_500_p$skew = $&charge_b"
+end
+alterparam cp_level = 1.2
+foreach skew 20 5
+  let seconds = -$skew*1e-12
+  alterparam dly = $&seconds
+  rusage time
+  reset
+  tran 50p 18n
+  meas tran q_a integ i(vcp) from=1.5n to=9.5n
+  meas tran q_b integ i(vcp) from=9.5n to=17.5n
+  let charge_a = q_a*1e15
+  let charge_b = q_b*1e15
+  echo "charge_a_fc_1200_m$skew = $&charge_a"
+  echo "charge_b_fc_1200_m$skew = $&charge_b"
+end
+foreach skew 5 20 0
+  let seconds = $skew*1e-12
+  alterparam dly = $&seconds
+  rusage time
+  reset
+  tran 50p 18n
+  meas tran q_a integ i(vcp) from=1.5n to=9.5n
+  meas tran q_b integ i(vcp) from=9.5n to=17.5n
+  let charge_a = q_a*1e15
+  let charge_b = q_b*1e15
+  echo "charge_a_fc_1200_p$skew = $&charge_a"
+  echo "charge_b_fc_1200_p$skew = $&charge_b"
+end
+alterparam cp_level = 0.85
+foreach skew 20 10 5
+  let seconds = -$skew*1e-12
+  alterparam dly = $&seconds
+  rusage time
+  reset
+  tran 50p 18n
+  meas tran q_a integ i(vcp) from=1.5n to=9.5n
+  meas tran q_b integ i(vcp) from=9.5n to=17.5n
+  let charge_a = q_a*1e15
+  let charge_b = q_b*1e15
+  echo "charge_a_fc_850_m$skew = $&charge_a"
+  echo "charge_b_fc_850_m$skew = $&charge_b"
+end
+foreach skew 5 10 20 0
+  let seconds = $skew*1e-12
+  alterparam dly = $&seconds
+  rusage time
+  reset
+  tran 50p 18n
+  meas tran q_a integ i(vcp) from=1.5n to=9.5n
+  meas tran q_b integ i(vcp) from=9.5n to=17.5n
+  let charge_a = q_a*1e15
+  let charge_b = q_b*1e15
+  echo "charge_a_fc_850_p$skew = $&charge_a"
+  echo "charge_b_fc_850_p$skew = $&charge_b"
 end
 
-* reset pulse, output alignment and supply power, aligned edges
-meas tran reset_width trig v(up_a) val=0.9 rise=1 targ v(up_a) val=0.9 fall=1
-meas tran skew_up trig v(up_a) val=0.9 rise=1 targ v(upb_a) val=0.9 fall=1
-meas tran skew_dn trig v(dn_a) val=0.9 rise=1 targ v(dnb_a) val=0.9 fall=1
+* pump switch drive at zero phase, at half the supply
+* upb and dn gate the output switches, so their overlap is the reset pulse that the pumps see.
+let half = v(vdd)[0]/2
+meas tran upb_a_fall when v(upb_a)=$&half fall=1
+meas tran upb_a_rise when v(upb_a)=$&half rise=1
+meas tran dn_a_rise when v(dn_a)=$&half rise=1
+meas tran dn_a_fall when v(dn_a)=$&half fall=1
+meas tran upb_b_fall when v(upb_b)=$&half fall=1
+meas tran upb_b_rise when v(upb_b)=$&half rise=1
+meas tran dn_b_rise when v(dn_b)=$&half rise=1
+meas tran dn_b_fall when v(dn_b)=$&half fall=1
+meas tran up_a_rise when v(up_a)=$&half rise=1
+meas tran dnb_a_fall when v(dnb_a)=$&half fall=1
+let upb_a_fall_ps = upb_a_fall*1e12
+echo "upb_a_fall_ps = $&upb_a_fall_ps"
+let upb_a_rise_ps = upb_a_rise*1e12
+echo "upb_a_rise_ps = $&upb_a_rise_ps"
+let dn_a_rise_ps = dn_a_rise*1e12
+echo "dn_a_rise_ps = $&dn_a_rise_ps"
+let dn_a_fall_ps = dn_a_fall*1e12
+echo "dn_a_fall_ps = $&dn_a_fall_ps"
+let upb_b_fall_ps = upb_b_fall*1e12
+echo "upb_b_fall_ps = $&upb_b_fall_ps"
+let upb_b_rise_ps = upb_b_rise*1e12
+echo "upb_b_rise_ps = $&upb_b_rise_ps"
+let dn_b_rise_ps = dn_b_rise*1e12
+echo "dn_b_rise_ps = $&dn_b_rise_ps"
+let dn_b_fall_ps = dn_b_fall*1e12
+echo "dn_b_fall_ps = $&dn_b_fall_ps"
+let f_skew_up_ps = (up_a_rise-upb_a_fall)*1e12
+echo "skew_up_ps = $&f_skew_up_ps"
+let f_skew_dn_ps = (dnb_a_fall-dn_a_rise)*1e12
+echo "skew_dn_ps = $&f_skew_dn_ps"
+
+* supply power over the period, both cells
 meas tran i_pfd avg i(vi_pfd) from=1.5n to=17.5n
 meas tran i_pump avg i(vi_pump) from=1.5n to=17.5n
 meas tran i_buf avg i(vi_buf) from=1.5n to=17.5n
 let supply = v(vdd)[0]
-let reset_pulse_ps = reset_width*1e12
-let skew_up_ps = skew_up*1e12
-let skew_dn_ps = skew_dn*1e12
-let p_pfd_uw = i_pfd*supply*1e6
-let p_pump_uw = i_pump*supply*1e6
-let p_buffer_uw = i_buf*supply*1e6
-echo "reset_pulse_ps = $&reset_pulse_ps"
-echo "skew_up_ps = $&skew_up_ps"
-echo "skew_dn_ps = $&skew_dn_ps"
-echo "p_pfd_uw = $&p_pfd_uw"
-echo "p_pump_uw = $&p_pump_uw"
-echo "p_buffer_uw = $&p_buffer_uw"
+let f_p_pfd_uw = i_pfd*supply*1e6
+echo "p_pfd_uw = $&f_p_pfd_uw"
+let f_p_pump_uw = i_pump*supply*1e6
+echo "p_pump_uw = $&f_p_pump_uw"
+let f_p_buffer_uw = i_buf*supply*1e6
+echo "p_buffer_uw = $&f_p_buffer_uw"
 
-* dead zone: slope, static phase offset and linearity over +-20 ps
-let charge = vector(5)
-let charge[0] = $charge_-20
-let charge[1] = $charge_-10
-let charge[2] = $charge_0
-let charge[3] = $charge_10
-let charge[4] = $charge_20
-let slope = (charge[4]-charge[0])/40
-let qnet_fc = charge[2]
-let spo_ps = -qnet_fc/slope
-let line = charge[0] + slope*vector(5)*10
-let lin_err_pct = 100*maximum(abs(charge-line))/(charge[4]-charge[0])
-let monotonic = 1
-let steps = vector(4)
-let steps[0] = charge[1]-charge[0]
-let steps[1] = charge[2]-charge[1]
-let steps[2] = charge[3]-charge[2]
-let steps[3] = charge[4]-charge[3]
-let step_min = minimum(steps)
-if step_min <= 0
-  let monotonic = 0
-end
-echo "qnet_fc = $&qnet_fc"
-echo "qnet_fc_m20 = $charge_-20"
-echo "qnet_fc_m10 = $charge_-10"
-echo "qnet_fc_p10 = $charge_10"
-echo "qnet_fc_p20 = $charge_20"
-echo "qnet_slope_fc_per_ps = $&slope"
-echo "spo_ps = $&spo_ps"
-echo "deadzone_lin_err_pct = $&lin_err_pct"
-echo "deadzone_monotonic = $&monotonic"
+rusage time
 .endc
 .end
