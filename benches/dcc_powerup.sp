@@ -12,7 +12,7 @@ cpad ref_in 0 2p
 xdcc ref_in ref_clk ref_p ref_n vdd 0 dcc
 
 * bias held off
-xbias 0 0 ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias
+xbias 0 0 ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias
 xioff ioff ioff 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xip_a ip_a ip_a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xip_b ip_b ip_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

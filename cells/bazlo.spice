@@ -11,7 +11,7 @@ xpump_b up_b upb_b dn_b dnb_b cp vbuf ip_b in_b vdd vss pump
 xbuffer cp vbuf in_buf vdd vss pump_buffer
 
 * bias and filter
-xbias enable settle ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd vss bias
+xbias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd vss bias
 xfilter cp vctrl hold vmid vdd vss filter
 xmonitor vctrl vlo vhi in_mon enable vctrl_low vctrl_high vdd vss window_monitor
 

@@ -1,4 +1,4 @@
-.subckt bias enable settle ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd vss
+.subckt bias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd vss
 
 * enable inverter
 xipe enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -42,14 +42,108 @@ xsnk_a ip_a nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xsnk_b ip_b nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnboff nbias enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* ring reference clock phases
+* Both phases stay low while disabled, so the reference draws nothing then.
+xckp1 clock_b ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xckn1 clock_b ref_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xckp2 clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xckn2 clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor1p1 nor1_1 clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xnor1p2 nor1_2 late2 nor1_1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xnor1p3 phase1 enable_b nor1_2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xnor1n1 phase1 clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor1n2 phase1 late2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor1n3 phase1 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl1p1 early1 phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdl1n1 early1 phase1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl1p2 late1 early1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdl1n2 late1 early1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor2p1 nor2_1 clock vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xnor2p2 nor2_2 late1 nor2_1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xnor2p3 phase2 enable_b nor2_2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xnor2n1 phase2 clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor2n2 phase2 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor2n3 phase2 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl2p1 early2 phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdl2n1 early2 phase2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdl2p2 late2 early2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdl2n2 late2 early2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* switched-capacitor ring reference
+* The capacitor is made of the ring's own mim unit, so the ring current follows the
+* bank through the cap corner and frequency follows only the capacitor ratio.
+xsca sccap phase1 scnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges from scnode
+xscb sccap phase2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties to ground
+xcsc_0 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 $ ring unit
+xcsc_1 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_2 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_3 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_4 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_5 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_6 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_7 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_8 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_9 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_10 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_11 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_12 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_13 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_14 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_15 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_16 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_17 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_18 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_19 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_20 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_21 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_22 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_23 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_24 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_25 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_26 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_27 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_28 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_29 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_30 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_31 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_32 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_33 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_34 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_35 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_36 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_37 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_38 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_39 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_40 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_41 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_42 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcx scnode vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ ripple near a tenth of scnode
+
+* reference amplifier and follower, scnode held at vlo
+* The follower keeps scnode a low-impedance node, so the loop has one slow pole at scgate and
+* the 50 khz gate filter stays outside it.
+xtail2 tail2 tailbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast slewing at start
+xina2 loada2 vlo tail2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xinb2 scgate scnode tail2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xla2 loada2 loada2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlb2 scgate loada2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcc2 scgate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ dominant pole
+xoffg2 scgate enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfollow scdiode scgate scnode vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ low threshold for headroom
+xsc scdiode scdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit of the offset mirror
+xoffd scdiode enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * offset current with filtered gate
-xrlp1 gate lowpass1 vss sky130_fd_pr__res_high_po w=0.5 l=243 $ 50 khz corner with xclp
+xrlp1 scdiode lowpass1 vss sky130_fd_pr__res_high_po w=0.5 l=243 $ 50 khz corner with xclp
 xrlp2 lowpass1 lowpass2 vss sky130_fd_pr__res_high_po w=0.5 l=243
 xrlp3 lowpass2 lowpass3 vss sky130_fd_pr__res_high_po w=0.5 l=243
 xrlp4 lowpass3 filtered vss sky130_fd_pr__res_high_po w=0.5 l=243
 xclp filtered vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xsettle gate settle filtered vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass for a fast start
-xoff ioff filtered vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=2 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163 $ long against flicker
+xsettle scdiode settle filtered vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass for a fast start
+xsettlep scdiode settle_b filtered vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, the gate sits mid rail
+xsip settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsin settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff ioff filtered vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163 $ long against flicker
 xfoff filtered enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ releases the filter cap
 
 * wire loads
@@ -66,4 +160,14 @@ cw_lowpass1 lowpass1 vss 2f
 cw_lowpass2 lowpass2 vss 2f
 cw_lowpass3 lowpass3 vss 2f
 cw_filtered filtered vss 3f
+cw_clock clock vss 1f
+cw_clock_b clock_b vss 1f
+cw_phase1 phase1 vss 2f
+cw_phase2 phase2 vss 2f
+cw_sccap sccap vss 2f
+cw_scnode scnode vss 3f
+cw_tail2 tail2 vss 2f
+cw_loada2 loada2 vss 2f
+cw_scgate scgate vss 3f
+cw_scdiode scdiode vss 10f
 .ends bias
