@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Prints the analysis time that ngspice's rusage reported in a deck's log."""
 
 import os
 import re

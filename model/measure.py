@@ -266,6 +266,233 @@ def settling_time(times, errors, tolerance):
     return float(times[last] + fraction * (times[last + 1] - times[last]))
 
 
+def worse_lock(*states):
+    """Lock figure of the loop, 1 only when every cell reads 1."""
+    if not states:
+        raise MeasureError("no lock state given")
+    for state in states:
+        if isinstance(state, bool) or state not in (0, 1):
+            raise MeasureError(f"lock state must be 0 or 1, got {state!r}")
+    return int(min(states))
+
+
+def mean_after(times, values, start):
+    times = _increasing("times", times)
+    values = _vector("values", values)
+    if times.size != values.size:
+        raise MeasureError(f"{times.size} times but {values.size} values")
+    start = _number("start", start)
+    tail = times >= start
+    if np.count_nonzero(tail) < 2:
+        raise MeasureError(f"fewer than 2 samples after {start:g}")
+    return float(np.mean(values[tail]))
+
+
+def pair_by_time(times, reference_times, tolerance):
+    """Index into reference_times of the nearest edge to each of times, within tolerance."""
+    times = _increasing("times", times)
+    reference = _increasing("reference_times", reference_times)
+    tolerance = _positive("tolerance", tolerance)
+    after = np.clip(np.searchsorted(reference, times), 0, reference.size - 1)
+    before = np.clip(after - 1, 0, reference.size - 1)
+    nearest = np.where(np.abs(reference[before] - times) <= np.abs(reference[after] - times), before, after)
+    distance = np.abs(reference[nearest] - times)
+    if np.any(distance > tolerance):
+        first = times[np.argmax(distance > tolerance)]
+        raise MeasureError(f"no reference edge within {tolerance:g} of {first:g}")
+    return nearest
+
+
+def model_error_pct(times, errors, model_times, model_errors, span, tolerance):
+    """Largest model minus transistor phase error over span from the first edge, in % of the first error.
+
+    Each transistor sample is compared with the model sample of the nearest
+    reference edge in time, which must lie within tolerance.
+    """
+    times = _increasing("times", times, 2)
+    errors = _vector("errors", errors, 2)
+    model_times = _increasing("model_times", model_times, 2)
+    model_errors = _vector("model_errors", model_errors, 2)
+    if times.size != errors.size or model_times.size != model_errors.size:
+        raise MeasureError("times and errors differ in length")
+    span = _positive("span", span)
+    if times[-1] - times[0] < span:
+        raise MeasureError(f"the transistor run covers {times[-1] - times[0]:g}, less than the span {span:g}")
+    if abs(errors[0]) == 0:
+        raise MeasureError("the first phase error is zero")
+
+    compare = times - times[0] <= span
+    nearest = pair_by_time(times[compare], model_times, tolerance)
+    difference = np.abs(model_errors[nearest] - errors[compare])
+    return float(np.max(difference) / abs(errors[0]) * 100)
+
+
+def pump_currents(i_idle, i_up, i_dn):
+    """UP and DN currents from a source holding cp, both positive when correct.
+
+    i_* are ngspice's i() of that source, the current from cp into its
+    positive node, so UP current into cp reads positive.
+    """
+    i_idle, i_up, i_dn = (_number(name, value) for name, value in (("i_idle", i_idle), ("i_up", i_up), ("i_dn", i_dn)))
+    up = i_up - i_idle
+    dn = i_idle - i_dn
+    if up <= 0:
+        raise MeasureError(f"UP current {up:g} A does not flow into cp")
+    if dn <= 0:
+        raise MeasureError(f"DN current {dn:g} A does not flow out of cp")
+    return up, dn
+
+
+def supply_power(t, source_current, vdd, t0, t1):
+    """Power drawn from a source 'vdd vdd 0', given ngspice's i() of it (negative while it supplies)."""
+    t, current = _waveform(t, source_current)
+    power = average_power(t, -current, vdd, t0, t1)
+    if power <= 0:
+        raise MeasureError(f"the supply absorbs {-power:g} W instead of delivering it")
+    return power
+
+
+def source_delay(source_edges, rises, period, minimum=5):
+    """Mean time from each source edge to the first rise after it, which must come within a period."""
+    source = _increasing("source_edges", source_edges, minimum)
+    rises = _increasing("rises", rises, 0)
+    period = _positive("period", period)
+    following = np.searchsorted(rises, source, side="right")
+    if np.any(following >= rises.size):
+        raise MeasureError("a source edge has no rise after it")
+    delays = rises[following] - source
+    if np.any(delays >= period):
+        late = source[np.argmax(delays >= period)]
+        raise MeasureError(f"no rise within a period of the source edge at {late:g}")
+    return float(np.mean(delays))
+
+
+def reached_stop(t, stop):
+    """Fails when a transient table ends before its requested stop time."""
+    t = _increasing("t", t, 2)
+    stop = _positive("stop", stop)
+    if t[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"the run ended at {t[-1]:g} s before its stop time {stop:g} s")
+    return float(t[-1])
+
+
+def reset_delay(t, up, dn, level, minimum=3):
+    """Mean width of the pulses where UP and DN are both above level.
+
+    Every UP pulse must overlap a DN pulse, in either order of their rising edges.
+    """
+    up_rises, up_falls = _pulses(t, up, level, "up")
+    dn_rises, dn_falls = _pulses(t, dn, level, "dn")
+    widths = []
+    for rise, fall in zip(up_rises, up_falls):
+        start = np.maximum(rise, dn_rises)
+        end = np.minimum(fall, dn_falls)
+        overlap = end - start
+        if not np.any(overlap > 0):
+            raise MeasureError(f"the UP pulse at {rise:g} has no DN pulse with it")
+        widths.append(float(np.max(overlap)))
+    if len(widths) < minimum:
+        raise MeasureError(f"{len(widths)} overlap pulses, at least {minimum} needed")
+    return float(np.mean(widths))
+
+
+def input_threshold(fast_outputs, slow_outputs, fast_edge, slow_edge, vdd):
+    """Input level at which a gate switches, from its output edges under two input ramps.
+
+    Each ramp runs from 0 to vdd over its edge time, and both start at the same times, so
+    a gate that switches at level moves its output by level / vdd * (slow_edge - fast_edge).
+    """
+    fast = _increasing("fast_outputs", fast_outputs)
+    slow = _increasing("slow_outputs", slow_outputs)
+    if fast.size != slow.size:
+        raise MeasureError(f"{fast.size} output edges with fast inputs but {slow.size} with slow ones")
+    fast_edge, slow_edge = _positive("fast_edge", fast_edge), _positive("slow_edge", slow_edge)
+    if slow_edge <= fast_edge:
+        raise MeasureError(f"slow_edge {slow_edge:g} must exceed fast_edge {fast_edge:g}")
+    vdd = _positive("vdd", vdd)
+    fraction = (slow - fast) / (slow_edge - fast_edge)
+    if np.any(fraction <= 0) or np.any(fraction >= 1):
+        raise MeasureError(f"output shifts of {np.min(slow - fast):g} to {np.max(slow - fast):g} s do not fit "
+                           f"a threshold inside the ramp")
+    return float(np.mean(fraction) * vdd)
+
+
+def cycle_charge(t, current, starts, period):
+    """Mean charge of current over the whole cycles that begin at starts."""
+    t, current = _waveform(t, current)
+    starts = _increasing("starts", starts)
+    period = _positive("period", period)
+    if starts[0] < t[0] or starts[-1] + period > t[-1]:
+        raise MeasureError(f"cycles from {starts[0]:g} to {starts[-1] + period:g} s are not inside the data")
+    charges = [average_power(t, current, 1.0, start, start + period) * period for start in starts]
+    return float(np.mean(charges))
+
+
+def _pulses(t, v, level, name):
+    t, v = _waveform(t, v)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    falls = falls[falls > rises[0]] if rises.size else falls
+    count = min(rises.size, falls.size)
+    if count == 0:
+        raise MeasureError(f"{name} has no whole pulse")
+    return rises[:count], falls[:count]
+
+
+def start_frequency(rises, t0, t1, minimum=3):
+    rises = _increasing("rises", rises, 0)
+    early = rises[(rises > _number("t0", t0)) & (rises < _number("t1", t1))]
+    if early.size < minimum:
+        raise MeasureError(f"{early.size} oscillator edges between {t0:g} and {t1:g}, at least {minimum} needed")
+    return float((early.size - 1) / (early[-1] - early[0]))
+
+
+# band choice
+
+def pick_band(frequencies, target):
+    """Band whose frequency is nearest to target; of two equally near, the lower band."""
+    target = _positive("target", target)
+    if not frequencies:
+        raise MeasureError("no band frequencies")
+    checked = {}
+    for band, value in frequencies.items():
+        if isinstance(band, bool) or not isinstance(band, (int, np.integer)):
+            raise MeasureError(f"band {band!r} is not an integer")
+        checked[int(band)] = _positive(f"band {band} frequency", value)
+    return min(sorted(checked), key=lambda band: abs(checked[band] - target))
+
+
+def lock_point(vctrl, freq, target, span, minimum=3):
+    """Control voltage and gain where a band reaches target.
+
+    The points within span of the first estimate are fitted with a line,
+    and both figures come from that fit.
+    """
+    vctrl = _vector("vctrl", vctrl, 2)
+    freq = _vector("freq", freq, 2)
+    if vctrl.size != freq.size:
+        raise MeasureError(f"{vctrl.size} control voltages but {freq.size} frequencies")
+    target = _positive("target", target)
+    span = _positive("span", span)
+    order = np.argsort(vctrl)
+    vctrl, freq = vctrl[order], freq[order]
+    if np.any(np.diff(vctrl) <= 0):
+        raise MeasureError("repeated control voltage")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency does not rise with the control voltage")
+    if not freq[0] <= target <= freq[-1]:
+        raise MeasureError(
+            f"{target / 1e6:.1f} MHz is outside {freq[0] / 1e6:.1f} to {freq[-1] / 1e6:.1f} MHz "
+            f"over {vctrl[0]} to {vctrl[-1]} V")
+
+    estimate = float(np.interp(target, freq, vctrl))
+    near = np.abs(vctrl - estimate) <= span
+    if np.count_nonzero(near) < minimum:
+        raise MeasureError(f"{np.count_nonzero(near)} points within {span} V of {estimate:.3f} V, {minimum} needed")
+    slope, intercept = np.polyfit(vctrl[near], freq[near], 1)
+    return float((target - intercept) / slope), float(slope)
+
+
 # power and spectra
 
 def average_power(t, supply_current, vdd, t0, t1):
@@ -318,74 +545,6 @@ def tone_amplitude(t, v, frequency, t0, t1):
     return float(2 * abs(phasor) / points)
 
 
-# oscillator bands
-
-def band_figures(rows, v_low, v_high):
-    """Band span, overlap and gain from a (band, vctrl, freq_hz) sweep.
-
-    An overlap_pct below zero is the gap between the worst adjacent pair, as a
-    percentage of the wider span of the two.
-    """
-    v_low, v_high = _number("v_low", v_low), _number("v_high", v_high)
-    if v_low >= v_high:
-        raise MeasureError(f"v_low {v_low} must be below v_high {v_high}")
-
-    sweeps = {}
-    for row in rows:
-        try:
-            band, vctrl, freq = row
-        except (TypeError, ValueError):
-            raise MeasureError(f"row {row!r} is not (band, vctrl, freq_hz)") from None
-        number = _number("band", band)
-        if number != int(number):
-            raise MeasureError(f"band {band!r} is not an integer")
-        point = (_number("vctrl", vctrl), _number("freq_hz", freq))
-        sweeps.setdefault(int(number), []).append(point)
-    if len(sweeps) < 2:
-        raise MeasureError(f"{len(sweeps)} bands, at least 2 needed")
-    bands = sorted(sweeps)
-    if bands != list(range(bands[0], bands[-1] + 1)):
-        missing = sorted(set(range(bands[0], bands[-1] + 1)) - set(bands))
-        raise MeasureError(f"bands not contiguous, missing {missing}")
-
-    spans = {}
-    kvco = {}
-    for band in bands:
-        points = np.array(sorted(sweeps[band]))
-        vctrl, freq = points[:, 0], points[:, 1]
-        if vctrl.size < 2:
-            raise MeasureError(f"band {band}: {vctrl.size} point, at least 2 needed")
-        if np.any(np.diff(vctrl) <= 0):
-            raise MeasureError(f"band {band}: repeated vctrl")
-        if v_low < vctrl[0] or v_high > vctrl[-1]:
-            raise MeasureError(
-                f"band {band}: [{v_low}, {v_high}] V is outside the sweep [{vctrl[0]}, {vctrl[-1]}] V")
-
-        ends = np.interp([v_low, v_high], vctrl, freq)
-        spans[band] = (float(ends.min()), float(ends.max()))
-
-        inside = (vctrl >= v_low) & (vctrl <= v_high)
-        if np.count_nonzero(inside) < 2:
-            raise MeasureError(f"band {band}: fewer than 2 points inside [{v_low}, {v_high}] V for the gain")
-        kvco[band] = float(np.polyfit(vctrl[inside], freq[inside], 1)[0])
-
-    overlaps = []
-    for lower, upper in zip(bands[:-1], bands[1:]):
-        (low_a, high_a), (low_b, high_b) = spans[lower], spans[upper]
-        wider = max(high_a - low_a, high_b - low_b)
-        if wider <= 0:
-            raise MeasureError(f"bands {lower} and {upper}: zero frequency span")
-        overlaps.append((min(high_a, high_b) - max(low_a, low_b)) / wider * 100)
-
-    return {
-        "f_low_hz": spans[bands[0]][0],
-        "f_high_hz": spans[bands[-1]][1],
-        "overlap_pct": float(min(overlaps)),
-        "kvco_hz_per_v": kvco,
-        "spans": spans,
-    }
-
-
 def worst(values, key):
     """Worst of values by key: 'max', 'min', or 'absmax' (signed value of largest magnitude)."""
     if key not in ("max", "min", "absmax"):
@@ -396,3 +555,145 @@ def worst(values, key):
     if key == "min":
         return float(values.min())
     return float(values[np.argmax(np.abs(values))])
+
+
+# model parameters from block runs
+
+def band_grid(steps, bands=8):
+    """Control voltages and one row of frequencies a band from (band, vctrl, frequency) steps.
+
+    Every band must hold a frequency at every control voltage of the grid.
+    """
+    table = {}
+    for step in steps:
+        try:
+            band, vctrl, freq = step
+        except (TypeError, ValueError):
+            raise MeasureError(f"step {step!r} is not (band, vctrl, frequency)") from None
+        if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < bands:
+            raise MeasureError(f"band {band!r} is not 0 to {bands - 1}")
+        if freq is None:
+            raise MeasureError(f"band {band} at {vctrl} V has no frequency")
+        key = round(_number("vctrl", vctrl), 6)
+        if (int(band), key) in table:
+            raise MeasureError(f"band {band} at {vctrl} V appears twice")
+        table[(int(band), key)] = _positive(f"band {band} frequency", freq)
+    levels = sorted({vctrl for _, vctrl in table})
+    if len(levels) < 2:
+        raise MeasureError("the band grid needs at least two control voltages")
+    missing = [(band, vctrl) for band in range(bands) for vctrl in levels if (band, vctrl) not in table]
+    if missing:
+        raise MeasureError(f"band {missing[0][0]} has no step at {missing[0][1]} V")
+    return levels, [[table[(band, vctrl)] for vctrl in levels] for band in range(bands)]
+
+
+def ring_delays(source_rises, rises, start, end):
+    """Delay from the latest source rise before each rise within start to end, and the source period it lies in."""
+    source = _increasing("source_rises", source_rises, 2)
+    rises = _increasing("rises", rises, 0)
+    start, end = _number("start", start), _number("end", end)
+    chosen = rises[(rises >= start) & (rises <= end)]
+    before = np.searchsorted(source, chosen, side="left") - 1
+    if np.any(before < 0) or np.any(before + 1 >= source.size):
+        raise MeasureError("a rise lies outside the source rises")
+    return chosen - source[before], source[before + 1] - source[before]
+
+
+def wrapped_delay_fit(delays, periods, period, longest=3e-9, minimum=4):
+    """Delay a + b * T at period, from delays read modulo their own source period T.
+
+    A delay longer than a period reads short, so the line is found by trying every a up to
+    longest and b from 0 to 1 against every reading; periods that differ enough pin it down.
+    """
+    delays = _vector("delays", delays, minimum)
+    periods = _vector("periods", periods, minimum)
+    if delays.size != periods.size:
+        raise MeasureError(f"{delays.size} delays but {periods.size} periods")
+    if np.any(periods <= 0) or np.any(delays < 0) or np.any(delays >= periods * (1 + 1e-9)):
+        raise MeasureError("every delay must lie within its own positive period")
+    period = _positive("period", period)
+    if periods.max() < 1.15 * periods.min():
+        raise MeasureError("the periods differ by less than 15 %, too little to unwrap a delay")
+    offsets = np.arange(0, _positive("longest", longest), 2e-12)
+    slopes = np.arange(0, 1, 0.005)
+    best = (np.inf, 0.0, 0.0)
+    for slope in slopes:
+        guess = offsets[:, None] + slope * periods[None, :]
+        miss = np.mod(guess - delays[None, :] + periods / 2, periods) - periods / 2
+        cost = np.mean(miss ** 2, axis=1)
+        index = int(np.argmin(cost))
+        if cost[index] < best[0]:
+            best = (cost[index], offsets[index], slope)
+    _, offset, slope = best
+    unwrapped = delays + np.round((offset + slope * periods - delays) / periods) * periods
+    if np.ptp(periods) > 0:
+        slope, offset = np.polyfit(periods, unwrapped, 1)
+    residual = unwrapped - (offset + slope * periods)
+    if np.max(np.abs(residual)) > 0.1 * periods.min():
+        raise MeasureError(f"the delays leave {np.max(np.abs(residual)):.3g} s off a line in the period")
+    return float(offset + slope * period)
+
+
+def first_order_tau(t, v, start, final, period, settled=0.01, least=0.05):
+    """Time constant t(99 %) / ln(100) of v approaching final from its value at start.
+
+    v is averaged over each period from start. When no average stays within 1 % of the step,
+    the last one gives the time constant of a first-order approach through it.
+    """
+    t, v = _waveform(t, v)
+    start = _number("start", start)
+    final = _number("final", final)
+    period = _positive("period", period)
+    count = int((t[-1] - start) / period + 1e-9)
+    if start < t[0] or count < 2:
+        raise MeasureError(f"fewer than two periods of {period:g} after {start:g}")
+    # a reference-cycle mean before start, where there is one, so the ripple does not set the step
+    if start - period >= t[0]:
+        initial = float(np.mean(np.interp(np.linspace(start - period, start, 33), t, v)))
+    else:
+        initial = float(np.interp(start, t, v))
+    step = final - initial
+    if abs(step) <= 1e-12 * max(abs(final), abs(initial), 1e-30):
+        raise MeasureError("the waveform does not move towards its final value")
+    grid = start + np.arange(count + 1) * period
+    remaining = []
+    for begin, stop in zip(grid[:-1], grid[1:]):
+        points = np.linspace(begin, stop, 33)
+        remaining.append((final - float(np.mean(np.interp(points, t, v)))) / step)
+    remaining = np.array(remaining)
+    middles = grid[:-1] + period / 2 - start
+    # the first average within 1 %, so a small overshoot past the final value still counts
+    inside = np.flatnonzero(remaining <= settled)
+    if inside.size:
+        return float(middles[inside[0]] / math.log(1 / settled))
+    last = remaining[-1]
+    if not 0 < last <= 1 - least:
+        raise MeasureError(f"the waveform has covered {100 * (1 - last):.3g} % of its step, too little to fit")
+    return float(middles[-1] / math.log(1 / last))
+
+
+def level_at(levels, values, target):
+    """The level at which values, a monotonic function of levels, reaches target."""
+    levels = _vector("levels", levels, 2)
+    values = _vector("values", values, 2)
+    if levels.size != values.size:
+        raise MeasureError(f"{levels.size} levels but {values.size} values")
+    target = _number("target", target)
+    order = np.argsort(values)
+    if not values.min() <= target <= values.max():
+        raise MeasureError(f"{target:g} lies outside the values {values.min():g} to {values.max():g}")
+    return float(np.interp(target, values[order], levels[order]))
+
+
+def driven_tau(gate_tau, gate_start, gate_final, gate_settled, settled=0.01):
+    """Time constant t(99 %) / ln(100) of an output driven by a first-order gate.
+
+    The output is within 1 % of its final value once the gate has come from gate_start to
+    gate_settled on its way to gate_final.
+    """
+    gate_tau = _positive("gate_tau", gate_tau)
+    start, final, level = (_number(name, value) for name, value in
+                           (("gate_start", gate_start), ("gate_final", gate_final), ("gate_settled", gate_settled)))
+    if not 0 < (level - final) / (start - final) < 1:
+        raise MeasureError(f"the settled gate level {level:g} is not between {start:g} and {final:g}")
+    return float(gate_tau * math.log((start - final) / (level - final)) / math.log(1 / settled))

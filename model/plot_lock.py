@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Lock transient plot from a loop run folder."""
 
 import sys
 from pathlib import Path

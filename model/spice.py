@@ -1,5 +1,3 @@
-"""ngspice runs for the command benches: decks built on signoff's header and netlist."""
-
 import os
 import re
 import resource
@@ -26,6 +24,10 @@ class Bench:
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
 
+        # the top level is copied once, so that an edit to it cannot reach the later decks of a run
+        self.top = self.folder / "bazlo.spice"
+        self.top.write_text((ROOT / "cells" / "bazlo.spice").read_text())
+
     @classmethod
     def from_environment(cls):
         try:
@@ -39,11 +41,11 @@ class Bench:
     def figure(self, name, value):
         print(f"{name} = {float(value):.6g}", flush=True)
 
-    def run(self, name, body, commands, timed=False):
-        """Runs one deck; returns its echoed figures, or its CPU seconds when timed."""
+    def run(self, name, body, commands):
+        """Runs one deck and returns its echoed figures."""
         deck = self.path(f"{name}.sp")
         deck.write_text(
-            f"bazlo {name}\n.include {self.header}\n.include {self.netlist}\n.include {ROOT / 'cells' / 'bazlo.spice'}\n"
+            f"bazlo {name}\n.include {self.header}\n.include {self.netlist}\n.include {self.top}\n"
             f"{body}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + "\n".join(commands) + "\nquit\n.endc\n.end\n"
         )
@@ -58,8 +60,6 @@ class Bench:
         if result.returncode != 0 or bad:
             raise SimulationError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
         print(f"{name}_cpu_s = {cpu:.3g}", flush=True)
-        if timed:
-            return cpu
         figures = {}
         for line in log.splitlines():
             match = FIGURE.match(line)

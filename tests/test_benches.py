@@ -1,88 +1,16 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from spice import Bench, SimulationError, control_inputs
-
-
-def osc_figures(folder, vdd=1.8):
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "osc_figures.py")], capture_output=True,
-                            text=True, env={**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd)})
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
-
-
-def planned_frequency(band, vctrl):
-    # centres 1240 MHz / (1 + 0.115 (7 - band)), +-9 % over 0.5 to 1.2 V
-    return 1240e6 / (1 + 0.115 * (7 - band)) * (1 + 0.18 * (vctrl - 0.85) / 0.7)
-
-
-def stepped_run(folder, frequency=planned_frequency, swap=None, vdd=1.8):
-    """A clean sine clock that follows the osc deck's schedule, as the deck would record it."""
-    import numpy as np
-
-    sys.path.insert(0, str(ROOT / "benches"))
-    import osc_schedule
-
-    t = np.arange(0, osc_schedule.STOP, 10e-12)
-    phase = np.zeros_like(t)
-    columns = {name: np.zeros_like(t) for name in ("v(vctrl)", "v(b0)", "v(b1)", "v(b2)", "i(vosc)")}
-    cases = list(osc_schedule.CASES)
-    if swap:
-        cases[swap[0]], cases[swap[1]] = cases[swap[1]], cases[swap[0]]
-    rate = np.zeros_like(t)
-    for k, (band, vctrl) in enumerate(cases):
-        start = osc_schedule.LEAD + k * osc_schedule.SEGMENT if k else 0.0
-        here = t >= start
-        rate[here] = frequency(band, vctrl)
-        columns["v(vctrl)"][here] = vctrl
-        for bit in range(3):
-            columns[f"v(b{bit})"][here] = vdd * (band >> bit & 1)
-        columns["i(vosc)"][here] = 1e-3 * frequency(band, vctrl) / 1e9
-    phase = np.cumsum(rate) * 10e-12
-    table = {"time": t, "v(clk_p)": vdd / 2 * (1 + np.sin(2 * np.pi * phase)), **columns}
-    lines = [" ".join(table)]
-    lines += [" ".join(f"{table[name][i]:.9e}" for name in table) for i in range(len(t))]
-    (folder / "osc.txt").write_text("\n".join(lines) + "\n")
-    (folder / "run.log").write_text("Total analysis time (seconds) = 151.5\n")
-
-
-def test_band_figures_of_a_planned_band_set(tmp_path):
-    stepped_run(tmp_path)
-    code, figures = osc_figures(tmp_path)
-    assert code == 0
-    assert figures["f_b0_v500_mhz"] == pytest.approx(planned_frequency(0, 0.5) / 1e6, rel=1e-4)
-    assert figures["f_b7_v1200_mhz"] == pytest.approx(planned_frequency(7, 1.2) / 1e6, rel=1e-4)
-    # judged over 0.57 to 1.13 V
-    assert figures["f_low_mhz"] == pytest.approx(planned_frequency(0, 0.57) / 1e6, rel=1e-4)
-    assert figures["f_high_mhz"] == pytest.approx(planned_frequency(7, 1.13) / 1e6, rel=1e-4)
-    assert figures["overlap_pct"] == pytest.approx(23.2187, abs=0.02)
-    assert figures["overlap_window_pct"] > figures["overlap_pct"]
-    assert figures["kvco_b7_mhz_per_v"] == pytest.approx(318.857, rel=1e-3)
-    assert figures["band_near_1g"] == 5
-    assert figures["power_osc_mw"] == pytest.approx(1.8 * planned_frequency(5, 0.85) / 1e9, rel=1e-3)
-    assert figures["cpu_s"] == pytest.approx(151.5)
-
-
-def test_band_figures_fail_without_a_run(tmp_path):
-    code, figures = osc_figures(tmp_path)
-    assert code != 0
-    assert figures == {}
-
-
-def test_band_figures_refuse_a_run_off_its_schedule(tmp_path):
-    stepped_run(tmp_path, swap=(3, 9))
-    code, _ = osc_figures(tmp_path)
-    assert code != 0
+import loop  # noqa: E402
+import measure  # noqa: E402
+from spice import Bench, SimulationError, control_inputs  # noqa: E402
 
 
 def test_control_inputs_encode_ratio_and_band():
@@ -122,3 +50,207 @@ def test_a_bench_needs_its_netlist(tmp_path):
     (tmp_path / "header.spice").write_text("")
     with pytest.raises(SimulationError):
         Bench(tmp_path, tmp_path / "header.spice", tmp_path / "missing.spice")
+
+
+# loop bench
+
+def test_bias_terminates_only_the_outputs_left_open():
+    lines = loop.bias(["ip_a", "in_a", "in_buf"]).splitlines()
+    assert lines[0].startswith("xbias ")
+    ends = {line.split()[1] for line in lines[1:]}
+    assert ends == {"ioff", "ip_b", "in_b", "in_mon"}
+    assert "xterm_ip_b ip_b ip_b vdd vdd sky130_fd_pr__pfet_01v8" in loop.bias([])
+    with pytest.raises(SimulationError):
+        loop.bias(["ip_c"])
+
+
+def test_every_deck_terminates_every_bias_output():
+    for deck in (loop.bias_deck(), loop.settle_deck(), loop.pump_deck(0.85), loop.filter_deck(0.85), loop.detector_deck(0.85, 100e-12)):
+        nodes = {word for line in deck.splitlines() if line and not line.startswith((".", "*", "xbias"))
+                 for word in line.split()[1:]}
+        for output in loop.BIAS_TERMINATIONS:
+            assert output in nodes, output
+
+
+def test_settled_state_is_carried(tmp_path):
+    path = tmp_path / "settled.ic"
+    path.write_text(".ic v(vmid) = 0.9\n.ic v(xbias.filtered) = 1.0934\n.ic v(xdcc.vtrim) = 0.99\n.ic v(cp) = 0.5\n")
+    state = loop.carried_state(path)
+    assert state == {"xbias.filtered": 1.0934, "xdcc.vtrim": 0.99}
+    assert loop.initial_conditions({"xbias.filtered": 1.0934}, prefix="xpll.") == ".ic v(xpll.xbias.filtered)=1.0934"
+    path.write_text(".ic v(xdcc.vtrim) = 0.99\n")
+    with pytest.raises(SimulationError, match="xbias"):
+        loop.carried_state(path)
+    path.write_text(".ic v(xbias.filtered) = garbage\n.ic v(xdcc.vtrim) = 0.99\n")
+    with pytest.raises(SimulationError):
+        loop.carried_state(path)
+
+
+def band_frequency(band, vctrl):
+    return 1240e6 / (1 + 0.115 * (7 - band)) * (1 + 0.3 * (vctrl - 0.85))
+
+
+WINDOW = {"vmid": 0.85, "trip_low": 0.54, "trip_high": 1.17}
+GRID = [0.56, 0.7, 0.85, 1.0, 1.15]
+
+
+def test_lock_band_from_the_band_table():
+    band, vctrl, kvco = loop.lock_band(GRID, [[band_frequency(b, v) for v in GRID] for b in range(8)], WINDOW)
+    centre = band_frequency(5, 0.85)
+    assert band == 5
+    assert vctrl == pytest.approx(0.85 + (1e9 / centre - 1) / 0.3, abs=1e-4)
+    assert kvco == pytest.approx(0.3 * centre, rel=1e-4)
+
+
+def test_lock_band_needs_a_vmid_column_and_a_reachable_band():
+    table = [[band_frequency(b, v) for v in GRID] for b in range(8)]
+    with pytest.raises(SimulationError, match="vmid"):
+        loop.lock_band(GRID, table, dict(WINDOW, vmid=0.86))
+    with pytest.raises(SimulationError, match="does not reach"):
+        loop.lock_band(GRID, [[f / 2 for f in row] for row in table], WINDOW)
+
+
+def ring_run(offset, slope, band_periods, vdd=1.8, step=5e-12, per_band=5):
+    """o1 and fb_p of a stepped run with five steps a band, fb_p offset + slope * period after every 14th o1 rise."""
+    periods = [value for value in band_periods for _ in range(per_band)]
+    starts = [loop.osc_schedule.segment(k)[0] for k in range(len(periods))]
+    t = np.arange(0, loop.osc_schedule.stop(len(periods)), step)
+    period = np.array(periods)[np.clip(np.searchsorted(starts, t, "right") - 1, 0, None)]
+    phase = np.cumsum(step / period)
+    o1 = vdd / 2 * (1 - np.cos(2 * np.pi * (phase + 0.25)))
+    rises = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    fb = np.zeros(t.size)
+    for edge in rises[::14]:
+        local = period[np.searchsorted(t, edge)]
+        fb[(t >= edge + offset + slope * local) & (t < edge + offset + slope * local + 5e-9)] = vdd
+    steps = [{"band": k // per_band, "frequency": 1 / value} for k, value in enumerate(periods)]
+    return {"time": t, "v(o1)": o1, "v(fb_p)": fb}, steps
+
+
+PERIODS = [1.4e-9, 1.3e-9, 1.2e-9, 1.1e-9, 1.0e-9, 0.9e-9, 0.8e-9, 0.7e-9]
+
+
+@pytest.mark.parametrize("offset, slope", [(0.4e-9, 0.6), (1.0e-9, 0.0), (0.2e-9, 0.3)])
+def test_divider_delay_longer_than_a_ring_period(offset, slope):
+    table, steps = ring_run(offset, slope, PERIODS)
+    assert loop.divider_delay(table, steps, 1.8) == pytest.approx(offset + slope * 1e-9, abs=10e-12)
+
+
+def test_divider_delay_needs_feedback_edges():
+    table, steps = ring_run(0.4e-9, 0.6, PERIODS)
+    table["v(fb_p)"] = np.zeros(table["time"].size)
+    with pytest.raises(measure.MeasureError):
+        loop.divider_delay(table, steps, 1.8)
+
+
+MODEL = {"band_vctrl": GRID, "band_freq": [[band_frequency(b, v) for v in GRID] for b in range(8)],
+         "icp_up": 32e-6, "icp_dn": 32e-6, "reset_delay": 240e-12, "divider_delay": 1e-9, "corrector_delay": 2.8e-9,
+         "r1": 1e4, "c1": 3e-11, "c2": 2e-12, "r3": 1e4, "c3": 4e-13, "tau_bias": 15e-6, "tau_settle": 0.2e-6,
+         "vmid": 0.85, "vctrl_low": 0.54, "vctrl_high": 1.17, "f_ref": 62.5e6}
+BLOCKS = {"ratio": 16, "f_band": [1e9] * 8, "band": 5, "v_start": 0.85, "kvco": 300e6, "icp_up": 32e-6,
+          "icp_dn": 32e-6, "r1": 1e4, "c1": 3e-11, "c2": 2e-12, "r3": 1e4, "c3": 4e-13, "dcc_delay": 3.2e-9,
+          "dcc_state": {"vtrim": 0.9}, "reset_delay": 374e-12, "ref_threshold": None, "fb_threshold": None,
+          "zero_error_charge": -5.7e-15, "ioff": 125e-6, "bias_state": {"xbias.filtered": 1.1}, "model": MODEL}
+
+
+def model_mode(monkeypatch, tmp_path, lock_time):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(loop.Bench, "from_environment", classmethod(lambda cls: bench(tmp_path)))
+    monkeypatch.setattr(loop, "measure_blocks", lambda *_, **__: BLOCKS)
+    monkeypatch.setattr(loop, "transistor_loop", lambda *_: pytest.fail("the model mode ran the transistor loop"))
+    monkeypatch.setattr(loop.behavioural, "lock_time", lock_time)
+
+
+def test_model_mode_prints_the_model_figures(monkeypatch, capsys, tmp_path):
+    runs = [{"ratio": ratio, "lock_us": lock, "band": 5, "vctrl": 0.9} for ratio, lock in ((12, 6.2), (14, 6.9), (16, 6.5))]
+    model_mode(monkeypatch, tmp_path, lambda *_: {"lock_us": 6.9, "runs": runs, "cpu_s": 20.0})
+    loop.main(["--model"])
+    printed = capsys.readouterr().out
+    sweep = loop.behavioural.loop_sweep(MODEL)
+    assert f"bw_min_mhz = {sweep['bw_min_mhz']:.6g}" in printed
+    assert f"pm_min_deg = {sweep['pm_min_deg']:.6g}" in printed
+    assert "lock_us = 6.9" in printed
+    assert "reset_delay_ps = 374" in printed
+    assert "divider_delay_ns = 1" in printed
+    assert "cpu_s = " in printed
+
+
+def test_model_mode_prints_bandwidth_when_a_cold_start_fails(monkeypatch, capsys, tmp_path):
+    def refuse(*_):
+        raise loop.ModelError("ratio 12: no lock within 14.0 us (band 2, cal_fail 1)")
+    model_mode(monkeypatch, tmp_path, refuse)
+    with pytest.raises(loop.ModelError, match="cold start: ratio 12"):
+        loop.main(["--model"])
+    printed = capsys.readouterr().out
+    assert "bw_min_mhz = " in printed and "pm_min_deg = " in printed
+    assert "lock_us" not in printed
+    assert "cpu_s = " in printed
+
+
+def test_model_mode_refuses_a_parameter_set_with_a_key_missing(monkeypatch, tmp_path):
+    model_mode(monkeypatch, tmp_path, lambda *_: pytest.fail("cold start with a key missing"))
+    monkeypatch.setitem(BLOCKS, "model", {key: value for key, value in MODEL.items() if key != "divider_delay"})
+    with pytest.raises(loop.ModelError, match="divider_delay"):
+        loop.main(["--model"])
+
+
+def test_model_comparison_starts_at_the_run_own_first_feedback_edge(monkeypatch, capsys, tmp_path):
+    period = 1 / loop.F_REF
+    ref_p = 3e-9 + np.arange(140) * period
+    fb_p = np.concatenate([[5e-9], ref_p[1:] + 1e-9 * np.exp(-np.arange(1, 140) / 30)])
+    edges = {"xpll.ref_p": ref_p, "xpll.ref_n": ref_p + period / 2, "xpll.fb_p": fb_p, "xpll.fb_n": fb_p + period / 2}
+    cell_a = measure.phase_error(ref_p, fb_p[1:])
+    cell_b = measure.phase_error(ref_p + period / 2, fb_p[1:] + period / 2)
+    seen = {}
+
+    def phase_step(values, band, vctrl, reference, first_fb_phase, t_end, folder, ratio, f_start):
+        seen.update(band=band, vctrl=vctrl, reference=reference, phase=first_fb_phase, ratio=ratio)
+        origin = loop.RELEASE + 1e-9 - loop.MODEL_LEAD
+        # cell a 20 ps late of the transistors throughout, cell b exact
+        return {"a": (cell_a[0] - origin, cell_a[1] + 20e-12), "b": (cell_b[0] - origin, cell_b[1])}, 1.5
+
+    monkeypatch.setattr(loop.behavioural, "phase_step", phase_step)
+    bench_ = bench(tmp_path)
+    edges["xpll.fb_p"] = np.concatenate([[loop.RELEASE + 1e-9], fb_p[1:]])
+    loop.compare_model(bench_, {"model": MODEL, "band": 5, "v_start": 0.9}, edges, cell_a, cell_b, 1e9)
+    printed = capsys.readouterr().out
+    first = abs(cell_a[1][0])
+    assert f"model_err_a_pct = {20e-12 / first * 100:.6g}" in printed
+    assert "model_err_b_pct = 0" in printed
+    assert f"model_err_pct = {20e-12 / first * 100:.6g}" in printed
+    assert seen["band"] == 5 and seen["ratio"] == 16 and seen["phase"] == pytest.approx(2.0)
+    origin = loop.RELEASE + 1e-9 - loop.MODEL_LEAD
+    assert seen["reference"]["a"][0] == pytest.approx(ref_p[ref_p - origin > 0.6e-9][0] - origin)
+    assert seen["reference"]["b"][0] == pytest.approx(ref_p[0] + period / 2 - origin)
+    assert bench_.cpu == 1.5
+
+
+def test_model_comparison_needs_a_feedback_edge_after_release():
+    with pytest.raises(SimulationError, match="no fb_p edge"):
+        loop.model_origin({"xpll.fb_p": np.array([1e-9, 2e-9])})
+
+
+@pytest.mark.parametrize("delay, edge", [(0.6e-9, 48.6e-9), (5e-9, 37e-9), (2.9e-9, 50.9e-9), (3.1e-9, 35.1e-9)])
+def test_register_writes_start_on_the_third_ref_clk_edge_after_reset(delay, edge):
+    assert loop.first_write_edge(delay, 3e-9) == pytest.approx(edge)
+
+
+def logic_table(release, enable, locked, vdd=1.8, stop=2e-6):
+    t = np.arange(0, stop, 0.1e-9)
+    return {"time": t, "v(div_rst)": np.where(t < release, vdd, 0.0), "v(enable)": np.where(t < enable, 0.0, vdd),
+            "v(hold)": np.where(t < release, vdd, 0.0), "v(locked)": np.where(t < 1.5e-6, 0.0, vdd * locked)}
+
+
+@pytest.mark.parametrize("locked", [0, 1])
+def test_logic_release_and_locked(locked):
+    release, enabled, seen = loop.logic_release(logic_table(120e-9, 66e-9, locked), 1.8)
+    assert release == pytest.approx(120e-9, abs=0.1e-9)
+    assert enabled == pytest.approx(66e-9, abs=0.1e-9)
+    assert seen == locked
+
+
+def test_logic_that_never_releases_the_divider_fails():
+    with pytest.raises(SimulationError, match="never"):
+        loop.logic_release(logic_table(3e-6, 66e-9, 1), 1.8)
+    with pytest.raises(SimulationError, match="never"):
+        loop.logic_release(logic_table(120e-9, 150e-9, 1), 1.8)

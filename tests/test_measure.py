@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -9,18 +10,37 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.measure import (  # noqa: E402
     MeasureError,
     average_power,
-    band_figures,
+    band_grid,
+    driven_tau,
+    first_order_tau,
     crossings,
+    cycle_charge,
     duty,
     duty_error_pct,
     edge_spacing,
     frequency,
+    input_threshold,
+    level_at,
+    lock_point,
     lock_status,
+    mean_after,
+    model_error_pct,
+    pair_by_time,
     periods_per_reference,
     phase_error,
+    pick_band,
+    pump_currents,
+    reached_stop,
     read_table,
+    reset_delay,
+    ring_delays,
+    wrapped_delay_fit,
     settling_time,
+    source_delay,
+    start_frequency,
+    supply_power,
     tone_amplitude,
+    worse_lock,
     worst,
     write_table,
 )
@@ -258,6 +278,262 @@ def test_never_settles():
         settling_time(times, np.r_[np.zeros(9), 1.0], 0.5)
 
 
+def test_lock_status_leading():
+    ref = np.arange(12) * REF_PERIOD
+    osc = oscillator_rises(ref, 16)
+    assert lock_status(ref, ref - 45e-12, osc, 16, 0.0, 50e-12) == 1
+    assert lock_status(ref, ref - 55e-12, osc, 16, 0.0, 50e-12) == 0
+    assert lock_status(ref, ref + 55e-12, osc, 16, 0.0, 50e-12) == 0
+
+
+def test_phase_error_leading_and_lagging_cells():
+    ref_p = np.arange(20) * REF_PERIOD
+    ref_n = ref_p + REF_PERIOD / 2
+    _, lead = phase_error(ref_p, ref_p - 25e-12)
+    _, lag = phase_error(ref_n, ref_n + 38e-12)
+    assert np.mean(lead) == pytest.approx(-25e-12, rel=1e-6)
+    assert np.mean(lag) == pytest.approx(38e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("states, expected", [((1, 1), 1), ((1, 0), 0), ((0, 1), 0), ((0, 0), 0)])
+def test_worse_lock(states, expected):
+    assert worse_lock(*states) == expected
+
+
+@pytest.mark.parametrize("states", [(), (1, 2), (1, 0.5), (1, float("nan")), (1, None), (True, 1)])
+def test_worse_lock_rejects(states):
+    with pytest.raises(MeasureError):
+        worse_lock(*states)
+
+
+def test_mean_after():
+    times = np.arange(10.0)
+    assert mean_after(times, -25e-12 + 0 * times, 5.0) == pytest.approx(-25e-12)
+    assert mean_after(times, times, 7.0) == pytest.approx(8.0)
+    with pytest.raises(MeasureError):
+        mean_after(times, times, 9.5)
+    with pytest.raises(MeasureError):
+        mean_after(times, times[:-1], 5.0)
+
+
+def test_pair_by_time():
+    reference = np.array([0.0, 16e-9, 32e-9, 48e-9])
+    np.testing.assert_array_equal(pair_by_time([15.9e-9, 32.2e-9], reference, 0.5e-9), [1, 2])
+    with pytest.raises(MeasureError, match="no reference edge"):
+        pair_by_time([24e-9], reference, 0.5e-9)
+
+
+def step_response(times, first, tau):
+    return first * np.exp(-(times - times[0]) / tau) * np.cos(2 * np.pi * (times - times[0]) / 1e-6)
+
+
+@pytest.mark.parametrize("first", [1e-9, -1e-9])
+def test_model_error_pct(first):
+    times = 5e-9 + np.arange(150) * REF_PERIOD
+    errors = step_response(times, first, 0.4e-6)
+    model = errors + 0.1 * first * (np.arange(150) == 30)
+    # the model starts one edge earlier and its times carry rounding, so index pairing would be wrong
+    model_times = np.concatenate(([times[0] - REF_PERIOD], times + 1e-15))
+    model_errors = np.concatenate(([first * 3], model))
+    assert model_error_pct(times, errors, model_times, model_errors, 2e-6, 1e-9) == pytest.approx(10.0, rel=1e-6)
+    # past the span the difference is not counted
+    late = errors + 0.5 * first * (np.arange(150) == 140)
+    assert model_error_pct(times, errors, times, late, 2e-6, 1e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_error_pct_rejects():
+    times = np.arange(150) * REF_PERIOD
+    errors = step_response(times, 1e-9, 0.4e-6)
+    with pytest.raises(MeasureError, match="no reference edge"):
+        model_error_pct(times, errors, np.delete(times, 40), np.delete(errors, 40), 2e-6, 1e-9)
+    with pytest.raises(MeasureError, match="span"):
+        model_error_pct(times[:100], errors[:100], times, errors, 2e-6, 1e-9)
+    with pytest.raises(MeasureError, match="zero"):
+        model_error_pct(times, errors * 0, times, errors, 2e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        model_error_pct(times, errors[:-1], times, errors, 2e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        model_error_pct(times, np.r_[errors[:-1], np.nan], times, errors, 2e-6, 1e-9)
+
+
+def test_pump_currents():
+    up, dn = pump_currents(0.2e-6, 32.2e-6, -30.8e-6)
+    assert up == pytest.approx(32e-6)
+    assert dn == pytest.approx(31e-6)
+    with pytest.raises(MeasureError, match="UP"):
+        pump_currents(0.2e-6, -32e-6, -31e-6)
+    with pytest.raises(MeasureError, match="DN"):
+        pump_currents(0.2e-6, 32e-6, 31e-6)
+    with pytest.raises(MeasureError):
+        pump_currents(0.2e-6, "garbage", -31e-6)
+
+
+def test_supply_power():
+    t = irregular_grid(100e-9, 20e-12, seed=7)
+    source = -1.5e-3 - 0.2e-3 * np.sin(2 * np.pi * 1e9 * t)
+    assert supply_power(t, source, 1.8, 10e-9, 90e-9) == pytest.approx(2.7e-3, rel=1e-3)
+    with pytest.raises(MeasureError, match="absorbs"):
+        supply_power(t, -source, 1.8, 10e-9, 90e-9)
+    with pytest.raises(MeasureError):
+        supply_power(t, source[:-1], 1.8, 10e-9, 90e-9)
+
+
+def test_source_delay():
+    pulses = 1e-9 + np.arange(10) * REF_PERIOD
+    ref_p = np.sort(np.concatenate((pulses + 3.2e-9, pulses + 3.2e-9 + REF_PERIOD / 2)))
+    assert source_delay(pulses, ref_p, REF_PERIOD) == pytest.approx(3.2e-9, rel=1e-9)
+    assert source_delay(pulses[:-1], ref_p - 5e-9, REF_PERIOD) == pytest.approx(3.2e-9 - 5e-9 + REF_PERIOD / 2)
+    with pytest.raises(MeasureError, match="no rise after"):
+        source_delay(pulses, ref_p[:-2], REF_PERIOD)
+    with pytest.raises(MeasureError, match="within a period"):
+        source_delay(pulses, np.delete(ref_p, [8, 9]), REF_PERIOD)
+    with pytest.raises(MeasureError):
+        source_delay(pulses[:3], ref_p, REF_PERIOD)
+
+
+def test_reached_stop():
+    t = np.linspace(0, 2.5e-6, 1001)
+    assert reached_stop(t, 2.5e-6) == pytest.approx(2.5e-6)
+    with pytest.raises(MeasureError, match="before its stop"):
+        reached_stop(t[:-1], 2.5e-6)
+    with pytest.raises(MeasureError):
+        reached_stop(t[:1], 2.5e-6)
+    with pytest.raises(MeasureError):
+        reached_stop(t, float("nan"))
+
+
+def detector_outputs(t, first, second, width):
+    # first output rises at each edge, the second 'second' later, and both fall 'width' after the second
+    phase = np.mod(t, REF_PERIOD)
+    start = 2e-9
+    first_high = (phase > start + first) & (phase < start + second + width)
+    second_high = (phase > start + second) & (phase < start + second + width)
+    return 1.8 * first_high, 1.8 * second_high
+
+
+@pytest.mark.parametrize("order", ["up first", "dn first"])
+def test_reset_delay(order):
+    t = np.arange(0, 5 * REF_PERIOD, 2e-12)
+    early, late = detector_outputs(t, 0.0, 60e-12, 374e-12)
+    up, dn = (early, late) if order == "up first" else (late, early)
+    assert reset_delay(t, up, dn, 0.9) == pytest.approx(374e-12, abs=4e-12)
+
+
+def test_reset_delay_rejects():
+    t = np.arange(0, 5 * REF_PERIOD, 2e-12)
+    up, dn = detector_outputs(t, 0.0, 0.0, 374e-12)
+    with pytest.raises(MeasureError, match="no DN pulse"):
+        reset_delay(t, up, np.roll(dn, 2000), 0.9)
+    with pytest.raises(MeasureError, match="no whole pulse"):
+        reset_delay(t, up, 0 * dn, 0.9)
+    with pytest.raises(MeasureError, match="at least"):
+        reset_delay(t[t < 2 * REF_PERIOD], up[t < 2 * REF_PERIOD], dn[t < 2 * REF_PERIOD], 0.9)
+    with pytest.raises(MeasureError):
+        reset_delay(t, up[:-1], dn, 0.9)
+
+
+def gate_outputs(starts, edge, threshold, delay, vdd=1.8):
+    return starts + threshold / vdd * edge + delay
+
+
+def test_input_threshold():
+    starts = 2e-9 + np.arange(5) * REF_PERIOD
+    fast = gate_outputs(starts, 100e-12, 0.72, 85e-12)
+    slow = gate_outputs(starts, 300e-12, 0.72, 85e-12)
+    assert input_threshold(fast, slow, 100e-12, 300e-12, 1.8) == pytest.approx(0.72, abs=1e-6)
+    low = gate_outputs(starts, 300e-12, 0.5, 85e-12)
+    assert input_threshold(fast, low, 100e-12, 300e-12, 1.8) < input_threshold(fast, slow, 100e-12, 300e-12, 1.8)
+
+
+def test_input_threshold_rejects():
+    starts = 2e-9 + np.arange(5) * REF_PERIOD
+    fast = gate_outputs(starts, 100e-12, 0.72, 85e-12)
+    slow = gate_outputs(starts, 300e-12, 0.72, 85e-12)
+    with pytest.raises(MeasureError, match="do not fit"):
+        input_threshold(slow, fast, 100e-12, 300e-12, 1.8)
+    with pytest.raises(MeasureError, match="exceed"):
+        input_threshold(fast, slow, 300e-12, 100e-12, 1.8)
+    with pytest.raises(MeasureError, match="edges"):
+        input_threshold(fast, slow[:-1], 100e-12, 300e-12, 1.8)
+    with pytest.raises(MeasureError, match="do not fit"):
+        input_threshold(fast, slow + 1e-9, 100e-12, 300e-12, 1.8)
+    with pytest.raises(MeasureError):
+        input_threshold([], [], 100e-12, 300e-12, 1.8)
+
+
+def test_cycle_charge():
+    t = irregular_grid(100e-9, 5e-12, seed=9)
+    phase = np.mod(t - 2e-9, REF_PERIOD)
+    up = 32e-6 * ((phase > 0) & (phase < 400e-12))
+    dn = 31e-6 * ((phase > 50e-12) & (phase < 290e-12))
+    starts = 1e-9 + np.arange(4) * REF_PERIOD
+    expected = 32e-6 * 400e-12 - 31e-6 * 240e-12
+    assert cycle_charge(t, up - dn, starts, REF_PERIOD) == pytest.approx(expected, rel=0.01)
+    assert cycle_charge(t, dn - up, starts, REF_PERIOD) == pytest.approx(-expected, rel=0.01)
+    with pytest.raises(MeasureError, match="not inside"):
+        cycle_charge(t, up - dn, starts + 3 * REF_PERIOD, REF_PERIOD)
+    with pytest.raises(MeasureError):
+        cycle_charge(t, (up - dn)[:-1], starts, REF_PERIOD)
+
+
+def test_start_frequency():
+    rises = 1e-9 + np.arange(40) / 980e6
+    assert start_frequency(rises, 2e-9, 30e-9) == pytest.approx(980e6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        start_frequency(rises, 2e-9, 3e-9)
+
+
+# band choice
+
+@pytest.mark.parametrize("frequencies, expected", [
+    ({4: 940e6, 5: 1030e6}, 5),
+    ({4: 970e6, 5: 1060e6}, 4),
+    ({5: 1030e6, 4: 940e6}, 5),
+    ({5: 1060e6, 4: 970e6}, 4),
+    ({4: 950e6, 5: 1050e6}, 4),
+    ({5: 1050e6, 4: 950e6}, 4),
+])
+def test_pick_band(frequencies, expected):
+    assert pick_band(frequencies, 1e9) == expected
+
+
+@pytest.mark.parametrize("frequencies", [{}, {4: float("nan")}, {4: -1e9}, {"4": 1e9}, {4.0: 1e9}, {4: "garbage"}])
+def test_pick_band_rejects(frequencies):
+    with pytest.raises(MeasureError):
+        pick_band(frequencies, 1e9)
+
+
+def test_lock_point_of_a_line():
+    vctrl = np.array([0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15])
+    freq = 800e6 + 400e6 * (vctrl - 0.55)
+    v_lock, kvco = lock_point(vctrl[::-1], freq[::-1], 1e9, 0.12)
+    assert v_lock == pytest.approx(1.05, abs=1e-9)
+    assert kvco == pytest.approx(400e6, rel=1e-9)
+
+
+def test_lock_point_reads_the_local_gain():
+    # a gain falling from 400 to 100 MHz/V over the window, read at the lock point and not at 0.85 V
+    vctrl = np.linspace(0.5, 1.2, 29)
+    freq = 700e6 + 400e6 * (vctrl - 0.5) - 214.3e6 * (vctrl - 0.5) ** 2
+    v_lock, kvco = lock_point(vctrl, freq, 850e6, 0.05)
+    assert v_lock == pytest.approx(1.0197, abs=2e-3)
+    assert kvco == pytest.approx(400e6 - 2 * 214.3e6 * 0.5197, rel=0.04)
+    assert abs(kvco - (400e6 - 2 * 214.3e6 * 0.35)) > 0.1 * kvco
+
+
+@pytest.mark.parametrize("vctrl, freq, target", [
+    ([0.6, 0.8, 1.0], [800e6, 900e6, 990e6], 1e9),
+    ([0.6, 0.8, 1.0], [800e6, 900e6, 880e6], 850e6),
+    ([0.6, 0.6, 1.0], [800e6, 900e6, 990e6], 850e6),
+    ([0.6, 0.8], [800e6, 900e6, 990e6], 850e6),
+    ([0.6, 0.8, 1.0], [800e6, float("nan"), 990e6], 850e6),
+    ([0.6, 1.0], [800e6, 990e6], 850e6),
+])
+def test_lock_point_rejects(vctrl, freq, target):
+    with pytest.raises(MeasureError):
+        lock_point(vctrl, freq, target, 0.25)
+
+
 # power and spectra
 
 def test_average_power():
@@ -294,56 +570,6 @@ def test_tone_amplitude_short_window():
         tone_amplitude(t, v, 62.5e6, 0, 120e-9)
 
 
-# oscillator bands
-
-def band_rows(bases):
-    slopes = [200e6, 250e6, 300e6]
-    rows = []
-    for band, (base, slope) in enumerate(zip(bases, slopes)):
-        for vctrl in (0.4, 0.6, 0.8, 1.0, 1.2, 1.4):
-            freq = base + slope * (vctrl - 0.7)
-            if vctrl in (0.4, 1.4):
-                freq -= 30e6
-            rows.append((band, vctrl, freq))
-    return rows[::-1]
-
-
-def test_band_figures():
-    figures = band_figures(band_rows([700e6, 760e6, 840e6]), 0.7, 1.1)
-    assert figures["f_low_hz"] == pytest.approx(700e6)
-    assert figures["f_high_hz"] == pytest.approx(960e6)
-    assert figures["overlap_pct"] == pytest.approx(100 * 20 / 120)
-    assert figures["spans"][1] == pytest.approx((760e6, 860e6))
-    for band, slope in enumerate([200e6, 250e6, 300e6]):
-        assert figures["kvco_hz_per_v"][band] == pytest.approx(slope)
-
-
-def test_band_figures_gap():
-    figures = band_figures(band_rows([700e6, 760e6, 880e6]), 0.7, 1.1)
-    assert figures["overlap_pct"] == pytest.approx(-100 * 20 / 120)
-
-
-@pytest.mark.parametrize(
-    "rows, v_low, v_high",
-    [
-        ([row for row in band_rows([700e6, 760e6, 840e6]) if row[0] != 1], 0.7, 1.1),
-        ([row for row in band_rows([700e6, 760e6, 840e6]) if row[0] == 1], 0.7, 1.1),
-        (band_rows([700e6, 760e6, 840e6]), 0.3, 1.1),
-        (band_rows([700e6, 760e6, 840e6]), 0.7, 1.5),
-        (band_rows([700e6, 760e6, 840e6]), 1.1, 0.7),
-        (band_rows([700e6, 760e6, 840e6]), 0.85, 0.95),
-        ([(0, 0.5, 700e6), (0, 1.2, 800e6), (1, 0.6, 790e6)], 0.7, 1.1),
-        ([], 0.7, 1.1),
-        ([(0, 0.5), (1, 0.6, 790e6)], 0.7, 1.1),
-    ],
-    ids=["missing band", "one band", "low outside", "high outside", "reversed", "no gain points",
-         "one point", "empty", "short row"],
-)
-def test_band_figures_reject(rows, v_low, v_high):
-    with pytest.raises(MeasureError):
-        band_figures(rows, v_low, v_high)
-
-
 # worst case
 
 def test_worst():
@@ -362,3 +588,134 @@ def test_worst_reject():
         worst([], "max")
     with pytest.raises(MeasureError):
         worst([1.0, 2.0], "mean")
+
+
+# model parameters
+
+def test_band_grid_sorts_each_band_by_control_voltage():
+    steps = [(band, vctrl, 1e9 + band * 1e8 + vctrl * 1e7) for band in (1, 0) for vctrl in (0.85, 0.55, 1.15)]
+    levels, rows = band_grid(steps, bands=2)
+    assert levels == [0.55, 0.85, 1.15]
+    assert rows[0] == pytest.approx([1e9 + 5.5e6, 1e9 + 8.5e6, 1e9 + 11.5e6])
+    assert rows[1] == pytest.approx([1.1e9 + 5.5e6, 1.1e9 + 8.5e6, 1.1e9 + 11.5e6])
+
+
+@pytest.mark.parametrize("steps, match", [
+    ([(0, 0.55, 1e9), (0, 0.85, 1.1e9), (1, 0.55, 1.2e9)], "band 1 has no step at 0.85"),
+    ([(0, 0.55, 1e9), (0, 0.85, None), (1, 0.55, 1.2e9), (1, 0.85, 1.3e9)], "no frequency"),
+    ([(0, 0.55, 1e9), (0, 0.55, 1.1e9)], "twice"),
+    ([(0, 0.55, 1e9), (2, 0.55, 1.1e9)], "band 2"),
+    ([(0, 0.55)], "not \\(band"),
+    ([(0, 0.55, 1e9), (0, 0.85, -1e9), (1, 0.55, 1.2e9), (1, 0.85, 1.3e9)], "positive"),
+])
+def test_band_grid_refuses_a_hole_or_garbage(steps, match):
+    with pytest.raises(MeasureError, match=match):
+        band_grid(steps, bands=2)
+
+
+def test_ring_delays_from_the_latest_source_rise():
+    source = np.concatenate([np.arange(20) * 1e-9, 20e-9 + np.arange(1, 20) * 1.5e-9])
+    delays, periods = ring_delays(source, [5.3e-9, 12.3e-9, 24.2e-9], 0, 30e-9)
+    assert delays == pytest.approx([0.3e-9, 0.3e-9, 1.2e-9])
+    assert periods == pytest.approx([1e-9, 1e-9, 1.5e-9])
+    with pytest.raises(MeasureError, match="outside"):
+        ring_delays(source, [-1e-9], -2e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        ring_delays([1e-9], [5e-9], 0, 10e-9)
+
+
+def wrapped(offset, slope, periods):
+    periods = np.array(periods)
+    return np.mod(offset + slope * periods, periods), periods
+
+
+@pytest.mark.parametrize("offset, slope", [(0.4e-9, 0.585), (1.1e-9, 0.0), (0.05e-9, 0.9), (2.0e-9, 0.2)])
+def test_wrapped_delay_fit_unwraps_every_reading(offset, slope):
+    periods = [0.7e-9, 0.8e-9, 0.85e-9, 0.9e-9, 1.0e-9, 1.1e-9, 1.25e-9, 1.4e-9]
+    delays, periods = wrapped(offset, slope, periods)
+    assert wrapped_delay_fit(delays, periods, 1e-9) == pytest.approx(offset + slope * 1e-9, abs=3e-12)
+    # in the other order too
+    assert wrapped_delay_fit(delays[::-1], periods[::-1], 1e-9) == pytest.approx(offset + slope * 1e-9, abs=3e-12)
+
+
+def test_wrapped_delay_fit_refuses_garbage():
+    delays, periods = wrapped(0.4e-9, 0.5, [0.8e-9, 0.9e-9, 1.0e-9, 1.2e-9])
+    with pytest.raises(MeasureError, match="15 %"):
+        wrapped_delay_fit(delays, periods * 0 + 1e-9, 1e-9)
+    with pytest.raises(MeasureError, match="within its own"):
+        wrapped_delay_fit(delays + 1e-9, periods, 1e-9)
+    with pytest.raises(MeasureError):
+        wrapped_delay_fit(delays[:3], periods[:3], 1e-9)
+    with pytest.raises(MeasureError):
+        wrapped_delay_fit(delays, periods[:3], 1e-9)
+    # readings that follow no line in the period
+    periods = np.array([0.7e-9, 0.8e-9, 0.85e-9, 0.9e-9, 1.0e-9, 1.1e-9, 1.25e-9, 1.4e-9])
+    scattered = np.array([0.1, 0.5, 0.2, 0.7, 0.9, 0.3, 0.6, 0.05]) * periods
+    with pytest.raises(MeasureError, match="off a line"):
+        wrapped_delay_fit(scattered, periods, 1e-9)
+
+
+def settling(tau, stop, start=32e-9, final=135e-6, ripple=5e-6, initial=0.0):
+    t = np.arange(0, stop, 0.25e-9)
+    level = np.where(t < start, initial, final + (initial - final) * np.exp(-(t - start) / tau))
+    # switched-capacitor ripple at the reference, averaged out over each cycle
+    return t, level + ripple * np.sin(2 * np.pi * 62.5e6 * t)
+
+
+@pytest.mark.parametrize("tau", [0.15e-6, 0.3e-6])
+def test_first_order_tau_from_the_settled_point(tau):
+    t, v = settling(tau, 3e-6)
+    assert first_order_tau(t, v, 32e-9, 135e-6, 16e-9) == pytest.approx(tau, rel=0.05)
+
+
+@pytest.mark.parametrize("tau", [8e-6, 20e-6])
+def test_first_order_tau_extrapolated_from_a_short_run(tau):
+    t, v = settling(tau, 1.6e-6)
+    assert first_order_tau(t, v, 32e-9, 135e-6, 16e-9) == pytest.approx(tau, rel=0.02)
+
+
+def test_first_order_tau_with_an_overshoot():
+    t, v = settling(0.2e-6, 3e-6)
+    # the level ends 2 % below the peak it passed, as after a settle switch opens
+    assert first_order_tau(t, v, 32e-9, 0.98 * 135e-6, 16e-9) == pytest.approx(0.2e-6 * math.log(1 / 0.03) / math.log(100), rel=0.05)
+
+
+def test_first_order_tau_of_a_falling_waveform():
+    t, v = settling(0.2e-6, 3e-6, final=20e-6, initial=100e-6)
+    assert first_order_tau(t, v, 32e-9, 20e-6, 16e-9) == pytest.approx(0.2e-6, rel=0.05)
+
+
+def test_first_order_tau_refuses_a_run_that_barely_moves_or_runs_away():
+    t, v = settling(1e-3, 1e-6)
+    with pytest.raises(MeasureError, match="too little"):
+        first_order_tau(t, v, 32e-9, 135e-6, 16e-9)
+    t, v = settling(0.2e-6, 1e-6)
+    # a final value of the wrong sign
+    with pytest.raises(MeasureError):
+        first_order_tau(t, v, 32e-9, -135e-6, 16e-9)
+    with pytest.raises(MeasureError, match="two periods"):
+        first_order_tau(t, v, 0.99e-6, 135e-6, 16e-9)
+    with pytest.raises(MeasureError):
+        first_order_tau(t, v * np.nan, 32e-9, 135e-6, 16e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_level_at_a_monotonic_current(order):
+    gate = np.linspace(1.8, 1.0, 81)[::order]
+    current = 150e-6 * np.clip(1.4 - gate, 0, None) ** 2 / 0.16
+    assert level_at(gate, current, 0.99 * 150e-6) == pytest.approx(1.4 - 0.4 * np.sqrt(0.99), abs=2e-4)
+    with pytest.raises(MeasureError, match="outside"):
+        level_at(gate, current, 2 * 150e-6)
+    with pytest.raises(MeasureError):
+        level_at(gate[:3], current, 1e-6)
+
+
+def test_driven_tau_carries_the_gate_to_the_settled_level():
+    # gate from 1.8 V to 1.0 V, current within 1 % at 1.002 V: ln(400) / ln(100) gate time constants
+    assert driven_tau(3e-6, 1.8, 1.0, 1.002) == pytest.approx(3e-6 * math.log(400) / math.log(100))
+    # a gate rising towards its final value
+    assert driven_tau(3e-6, 0.2, 1.0, 0.998) == pytest.approx(3e-6 * math.log(400) / math.log(100))
+    with pytest.raises(MeasureError, match="not between"):
+        driven_tau(3e-6, 1.8, 1.0, 0.998)
+    with pytest.raises(MeasureError):
+        driven_tau(-3e-6, 1.8, 1.0, 1.002)
