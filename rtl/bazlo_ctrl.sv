@@ -31,10 +31,9 @@ module bazlo_ctrl (
   localparam int ACQUIRE_WINDOWS = 64;
   localparam int WATCHDOG_CYCLES = 4;
 
-  // end-band limits on a doubled window (target 64), from a band span of 9 % each way inside
-  // the monitor window, moved one count outwards for quantisation
-  localparam logic [7:0] SLOW_LIMIT = 8'd58;
-  localparam logic [7:0] FAST_LIMIT = 8'd71;
+  // the monitor must report for four lock windows in a row, so that an overshoot during acquisition
+  // does not fail a band that holds the target near the window edge
+  localparam int OUTSIDE_CYCLES = 64;
 
   typedef enum logic [3:0] {
     OFF,
@@ -300,6 +299,9 @@ module bazlo_ctrl (
   logic       window_out_of_window;
   logic [6:0] acquire_windows;
   logic [1:0] miss_run;
+  logic       end_trial;
+  logic       resume_allowance;
+  logic [5:0] outside_run;
 
   wire [7:0] trial_target = search_step >= 2'd2 ? 8'(2 * SEARCH_WINDOW) : 8'(SEARCH_WINDOW);
   wire       trial_slow   = window_count < trial_target;
@@ -309,6 +311,12 @@ module bazlo_ctrl (
   endfunction
 
   wire exact_window = window_valid && window_count == 8'(LOCK_WINDOW);
+
+  // an end band whose count lies beyond the target is tried in the loop, because its span is not
+  // known here: a target below band 0 rails vctrl low, one above band 7 rails it high
+  wire end_trial_outside = search_band == 3'd0 ? low_sync[1] : high_sync[1];
+  wire end_trial_failed  = end_trial && outside_run == 6'(OUTSIDE_CYCLES - 1) && end_trial_outside;
+
   wire [2:0] next_band_bit = search_step == 2'd0 ? 3'b010 : 3'b001;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
@@ -329,6 +337,9 @@ module bazlo_ctrl (
       window_out_of_window <= 1'b0;
       acquire_windows      <= 7'd0;
       miss_run             <= 2'd0;
+      end_trial            <= 1'b0;
+      resume_allowance     <= 1'b0;
+      outside_run          <= 6'd0;
       cal_done             <= 1'b0;
       cal_fail_flag        <= 1'b0;
       locked_flag          <= 1'b0;
@@ -341,6 +352,9 @@ module bazlo_ctrl (
       step_timer   <= step_timer + 7'd1;
 
       if (window_done && window_valid) last_count <= window_count;
+      if (state == ACQUIRE && end_trial && end_trial_outside) outside_run <= outside_run + 6'd1;
+      else outside_run <= 6'd0;
+      if (state == OFF || state == BIAS || state == SEARCH) end_trial <= 1'b0;
       if (window_request) begin
         window_phase_bad     <= window_phase_bad || phase_late;
         window_out_of_window <= window_out_of_window || out_of_window;
@@ -361,6 +375,7 @@ module bazlo_ctrl (
         window_abort <= 1'b1;
         window_pending <= 1'b0;
       end else if ((restart_request || (ratio_change && state != BIAS)) && state != OFF && state != RECOVER) begin
+        end_trial      <= 1'b0;
         locked_flag    <= 1'b0;
         window_abort   <= 1'b1;
         window_pending <= 1'b0;
@@ -414,13 +429,10 @@ module bazlo_ctrl (
                 trial_count <= window_count;
                 if (search_step == 2'd2) begin
                   if (trial_slow && search_band == 3'd7) begin
-                    cal_done      <= 1'b1;
-                    if (window_count < SLOW_LIMIT) begin
-                      cal_fail_flag <= 1'b1;
-                      state         <= FAILED;
-                    end else begin
-                      state <= DIVIDER_RESET;
-                    end
+                    cal_done         <= 1'b1;
+                    end_trial        <= 1'b1;
+                    resume_allowance <= 1'b0;
+                    state            <= DIVIDER_RESET;
                   end else begin
                     search_band <= trial_slow ? search_band + 3'd1 : search_band - 3'd1;
                     search_step <= 2'd3;
@@ -430,32 +442,25 @@ module bazlo_ctrl (
                   search_step <= search_step + 2'd1;
                 end
               end else begin
-                cal_done <= 1'b1;
+                cal_done         <= 1'b1;
+                resume_allowance <= 1'b0;
+                state            <= DIVIDER_RESET;
                 if (distance(window_count, 8'(2 * SEARCH_WINDOW)) < distance(trial_count, 8'(2 * SEARCH_WINDOW))) begin
-                  if (search_band == 3'd0 && window_count > FAST_LIMIT) begin
-                    cal_fail_flag <= 1'b1;
-                    state         <= FAILED;
-                  end else begin
-                    state <= DIVIDER_RESET;
-                  end
+                  end_trial <= search_band == 3'd0 && window_count > 8'(2 * SEARCH_WINDOW);
                 end else begin
                   search_band <= trial_band;
-                  if (trial_band == 3'd0 && trial_count > FAST_LIMIT) begin
-                    cal_fail_flag <= 1'b1;
-                    state         <= FAILED;
-                  end else begin
-                    state <= DIVIDER_RESET;
-                  end
+                  end_trial   <= trial_band == 3'd0 && trial_count > 8'(2 * SEARCH_WINDOW);
                 end
               end
             end
 
           DIVIDER_RESET:
             if (step_timer == 7'(DIVIDER_RESET_CYCLES - 1)) begin
-              state           <= ACQUIRE;
-              acquire_windows <= 7'd0;
-              good_run        <= 3'd0;
-              false_run       <= 3'd0;
+              state            <= ACQUIRE;
+              good_run         <= 3'd0;
+              false_run        <= 3'd0;
+              resume_allowance <= 1'b0;
+              if (!(resume_allowance && end_trial)) acquire_windows <= 7'd0;
             end
 
           ACQUIRE, LOCKED: begin
@@ -491,6 +496,11 @@ module bazlo_ctrl (
               end
             end else if (state == LOCKED && window_done) begin
               miss_run <= exact_window ? 2'd0 : miss_run + 2'd1;
+            end else if (state == ACQUIRE && end_trial_failed) begin
+              cal_fail_flag  <= 1'b1;
+              state          <= FAILED;
+              window_abort   <= 1'b1;
+              window_pending <= 1'b0;
             end else if (window_done) begin
               if (acquire_windows != 7'(ACQUIRE_WINDOWS)) acquire_windows <= acquire_windows + 7'd1;
               if (exact_window && !window_out_of_window && !window_phase_bad) begin
@@ -501,17 +511,25 @@ module bazlo_ctrl (
                   state       <= LOCKED;
                   locked_flag <= 1'b1;
                   miss_run    <= 2'd0;
+                  end_trial   <= 1'b0;
                 end
+              end else if (end_trial && acquire_windows >= 7'(ACQUIRE_WINDOWS - 1)) begin
+                // the end band never locked: fail once rather than search again
+                cal_fail_flag  <= 1'b1;
+                state          <= FAILED;
+                window_abort   <= 1'b1;
+                window_pending <= 1'b0;
               end else if (exact_window && !window_out_of_window) begin
                 // exact counts with fb_clk in the wrong half cycle: a false lock that does not drift away
                 good_run  <= 3'd0;
                 false_run <= false_run + 3'd1;
                 if (false_run == 3'(FALSE_LOCK_WINDOWS - 1)) begin
-                  false_run      <= 3'd0;
-                  state          <= DIVIDER_RESET;
-                  step_timer     <= 7'd0;
-                  window_abort   <= 1'b1;
-                  window_pending <= 1'b0;
+                  false_run        <= 3'd0;
+                  resume_allowance <= 1'b1;
+                  state            <= DIVIDER_RESET;
+                  step_timer       <= 7'd0;
+                  window_abort     <= 1'b1;
+                  window_pending   <= 1'b0;
                 end
               end else begin
                 good_run  <= 3'd0;

@@ -20,6 +20,7 @@ module bazlo_ctrl_tb;
 
   // stimulus and model settings
   real  scale = 1.0;
+  real  gain_scale = 1.0;
   real  drift = 1.0;
   real  fb_skew = 0.0;
   real  ref_duty = 0.5;
@@ -29,6 +30,7 @@ module bazlo_ctrl_tb;
   bit   fb_stop = 0;
   bit   force_high = 0;
   bit   fb_gate = 0;
+  bit   monitor_off = 0;
 
   logic ref_clk = 0;
   logic bench_clk = 1;
@@ -103,13 +105,20 @@ module bazlo_ctrl_tb;
   endfunction
 
   function automatic real oscillator(input int code, input real v);
-    return scale * drift * (band_frequency[code] + band_gain[code] * (v - VMID));
+    return scale * drift * (band_frequency[code] + gain_scale * band_gain[code] * (v - VMID));
   endfunction
+
+  real vctrl_min = VMID;
+  real vctrl_max = VMID;
 
   task automatic update_vctrl;
     vctrl = clamp(v_integral + v_proportional, RAIL_LOW, RAIL_HIGH);
-    vctrl_low = vctrl < MONITOR_LOW;
-    vctrl_high = vctrl > MONITOR_HIGH || force_high;
+    vctrl_low = !monitor_off && vctrl < MONITOR_LOW;
+    vctrl_high = (!monitor_off && vctrl > MONITOR_HIGH) || force_high;
+    if (!hold) begin
+      vctrl_min = vctrl < vctrl_min ? vctrl : vctrl_min;
+      vctrl_max = vctrl > vctrl_max ? vctrl : vctrl_max;
+    end
   endtask
 
   always @(force_high) update_vctrl();
@@ -222,10 +231,16 @@ module bazlo_ctrl_tb;
   int   div_rst_rise_cycle = -1;
   int   div_rst_fall_cycle = -1;
   int   hold_fall_cycle = -1;
+  int   first_hold_fall_cycle = -1;
   int   lock_cycle = -1;
   int   last_window_close_cycle = -1;
   int   launch_edge_errors = 0;
   int   lock_windows = 0;
+  int   cal_fail_cycle = -1;
+  bit   cal_fail_low = 0;
+  bit   cal_fail_high = 0;
+  bit   end_trial_seen = 0;
+  int   end_count = 0;
   string search_lengths = "";
 
   real last_ref_rise = 0.0;
@@ -261,6 +276,7 @@ module bazlo_ctrl_tb;
 
   always @(posedge ref_clk)
     if (dut.window_done && dut.window_valid && dut.hold_flop) begin
+      end_count = dut.window_count;
       if ($abs(dut.window_count - expected_count * window_length) > 1.0) begin
         search_count_errors++;
         $display("INFO %s: window of %0d cycles at band %0d counted %0d, model %.2f", case_name, window_length,
@@ -295,6 +311,7 @@ module bazlo_ctrl_tb;
   always @(negedge hold) begin
     hold_releases++;
     hold_fall_cycle = cycle;
+    if (hold_releases == 1) first_hold_fall_cycle = cycle;
     if ($realtime != last_ref_rise) hold_edge_errors++;
     if (fb_edges_since_release != 0) hold_edge_errors++;
   end
@@ -306,6 +323,23 @@ module bazlo_ctrl_tb;
   end
 
   always @(negedge locked) lock_losses++;
+
+  always @(posedge cal_fail) begin
+    cal_fail_cycle = cycle;
+    cal_fail_low = vctrl_low;
+    cal_fail_high = vctrl_high;
+  end
+
+  always @(posedge dut.end_trial) end_trial_seen = 1;
+
+  // longest monitor report after hold release, in reference cycles
+  int outside_now = 0;
+  int outside_longest = 0;
+
+  always @(posedge ref_clk) begin
+    outside_now = !hold && (vctrl_low || vctrl_high) ? outside_now + 1 : 0;
+    if (outside_now > outside_longest) outside_longest = outside_now;
+  end
 
   // register port
   task automatic write_register(input logic [2:0] address, input logic [7:0] data);
@@ -332,6 +366,8 @@ module bazlo_ctrl_tb;
   task automatic start_case(input string name, input real part_scale);
     case_name = name;
     scale = part_scale;
+    gain_scale = 1.0;
+    monitor_off = 0;
     drift = 1.0;
     fb_skew = 0.0;
     divider_delay = 1.0;
@@ -359,16 +395,25 @@ module bazlo_ctrl_tb;
     div_rst_rise_cycle = -1;
     div_rst_fall_cycle = -1;
     hold_fall_cycle = -1;
+    first_hold_fall_cycle = -1;
     lock_cycle = -1;
     last_window_close_cycle = -1;
     launch_edge_errors = 0;
     lock_windows = 0;
+    cal_fail_cycle = -1;
+    cal_fail_low = 0;
+    cal_fail_high = 0;
+    end_trial_seen = 0;
+    end_count = 0;
+    outside_longest = 0;
     search_lengths = "";
     fb_gate = 0;
     @(negedge bench_clk);
     rst_n = 1;
     cycle = 0;
     reset_release = $realtime;
+    vctrl_min = VMID;
+    vctrl_max = VMID;
     repeat (3) @(posedge bench_clk);
   endtask
 
@@ -436,6 +481,7 @@ module bazlo_ctrl_tb;
     check(band_is_nearest(band, code), $sformatf("band %0d, nearest %0d", band, nearest_band(code)));
     check(ratio == code, "ratio output");
     check(!cal_fail, "no cal_fail");
+    check(!end_trial_seen, "no end-band trial");
     check(seen && $abs(lock_error) < REF_PERIOD / 4, $sformatf("model phase error %0.3f ns at lock", lock_error));
     read_register(3'd2, status);
     check(status[2:0] == 3'b011, $sformatf("status 0x%02h", status));
@@ -445,6 +491,61 @@ module bazlo_ctrl_tb;
     $display("INFO %s: cycles from reset release: settle falls %0d, first window %0d, last search window closes %0d, div_rst %0d to %0d, hold falls %0d, locked %0d",
              case_name, settle_fall_cycle, first_window_cycle, last_window_close_cycle, div_rst_rise_cycle, div_rst_fall_cycle,
              hold_fall_cycle, lock_cycle);
+  endtask
+
+  // an end band beyond the target: one acquisition, then cal_fail with the band kept and no retry
+  task automatic check_end_band_failure(input int end_band, input bit monitor_ends, input bit low_side);
+    bit seen;
+    int windows_before;
+    seen = 0;
+    for (int k = 0; k < 2000 && !cal_fail; k++) begin
+      @(posedge bench_clk);
+      if (locked) seen = 1;
+    end
+    check(!seen, "no lock");
+    check(cal_fail, "cal_fail");
+    check(band == end_band, $sformatf("end band kept (band %0d, count %0d of 64)", band, end_count));
+    check(end_trial_seen, "end band tried in the loop");
+    check(hold_releases == 1 && div_rst_pulses == 1 && hold_fall_cycle < cal_fail_cycle,
+          $sformatf("one acquisition, hold released at cycle %0d, cal_fail at %0d", hold_fall_cycle, cal_fail_cycle));
+    if (monitor_ends) begin
+      if (low_side) check(cal_fail_low && !cal_fail_high, "ended by vctrl_low");
+      else check(cal_fail_high && !cal_fail_low, "ended by vctrl_high");
+      check(cal_fail_cycle - hold_fall_cycle < 300, $sformatf("cal_fail %0d cycles after hold release", cal_fail_cycle - hold_fall_cycle));
+    end else begin
+      check(!cal_fail_low && !cal_fail_high, "no monitor report");
+      check(cal_fail_cycle - hold_fall_cycle > 64 * 16, $sformatf("cal_fail at the end of the acquisition allowance, %0d cycles after hold release",
+            cal_fail_cycle - hold_fall_cycle));
+    end
+    wait_cycles(2);
+    check(hold && !div_rst && !locked, "parked in hold with the divider running");
+    windows_before = search_windows;
+    wait_cycles(2000);
+    check(cal_fail && hold && !locked && band == end_band && hold_releases == 1 && search_windows == windows_before,
+          "no retry in 32 us");
+  endtask
+
+  // an end band beyond the target at vmid that holds it inside the window
+  task automatic check_end_band_lock(input int end_band, input real v_target);
+    bit seen;
+    logic [7:0] status;
+    wait_for_lock(940, seen);
+    check(seen && lock_time - reset_release <= 10000.0, $sformatf("locked within 10 us (%0.2f us)", seen ? (lock_time - reset_release) / 1000.0 : 0.0));
+    check(!cal_fail, "no cal_fail");
+    check(band == end_band, $sformatf("band %0d, count %0d of 64", band, end_count));
+    check(end_trial_seen, "end band tried in the loop");
+    check(hold_releases == 1 && div_rst_pulses == 1, "one acquisition");
+    check($abs(vctrl - v_target) < 0.03 && vctrl > MONITOR_LOW && vctrl < MONITOR_HIGH,
+          $sformatf("vctrl %0.3f V at lock, %0.3f to %0.3f V on the way", vctrl, vctrl_min, vctrl_max));
+    check(!vctrl_low && !vctrl_high, $sformatf("no monitor report at lock, longest report %0d cycles", outside_longest));
+    read_register(3'd2, status);
+    check(status[2:0] == 3'b011, $sformatf("status 0x%02h", status));
+  endtask
+
+  // band scale and gain scale that put a band at f_vmid at vmid and at f_target at v_target
+  task automatic shape_band(input int code, input real f_vmid, input real f_target, input real v_target);
+    scale = f_vmid / band_frequency[code];
+    gain_scale = (f_target - f_vmid) / (v_target - VMID) / (scale * band_gain[code]);
   endtask
 
   // cases
@@ -494,19 +595,44 @@ module bazlo_ctrl_tb;
     end
 
     start_case("slow_part", 0.70);
-    wait_for_lock(700, seen);
-    check(!seen, "no lock");
-    check(cal_fail, "cal_fail");
-    check(band == 3'd7, $sformatf("end band kept (band %0d)", band));
-    check(hold && !div_rst, "parked in hold with the divider running");
+    check_end_band_failure(7, 1, 0);
 
     // every band too fast: band 0 at 0.57 V stays above 750 MHz
     start_case("fast_part", 1.30);
     write_register(3'd0, 8'h21);
-    wait_for_lock(700, seen);
-    check(!seen, "no lock");
-    check(cal_fail, "cal_fail");
-    check(band == 3'd0, $sformatf("end band kept (band %0d)", band));
+    check_end_band_failure(0, 1, 1);
+
+    // the same part with the monitor silent: the acquisition allowance ends the attempt, relock set
+    start_case("fast_part_no_monitor", 1.30);
+    monitor_off = 1;
+    write_register(3'd0, 8'h21);
+    check_end_band_failure(0, 0, 1);
+
+    // band 0 at 888 MHz at vmid (count 76) reaches 750 MHz only near the bottom of the window
+    start_case("fast_end_band_low_vctrl", 1.0);
+    shape_band(0, 888e6, 750e6, 0.60);
+    write_register(3'd0, 8'h21);
+    check_end_band_lock(0, 0.60);
+
+    // band 0 at ff and -40 C: 888 MHz at vmid, 750 MHz at 0.67 V
+    start_case("fast_end_band_ff", 1.0);
+    shape_band(0, 888e6, 750e6, 0.67);
+    write_register(3'd0, 8'h21);
+    check_end_band_lock(0, 0.67);
+
+    start_case("fast_end_band_edge", 1.0);
+    shape_band(0, 860e6, 750e6, 0.575);
+    write_register(3'd0, 8'h21);
+    check_end_band_lock(0, 0.575);
+
+    // band 7 at 875 MHz at vmid (count 56) reaches 1000 MHz only near the top of the window
+    start_case("slow_end_band_high_vctrl", 1.0);
+    shape_band(7, 875e6, 1000e6, 1.10);
+    check_end_band_lock(7, 1.10);
+
+    start_case("slow_end_band_edge", 1.0);
+    shape_band(7, 900e6, 1000e6, 1.125);
+    check_end_band_lock(7, 1.125);
 
     // band 7 about 4 % slow at vmid, inside its span
     start_case("end_band_in_span", 0.786);
@@ -514,6 +640,7 @@ module bazlo_ctrl_tb;
     check(seen, "locked");
     check(!cal_fail, "no cal_fail");
     check(band == 3'd7, $sformatf("band %0d", band));
+    check(end_trial_seen, "end band tried in the loop");
     check(vctrl > VMID && vctrl < MONITOR_HIGH, $sformatf("vctrl %0.3f V inside the window", vctrl));
 
     start_case("fb_stopped_in_search", 1.0);
@@ -623,6 +750,22 @@ module bazlo_ctrl_tb;
     check(div_rst_pulses >= 2, $sformatf("acquisition restarted (%0d divider restarts)", div_rst_pulses));
     check($abs(fb_phase - corrector_delay) < 0.5 && $abs(last_error) < 0.1,
           $sformatf("model locked with fb_p %0.2f ns after ref_clk", fb_phase));
+
+    // the same false lock on an end band: the restarts share one acquisition allowance
+    start_case("half_cycle_off_end_band", 1.0);
+    shape_band(0, 888e6, 750e6, 0.60);
+    fb_skew = REF_PERIOD / 2;
+    write_register(3'd0, 8'h21);
+    for (int k = 0; k < 2500 && !cal_fail; k++) @(posedge bench_clk);
+    wait_cycles(2);
+    check(cal_fail && !locked && hold && band == 3'd0, $sformatf("cal_fail with band %0d kept", band));
+    check(end_trial_seen && div_rst_pulses >= 2, $sformatf("acquisition restarted (%0d divider restarts)", div_rst_pulses));
+    check(!cal_fail_low && !cal_fail_high, "no monitor report");
+    check(cal_fail_cycle - first_hold_fall_cycle > 64 * 16 && cal_fail_cycle - first_hold_fall_cycle < 64 * 24,
+          $sformatf("cal_fail %0d cycles after the first hold release", cal_fail_cycle - first_hold_fall_cycle));
+    opens_before = hold_releases;
+    wait_cycles(2000);
+    check(cal_fail && hold && hold_releases == opens_before, $sformatf("no retry in 32 us (%0d hold releases)", hold_releases));
 
     // a part 3.5 % fast with a quick divider: fb_p leads ref_clk slightly after the restart
     start_case("early_feedback", 1.03);
