@@ -107,6 +107,24 @@ let fb_duty_pct = 100*(1 - (r2 - f1)/(16*tin))
 let fb_skew_ps = 1e12*max(abs(n1 - r1), abs(n2 - f1))
 let fb_n_rise_offset_ps = 1e12*(n2 - r2 + 8*tin)
 let first_fb_edge_ns = (r1 - trel)*1e9
+
+* 20-80 % rise of the settled edges into the detector inputs
+let v20 = 0.2*vdd_v
+let v80 = 0.8*vdd_v
+let p20 = -1
+let p80 = -1
+let n20 = -1
+let n80 = -1
+meas tran p20 when v(fb_p)=$&v20 rise=2
+meas tran p80 when v(fb_p)=$&v80 rise=2
+meas tran n20 when v(fb_n)=$&v20 rise=1
+meas tran n80 when v(fb_n)=$&v80 rise=1
+if (p20 < 0) | (p80 < p20) | (n20 < 0) | (n80 < n20)
+  echo "error: feedback rising edges not measured"
+  set failed = 1
+end
+let fb_p_rise_ps = 1e12*(p80 - p20)
+let fb_n_rise_ps = 1e12*(n80 - n20)
 let first_fb_edge_cycles = (r1 - trel)/tin
 
 let idiv = 1
@@ -174,6 +192,8 @@ echo "fb_duty_pct = $&fb_duty_pct"
 echo "fb_skew_ps = $&fb_skew_ps"
 echo "fb_n_rise_offset_ps = $&fb_n_rise_offset_ps"
 echo "first_fb_edge_ns = $&first_fb_edge_ns"
+echo "fb_p_rise_ps = $&fb_p_rise_ps"
+echo "fb_n_rise_ps = $&fb_n_rise_ps"
 echo "first_fb_edge_cycles = $&first_fb_edge_cycles"
 echo "div_power_mw = $&div_power_mw"
 echo "buf_power_mw = $&buf_power_mw"

@@ -27,19 +27,25 @@ xf3b y3b y3 vdd vss divider_inv_min
 * The master samples fb_clk rather than fb_p, so its charge sharing lands on the
 * strong logic driver and not on a detector input.
 xtckb tckb y0 vdd vss divider_inv_toggle
-xtgm fb_clk m tckb y0 vdd vss divider_gate_master
+xtgm fb_clk m tckb y0 vdd vss divider_gate
 xmx mx m vdd vss divider_inv_master
-xm2 m2 mx vdd vss divider_inv_second
+xm2 m2 mx vdd vss divider_inv_master
 
-* slave, both outputs driven at once
-xtgp mx fb_p y0 tckb vdd vss divider_gate_p
-xtgn m2 fb_n y0 tckb vdd vss divider_gate_n
-xkp fb_p fb_n vdd vss divider_inv_weak
-xkn fb_n fb_p vdd vss divider_inv_weak
-xclr fb_p rel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overrides keeper
+* slave, both halves alike
+* Each output leaves through its own inverter from a lightly loaded slave node,
+* so fb_p and fb_n see the same gate, driver and load.
+xtgp m2 sp y0 tckb vdd vss divider_gate_slave
+xtgn mx sn y0 tckb vdd vss divider_gate_slave
+xkp sp sn vdd vss divider_inv_weak
+xkn sn sp vdd vss divider_inv_weak
+xclr sn rel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ overrides keeper
+xclrd sp vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches clear
+xop fb_p sp vdd vss divider_inv_output
+xon fb_n sn vdd vss divider_inv_output
 
 * logic clock
 xfc fb_clk fb_n vdd vss divider_inv_logic
+xfd fb_dummy fb_p vdd vss divider_inv_logic $ matches fb_clk load
 
 * wire loads
 cw_ck0 ck0 vss 0.5f
@@ -58,6 +64,9 @@ cw_tckb tckb vss 1.5f
 cw_m m vss 0.5f
 cw_mx mx vss 1f
 cw_m2 m2 vss 1f
+cw_sp sp vss 0.5f
+cw_sn sn vss 0.5f
+cw_fb_dummy fb_dummy vss 0.2f
 cw_fb_p fb_p vss 10f $ to detector a
 cw_fb_n fb_n vss 10f $ to detector b
 cw_fb_clk fb_clk vss 20f $ to the control logic
@@ -89,18 +98,18 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94
 .ends divider_inv_toggle
 
 .subckt divider_inv_master y a vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives fb_p gate
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives a slave gate
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice n for mobility
 .ends divider_inv_master
 
-.subckt divider_inv_second y a vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives fb_n and its load
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice n for mobility
-.ends divider_inv_second
+.subckt divider_inv_output y a vdd vss
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ detector input and wire
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice n for mobility
+.ends divider_inv_output
 
 .subckt divider_inv_weak y a vdd vss
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak keeper
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, yields to the slave gate
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, yields to the slave gate
 .ends divider_inv_weak
 
 .subckt divider_inv_logic y a vdd vss
@@ -108,20 +117,15 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for mobility
 .ends divider_inv_logic
 
-.subckt divider_gate_master a y gn gp vdd vss
+.subckt divider_gate a y gn gp vdd vss
 xn a gn y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xp a gp y vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-.ends divider_gate_master
+.ends divider_gate
 
-.subckt divider_gate_p a y gn gp vdd vss
-xn a gn y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives detector input
-xp a gp y vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives detector input
-.ends divider_gate_p
-
-.subckt divider_gate_n a y gn gp vdd vss
-xn a gn y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives detector input
-xp a gp y vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ drives detector input
-.ends divider_gate_n
+.subckt divider_gate_slave a y gn gp vdd vss
+xn a gn y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp a gp y vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ wide, its gate turns on one inverter late
+.ends divider_gate_slave
 
 * The clocked node precharges only once rst and enable allow it, and the output
 * falls at the next rising clock edge.
