@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SIM := build/signoff/bazlo.sim
 
-.PHONY: lock test unit signoff osc dcc blocks plots deps tools clean
+.PHONY: lock test unit signoff osc dcc model logic blocks plots deps tools clean
 
 lock: deps tools
 	$(SIGNOFF) sim signoff/bazlo.toml loop --corner $(CORNER)
@@ -28,15 +28,22 @@ osc: deps tools
 dcc: deps tools
 	$(SIGNOFF) sim signoff/bazlo.toml dcc --corner $(CORNER)
 
+model: deps tools
+	$(SIGNOFF) sim signoff/bazlo.toml model --corner $(CORNER)
+
+logic: deps tools
+	$(SIGNOFF) sim signoff/bazlo.toml logic --corner tt
+
 blocks: deps tools
 	@for bench in divider pump window_monitor powerup; do \
 		$(SIGNOFF) sim signoff/bazlo.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
-plots: osc
-	$(PYTHON) model/plot_bands.py doc/plots/tuning_$(CORNER).png \
-		"$(CORNER) -40 C" $(SIM).osc/spec/osc/$(CORNER)_temp_-40 $$(awk '/name = "$(CORNER)"/{f=1} f && /^vdd/{print $$3; exit}' signoff/bazlo.limits.toml) \
-		"$(CORNER) 125 C" $(SIM).osc/spec/osc/$(CORNER)_temp_125 $$(awk '/name = "$(CORNER)"/{f=1} f && /^vdd/{print $$3; exit}' signoff/bazlo.limits.toml)
+plots: deps tools
+	@for corner in tt ss ff; do \
+		$(SIGNOFF) sim signoff/bazlo.toml osc --corner $$corner --out build/plots/osc_$$corner -j 1 || exit 1; \
+	done
+	$(PYTHON) model/plot_bands.py doc/plots/tuning.png build/plots/osc_*/spec/osc/*_temp_*
 
 deps: build/.deps
 
@@ -45,7 +52,7 @@ build/.deps: requirements.txt
 	@mkdir -p build && touch $@
 
 tools:
-	@for tool in ngspice $(SIGNOFF); do \
+	@for tool in ngspice openvaf iverilog yosys $(SIGNOFF); do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 

@@ -50,29 +50,15 @@ DETECTOR_SLOW_EDGE = 300e-12
 CLOCK_PINS = ROOT / "benches" / "clock_pin.spice"
 
 
-# bias terminations
 # every output of the bias cell whose block is not in a deck ends in that block's own
-# input device, so each mirror sees the drain voltage it has in the loop.
-BIAS_TERMINATIONS = {
-    "ioff": "xterm_ioff ioff ioff 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-    "ip_a": "xterm_ip_a ip_a ip_a vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74",
-    "in_a": "xterm_in_a in_a in_a 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74",
-    "ip_b": "xterm_ip_b ip_b ip_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74",
-    "in_b": "xterm_in_b in_b in_b 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74",
-    "in_buf": "xterm_in_buf in_buf in_buf 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74",
-    "in_mon": "xterm_in_mon in_mon in_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-}
-
-
+# input device (the osc bench's set), so each mirror sees the drain voltage it has in the loop
 def bias(consumers, ref_clk="0", probe=False):
-    unknown = set(consumers) - set(BIAS_TERMINATIONS)
-    if unknown:
-        raise SimulationError(f"the bias cell has no output {', '.join(sorted(unknown))}")
+    terminations = osc.bias_terminations(consumers)
     ioff = "ioff_bias" if probe else "ioff"
     lines = [f"xbias enable settle {ref_clk} {ioff} ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias"]
     if probe:
-        lines.append("vioff ioff_bias ioff 0")
-    lines += [line for name, line in BIAS_TERMINATIONS.items() if name not in consumers]
+        lines.append(osc.IOFF_PROBE)
+    lines.append(terminations)
     return "\n".join(lines)
 
 

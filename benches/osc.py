@@ -39,27 +39,37 @@ vload vddl 0 {vdd}
 vbias_enable bias_enable 0 {vdd}
 """
 
-# pumps and pump buffer stood in for by diodes like their input devices
-BIAS_LOADS = """
-vioff ioff_bias ioff 0
-xload_ip_a ip_a ip_a vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xload_ip_b ip_b ip_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xload_in_a in_a in_a 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-xload_in_b in_b in_b 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-xload_in_buf in_buf in_buf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-"""
+# each unused bias output ends in the input device of its own consumer
+BIAS_TERMINATIONS = {
+    "ioff": "xterm_ioff ioff ioff 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+    "ip_a": "xterm_ip_a ip_a ip_a vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74",
+    "in_a": "xterm_in_a in_a in_a 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74",
+    "ip_b": "xterm_ip_b ip_b ip_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74",
+    "in_b": "xterm_in_b in_b in_b 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74",
+    "in_buf": "xterm_in_buf in_buf in_buf 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74",
+    "in_mon": "xterm_in_mon in_mon in_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+}
 
-# window monitor fed by the bias cell, flags into logic inputs; the stepped run has its
-# reference diode alone, which saves a tenth of its time
+
+def bias_terminations(consumers):
+    unknown = set(consumers) - set(BIAS_TERMINATIONS)
+    if unknown:
+        raise SimulationError(f"the bias cell has no output {', '.join(sorted(unknown))}")
+    return "\n".join(line for name, line in BIAS_TERMINATIONS.items() if name not in consumers)
+
+
+IOFF_PROBE = "vioff ioff_bias ioff 0"
+BIAS_LOADS = "\n".join([IOFF_PROBE, bias_terminations(["ioff", "in_mon"])])
+
+# window monitor fed by the bias cell, flags into logic inputs; the stepped run leaves it out
+# and terminates its reference, which saves a tenth of its time
 MONITOR = """
 xmonitor vctrl vlo vhi in_mon enable low high vdd 0 window_monitor
 xlow_load low vddl 0 clock_pins
 xhigh_load high vddl 0 clock_pins
 """
 
-MONITOR_REFERENCE = """
-xload_in_mon in_mon in_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-"""
+
 
 # reference pad and receiver, as in the loop
 RECEIVER = """
@@ -163,9 +173,9 @@ def settle_commands():
 def osc_deck(bias, clocked, cases, state):
     columns = [name for name in osc_figures.OSC_COLUMNS if name != "time"]
     # the ring starts from rest when its enable rises at 1 ns, with the bias already settled
-    return "\n".join([SUPPLIES, bias, BIAS_LOADS, RECEIVER if clocked else "", "vsettle settle 0 0",
-                      "venable enable 0 pwl(0 0 1n 0 1.05n {vdd})", "vrst rst 0 0", ratio_sources(osc_figures.RATIO),
-                      osc_schedule.sources(cases), OSCILLATOR, MONITOR_REFERENCE, f".include {PINS}", state,
+    return "\n".join([SUPPLIES, bias, IOFF_PROBE, bias_terminations(["ioff"]), RECEIVER if clocked else "",
+                      "vsettle settle 0 0", "venable enable 0 pwl(0 0 1n 0 1.05n {vdd})", "vrst rst 0 0",
+                      ratio_sources(osc_figures.RATIO), osc_schedule.sources(cases), OSCILLATOR, f".include {PINS}", state,
                       ".save " + " ".join(columns), ".options klu"])
 
 

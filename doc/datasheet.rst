@@ -153,6 +153,121 @@ Range and overlap from the ``osc`` bench in the full ``signoff run`` of this rev
 
 At ss and -40 C the slowest step (band 0 near 0.5 V) gave fewer than three clock edges in its 6 ns window, so the bench stops with an error rather than report a frequency. The ring there either stops or runs below about 330 MHz, which points at the V-to-I threshold rising above the bottom of the window. The bands do not reach 1000 MHz at ss or go down to 750 MHz at ff, and the overlap fails at 125 C because the step between the two fastest bands exceeds a band's span. The causes and the first attempt at a fix are in the design notes.
 
+Control logic
+-------------
+
+``bazlo_ctrl`` (``rtl/bazlo_ctrl.sv``) is clocked by ``ref_clk`` and counts ``fb_clk``. Its reset ``rst_n`` asserts asynchronously and is released synchronously. After reset it raises ``enable`` and ``settle`` with ``hold`` asserted, waits 64 reference cycles for the bias, and searches the band with the divider running and vctrl held at vmid. Each window counts ``fb_clk`` rising edges over 32 reference cycles, opened on a falling ``ref_clk`` edge and opened and closed through the same synchroniser, and the last two windows are doubled. The band whose count is nearest the window length is kept. ``div_rst`` is then asserted for two reference cycles, and ``hold`` and ``div_rst`` fall together on a rising ``ref_clk`` edge so that both detector cells start on a reference edge. Lock is declared after four consecutive 16-cycle windows with an exact count, vctrl inside the monitor window and ``fb_clk`` low at every rising ``ref_clk`` edge.
+
+Lock is lost when two consecutive windows miscount or when ``vctrl_low`` or ``vctrl_high`` is asserted, and with relock set a new search starts. A write that changes the ratio restarts the search. A watchdog in the ``fb_clk`` domain clears ``locked`` and asserts ``hold`` after four ``fb_clk`` cycles without a ``ref_clk`` edge, and the loop reacquires without a new search when the reference returns. ``cal_fail`` is raised when a search window does not close within twice its length. When the search ends on band 0 with a count above the window length, or on band 7 with a count below it, the band is kept and acquired as usual, because only the loop can show whether the band reaches the target inside the monitor window. ``cal_fail`` is then raised, with the band kept and ``hold`` asserted, if the monitor reports ``vctrl_low`` (band 0) or ``vctrl_high`` (band 7) for 64 consecutive reference cycles of that acquisition, or if lock is not reached within 64 acquisition windows.
+
+The register port (``reg_addr[2:0]``, ``reg_wdata[7:0]``, ``reg_write``, ``reg_rdata[7:0]``) is synchronous to ``ref_clk`` and is live from the third rising ``ref_clk`` edge after ``rst_n`` rises. ``reg_rdata`` is registered and shows the register addressed at the previous rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Field
+     - Access
+     - Reset
+   * - 0
+     - control
+     - 0
+     - enable
+     - read, write
+     - 1
+   * - 0
+     - control
+     - 2:1
+     - ratio (0 divides by 12, 1 by 14, 2 and 3 by 16)
+     - read, write
+     - 2
+   * - 0
+     - control
+     - 3
+     - restart, self-clearing
+     - write 1, reads 0
+     - 0
+   * - 0
+     - control
+     - 4
+     - manual band, skips the search
+     - read, write
+     - 0
+   * - 0
+     - control
+     - 5
+     - relock on loss of lock
+     - read, write
+     - 1
+   * - 1
+     - band
+     - 2:0
+     - manual band on write, selected band on read
+     - read, write
+     - 4
+   * - 2
+     - status
+     - 0
+     - locked
+     - read
+     - 0
+   * - 2
+     - status
+     - 1
+     - calibration done
+     - read
+     - 0
+   * - 2
+     - status
+     - 2
+     - calibration failed
+     - read
+     - 0
+   * - 2
+     - status
+     - 3
+     - lost lock, sticky
+     - read, write 1 to clear
+     - 0
+   * - 2
+     - status
+     - 4
+     - reference lost, sticky
+     - read, write 1 to clear
+     - 0
+   * - 3
+     - count
+     - 7:0
+     - feedback count of the last window
+     - read
+     - 0
+
+Addresses 4 to 7 read 0 and ignore writes. In reset the outputs are ``enable`` 0, ``settle`` 0, ``hold`` 1, ``div_rst`` 1, ratio 2, band 4, ``locked`` 0 and ``cal_fail`` 0. To start in a known band without a search, write the band to address 1 and then 0x3D to address 0 (enable, ratio 16, restart, manual band, relock).
+
+.. list-table:: Start-up sequence at ratio 16, from the ``logic`` bench
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles
+     - Time
+   * - bias wait with ``settle`` high
+     - 64
+     - 1.02 us
+   * - band search, windows of 32, 32, 64 and 64 cycles
+     - 231
+     - 3.70 us
+   * - divider restart
+     - 2
+     - 0.03 us
+   * - acquisition and four exact 16-cycle windows
+     - about 115
+     - 1.84 us
+   * - locked after reset release
+     - 416
+     - 6.65 us
+
 Closed loop
 -----------
 

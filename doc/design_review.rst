@@ -16,7 +16,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - The band search counted a divider still held in reset, so every window read zero, the search ran to band 7 and the loop could not reach 1000 MHz.
      - breaks lock
      - The divider runs through the search. ``div_rst`` is asserted for two reference cycles after the last window and released on a reference edge before ``hold`` drops. A window that does not close within 2W cycles ends the search with ``cal_fail``.
-     - ``logic`` bench cold start at every ratio, and ``model`` cold start (``lock_time``). Neither is built yet.
+     - ``logic`` bench: cold start at ratios 12, 14 and 16 with every window's count checked, ``div_rst`` low through the search and pulsed for two cycles, and ``fb_clk`` stopped during the search (``cal_fail`` 65 cycles later). ``model`` bench cold start at every ratio (``lock_time``).
    * - R2
      - ``enable`` gated ``ref_clk`` and the corrector had no bias with ``enable`` low, so the logic never saw a clock and cold start deadlocked.
      - breaks lock
@@ -31,12 +31,12 @@ The plan was reviewed before design work by readers who had only the requirement
      - With the reference stopped the logic froze with ``locked`` high while both detectors held ``dn`` and vctrl ran to a rail.
      - breaks lock status
      - A watchdog in the ``fb_clk`` domain flags a missing reference after four ``fb_clk`` cycles, clears ``locked`` and asserts ``hold``. The logic's reset is asynchronous.
-     - ``logic`` bench and Icarus reset test with ``ref_clk`` stopped. Not built yet.
+     - ``logic`` bench: reference stopped for 2 us while locked, ``locked`` low 88 ns after the first missing edge, ``hold`` high throughout, relock on return and the sticky flag cleared by writing 1. The Icarus reset test checks every output with ``ref_clk`` never started, running, and stopped low and high.
    * - R5
      - A ratio write while locked left the loop railed at the wrong frequency with ``locked`` still high, because a 16-cycle window off by one count never tripped.
      - breaks lock silently
      - A ratio write restarts the search, and ``window_monitor`` flags vctrl outside 0.55 to 1.15 V.
-     - ``logic`` bench ratio change (not built). Monitor thresholds in ``benches/window_monitor.sp``.
+     - ``logic`` bench: a ratio write while locked restarts the search and relocks, and a part railed at its band top with 0.5, 2 and 7 % error is reported lost with relock off and relocks with relock on. The ``osc`` bench measures the monitor's trip points at each corner.
    * - R6
      - At 40 uA a cell the full closed loop peaked to a 3.2 MHz bandwidth, close to the 4.5 MHz limit, where a second-order formula gave 2.5 MHz.
      - eats margin on ``bandwidth_max``
@@ -60,25 +60,110 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R10
      - Reference edges set UP in both detectors while the divider is in reset. After release cell A can settle leading by half a cycle while cell B lags, so their pulses cancel in a stable point with exact counts. The pumps then conduct half the time.
      - breaks ``jitter``, false lock
-     - Both detectors are cleared by ``hold``, which stays asserted over the divider restart. The logic must release ``hold`` midway between reference edges once the divider is aligned, and lock detection must also require the feedback phase within a quarter cycle.
-     - The detector clear is in ``pfd``. The release timing and the phase condition belong to the logic and its bench, not built yet.
+     - Both detectors are cleared by ``hold``, which stays asserted over the divider restart. ``hold`` and ``div_rst`` fall together on a rising ``ref_clk`` edge, so both cells start on a reference edge. A release midway between reference edges, as first planned, let one cell see a lone reference edge and settle half a cycle out in the behavioural loop, so it was not taken. Lock also needs ``fb_clk`` low at every rising ``ref_clk`` edge. This resolves the half-cycle false lock but not a quarter cycle, which would need a clock at twice the reference rate.
+     - ``logic`` bench: a start half a cycle off never reports lock in 20 us, and ``fb_clk`` swept over a whole reference cycle in 17 steps while locked gives no false loss. ``model`` bench cold start at every ratio through ``d_cosim``.
    * - R11
      - The 50 kHz bias filter had reached only 27 % of its final voltage when the band search began, so every band counted low and the search ended on band 7 with ``cal_fail``.
      - breaks ``lock_time``
      - ``settle`` closes a switch across the filter resistor during the 64-cycle wait.
-     - The switch is in ``bias``. The cold-start model with the filter and switch is not built yet.
+     - ``logic`` bench checks ``settle`` high through the wait and low at every count. The ``model`` bench fits the offset current's settling with ``settle`` high and low from a bias run at the corner and includes it in every cold start (``lock_time``).
    * - R12
      - A window signal launched on the edge that the locked ``fb_clk`` sits on could be sampled on its own transition, so windows miscounted and good lock was reported lost.
      - false loss of lock
      - Launch the window on the falling edge of ``ref_clk``, constrain that path and sweep the clock phase in the logic bench.
-     - Not built yet.
+     - ``logic`` bench phase sweep over a whole reference cycle in 17 steps with no false loss. The constraint belongs to the flow, which is not built yet.
    * - R13
      - The range rows passed at vctrl values that the window monitor flags, so a band that meets ``range_high`` at 1.2 V could not hold 1000 MHz without tripping ``vctrl_high``.
      - breaks lock at a range end
      - ``osc`` judges range and overlap only over 0.57 to 1.13 V, the monitor window less 20 mV of comparator offset. ``cal_fail`` is raised only when the target lies beyond the end band in that window.
-     - ``osc`` bench (``range_low``, ``range_high``, ``band_overlap``). The ``cal_fail`` rule belongs to the logic, not built yet.
+     - ``osc`` bench (``range_low``, ``range_high``, ``band_overlap``), judged between the window monitor's measured trip points less 20 mV. ``logic`` bench: a part whose every band is too slow or too fast ends with ``cal_fail`` and keeps band 7 or band 0, and an end band that still holds the target inside its span locks with no ``cal_fail``.
    * - R14
      - The search can settle about 7 % below the target at vmid, leaving only 30 mV to the monitor threshold, so a permitted temperature drift trips ``vctrl_high`` in service.
      - loss of lock after drift
      - Double the last two search windows and set the temperature coefficient of the offset current so that search residual plus drift stays inside the monitor window.
-     - Drift check in ``osc`` and the longer windows in the logic. Not built yet.
+     - ``logic`` bench checks the doubled last windows. The drift of a calibrated band from one temperature end to the other is not yet checked by a bench (``search_residual`` in ``signoff/pending``).
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as netlists and benches and run once through ``signoff run`` on a clean clone. Each finding below was shown by a run or by the netlist. R15 to R26 are that review's findings, and R27 and R28 were found while they were repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - One band code gave 896 MHz at ss, -40 C and 1964 MHz at ff, -40 C at 1.13 V, while each corner tuned only 1.9 to 2.15 times, because the offset current was a fraction of vdd across res_high_po, the small MIM units carried a large edge share and the ring was lightly starved.
+     - breaks ``range_low``, ``range_high`` and lock at ss
+     - The offset current comes from a switched-capacitor reference of 43 ring MIM units charged to ``vlo`` at 62.5 MHz by ``ref_clk``, so it follows the bank's capacitance and not the resistor. The ring has low-threshold inverters, firmer starving and 2.0 um MIM units. The spread at one code is now 1.41 to 1.50 over the corners and temperature ends.
+     - ``osc`` at tt, ss and ff, each at -40 and 125 C: every case covers 750 to 1000 MHz in its judged window (lowest 585 to 711 MHz, highest 1066 to 1730 MHz).
+   * - R16
+     - Cu/C0 was 0.236, so the step between bands 6 and 7 (about 12 %) exceeded a band's span at 125 C and left a gap.
+     - breaks ``band_overlap``
+     - Five fixed units and a 1/2/4 bank of the same 2.0 um unit on each node, which with the device capacitance gives Cu near 0.1 C0.
+     - ``osc``: worst overlap 28.5 % (ss, 125 C).
+   * - R17
+     - The V-to-I input sat at 10 mV of Vds at 1.2 V at ss, -40 C, and its zero point V0 was 0.51 V there.
+     - flattens the top of every band
+     - A 64/0.5 um low-threshold input with its signal mirror in low-threshold PMOS. V0 is still 0.53 V at ss, -40 C against the planned 0.4 V. The range rows are met there with the measured window, so the plan's figure was not pursued further.
+     - ``osc`` at ss, -40 C (range and overlap met).
+   * - R18
+     - The V-to-I had no current limit, so the fastest band reached 1.98 GHz at ff while the divider had been run only to 1.6 GHz.
+     - miscount during the search
+     - ``xlim`` holds the signal current to at most the offset current, so the fastest band stays near 1.85 GHz at ff, -40 C, against a divider that counts correctly to 2.2 GHz at ss, -40 C and to at least 2.8 GHz at tt and ff.
+     - ``osc`` checks at every step that each ``fb_clk`` period holds exactly 14 oscillator periods and fails otherwise.
+   * - R19
+     - The monitor's thresholds follow vdd (1.098 V at 1.71 V) while ``osc`` judged a fixed 0.57 to 1.13 V, so range could be credited that the monitor rejects.
+     - breaks lock at a range end
+     - ``osc`` measures the vctrl levels at which the real monitor, fed by the bias cell, raises ``vctrl_low`` and ``vctrl_high`` at the run's corner, and judges between them less 20 mV.
+     - ``osc`` at every corner (for example 0.533 to 1.088 V at ss, -40 C and 0.590 to 1.205 V at ff, -40 C).
+   * - R20
+     - A frequency came from three rising edges in 6 ns, so a ring that stopped partway read as a plausible low frequency. A failed step outside the judged window voided the corner, the 1.13 V end was interpolated and Kvco came from two points.
+     - false pass on ``range_low``
+     - Frequency is read from full-swing edges that must span the step evenly, with every period within 10 % of the mean. Only steps inside the window count, the window ends are simulated, and Kvco is fitted over the steps within 0.15 V of vmid.
+     - ``tests/test_osc.py`` (a stopped, stuttering or runt ring fails, a factor of 2 is caught).
+   * - R21
+     - ``pfd`` was a pair of precharged dynamic flops with a self-timed reset, not the NAND detector with a reset delay.
+     - departs from the specification
+     - A tristate NAND detector with a NOR reset whose series pull-up sets the delay (243 ps at tt, 192 to 310 ps over the corners) and matched UP and DN paths.
+     - ``pump.sp``: charge over -20 to +20 ps rises monotonically with no dead zone at 0.5, 0.85 and 1.2 V at tt, at ss at -40 and 125 C and at ff at -40 and 125 C.
+   * - R22
+     - The loop locked with -25 ps (cell A) and -38 ps (cell B) of static phase error at tt, from charge sharing on ``srcp`` and ``sinkn``, UP 2.2 % below DN, and a phase read at vdd/2 while the detector trips elsewhere.
+     - lock criterion at risk at the corners
+     - Self-cascode pump mirrors, steering that never opens both switches of a pair, half-size dummies on the output, and matched corrector and divider outputs. The loop bench reads the phase at the detector's effective input threshold, measured at the corner.
+     - ``pump.sp``: zero-phase offset per cell within 14 ps at every corner and window level. ``loop`` prints ``phase_offset_a_ps`` and ``phase_offset_b_ps``.
+   * - R23
+     - No inter-block net carried a wire load, and multi-finger devices carried single-finger junction areas (about twice the shared-diffusion value).
+     - every figure optimistic
+     - ``cw_*`` estimates on every inter-block net, each in the cell that drives it, and shared-diffusion areas on every multi-finger device.
+     - ``tests/test_netlists.py`` checks that cells and bench decks hold only kit devices, project cells and ``cw_*`` capacitors.
+   * - R24
+     - At ss the hold switch's PMOS had 0.81 V of Vsg and never conducted, and the pump buffer was about 25 mV from leaving saturation at 125 C and was not run at -40 C.
+     - hold and buffer error at ss
+     - Low-threshold hold switches (2.1 kOhm at ss, 125 C and 2.7 kOhm at -40 C), and a pump buffer with low-threshold loads, output and input pair.
+     - ``pump.sp`` at ss at both temperature ends prints the hold resistance and the buffer's margin at both window ends (6 mV and 195 mV at -40 C).
+   * - R25
+     - ``loop.py`` computed lock, the model error, current and power signs, the corrector delay and the band pick in untested code, and model and transistor edges were paired by index.
+     - a one-sided check would pass
+     - Each measurement is a function in ``model/measure.py`` with tests of known answers, leading and lagging errors, both orders of every worst pick and garbled input. Edges are paired by time, and every transient must reach its stop time.
+     - ``tests/test_measure.py``, ``tests/test_benches.py``.
+   * - R26
+     - The flop clock-pin load was written twice, the loop bench had its own oscillator steps and settling rules, and three sets of bias terminations stood in for the same loads.
+     - figures that disagree between benches
+     - One ``benches/clock_pin.spice``, one set of bias terminations in ``benches/osc.py``, and the loop and model benches take their oscillator table from the ``osc`` bench's own runs.
+     - ``tests/test_benches.py`` checks that every deck terminates every bias output.
+   * - R27
+     - The oscillator gain at the lock point spreads from about 200 MHz/V (ss, 125 C) to 650 to 790 MHz/V (ff, -40 C), because the ring's frequency follows its current far more closely at ff than at ss, so the closed-loop bandwidth spreads about six times between the corners.
+     - breaks ``bandwidth_max`` and ``phase_margin`` at ff and ``bandwidth_max`` at tt
+     - Open. The gain at the lock point must keep Kvco/N within about 10 to 26 MHz/V at every corner, which needs a ring whose frequency follows I/C at every corner.
+     - ``model`` at tt, ss and ff (``signoff/pending``).
+   * - R28
+     - The logic raised ``cal_fail`` whenever the end band's count lay beyond a fixed 9 % span, but at ff band 0 spans far more and reaches 750 MHz at 0.67 V, so the ratio-12 cold start failed.
+     - breaks ``lock_time`` at ff
+     - The end band is kept and acquired, and ``cal_fail`` is raised only when the window monitor reports vctrl outside its window during that acquisition.
+     - ``logic`` bench slow, fast and end-band cases, and the ``model`` cold start at ff.

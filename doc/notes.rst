@@ -30,11 +30,35 @@ Pump buffer latched at the rail
 Buffer error of -23 mV at 1.2 V
    The first-stage PMOS loads dropped too much gate voltage and pushed the input pair into triode at high input. Wider loads (4/0.5 um) and output device (64/0.5 um) bring the error under 2 mV from 0.5 to 1.2 V.
 
-Detector reset pulse of 643 ps
-   The delay chain used long inverters. Three minimum inverters and the NOR give 374 ps at tt.
+Precharged detector in place of the NAND detector
+   The first detector was a pair of precharged dynamic flops with a self-timed reset and no delay element, and an earlier version of this page described a delay chain and NOR that it never had. It was replaced by the tristate NAND detector of the specification, with input inverters, a NAND latch and a NAND3 output gate on each side, and a reset from a NOR of both outputs whose series pull-up is the explicit delay.
 
-Skew of 17 to 22 ps between complementary detector outputs
-   The inverter path lagged the pass-gate path. A longer pass gate and a wider first PMOS bring the skew within 7.3 ps at tt and halve the net charge per cycle with aligned edges.
+Reset pulse of 800 ps in the first NAND detector
+   The NAND3 outputs drove the pump switches through a pass gate and the delay inverter was long. The reset now comes from the inverted outputs through the NOR, with buffered outputs, which gives 243 ps at tt and 192 to 310 ps over the corners.
+
+Pump offset of -5.8 fC a cycle with 1/0.5 um steering switches
+   With about 1.2 V of gate drive the PMOS switch passed its current only with its gate fully at ground, which gave about -190 ps of static phase error and an unlocked loop at tt. The switches are back at 4/0.15 and 2/0.15 um.
+
+Charge from break-before-make steering
+   ``up`` switched ahead of ``upb``, so both PMOS switches were briefly off and ``srcp`` rose 40 mV, which then dumped into ``cp`` (+0.7 fC). Separate skewed drivers now make ``up`` and ``upb`` cross low and ``dn`` and ``dnb`` cross high, so one switch of each pair always conducts. The ``upb`` driver is sized so that the effective widths of the two switch halves match over the window (+0.5 fC before).
+
+Residual charge at the window ends
+   At 0.5 V the PMOS switches saturate and at 1.2 V the NMOS switches do, and their larger gate capacitance couples the gate edges into ``srcp`` and ``sinkn``, costing 0.3 to 0.45 fC against mid-window. Low-threshold NMOS switches cut this by only a quarter and were not taken. The worst static offset on the pump bench is -14 ps (ss, 125 C, 1.2 V).
+
+DN current rose 3 % over the window
+   Channel-length modulation of the sink, with 0.48 to 0.85 V across it, caused it. Self-cascode mirrors on both sides bring the variation to 1.5 to 2 %.
+
+Pump buffer out of saturation at ss and -40 C
+   The standard PMOS loads needed 1.2 V of source-gate voltage and the tail sat at 16 mV with a 0.5 V input. Low-threshold loads and output device, a 120/0.5 um low-threshold input pair with its body on the tail, and a 4 uA tail leave 6 mV and 195 mV of margin at the window ends. The input pair needs its own p-well in a deep n-well in layout.
+
+Hold switch PMOS never conducted
+   With vmid at 0.85 V and its body at vdd its threshold was 1.14 V, so only the NMOS conducted (47 kOhm at ss, -40 C). Low-threshold devices give 2.1 kOhm at ss, 125 C and 2.7 kOhm at ss, -40 C.
+
+Pump bench threshold sweep of 117 s
+   Under the project's ngspice settings every DC point needed gmin stepping. The bench ramps the inputs up and down instead and averages the two crossings.
+
+False non-monotonic charge curve at ss and -40 C
+   With 50 ps steps the integrated charge was 0.2 fC off. The bench runs with ``trtol=1``, which agrees with 5 ps steps within 0.02 fC.
 
 Pump current of 35.7 and 27.4 uA at 0.5 V
    A bench fault, not a circuit one: the filter's hold switch in the pump bench tied vctrl to a fixed vmid, which then discharged through R3 into the pump node. The bench now makes vmid follow the pump node.
@@ -57,9 +81,33 @@ Uneven band steps
 Bias settling of 1.75 us with ``settle`` high
    The reference amplifier slewed into 7 pF. A doubled tail current and about 1 pF of compensation give 0.91 us to 99 %.
 
-Corner spread of the band frequencies (open)
-   At ss the top band reaches only about 890 to 950 MHz and at ff the bottom band starts near 1000 MHz, so 750 to 1000 MHz is not covered there. Varying one factor at a time at band 5 and vctrl 0.85 V gave: transistor corner -11 % and +14 %, resistor -6 % and +7 %, MIM capacitor -13 % and +15 %, supply -8 % and +7 %, temperature -3 % and +2 %. The MIM term is large because the kit widens every side of a small MIM, which moves the 1.5 um bank units by +25 % and -21 %. The ring is only lightly starved at 1 GHz, where the frequency grows about as the 0.4 power of the current, so a better current reference alone cannot cancel the device corner.
-   A first attempt referenced the offset current to transistor thresholds instead of a fraction of vdd, with three times wider inverters and a longer degeneration resistor. It cut the product of the worst spreads from about 2.34 to about 1.99, against about 1.54 needed for the 2.05 band ratio, and shrank the band ratio itself to 1.81, so it was not taken. It also overcorrected with temperature at ff. Covering the range will need a wider band ratio together with a reference that tracks the ring, and the rows stay on the pending list with their measured figures.
+Corner spread of the band frequencies
+   At ss the top band reached only about 890 to 950 MHz and at ff the bottom band started near 1000 MHz. Varying one factor at a time at band 5 and vctrl 0.85 V gave: transistor corner -11 % and +14 %, resistor -6 % and +7 %, MIM capacitor -13 % and +15 %, supply -8 % and +7 %, temperature -3 % and +2 %. A first attempt referenced the offset current to transistor thresholds, with wider inverters and a longer degeneration resistor, and cut the product of the worst spreads from about 2.34 to 1.99 against about 1.54 needed, so it was not taken.
+   The offset current now comes from a switched-capacitor reference: 43 MIM units of the ring's own size are charged to ``vlo`` at 62.5 MHz by ``ref_clk``, and an amplifier with a low-threshold follower holds the switched node, so the current follows the bank's capacitance and the supply but not the resistor. Attempts on the way, each run on ring decks at the six corner and temperature cases: low-threshold inverters with C0 of seven units (spread 1.13 at band 0 but a bank ratio of only 1.50), normal-threshold PMOS inverters (spread 1.68 at ff against ss, rejected), starvers of L = 1 um (see below), half the current density (spread 1.39 with too little tuning), starvers 2.5 times wider (spread 1.59, rejected), a PTAT term in the reference (see below), and the kept design with starvers 1.5 times wider, five fixed units and a degeneration resistor of l = 18 um. The ``osc`` bench then meets range and overlap at all six cases, with a spread at one code of 1.41 to 1.50. Its margins are small: 6.6 % at the top of ss, 125 C and at the bottom of ff, -40 C, against the 0.45 to 0.8 that extraction is expected to take off the drawn ring.
+
+Switched-capacitor loop rang
+   With the amplifier driving a PMOS source straight onto the switched node, the node's pole near 1 MHz sat inside the loop, and with the gate filter added through ``settle`` the offset current overshot to twice its final value. A low-threshold NMOS follower now makes the node low-impedance, and the mirror diode and the gate filter sit outside the loop.
+
+Settle bypass did not conduct
+   The low-threshold mirror gate sits near 1.2 V, where a single NMOS switch barely conducts, and the offset current was 3 uA after 2.6 us. A transmission gate of low-threshold devices replaced it.
+
+Slow start at ss and -40 C
+   The amplifier slewed 2.9 pF from 10 uA and the offset current reached 99 % only after 1.8 us. A 20 uA tail, 2 pF of compensation and the new bypass bring it within 99 % 0.8 us after enable at every corner and temperature end.
+
+Long low-threshold starvers
+   Starvers of L = 1 um put about 3 pF on ``vp``, so the ring took 25 ns to start at ss, -40 C, and at ff, -40 C it sat at mid-rail at low vctrl and then oscillated with a small swing near 2.8 GHz. Normal-threshold PMOS starvers of L = 0.5 um replaced them.
+
+Starvers in triode at ss and 125 C
+   At that current density ``vp`` fell to 0.41 V, so band 7 stopped following the current and stuck near 1 GHz with a gain near 100 MHz/V. Starvers and V-to-I units 1.5 times wider at the same ratio restored the span.
+
+PTAT term over-corrected
+   An 8:1 input pair in the reference raised the offset current 12 % from -40 to 125 C. It pushed the bottom of ff, 125 C above 750 MHz and did not help the saturated ring at ss, 125 C, so it was taken out.
+
+Oscillator gain spread (open, first attempt)
+   With the ring above, Kvco at the band nearest 1 GHz is 201 MHz/V at ss, 125 C, 320 to 409 MHz/V at tt and 654 MHz/V at ff, -40 C, because the frequency follows the ring current much more closely at ff than at ss, where the starvers approach triode. The ``model`` bench then gives a bandwidth of 1.58 to 2.16 MHz at ss, 3.55 to 4.81 MHz at tt and 5.71 to 9.33 MHz with 40.6 deg of margin at ff, against 1.5 to 4.5 MHz and 45 deg. A lower pump current cannot help, because the spread between ss and ff alone exceeds the three times that the limits allow. This is the first recorded attempt at ``bandwidth_max`` and ``phase_margin``. The next attempt must make the ring's frequency follow I/C at every corner, so that Kvco/f keeps only the spread of the degeneration resistor times the reference capacitor.
+
+Search residual and temperature drift (open)
+   A band picked by the count at vmid at one temperature end was checked at the other end of the same corner. At ff every target held with at least 81 mV to the window, but at tt the 1000 MHz target picked at -40 C fell outside the window at 125 C, and at ss the 875 and 1000 MHz targets picked at -40 C and the 1000 MHz target picked at 125 C did too, because a code drifts -3 % (band 0) to -8 % (band 7) from -40 to 125 C at ss while half a band span is 4 to 5 %. The logic then relocks after the window monitor trips, but the architecture's drift rule is not met.
 
 Stepped osc bench read high after large steps
    The V-to-I settles over a few ns with a slow tail, so a step from 1.2 to 0.5 V at a band change left the first reading up to 15 % high. The schedule now turns round at each band change, never jumps across the window, and waits 5 ns before measuring.
@@ -78,6 +126,24 @@ Slow, then underdamped, correction loop
 
 ref_n 30 ps early
    The inverter path of the phase split was faster than the pass-gate path. A slower first split inverter leaves 5 to 6 ps at every corner.
+
+Control logic
+-------------
+
+False reference-lost flag during the bias wait
+   After the feedback domain left reset, its synchroniser needed three ``fb_clk`` edges to pass the first Gray-code change of the reference counter, so the silence count reached four and flagged a lost reference at ratio 12. The watchdog now arms on the first change it sees and is held clear while the divider is held.
+
+Endless acquisition restarts
+   After a relock in a band far from vmid, a wrong phase in the first four exact windows restarted acquisition, and each restart returned vctrl to vmid and repeated the same transient. Lock now needs four consecutive windows that are exact, inside the monitor window and in phase, and acquisition restarts only after eight exact windows with the phase wrong.
+
+Half-cycle false lock after the divider restart
+   ``hold`` was released on a falling ``ref_clk`` edge after the divider's first edge. In the behavioural loop through ``d_cosim`` at ratios 12 and 14 the first ``fb_n`` edge came 0.8 ns before the release, so cell B saw a lone ``ref_n`` edge, pumped up for 12 ns, and the loop settled with ``fb_p`` on ``ref_n``. The logic bench showed the same with early feedback. ``hold`` and ``div_rst`` now fall together on a rising ``ref_clk`` edge, so both cells start on a reference edge.
+
+Ratio write during the bias wait
+   A ratio write restarted the sequencer and cut the 64-cycle wait to 8 cycles. During the wait a ratio write now only sets the ratio.
+
+First register write after reset lost
+   The write landed on the edge that releases the reset synchroniser. The register port is specified as live from the third rising ``ref_clk`` edge after ``rst_n`` rises.
 
 Benches and the closed loop
 ---------------------------
@@ -99,3 +165,39 @@ Oscillator bench too slow
 
 Model comparison off by 19 % of the step
    The behavioural loop first used ideal reference edges with the corrector's mean spacing over the first ten cycles, but the corrector still moves by about 1 % of a period over those cycles after its preset, so the model settled 50 ps high. The model is now driven by the reference edges recorded at both detectors. The filter fit also left out the V-to-I and monitor gates on vctrl (0.31 pF against 0.36 pF with them), and now includes them. The difference fell to 15.7 % of the step at tt.
+
+Monitor trip points by DC sweep
+   Under the project's ngspice settings every DC point of a 1300-point sweep began with gmin stepping, so the sweep ran past 90 s, and starting each point afresh would lose the comparators' hysteresis. The ``osc`` bench ramps vctrl at 20 mV/us through the real monitor instead, in 2 to 5 s. Ramps at 50 and 5 mV/us put the low trip point 1.6 mV apart.
+
+Slowest band unreadable at ss and -40 C
+   With 11 ns steps band 0 ran at 413 MHz, so only two edges fell in the 6 ns after the settle, too few to show that the ring runs evenly. Steps are now 12.5 ns with the same 5 ns settle, which holds three full-swing edges down to 400 MHz.
+
+Switched-capacitor bias needs about 1 us from a DC start
+   The offset current is zero at a DC operating point, so the ring ran near 250 MHz for 400 ns. Settling inside the stepped run would cost about 5 minutes, so the ``osc`` and ``loop`` benches settle the bias and receiver in a 64-cycle run of their own and carry its node voltages into the later runs by ``.ic``. ioff then holds within 0.1 % from the first step.
+
+Loop started 37 ps off in the model
+   The model's time origin came from the feedback edge of a separate start run. It now comes from the loop run's own first ``fb_p`` edge, and the first model error matches the transistors' within 0.3 ps.
+
+Threshold runs gave five and six UP edges
+   The first cycle starts from the DC operating point and behaved differently with 100 ps and 300 ps input ramps. Only cycles after the first are paired.
+
+Port change reached a running bench
+   A bias port change reached a running loop bench through the live ``cells/bazlo.spice`` while signoff had already copied the leaf cells, and ngspice stopped with too many parameters. The bench copies the top level into its run folder when it starts.
+
+Behavioural model
+-----------------
+
+Initial value of ``idt()`` lost in OpenVAF
+   OpenVAF uses an integrator's initial value at DC, but the transient restarts it from zero. The oscillator's state (bias level, phase and divider count) is held on ports, and each run starts with ``uic`` and ``.ic``.
+
+Spurious DN pulse at the start
+   The feedback bridge took the divider's preset high level as a rising edge at t = 0 and gave an 8 ns DN pulse. The behavioural detectors are held clear for the first 0.5 ns.
+
+Event source dropped its table
+   XSPICE's ``d_source`` dropped the whole table when an event came within about 0.1 ns of the start or when two times printed equal after rounding. Events are keyed in femtoseconds and the first comes at 0.5 ns or later.
+
+Logic outputs late by 1 ns
+   ``d_cosim`` delays its outputs by 1 ns unless told otherwise. The delay is set to 1 ps.
+
+Repeated time points in the written tables
+   ``wrdata`` with few digits wrote equal times, which broke the edge finder. The tables are written with 12 digits and repeated points are dropped.

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
 import measure  # noqa: E402
+import osc  # noqa: E402
 from spice import Bench, SimulationError, control_inputs  # noqa: E402
 
 
@@ -65,10 +66,15 @@ def test_bias_terminates_only_the_outputs_left_open():
 
 
 def test_every_deck_terminates_every_bias_output():
-    for deck in (loop.bias_deck(), loop.settle_deck(), loop.pump_deck(0.85), loop.filter_deck(0.85), loop.detector_deck(0.85, 100e-12)):
+    decks = [loop.bias_deck(), loop.settle_deck(), loop.pump_deck(0.85), loop.filter_deck(0.85),
+             loop.detector_deck(0.85, 100e-12)]
+    bias_line = "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias"
+    decks += [osc.trip_deck(bias_line, True), osc.settle_deck(bias_line, True, 0.85),
+              osc.osc_deck(bias_line, True, [(0, "vmid", 0.85)], "")]
+    for deck in decks:
         nodes = {word for line in deck.splitlines() if line and not line.startswith((".", "*", "xbias"))
                  for word in line.split()[1:]}
-        for output in loop.BIAS_TERMINATIONS:
+        for output in osc.BIAS_TERMINATIONS:
             assert output in nodes, output
 
 

@@ -40,7 +40,7 @@ make lock    # the closed transistor loop at typical, and doc/plots/lock_transie
 make test    # the unit tests, then signoff run on every configuration in signoff/
 ```
 
-Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss` and `make dcc CORNER=ff` run one bench at one corner while designing.
+Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss`, `make dcc CORNER=ff`, `make model CORNER=tt` and `make logic` run one bench at one corner while designing, and `make plots` redraws the tuning curves at tt, ss and ff at both temperature ends.
 
 ## Tools
 
@@ -49,15 +49,19 @@ Both install the Python packages of `requirements.txt` first. `make osc CORNER=s
 | `signoff` | the project's sign-off command. `signoff run signoff/bazlo.toml` runs every bench at every corner and judges the locked limits. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. |
 | ngspice 45 | every simulation, one thread a run |
 | SKY130A under `$PDK_ROOT` | device models (`libs.tech/combined`) and the sky130_fd_sc_hd netlists of the serializer load |
-| Python 3.11 | measurement code, the behavioural loop and plots (numpy, scipy, matplotlib, pytest) |
+| OpenVAF | compiles the Verilog-A oscillator and divider of the behavioural loop |
+| Icarus Verilog 13 | the logic bench, the reset test, and `bazlo_ctrl` inside ngspice through `d_cosim` |
+| Yosys with `read_slang` | synthesis check of `bazlo_ctrl` (no latch, no error) |
+| Python 3.11 | measurement code, bench scripts, the loop transfer function and plots (numpy, scipy, matplotlib, pytest) |
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | `cells/` | one leaf block a file, and `bazlo.spice`, the top that connects them |
-| `benches/` | the signoff decks (`osc.sp`, `dcc.sp`), the command bench `loop.py`, block benches and the power-up deck |
-| `model/` | measurement code (`measure.py`), the behavioural loop (`loop_model.py`), ngspice runner and plots |
+| `rtl/`, `tb/` | the control logic `bazlo_ctrl` and its self-checking bench and reset test |
+| `benches/` | the command benches `osc.py`, `loop.py` (also the `model` bench) and `logic.py`, the deck `dcc.sp`, block benches (`pump.sp`, `divider.sp`, `window_monitor.sp`), the power-up deck and the shared clock-pin load `clock_pin.spice` |
+| `model/` | measurement code (`measure.py`, `oscillator.py`), the behavioural ngspice loop (`behavioural.py`, `oscillator.va`, `ctrl_cosim.sv`), the loop transfer function (`transfer.py`), the older Python event loop (`loop_model.py`), ngspice runner and plots |
 | `signoff/` | configuration, the copy of the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
-| `tests/` | tests of the measurement code and the model, with `tests/cases` |
+| `tests/` | tests of the measurement code, the bench scripts and the model, with `tests/cases` and the planted faults in `tests/faults` |
