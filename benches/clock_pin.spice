@@ -1,6 +1,6 @@
-* Each flop clock pin is represented by the two inverters that switch on the clock pin of
+* each flop clock pin is represented by the two inverters that switch on the clock pin of
 * sky130_fd_sc_hd__dfxtp_1 (its devices X16, X18, X19 and X20), which carry the whole pin capacitance.
-* The pins on one net are lumped into devices of their summed width, which keep the junction areas
+* the pins on one net are lumped into devices of their summed width, which keep the junction areas
 * and perimeters of that many separate devices.
 .subckt clock_pins clk vdd vss pins=1
 xn1 clk_b clk vss vss sky130_fd_pr__nfet_01v8 w={0.42*pins} l=0.15 ad={0.1218*pins} as={0.1218*pins} pd={1.42*pins} ps={1.42*pins}

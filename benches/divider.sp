@@ -21,7 +21,7 @@ vo2 src2 0 sin({vdd/2} {bufamp*vdd/2} {fin} {1/(3*fin)})
 ro2 src2 o2 2k
 
 * controls
-* The reset is released on a falling o1 crossing, half an input cycle away from the rising
+* the reset is released on a falling o1 crossing, half an input cycle away from the rising
 * o1 edges that clock its release flops.
 vrst rst 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
 ven enable 0 pwl(0 {vdd} {toff} {vdd} {toff+50p} 0)
@@ -101,7 +101,7 @@ if abs(period - 16*tin) > 0.01*tin
   set failed = 1
 end
 let fb_period_ns_16 = period*1e9
-* The first rising edge after reset comes a few ps late, so the duty and the fb_n offset are
+* the first rising edge after reset comes a few ps late, so the duty and the fb_n offset are
 * taken from the low phase that follows and the ideal period.
 let fb_duty_pct = 100*(1 - (r2 - f1)/(16*tin))
 let fb_skew_ps = 1e12*max(abs(n1 - r1), abs(n2 - f1))
@@ -204,7 +204,7 @@ echo "clk_skew_ps = $&clk_skew_ps"
 echo "enable_off_mv = $&enable_off_mv"
 
 * every ratio at the top input frequency, output buffer idle
-* Only the first high phase of fb_p is simulated here. It spans one counter cycle, half the
+* only the first high phase of fb_p is simulated here. It spans one counter cycle, half the
 * feedback period, and the divide-by-2 has already been shown at 1 GHz.
 foreach ratio 12 14 16
   let fin = 1.6e9

@@ -21,7 +21,7 @@ BIAS_NETS = {"enable": "bias_enable", "ioff": "ioff_bias", "vss": "0"}
 BIAS_PORTS = {"enable", "settle", "ref_clk", "ioff", "ip_a", "in_a", "ip_b", "in_b", "in_buf", "in_mon", "vmid", "vlo",
               "vhi", "vdd", "vss"}
 
-# The bias gets the 64 reference cycles that the sequencer waits, with settle high for the first half.
+# the bias gets the 64 reference cycles that the sequencer waits, with settle high for the first half.
 SETTLE_CYCLES = 64
 SETTLE_HIGH_CYCLES = 32
 DRIFT_CYCLES = 8
@@ -145,7 +145,7 @@ def check_inputs(held, running):
 
 
 def trip_deck(bias, clocked):
-    # The monitor's inputs do not depend on ref_clk, which is held low here because a
+    # the monitor's inputs do not depend on ref_clk, which is held low here because a
     # running reference over the slow ramps would cost far more than the rest of the bench.
     return "\n".join([SUPPLIES, bias, BIAS_LOADS, "vref_clk ref_clk 0 0" if clocked else "",
                       "vsettle settle 0 0", osc_schedule.trip_source(), "venable enable 0 {vdd}",

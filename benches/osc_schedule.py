@@ -1,4 +1,4 @@
-# Each step waits SETTLE for the V-to-I's tail, then reads the ring over the rest of its
+# each step waits SETTLE for the V-to-I's tail, then reads the ring over the rest of its
 # SEGMENT, which holds three rising edges down to 400 MHz.
 LEAD = 30e-9
 SEGMENT = 12.5e-9
@@ -14,7 +14,7 @@ OFFSETS = {"vmid_m150": -0.15, "vmid": 0.0, "vmid_p150": 0.15}
 MIN_GAP = 0.02
 
 
-# Window monitor trip points: vctrl ramps out from the middle of the window, slowly
+# window monitor trip points: vctrl ramps out from the middle of the window, slowly
 # enough that the comparator delay moves a trip point by well under 1 mV.
 TRIP_START = 0.85
 TRIP_LOW = 0.4

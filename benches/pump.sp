@@ -48,7 +48,7 @@ xioff ioff ioff 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 p
 xmon in_mon in_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * loop filter, with cp held by the bench
-* The filter's hold switch stays open in the transients, because its release would leave vctrl
+* the filter's hold switch stays open in the transients, because its release would leave vctrl
 * relaxing into cp through the third pole for several ns. vmid follows cp, and the bias cell's
 * own vmid is left on vmid_bias.
 vhold_filter hold_filter 0 0
@@ -64,7 +64,7 @@ xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3
 cw_mid mid vss 1f
 .ends drive
 
-* The charge of one period is a difference of two pulses of about 8 fC, and with the default
+* the charge of one period is a difference of two pulses of about 8 fC, and with the default
 * tolerances the integral was off by up to 0.2 fC (7 ps) at ss and -40 C against 5 ps steps.
 .options reltol=1e-4 trtol=1
 
@@ -149,7 +149,7 @@ alter vvmid dc=0.85
 alter vhold_filter dc=0
 
 * pump current of cell A at three levels of cp
-* Each pulse of cell A lasts 6 ns, and its current is averaged over the middle, after the
+* each pulse of cell A lasts 6 ns, and its current is averaged over the middle, after the
 * switching transient.
 foreach level 500 850 1200
   let volts = $level/1000
@@ -173,7 +173,7 @@ foreach level 500 850 1200
 end
 
 * net charge of each cell over one reference period against phase error
-* Cell A fires at 2 ns and cell B at 10 ns, both from the reset state left by hold. The
+* cell A fires at 2 ns and cell B at 10 ns, both from the reset state left by hold. The
 * window ends come first, and the last run of the mid-window sweep (zero phase) also gives
 * the pulse timing and the supply power.
 alterparam t0 = 2e-9

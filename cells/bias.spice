@@ -43,7 +43,7 @@ xsnk_b ip_b nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xnboff nbias enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ring reference clock phases
-* Both phases stay low while disabled, so the reference draws nothing then.
+* both phases stay low while disabled, so the reference draws nothing then.
 xckp1 clock_b ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xckn1 clock_b ref_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xckp2 clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -70,7 +70,7 @@ xdl2p2 late2 early2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xdl2n2 late2 early2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * switched-capacitor ring reference
-* The capacitor is made of the ring's own mim unit, so the ring current follows the
+* the capacitor is made of the ring's own mim unit, so the ring current follows the
 * bank through the cap corner and frequency follows only the capacitor ratio.
 xsca sccap phase1 scnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges from scnode
 xscb sccap phase2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties to ground
@@ -120,7 +120,7 @@ xcsc_42 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcx scnode vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ ripple near a tenth of scnode
 
 * reference amplifier and follower, scnode held at vlo
-* The follower keeps scnode a low-impedance node, so the loop has one slow pole at scgate and
+* the follower keeps scnode a low-impedance node, so the loop has one slow pole at scgate and
 * the 50 khz gate filter stays outside it.
 xtail2 tail2 tailbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast slewing at start
 xina2 loada2 vlo tail2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -9,7 +9,7 @@ xclkn ref_clk rx_inv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xclkp ref_clk rx_inv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n for mobility
 
 * reference current
-* The resistor feeds the diode straight from vdd, so the current is there as soon as the supply is.
+* the resistor feeds the diode straight from vdd, so the current is there as soon as the supply is.
 xrref vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 10 ua
 xnb1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, low overdrive for headroom
 xnb2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
@@ -90,7 +90,7 @@ xrln vdd ota_ln vss sky130_fd_pr__res_high_po w=0.35 l=180 $ load degeneration
 xolp ota_mirror ota_mirror ota_lp vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ large for offset
 xoln vtrim ota_mirror ota_ln vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ large for offset
 
-* Splitting the integrating capacitor five to four between vdd and vss starts vtrim at vref
+* splitting the integrating capacitor five to four between vdd and vss starts vtrim at vref
 * during the supply ramp, so the corrector powers up with zero correction.
 xcit vdd vtrim sky130_fd_pr__cap_mim_m3_1 w=14.4 l=14.4 $ 0.42 pf
 xcib vtrim vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 $ 0.33 pf

@@ -6,7 +6,7 @@ xck1 ck1 ck0 vdd vss divider_inv_stage
 xck2 cki ck1 vdd vss divider_inv_clock
 
 * reset release
-* The counter leaves reset on a rising clk edge, half a cycle before its own
+* the counter leaves reset on a rising clk edge, half a cycle before its own
 * falling-edge evaluation, so a late rst or enable edge costs a cycle but never
 * gives a partial state.
 xenb enb enable vdd vss divider_inv_min
@@ -24,7 +24,7 @@ xf3 y3 y2 cki rel vdd vss divider_tspc_high
 xf3b y3b y3 vdd vss divider_inv_min
 
 * divide-by-2 master, open while y0 is low
-* The master samples fb_clk rather than fb_p, so its charge sharing lands on the
+* the master samples fb_clk rather than fb_p, so its charge sharing lands on the
 * strong logic driver and not on a detector input.
 xtckb tckb y0 vdd vss divider_inv_toggle
 xtgm fb_clk m tckb y0 vdd vss divider_gate
@@ -32,7 +32,7 @@ xmx mx m vdd vss divider_inv_master
 xm2 m2 mx vdd vss divider_inv_master
 
 * slave, both halves alike
-* Each output leaves through its own inverter from a lightly loaded slave node,
+* each output leaves through its own inverter from a lightly loaded slave node,
 * so fb_p and fb_n see the same gate, driver and load.
 xtgp m2 sp y0 tckb vdd vss divider_gate_slave
 xtgn mx sn y0 tckb vdd vss divider_gate_slave
@@ -127,7 +127,7 @@ xn a gn y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 
 xp a gp y vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ wide, its gate turns on one inverter late
 .ends divider_gate_slave
 
-* The clocked node precharges only once rst and enable allow it, and the output
+* the clocked node precharges only once rst and enable allow it, and the output
 * falls at the next rising clock edge.
 .subckt divider_release y clk rst enb vdd vss
 xp1 u1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three in series
@@ -144,7 +144,7 @@ cw_u2 u2 vss 0.1f
 cw_e1 e1 vss 0.1f
 .ends divider_release
 
-* Reset holds n2 high, so y is pulled low while clk is high. The ring stops with
+* reset holds n2 high, so y is pulled low while clk is high. The ring stops with
 * o1 low, which leaves the counter clock high.
 .subckt divider_tspc_low y d clk rstb vdd vss
 xn1 n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ input latch

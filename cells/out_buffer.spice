@@ -20,7 +20,7 @@ xpd clk_p p2 vdd vss out_buffer_inv_drive
 xnd clk_n n2 vdd vss out_buffer_inv_drive
 
 * output alignment
-* The keepers are nor gates so that they let both outputs sit low while disabled.
+* the keepers are nor gates so that they let both outputs sit low while disabled.
 xkp clk_p clk_n enb vdd vss out_buffer_nor2_weak
 xkn clk_n clk_p enb vdd vss out_buffer_nor2_weak
 

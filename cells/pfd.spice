@@ -31,7 +31,7 @@ xuop2 up_n up_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xuop3 up_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * up drivers
-* The pass gate stands in for the inverter of the other path. Both final inverters pull down
+* the pass gate stands in for the inverter of the other path. Both final inverters pull down
 * hard and up weakly, so up and upb cross low and one of the pump's PMOS switches always conducts.
 xutn up_n vdd up_pass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches one inverter
 xutp up_n vss up_pass vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches one inverter
@@ -67,7 +67,7 @@ xdop2 dn_n dn_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xdop3 dn_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * down drivers
-* Here the final inverters pull up hard and down weakly, so dn and dnb cross high and one of the
+* here the final inverters pull up hard and down weakly, so dn and dnb cross high and one of the
 * pump's NMOS switches always conducts.
 xdtn dn_n vdd dn_pass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches one inverter
 xdtp dn_n vss dn_pass vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches one inverter

@@ -1,7 +1,7 @@
 .subckt pump up upb dn dnb out vbuf ipref inref vdd vss
 
 * up source, 10 uA reference mirrored 16:5
-* Each mirror is a long device under a four times stronger short one on the same gate, so the
+* each mirror is a long device under a four times stronger short one on the same gate, so the
 * long devices of the reference and the output see the same small drain voltage at any level
 * of out, and up and down currents match over the window.
 xpd ipref_mid ipref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five units, long for matching

@@ -5,7 +5,7 @@ xnd inref inref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=
 xnt tail inref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 0.4 of the reference, for a low pair vgs
 
 * input pair
-* Low-threshold devices in weak inversion, in their own p-well over deep n-well with the body
+* low-threshold devices in weak inversion, in their own p-well over deep n-well with the body
 * on the tail, keep the tail current source saturated at 0.5 V input at ss and -40 C.
 xin1 first in tail tail sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ weak inversion
 xin2 mirror out tail tail sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ weak inversion

@@ -7,7 +7,7 @@ xine enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * degenerated input
 xmv signal vctrl source vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ wide for a low threshold
 xrd source rbottom vss sky130_fd_pr__res_high_po w=1 l=18 $ sets kvco
-* The limit device copies the whole ring current at half its size, so the signal current
+* the limit device copies the whole ring current at half its size, so the signal current
 * stops near the offset current and the ring stays below the divider's top frequency.
 xlim rbottom vn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ current limit, off with vn
 
@@ -16,7 +16,7 @@ xpa signal signal vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=3 ad=4.64 as=4
 xpb ioff signal vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * starving biases
-* The diode gate reaches its drain through a transmission gate, so no bias current flows in the enable switch.
+* the diode gate reaches its drain through a transmission gate, so no bias current flows in the enable switch.
 xnd ioff vn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ unit of the ring starving sink
 xtgn ioff enable vn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtgp ioff enable_b vn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

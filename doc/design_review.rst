@@ -135,7 +135,7 @@ The first transistor loop was read as netlists and benches and run once through 
    * - R22
      - The loop locked with -25 ps (cell A) and -38 ps (cell B) of static phase error at tt, from charge sharing on ``srcp`` and ``sinkn``, UP 2.2 % below DN, and a phase read at vdd/2 while the detector trips elsewhere.
      - lock criterion at risk at the corners
-     - Self-cascode pump mirrors, steering that never opens both switches of a pair, half-size dummies on the output, and matched corrector and divider outputs. The loop bench reads the phase at the detector's effective input threshold, measured at the corner.
+     - Self-cascode pump mirrors, steering that never opens both switches of a pair, half-size dummies on the output, and divider outputs from equal slave nodes through equal inverters (skew within 3.4 ps at every corner). The corrector's ``ref_n`` path still differs from its ``ref_p`` path by -8 to +7 ps over the corners, which needs a symmetric phase split. The loop bench reads the phase at the detector's effective input threshold, measured at the corner.
      - ``pump.sp``: zero-phase offset per cell within 14 ps at every corner and window level. ``loop`` prints ``phase_offset_a_ps`` and ``phase_offset_b_ps``.
    * - R23
      - No inter-block net carried a wire load, and multi-finger devices carried single-finger junction areas (about twice the shared-diffusion value).

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first loop was built, with its cause and the fix that was taken. The figures come from block benches run at the typical corner unless the entry says otherwise.
+Each entry is a design failure met while the loop was built and taken to the corners, with its cause and the fix that was taken. Entries marked open are not fixed yet and stand in ``signoff/pending``. The figures come from block benches run at the typical corner unless the entry says otherwise.
 
 Loop filter and window monitor
 ------------------------------
@@ -127,8 +127,26 @@ Slow, then underdamped, correction loop
 ref_n 30 ps early
    The inverter path of the phase split was faster than the pass-gate path. A slower first split inverter leaves 5 to 6 ps at every corner.
 
+Skew between ref_p and ref_n over the corners (open)
+   The ``ref_p`` path of the phase split uses a pass gate where the ``ref_n`` path uses an inverter, and their delay difference moves by 12 to 15 ps over the corners, which the duty sense at ``ref_p`` and ``ref_n`` cannot see. A shorter first inverter in the ``ref_n`` path and stronger edge-alignment keepers moved the skew from +0.5 to +9.8 ps to -8.3 to +6.6 ps over tt, ss and ff at both temperature ends, on a bench of the corrector into one detector input, but did not narrow it. A phase split whose two paths have the same stages is needed. The ``dcc`` row still passes at every corner (worst 0.53 % at ss).
+
+Divider
+-------
+
+Feedback skew and slow edges
+   ``fb_p`` and ``fb_n`` were driven through pass gates of different sizes, with the reset clear on ``fb_p`` and the ``fb_clk`` inverter on ``fb_n``, so ``fb_n`` rose 10 to 23 ps early of half a period and both edges took 100 to 190 ps. Both outputs now come from equal slave nodes through equal output inverters, and every extra load has a matching dummy on the other side. The skew is within 3.4 ps at every corner and the edges take 72 to 105 ps.
+
+High phase short at 1.6 GHz
+   With minimum slave gates a slave node rose later than it fell, because the gate's PMOS turns on one inverter after ``y0``, and ``fb_p``'s high phase at 1.6 GHz came out 31 ps long at ss, 125 C against the bench's 6 ps limit. A 2.52 um PMOS in the slave gates brings it to 1.9 ps.
+
 Control logic
 -------------
+
+Cold start at ff ended in cal_fail
+   The logic raised ``cal_fail`` when the end band's count lay outside limits derived from a 9 % band span. At ff, -40 C band 0 counts 76 of 64 at vmid but reaches 750 MHz at 0.67 V, so the ratio-12 cold start of the model failed. The fixed limits are gone. An end band beyond the target is acquired, and ``cal_fail`` comes only from a monitor report lasting 64 consecutive reference cycles or from the acquisition allowance running out. The model then locks at ff in 6.59 us.
+
+Monitor reports during a good acquisition
+   The loop overshoots while it acquires, and acquisitions that lock showed monitor reports of up to 21 reference cycles, so failing an end band on any report would refuse bands that can lock. The report must last 64 cycles.
 
 False reference-lost flag during the bias wait
    After the feedback domain left reset, its synchroniser needed three ``fb_clk`` edges to pass the first Gray-code change of the reference counter, so the silence count reached four and flagged a lost reference at ratio 12. The watchdog now arms on the first change it sees and is held clear while the divider is held.
@@ -183,6 +201,18 @@ Threshold runs gave five and six UP edges
 
 Port change reached a running bench
    A bias port change reached a running loop bench through the live ``cells/bazlo.spice`` while signoff had already copied the leaf cells, and ngspice stopped with too many parameters. The bench copies the top level into its run folder when it starts.
+
+Divider delay wrapped a ring period
+   The ring-to-``fb_p`` delay is 1.0 to 1.4 ns and grows with the ring period, so reading it in the slowest band still wrapped at tt and ss. It is read modulo the period on every step of the ``osc`` run and fitted as a + b T over the whole range of periods.
+
+Bias time constant not readable from the offset current
+   With ``settle`` low the offset current stays near zero for over 1 us, because the gate must first fall by a threshold voltage through the 50 kHz filter. The gate node's own time constant is measured and carried to the gate level at which the current reaches 99 %, read from the settle run.
+
+Offset current overshoot at ff
+   During the settle-high phase the offset current overshoots its end value by about 1 % at ff, so a test for staying within 1 % failed. The 99 % point is the first reference-cycle average within 1 %.
+
+Logic-driven transistor loop lost the bias state (open)
+   Under ``bazlo_ctrl`` ``enable`` is low from reset until the preset write, the bias's off-state switch pulls the filtered gate to vdd, and a preset restart skips the bias wait, so ``settle`` never rises and the ring did not start within 0.4 us. The transistor loop therefore still runs with sources in place of the logic.
 
 Behavioural model
 -----------------

@@ -349,7 +349,7 @@ def phase_step(params, band, vctrl, reference, first_fb_phase, t_end, folder, ra
         if times.ndim != 1 or len(times) < 2 or np.any(np.diff(times) <= 0) or times[0] <= START_CLEAR:
             raise ModelError(f"reference edges of cell {cell} must be increasing times after {START_CLEAR * 1e9} ns")
         edges[cell] = times[times < t_end]
-    # The detectors are cleared while the bridges take up the divider's preset levels. d_source
+    # the detectors are cleared while the bridges take up the divider's preset levels. d_source
     # loses its whole table when an event falls within about 0.1 ns of the start, so this is 0.5 ns.
     events = [(0.0, "hold_d", 1), (START_CLEAR, "hold_d", 0)]
     for name, cell in (("ref_p", "a"), ("ref_n", "b")):
