@@ -383,8 +383,7 @@ quit
     _, cpu = run_ngspice(folder, "step", deck)
     table = read_run(folder / "step.txt")
     t = table["time"]
-    if t[-1] < 0.999 * t_end:
-        raise ModelError("the phase-step run stopped early")
+    measure.reached_stop(t, t_end)
     history = {}
     for cell, name in (("a", "v(fbp)"), ("b", "v(fbn)")):
         fb = measure.crossings(t, table[name], 0.0, "rise")
@@ -526,8 +525,7 @@ quit
     figures, cpu = run_ngspice(folder, "cold", deck)
     table = read_run(folder / "cold.txt")
     t = table["time"]
-    if t[-1] < 0.999 * t_end:
-        raise ModelError(f"ratio {ratio}: the cold start stopped at {t[-1] * 1e6:.2f} us")
+    measure.reached_stop(t, t_end)
     end = t >= t_end - 0.1e-6
     band = int(round(float(np.median(table["band_code"][end]))))
     failed = float(np.median(table["v(cal_fail)"][end])) > 0.5
