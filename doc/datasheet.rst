@@ -1,9 +1,9 @@
 Bazlo datasheet
 ===============
 
-Bazlo is an integer-N charge-pump PLL for the transmit clock of a 2 Gb/s half-rate serializer lane on SKY130. It multiplies a 62.5 MHz single-ended reference by 12, 14 or 16. Two detector/pump cells drive one third-order passive filter, cell A on rising and cell B on falling reference edges, so the loop is updated at 125 MHz. A duty-cycle corrector squares the reference so that both edges carry the same phase. The oscillator is a three-stage current-starved ring with a 3-bit MIM band bank, fed by a resistor-degenerated V-to-I and an offset current from the bias block, which also sets the pump current from a res_high_po reference.
+Bazlo is an integer-N charge-pump PLL for the transmit clock of a 2 Gb/s half-rate serializer lane on SKY130. It multiplies a 62.5 MHz single-ended reference by 12, 14 or 16. Two detector/pump cells drive one third-order passive filter, cell A on rising and cell B on falling reference edges, so the loop is updated at 125 MHz. A duty-cycle corrector squares the reference so that both edges carry the same phase. The oscillator is a three-stage current-starved ring with a 3-bit MIM band bank, fed by a resistor-degenerated V-to-I and an offset current from a switched-capacitor reference in the bias block, clocked by ``ref_clk``. The bias block also sets the pump current from a res_high_po reference, so the pump current tracks the filter resistor. The control logic ``bazlo_ctrl`` sequences start-up, searches the band and watches lock.
 
-Every figure on this page comes from the schematic, meaning the hand-written transistor netlists in ``cells/`` with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130A models. No block is drawn yet, so nothing here comes from an extracted layout. Figures marked model come from the behavioural loop of ``model/loop_model.py`` fitted to block runs at the same corner.
+Figures marked schematic come from the hand-written transistor netlists in ``cells/`` with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130A models. No block is drawn yet, so nothing here comes from an extracted layout. Figures marked model come from the behavioural ngspice loop of ``model/behavioural.py`` (a Verilog-A oscillator and divider, behavioural detectors and pumps, the fitted filter and ``bazlo_ctrl`` through ``d_cosim``), whose parameters the same bench measures on the transistor blocks at the same corner.
 
 Ports
 -----
@@ -51,107 +51,161 @@ Ports
      - output
      - vctrl below 0.55 V or above 1.15 V
 
-Results at the typical corner
------------------------------
+Results
+-------
+
+Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from the ``signoff run`` of the clean-clone CI run of this revision unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 26 22
+   :widths: 30 14 34 12 10
 
    * - Figure
      - Limit
      - Result
-     - Run
-   * - Closed loop on transistors, ratio 16, lock from a 0.94 ns phase step
+     - Bench
+     - Source
+   * - Lowest frequency of band 0 in the judged window
+     - at most 750 MHz
+     - 688 and 676 MHz (tt, -40 and 125 C), 591 and 585 MHz (ss), 701 and 711 MHz (ff)
+     - ``osc``
+     - schematic
+   * - Highest frequency of band 7 in the judged window
+     - at least 1000 MHz
+     - 1481 and 1292 MHz (tt), 1187 and 1066 MHz (ss), 1729 and 1510 MHz (ff)
+     - ``osc``
+     - schematic
+   * - Least overlap of adjacent bands
+     - at least 15 %
+     - 53.9 and 53.3 % (tt), 39.2 and 28.5 % (ss), 69.5 and 69.9 % (ff)
+     - ``osc``
+     - schematic
+   * - Closed-loop bandwidth over every band and ratio that holds 750, 875 and 1000 MHz
+     - 1.5 to 4.5 MHz
+     - 3.55 to 4.81 MHz (tt), 1.97 to 2.27 MHz (ss), 5.71 to 9.33 MHz (ff), missed at tt and ff
+     - ``model``
+     - model
+   * - Least phase margin over the same bands and ratios
+     - at least 45 deg
+     - 50.2 deg (tt), 54.6 deg (ss), 40.6 deg (ff), missed at ff
+     - ``model``
+     - model
+   * - Cold start to lock, bias settling and band search included, worst ratio
+     - at most 10 us
+     - 6.27 us (tt), 6.27 us (ss), 6.59 us (ff)
+     - ``model``
+     - model
+   * - Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples
+     - 50 +- 1 %
+     - worst 0.53 % off (ss, 60 % in)
+     - ``dcc``
+     - schematic
+   * - Closed loop on transistors reaches and holds lock, ratio 16
      - locked
-     - locked, within 50 ps after 0.89 us
-     - ``loop``, tt
+     - not locked at any corner: settles 74 and 79 ps off at tt and 179 and 181 ps off at ss against 50 ps, and falls half a cycle out at ff
+     - ``loop``
+     - schematic
+   * - Model against transistors on the phase step, worse cell
+     - at most 20 %
+     - 118 % (tt), 162 % (ss), 813 % (ff), missed
+     - ``loop``
+     - model and schematic
    * - Power in lock at 1 GHz, output buffer and corrector included
      - at most 18 mW
-     - 2.68 mW
-     - ``loop``, tt
-   * - Static phase error in lock, cell A and cell B
+     - 3.87 mW
+     - ``loop``
+     - schematic
+   * - Static phase error in lock, cell A and cell B, at the detector's input threshold
      -
-     - -25 ps and -38 ps
-     - ``loop``, tt
-   * - vctrl ripple in lock at 62.5 MHz and 125 MHz
+     - -74 and -79 ps (tt), -179 and -181 ps (ss), half a cycle (ff)
+     - ``loop``
+     - schematic
+   * - Control logic bench failures and unknown outputs after reset
+     - 0 and 0
+     - 0 failures in 277 checks, 0 unknown outputs
+     - ``logic``
+     - RTL
+   * - Integrated jitter, reference spur, logic flow
      -
-     - 0.044 mV and 0.0071 mV
-     - ``loop``, tt
-   * - Model against transistors on the phase step, over 2 us
-     - at most 20 %
-     - 15.7 %
-     - ``loop``, tt (model and schematic)
-   * - Bandwidth and phase margin at 1 GHz, ratio 16
-     - 1.5 to 4.5 MHz, at least 45 deg
-     - 2.8 MHz, 55.1 deg
-     - ``loop``, tt (model)
-   * - Pump current, UP and DN, at the locked vctrl
-     - 32 uA planned
-     - 31.7 and 32.5 uA
-     - ``loop``, tt
-   * - Oscillator gain in band 5 near 1 GHz
-     - 200 to 300 MHz/V planned
-     - 277 MHz/V
-     - ``loop``, tt
-   * - Duty at the detector inputs, 40 and 60 % input, 8 mismatch samples
-     - 50 +- 1 %
-     - worst 0.47 % off, trim at least 0.14 V from its range end
-     - ``dcc``, tt, ss and ff
-   * - ``ref_clk`` from power-up with ``enable`` low
-     - first reference cycle
-     - first edge on the first reference edge after the supply ramp
-     - ``powerup``, tt
+     - not built
+     -
+     -
 
 Oscillator bands
 ----------------
 
-The ``osc`` bench steps band and vctrl through one transient with the divider, output buffer and serializer clock pins as load. Range and overlap are judged only over 0.57 to 1.13 V, the window monitor's thresholds less 20 mV for comparator offset, because a loop that settles outside that window is flagged as out of band.
+The ``osc`` bench first measures the vctrl levels at which the window monitor, fed by the bias cell, raises ``vctrl_low`` and ``vctrl_high`` at the run's supply and temperature, and moves each inwards by 20 mV for comparator offset. That is the judged window. It then settles the bias and the reference receiver for 64 reference cycles and steps every band through the window's two ends, vmid and vmid +-0.15 V in one transient, with the divider at ratio 14, the output buffer and the serializer's clock pins as load. Frequencies are read from full-swing edges that must span each step evenly, and every ``fb_clk`` period must hold exactly 14 oscillator periods.
 
-.. image:: plots/tuning_tt.png
+.. image:: plots/tuning.png
 
-Range and overlap from the ``osc`` bench in the full ``signoff run`` of this revision, at each corner's supply with the passives moved with the transistors. Frequencies in MHz, overlap in % of the wider band's span.
+.. list-table:: Bands at vmid and gain near vmid, ``osc`` bench of the clean-clone CI run
+   :header-rows: 1
+
+   * - Case
+     - Judged window (V)
+     - Band 0 to band 7 at vmid (MHz)
+     - Kvco, band 0 to band 7 (MHz/V)
+   * - tt, -40 C
+     - 0.561 to 1.146
+     - 793 to 1351
+     - 359 to 470
+   * - tt, 125 C
+     - 0.559 to 1.155
+     - 758 to 1201
+     - 266 to 335
+   * - ss, -40 C
+     - 0.533 to 1.088
+     - 649 to 1103
+     - 226 to 321
+   * - ss, 125 C
+     - 0.532 to 1.096
+     - 630 to 1013
+     - 156 to 201
+   * - ff, -40 C
+     - 0.590 to 1.205
+     - 888 to 1519
+     - 590 to 787
+   * - ff, 125 C
+     - 0.587 to 1.215
+     - 857 to 1354
+     - 444 to 563
+
+The offset current comes from a switched-capacitor reference of 43 MIM units of the ring's own size, charged to ``vlo`` at 62.5 MHz by ``ref_clk``, so the band frequencies follow the bank's capacitance and not the resistor corner. One band code spreads 1.41 to 1.50 times over the six cases. The oscillator gain does not track as well: Kvco/f is about 0.2 /V at ss, 125 C and 0.65 /V at ff, -40 C, which moves the loop bandwidth out of its limits at tt and ff (see the design notes, oscillator gain spread). The fastest band stays near 1.85 GHz at ff, -40 C because of the V-to-I's current limit, below the divider's 2.2 GHz at ss, -40 C. The bias draws no offset current without ``ref_clk``, and it needs about 0.8 us with ``settle`` high to reach 99 % after ``enable`` rises, which the start-up sequence's 64-cycle wait covers.
+
+Detectors and pumps
+-------------------
+
+Each cell is a tristate NAND detector whose reset passes through a NOR with a slow series pull-up, and a current-steering pump with self-cascode mirrors that steers its unused currents into ``vbuf``. The ``pump`` bench (``benches/pump.sp``) drives both cells through 50 ohm and real edges into the filter and the pump buffer and integrates the charge per reference period. The figures below come from that bench, run once on the final detector, pump, buffer and filter cells at each corner and temperature end, and not from the CI run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Lowest, 0.57 V
-     - Highest, 1.13 V
-     - Overlap, 0.57 to 1.13 V
-     - Overlap, 0.5 to 1.2 V
-   * - tt, -40 C
-     - 651
-     - 1324
-     - 18.0
-     - 29.4
-   * - tt, 125 C
-     - 690
-     - 1371
-     - -24.4 (gap between bands 6 and 7)
-     - -1.2
-   * - ss, -40 C
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+   * - Case
+     - Reset pulse (ps)
+     - UP and DN at 0.85 V (uA)
+     - Zero-phase offset per cell at 0.5, 0.85 and 1.2 V (ps)
+   * - tt, 27 C
+     - 243
+     - 31.7 and 31.7
+     - -6.2, +7.0, +1.2
    * - ss, 125 C
-     - 461
-     - 962
-     - -25.3
-     - -3.6
+     - 310
+     - 25.3 and 25.3
+     - +1.8, +12.3, -14.0
+   * - ss, -40 C
+     - 310
+     - 26.7 and 27.4
+     - -11.7, +1.1, -9.2
    * - ff, -40 C
-     - 1044
-     - 1964
-     - 18.2
-     - 31.5
+     - 192
+     - 39.7 and 39.7
+     - -10.8, +2.6, +12.7
    * - ff, 125 C
-     - 1021
-     - 1927
-     - -29.8
-     - -5.9
+     - 204
+     - 37.2 and 36.6
+     - -6.1, +1.2, -0.9
 
-At ss and -40 C the slowest step (band 0 near 0.5 V) gave fewer than three clock edges in its 6 ns window, so the bench stops with an error rather than report a frequency. The ring there either stops or runs below about 330 MHz, which points at the V-to-I threshold rising above the bottom of the window. The bands do not reach 1000 MHz at ss or go down to 750 MHz at ff, and the overlap fails at 125 C because the step between the two fastest bands exceeds a band's span. The causes and the first attempt at a fix are in the design notes.
+The charge over -20 to +20 ps of phase rises monotonically with no dead zone at 0.5, 0.85 and 1.2 V in every case. Cells A and B agree within 0.5 ps on this bench, so a difference between them in the loop comes from their input edges.
 
 Control logic
 -------------
@@ -271,13 +325,50 @@ Addresses 4 to 7 read 0 and ignore writes. In reset the outputs are ``enable`` 0
 Closed loop
 -----------
 
-The ``loop`` bench measures the oscillator near 1 GHz, the pump current, the filter and the settled corrector at the corner, then runs the whole transistor loop at ratio 16 from the band and vctrl that give 1 GHz, with the reference placed so that ``fb_p`` lags ``ref_p`` by 1 ns. It runs 2.5 us with trap and a 20 ps maximum step. Lock means that over the last 0.5 us every reference period holds exactly 16 output periods and both cells' phase errors stay within 50 ps. The behavioural loop is started from the same state (control voltage, oscillator frequency measured before the first reference edge and the first feedback phase), driven by the reference edges that the transistor run recorded at both detectors, and compared with cell A's phase error over the first 2 us.
+The ``loop`` bench measures the blocks at its corner as the ``model`` bench does, then runs the whole transistor loop at ratio 16 from the band and vctrl that hold 1 GHz, with the bias and corrector state carried in from a settle run and the reference placed so that ``fb_p`` lags ``ref_p`` by about 1 ns. It runs 2.5 us with trap and a 20 ps maximum step. Lock means that over the last 0.5 us every reference period holds exactly 16 output periods and both cells' phase errors stay within 50 ps, read at the detector's effective input threshold measured at the corner. The behavioural ngspice loop is started from the same state, driven by the reference edges that the transistor run recorded at both detectors, and compared with each cell's phase error over the first 2 us. During this run sources stand in for the control logic's outputs.
 
 .. image:: plots/lock_transient.png
 
-The 62.5 MHz ripple is larger than the 125 MHz one in this run. Both are below 0.05 mV, and the 62.5 MHz part follows the 14 ps difference between the two cells' static phase errors, which comes from the detectors' and pumps' own skews and from the corrector's residual. The model, driven by the recorded reference edges of both cells, tracks the transistors within 16 % of the step. The transistor loop overshoots more than the model, and it settles 35 ps lower, because the model leaves out the detectors' and pumps' own skews. The oscillator gain and the 1 GHz control voltage are read from short stepped runs, and the loop locks 19 mV below the predicted control voltage, so the gain near the lock point is the first suspect. At ff the loop also locks in the same signoff run (3.24 mW, within 50 ps after 0.56 us, static errors of -16 and -28 ps, model within 3 % of the step, model bandwidth 3.5 MHz at 54 deg). At ss no band reaches 1000 MHz, so the loop bench stops before the closed-loop run there.
+In the clean-clone CI run of this revision the loop acquires but does not meet the lock criterion at any corner. At tt both cells settle within about 1.2 us to a static phase error of -74 and -79 ps (feedback leading), and at ss to -179 and -181 ps, against the 50 ps of the criterion, although the detector and pump on their own bench give under 15 ps at every corner. The loop is not settled: vctrl still falls by 9 mV/us at the end of the tt run, because the offset current carried in from the settle run (117 uA at tt) is still creeping through the 50 kHz gate filter towards 126 uA, so the loop tracks a rising ring frequency with a constant phase error. The loop bench gave -6.6 and -35 ps, and lock, at tt on an earlier state of the bias and oscillator. At ff the feedback falls half a cycle behind within 0.2 us of the start, the false lock that the logic's phase check refuses. The model does not follow either effect, so the model error reaches 118 % (tt), 162 % (ss) and 813 % (ff) of the step. The transistor loop took 1790 to 2160 s of one core a corner. The lock transient plot is from the first loop run and has not been redrawn.
+
+Behavioural model
+-----------------
+
+The ``model`` bench measures, at its corner, the band table over the judged window, the pump currents, the detector's reset pulse, the divider's and corrector's delays, the filter (fitted to its AC impedance with the V-to-I and monitor gates on vctrl) and the offset current's settling with ``settle`` high and low. These set a behavioural loop in ngspice: the oscillator and divider in Verilog-A, compiled by OpenVAF, behavioural detectors and pumps with the measured delays, the filter, and ``bazlo_ctrl`` through ``d_cosim`` in Icarus. Its cold start at ratios 12, 14 and 16 gives the lock time. The bandwidth and phase margin come from the loop's transfer function with C2, the third pole and the update delay, for every band that can hold 750, 875 and 1000 MHz at each ratio, at the vctrl where it would lock.
+
+.. list-table:: ``model`` bench of the clean-clone CI run
+   :header-rows: 1
+
+   * - Corner
+     - Kvco at the 1 GHz lock point (MHz/V)
+     - Pump current UP and DN (uA)
+     - R1, C1, C2
+     - Bandwidth (MHz)
+     - Least margin (deg)
+     - Lock (us)
+   * - tt
+     - 376 (band 4)
+     - 31.7 and 32.3
+     - 10.0 kOhm, 29.9 pF, 1.97 pF
+     - 3.55 to 4.81
+     - 50.2
+     - 6.27
+   * - ss
+     - 201 (band 7)
+     - 25.6 and 25.8
+     - 12.0 kOhm, 33.5 pF, 2.21 pF
+     - 1.97 to 2.27
+     - 54.6
+     - 6.27
+   * - ff
+     - 639 (band 2)
+     - 39.4 and 40.3
+     - 8.36 kOhm, 26.5 pF, 1.74 pF
+     - 5.71 to 9.33
+     - 40.6
+     - 6.59
 
 Not yet built or not met
 ------------------------
 
-The control logic, the ``model``, ``spur``, ``logic`` and ``flow`` benches, the four planted faults and the ring's layout are not built. Bandwidth and phase margin are so far computed only at 1 GHz at each corner where the loop bench runs. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The bandwidth exceeds 4.5 MHz at tt and ff and the margin falls to 40.6 deg at ff, because the oscillator gain spreads about three times more than the resistor and capacitor corners between ss and ff. The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The transistor loop runs with sources in place of the control logic, and takes longer than the 30 minutes of one core past which the specification's two shorter runs should stand in. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.

@@ -167,3 +167,8 @@ The first transistor loop was read as netlists and benches and run once through 
      - breaks ``lock_time`` at ff
      - The end band is kept and acquired, and ``cal_fail`` is raised only when the window monitor reports vctrl outside its window during that acquisition.
      - ``logic`` bench slow, fast and end-band cases, and the ``model`` cold start at ff.
+   * - R29
+     - The switched-capacitor offset current settles through the 50 kHz gate filter once ``settle`` falls, and at tt it still moves from 117 uA towards 126 uA after the 64-cycle wait, so the band search and the acquisition see a ring whose frequency rises by several percent over several microseconds. The transistor loop then tracks the drift with a constant phase error (-74 ps at tt, -179 ps at ss) and misses the lock criterion.
+     - breaks ``lock_typical`` and ``lock``
+     - Open. The offset current must reach its final value while ``settle`` is high, so that releasing ``settle`` moves nothing, and the benches must carry a fully settled bias state.
+     - ``loop`` at tt, ss and ff (``signoff/pending``).

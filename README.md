@@ -15,23 +15,23 @@ ref_in --->| dcc |------->| pfd A |------------->| pump A |--+
 
 ## Results
 
-Figures from the schematic (transistor netlists with junction areas and estimated wire loads), at the typical corner (tt, 1.8 V, 27 C) unless stated. The run that made each figure is named. No block is drawn yet, so no figure comes from an extracted layout. `signoff/pending` lists every row that is not met and every part of the specification that is not built.
+Figures from the `signoff run` of the clean-clone CI run of this revision. Schematic means the transistor netlists with junction areas and estimated wire loads; model means the behavioural ngspice loop fitted to block runs at the same corner. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low); the oscillator rows also run each corner at -40 and 125 C. `signoff/pending` lists every row that is not met and every part of the specification that is not built.
 
-| Figure | Limit | Result | Run and corner | Source |
+| Figure | Limit | Result | Bench, corners | Source |
 |---|---|---|---|---|
-| Closed loop reaches and holds lock, ratio 16 | locked | locked; within 50 ps after 0.89 us from 0.94 ns | `loop`, tt | schematic |
-| Power in lock at 1 GHz, buffer and corrector included | at most 18 mW | 2.68 mW | `loop`, tt | schematic |
-| Static phase error in lock, cell A and cell B | | -25 ps and -38 ps | `loop`, tt | schematic |
-| vctrl ripple in lock at 62.5 and 125 MHz | | 0.044 mV and 0.0071 mV | `loop`, tt | schematic |
-| Model against transistors on the 1 ns phase step | at most 20 % | 15.7 % | `loop`, tt | model and schematic |
-| Closed-loop bandwidth and phase margin at 1 GHz, ratio 16 | 1.5 to 4.5 MHz, at least 45 deg | 2.8 MHz, 55.1 deg | `loop`, tt | model |
-| Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples | 50 +- 1 % | worst 0.47 % off (ss, 60 %) | `dcc`, tt, ss, ff | schematic |
-| Lowest frequency over 0.57 to 1.13 V | at most 750 MHz | 651 to 690 MHz at tt; 1021 MHz at ff (missed) | `osc`, every corner, -40 and 125 C | schematic |
-| Highest frequency over 0.57 to 1.13 V | at least 1000 MHz | 1324 to 1371 MHz at tt; 962 MHz at ss (missed) | `osc`, every corner, -40 and 125 C | schematic |
-| Band overlap over 0.57 to 1.13 V | at least 15 % | 18.0 % at tt, -40 C; a gap at 125 C (missed) | `osc`, every corner, -40 and 125 C | schematic |
-| Bandwidth and margin over bands and ratios, lock time, jitter, spur | | not built | | |
-
-The whole loop on transistors took 20 minutes of one core at tt for its 2.5 us run, and 22 minutes with the block runs before it, in the clean-clone CI run. The full `signoff run` took 36 minutes on 8 cores in the clean-clone CI run.
+| Lowest frequency in the judged window | at most 750 MHz | 585 to 711 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
+| Highest frequency in the judged window | at least 1000 MHz | 1066 to 1729 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
+| Least band overlap | at least 15 % | 28.5 % (ss, 125 C) | `osc`, tt, ss, ff at -40 and 125 C | schematic |
+| Closed-loop bandwidth, every band and ratio | 1.5 to 4.5 MHz | 3.55 to 4.81 (tt), 1.97 to 2.27 (ss), 5.71 to 9.33 MHz (ff); missed at tt and ff | `model`, tt, ss, ff | model |
+| Least phase margin | at least 45 deg | 50.2 (tt), 54.6 (ss), 40.6 deg (ff); missed at ff | `model`, tt, ss, ff | model |
+| Cold start to lock, worst ratio | at most 10 us | 6.27 (tt), 6.27 (ss), 6.59 us (ff) | `model`, tt, ss, ff | model |
+| Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples | 50 +- 1 % | worst 0.53 % off (ss, 60 % in) | `dcc`, tt, ss, ff | schematic |
+| Closed loop on transistors, ratio 16 | locked | not locked at any corner: settles 74 and 79 ps off at tt and 179 and 181 ps off at ss against 50 ps, and falls half a cycle out at ff | `loop`, tt, ss, ff | schematic |
+| Model against transistors on the phase step | at most 20 % | 118 % (tt), 162 % (ss), 813 % (ff), missed | `loop`, tt, ss, ff | model and schematic |
+| Power in lock at 1 GHz | at most 18 mW | 3.87 mW | `loop`, tt | schematic |
+| Static phase error, cell A and cell B | | -74 and -79 ps (tt), -179 and -181 ps (ss), half a cycle (ff) | `loop`, tt, ss, ff | schematic |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 277 checks, 0 | `logic` | RTL |
+| Jitter, reference spur, logic flow | | not built | | |
 
 ## Commands
 
