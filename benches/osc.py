@@ -21,9 +21,10 @@ BIAS_NETS = {"enable": "bias_enable", "ioff": "ioff_bias", "vss": "0"}
 BIAS_PORTS = {"enable", "settle", "ref_clk", "ioff", "ip_a", "in_a", "ip_b", "in_b", "in_buf", "in_mon", "vmid", "vlo",
               "vhi", "vdd", "vss"}
 
-# the bias gets the 64 reference cycles that the sequencer waits, with settle high for the first half.
+# the bias gets the 64 reference cycles that the sequencer waits, with settle high throughout as the
+# logic holds it, so the state carried into later runs has its gate filter at its final level
 SETTLE_CYCLES = 64
-SETTLE_HIGH_CYCLES = 32
+SETTLE_HIGH_CYCLES = 64
 DRIFT_CYCLES = 8
 DRIFT_LIMIT = 0.005
 INPUT_TOLERANCE = 2e-3

@@ -54,7 +54,7 @@ Ports
 Results
 -------
 
-Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from the ``signoff run`` of the clean-clone CI run of this revision unless a line says otherwise.
+Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from the ``signoff run`` of the clean-clone CI run of the previous revision (identical but for the bias settle run of the benches, see Closed loop) unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +329,7 @@ The ``loop`` bench measures the blocks at its corner as the ``model`` bench does
 
 .. image:: plots/lock_transient.png
 
-In the clean-clone CI run of this revision the loop acquires but does not meet the lock criterion at any corner. At tt both cells settle within about 1.2 us to a static phase error of -74 and -79 ps (feedback leading), and at ss to -179 and -181 ps, against the 50 ps of the criterion, although the detector and pump on their own bench give under 15 ps at every corner. The loop is not settled: vctrl still falls by 9 mV/us at the end of the tt run, because the offset current carried in from the settle run (117 uA at tt) is still creeping through the 50 kHz gate filter towards 126 uA, so the loop tracks a rising ring frequency with a constant phase error. The loop bench gave -6.6 and -35 ps, and lock, at tt on an earlier state of the bias and oscillator. At ff the feedback falls half a cycle behind within 0.2 us of the start, the false lock that the logic's phase check refuses. The model does not follow either effect, so the model error reaches 118 % (tt), 162 % (ss) and 813 % (ff) of the step. The transistor loop took 1790 to 2160 s of one core a corner. The lock transient plot is from the first loop run and has not been redrawn.
+In the clean-clone CI run of the previous revision the loop acquired but missed the lock criterion at every corner. At tt both cells settled to -74 and -79 ps and at ss to -179 and -181 ps against 50 ps, because the bias state carried into the run had been settled with ``settle`` high for only half the wait, so the offset current was still creeping through its gate filter and the loop tracked a rising ring frequency. The settle run now keeps ``settle`` high for the whole wait, and a 1.6 us tt run of the same deck with that state ends at +23.5 and +18.3 ps and still closing. The full ``loop`` bench has not been run on this revision, so its figures in the results table are those of the previous revision. At ff the feedback fell half a cycle behind within 0.2 us of the start, the false lock that the logic's phase check refuses, and the model did not follow it (model error 813 % of the step, against 118 % at tt and 162 % at ss). The transistor loop took 1790 to 2160 s of one core a corner. The lock transient plot is from the first loop run and has not been redrawn.
 
 Behavioural model
 -----------------

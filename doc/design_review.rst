@@ -168,7 +168,7 @@ The first transistor loop was read as netlists and benches and run once through 
      - The end band is kept and acquired, and ``cal_fail`` is raised only when the window monitor reports vctrl outside its window during that acquisition.
      - ``logic`` bench slow, fast and end-band cases, and the ``model`` cold start at ff.
    * - R29
-     - The switched-capacitor offset current settles through the 50 kHz gate filter once ``settle`` falls, and at tt it still moves from 117 uA towards 126 uA after the 64-cycle wait, so the band search and the acquisition see a ring whose frequency rises by several percent over several microseconds. The transistor loop then tracks the drift with a constant phase error (-74 ps at tt, -179 ps at ss) and misses the lock criterion.
+     - The osc, loop and model benches carried a bias state taken with ``settle`` high for only 32 of the 64 wait cycles, so the offset current was still creeping from 117 towards 126 uA through the 50 kHz gate filter, and the transistor loop tracked the rising ring frequency with a constant phase error (-74 ps at tt, -179 ps at ss).
      - breaks ``lock_typical`` and ``lock``
-     - Open. The offset current must reach its final value while ``settle`` is high, so that releasing ``settle`` moves nothing, and the benches must carry a fully settled bias state.
-     - ``loop`` at tt, ss and ff (``signoff/pending``).
+     - The settle run keeps ``settle`` high for all 64 cycles, as the logic does.
+     - A 1.6 us tt loop run with the settled state ends at +23.5 and +18.3 ps. The next ``loop`` run at every corner, which this revision has not had.

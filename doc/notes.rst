@@ -214,8 +214,8 @@ Offset current overshoot at ff
 Logic-driven transistor loop lost the bias state (open)
    Under ``bazlo_ctrl`` ``enable`` is low from reset until the preset write, the bias's off-state switch pulls the filtered gate to vdd, and a preset restart skips the bias wait, so ``settle`` never rises and the ring did not start within 0.4 us. The transistor loop therefore still runs with sources in place of the logic.
 
-Offset current still settling in the transistor loop (open)
-   In the clean-clone CI run the transistor loop at tt ends with -74 and -79 ps in cells A and B, and at ss with -179 and -181 ps, against under 15 ps for the same detector and pump cells on the pump bench. The loop is not settled: vctrl still falls by 9 mV/us at the end of the tt run, which takes about 0.28 uA from C1, and that is the charge that -74 ps leaves each reference period. The ring's own frequency is rising through the run because the offset current is still settling. The settle run that the loop and osc benches carry into their decks holds ``settle`` high for 32 of its 64 reference cycles, and the offset current then ends at 117 uA at tt and creeps on through the 50 kHz gate filter (about 5.6 us), while the same run with ``settle`` held high to its end gives 126 uA. The drift over the last eight cycles of the settle run is too small to show it, because the four-section gate filter starts slowly. Putting back the earlier pump buffer, or the earlier corrector and divider, did not remove the offset, as expected from this cause. The settled state must be carried in with the gate filter at its final level, and the same creep affects a real start-up, where the band search begins while the offset current still moves by several percent (R11 again).
+Offset current still settling in the transistor loop
+   In the clean-clone CI run of the previous revision the transistor loop ended with -74 and -79 ps in cells A and B at tt, and -179 and -181 ps at ss, against under 15 ps for the same detector and pump cells on the pump bench. The loop was not settled: vctrl still fell by 9 mV/us at the end of the tt run, which takes about 0.28 uA from C1, the charge that -74 ps leaves each reference period. The settle run that the osc, loop and model benches carry into their decks held ``settle`` high for only 32 of its 64 reference cycles, where the logic holds it for all 64, so the offset current ended at 117 uA at tt and crept on through the 50 kHz gate filter, while the same run with ``settle`` high to its end gives 126 uA. The drift over the last eight cycles of the settle run was too small to show it, because the four-section gate filter starts slowly. The settle run now keeps ``settle`` high throughout. A 1.6 us tt loop run of the same deck with that state carried in ends at +23.5 and +18.3 ps and still closing, with vctrl moving by 4 mV/us. With the same change the ``osc`` bench at ff gives 720 and 733 MHz at the bottom of the window (-40 and 125 C), still inside the 750 MHz row. Putting back the earlier pump buffer, or the earlier corrector and divider, had not removed the offset.
 
 Half-cycle slip of the transistor loop at ff (open)
    From a 1 ns start the ff loop falls behind by half a reference period within 0.2 us and stays there, with both cells' feedback on the wrong reference edge. The behavioural model from the same state settles normally. The loop gain at ff is about twice the planned one (9.3 MHz, 40.6 deg in the model), which is the first suspect.

@@ -15,7 +15,7 @@ ref_in --->| dcc |------->| pfd A |------------->| pump A |--+
 
 ## Results
 
-Figures from the `signoff run` of the clean-clone CI run of this revision. Schematic means the transistor netlists with junction areas and estimated wire loads; model means the behavioural ngspice loop fitted to block runs at the same corner. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low); the oscillator rows also run each corner at -40 and 125 C. `signoff/pending` lists every row that is not met and every part of the specification that is not built.
+Figures from the `signoff run` of the clean-clone CI run of the previous revision, which differed only in the benches' bias settle run (now settled with `settle` high throughout, as the logic holds it; the transistor loop's figures below predate that change). Schematic means the transistor netlists with junction areas and estimated wire loads; model means the behavioural ngspice loop fitted to block runs at the same corner. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low); the oscillator rows also run each corner at -40 and 125 C. `signoff/pending` lists every row that is not met and every part of the specification that is not built.
 
 | Figure | Limit | Result | Bench, corners | Source |
 |---|---|---|---|---|
