@@ -298,6 +298,13 @@ def run_ngspice(folder, name, deck):
     return figures, cpu
 
 
+def run_to_end(folder, name, deck, t_end):
+    figures, cpu = run_ngspice(folder, name, deck)
+    table = read_run(Path(folder) / f"{name}.txt")
+    measure.reached_stop(table["time"], t_end)
+    return figures, cpu, table
+
+
 def read_run(path):
     table = measure.read_table(path)
     # a bridge event can leave two time points closer than the printed precision
@@ -380,10 +387,8 @@ quit
 .endc
 .end
 """
-    _, cpu = run_ngspice(folder, "step", deck)
-    table = read_run(folder / "step.txt")
+    _, cpu, table = run_to_end(folder, "step", deck, t_end)
     t = table["time"]
-    measure.reached_stop(t, t_end)
     history = {}
     for cell, name in (("a", "v(fbp)"), ("b", "v(fbn)")):
         fb = measure.crossings(t, table[name], 0.0, "rise")
@@ -522,10 +527,8 @@ quit
 .endc
 .end
 """
-    figures, cpu = run_ngspice(folder, "cold", deck)
-    table = read_run(folder / "cold.txt")
+    figures, cpu, table = run_to_end(folder, "cold", deck, t_end)
     t = table["time"]
-    measure.reached_stop(t, t_end)
     end = t >= t_end - 0.1e-6
     band = int(round(float(np.median(table["band_code"][end]))))
     failed = float(np.median(table["v(cal_fail)"][end])) > 0.5
