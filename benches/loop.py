@@ -257,11 +257,12 @@ def settle(bench, vdd):
     tau_settle = measure.first_order_tau(t[high], table["i(vioff)"][high], 0.0, ioff[-1], 1 / F_REF)
 
     # offset current against its gate, which the settle switch sweeps over the whole range
+    # cycle means, because the switched-capacitor ripple on both is larger than the 1 % step
     state = carried_state(bench.path("settled.ic"))
-    gate = state.get("xbias.filtered")
-    if gate is None:
-        raise SimulationError("the settled state holds no xbias.filtered")
-    gate_settled = measure.level_at(table["v(xbias.filtered)"], table["i(vioff)"], 0.99 * ioff[-1])
+    gate_means = measure.cycle_means(t[high], table["v(xbias.filtered)"][high], 1 / F_REF, osc.SETTLE_HIGH_CYCLES)
+    ioff_means = measure.cycle_means(t[high], table["i(vioff)"][high], 1 / F_REF, osc.SETTLE_HIGH_CYCLES)
+    gate = gate_means[-1]
+    gate_settled = measure.level_at(gate_means, ioff_means, 0.99 * ioff_means[-1])
     return dict(dcc_delay=delay, corrector_delay=corrector, dcc_state=trim, ioff=ioff[-1], tau_settle=tau_settle,
                 gate=gate, gate_settled=gate_settled, state=state)
 

@@ -208,6 +208,9 @@ Divider delay wrapped a ring period
 Bias time constant not readable from the offset current
    With ``settle`` low the offset current stays near zero for over 1 us, because the gate must first fall by a threshold voltage through the 50 kHz filter. The gate node's own time constant is measured and carried to the gate level at which the current reaches 99 %, read from the settle run.
 
+Settled gate level read through the ripple
+   The gate level at which the offset current reaches 99 % was read from the raw settle-run samples, whose switched-capacitor ripple (about 1.6 uA on 126 uA, and 1 mV on the gate) is larger than the 1 % step. At tt the level came out 0.5 mV beyond the end value, and the ``loop`` and ``model`` benches stopped with an error. Gate and current are now averaged over each reference cycle of the settle-high phase, the end value is the last cycle's mean, and the level is the first crossing of 99 % in time order (1.0796 V against 1.0781 V at tt).
+
 Offset current overshoot at ff
    During the settle-high phase the offset current overshoots its end value by about 1 % at ff, so a test for staying within 1 % failed. The 99 % point is the first reference-cycle average within 1 %.
 

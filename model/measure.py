@@ -673,16 +673,41 @@ def first_order_tau(t, v, start, final, period, settled=0.01, least=0.05):
 
 
 def level_at(levels, values, target):
-    """The level at which values, a monotonic function of levels, reaches target."""
+    """The level at which values first reach target, walking the samples in order."""
     levels = _vector("levels", levels, 2)
     values = _vector("values", values, 2)
     if levels.size != values.size:
         raise MeasureError(f"{levels.size} levels but {values.size} values")
     target = _number("target", target)
-    order = np.argsort(values)
-    if not values.min() <= target <= values.max():
-        raise MeasureError(f"{target:g} lies outside the values {values.min():g} to {values.max():g}")
-    return float(np.interp(target, values[order], levels[order]))
+    side = np.sign(values - target)
+    crossed = np.flatnonzero(side[1:] != side[:-1])
+    if side[0] == 0:
+        return float(levels[0])
+    if not crossed.size:
+        raise MeasureError(f"the values never reach {target:g} (from {values.min():g} to {values.max():g})")
+    k = crossed[0]
+    share = (target - values[k]) / (values[k + 1] - values[k])
+    return float(levels[k] + share * (levels[k + 1] - levels[k]))
+
+
+def cycle_means(times, values, period, count, start=0.0):
+    """Mean of values over each of count periods from start."""
+    times = _increasing("times", times)
+    values = _vector("values", values)
+    if times.size != values.size:
+        raise MeasureError(f"{times.size} times but {values.size} values")
+    period = _positive("period", period)
+    start = _number("start", start)
+    if isinstance(count, bool) or int(count) != count or count < 1:
+        raise MeasureError(f"count must be a positive whole number, got {count!r}")
+    if times[0] > start or times[-1] < start + count * period * (1 - 1e-9):
+        raise MeasureError(f"the samples from {times[0]:g} to {times[-1]:g} do not cover {count} periods from {start:g}")
+    means = []
+    for k in range(int(count)):
+        begin = start + k * period
+        points = np.linspace(begin, begin + period, 65)[:-1] + period / 128
+        means.append(float(np.mean(np.interp(points, times, values))))
+    return np.array(means)
 
 
 def driven_tau(gate_tau, gate_start, gate_final, gate_settled, settled=0.01):

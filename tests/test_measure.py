@@ -21,6 +21,7 @@ from model.measure import (  # noqa: E402
     frequency,
     input_threshold,
     level_at,
+    cycle_means,
     lock_point,
     lock_status,
     mean_after,
@@ -704,10 +705,35 @@ def test_level_at_a_monotonic_current(order):
     gate = np.linspace(1.8, 1.0, 81)[::order]
     current = 150e-6 * np.clip(1.4 - gate, 0, None) ** 2 / 0.16
     assert level_at(gate, current, 0.99 * 150e-6) == pytest.approx(1.4 - 0.4 * np.sqrt(0.99), abs=2e-4)
-    with pytest.raises(MeasureError, match="outside"):
+    with pytest.raises(MeasureError, match="never reach"):
         level_at(gate, current, 2 * 150e-6)
     with pytest.raises(MeasureError):
         level_at(gate[:3], current, 1e-6)
+    with pytest.raises(MeasureError):
+        level_at(gate, current * np.nan, 1e-6)
+
+
+def test_level_at_takes_the_first_crossing():
+    # a current that overshoots and comes back: the first pass through the target counts
+    gate = np.array([1.8, 1.6, 1.4, 1.2, 1.1, 1.0])
+    current = np.array([0.0, 50.0, 100.0, 130.0, 110.0, 120.0])
+    assert level_at(gate, current, 115.0) == pytest.approx(1.3)
+    assert level_at(gate[::-1], current[::-1], 115.0) == pytest.approx(1.05)
+
+
+def test_cycle_means_of_a_ramp_and_a_ripple():
+    period = 16e-9
+    t = np.linspace(0, 4 * period, 4001)
+    ripple = 1e-3 * np.sin(2 * np.pi * t / period)
+    means = cycle_means(t, 2.0 * t / period + ripple, period, 4)
+    assert means == pytest.approx([1.0, 3.0, 5.0, 7.0], abs=1e-6)
+    assert cycle_means(t, t / period, period, 2, start=2 * period) == pytest.approx([2.5, 3.5], abs=1e-6)
+    with pytest.raises(MeasureError, match="cover"):
+        cycle_means(t, t, period, 5)
+    with pytest.raises(MeasureError):
+        cycle_means(t, t[:-1], period, 2)
+    with pytest.raises(MeasureError):
+        cycle_means(t, t, period, 0)
 
 
 def test_driven_tau_carries_the_gate_to_the_settled_level():
