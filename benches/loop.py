@@ -36,6 +36,8 @@ LOCK_TOLERANCE = 50e-12
 COMPARE_SPAN = 2e-6
 PAIR_TOLERANCE = 1e-9
 MODEL_LEAD = 2e-9
+PRESET_TRIALS = 4
+PRESET_TOLERANCE = 0.003
 
 SETTLE_VCTRL = 0.85
 RING_LEVEL_COLUMNS = ["v(o1)", "v(fb_p)"]
@@ -446,6 +448,11 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+# the detectors' latches have two stable states, so the operating point can leave a cell pumping
+# from the first instant; they start cleared, as the logic leaves them when hold falls
+PFD_IDLE = ("up_n", "dn_n", "up_latch", "dn_latch")
+
+
 # whole loop
 def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=()):
     if controls is None:
@@ -453,6 +460,7 @@ def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=()):
     v_start = blocks["v_start"] if v_start is None else v_start
     preset = " ".join(f"v(xpll.xdcc.{name})={value:.5f}" for name, value in blocks["dcc_state"].items())
     bias_state = initial_conditions(blocks["bias_state"], prefix="xpll.")
+    idle = initial_conditions({f"xpfd_{cell}.{node}": vdd for cell in "ab" for node in PFD_IDLE}, prefix="xpll.")
     return f"""
 vdd vdd 0 {{vdd}}
 vload vddl 0 {{vdd}}
@@ -466,6 +474,7 @@ xpll ref_in ref_clk fb_clk clk_p clk_n enable settle hold div_rst ratio0 ratio1 
 {REF_LOAD}
 .ic v(xpll.cp)={v_start:.5f} v(xpll.o1)=0 {preset}
 {bias_state}
+{idle}
 .save {" ".join(LOOP_VECTORS + list(saved))}
 .options klu
 """
@@ -474,10 +483,11 @@ xpll ref_in ref_clk fb_clk clk_p clk_n enable settle hold div_rst ratio0 ratio1 
 LOOP_VECTORS = ["v(xpll.ref_p)", "v(xpll.ref_n)", "v(xpll.fb_p)", "v(xpll.fb_n)", "v(clk_p)", "v(xpll.vctrl)", "v(xpll.cp)", "i(vdd)"]
 
 
-def first_feedback(bench, vdd, blocks):
+def first_feedback(bench, vdd, blocks, v_start=None, name="start"):
     # the reference is held low, so the first feedback edge and the free-running frequency are seen
-    bench.run("start", loop_deck("1", blocks, vdd), [f"tran 20p {START_TIME:.4e} 0 20p", "wrdata start.txt v(xpll.fb_p) v(clk_p)"])
-    table = measure.read_table(bench.path("start.txt"), ["time", "v(xpll.fb_p)", "v(clk_p)"])
+    bench.run(name, loop_deck("1", blocks, vdd, v_start=v_start),
+              [f"tran 20p {START_TIME:.4e} 0 20p", f"wrdata {name}.txt v(xpll.fb_p) v(clk_p)"])
+    table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(xpll.fb_p)", "v(clk_p)"])
     measure.reached_stop(table["time"], START_TIME)
     fb_rises = measure.crossings(table["time"], table["v(xpll.fb_p)"], vdd / 2, "rise")
     fb_rises = fb_rises[fb_rises > RELEASE]
@@ -578,13 +588,33 @@ def settle_time(bench, times, errors):
         print(f"note: settling time not measured: {problem}")
 
 
+def preset(bench, vdd, blocks):
+    """Control voltage at which the ring in the loop deck starts at N f_ref, its first feedback edge and frequency.
+
+    The stepped osc run reads a band's frequency after the bank has been switched through the lower
+    bands, and a ring started with its band already set runs a few percent away from it, so the
+    preset is trimmed on the loop deck itself.
+    """
+    target = RATIO * F_REF
+    v_start = blocks["v_start"]
+    for trial in range(PRESET_TRIALS):
+        t_fb, f_start = first_feedback(bench, vdd, blocks, v_start, f"start{trial}")
+        if abs(f_start / target - 1) <= PRESET_TOLERANCE:
+            bench.figure("vctrl_trimmed_v", v_start)
+            bench.figure("f_start_mhz", f_start / 1e6)
+            return v_start, t_fb, f_start
+        v_start = measure.trimmed_preset(v_start, f_start, target, blocks["kvco"])
+    raise SimulationError(f"the ring starts at {f_start / 1e6:.4g} MHz after {PRESET_TRIALS} trims of the preset, "
+                          f"not within {PRESET_TOLERANCE:.1%} of {target / 1e6:.4g} MHz")
+
+
 def transistor_loop(bench, vdd, blocks):
-    t_fb, f_start = first_feedback(bench, vdd, blocks)
+    v_start, t_fb, f_start = preset(bench, vdd, blocks)
 
     # reference edge placed so that fb_p lags ref_p by the initial error
     delay = t_fb - INITIAL_ERROR - blocks["dcc_delay"]
     stop = delay + RUN_TIME
-    bench.run("loop", loop_deck(f"{delay:.6e}", blocks, vdd),
+    bench.run("loop", loop_deck(f"{delay:.6e}", blocks, vdd, v_start=v_start),
               [f"tran 20p {stop:.6e} 0 20p", "wrdata loop.txt " + " ".join(LOOP_VECTORS)])
     table = measure.read_table(bench.path("loop.txt"), ["time"] + LOOP_VECTORS)
     figures, edges, (t_a, error_a), (t_b, error_b) = loop_figures(table, vdd, stop, blocks["ref_threshold"],
@@ -592,7 +622,7 @@ def transistor_loop(bench, vdd, blocks):
     for name, value in figures.items():
         bench.figure(name, value)
     settle_time(bench, t_a, error_a)
-    compare_model(bench, blocks, edges, (t_a, error_a), (t_b, error_b), f_start)
+    compare_model(bench, blocks, edges, (t_a, error_a), (t_b, error_b), f_start, v_start=v_start)
 
 
 def model_reference(edges, origin):

@@ -173,11 +173,13 @@ def settle_commands():
 
 def osc_deck(bias, clocked, cases, state):
     columns = [name for name in osc_figures.OSC_COLUMNS if name != "time"]
-    # the ring starts from rest when its enable rises at 1 ns, with the bias already settled
+    # enable stays high, as in the settle run: an enable edge here would swing the offset mirror's
+    # drain and kick its filtered gate about 10 mV through Cgd, 7 % more current than the settled
+    # state. The ring is started by o1 held low at the operating point instead.
     return "\n".join([SUPPLIES, bias, IOFF_PROBE, bias_terminations(["ioff"]), RECEIVER if clocked else "",
-                      "vsettle settle 0 0", "venable enable 0 pwl(0 0 1n 0 1.05n {vdd})", "vrst rst 0 0",
+                      "vsettle settle 0 0", "venable enable 0 {vdd}", "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
                       ratio_sources(osc_figures.RATIO), osc_schedule.sources(cases), OSCILLATOR, f".include {PINS}", state,
-                      ".save " + " ".join(columns), ".options klu"])
+                      ".ic v(o1)=0", ".save " + " ".join(columns), ".options klu"])
 
 
 def main():

@@ -223,6 +223,12 @@ Offset current still settling in the transistor loop
 Half-cycle slip of the transistor loop at ff (open)
    From a 1 ns start the ff loop falls behind by half a reference period within 0.2 us and stays there, with both cells' feedback on the wrong reference edge. The behavioural model from the same state settles normally. The loop gain at ff is about twice the planned one (9.3 MHz, 40.6 deg in the model), which is the first suspect.
 
+Detectors started in an undefined state
+   The transistor loop at tt fell half a reference period out within 0.1 us and held there with the two cells in opposite states, one pumping up from ``ref_p`` to ``fb_p`` and the other down from ``fb_n`` to ``ref_n``, which cancel. The loop deck gave the detectors no initial state, and the operating point left cell B's latch set, so it missed the first ``ref_n`` edge and pumped down for 15 ns. A rerun of the same deck with other saved vectors found a different operating point, with cell B pumping up from the first instant. Both cells now start cleared (``up_n``, ``dn_n`` and both latch nodes at vdd), as ``hold`` leaves them in the product, and two runs with different vectors then agree.
+
+Oscillator tables 4 % fast
+   The stepped ``osc`` run raised the ring's enable at 1 ns. The offset mirror's drain then fell by about 1 V and pulled its filtered gate 10 mV down through its gate-drain capacitance, so the ring ran on about 7 % more offset current than the settled state and every band read about 4 % fast (1004 against 962 MHz for band 4 at 0.779 V at tt). The loop deck, with enable high from the start, ran 2 to 5 % slow of the preset at every corner, which made the start a frequency step rather than a phase step. The stepped run now keeps enable high from the start, holds the divider in reset for 1 ns and starts the ring with ``o1`` held low at the operating point, and both decks then give 962 MHz. The loop bench also trims the preset on its own start run until the ring starts within 0.3 % of N f_ref.
+
 Model comparison off at the start
    The behavioural phase step moves away from the transistor trajectory in the first cycles (1461 against 926 ps at the second comparison at tt), which points at the start frequency or control voltage given to the model.
 

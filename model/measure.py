@@ -447,6 +447,15 @@ def start_frequency(rises, t0, t1, minimum=3):
     return float((early.size - 1) / (early[-1] - early[0]))
 
 
+def trimmed_preset(vctrl, frequency, target, kvco):
+    """Control voltage at which a ring running at frequency from vctrl reaches target, with gain kvco in Hz/V."""
+    vctrl = _number("vctrl", vctrl)
+    frequency = _positive("frequency", frequency)
+    target = _positive("target", target)
+    kvco = _positive("kvco", kvco)
+    return vctrl + (target - frequency) / kvco
+
+
 # band choice
 
 def pick_band(frequencies, target):

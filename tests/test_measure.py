@@ -21,6 +21,7 @@ from model.measure import (  # noqa: E402
     frequency,
     input_threshold,
     level_at,
+    trimmed_preset,
     cycle_means,
     lock_point,
     lock_status,
@@ -745,3 +746,16 @@ def test_driven_tau_carries_the_gate_to_the_settled_level():
         driven_tau(3e-6, 1.8, 1.0, 0.998)
     with pytest.raises(MeasureError):
         driven_tau(-3e-6, 1.8, 1.0, 1.002)
+
+
+def test_trimmed_preset_moves_towards_the_target():
+    # 962 MHz at 0.78 V with 370 MHz/V: 38 MHz short, so 0.1027 V higher
+    assert trimmed_preset(0.78, 962e6, 1e9, 370e6) == pytest.approx(0.78 + 38e6 / 370e6)
+    # a fast ring moves the preset down
+    assert trimmed_preset(0.78, 1.02e9, 1e9, 370e6) == pytest.approx(0.78 - 20e6 / 370e6)
+    with pytest.raises(MeasureError):
+        trimmed_preset(0.78, 962e6, 1e9, -370e6)
+    with pytest.raises(MeasureError):
+        trimmed_preset(0.78, float("nan"), 1e9, 370e6)
+    with pytest.raises(MeasureError):
+        trimmed_preset(None, 962e6, 1e9, 370e6)

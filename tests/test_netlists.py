@@ -218,6 +218,15 @@ def test_loop_deck_drives_only_the_ports():
     assert top_faults(netlist, cells) == []
 
 
+def test_loop_deck_starts_both_detectors_cleared():
+    deck = loop.loop_deck("3.2e-9", BLOCKS, 1.71)
+    pfd = (ROOT / "cells" / "pfd.spice").read_text().split()
+    for cell in "ab":
+        for node in loop.PFD_IDLE:
+            assert node in pfd, node
+            assert f".ic v(xpll.xpfd_{cell}.{node})=1.71" in deck
+
+
 def test_loop_deck_under_the_control_logic_drives_only_the_ports(tmp_path):
     controls = loop.behavioural.transistor_logic(tmp_path, tmp_path / "bazlo_ctrl.vvp", 1.8, loop.logic_writes(5),
                                                  50e-9, 3e-6)
