@@ -169,6 +169,29 @@ def filter_values(bench, vctrl):
     return fit_filter(table["frequency"], table["zr"] + 1j * table["zi"], table["hr"] + 1j * table["hi"])
 
 
+# offset current against control voltage at the ring's starving gate, for the behavioural oscillator
+V2I_STEP = 10e-3
+IOFF_STEP = 2e-6
+
+
+def v2i_deck(vctrl, ioff):
+    return f"""
+vdd vdd 0 {{vdd}}
+venable enable 0 {{vdd}}
+vctl vctrl 0 {vctrl:.5f}
+iioff 0 ioff dc {ioff:.6g}
+xv2i vctrl ioff enable vp vn vdd 0 v2i
+"""
+
+
+def offset_shift(bench, vctrl, ioff):
+    """Control voltage step that moves the starving gate as much as one ampere more offset current."""
+    lines = ["op", 'echo "vn_0 = $&v(vn)"', f"alter vctl dc={vctrl + V2I_STEP:.5f}", "op", 'echo "vn_v = $&v(vn)"',
+             f"alter vctl dc={vctrl:.5f}", f"alter iioff dc={ioff + IOFF_STEP:.6g}", "op", 'echo "vn_i = $&v(vn)"']
+    figures = bench.run("v2i", v2i_deck(vctrl, ioff), lines)
+    return measure.offset_shift(figures["vn_0"], figures["vn_v"], figures["vn_i"], V2I_STEP, IOFF_STEP)
+
+
 # reference pad and receiver, as in the loop
 RECEIVER = """vref ref_source 0 pulse(0 {vdd} 1n 300p 300p 7.7n 16n)
 rsource ref_source ref_in 50
@@ -374,6 +397,7 @@ def measure_blocks(bench, vdd, thresholds=True):
     tau_bias = bias_settling(bench, settled)
 
     icp_up, icp_dn = pump_current(bench, vdd, vctrl)
+    shift = offset_shift(bench, vctrl, settled["ioff"])
     rc = filter_values(bench, vctrl)
     reset_delay, charge, levels = detector(bench, vdd, vctrl, thresholds)
     model = dict(
@@ -385,14 +409,21 @@ def measure_blocks(bench, vdd, thresholds=True):
     # kept for a standalone run of the model: python3 model/behavioural.py FILE FOLDER
     bench.path("model_parameters.json").write_text(json.dumps(model, indent=1) + "\n")
     middle = band_vctrl.index(window["vmid"])
-    return dict(
+    blocks = dict(
         ratio=RATIO, f_ref=F_REF, band=band, f_band=[row[middle] for row in band_freq], v_start=vctrl, kvco=kvco,
         icp_up=icp_up, icp_dn=icp_dn, **rc, dcc_delay=settled["dcc_delay"], dcc_state=settled["dcc_state"],
         reset_delay=reset_delay, ref_threshold=levels.get("ref"), fb_threshold=levels.get("fb"),
-        zero_error_charge=charge, ioff=settled["ioff"],
+        zero_error_charge=charge, ioff=settled["ioff"], ioff_shift=shift,
         bias_state={name: value for name, value in settled["state"].items() if name.startswith("xbias.")},
         model=model,
     )
+    bench.path("blocks.json").write_text(json.dumps(blocks, indent=1, default=float) + "\n")
+    return blocks
+
+
+BLOCK_KEYS = ("ratio", "f_ref", "band", "f_band", "v_start", "kvco", "icp_up", "icp_dn", "r1", "c1", "c2", "r3", "c3",
+              "dcc_delay", "dcc_state", "reset_delay", "ref_threshold", "fb_threshold", "zero_error_charge", "ioff",
+              "ioff_shift", "bias_state", "model")
 
 
 def print_blocks(bench, blocks):
@@ -408,6 +439,7 @@ def print_blocks(bench, blocks):
     bench.figure("dcc_delay_ns", blocks["dcc_delay"] * 1e9)
     bench.figure("vtrim_v", blocks["dcc_state"]["vtrim"])
     bench.figure("ioff_ua", blocks["ioff"] * 1e6)
+    bench.figure("ioff_shift_mv_per_ua", blocks["ioff_shift"] * 1e-3)
     bench.figure("reset_delay_ps", blocks["reset_delay"] * 1e12)
     if blocks["ref_threshold"] is not None:
         bench.figure("ref_threshold_v", blocks["ref_threshold"])
@@ -454,13 +486,17 @@ PFD_IDLE = ("up_n", "dn_n", "up_latch", "dn_latch")
 
 
 # whole loop
-def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=()):
+def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=(), state=None):
     if controls is None:
         controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=RELEASE)
-    v_start = blocks["v_start"] if v_start is None else v_start
-    preset = " ".join(f"v(xpll.xdcc.{name})={value:.5f}" for name, value in blocks["dcc_state"].items())
-    bias_state = initial_conditions(blocks["bias_state"], prefix="xpll.")
-    idle = initial_conditions({f"xpfd_{cell}.{node}": vdd for cell in "ab" for node in PFD_IDLE}, prefix="xpll.")
+    if state is None:
+        v_start = blocks["v_start"] if v_start is None else v_start
+        dcc = " ".join(f"v(xpll.xdcc.{name})={value:.5f}" for name, value in blocks["dcc_state"].items())
+        idle = {f"xpfd_{cell}.{node}": vdd for cell in "ab" for node in PFD_IDLE}
+        preset = (f".ic v(xpll.cp)={v_start:.5f} v(xpll.o1)=0 {dcc}\n" + initial_conditions(blocks["bias_state"], "xpll.")
+                  + "\n" + initial_conditions(idle, "xpll."))
+    else:
+        preset = ".ic v(xpll.o1)=0\n" + initial_conditions(state)
     return f"""
 vdd vdd 0 {{vdd}}
 vload vddl 0 {{vdd}}
@@ -472,9 +508,7 @@ xpll ref_in ref_clk fb_clk clk_p clk_n enable settle hold div_rst ratio0 ratio1 
 {clock_pins()}
 {OUTPUT_LOADS}
 {REF_LOAD}
-.ic v(xpll.cp)={v_start:.5f} v(xpll.o1)=0 {preset}
-{bias_state}
-{idle}
+{preset}
 .save {" ".join(LOOP_VECTORS + list(saved))}
 .options klu
 """
@@ -497,44 +531,59 @@ def first_feedback(bench, vdd, blocks, v_start=None, name="start"):
     return float(fb_rises[0]), measure.start_frequency(clk_rises, RING_START, fb_rises[0])
 
 
-def loop_figures(table, vdd, stop, ref_level, fb_level):
-    """Lock, phase offsets, power and ripple of the transistor loop, with each detector input read at its own threshold."""
+def transistor_edges(table, vdd, ref_level, fb_level):
+    """Rising edges of the transistor loop, each detector input read at its own threshold."""
     t = table["time"]
-    measure.reached_stop(t, stop)
-    levels = {"xpll.ref_p": ref_level, "xpll.ref_n": ref_level, "xpll.fb_p": fb_level, "xpll.fb_n": fb_level, "clk_p": vdd / 2}
-    edges = {name: measure.crossings(t, table[f"v({name})"], level, "rise") for name, level in levels.items()}
-    t_a, error_a = measure.phase_error(edges["xpll.ref_p"], edges["xpll.fb_p"])
-    t_b, error_b = measure.phase_error(edges["xpll.ref_n"], edges["xpll.fb_n"])
+    levels = {"ref_p": ref_level, "ref_n": ref_level, "fb_p": fb_level, "fb_n": fb_level}
+    edges = {name: measure.crossings(t, table[f"v(xpll.{name})"], level or vdd / 2, "rise")
+             for name, level in levels.items()}
+    edges["clk"] = measure.crossings(t, table["v(clk_p)"], vdd / 2, "rise")
+    return edges
 
+
+def lock_figures(t, edges, vctrl, after):
+    """Lock, phase offsets and control ripple over the last LOCK_SPAN, from the first reference edge after after."""
+    cells = []
+    for ref, fb in (("ref_p", "fb_p"), ("ref_n", "fb_n")):
+        times, errors = measure.phase_error(edges[ref][edges[ref] > after], edges[fb])
+        cells.append((times, errors))
+    (t_a, error_a), (t_b, error_b) = cells
     start = t[-1] - LOCK_SPAN
     figures = {"initial_error_ns": error_a[0] * 1e9}
     figures["locked"] = measure.worse_lock(
-        measure.lock_status(edges["xpll.ref_p"], edges["xpll.fb_p"], edges["clk_p"], RATIO, start, LOCK_TOLERANCE),
-        measure.lock_status(edges["xpll.ref_n"], edges["xpll.fb_n"], edges["clk_p"], RATIO, start, LOCK_TOLERANCE),
+        measure.lock_status(edges["ref_p"], edges["fb_p"], edges["clk"], RATIO, start, LOCK_TOLERANCE),
+        measure.lock_status(edges["ref_n"], edges["fb_n"], edges["clk"], RATIO, start, LOCK_TOLERANCE),
     )
     figures["phase_offset_a_ps"] = measure.mean_after(t_a, error_a, start) * 1e12
     figures["phase_offset_b_ps"] = measure.mean_after(t_b, error_b, start) * 1e12
-
-    # supply power in lock, corrector and output buffer included
-    figures["power_mw"] = measure.supply_power(t, table["i(vdd)"], vdd, start, t[-1]) * 1e3
-
-    # control-line ripple in lock
     for name, frequency in (("ripple_62m5_mv", F_REF), ("ripple_125m_mv", 2 * F_REF)):
-        figures[name] = measure.tone_amplitude(t, table["v(xpll.vctrl)"], frequency, start, t[-1]) * 1e3
-    return figures, edges, (t_a, error_a), (t_b, error_b)
+        figures[name] = measure.tone_amplitude(t, vctrl, frequency, start, t[-1]) * 1e3
+    return figures, cells[0], cells[1]
 
 
-# control pins from bazlo_ctrl through d_cosim, preset band and lock with no search
+# settling run: transistor blocks with a behavioural oscillator and divider, under bazlo_ctrl
 LOGIC_SOURCE_DELAY = 1e-9
 LOGIC_VECTORS = ["v(enable)", "v(div_rst)", "v(hold)", "v(locked)"]
-LOGIC_STARTUP_CYCLES = 8
 LOGIC_READY_EDGE = 3
-LOGIC_SETTLE = 5e-9
+SETTLING_CYCLES = 196
+SETTLING_STEP = 100e-12
+FEEDBACK_EDGE = 140e-12
+FREE_RUN = 100e-9
+SETTLING_VECTORS = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(phase)", "v(vctrl)", "v(cp)", "i(vioff)"]
+
+# the run ends this long before a rising source edge, a few ns after the last ref_n edge and before
+# the next ref_p edge, so both detectors rest; the transistor run starts from there with the same source
+SOURCE_LEAD = 1e-9
+CORE_BLOCKS = ("xdcc", "xpfd_a", "xpfd_b", "xpump_a", "xpump_b", "xbuffer", "xbias", "xfilter", "xmonitor")
+CORE_NETS = ("ref_p", "ref_n", "up_a", "upb_a", "dn_a", "dnb_a", "up_b", "upb_b", "dn_b", "dnb_b", "cp", "vbuf",
+             "ip_a", "in_a", "ip_b", "in_b", "in_buf", "in_mon", "vmid", "vlo", "vhi", "vctrl", "ioff")
+NODE = re.compile(r"^\.ic v\(([^)]*)\) = (\S+)$")
 
 
 def logic_writes(band):
-    # band register, then enable, ratio 16, restart, manual and relock
-    return [(1, band), (0, 0x3D)]
+    # band register, then enable, ratio 16, manual and relock. The logic enters BIAS on its own out
+    # of reset, and a restart bit written during BIAS would end it after one cycle with the bias cold.
+    return [(1, band), (0, 0x35)]
 
 
 def first_write_edge(ref_clk_delay, reset_release, period=1 / F_REF):
@@ -545,47 +594,133 @@ def first_write_edge(ref_clk_delay, reset_release, period=1 / F_REF):
 
 
 def logic_release(table, vdd):
-    """div_rst release, ring start and the logic's locked output at the end of a run."""
+    """div_rst release, core enable and the logic's locked output at the end of a run."""
     t = table["time"]
     falls = measure.crossings(t, table["v(div_rst)"], vdd / 2, "fall")
     starts = measure.crossings(t, table["v(enable)"], vdd / 2, "rise")
-    if falls.size == 0 or starts.size == 0 or starts[0] >= falls[0]:
+    if falls.size == 0 or starts.size == 0 or starts[0] >= falls[-1]:
         raise SimulationError("the control logic never enabled the core and released the divider")
     end = t >= t[-1] - LOCK_SPAN / 5
-    return float(falls[0]), float(starts[0]), int(np.median(table["v(locked)"][end]) > vdd / 2)
+    return float(falls[-1]), float(starts[0]), int(np.median(table["v(locked)"][end]) > vdd / 2)
 
 
-def logic_loop(bench, vdd, blocks):
+def settling_deck(blocks, controls, oscillator, vmid):
+    dcc = " ".join(f"v(xdcc.{name})={value:.5f}" for name, value in blocks["dcc_state"].items())
+    return f"""
+vdd vdd 0 {{vdd}}
+vload vddl 0 {{vdd}}
+vref ref_source 0 pulse(0 {{vdd}} {LOGIC_SOURCE_DELAY:.4e} 300p 300p 7.7n 16n)
+rsource ref_source ref_in 50
+cpad ref_in 0 2p
+xdcc ref_in ref_clk ref_p ref_n vdd 0 dcc
+xpfd_a ref_p fb_p hold up_a upb_a dn_a dnb_a vdd 0 pfd
+xpfd_b ref_n fb_n hold up_b upb_b dn_b dnb_b vdd 0 pfd
+xpump_a up_a upb_a dn_a dnb_a cp vbuf ip_a in_a vdd 0 pump
+xpump_b up_b upb_b dn_b dnb_b cp vbuf ip_b in_b vdd 0 pump
+xbuffer cp vbuf in_buf vdd 0 pump_buffer
+xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias
+{osc.IOFF_PROBE}
+xfilter cp vctrl hold vmid vdd 0 filter
+xmonitor vctrl vlo vhi in_mon enable vctrl_low vctrl_high vdd 0 window_monitor
+xv2i vctrl ioff enable vp vn vdd 0 v2i
+{oscillator}
+{controls}
+{clock_pins()}
+xfb_load fb_clk vddl 0 clock_pins pins=1
+{REF_LOAD}
+.ic v(cp)={vmid:.5f} v(vctrl)={vmid:.5f} {dcc}
+.save {" ".join(SETTLING_VECTORS + LOGIC_VECTORS)}
+.options klu
+"""
+
+
+def core_state(path):
+    """Settled node voltages of every block but the oscillator and divider, named inside the bazlo instance."""
+    nodes = {}
+    for line in Path(path).read_text().splitlines():
+        match = NODE.match(line.strip())
+        if not match:
+            continue
+        name = match.group(1)
+        if name.split(".")[0] in CORE_BLOCKS and "." in name or name in CORE_NETS:
+            try:
+                nodes[f"xpll.{name}"] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"{path}: {line.strip()} holds no number") from None
+    for part in CORE_BLOCKS:
+        if not any(name.startswith(f"xpll.{part}.") for name in nodes):
+            raise SimulationError(f"{path} holds no state of {part}")
+    if "xpll.cp" not in nodes or "xpll.vctrl" not in nodes:
+        raise SimulationError(f"{path} holds no control voltage")
+    return nodes
+
+
+def settling_run(bench, vdd, blocks):
+    """Lock from reset under the logic; returns the settled state and cell A's offset."""
     period = 1 / F_REF
-    model = blocks["model"]
-    folder = bench.path("logic")
+    model = behavioural.check_parameters(blocks["model"])
+    folder = bench.path("settling")
     image = behavioural.build_logic(folder)
+    osdi = behavioural.build_oscillator(folder)
     ref_clk_delay = LOGIC_SOURCE_DELAY + blocks["dcc_delay"] - model["corrector_delay"]
     first_edge = first_write_edge(ref_clk_delay, behavioural.RESET_RELEASE)
-    stop = first_edge + LOGIC_STARTUP_CYCLES * period + RUN_TIME
+    stop = LOGIC_SOURCE_DELAY + (round((first_edge - LOGIC_SOURCE_DELAY) * F_REF) + SETTLING_CYCLES) * period - SOURCE_LEAD
     controls = behavioural.transistor_logic(folder, image, vdd, logic_writes(blocks["band"]), first_edge, stop)
+    oscillator = behavioural.transistor_oscillator(model, vdd, RATIO, "vioff", blocks["ioff"], blocks["ioff_shift"],
+                                                   FEEDBACK_EDGE)
+    step = f"{SETTLING_STEP * 1e12:g}p"
+    vectors = SETTLING_VECTORS + LOGIC_VECTORS
+    bench.run("settling", settling_deck(blocks, controls, oscillator, model["vmid"]),
+              [f"pre_osdi {osdi}", "set numdgt=12", f"tran {step} {stop:.6e} 0 {step}",
+               "wrdata settling.txt " + " ".join(vectors), "wrnodev locked.ic"])
+    table = behavioural.read_run(bench.path("settling.txt"))
+    missing = [name for name in vectors if name not in table]
+    if missing:
+        raise SimulationError(f"settling.txt lacks {', '.join(missing)}")
+    measure.reached_stop(table["time"], stop)
+    locked, offset = settling_figures(bench, vdd, blocks, table)
 
-    # hold keeps cp at vmid until the release, so the loop acquires from there
-    deck = loop_deck(f"{LOGIC_SOURCE_DELAY:.4e}", blocks, vdd, controls, model["vmid"], LOGIC_VECTORS)
-    bench.run("loop", deck, [f"tran 20p {stop:.6e} 0 20p", "wrdata loop.txt " + " ".join(LOOP_VECTORS + LOGIC_VECTORS)])
-    table = measure.read_table(bench.path("loop.txt"), ["time"] + LOOP_VECTORS + LOGIC_VECTORS)
+    # source to ref_p in this run's own settled state, which the transistor run takes over
+    t = table["time"]
+    ref_p = measure.crossings(t, table["v(ref_p)"], blocks["ref_threshold"] or vdd / 2, "rise")
+    sources = LOGIC_SOURCE_DELAY + np.arange(round((stop - LOGIC_SOURCE_DELAY) * F_REF)) * period
+    receiver = measure.source_delay(sources[sources > stop - LOCK_SPAN], ref_p, period)
+    bench.figure("receiver_delay_ns", receiver * 1e9)
+    return dict(locked=locked, offset_a=offset, receiver=receiver, state=core_state(bench.path("locked.ic")))
+
+
+def settling_figures(bench, vdd, blocks, table):
+    """Lock, offsets, settling and model agreement of the settling run; returns the lock and cell A's offset."""
+    t = table["time"]
     release, enabled, logic_locked = logic_release(table, vdd)
-    bench.figure("logic_locked", logic_locked)
-    bench.figure("release_ns", release * 1e9)
-    figures, edges, cell_a, cell_b = loop_figures(table, vdd, stop, blocks["ref_threshold"], blocks["fb_threshold"])
+
+    # the count comes from the behavioural oscillator's own cycles
+    levels = {"ref_p": blocks["ref_threshold"], "ref_n": blocks["ref_threshold"], "fb_p": blocks["fb_threshold"],
+              "fb_n": blocks["fb_threshold"]}
+    edges = {name: measure.crossings(t, table[f"v({name})"], level or vdd / 2, "rise") for name, level in levels.items()}
+    edges["clk"] = measure.cycle_edges(t, table["v(phase)"])
+    figures, cell_a, cell_b = lock_figures(t, edges, table["v(vctrl)"], release)
+    # locked itself is left for the verdict of both runs
+    figures["settling_locked"] = figures.pop("locked")
     for name, value in figures.items():
         bench.figure(name, value)
-    settle_time(bench, *cell_a)
-    clk_rises = measure.crossings(table["time"], table["v(clk_p)"], vdd / 2, "rise")
-    f_start = measure.start_frequency(clk_rises, enabled + LOGIC_SETTLE, release)
-    compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release, model["vmid"])
+    bench.figure("logic_locked", logic_locked)
+    bench.figure("release_ns", release * 1e9)
+    bench.figure("vctrl_locked_v", measure.mean_after(t, table["v(vctrl)"], t[-1] - LOCK_SPAN))
+    settle_time(bench, cell_a, cell_b)
+    f_start = measure.start_frequency(edges["clk"], release - FREE_RUN, release)
+    compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release, blocks["model"]["vmid"])
+    return figures["settling_locked"], figures["phase_offset_a_ps"] * 1e-12
 
 
-def settle_time(bench, times, errors):
+def settle_time(bench, *cells):
+    """From the first compared reference edge until both cells stay within the lock tolerance."""
     try:
-        bench.figure("settle_us", (measure.settling_time(times, errors, LOCK_TOLERANCE) - times[0]) * 1e6)
+        ends = [measure.settling_time(times, errors, LOCK_TOLERANCE) for times, errors in cells]
     except measure.MeasureError as problem:
         print(f"note: settling time not measured: {problem}")
+        return
+    bench.figure("settle_us", (max(ends) - min(times[0] for times, _ in cells)) * 1e6)
 
 
 def preset(bench, vdd, blocks):
@@ -617,38 +752,187 @@ def transistor_loop(bench, vdd, blocks):
     bench.run("loop", loop_deck(f"{delay:.6e}", blocks, vdd, v_start=v_start),
               [f"tran 20p {stop:.6e} 0 20p", "wrdata loop.txt " + " ".join(LOOP_VECTORS)])
     table = measure.read_table(bench.path("loop.txt"), ["time"] + LOOP_VECTORS)
-    figures, edges, (t_a, error_a), (t_b, error_b) = loop_figures(table, vdd, stop, blocks["ref_threshold"],
-                                                                  blocks["fb_threshold"])
+    t = table["time"]
+    measure.reached_stop(t, stop)
+    edges = transistor_edges(table, vdd, blocks["ref_threshold"], blocks["fb_threshold"])
+    figures, cell_a, cell_b = lock_figures(t, edges, table["v(xpll.vctrl)"], 0.0)
+
+    # supply power in lock, corrector and output buffer included
+    figures["power_mw"] = measure.supply_power(t, table["i(vdd)"], vdd, t[-1] - LOCK_SPAN, t[-1]) * 1e3
     for name, value in figures.items():
         bench.figure(name, value)
-    settle_time(bench, t_a, error_a)
-    compare_model(bench, blocks, edges, (t_a, error_a), (t_b, error_b), f_start, v_start=v_start)
+    settle_time(bench, cell_a)
+    compare_model(bench, blocks, edges, cell_a, cell_b, f_start, v_start=v_start)
+
+
+# transistor run: ten reference cycles from the settled state, fb placed late and then early
+CHECK_PERIODS = 10
+CHECK_ERRORS = (30e-12, -30e-12)
+CHECK_MARGIN = 3e-9
+FREE_START = 4e-9
+FREE_TIME = 14e-9
+FIRST_TIME = 8e-9
+# the lag and lead runs must part in pump charge by at least this share of both pumps' full
+# response over the ten cycles, which the loop's own correction of the error cuts to about a third
+CHECK_LEAST = 0.1
+# 2e-4 leaves 3 ps of drift a reference period
+TRIM_RUNS = 3
+TRIM_TOLERANCE = 2e-4
+TRIMMED = ("xpll.cp", "xpll.vctrl", "xpll.vbuf")
+# filter capacitor nodes with their keys in blocks; the pumps rest this long before each ref_p edge
+CHARGE_VECTORS = ["v(xpll.xfilter.zero)"]
+CHARGE_NODES = (("v(xpll.xfilter.zero)", "c1"), ("v(xpll.cp)", "c2"), ("v(xpll.vctrl)", "c3"))
+IDLE = 0.5e-9
+RESOLVED = ("xpll.xpump_a.", "xpll.xpump_b.", "xpll.xbuffer.")
+
+
+def trimmed_state(state, step):
+    """The settled state with the filter moved by step volts; the pumps and buffer take their new operating point."""
+    control = state["xpll.cp"]
+    trimmed = {}
+    for name, value in state.items():
+        if name.startswith(RESOLVED):
+            continue
+        # filter nodes at the control voltage move with it, the hold switch's gate does not
+        moves = name in TRIMMED or name.startswith("xpll.xfilter.") and abs(value - control) < 0.1
+        trimmed[name] = value + step if moves else value
+    return trimmed
+
+
+def check_deck(blocks, vdd, state, delay, release):
+    controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=release)
+    return loop_deck(delay, blocks, vdd, controls, saved=CHARGE_VECTORS, state=state)
+
+
+def free_frequency(bench, vdd, blocks, state, name):
+    # divider held and reference held low, so the pumps stay idle and the ring runs at the preset
+    bench.run(name, check_deck(blocks, vdd, state, "1", 1.0),
+              [f"tran 20p {FREE_TIME:.4e} 0 20p", f"wrdata {name}.txt v(clk_p)"])
+    table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(clk_p)"])
+    measure.reached_stop(table["time"], FREE_TIME)
+    rises = measure.crossings(table["time"], table["v(clk_p)"], vdd / 2, "rise")
+    return measure.start_frequency(rises, FREE_START, FREE_TIME)
+
+
+def first_edge(bench, vdd, blocks, state, release):
+    # reference held low, so nothing but the ring sets the first fb_p edge
+    bench.run("first", check_deck(blocks, vdd, state, "1", release),
+              [f"tran 20p {FIRST_TIME:.4e} 0 20p", "wrdata first.txt v(xpll.fb_p)"])
+    table = measure.read_table(bench.path("first.txt"), ["time", "v(xpll.fb_p)"])
+    measure.reached_stop(table["time"], FIRST_TIME)
+    rises = measure.crossings(table["time"], table["v(xpll.fb_p)"], blocks["fb_threshold"] or vdd / 2, "rise")
+    rises = rises[rises > release]
+    if rises.size == 0:
+        raise SimulationError("the divider gave no fb_p edge after release")
+    return float(rises[0])
+
+
+def check_run(bench, vdd, blocks, state, name, delay, release, receiver):
+    period = 1 / F_REF
+    first = delay + receiver
+    stop = first + (CHECK_PERIODS + 0.5) * period + CHECK_MARGIN
+    vectors = LOOP_VECTORS + CHARGE_VECTORS
+    bench.run(name, check_deck(blocks, vdd, state, f"{delay:.6e}", release),
+              [f"tran 20p {stop:.6e} 0 20p", f"wrdata {name}.txt " + " ".join(vectors)])
+    table = measure.read_table(bench.path(f"{name}.txt"), ["time"] + vectors)
+    t = table["time"]
+    measure.reached_stop(t, stop)
+    edges = transistor_edges(table, vdd, blocks["ref_threshold"], blocks["fb_threshold"])
+    counted = []
+    for ref in ("ref_p", "ref_n"):
+        rises = edges[ref][edges[ref] > delay][:CHECK_PERIODS + 1]
+        counted.append(measure.count_status(rises, edges["clk"], RATIO, CHECK_PERIODS))
+    ref = edges["ref_p"][edges["ref_p"] > delay][:CHECK_PERIODS + 1]
+    times, errors = measure.phase_error(ref, edges["fb_p"])
+    if times[0] != ref[0]:
+        raise SimulationError(f"{name}: the first reference edge has no feedback edge beside it")
+
+    # ten pulses of each cell lie between the two instants
+    charge = measure.filter_charge(t, [table[node] for node, _ in CHARGE_NODES],
+                                   [blocks[key] for _, key in CHARGE_NODES], ref[0] - IDLE, ref[-1] - IDLE)
+    power = measure.supply_power(t, table["i(vdd)"], vdd, ref[0], ref[-1])
+    return dict(count=min(counted), error=float(errors[0]), final=float(errors[-1]), charge=charge, power=power)
+
+
+def transistor_check(bench, vdd, blocks, state, offset, receiver):
+    """Count and correction sign of the transistor loop over ten reference cycles from the settled state."""
+    f_free = free_frequency(bench, vdd, blocks, state, "free")
+    bench.figure("ring_error_pct", (f_free / F_TARGET - 1) * 100)
+
+    # the transistor ring need not run at the target where the behavioural one locked, so the
+    # filter is moved until it does, and the check starts in lock
+    settled = state["xpll.vctrl"]
+    for run in range(TRIM_RUNS):
+        if abs(f_free / F_TARGET - 1) < TRIM_TOLERANCE:
+            break
+        state = trimmed_state(state, (F_TARGET - f_free) / blocks["kvco"])
+        f_free = free_frequency(bench, vdd, blocks, state, f"free_trim{run + 1}")
+    bench.figure("ring_trim_mv", (state["xpll.vctrl"] - settled) * 1e3)
+    bench.figure("ring_trimmed_error_pct", (f_free / F_TARGET - 1) * 100)
+
+    # the divider starts so that fb_p comes near the ref_p edge that the settled source gives
+    target = SOURCE_LEAD + receiver + offset
+    release = target - blocks["model"]["divider_delay"] - 0.5 / F_TARGET
+    t_fb = first_edge(bench, vdd, blocks, state, release)
+    runs = []
+    for error in CHECK_ERRORS:
+        name = "check_lag" if error > 0 else "check_lead"
+        run = check_run(bench, vdd, blocks, state, name, t_fb - offset - error - receiver, release, receiver)
+        bench.figure(f"{name}_error_ps", run["error"] * 1e12)
+        bench.figure(f"{name}_final_ps", run["final"] * 1e12)
+        bench.figure(f"{name}_charge_fc", run["charge"] * 1e15)
+        bench.figure(f"{name}_count_ok", run["count"])
+        runs.append(run)
+    count_ok = min(run["count"] for run in runs)
+    icp = 0.5 * (blocks["icp_up"] + blocks["icp_dn"])
+    least = CHECK_LEAST * 2 * icp * CHECK_PERIODS
+    sign_ok = measure.correction_status([run["error"] for run in runs], [run["charge"] for run in runs], least)
+    bench.figure("count_ok", count_ok)
+    bench.figure("correction_sign_ok", sign_ok)
+    # average supply power over the ten cycles of the lag run, corrector and output buffer included
+    bench.figure("power_mw", runs[0]["power"] * 1e3)
+    return count_ok, sign_ok
+
+
+# the settling run gives settling_locked, the phase offsets, settle_us, logic_locked and model_err_pct,
+# the transistor run count_ok, correction_sign_ok and power_mw, and locked needs all three
+def two_runs(bench, vdd, blocks):
+    settled = settling_run(bench, vdd, blocks)
+    count_ok, sign_ok = transistor_check(bench, vdd, blocks, settled["state"], settled["offset_a"],
+                                         settled["receiver"])
+    bench.figure("locked", int(settled["locked"] and count_ok and sign_ok))
 
 
 def model_reference(edges, origin):
     """Reference edges of each detector cell from the model's time origin, after its start-up clear."""
     reference = {}
-    for cell, name in (("a", "xpll.ref_p"), ("b", "xpll.ref_n")):
+    for cell, name in (("a", "ref_p"), ("b", "ref_n")):
         times = edges[name] - origin
         reference[cell] = times[times > behavioural.START_CLEAR + 0.1e-9]
     return reference
 
 
 def model_origin(edges, release=RELEASE):
-    # the model starts a fixed lead before this run's own first feedback edge, which can differ from the start run's
-    released = edges["xpll.fb_p"][edges["xpll.fb_p"] > release]
+    """Start of the model run and this run's own first fb_p edge after release, which can differ from the start run's.
+
+    The model starts a fixed lead before that edge, or before the first ref_p edge after release
+    when the feedback lags it, so that the first compared reference edge lies inside the model run.
+    """
+    released = edges["fb_p"][edges["fb_p"] > release]
     if released.size == 0:
         raise SimulationError("the loop run gave no fb_p edge after release")
-    return released[0] - MODEL_LEAD
+    references = edges["ref_p"][edges["ref_p"] > release]
+    first = released[0] if references.size == 0 else min(released[0], references[0])
+    return first - MODEL_LEAD, released[0]
 
 
 def compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release=RELEASE, v_start=None):
     """Behavioural loop from the same state, driven by the recorded reference edges."""
     values = behavioural.check_parameters(blocks["model"])
-    origin = model_origin(edges, release)
+    origin, feedback = model_origin(edges, release)
     v_start = blocks["v_start"] if v_start is None else v_start
     history, cpu = behavioural.phase_step(values, blocks["band"], v_start, model_reference(edges, origin),
-                                          f_start * MODEL_LEAD, COMPARE_SPAN + 20e-9, bench.path("phase_step"),
+                                          f_start * (feedback - origin), COMPARE_SPAN + 20e-9, bench.path("phase_step"),
                                           ratio=RATIO, f_start=f_start)
     bench.cpu += cpu
     case = [c for c in behavioural.loop_sweep(values)["cases"] if c["ratio"] == RATIO and c["band"] == blocks["band"]]
@@ -671,10 +955,22 @@ def compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release=RELEASE
                header="time error_transistor error_model")
 
 
+def load_blocks(path):
+    try:
+        blocks = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as problem:
+        raise SimulationError(f"cannot read the blocks of {path}: {problem}") from None
+    missing = [key for key in BLOCK_KEYS if key not in blocks]
+    if missing:
+        raise SimulationError(f"{path} lacks {', '.join(missing)}")
+    return blocks
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--model", action="store_true", help="stop after the blocks and the behavioural model")
-    parser.add_argument("--logic", action="store_true", help="drive the control pins from bazlo_ctrl through d_cosim")
+    parser.add_argument("--full", action="store_true", help="whole transistor loop for RUN_TIME instead of the two runs")
+    parser.add_argument("--blocks", help="blocks.json of an earlier run at the same corner, in place of the block runs")
     args = parser.parse_args(argv)
 
     bench = Bench.from_environment()
@@ -682,15 +978,18 @@ def main(argv=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise SimulationError("SIGNOFF_VDD is not set to a number; run this bench through signoff") from None
-    blocks = measure_blocks(bench, vdd, thresholds=not args.model)
-    print_blocks(bench, blocks)
     try:
+        if args.blocks:
+            blocks = load_blocks(args.blocks)
+        else:
+            blocks = measure_blocks(bench, vdd, thresholds=not args.model)
+        print_blocks(bench, blocks)
         if args.model:
             behavioural_model(bench, blocks)
-        elif args.logic:
-            logic_loop(bench, vdd, blocks)
-        else:
+        elif args.full:
             transistor_loop(bench, vdd, blocks)
+        else:
+            two_runs(bench, vdd, blocks)
     finally:
         bench.figure("cpu_s", bench.cpu)
 

@@ -54,7 +54,7 @@ Ports
 Results
 -------
 
-Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from the ``signoff run`` of the clean-clone CI run of the previous revision (identical but for the bias settle run of the benches, see Closed loop) unless a line says otherwise.
+Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from single-bench ``signoff sim`` runs on the circuits and benches of this revision, one run a corner or case, unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -67,32 +67,32 @@ Every figure below names its bench and corner and whether it comes from the sche
      - Source
    * - Lowest frequency of band 0 in the judged window
      - at most 750 MHz
-     - 688 and 676 MHz (tt, -40 and 125 C), 591 and 585 MHz (ss), 701 and 711 MHz (ff)
+     - 669 and 661 MHz (tt, -40 and 125 C), 583 and 590 MHz (ss), 670 and 676 MHz (ff)
      - ``osc``
      - schematic
    * - Highest frequency of band 7 in the judged window
      - at least 1000 MHz
-     - 1481 and 1292 MHz (tt), 1187 and 1066 MHz (ss), 1729 and 1510 MHz (ff)
+     - 1461 and 1280 MHz (tt), 1178 and 1071 MHz (ss), 1698 and 1478 MHz (ff)
      - ``osc``
      - schematic
    * - Least overlap of adjacent bands
      - at least 15 %
-     - 53.9 and 53.3 % (tt), 39.2 and 28.5 % (ss), 69.5 and 69.9 % (ff)
+     - 54.8 and 54.3 % (tt), 40.0 and 27.0 % (ss), 69.8 and 70.4 % (ff)
      - ``osc``
      - schematic
    * - Closed-loop bandwidth over every band and ratio that holds 750, 875 and 1000 MHz
      - 1.5 to 4.5 MHz
-     - 3.55 to 4.81 MHz (tt), 1.97 to 2.27 MHz (ss), 5.71 to 9.33 MHz (ff), missed at tt and ff
+     - 3.56 to 5.11 MHz (tt), 1.95 to 2.25 MHz (ss), 5.49 to 9.95 MHz (ff), missed at tt and ff
      - ``model``
      - model
    * - Least phase margin over the same bands and ratios
      - at least 45 deg
-     - 50.2 deg (tt), 54.6 deg (ss), 40.6 deg (ff), missed at ff
+     - 49.2 deg (tt), 54.6 deg (ss), 38.5 deg (ff), missed at ff
      - ``model``
      - model
    * - Cold start to lock, bias settling and band search included, worst ratio
      - at most 10 us
-     - 6.27 us (tt), 6.27 us (ss), 6.59 us (ff)
+     - 6.26 us (tt), 6.29 us (ss), 6.61 us (ff)
      - ``model``
      - model
    * - Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples
@@ -100,26 +100,26 @@ Every figure below names its bench and corner and whether it comes from the sche
      - worst 0.53 % off (ss, 60 % in)
      - ``dcc``
      - schematic
-   * - Closed loop on transistors reaches and holds lock, ratio 16
+   * - Closed loop reaches and holds lock under the logic, ratio 16 (settling run, then ten transistor cycles with the right count and sign)
      - locked
-     - not locked at any corner: settles 74 and 79 ps off at tt and 179 and 181 ps off at ss against 50 ps, and falls half a cycle out at ff
+     - locked at tt, ss and ff, and the logic's own ``locked`` output high at each
      - ``loop``
-     - schematic
-   * - Model against transistors on the phase step, worse cell
+     - schematic and model
+   * - Model against the settling run on the phase step, worse cell
      - at most 20 %
-     - 118 % (tt), 162 % (ss), 813 % (ff), missed
+     - 8.0 % (tt), 6.9 % (ss), 8.3 % (ff)
      - ``loop``
      - model and schematic
-   * - Power in lock at 1 GHz, output buffer and corrector included
+   * - Power in lock at 1 GHz over the ten transistor cycles, output buffer and corrector included
      - at most 18 mW
-     - 3.87 mW
+     - 3.86 mW
      - ``loop``
      - schematic
-   * - Static phase error in lock, cell A and cell B, at the detector's input threshold
+   * - Static phase error in lock, cell A and cell B, at the detector's input threshold (settling run)
      -
-     - -74 and -79 ps (tt), -179 and -181 ps (ss), half a cycle (ff)
+     - +22.1 and +19.1 ps (tt), +44.0 and +44.8 ps (ss), +12.0 and +5.9 ps (ff)
      - ``loop``
-     - schematic
+     - schematic and model
    * - Control logic bench failures and unknown outputs after reset
      - 0 and 0
      - 0 failures in 277 checks, 0 unknown outputs
@@ -138,7 +138,7 @@ The ``osc`` bench first measures the vctrl levels at which the window monitor, f
 
 .. image:: plots/tuning.png
 
-.. list-table:: Bands at vmid and gain near vmid, ``osc`` bench of the clean-clone CI run
+.. list-table:: Bands at vmid and gain near vmid, ``osc`` bench at each case
    :header-rows: 1
 
    * - Case
@@ -147,30 +147,30 @@ The ``osc`` bench first measures the vctrl levels at which the window monitor, f
      - Kvco, band 0 to band 7 (MHz/V)
    * - tt, -40 C
      - 0.561 to 1.146
-     - 793 to 1351
-     - 359 to 470
+     - 775 to 1329
+     - 364 to 478
    * - tt, 125 C
      - 0.559 to 1.155
-     - 758 to 1201
-     - 266 to 335
+     - 744 to 1186
+     - 272 to 342
    * - ss, -40 C
      - 0.533 to 1.088
-     - 649 to 1103
-     - 226 to 321
+     - 641 to 1094
+     - 227 to 324
    * - ss, 125 C
      - 0.532 to 1.096
-     - 630 to 1013
-     - 156 to 201
+     - 634 to 1019
+     - 153 to 198
    * - ff, -40 C
      - 0.590 to 1.205
-     - 888 to 1519
-     - 590 to 787
+     - 858 to 1486
+     - 593 to 801
    * - ff, 125 C
      - 0.587 to 1.215
-     - 857 to 1354
-     - 444 to 563
+     - 825 to 1318
+     - 453 to 581
 
-The offset current comes from a switched-capacitor reference of 43 MIM units of the ring's own size, charged to ``vlo`` at 62.5 MHz by ``ref_clk``, so the band frequencies follow the bank's capacitance and not the resistor corner. One band code spreads 1.41 to 1.50 times over the six cases. The oscillator gain does not track as well: Kvco/f is about 0.2 /V at ss, 125 C and 0.65 /V at ff, -40 C, which moves the loop bandwidth out of its limits at tt and ff (see the design notes, oscillator gain spread). The fastest band stays near 1.85 GHz at ff, -40 C because of the V-to-I's current limit, below the divider's 2.2 GHz at ss, -40 C. The bias draws no offset current without ``ref_clk``, and it needs about 0.8 us with ``settle`` high to reach 99 % after ``enable`` rises, which the start-up sequence's 64-cycle wait covers.
+The offset current comes from a switched-capacitor reference of 43 MIM units of the ring's own size, charged to ``vlo`` at 62.5 MHz by ``ref_clk``, so the band frequencies follow the bank's capacitance and not the resistor corner. One band code at vmid spreads 1.35 (band 0) to 1.46 times (band 7) over the six cases. The oscillator gain does not track as well: Kvco/f is about 0.2 /V at ss, 125 C and 0.65 /V at ff, -40 C, which moves the loop bandwidth out of its limits at tt and ff (see the design notes, oscillator gain spread). The fastest band reaches 1.70 GHz at the top of the judged window at ff, -40 C, where the V-to-I's current limit flattens it, below the divider's 2.2 GHz at ss, -40 C. The bias draws no offset current without ``ref_clk``, and it needs about 0.8 us with ``settle`` high to reach 99 % after ``enable`` rises, which the start-up sequence's 64-cycle wait covers.
 
 Detectors and pumps
 -------------------
@@ -325,18 +325,56 @@ Addresses 4 to 7 read 0 and ignore writes. In reset the outputs are ``enable`` 0
 Closed loop
 -----------
 
-The ``loop`` bench measures the blocks at its corner as the ``model`` bench does, then runs the whole transistor loop at ratio 16 from the band and vctrl that hold 1 GHz, with the bias and corrector state carried in from a settle run and the reference placed so that ``fb_p`` lags ``ref_p`` by about 1 ns. It runs 2.5 us with trap and a 20 ps maximum step. Lock means that over the last 0.5 us every reference period holds exactly 16 output periods and both cells' phase errors stay within 50 ps, read at the detector's effective input threshold measured at the corner. The behavioural ngspice loop is started from the same state, driven by the reference edges that the transistor run recorded at both detectors, and compared with each cell's phase error over the first 2 us. During this run sources stand in for the control logic's outputs.
+The whole loop on transistors takes over 30 minutes of one core a corner, so the ``loop`` bench uses the two runs that the specification allows. After the block runs that the ``model`` bench also makes, the settling run starts ``bazlo_ctrl`` (through ``d_cosim``) from reset with every analog block on transistors except the ring and divider, which are the fitted Verilog-A oscillator and divider of the behavioural model, driven by vctrl and by the transistor bias's offset current. The logic goes through its 64-cycle bias wait with ``settle`` high, takes the band preset by register, restarts the divider and releases ``hold``, and the run continues for 196 reference cycles. Lock means that over the last 0.5 us every reference period holds exactly 16 oscillator periods and both cells' phase errors stay within 50 ps, read at the detector's input threshold measured at the corner. The behavioural loop is started from the same state, driven by the recorded reference edges, and compared with each cell's phase error over the first 2 us. The transistor run then takes over the settled state of every block, trims the filter until the transistor ring runs within 0.02 % of 1 GHz, and runs ten reference cycles twice, with the feedback placed 30 ps late and 30 ps early. Every period must hold exactly 16 output periods, and the later feedback must put more net charge on the filter. ``locked`` needs the settling run's lock, the right count and the right sign. Power is the supply's average over the ten cycles.
 
 .. image:: plots/lock_transient.png
 
-In the clean-clone CI run of the previous revision the loop acquired but missed the lock criterion at every corner. At tt both cells settled to -74 and -79 ps and at ss to -179 and -181 ps against 50 ps, because the bias state carried into the run had been settled with ``settle`` high for only half the wait, so the offset current was still creeping through its gate filter and the loop tracked a rising ring frequency. The settle run now keeps ``settle`` high for the whole wait, and a 1.6 us tt run of the same deck with that state ends at +23.5 and +18.3 ps and still closing. The full ``loop`` bench has not been run on this revision, so its figures in the results table are those of the previous revision. At ff the feedback fell half a cycle behind within 0.2 us of the start, the false lock that the logic's phase check refuses, and the model did not follow it (model error 813 % of the step, against 118 % at tt and 162 % at ss). The transistor loop took 1790 to 2160 s of one core a corner. The lock transient plot is from the first loop run and has not been redrawn.
+.. list-table:: ``loop`` bench at each corner
+   :header-rows: 1
+
+   * - Corner
+     - Locked, logic's own ``locked``
+     - Phase offset, cell A and B (ps)
+     - Settling (us)
+     - Model error (%)
+     - Ring off the settled point, trim (mV)
+     - Power (mW)
+     - CPU (s)
+   * - tt
+     - 1, 1
+     - +22.1 and +19.1
+     - 0.57
+     - 8.0
+     - +0.89 %, -23.0
+     - 3.86
+     - 1704
+   * - ss
+     - 1, 1
+     - +44.0 and +44.8
+     - 1.09
+     - 6.9
+     - +0.54 %, -27.2
+     - 3.31
+     - 1329
+   * - ff
+     - 1, 1
+     - +12.0 and +5.9
+     - 0.30
+     - 8.3
+     - +1.63 %, -25.5
+     - 4.46
+     - 1732
+
+The transistor runs counted exactly 16 in every period at every corner, and the later feedback gained 22.9 fC more net charge than the earlier one at tt (53 against -8 ps), 22.9 fC at ss (60 against -7 ps) and 6.0 fC at ff (39 against -19 ps), against at least 4.8 fC at ff that the check asks for. The static phase error of the settling run is within the 50 ps of the lock criterion but not within 15 ps at ss, where the whole transistor loop gives +27.7 and +24.7 ps.
+
+The whole transistor loop (``loop --full``, 2.5 us from a 1 ns phase error, trap with a 20 ps maximum step, sources in place of the logic) was also run on this revision at tt and ss. It locked at both, with +16.7 and +11.5 ps at tt and +27.7 and +24.7 ps at ss, settling in 0.36 and 0.31 us, and its model error was 8.3 % and 17.3 %. It took 2290 and 2090 s of one core for the transistor run alone. At ff it did not finish within the bench's 60 minutes on a loaded machine.
 
 Behavioural model
 -----------------
 
 The ``model`` bench measures, at its corner, the band table over the judged window, the pump currents, the detector's reset pulse, the divider's and corrector's delays, the filter (fitted to its AC impedance with the V-to-I and monitor gates on vctrl) and the offset current's settling with ``settle`` high and low. These set a behavioural loop in ngspice: the oscillator and divider in Verilog-A, compiled by OpenVAF, behavioural detectors and pumps with the measured delays, the filter, and ``bazlo_ctrl`` through ``d_cosim`` in Icarus. Its cold start at ratios 12, 14 and 16 gives the lock time. The bandwidth and phase margin come from the loop's transfer function with C2, the third pole and the update delay, for every band that can hold 750, 875 and 1000 MHz at each ratio, at the vctrl where it would lock.
 
-.. list-table:: ``model`` bench of the clean-clone CI run
+.. list-table:: ``model`` bench at each corner
    :header-rows: 1
 
    * - Corner
@@ -350,25 +388,25 @@ The ``model`` bench measures, at its corner, the band table over the judged wind
      - 376 (band 4)
      - 31.7 and 32.3
      - 10.0 kOhm, 29.9 pF, 1.97 pF
-     - 3.55 to 4.81
-     - 50.2
-     - 6.27
+     - 3.56 to 5.11
+     - 49.2
+     - 6.26
    * - ss
-     - 201 (band 7)
+     - 200 (band 7)
      - 25.6 and 25.8
      - 12.0 kOhm, 33.5 pF, 2.21 pF
-     - 1.97 to 2.27
+     - 1.95 to 2.25
      - 54.6
-     - 6.27
+     - 6.29
    * - ff
-     - 639 (band 2)
+     - 623 (band 2)
      - 39.4 and 40.3
      - 8.36 kOhm, 26.5 pF, 1.74 pF
-     - 5.71 to 9.33
-     - 40.6
-     - 6.59
+     - 5.49 to 9.95
+     - 38.5
+     - 6.61
 
 Not yet built or not met
 ------------------------
 
-The bandwidth exceeds 4.5 MHz at tt and ff and the margin falls to 40.6 deg at ff, because the oscillator gain spreads about three times more than the resistor and capacitor corners between ss and ff. The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The transistor loop runs with sources in place of the control logic, and takes longer than the 30 minutes of one core past which the specification's two shorter runs should stand in. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The bandwidth exceeds 4.5 MHz at tt and ff and the margin falls to 38.5 deg at ff, because the oscillator gain spreads about three times more than the resistor and capacitor corners between ss and ff (three recorded attempts in the design notes). The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The ``loop`` bench takes 1329 to 1732 s of one core a corner against the 25 minutes of its budget. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.

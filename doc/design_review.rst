@@ -86,7 +86,7 @@ The plan was reviewed before design work by readers who had only the requirement
 Review of the first loop
 ------------------------
 
-The first transistor loop was read as netlists and benches and run once through ``signoff run`` on a clean clone. Each finding below was shown by a run or by the netlist. R15 to R26 are that review's findings, and R27 and R28 were found while they were repaired.
+The first transistor loop was read as netlists and benches and run once through ``signoff run`` on a clean clone. Each finding below was shown by a run or by the netlist. R15 to R26 are that review's findings, and R27 to R32 were found while they were repaired.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The first transistor loop was read as netlists and benches and run once through 
    * - R27
      - The oscillator gain at the lock point spreads from about 200 MHz/V (ss, 125 C) to 650 to 790 MHz/V (ff, -40 C), because the ring's frequency follows its current far more closely at ff than at ss, so the closed-loop bandwidth spreads about six times between the corners.
      - breaks ``bandwidth_max`` and ``phase_margin`` at ff and ``bandwidth_max`` at tt
-     - Open. The gain at the lock point must keep Kvco/N within about 10 to 26 MHz/V at every corner, which needs a ring whose frequency follows I/C at every corner.
+     - Open after three recorded attempts (design notes). The gain at the lock point must keep Kvco/N within about 10 to 26 MHz/V at every corner, which needs a ring whose frequency follows I/C at every corner.
      - ``model`` at tt, ss and ff (``signoff/pending``).
    * - R28
      - The logic raised ``cal_fail`` whenever the end band's count lay beyond a fixed 9 % span, but at ff band 0 spans far more and reaches 750 MHz at 0.67 V, so the ratio-12 cold start failed.
@@ -171,4 +171,19 @@ The first transistor loop was read as netlists and benches and run once through 
      - The osc, loop and model benches carried a bias state taken with ``settle`` high for only 32 of the 64 wait cycles, so the offset current was still creeping from 117 towards 126 uA through the 50 kHz gate filter, and the transistor loop tracked the rising ring frequency with a constant phase error (-74 ps at tt, -179 ps at ss).
      - breaks ``lock_typical`` and ``lock``
      - The settle run keeps ``settle`` high for all 64 cycles, as the logic does.
-     - A 1.6 us tt loop run with the settled state ends at +23.5 and +18.3 ps. The next ``loop`` run at every corner, which this revision has not had.
+     - ``loop`` at tt, ss and ff; the whole transistor loop (``loop --full``) at tt and ss ends at +16.7 and +11.5 ps and at +27.7 and +24.7 ps.
+   * - R30
+     - The loop deck left the detectors' latches to the operating point, which set one cell's latch, so the loop slipped half a reference period at tt and ff and held there with the two cells pumping against each other.
+     - breaks ``lock`` and ``model_agreement``
+     - Both detectors start cleared, as ``hold`` leaves them.
+     - ``tests/test_netlists.py`` checks the cleared state in the loop deck; ``loop`` at tt, ss and ff.
+   * - R31
+     - The stepped ``osc`` run raised the ring's enable at 1 ns, which kicked the offset mirror's filtered gate 10 mV through its gate-drain capacitance, so every band read about 4 % fast and the loop started 2 to 5 % off its preset.
+     - moves ``range_low``, ``range_high`` and the model's band table; breaks ``model_agreement``
+     - Enable stays high in the stepped run and the ring is started by its initial state; the loop also trims its preset on the loop deck.
+     - ``osc`` at all six cases; ``loop`` prints the ring's error before and after its trim.
+   * - R32
+     - The transistor loop ran with sources in place of ``bazlo_ctrl`` and took 38 to 40 minutes of one core a corner.
+     - leaves the logic out of the closed loop and overruns the CI time
+     - The specification's two runs: a settling run under the logic with a fitted behavioural oscillator and divider, then ten transistor cycles from the settled state that must show the right count and sign.
+     - ``loop`` at tt, ss and ff (``locked``, ``logic_locked``, ``count_ok``, ``correction_sign_ok``).

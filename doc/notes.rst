@@ -106,6 +106,12 @@ PTAT term over-corrected
 Oscillator gain spread (open, first attempt)
    With the ring above, Kvco at the band nearest 1 GHz is 201 MHz/V at ss, 125 C, 320 to 409 MHz/V at tt and 654 MHz/V at ff, -40 C, because the frequency follows the ring current much more closely at ff than at ss, where the starvers approach triode. The ``model`` bench then gives a bandwidth of 1.58 to 2.16 MHz at ss, 3.55 to 4.81 MHz at tt and 5.71 to 9.33 MHz with 40.6 deg of margin at ff, against 1.5 to 4.5 MHz and 45 deg. A lower pump current cannot help, because the spread between ss and ff alone exceeds the three times that the limits allow. This is the first recorded attempt at ``bandwidth_max`` and ``phase_margin``. The next attempt must make the ring's frequency follow I/C at every corner, so that Kvco/f keeps only the spread of the degeneration resistor times the reference capacitor.
 
+Oscillator gain spread (open, second attempt)
+   The spread was split on a deck of the ring, the V-to-I, the divider and output loads with an ideal offset current (ss at 125 C and ff at -40 C, vctrl 0.90 V). Kvco/f is 0.21 to 0.27 /V at ss and 0.55 to 0.70 /V at ff, 3.3 times apart at the same band and voltage. Of that, alpha (d ln f / d ln I) gives 1.7 times (0.46 to 0.57 at ss, 0.78 to 0.99 at ff), the V-to-I transconductance 1.36 times (the degeneration resistor alone 1.42, so the input device's 1/gm narrows it slightly) and the ring current 1.13 times. The limits allow about 2.7 to 3 times, so alpha must come down. Twice or four times wider starvers lowered alpha at ss (to 0.23 to 0.43), wider NMOS inverters raised it at both ends alike, and short standard-threshold PMOS inverters fell into a 4 to 5 GHz small-swing mode at ff. Only a lower current per stage (a 2:1 mirror) equalised alpha (0.71 and 0.72 in band 7), but the ring became too slow, and taking out three fixed MIM units to recover the frequency stopped the ring at ff, -40 C in band 7 with every node near 0.9 V. A degeneration resistor of l = 19.5 instead of 18 brought the estimate at tt to 3.32 to 4.45 MHz and left ss at 1.515 MHz and the ss, 125 C overlap at 17 %, with ff still at 5.62 to 8.89 MHz and 42.1 deg, so it was not taken. These runs used the stepped ``osc`` run from before the enable fix below, whose frequencies were about 4 % high. The next attempt needs a ring with a lower current per stage and smaller load and reference units scaled together, checked against the stopped state.
+
+Oscillator gain spread (open, third attempt)
+   On the corrected oscillator tables the lock points span Kvco/f of 0.185 to 0.221 /V at ss and 0.515 to 0.907 /V at ff, 4.9 times, against about 2.6 times that the bandwidth limits allow. Doubling the lvt inverters raised alpha at ss, 125 C from 0.44 to 0.55 to 0.66 to 0.82, but at ff, -40 C it rose to 1.2 to 1.4 and the ring slowed from 871 to 631 MHz in band 0, because with both rails starved a strong inverter has an input range in which both devices carry the starved current and the output stalls, and that range shrinks as the current rises. Standard-threshold inverters left the ring unstarved at ff (band 7 flat at 1.86 GHz, alpha 0.27), a MIM reservoir on each starver drain made it run from the reservoirs (alpha 0.06 to 0.26), and an lvt NMOS with a standard PMOS stopped the ring at ff, -40 C with ``o1`` at 0.77 V. The best variant (inverters doubled, two fixed MIM units instead of five, degeneration l = 29) gave 2.15 to 2.52 MHz at ss and 6.61 to 8.87 MHz with 42.1 deg at ff (3.9 times of Kvco/f), but its bands 6 and 7 overlapped only 3.5 % at ss, -40 C and its ``osc`` run at ff, -40 C stopped on a divider count, so it was not taken. This is the third recorded attempt at ``bandwidth_max`` and ``phase_margin``. One inverter size cannot sit at the same point of its stall range at ss and ff, so closing the rows needs a different oscillator structure or a loop gain that follows the band code.
+
 Search residual and temperature drift (open)
    A band picked by the count at vmid at one temperature end was checked at the other end of the same corner. At ff every target held with at least 81 mV to the window, but at tt the 1000 MHz target picked at -40 C fell outside the window at 125 C, and at ss the 875 and 1000 MHz targets picked at -40 C and the 1000 MHz target picked at 125 C did too, because a code drifts -3 % (band 0) to -8 % (band 7) from -40 to 125 C at ss while half a band span is 4 to 5 %. The logic then relocks after the window monitor trips, but the architecture's drift rule is not met.
 
@@ -214,23 +220,26 @@ Settled gate level read through the ripple
 Offset current overshoot at ff
    During the settle-high phase the offset current overshoots its end value by about 1 % at ff, so a test for staying within 1 % failed. The 99 % point is the first reference-cycle average within 1 %.
 
-Logic-driven transistor loop lost the bias state (open)
-   Under ``bazlo_ctrl`` ``enable`` is low from reset until the preset write, the bias's off-state switch pulls the filtered gate to vdd, and a preset restart skips the bias wait, so ``settle`` never rises and the ring did not start within 0.4 us. The transistor loop therefore still runs with sources in place of the logic.
+Logic-driven transistor loop lost the bias state
+   Under ``bazlo_ctrl`` ``enable`` is low from reset, the bias's off-state switch pulls the filtered gate to vdd, and the preset write 0x3D carried the restart bit, which ended the bias wait after one cycle, so ``settle`` never stayed high and the ring did not start within 0.4 us. Out of reset the logic enters its bias wait on its own, so the settling run now writes 0x35 (enable, ratio 16, manual band, relock) and the bias settles under the logic as in the product.
 
 Offset current still settling in the transistor loop
    In the clean-clone CI run of the previous revision the transistor loop ended with -74 and -79 ps in cells A and B at tt, and -179 and -181 ps at ss, against under 15 ps for the same detector and pump cells on the pump bench. The loop was not settled: vctrl still fell by 9 mV/us at the end of the tt run, which takes about 0.28 uA from C1, the charge that -74 ps leaves each reference period. The settle run that the osc, loop and model benches carry into their decks held ``settle`` high for only 32 of its 64 reference cycles, where the logic holds it for all 64, so the offset current ended at 117 uA at tt and crept on through the 50 kHz gate filter, while the same run with ``settle`` high to its end gives 126 uA. The drift over the last eight cycles of the settle run was too small to show it, because the four-section gate filter starts slowly. The settle run now keeps ``settle`` high throughout. A 1.6 us tt loop run of the same deck with that state carried in ends at +23.5 and +18.3 ps and still closing, with vctrl moving by 4 mV/us. With the same change the ``osc`` bench at ff gives 720 and 733 MHz at the bottom of the window (-40 and 125 C), still inside the 750 MHz row. Putting back the earlier pump buffer, or the earlier corrector and divider, had not removed the offset.
 
-Half-cycle slip of the transistor loop at ff (open)
-   From a 1 ns start the ff loop falls behind by half a reference period within 0.2 us and stays there, with both cells' feedback on the wrong reference edge. The behavioural model from the same state settles normally. The loop gain at ff is about twice the planned one (9.3 MHz, 40.6 deg in the model), which is the first suspect.
+Half-cycle slip of the transistor loop
+   From a 1 ns start the ff loop, and on a later revision the tt loop, fell behind by half a reference period within 0.2 us and stayed there. The cause was the detectors' undefined initial state and the start frequency 2 to 5 % off the preset, both described below.
 
 Detectors started in an undefined state
-   The transistor loop at tt fell half a reference period out within 0.1 us and held there with the two cells in opposite states, one pumping up from ``ref_p`` to ``fb_p`` and the other down from ``fb_n`` to ``ref_n``, which cancel. The loop deck gave the detectors no initial state, and the operating point left cell B's latch set, so it missed the first ``ref_n`` edge and pumped down for 15 ns. A rerun of the same deck with other saved vectors found a different operating point, with cell B pumping up from the first instant. Both cells now start cleared (``up_n``, ``dn_n`` and both latch nodes at vdd), as ``hold`` leaves them in the product, and two runs with different vectors then agree.
+   The transistor loop at tt fell half a reference period out within 0.1 us and held there with the two cells in opposite states, one pumping up from ``ref_p`` to ``fb_p`` and the other down from ``fb_n`` to ``ref_n``, which cancel. The loop deck gave the detectors no initial state, and the operating point left cell B's latch set, so it missed the first ``ref_n`` edge and pumped down for 15 ns. A rerun of the same deck with other saved vectors found a different operating point. Both cells now start cleared (``up_n``, ``dn_n`` and both latch nodes at vdd), as ``hold`` leaves them in the product, and two runs with different vectors then agree.
 
 Oscillator tables 4 % fast
-   The stepped ``osc`` run raised the ring's enable at 1 ns. The offset mirror's drain then fell by about 1 V and pulled its filtered gate 10 mV down through its gate-drain capacitance, so the ring ran on about 7 % more offset current than the settled state and every band read about 4 % fast (1004 against 962 MHz for band 4 at 0.779 V at tt). The loop deck, with enable high from the start, ran 2 to 5 % slow of the preset at every corner, which made the start a frequency step rather than a phase step. The stepped run now keeps enable high from the start, holds the divider in reset for 1 ns and starts the ring with ``o1`` held low at the operating point, and both decks then give 962 MHz. The loop bench also trims the preset on its own start run until the ring starts within 0.3 % of N f_ref.
+   The stepped ``osc`` run raised the ring's enable at 1 ns. The offset mirror's drain then fell by about 1 V and pulled its filtered gate 10 mV down through its gate-drain capacitance, so the ring ran on about 7 % more offset current than the settled state and every band read about 4 % fast (1004 against 962 MHz for band 4 at 0.779 V at tt). The loop deck, with enable high from the start, ran 2 to 5 % slow of the preset at every corner, which made the start a frequency step rather than a phase step. The stepped run now keeps enable high from the start, holds the divider in reset for 1 ns and starts the ring with ``o1`` held low at the operating point, and both decks then give 962 MHz. The whole-loop run also trims its preset on its own start run until the ring starts within 0.3 % of N f_ref.
+
+Two-run loop bench
+   The whole transistor loop takes 38 to 40 minutes of one core a corner, so the ``loop`` bench uses the specification's two runs. These failures were met while building them. The logic's ``fb_clk`` was first taken from ``fb_n``, which made its phase check see ``fb_clk`` high at every ``ref_clk`` edge, so ``logic_locked`` stayed 0; it is the inverse of ``fb_n``, in phase with ``fb_p``. With the behavioural oscillator's frequency proportional to the offset current, the offset current's slow drift after the bias wait (-0.6 % over 1.6 us) was weighed twice and the loop tracked it 57 ps off. A change in offset current is now turned into the control shift that moves the starving gate equally (11.2 mV/uA at tt, from a DC run of the V-to-I), which left +28 ps. Holding the reference low while the ring started the transistor run moved the corrector and shifted ``ref_n`` 260 ps against ``ref_p``, so the settling run ends 1 ns before a source edge and the transistor run continues the same source. The receiver's delay in the loop differs from the block run's (4.27 against 3.74 ns at ss), which placed ``fb`` 450 ps early, so it is measured in the settling run itself. The mean of vctrl over the ten cycles is dominated by the R1 term and can take the wrong sign once the error overshoots, so the correction is judged by the net charge on C1, C2 and C3 read while no pump is active. Counting clock edges between reference edges gave 16 or 17 while the phase was still moving, so each count window is one reference period long and starts midway between clock edges. After the logic's divider restart the feedback lags by 4.5 ns, so the model comparison starts before whichever of the first two edges comes first.
 
 Model comparison off at the start
-   The behavioural phase step moves away from the transistor trajectory in the first cycles (1461 against 926 ps at the second comparison at tt), which points at the start frequency or control voltage given to the model.
+   The behavioural phase step moved away from the transistor trajectory in the first cycles (1461 against 926 ps at the second comparison at tt), and the model error was 118 to 162 % of the step. The start was a frequency step of 2 to 5 %, from the fast oscillator tables above, which the model and the transistors followed differently. With the tables and the detectors' start fixed, the whole transistor loop (``loop --full``) gives 8.3 % at tt and 17.3 % at ss.
 
 Behavioural model
 -----------------

@@ -32,6 +32,7 @@ COLD_START_TIME = 14e-6
 RESET_RELEASE = 3e-9
 START_CLEAR = 0.5e-9
 FIRST_REFERENCE = 5e-9
+LEVEL_LAG = 1e-9
 
 
 def check_parameters(params):
@@ -242,6 +243,36 @@ vmid vmid 0 {values['vmid']}
 shold cp vmid hold 0 hold_switch
 .model hold_switch sw vt=0.5 vh=0.1 ron={values['hold_resistance']:.6g} roff=1e12
 """
+
+
+def transistor_oscillator(values, vdd, ratio, probe, ioff, shift, edge):
+    """Deck lines for the oscillator and divider among transistor blocks.
+
+    The ring sees the control voltage moved by shift volts for each ampere of offset current,
+    measured through the source probe, above its settled value ioff, so the transistor bias sets
+    the frequency. fb_p, fb_n and fb_clk leave at vdd with linear edges of length edge, whose
+    midpoint keeps the measured divider delay. The deck must load the OSDI file of
+    build_oscillator with pre_osdi.
+    """
+    if not 1e-6 < ioff < 1e-3:
+        raise ModelError(f"ioff = {ioff!r} is not an offset current in amperes")
+    if not 0 < shift < 1e6:
+        raise ModelError(f"shift = {shift!r} is not a control voltage step per ampere of offset current")
+    timed = dict(values, divider_delay=max(values["divider_delay"] - 0.5 * edge - GATE_DELAY, 0.0),
+                 tau_bias=LEVEL_LAG, tau_settle=LEVEL_LAG)
+    return f"""* oscillator and divider, behavioural
+bshift vring 0 v=v(vctrl) + {shift:.6g} * (i({probe}) - {ioff:.6g})
+nring vring b0 b1 b2 enable settle div_rst level phase count fbp fbn oscillator
+{oscillator_model(timed, ratio)}
+* the state nodes only integrate, so a leak gives them a dc path
+rphase phase 0 1e12
+rcount count 0 1e12
+afeedback [fbp fbn] [fb_p_d fb_n_d] zero_crossing
+.model zero_crossing adc_bridge in_low=0 in_high=0 rise_delay={GATE_DELAY} fall_delay={GATE_DELAY}
+afeedback_out [fb_p_d fb_n_d] [fb_p fb_n] feedback_level
+* fb_clk is the inverse of fb_n, in phase with fb_p
+afeedback_clock [fb_p_d] [fb_clk] feedback_level
+.model feedback_level dac_bridge out_low=0 out_high={vdd:.4g} t_rise={edge:.4g} t_fall={edge:.4g}"""
 
 
 def simulator_setup(osdi):

@@ -731,3 +731,99 @@ def driven_tau(gate_tau, gate_start, gate_final, gate_settled, settled=0.01):
     if not 0 < (level - final) / (start - final) < 1:
         raise MeasureError(f"the settled gate level {level:g} is not between {start:g} and {final:g}")
     return float(gate_tau * math.log((start - final) / (level - final)) / math.log(1 / settled))
+
+
+# loop runs with a behavioural oscillator
+
+def cycle_edges(t, cycles, wobble=1e-6):
+    """Times at which a rising cycle count passes each whole number, interpolated linearly."""
+    t, cycles = _waveform(t, cycles)
+    if np.any(np.diff(cycles) < -wobble):
+        raise MeasureError("the cycle count falls")
+    count = np.maximum.accumulate(cycles)
+    wholes = np.arange(math.floor(count[0]) + 1, math.floor(count[-1]) + 1)
+    after = np.searchsorted(count, wholes, side="left")
+    before = after - 1
+    c0, c1 = count[before], count[after]
+    return t[before] + (wholes - c0) * (t[after] - t[before]) / (c1 - c0)
+
+
+def count_status(ref_rises, osc_rises, ratio, periods):
+    """1 when each of the first periods reference periods holds exactly ratio oscillator edges.
+
+    Each window is a reference period long and starts midway between the oscillator edges around
+    the first reference edge, so that a loop still pulling its phase in by less than half an
+    oscillator period keeps exact counts.
+    """
+    ref = _increasing("ref_rises", ref_rises, 2)
+    osc = _increasing("osc_rises", osc_rises, 0)
+    if not isinstance(ratio, (int, np.integer)) or ratio < 1:
+        raise MeasureError(f"ratio must be a positive integer, got {ratio!r}")
+    if not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise MeasureError(f"periods must be a positive integer, got {periods!r}")
+    if ref.size - 1 < periods:
+        raise MeasureError(f"{ref.size - 1} reference periods, {periods} needed")
+    after = np.searchsorted(osc, ref[0])
+    if after == 0 or after == osc.size or osc[-1] <= ref[periods]:
+        raise MeasureError("the oscillator edges do not cover the reference periods")
+    skew = 0.5 * (osc[after - 1] + osc[after]) - ref[0]
+    counts = np.diff(np.searchsorted(osc, ref[:periods + 1] + skew))
+    return int(np.all(counts == ratio))
+
+
+def correction_status(errors, charges, least):
+    """1 when the pumps put more charge into the filter the later the feedback, across runs.
+
+    errors are the first phase errors (feedback minus reference) of two or more runs from
+    the same state, charges the net pump charge into the filter over each; for every pair
+    of runs the one with the later feedback must gain at least least coulombs per second of
+    error more than the one with the earlier feedback.
+    """
+    errors = _vector("errors", errors, 2)
+    charges = _vector("charges", charges, 2)
+    if errors.size != charges.size:
+        raise MeasureError(f"{errors.size} errors but {charges.size} charges")
+    least = _positive("least", least)
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    gaps = np.diff(errors)
+    if np.any(gaps <= 0):
+        raise MeasureError("two runs start with the same phase error")
+    slopes = np.diff(charges) / gaps
+    return int(np.all(slopes >= least))
+
+
+def filter_charge(t, voltages, capacitors, t0, t1):
+    """Charge gained by a set of capacitors to ground between t0 and t1, from their node voltages.
+
+    Charge only moves between the capacitors through the resistors, so taken at instants
+    when no pump drives the filter the change is the net charge pumped in.
+    """
+    t = _increasing("t", t, 2)
+    if len(voltages) != len(capacitors) or not voltages:
+        raise MeasureError(f"{len(voltages)} voltages for {len(capacitors)} capacitors")
+    t0, t1 = _number("t0", t0), _number("t1", t1)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"[{t0:g}, {t1:g}] is not inside the data [{t[0]:g}, {t[-1]:g}]")
+    charge = 0.0
+    for v, capacitor in zip(voltages, capacitors):
+        _, v = _waveform(t, v)
+        charge += _positive("capacitor", capacitor) * float(np.interp(t1, t, v) - np.interp(t0, t, v))
+    return charge
+
+
+def offset_shift(v0, v_step, i_step, control_step, current_step):
+    """Control voltage change that moves a node as much as one ampere of current does.
+
+    v0 is the node at the operating point, v_step after control_step volts more on the
+    control input, i_step after current_step amperes more current; both must move it the
+    same way.
+    """
+    v0, v_step, i_step = (_number(name, value) for name, value in (("v0", v0), ("v_step", v_step), ("i_step", i_step)))
+    control_step = _positive("control_step", control_step)
+    current_step = _positive("current_step", current_step)
+    by_control = (v_step - v0) / control_step
+    by_current = (i_step - v0) / current_step
+    if by_control == 0 or by_current == 0 or (by_control > 0) != (by_current > 0):
+        raise MeasureError("the control voltage and the current do not move the node the same way")
+    return by_current / by_control

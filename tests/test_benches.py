@@ -92,6 +92,58 @@ def test_settled_state_is_carried(tmp_path):
         loop.carried_state(path)
 
 
+def settled_nodes(blocks=loop.CORE_BLOCKS):
+    lines = [".ic v(vdd) = 1.8", ".ic v(ref_in) = 0", ".ic v(cp) = 0.78", ".ic v(vctrl) = 0.781", ".ic v(fb_p) = 0",
+             ".ic v(phase) = 1234.5", ".ic v(nring.x) = 1", ".ic v(vp) = 1.1"]
+    lines += [f".ic v({block}.node) = 0.5" for block in blocks]
+    return "\n".join(lines) + "\n"
+
+
+def test_core_state_names_the_nodes_inside_the_loop(tmp_path):
+    path = tmp_path / "locked.ic"
+    path.write_text(settled_nodes())
+    state = loop.core_state(path)
+    assert state["xpll.cp"] == 0.78 and state["xpll.vctrl"] == 0.781
+    assert state["xpll.xbias.node"] == 0.5 and state["xpll.xfilter.node"] == 0.5
+    # ports, the behavioural oscillator and the ring's bias stay out
+    for name in ("xpll.vdd", "xpll.ref_in", "xpll.fb_p", "xpll.phase", "xpll.nring.x", "xpll.vp"):
+        assert name not in state
+    assert len(state) == 2 + len(loop.CORE_BLOCKS)
+
+
+def test_core_state_refuses_a_missing_block_or_garbage(tmp_path):
+    path = tmp_path / "locked.ic"
+    path.write_text(settled_nodes([block for block in loop.CORE_BLOCKS if block != "xfilter"]))
+    with pytest.raises(SimulationError, match="xfilter"):
+        loop.core_state(path)
+    path.write_text(settled_nodes().replace("v(cp) = 0.78", "v(cp) = nan?"))
+    with pytest.raises(SimulationError):
+        loop.core_state(path)
+    path.write_text(settled_nodes().replace(".ic v(cp) = 0.78\n", ""))
+    with pytest.raises(SimulationError, match="control voltage"):
+        loop.core_state(path)
+
+
+def test_logic_writes_keep_the_bias_wait():
+    writes = loop.logic_writes(5)
+    assert writes[0] == (1, 5)
+    address, data = writes[-1]
+    # enable, ratio 16, manual and no restart bit
+    assert address == 0 and data & 1 and data >> 1 & 3 == 2 and data & 0x10 and not data & 0x08
+
+
+def test_oscillator_among_transistors():
+    values = loop.behavioural.check_parameters(MODEL)
+    lines = loop.behavioural.transistor_oscillator(values, 1.8, 16, "vioff", 125e-6, 1.1e4, 140e-12)
+    assert "v(vctrl) + 11000 * (i(vioff) - 0.000125)" in lines
+    assert "divider_delay=9.29e-10" in lines
+    assert "out_high=1.8" in lines and "t_rise=1.4e-10" in lines
+    with pytest.raises(loop.ModelError):
+        loop.behavioural.transistor_oscillator(values, 1.8, 16, "vioff", 125.0, 1.1e4, 140e-12)
+    with pytest.raises(loop.ModelError):
+        loop.behavioural.transistor_oscillator(values, 1.8, 16, "vioff", 125e-6, -1.1e4, 140e-12)
+
+
 def band_frequency(band, vctrl):
     return 1240e6 / (1 + 0.115 * (7 - band)) * (1 + 0.3 * (vctrl - 0.85))
 
@@ -156,7 +208,7 @@ MODEL = {"band_vctrl": GRID, "band_freq": [[band_frequency(b, v) for v in GRID] 
 BLOCKS = {"ratio": 16, "f_band": [1e9] * 8, "band": 5, "v_start": 0.85, "kvco": 300e6, "icp_up": 32e-6,
           "icp_dn": 32e-6, "r1": 1e4, "c1": 3e-11, "c2": 2e-12, "r3": 1e4, "c3": 4e-13, "dcc_delay": 3.2e-9,
           "dcc_state": {"vtrim": 0.9}, "reset_delay": 374e-12, "ref_threshold": None, "fb_threshold": None,
-          "zero_error_charge": -5.7e-15, "ioff": 125e-6, "bias_state": {"xbias.filtered": 1.1}, "model": MODEL}
+          "zero_error_charge": -5.7e-15, "ioff": 125e-6, "ioff_shift": 1.1e4, "bias_state": {"xbias.filtered": 1.1}, "model": MODEL}
 
 
 def model_mode(monkeypatch, tmp_path, lock_time):
@@ -164,6 +216,7 @@ def model_mode(monkeypatch, tmp_path, lock_time):
     monkeypatch.setattr(loop.Bench, "from_environment", classmethod(lambda cls: bench(tmp_path)))
     monkeypatch.setattr(loop, "measure_blocks", lambda *_, **__: BLOCKS)
     monkeypatch.setattr(loop, "transistor_loop", lambda *_: pytest.fail("the model mode ran the transistor loop"))
+    monkeypatch.setattr(loop, "two_runs", lambda *_: pytest.fail("the model mode ran the settling run"))
     monkeypatch.setattr(loop.behavioural, "lock_time", lock_time)
 
 
@@ -204,7 +257,7 @@ def test_model_comparison_starts_at_the_run_own_first_feedback_edge(monkeypatch,
     period = 1 / loop.F_REF
     ref_p = 3e-9 + np.arange(140) * period
     fb_p = np.concatenate([[5e-9], ref_p[1:] + 1e-9 * np.exp(-np.arange(1, 140) / 30)])
-    edges = {"xpll.ref_p": ref_p, "xpll.ref_n": ref_p + period / 2, "xpll.fb_p": fb_p, "xpll.fb_n": fb_p + period / 2}
+    edges = {"ref_p": ref_p, "ref_n": ref_p + period / 2, "fb_p": fb_p, "fb_n": fb_p + period / 2}
     cell_a = measure.phase_error(ref_p, fb_p[1:])
     cell_b = measure.phase_error(ref_p + period / 2, fb_p[1:] + period / 2)
     seen = {}
@@ -217,7 +270,7 @@ def test_model_comparison_starts_at_the_run_own_first_feedback_edge(monkeypatch,
 
     monkeypatch.setattr(loop.behavioural, "phase_step", phase_step)
     bench_ = bench(tmp_path)
-    edges["xpll.fb_p"] = np.concatenate([[loop.RELEASE + 1e-9], fb_p[1:]])
+    edges["fb_p"] = np.concatenate([[loop.RELEASE + 1e-9], fb_p[1:]])
     loop.compare_model(bench_, {"model": MODEL, "band": 5, "v_start": 0.9}, edges, cell_a, cell_b, 1e9)
     printed = capsys.readouterr().out
     first = abs(cell_a[1][0])
@@ -233,7 +286,16 @@ def test_model_comparison_starts_at_the_run_own_first_feedback_edge(monkeypatch,
 
 def test_model_comparison_needs_a_feedback_edge_after_release():
     with pytest.raises(SimulationError, match="no fb_p edge"):
-        loop.model_origin({"xpll.fb_p": np.array([1e-9, 2e-9])})
+        loop.model_origin({"fb_p": np.array([1e-9, 2e-9]), "ref_p": np.array([1e-9, 17e-9])})
+
+
+def test_model_origin_leads_a_reference_edge_ahead_of_the_feedback():
+    # feedback 4.5 ns behind the first reference edge after release, as the logic's restart leaves it
+    edges = {"fb_p": np.array([2e-9, 1.1265e-6]), "ref_p": np.array([1.106e-6, 1.122e-6, 1.138e-6])}
+    origin, feedback = loop.model_origin(edges, 1.121e-6)
+    assert origin == pytest.approx(1.122e-6 - loop.MODEL_LEAD) and feedback == pytest.approx(1.1265e-6)
+    edges["fb_p"] = np.array([2e-9, 1.1215e-6])
+    assert loop.model_origin(edges, 1.121e-6) == pytest.approx((1.1215e-6 - loop.MODEL_LEAD, 1.1215e-6))
 
 
 @pytest.mark.parametrize("delay, edge", [(0.6e-9, 48.6e-9), (5e-9, 37e-9), (2.9e-9, 50.9e-9), (3.1e-9, 35.1e-9)])
@@ -260,3 +322,15 @@ def test_logic_that_never_releases_the_divider_fails():
         loop.logic_release(logic_table(3e-6, 66e-9, 1), 1.8)
     with pytest.raises(SimulationError, match="never"):
         loop.logic_release(logic_table(120e-9, 150e-9, 1), 1.8)
+
+
+def test_trimmed_state_moves_the_filter_only():
+    state = {"xpll.cp": 0.83, "xpll.vctrl": 0.831, "xpll.vbuf": 0.829, "xpll.xfilter.zero": 0.828,
+             "xpll.xfilter.hold_b": 1.8, "xpll.xpump_a.srcp": 1.07, "xpll.xbuffer.tail": 0.47,
+             "xpll.xbias.filtered": 1.07, "xpll.ref_p": 0.01}
+    trimmed = loop.trimmed_state(state, -0.05)
+    assert trimmed["xpll.cp"] == pytest.approx(0.78) and trimmed["xpll.vctrl"] == pytest.approx(0.781)
+    assert trimmed["xpll.vbuf"] == pytest.approx(0.779) and trimmed["xpll.xfilter.zero"] == pytest.approx(0.778)
+    assert trimmed["xpll.xfilter.hold_b"] == 1.8 and trimmed["xpll.xbias.filtered"] == 1.07
+    assert "xpll.xpump_a.srcp" not in trimmed and "xpll.xbuffer.tail" not in trimmed
+    assert state["xpll.cp"] == 0.83

@@ -11,6 +11,10 @@ from model.measure import (  # noqa: E402
     MeasureError,
     average_power,
     band_grid,
+    correction_status,
+    count_status,
+    cycle_edges,
+    filter_charge,
     driven_tau,
     first_order_tau,
     crossings,
@@ -26,6 +30,7 @@ from model.measure import (  # noqa: E402
     lock_point,
     lock_status,
     mean_after,
+    offset_shift,
     model_error_pct,
     pair_by_time,
     periods_per_reference,
@@ -746,6 +751,130 @@ def test_driven_tau_carries_the_gate_to_the_settled_level():
         driven_tau(3e-6, 1.8, 1.0, 0.998)
     with pytest.raises(MeasureError):
         driven_tau(-3e-6, 1.8, 1.0, 1.002)
+
+
+# behavioural oscillator and transistor check
+
+def test_cycle_edges_of_a_steady_count():
+    t = irregular_grid(20e-9, 0.3e-9)
+    edges = cycle_edges(t, 1e9 * t + 0.25)
+    np.testing.assert_allclose(edges, 0.75e-9 + np.arange(19) * 1e-9, atol=1e-15)
+
+
+def test_cycle_edges_follow_a_frequency_step():
+    t = np.linspace(0, 20e-9, 2001)
+    count = np.where(t < 10e-9, 0.5e9 * t, 5 + 1e9 * (t - 10e-9))
+    edges = cycle_edges(t, count)
+    assert edges.size == 15
+    np.testing.assert_allclose(np.diff(edges[:4]), 2e-9, rtol=1e-9)
+    np.testing.assert_allclose(np.diff(edges[-4:]), 1e-9, rtol=1e-9)
+
+
+def test_cycle_edges_reject():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError, match="falls"):
+        cycle_edges(t, 1e9 * (10e-9 - t))
+    with pytest.raises(MeasureError):
+        cycle_edges(t, np.full(t.size, np.nan))
+    with pytest.raises(MeasureError):
+        cycle_edges(t[:50], 1e9 * t)
+
+
+def test_count_status():
+    ref = np.arange(12) * REF_PERIOD
+    early = 0.2e-9
+    assert count_status(ref, oscillator_rises(ref, 16) - early, 16, 10) == 1
+    assert count_status(ref, oscillator_rises(ref, 16, extra_in=9) - early, 16, 10) == 0
+    # a wrong count after the checked periods does not count
+    assert count_status(ref, oscillator_rises(ref, 16, extra_in=10) - early, 16, 10) == 1
+    assert count_status(ref, oscillator_rises(ref, 16) - early, 14, 10) == 0
+
+
+def test_count_status_rejects():
+    ref = np.arange(12) * REF_PERIOD
+    with pytest.raises(MeasureError, match="reference periods"):
+        count_status(ref[:5], oscillator_rises(ref, 16), 16, 10)
+    with pytest.raises(MeasureError, match="cover"):
+        count_status(ref, oscillator_rises(ref[:6], 16), 16, 10)
+    with pytest.raises(MeasureError, match="cover"):
+        count_status(ref, [], 16, 10)
+    with pytest.raises(MeasureError):
+        count_status(ref[::-1], oscillator_rises(ref, 16), 16, 10)
+    with pytest.raises(MeasureError):
+        count_status(ref, oscillator_rises(ref, 16), 16.0, 10)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_correction_status(order):
+    # 2e-4 C/s of lag: 30 ps later feedback gives 6 fC more
+    errors = np.array([30e-12, -30e-12])[::order]
+    assert correction_status(errors, 2e-4 * errors, 6e-5) == 1
+    assert correction_status(errors, 2e-4 * errors + 20e-15, 6e-5) == 1
+    # swapped sign, and a correction too weak for the pumps
+    assert correction_status(errors, -2e-4 * errors, 6e-5) == 0
+    assert correction_status(errors, 2e-6 * errors, 6e-5) == 0
+
+
+def test_correction_status_needs_every_pair():
+    assert correction_status([-30e-12, 0.0, 30e-12], [-6e-15, 0.0, 6e-15], 6e-5) == 1
+    assert correction_status([-30e-12, 0.0, 30e-12], [-6e-15, 8e-15, 6e-15], 6e-5) == 0
+
+
+def test_correction_status_rejects():
+    with pytest.raises(MeasureError, match="same phase error"):
+        correction_status([30e-12, 30e-12], [6e-15, 2e-15], 6e-5)
+    with pytest.raises(MeasureError):
+        correction_status([30e-12], [6e-15], 6e-5)
+    with pytest.raises(MeasureError):
+        correction_status([30e-12, -30e-12], [6e-15], 6e-5)
+    with pytest.raises(MeasureError):
+        correction_status([30e-12, -30e-12], [6e-15, float("nan")], 6e-5)
+    with pytest.raises(MeasureError):
+        correction_status([30e-12, -30e-12], [6e-15, -6e-15], 0.0)
+
+
+def test_filter_charge_between_pulses():
+    # 3 fC pulses into cp each 16 ns, shared with the zero node through r1 before the next one
+    t = np.linspace(0, 64e-9, 6401)
+    c1, c2 = 30e-12, 2e-12
+    pulses = np.floor(t / 16e-9)
+    share = 3e-15 / (c1 + c2)
+    cp = 0.8 + pulses * share + 3e-15 / c2 * np.exp(-np.mod(t, 16e-9) / 0.5e-9) * (pulses > 0)
+    zero = 0.8 + pulses * share
+    assert filter_charge(t, [zero, cp], [c1, c2], 8e-9, 56e-9) == pytest.approx(9e-15, rel=1e-6)
+    assert filter_charge(t, [zero, cp], [c1, c2], 8e-9, 40e-9) == pytest.approx(6e-15, rel=1e-6)
+    with pytest.raises(MeasureError, match="capacitors"):
+        filter_charge(t, [zero, cp], [c1], 8e-9, 56e-9)
+    with pytest.raises(MeasureError, match="not inside"):
+        filter_charge(t, [zero, cp], [c1, c2], 8e-9, 80e-9)
+    with pytest.raises(MeasureError):
+        filter_charge(t, [zero, cp[:-1]], [c1, c2], 8e-9, 56e-9)
+    with pytest.raises(MeasureError):
+        filter_charge(t, [zero, cp], [c1, -c2], 8e-9, 56e-9)
+
+
+def test_count_status_keeps_a_phase_that_pulls_in():
+    # 1 GHz edges that start 20 ps after each reference edge and drift 40 ps earlier over ten periods
+    ref = np.arange(12) * REF_PERIOD
+    osc = 20e-12 + np.arange(200) * (1e-9 - 40e-12 / 160)
+    assert count_status(ref, osc - 1e-9, 16, 10) == 1
+    # half a period of drift is not a lock
+    osc = 20e-12 + np.arange(200) * (1e-9 - 0.7e-9 / 160)
+    assert count_status(ref, osc - 1e-9, 16, 10) == 0
+
+
+def test_offset_shift():
+    # 10 mV on the control moves the node 0.7 mV, 2 uA moves it 1.5 mV: 10.7 mV per uA
+    assert offset_shift(0.8381, 0.8388, 0.8396, 10e-3, 2e-6) == pytest.approx(0.0015 / 2e-6 / 0.07, rel=1e-3)
+    assert offset_shift(0.8381, 0.8374, 0.8366, 10e-3, 2e-6) == pytest.approx(0.0015 / 2e-6 / 0.07, rel=1e-3)
+    with pytest.raises(MeasureError, match="same way"):
+        offset_shift(0.8381, 0.8388, 0.8366, 10e-3, 2e-6)
+    with pytest.raises(MeasureError, match="same way"):
+        offset_shift(0.8381, 0.8381, 0.8396, 10e-3, 2e-6)
+    with pytest.raises(MeasureError):
+        offset_shift(0.8381, "nan", 0.8396, 10e-3, 2e-6)
+    with pytest.raises(MeasureError):
+        offset_shift(0.8381, 0.8388, 0.8396, 0.0, 2e-6)
 
 
 def test_trimmed_preset_moves_towards_the_target():

@@ -15,28 +15,28 @@ ref_in --->| dcc |------->| pfd A |------------->| pump A |--+
 
 ## Results
 
-Figures from the `signoff run` of the clean-clone CI run of the previous revision, which differed only in the benches' bias settle run (now settled with `settle` high throughout, as the logic holds it; the transistor loop's figures below predate that change). Schematic means the transistor netlists with junction areas and estimated wire loads; model means the behavioural ngspice loop fitted to block runs at the same corner. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low); the oscillator rows also run each corner at -40 and 125 C. `signoff/pending` lists every row that is not met and every part of the specification that is not built.
+Figures from single-bench `signoff sim` runs on the circuits and benches of this revision, one run a corner (the oscillator rows at each corner's two temperature ends). Schematic means the transistor netlists with junction areas and estimated wire loads; model means the behavioural ngspice loop fitted to block runs at the same corner. The `loop` bench uses the specification's two runs, because the whole transistor loop takes over 30 minutes a corner: a settling run under `bazlo_ctrl` with every block on transistors but the oscillator and divider, which are behavioural and fitted at the corner, then ten reference cycles of the whole loop on transistors from the settled state. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). `signoff/pending` lists every row that is not met and every part of the specification that is not built.
 
 | Figure | Limit | Result | Bench, corners | Source |
 |---|---|---|---|---|
-| Lowest frequency in the judged window | at most 750 MHz | 585 to 711 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
-| Highest frequency in the judged window | at least 1000 MHz | 1066 to 1729 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
-| Least band overlap | at least 15 % | 28.5 % (ss, 125 C) | `osc`, tt, ss, ff at -40 and 125 C | schematic |
-| Closed-loop bandwidth, every band and ratio | 1.5 to 4.5 MHz | 3.55 to 4.81 (tt), 1.97 to 2.27 (ss), 5.71 to 9.33 MHz (ff); missed at tt and ff | `model`, tt, ss, ff | model |
-| Least phase margin | at least 45 deg | 50.2 (tt), 54.6 (ss), 40.6 deg (ff); missed at ff | `model`, tt, ss, ff | model |
-| Cold start to lock, worst ratio | at most 10 us | 6.27 (tt), 6.27 (ss), 6.59 us (ff) | `model`, tt, ss, ff | model |
+| Lowest frequency in the judged window | at most 750 MHz | 583 to 676 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
+| Highest frequency in the judged window | at least 1000 MHz | 1071 to 1698 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
+| Least band overlap | at least 15 % | 27.0 % (ss, 125 C) | `osc`, tt, ss, ff at -40 and 125 C | schematic |
+| Closed-loop bandwidth, every band and ratio | 1.5 to 4.5 MHz | 3.56 to 5.11 (tt), 1.95 to 2.25 (ss), 5.49 to 9.95 MHz (ff); missed at tt and ff | `model`, tt, ss, ff | model |
+| Least phase margin | at least 45 deg | 49.2 (tt), 54.6 (ss), 38.5 deg (ff); missed at ff | `model`, tt, ss, ff | model |
+| Cold start to lock, worst ratio | at most 10 us | 6.26 (tt), 6.29 (ss), 6.61 us (ff) | `model`, tt, ss, ff | model |
 | Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples | 50 +- 1 % | worst 0.53 % off (ss, 60 % in) | `dcc`, tt, ss, ff | schematic |
-| Closed loop on transistors, ratio 16 | locked | not locked at any corner: settles 74 and 79 ps off at tt and 179 and 181 ps off at ss against 50 ps, and falls half a cycle out at ff | `loop`, tt, ss, ff | schematic |
-| Model against transistors on the phase step | at most 20 % | 118 % (tt), 162 % (ss), 813 % (ff), missed | `loop`, tt, ss, ff | model and schematic |
-| Power in lock at 1 GHz | at most 18 mW | 3.87 mW | `loop`, tt | schematic |
-| Static phase error, cell A and cell B | | -74 and -79 ps (tt), -179 and -181 ps (ss), half a cycle (ff) | `loop`, tt, ss, ff | schematic |
+| Closed loop reaches and holds lock under the logic, ratio 16 | locked | locked at tt, ss and ff; the logic's own `locked` output high at each | `loop`, tt, ss, ff | schematic and model |
+| Model against the settling run on the phase step | at most 20 % | 8.0 % (tt), 6.9 % (ss), 8.3 % (ff) | `loop`, tt, ss, ff | model and schematic |
+| Power in lock at 1 GHz | at most 18 mW | 3.86 mW | `loop`, tt | schematic |
+| Static phase error, cell A and cell B | | +22.1 and +19.1 ps (tt), +44.0 and +44.8 ps (ss), +12.0 and +5.9 ps (ff) | `loop`, tt, ss, ff | schematic and model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 277 checks, 0 | `logic` | RTL |
 | Jitter, reference spur, logic flow | | not built | | |
 
 ## Commands
 
 ```
-make lock    # the closed transistor loop at typical, and doc/plots/lock_transient.png
+make lock    # the loop bench at typical, and doc/plots/lock_transient.png
 make test    # the unit tests, then signoff run on every configuration in signoff/
 ```
 
