@@ -298,7 +298,7 @@ The register port (``reg_addr[2:0]``, ``reg_wdata[7:0]``, ``reg_write``, ``reg_r
      - read
      - 0
 
-Addresses 4 to 7 read 0 and ignore writes. In reset the outputs are ``enable`` 0, ``settle`` 0, ``hold`` 1, ``div_rst`` 1, ratio 2, band 4, ``locked`` 0 and ``cal_fail`` 0. To start in a known band without a search, write the band to address 1 and then 0x3D to address 0 (enable, ratio 16, restart, manual band, relock).
+Addresses 4 to 7 read 0 and ignore writes. In reset the outputs are ``enable`` 0, ``settle`` 0, ``hold`` 1, ``div_rst`` 1, ratio 2, band 4, ``locked`` 0 and ``cal_fail`` 0. To start in a known band without a search, write the band to address 1 and then 0x3D to address 0 (enable, ratio 16, restart, manual band, relock). A restart or ratio write made during the 64-cycle bias wait takes effect when the wait ends, so the offset current has settled before ``hold`` falls.
 
 .. list-table:: Start-up sequence at ratio 16, from the ``logic`` bench
    :header-rows: 1

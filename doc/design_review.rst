@@ -86,7 +86,7 @@ The plan was reviewed before design work by readers who had only the requirement
 Review of the first loop
 ------------------------
 
-The first transistor loop was read as netlists and benches and run once through ``signoff run`` on a clean clone. Each finding below was shown by a run or by the netlist. R15 to R26 are that review's findings, and R27 to R32 were found while they were repaired.
+The first transistor loop was read as netlists and benches and run once through ``signoff run`` on a clean clone. Each finding below was shown by a run or by the netlist. R15 to R26 are that review's findings, and R27 to R33 were found while they were repaired.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,8 @@ The first transistor loop was read as netlists and benches and run once through 
      - leaves the logic out of the closed loop and overruns the CI time
      - The specification's two runs: a settling run under the logic with a fitted behavioural oscillator and divider, then ten transistor cycles from the settled state that must show the right count and sign.
      - ``loop`` at tt, ss and ff (``locked``, ``logic_locked``, ``count_ok``, ``correction_sign_ok``).
+   * - R33
+     - A restart write during the 64-cycle bias wait ended the wait after one cycle, so the documented preset (band, then 0x3D right after reset) released ``hold`` with the offset current near zero and the ring stopped.
+     - breaks start-up from a preset band
+     - A restart or ratio write during the bias wait takes effect when the wait ends.
+     - ``logic`` bench, preset case (``settle`` high for 64 cycles, ``hold`` released after the wait).

@@ -221,7 +221,7 @@ Offset current overshoot at ff
    During the settle-high phase the offset current overshoots its end value by about 1 % at ff, so a test for staying within 1 % failed. The 99 % point is the first reference-cycle average within 1 %.
 
 Logic-driven transistor loop lost the bias state
-   Under ``bazlo_ctrl`` ``enable`` is low from reset, the bias's off-state switch pulls the filtered gate to vdd, and the preset write 0x3D carried the restart bit, which ended the bias wait after one cycle, so ``settle`` never stayed high and the ring did not start within 0.4 us. Out of reset the logic enters its bias wait on its own, so the settling run now writes 0x35 (enable, ratio 16, manual band, relock) and the bias settles under the logic as in the product.
+   Under ``bazlo_ctrl`` ``enable`` is low from reset, the bias's off-state switch pulls the filtered gate to vdd, and the preset write 0x3D carried the restart bit, which ended the bias wait after one cycle, so ``settle`` never stayed high and the ring did not start within 0.4 us. Out of reset the logic enters its bias wait on its own, so the settling run writes 0x35 (enable, ratio 16, manual band, relock). The logic itself now holds a restart or ratio write made during the bias wait until the wait ends, because a part preset as the register description says would otherwise release ``hold`` with its offset current near zero.
 
 Offset current still settling in the transistor loop
    In the clean-clone CI run of the previous revision the transistor loop ended with -74 and -79 ps in cells A and B at tt, and -179 and -181 ps at ss, against under 15 ps for the same detector and pump cells on the pump bench. The loop was not settled: vctrl still fell by 9 mV/us at the end of the tt run, which takes about 0.28 uA from C1, the charge that -74 ps leaves each reference period. The settle run that the osc, loop and model benches carry into their decks held ``settle`` high for only 32 of its 64 reference cycles, where the logic holds it for all 64, so the offset current ended at 117 uA at tt and crept on through the 50 kHz gate filter, while the same run with ``settle`` high to its end gives 126 uA. The drift over the last eight cycles of the settle run was too small to show it, because the four-section gate filter starts slowly. The settle run now keeps ``settle`` high throughout. A 1.6 us tt loop run of the same deck with that state carried in ends at +23.5 and +18.3 ps and still closing, with vctrl moving by 4 mV/us. With the same change the ``osc`` bench at ff gives 720 and 733 MHz at the bottom of the window (-40 and 125 C), still inside the 750 MHz row. Putting back the earlier pump buffer, or the earlier corrector and divider, had not removed the offset.

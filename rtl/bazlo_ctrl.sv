@@ -374,7 +374,9 @@ module bazlo_ctrl (
         locked_flag  <= 1'b0;
         window_abort <= 1'b1;
         window_pending <= 1'b0;
-      end else if ((restart_request || (ratio_change && state != BIAS)) && state != OFF && state != RECOVER) begin
+      // a restart or ratio write during the bias wait takes effect when the wait ends, so the
+      // offset current has settled before hold falls
+      end else if ((restart_request || ratio_change) && state != BIAS && state != OFF && state != RECOVER) begin
         end_trial      <= 1'b0;
         locked_flag    <= 1'b0;
         window_abort   <= 1'b1;
