@@ -122,7 +122,7 @@ Every figure below names its bench and corner and whether it comes from the sche
      - schematic and model
    * - Control logic bench failures and unknown outputs after reset
      - 0 and 0
-     - 0 failures in 277 checks, 0 unknown outputs
+     - 0 failures in 278 checks, 0 unknown outputs
      - ``logic``
      - RTL
    * - Integrated jitter, reference spur, logic flow

@@ -30,7 +30,7 @@ Figures from single-bench `signoff sim` runs on the circuits and benches of this
 | Model against the settling run on the phase step | at most 20 % | 8.0 % (tt), 6.9 % (ss), 8.3 % (ff) | `loop`, tt, ss, ff | model and schematic |
 | Power in lock at 1 GHz | at most 18 mW | 3.86 mW | `loop`, tt | schematic |
 | Static phase error, cell A and cell B | | +22.1 and +19.1 ps (tt), +44.0 and +44.8 ps (ss), +12.0 and +5.9 ps (ff) | `loop`, tt, ss, ff | schematic and model |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 277 checks, 0 | `logic` | RTL |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 278 checks, 0 | `logic` | RTL |
 | Jitter, reference spur, logic flow | | not built | | |
 
 ## Commands
