@@ -581,8 +581,8 @@ NODE = re.compile(r"^\.ic v\(([^)]*)\) = (\S+)$")
 
 
 def logic_writes(band):
-    # band register, then enable, ratio 16, manual and relock. The logic enters BIAS on its own out
-    # of reset, and a restart bit written during BIAS would end it after one cycle with the bias cold.
+    # band register, then enable, ratio 16, manual and relock; out of reset the logic enters its
+    # bias wait on its own, so no restart is needed
     return [(1, band), (0, 0x35)]
 
 
