@@ -726,11 +726,10 @@ def settle_time(bench, *cells):
 def preset(bench, vdd, blocks):
     """Control voltage at which the ring in the loop deck starts at N f_ref, its first feedback edge and frequency.
 
-    The stepped osc run reads a band's frequency after the bank has been switched through the lower
-    bands, and a ring started with its band already set runs a few percent away from it, so the
-    preset is trimmed on the loop deck itself.
+    The preset interpolated from the osc run's table still leaves the ring up to about 1 % off in
+    the loop deck, so it is trimmed on the loop deck itself.
     """
-    target = RATIO * F_REF
+    target = F_TARGET
     v_start = blocks["v_start"]
     for trial in range(PRESET_TRIALS):
         t_fb, f_start = first_feedback(bench, vdd, blocks, v_start, f"start{trial}")
@@ -865,7 +864,8 @@ def transistor_check(bench, vdd, blocks, state, offset, receiver):
     for run in range(TRIM_RUNS):
         if abs(f_free / F_TARGET - 1) < TRIM_TOLERANCE:
             break
-        state = trimmed_state(state, (F_TARGET - f_free) / blocks["kvco"])
+        control = state["xpll.cp"]
+        state = trimmed_state(state, measure.trimmed_preset(control, f_free, F_TARGET, blocks["kvco"]) - control)
         f_free = free_frequency(bench, vdd, blocks, state, f"free_trim{run + 1}")
     bench.figure("ring_trim_mv", (state["xpll.vctrl"] - settled) * 1e3)
     bench.figure("ring_trimmed_error_pct", (f_free / F_TARGET - 1) * 100)
