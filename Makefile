@@ -4,13 +4,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SIM := build/signoff/bazlo.sim
 
-.PHONY: lock test unit signoff osc dcc model logic blocks plots deps tools clean
+.PHONY: lock test unit signoff drift osc dcc model logic blocks plots deps tools clean
 
 lock: deps tools
 	$(SIGNOFF) sim signoff/bazlo.toml loop --corner $(CORNER)
 	$(PYTHON) model/plot_lock.py $(SIM).loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
 
-test: unit signoff
+test: unit signoff drift
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
@@ -21,6 +21,9 @@ signoff: deps tools
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 	@echo "pending items:"; cat signoff/pending
+
+drift: deps
+	$(PYTHON) benches/drift.py build/signoff/bazlo
 
 osc: deps tools
 	$(SIGNOFF) sim signoff/bazlo.toml osc --corner $(CORNER)

@@ -323,8 +323,14 @@ def initial_conditions(nodes, prefix=""):
     return "\n".join(f".ic v({prefix}{name})={value:.6g}" for name, value in sorted(nodes.items()))
 
 
+# the detectors' latches have two stable states, so the operating point can leave a cell pumping
+# from the first instant; they start cleared, as the logic leaves them when hold falls
+PFD_IDLE = ("up_n", "dn_n", "up_latch", "dn_latch")
+
+
 # detector reset pulse and input thresholds, with ref and fb edges together
-def detector_deck(vctrl, edge):
+def detector_deck(vctrl, edge, vdd):
+    idle = initial_conditions({f"xpfd.{node}": vdd for node in PFD_IDLE})
     return f"""
 vdd vdd 0 {{vdd}}
 venable enable 0 {{vdd}}
@@ -337,6 +343,7 @@ xpfd ref fb clear up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb cp vbuf ip_a in_a vdd 0 pump
 xbuffer cp vbuf in_buf vdd 0 pump_buffer
 {bias(["ip_a", "in_a", "in_buf"])}
+{idle}
 """
 
 
@@ -346,7 +353,7 @@ def detector_stop():
 
 def detector_run(bench, vdd, vctrl, name, edge):
     stop = detector_stop()
-    bench.run(name, detector_deck(vctrl, edge), [f"tran 5p {stop:.4e} 0 5p", f"wrdata {name}.txt v(up) v(dn) i(vcp)"])
+    bench.run(name, detector_deck(vctrl, edge, vdd), [f"tran 5p {stop:.4e} 0 5p", f"wrdata {name}.txt v(up) v(dn) i(vcp)"])
     table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(up)", "v(dn)", "i(vcp)"])
     measure.reached_stop(table["time"], stop)
     return table
@@ -480,13 +487,8 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-# the detectors' latches have two stable states, so the operating point can leave a cell pumping
-# from the first instant; they start cleared, as the logic leaves them when hold falls
-PFD_IDLE = ("up_n", "dn_n", "up_latch", "dn_latch")
-
-
 # whole loop
-def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=(), state=None):
+def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=(), state=None, source=None):
     if controls is None:
         controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=RELEASE)
     if state is None:
@@ -500,7 +502,7 @@ def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=(), state=N
     return f"""
 vdd vdd 0 {{vdd}}
 vload vddl 0 {{vdd}}
-vref ref_source 0 pulse(0 {{vdd}} {delay} 300p 300p 7.7n 16n)
+{source or f"vref ref_source 0 pulse(0 {{vdd}} {delay} 300p 300p 7.7n 16n)"}
 rsource ref_source ref_in 50
 cpad ref_in 0 2p
 xpll ref_in ref_clk fb_clk clk_p clk_n enable settle hold div_rst ratio0 ratio1 b0 b1 b2 vctrl_low vctrl_high vdd 0 bazlo
@@ -764,15 +766,17 @@ def transistor_loop(bench, vdd, blocks):
     compare_model(bench, blocks, edges, cell_a, cell_b, f_start, v_start=v_start)
 
 
-# transistor run: ten reference cycles from the settled state, fb placed late and then early
+# transistor run: ten reference cycles from the settled state, in one run whose source moves
+# after the fifth so that fb comes late and then early
 CHECK_PERIODS = 10
-CHECK_ERRORS = (30e-12, -30e-12)
+CHECK_SWAP = 5
+CHECK_ERROR = 30e-12
 CHECK_MARGIN = 3e-9
 FREE_START = 4e-9
 FREE_TIME = 14e-9
 FIRST_TIME = 8e-9
-# the lag and lead runs must part in pump charge by at least this share of both pumps' full
-# response over the ten cycles, which the loop's own correction of the error cuts to about a third
+# the two halves must part in pump charge by at least this share of both pumps' full response
+# over a half, which the loop's own correction of the error cuts to about a third
 CHECK_LEAST = 0.1
 # 2e-4 leaves 3 ps of drift a reference period
 TRIM_RUNS = 3
@@ -783,6 +787,24 @@ CHARGE_VECTORS = ["v(xpll.xfilter.zero)"]
 CHARGE_NODES = (("v(xpll.xfilter.zero)", "c1"), ("v(xpll.cp)", "c2"), ("v(xpll.vctrl)", "c3"))
 IDLE = 0.5e-9
 RESOLVED = ("xpll.xpump_a.", "xpll.xpump_b.", "xpll.xbuffer.")
+SOURCE_EDGE = 300e-12
+SOURCE_HIGH = 7.7e-9
+
+
+def stepped_source(delay, vdd, periods, swap, step, period=1 / F_REF):
+    """Reference source as the loop deck's pulse, with every rising edge from swap on moved by step."""
+    starts = delay + period * np.arange(periods)
+    starts[swap:] += step
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + SOURCE_EDGE, vdd), (start + SOURCE_EDGE + SOURCE_HIGH, vdd),
+                   (start + 2 * SOURCE_EDGE + SOURCE_HIGH, 0.0)]
+    return "vref ref_source 0 pwl(" + " ".join(f"{time:.6e} {level:.4g}" for time, level in points) + ")"
+
+
+def check_source(delay, vdd):
+    # fb lags by CHECK_ERROR over the first half, so a later reference makes it lead by as much
+    return stepped_source(delay, vdd, CHECK_PERIODS + 2, CHECK_SWAP, 2 * CHECK_ERROR)
 
 
 def trimmed_state(state, step):
@@ -798,9 +820,9 @@ def trimmed_state(state, step):
     return trimmed
 
 
-def check_deck(blocks, vdd, state, delay, release):
+def check_deck(blocks, vdd, state, delay, release, source=None):
     controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=release)
-    return loop_deck(delay, blocks, vdd, controls, saved=CHARGE_VECTORS, state=state)
+    return loop_deck(delay, blocks, vdd, controls, saved=CHARGE_VECTORS, state=state, source=source)
 
 
 def free_frequency(bench, vdd, blocks, state, name):
@@ -826,14 +848,15 @@ def first_edge(bench, vdd, blocks, state, release):
     return float(rises[0])
 
 
-def check_run(bench, vdd, blocks, state, name, delay, release, receiver):
+def check_run(bench, vdd, blocks, state, delay, release, receiver):
+    """Count, first phase error, net pump charge and supply power of each half of the check run."""
     period = 1 / F_REF
     first = delay + receiver
     stop = first + (CHECK_PERIODS + 0.5) * period + CHECK_MARGIN
     vectors = LOOP_VECTORS + CHARGE_VECTORS
-    bench.run(name, check_deck(blocks, vdd, state, f"{delay:.6e}", release),
-              [f"tran 20p {stop:.6e} 0 20p", f"wrdata {name}.txt " + " ".join(vectors)])
-    table = measure.read_table(bench.path(f"{name}.txt"), ["time"] + vectors)
+    bench.run("check", check_deck(blocks, vdd, state, f"{delay:.6e}", release, check_source(delay, vdd)),
+              [f"tran 20p {stop:.6e} 0 20p", "wrdata check.txt " + " ".join(vectors)])
+    table = measure.read_table(bench.path("check.txt"), ["time"] + vectors)
     t = table["time"]
     measure.reached_stop(t, stop)
     edges = transistor_edges(table, vdd, blocks["ref_threshold"], blocks["fb_threshold"])
@@ -843,14 +866,17 @@ def check_run(bench, vdd, blocks, state, name, delay, release, receiver):
         counted.append(measure.count_status(rises, edges["clk"], RATIO, CHECK_PERIODS))
     ref = edges["ref_p"][edges["ref_p"] > delay][:CHECK_PERIODS + 1]
     times, errors = measure.phase_error(ref, edges["fb_p"])
-    if times[0] != ref[0]:
-        raise SimulationError(f"{name}: the first reference edge has no feedback edge beside it")
+    if times[0] != ref[0] or times.size < CHECK_PERIODS:
+        raise SimulationError("check: a reference edge has no feedback edge beside it")
 
-    # ten pulses of each cell lie between the two instants
-    charge = measure.filter_charge(t, [table[node] for node, _ in CHARGE_NODES],
-                                   [blocks[key] for _, key in CHARGE_NODES], ref[0] - IDLE, ref[-1] - IDLE)
+    # each half holds its pulses of both cells between two instants at which the pumps rest
+    halves = []
+    for begin, end in ((0, CHECK_SWAP), (CHECK_SWAP, CHECK_PERIODS)):
+        charge = measure.filter_charge(t, [table[node] for node, _ in CHARGE_NODES],
+                                       [blocks[key] for _, key in CHARGE_NODES], ref[begin] - IDLE, ref[end] - IDLE)
+        halves.append(dict(error=float(errors[begin]), final=float(errors[end - 1]), charge=charge))
     power = measure.supply_power(t, table["i(vdd)"], vdd, ref[0], ref[-1])
-    return dict(count=min(counted), error=float(errors[0]), final=float(errors[-1]), charge=charge, power=power)
+    return min(counted), halves, power
 
 
 def transistor_check(bench, vdd, blocks, state, offset, receiver):
@@ -874,23 +900,19 @@ def transistor_check(bench, vdd, blocks, state, offset, receiver):
     target = SOURCE_LEAD + receiver + offset
     release = target - blocks["model"]["divider_delay"] - 0.5 / F_TARGET
     t_fb = first_edge(bench, vdd, blocks, state, release)
-    runs = []
-    for error in CHECK_ERRORS:
-        name = "check_lag" if error > 0 else "check_lead"
-        run = check_run(bench, vdd, blocks, state, name, t_fb - offset - error - receiver, release, receiver)
-        bench.figure(f"{name}_error_ps", run["error"] * 1e12)
-        bench.figure(f"{name}_final_ps", run["final"] * 1e12)
-        bench.figure(f"{name}_charge_fc", run["charge"] * 1e15)
-        bench.figure(f"{name}_count_ok", run["count"])
-        runs.append(run)
-    count_ok = min(run["count"] for run in runs)
+    count_ok, halves, power = check_run(bench, vdd, blocks, state, t_fb - offset - CHECK_ERROR - receiver, release,
+                                        receiver)
+    for name, half in zip(("check_lag", "check_lead"), halves):
+        bench.figure(f"{name}_error_ps", half["error"] * 1e12)
+        bench.figure(f"{name}_final_ps", half["final"] * 1e12)
+        bench.figure(f"{name}_charge_fc", half["charge"] * 1e15)
     icp = 0.5 * (blocks["icp_up"] + blocks["icp_dn"])
-    least = CHECK_LEAST * 2 * icp * CHECK_PERIODS
-    sign_ok = measure.correction_status([run["error"] for run in runs], [run["charge"] for run in runs], least)
+    least = CHECK_LEAST * 2 * icp * CHECK_SWAP
+    sign_ok = measure.correction_status([half["error"] for half in halves], [half["charge"] for half in halves], least)
     bench.figure("count_ok", count_ok)
     bench.figure("correction_sign_ok", sign_ok)
-    # average supply power over the ten cycles of the lag run, corrector and output buffer included
-    bench.figure("power_mw", runs[0]["power"] * 1e3)
+    # average supply power over the ten cycles, corrector and output buffer included
+    bench.figure("power_mw", power * 1e3)
     return count_ok, sign_ok
 
 

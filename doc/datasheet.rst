@@ -172,6 +172,8 @@ The ``osc`` bench first measures the vctrl levels at which the window monitor, f
 
 The offset current comes from a switched-capacitor reference of 43 MIM units of the ring's own size, charged to ``vlo`` at 62.5 MHz by ``ref_clk``, so the band frequencies follow the bank's capacitance and not the resistor corner. One band code at vmid spreads 1.35 (band 0) to 1.46 times (band 7) over the six cases. The oscillator gain does not track as well: Kvco/f is about 0.2 /V at ss, 125 C and 0.65 /V at ff, -40 C, which moves the loop bandwidth out of its limits at tt and ff (see the design notes, oscillator gain spread). The fastest band reaches 1.70 GHz at the top of the judged window at ff, -40 C, where the V-to-I's current limit flattens it, below the divider's 2.2 GHz at ss, -40 C. The bias draws no offset current without ``ref_clk``, and it needs about 0.8 us with ``settle`` high to reach 99 % after ``enable`` rises, which the start-up sequence's 64-cycle wait covers.
 
+A band found by the search at one temperature end must still reach its target inside the judged window at the other. ``benches/drift.py`` (``make drift``, run by ``make test`` after ``signoff run``) takes from the ``osc`` runs at both ends every band that the search's counts can pick for 750, 875 and 1000 MHz and finds where each reaches its target. On the clean-clone CI run of adc0128 the least margin to the window was +60.4 mV at tt and +126.9 mV at ff. At ss a code drifts -1.1 % (band 0) to -6.9 % (band 7) from -40 to 125 C, more than half a band's span at the upper bands, and three cases leave the window by up to 96.2 mV. There the window monitor trips and the search runs again, as it does for any drift that leaves the window.
+
 Detectors and pumps
 -------------------
 
@@ -325,7 +327,7 @@ Addresses 4 to 7 read 0 and ignore writes. In reset the outputs are ``enable`` 0
 Closed loop
 -----------
 
-The whole loop on transistors takes over 30 minutes of one core a corner, so the ``loop`` bench uses the two runs that the specification allows. After the block runs that the ``model`` bench also makes, the settling run starts ``bazlo_ctrl`` (through ``d_cosim``) from reset with every analog block on transistors except the ring and divider, which are the fitted Verilog-A oscillator and divider of the behavioural model, driven by vctrl and by the transistor bias's offset current. The logic goes through its 64-cycle bias wait with ``settle`` high, takes the band preset by register, restarts the divider and releases ``hold``, and the run continues for 196 reference cycles. Lock means that over the last 0.5 us every reference period holds exactly 16 oscillator periods and both cells' phase errors stay within 50 ps, read at the detector's input threshold measured at the corner. The behavioural loop is started from the same state, driven by the recorded reference edges, and compared with each cell's phase error over the first 2 us. The transistor run then takes over the settled state of every block, trims the filter until the transistor ring runs within 0.02 % of 1 GHz, and runs ten reference cycles twice, with the feedback placed 30 ps late and 30 ps early. Every period must hold exactly 16 output periods, and the later feedback must put more net charge on the filter. ``locked`` needs the settling run's lock, the right count and the right sign. Power is the supply's average over the ten cycles.
+The whole loop on transistors takes over 30 minutes of one core a corner, so the ``loop`` bench uses the two runs that the specification allows. After the block runs that the ``model`` bench also makes, the settling run starts ``bazlo_ctrl`` (through ``d_cosim``) from reset with every analog block on transistors except the ring and divider, which are the fitted Verilog-A oscillator and divider of the behavioural model, driven by vctrl and by the transistor bias's offset current. The logic goes through its 64-cycle bias wait with ``settle`` high, takes the band preset by register, restarts the divider and releases ``hold``, and the run continues for 196 reference cycles. Lock means that over the last 0.5 us every reference period holds exactly 16 oscillator periods and both cells' phase errors stay within 50 ps, read at the detector's input threshold measured at the corner. The behavioural loop is started from the same state, driven by the recorded reference edges, and compared with each cell's phase error over the first 2 us. The transistor run then takes over the settled state of every block, trims the filter until the transistor ring runs within 0.02 % of 1 GHz, and runs ten reference cycles with the feedback placed 30 ps late. After the fifth cycle the reference source moves 60 ps later, so the feedback leads for the last five. Every period must hold exactly 16 output periods, and the half with the later feedback must put more net charge on the filter. ``locked`` needs the settling run's lock, the right count and the right sign. Power is the supply's average over the ten cycles.
 
 .. image:: plots/lock_transient.png
 
@@ -365,7 +367,7 @@ The whole loop on transistors takes over 30 minutes of one core a corner, so the
      - 4.46
      - 1732
 
-The transistor runs counted exactly 16 in every period at every corner, and the later feedback gained 22.9 fC more net charge than the earlier one at tt (53 against -8 ps), 22.9 fC at ss (60 against -7 ps) and 6.0 fC at ff (39 against -19 ps), against at least 4.8 fC at ff that the check asks for. The static phase error of the settling run is within the 50 ps of the lock criterion but not within 15 ps at ss, where the whole transistor loop gives +27.7 and +24.7 ps.
+The transistor run counted exactly 16 in every period at every corner. Its lagging half gained 13.4 fC of net charge at tt (from +53.0 ps), 21.0 fC at ss (+60.3 ps) and 4.0 fC at ff (+38.9 ps), and its leading half lost 15.5 fC at tt (from -57.3 ps), 5.8 fC at ss (-16.2 ps) and 17.1 fC at ff (-88.3 ps). The check asks that the later feedback gain at least a tenth of both pumps' full charge over five cycles for each second of error more, which the corners meet by 8.2 (tt), 13.6 (ss) and 4.2 times (ff). The static phase error of the settling run is within the 50 ps of the lock criterion but not within 15 ps at tt and ss, where the whole transistor loop gives +16.7 and +11.5 ps (tt) and +27.7 and +24.7 ps (ss).
 
 The whole transistor loop (``loop --full``, 2.5 us from a 1 ns phase error, trap with a 20 ps maximum step, sources in place of the logic) was also run on this revision at tt and ss. It locked at both, with +16.7 and +11.5 ps at tt and +27.7 and +24.7 ps at ss, settling in 0.36 and 0.31 us, and its model error was 8.3 % and 17.3 %. It took 2290 and 2090 s of one core for the transistor run alone. At ff it did not finish within the bench's 60 minutes on a loaded machine.
 

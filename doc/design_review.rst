@@ -81,12 +81,12 @@ The plan was reviewed before design work by readers who had only the requirement
      - The search can settle about 7 % below the target at vmid, leaving only 30 mV to the monitor threshold, so a permitted temperature drift trips ``vctrl_high`` in service.
      - loss of lock after drift
      - Double the last two search windows and set the temperature coefficient of the offset current so that search residual plus drift stays inside the monitor window.
-     - ``logic`` bench checks the doubled last windows. The drift of a calibrated band from one temperature end to the other is not yet checked by a bench (``search_residual`` in ``signoff/pending``).
+     - ``logic`` bench checks the doubled last windows. ``benches/drift.py`` (``make drift``, after ``signoff run`` in ``make test``) checks every band that the search can pick at one temperature end against the window at the other, on the ``osc`` runs. It passes at tt and ff and misses at ss (``search_residual`` in ``signoff/pending``).
 
 Review of the first loop
 ------------------------
 
-The first transistor loop was read as netlists and benches and run once through ``signoff run`` on a clean clone. Each finding below was shown by a run or by the netlist. R15 to R26 are that review's findings, and R27 to R33 were found while they were repaired.
+The first transistor loop was read as netlists and benches and run once through ``signoff run`` on a clean clone. Each finding below was shown by a run or by the netlist. R15 to R26 are that review's findings, and R27 to R35 were found while they were repaired.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,13 @@ The first transistor loop was read as netlists and benches and run once through 
      - breaks start-up from a preset band
      - A restart or ratio write during the bias wait takes effect when the wait ends.
      - ``logic`` bench, preset case (``settle`` high for 64 cycles, ``hold`` released after the wait).
+   * - R34
+     - The ``osc`` bench counted clock rises between ``fb_clk`` rises, so an ``fb_clk`` edge that fell on a clock edge read 13 and 15 in turn on a trial ring at ff, -40 C.
+     - a false miscount stops the ``osc`` bench at a corner
+     - Both ends of each ``fb_clk`` period are moved to midway between clock edges by the local mean phase before counting.
+     - ``tests/test_osc.py``: edges on clock edges with 2 ps of noise count exactly, a phase that passes every value of the period counts exactly, and a miscount on clock edges still fails.
+   * - R35
+     - The detector run of the ``loop`` and ``model`` benches left the detector to its operating point, which on a trial ring left ``dn`` high from the start and stopped the bench on an unpaired UP pulse.
+     - stops ``loop`` and ``model`` at a corner
+     - The detector starts cleared, as in the loop deck (R30).
+     - ``tests/test_netlists.py`` checks the cleared state in the detector deck; the failing deck rerun with it pairs every pulse.

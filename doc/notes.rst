@@ -113,7 +113,46 @@ Oscillator gain spread (open, third attempt)
    On the corrected oscillator tables the lock points span Kvco/f of 0.185 to 0.221 /V at ss and 0.515 to 0.907 /V at ff, 4.9 times, against about 2.6 times that the bandwidth limits allow. Doubling the lvt inverters raised alpha at ss, 125 C from 0.44 to 0.55 to 0.66 to 0.82, but at ff, -40 C it rose to 1.2 to 1.4 and the ring slowed from 871 to 631 MHz in band 0, because with both rails starved a strong inverter has an input range in which both devices carry the starved current and the output stalls, and that range shrinks as the current rises. Standard-threshold inverters left the ring unstarved at ff (band 7 flat at 1.86 GHz, alpha 0.27), a MIM reservoir on each starver drain made it run from the reservoirs (alpha 0.06 to 0.26), and an lvt NMOS with a standard PMOS stopped the ring at ff, -40 C with ``o1`` at 0.77 V. The best variant (inverters doubled, two fixed MIM units instead of five, degeneration l = 29) gave 2.15 to 2.52 MHz at ss and 6.61 to 8.87 MHz with 42.1 deg at ff (3.9 times of Kvco/f), but its bands 6 and 7 overlapped only 3.5 % at ss, -40 C and its ``osc`` run at ff, -40 C stopped on a divider count, so it was not taken. This is the third recorded attempt at ``bandwidth_max`` and ``phase_margin``. One inverter size cannot sit at the same point of its stall range at ss and ff, so closing the rows needs a different oscillator structure or a loop gain that follows the band code.
 
 Search residual and temperature drift (open)
-   A band picked by the count at vmid at one temperature end was checked at the other end of the same corner. At ff every target held with at least 81 mV to the window, but at tt the 1000 MHz target picked at -40 C fell outside the window at 125 C, and at ss the 875 and 1000 MHz targets picked at -40 C and the 1000 MHz target picked at 125 C did too, because a code drifts -3 % (band 0) to -8 % (band 7) from -40 to 125 C at ss while half a band span is 4 to 5 %. The logic then relocks after the window monitor trips, but the architecture's drift rule is not met.
+   A band that the search picks at vmid at one temperature end must still hold its target inside the judged window at the other end of the same corner. ``benches/drift.py`` (``make drift``) checks this on the six ``osc`` logs of a signoff run. For each target it takes every band that the search of ``bazlo_ctrl`` can end on when each window count may read either whole number next to its true value, and it finds the lock voltage on the band curves fitted as in the behavioural model. On the clean-clone CI run on revision adc0128 of the ``osc`` bench, tt keeps at least 60.4 mV to the window and ff 126.9 mV, but ss misses three cases.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Target
+        - Band, picked at
+        - Margin at -40 C
+        - Margin at 125 C
+      * - tt (worst)
+        - 1000 MHz
+        - 5, 125 C
+        - +60.4 mV
+        - +248.0 mV
+      * - ss
+        - 875 MHz
+        - 4, -40 C
+        - +156.9 mV
+        - -96.2 mV
+      * - ss
+        - 1000 MHz
+        - 6, -40 C
+        - +267.7 mV
+        - -49.5 mV
+      * - ss
+        - 1000 MHz
+        - 7, 125 C
+        - -45.3 mV
+        - +187.5 mV
+      * - ff (worst)
+        - 750 MHz
+        - 0, -40 C and 125 C
+        - +126.9 mV
+        - +150.4 mV
+
+   At ss a code drifts -1.1 % (band 0) to -6.9 % (band 7) from -40 to 125 C, and half a band's span at 125 C is 5.3 to 6.7 % of its vmid frequency, so bands 6 and 7 drift by more than half their span. Band 4 drifts by 3.7 %, but at 875 MHz the count at -40 C can pick it 3.6 % below the target at vmid, and together they need 1.192 V at 125 C against a window end of 1.096 V. Exact counts pick the same failing bands, so the ss misses do not come from the count resolution. The window monitor then trips and the search runs again, but the architecture's drift rule is not met. The quadratic fit departs from the measured steps by at most 0.51 % (ss, -40 C), which moves a margin by up to 12 mV inside the window and 19 mV outside it against straight lines between the steps.
+
+Divider count read 13 for 14
+   The ``osc`` bench counted ``clk_p`` rises between ``fb_clk`` rises. Where the divider delay put an ``fb_clk`` edge on a ``clk_p`` edge, a few picoseconds of timing decided on which side that edge was counted, so a trial ring at ff, -40 C read 13 and 15 in turn where 14 were run. Each ``fb_clk`` period is now counted between its two edges moved to midway between clock edges, by the mean phase of the ``fb_clk`` edges around it, so both ends fall on the same side and a real miscount still shows.
 
 Stepped osc bench read high after large steps
    The V-to-I settles over a few ns with a slow tail, so a step from 1.2 to 0.5 V at a band change left the first reading up to 15 % high. The schedule now turns round at each band change, never jumps across the window, and waits 5 ns before measuring.
@@ -133,8 +172,8 @@ Slow, then underdamped, correction loop
 ref_n 30 ps early
    The inverter path of the phase split was faster than the pass-gate path. A slower first split inverter leaves 5 to 6 ps at every corner.
 
-Skew between ref_p and ref_n over the corners (open)
-   The ``ref_p`` path of the phase split uses a pass gate where the ``ref_n`` path uses an inverter, and their delay difference moves by 12 to 15 ps over the corners, which the duty sense at ``ref_p`` and ``ref_n`` cannot see. A shorter first inverter in the ``ref_n`` path and stronger edge-alignment keepers moved the skew from +0.5 to +9.8 ps to -8.3 to +6.6 ps over tt, ss and ff at both temperature ends, on a bench of the corrector into one detector input, but did not narrow it. A phase split whose two paths have the same stages is needed. The ``dcc`` row still passes at every corner (worst 0.53 % at ss).
+Skew between ref_p and ref_n over the corners
+   The ``ref_p`` path of the phase split uses a pass gate where the ``ref_n`` path uses an inverter, and their delay difference moves by 12 to 15 ps over the corners, which the duty sense at ``ref_p`` and ``ref_n`` cannot see. A shorter first inverter in the ``ref_n`` path and stronger edge-alignment keepers moved the skew from +0.5 to +9.8 ps to -8.3 to +6.6 ps over tt, ss and ff at both temperature ends, on a bench of the corrector into one detector input, but did not narrow it. That is inside the 20 ps that the architecture budgets for driver skew after the sense point, so the split was kept. A phase split whose two paths have the same stages would narrow the spread further. The ``dcc`` row passes at every corner (worst 0.53 % at ss).
 
 Divider
 -------
@@ -230,7 +269,7 @@ Half-cycle slip of the transistor loop
    From a 1 ns start the ff loop, and on a later revision the tt loop, fell behind by half a reference period within 0.2 us and stayed there. The cause was the detectors' undefined initial state and the start frequency 2 to 5 % off the preset, both described below.
 
 Detectors started in an undefined state
-   The transistor loop at tt fell half a reference period out within 0.1 us and held there with the two cells in opposite states, one pumping up from ``ref_p`` to ``fb_p`` and the other down from ``fb_n`` to ``ref_n``, which cancel. The loop deck gave the detectors no initial state, and the operating point left cell B's latch set, so it missed the first ``ref_n`` edge and pumped down for 15 ns. A rerun of the same deck with other saved vectors found a different operating point. Both cells now start cleared (``up_n``, ``dn_n`` and both latch nodes at vdd), as ``hold`` leaves them in the product, and two runs with different vectors then agree.
+   The transistor loop at tt fell half a reference period out within 0.1 us and held there with the two cells in opposite states, one pumping up from ``ref_p`` to ``fb_p`` and the other down from ``fb_n`` to ``ref_n``, which cancel. The loop deck gave the detectors no initial state, and the operating point left cell B's latch set, so it missed the first ``ref_n`` edge and pumped down for 15 ns. A rerun of the same deck with other saved vectors found a different operating point. Both cells now start cleared (``up_n``, ``dn_n`` and both latch nodes at vdd), as ``hold`` leaves them in the product, and two runs with different vectors then agree. The detector run that measures the reset delay and input thresholds had the same fault: on a trial ring that locked at 0.82 V at tt its operating point left ``dn`` high from the start, so the first UP pulse had no DN rise to pair with and the ``loop`` and ``model`` benches stopped. That deck now starts its detector cleared too, and a rerun of the failing deck pairs every pulse.
 
 Oscillator tables 4 % fast
    The stepped ``osc`` run raised the ring's enable at 1 ns. The offset mirror's drain then fell by about 1 V and pulled its filtered gate 10 mV down through its gate-drain capacitance, so the ring ran on about 7 % more offset current than the settled state and every band read about 4 % fast (1004 against 962 MHz for band 4 at 0.779 V at tt). The loop deck, with enable high from the start, ran 2 to 5 % slow of the preset at every corner, which made the start a frequency step rather than a phase step. The stepped run now keeps enable high from the start, holds the divider in reset for 1 ns and starts the ring with ``o1`` held low at the operating point, and both decks then give 962 MHz. The whole-loop run also trims its preset on its own start run until the ring starts within 0.3 % of N f_ref.

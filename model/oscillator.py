@@ -107,6 +107,25 @@ def window_frequency(rises, start, end):
 
 # divider count
 
+def interval_counts(osc, fb, neighbours=4):
+    """Oscillator edges in each fb period, the fb edges moved to midway between oscillator edges.
+
+    The divider delay can put an fb edge on an oscillator edge, where timing noise would count
+    it on either side. Both ends of a period are moved by the mean phase of the fb edges around
+    it, so they fall on the same side and a real miscount still shows.
+    """
+    index = np.clip(np.searchsorted(osc, fb, side="right"), 1, osc.size - 1)
+    period = osc[index] - osc[index - 1]
+    pointer = np.exp(2j * np.pi * (fb - osc[index - 1]) / period)
+    counts = np.empty(fb.size - 1, dtype=int)
+    for k in range(fb.size - 1):
+        near = pointer[max(k + 1 - neighbours, 0):k + 1 + neighbours]
+        mean = np.angle(np.sum(near)) / (2 * np.pi)
+        ends = fb[k:k + 2] - (mean - 0.5) * period[k:k + 2]
+        counts[k] = int(np.diff(np.searchsorted(osc, ends, side="right"))[0])
+    return counts
+
+
 def divider_counts(osc_rises, fb_rises, spans, ratio):
     """Checks that every fb period touching a judged span holds exactly ratio oscillator periods.
 
@@ -128,8 +147,10 @@ def divider_counts(osc_rises, fb_rises, spans, ratio):
         raise MeasureError("no judged span to check the divider over")
     if fb.size < 2:
         raise MeasureError(f"{fb.size} fb_clk rising edges, the divider does not run")
+    if osc.size < 2:
+        raise MeasureError(f"{osc.size} oscillator rising edges, the oscillator does not run")
 
-    counts = np.diff(np.searchsorted(osc, fb, side="right"))
+    counts = interval_counts(osc, fb)
     checked = []
     covering = []
     for k, count in enumerate(counts):

@@ -67,7 +67,7 @@ def test_bias_terminates_only_the_outputs_left_open():
 
 def test_every_deck_terminates_every_bias_output():
     decks = [loop.bias_deck(), loop.settle_deck(), loop.pump_deck(0.85), loop.filter_deck(0.85),
-             loop.detector_deck(0.85, 100e-12)]
+             loop.detector_deck(0.85, 100e-12, 1.8)]
     bias_line = "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias"
     decks += [osc.trip_deck(bias_line, True), osc.settle_deck(bias_line, True, 0.85),
               osc.osc_deck(bias_line, True, [(0, "vmid", 0.85)], "")]
@@ -334,3 +334,32 @@ def test_trimmed_state_moves_the_filter_only():
     assert trimmed["xpll.xfilter.hold_b"] == 1.8 and trimmed["xpll.xbias.filtered"] == 1.07
     assert "xpll.xpump_a.srcp" not in trimmed and "xpll.xbuffer.tail" not in trimmed
     assert state["xpll.cp"] == 0.83
+
+
+def source_rises(line, vdd):
+    values = np.array([float(word) for word in line.split("pwl(")[1].rstrip(")").split()])
+    t, v = values[0::2], values[1::2]
+    return measure.crossings(t, v, vdd / 2, "rise")
+
+
+def test_stepped_source_moves_the_later_edges():
+    line = loop.stepped_source(3e-9, 1.8, 12, 5, 60e-12)
+    rises = source_rises(line, 1.8)
+    nominal = 3e-9 + loop.SOURCE_EDGE / 2 + np.arange(12) / loop.F_REF
+    assert rises.size == 12
+    assert np.allclose(rises[:5], nominal[:5], atol=1e-15)
+    assert np.allclose(rises[5:], nominal[5:] + 60e-12, atol=1e-15)
+
+    # the pulse keeps the loop deck's shape
+    falls = measure.crossings(*[np.array([float(w) for w in line.split("pwl(")[1].rstrip(")").split()])[k::2]
+                                for k in (0, 1)], 0.9, "fall")
+    assert np.allclose(falls - rises, loop.SOURCE_EDGE + loop.SOURCE_HIGH, atol=1e-15)
+
+
+def test_check_source_turns_the_lag_into_a_lead():
+    # feedback edges placed CHECK_ERROR after the first reference edges, as check_run places them
+    rises = source_rises(loop.check_source(3e-9, 1.8), 1.8)
+    feedback = rises[0] + loop.CHECK_ERROR + np.arange(loop.CHECK_PERIODS) / loop.F_REF
+    errors = feedback - rises[:loop.CHECK_PERIODS]
+    assert np.allclose(errors[:loop.CHECK_SWAP], loop.CHECK_ERROR, atol=1e-15)
+    assert np.allclose(errors[loop.CHECK_SWAP:], -loop.CHECK_ERROR, atol=1e-15)

@@ -193,7 +193,7 @@ DECKS = {
     "pump": lambda: loop.pump_deck(0.85),
     "filter": lambda: loop.filter_deck(0.85),
     "settle": lambda: loop.settle_deck(),
-    "detector": lambda: loop.detector_deck(0.85, loop.DETECTOR_EDGE),
+    "detector": lambda: loop.detector_deck(0.85, loop.DETECTOR_EDGE, 1.8),
     "loop": lambda: loop.loop_deck("3.2e-9", BLOCKS, 1.8),
 }
 
@@ -225,6 +225,12 @@ def test_loop_deck_starts_both_detectors_cleared():
         for node in loop.PFD_IDLE:
             assert node in pfd, node
             assert f".ic v(xpll.xpfd_{cell}.{node})=1.71" in deck
+
+
+def test_detector_deck_starts_the_detector_cleared():
+    deck = loop.detector_deck(0.85, loop.DETECTOR_EDGE, 1.71)
+    for node in loop.PFD_IDLE:
+        assert f".ic v(xpfd.{node})=1.71" in deck
 
 
 def test_loop_deck_under_the_control_logic_drives_only_the_ports(tmp_path):

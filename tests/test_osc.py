@@ -220,14 +220,15 @@ def test_kvco_fit_needs_several_points():
 
 # divider count
 
-def divided(ratio_at, count=60, period=1e-9):
+def divided(ratio_at, count=60, period=1e-9, delay=0.3e-9, jitter=0.0):
     osc = np.arange(count * 14 + 20) * period
     fb = []
     k = 3
     while k < osc.size:
-        fb.append(osc[k] + 0.3e-9)
+        fb.append(osc[k] + delay)
         k += ratio_at(osc[k])
-    return osc, np.array(fb)
+    noise = np.random.default_rng(7).uniform(-jitter, jitter, len(fb))
+    return osc, np.array(fb) + noise
 
 
 def test_every_fb_period_holds_the_ratio():
@@ -238,6 +239,33 @@ def test_every_fb_period_holds_the_ratio():
 @pytest.mark.parametrize("ratio", [13, 15, 28])
 def test_a_miscount_fails(ratio):
     osc, fb = divided(lambda t: ratio if 500e-9 < t < 520e-9 else 14)
+    with pytest.raises(MeasureError, match="not 14"):
+        oscillator.divider_counts(osc, fb, [(20e-9, 400e-9, True), (400e-9, 800e-9, True)], 14)
+
+
+@pytest.mark.parametrize("delay", [0.0, 1e-9, 0.5e-9])
+def test_fb_edges_on_oscillator_edges_count_exactly(delay):
+    osc, fb = divided(lambda t: 14, delay=delay, jitter=2e-12)
+    spans = [(20e-9, 400e-9, True), (400e-9, 800e-9, True)]
+    assert oscillator.divider_counts(osc, fb, spans, 14) > 50
+
+    # the same edges counted plainly flip between 13 and 15
+    if delay != 0.5e-9:
+        counts = np.diff(np.searchsorted(osc, fb, side="right"))
+        assert {13, 15} <= set(counts.tolist())
+
+
+def test_fb_phase_wandering_round_the_period_counts_exactly():
+    # the period steps so that a fixed delay passes every phase of the oscillator
+    periods = np.repeat(np.linspace(1.4e-9, 0.6e-9, 9), 140)
+    osc = np.concatenate([[0.0], np.cumsum(periods)])
+    fb = osc[3:-14:14] + 0.7e-9 + np.random.default_rng(3).uniform(-2e-12, 2e-12, osc[3:-14:14].size)
+    assert oscillator.divider_counts(osc, fb, [(20e-9, osc[-30], True)], 14) > 80
+
+
+@pytest.mark.parametrize("ratio", [13, 15])
+def test_a_miscount_on_oscillator_edges_fails(ratio):
+    osc, fb = divided(lambda t: ratio if 500e-9 < t < 520e-9 else 14, delay=0.0, jitter=2e-12)
     with pytest.raises(MeasureError, match="not 14"):
         oscillator.divider_counts(osc, fb, [(20e-9, 400e-9, True), (400e-9, 800e-9, True)], 14)
 

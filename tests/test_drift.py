@@ -1,0 +1,210 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import drift  # noqa: E402
+import osc_schedule  # noqa: E402
+
+# band centres at vmid and -40 C; 750, 875 and 1000 MHz sit exactly on bands 1, 3 and 5
+CENTRES_MHZ = [700, 750, 810, 875, 935, 1000, 1080, 1165]
+V_LOW, V_HIGH, VMID = 0.55, 1.10, 0.85
+
+# every band gains 40 % of its vmid frequency per volt
+SLOPE = 0.4
+
+
+def expected_margin(drop):
+    # a band centred on the target at -40 C needs vctrl above vmid by (1 / (1 - drop) - 1) / SLOPE at 125 C
+    return 1e3 * (V_HIGH - VMID - (1 / (1 - drop) - 1) / SLOPE)
+
+
+def write_log(folder, corner, temperature, drop):
+    scale = 1 - drop if temperature == 125 else 1.0
+    lines = [f"window_low_v = {V_LOW}", f"window_high_v = {V_HIGH}", f"vmid_v = {VMID}"]
+    for band, centre in enumerate(CENTRES_MHZ):
+        for label, vctrl in osc_schedule.levels(V_LOW, V_HIGH, VMID):
+            lines.append(f"f_b{band}_{label}_mhz = {centre * scale * (1 + SLOPE * (vctrl - VMID)):.12g}")
+    path = folder / "spec" / "osc" / f"{corner}_temp_{temperature}" / "command.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def build(tmp_path, drops):
+    folder = tmp_path / "build"
+    for corner, drop in zip(drift.CORNERS, drops):
+        for temperature in drift.TEMPERATURES:
+            write_log(folder, corner, temperature, drop)
+    return folder
+
+
+def pending(tmp_path, listed):
+    path = tmp_path / "pending"
+    rows = ["bazlo:spec:jitter                 not built", "spur                              not built"]
+    if listed:
+        rows.append("search_residual                   bands leave the window after drift")
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def run(folder, pending_path, capsys):
+    status = drift.main([str(folder), "--pending", str(pending_path)])
+    captured = capsys.readouterr()
+    figures = dict(re.findall(r"^(drift_margin\w*) = (\S+)$", captured.out, re.M))
+    return status, {name: float(value) for name, value in figures.items()}, captured
+
+
+# band search
+
+def test_the_search_picks_the_band_that_holds_the_target_at_vmid():
+    at_vmid = [centre * 1e6 for centre in CENTRES_MHZ]
+    assert drift.picks(at_vmid, 750e6) == [1]
+    assert drift.picks(at_vmid, 875e6) == [3]
+    assert drift.picks(at_vmid, 1000e6) == [5]
+
+
+def test_a_count_that_can_fall_either_side_allows_both_bands():
+    # band 4 counts 62 or 63 and band 5 counts 66 or 67 in the doubled window, so 63 against 66 keeps band 5
+    at_vmid = [700e6, 750e6, 810e6, 875e6, 970e6, 1035e6, 1100e6, 1165e6]
+    assert drift.picks(at_vmid, 1000e6) == [4, 5]
+
+
+def test_the_doubled_last_windows_resolve_a_close_pair():
+    # band 5 counts 66 or 67 and band 4 counts 60 or 61 of 64; in windows of 32 they would count 33 or 34 and 30 or 31
+    at_vmid = [700e6, 750e6, 810e6, 875e6, 940e6, 1040e6, 1080e6, 1165e6]
+    assert drift.picks(at_vmid, 1000e6) == [5]
+
+
+def test_a_target_beyond_the_end_bands_picks_the_end_band():
+    at_vmid = [centre * 1e6 for centre in CENTRES_MHZ]
+    assert drift.picks(at_vmid, 1500e6) == [7]
+    assert drift.picks(at_vmid, 500e6) == [0]
+
+
+def test_the_search_window_matches_the_logic():
+    source = (ROOT / "rtl" / "bazlo_ctrl.sv").read_text()
+    assert re.search(r"localparam int SEARCH_WINDOW = (\d+);", source).group(1) == str(drift.SEARCH_WINDOW)
+    assert "search_step >= 2'd2 ? 8'(2 * SEARCH_WINDOW)" in source
+
+
+# margins
+
+def test_a_band_drifting_two_percent_keeps_its_known_margin(tmp_path, capsys):
+    folder = build(tmp_path, (0.02, 0.02, 0.02))
+    status, figures, captured = run(folder, pending(tmp_path, False), capsys)
+    assert status == 0
+    for corner in drift.CORNERS:
+        assert figures[f"drift_margin_{corner}_mv"] == pytest.approx(expected_margin(0.02), abs=1e-3)
+    assert figures["drift_margin_mv"] == pytest.approx(198.9796, abs=1e-3)
+    assert "+250.0 mV at -40 C, +199.0 mV at 125 C" in captured.out
+    assert "miss:" not in captured.out
+
+
+def test_the_worst_corner_first(tmp_path, capsys):
+    folder = build(tmp_path, (0.03, 0.01, 0.02))
+    status, figures, _ = run(folder, pending(tmp_path, False), capsys)
+    assert status == 0
+    assert figures["drift_margin_tt_mv"] == pytest.approx(expected_margin(0.03), abs=1e-3)
+    assert figures["drift_margin_ss_mv"] == pytest.approx(expected_margin(0.01), abs=1e-3)
+    assert figures["drift_margin_ff_mv"] == pytest.approx(expected_margin(0.02), abs=1e-3)
+    assert figures["drift_margin_mv"] == pytest.approx(expected_margin(0.03), abs=1e-3)
+
+
+def test_the_worst_corner_last(tmp_path, capsys):
+    folder = build(tmp_path, (0.01, 0.02, 0.03))
+    status, figures, _ = run(folder, pending(tmp_path, False), capsys)
+    assert status == 0
+    assert figures["drift_margin_tt_mv"] == pytest.approx(expected_margin(0.01), abs=1e-3)
+    assert figures["drift_margin_ff_mv"] == pytest.approx(expected_margin(0.03), abs=1e-3)
+    assert figures["drift_margin_mv"] == pytest.approx(expected_margin(0.03), abs=1e-3)
+
+
+# listed misses
+
+def test_an_unlisted_miss_fails(tmp_path, capsys):
+    folder = build(tmp_path, (0.02, 0.10, 0.02))
+    status, figures, captured = run(folder, pending(tmp_path, False), capsys)
+    assert status == 1
+    assert figures["drift_margin_ss_mv"] == pytest.approx(expected_margin(0.10), abs=1e-3)
+    assert figures["drift_margin_ss_mv"] < 0
+    assert figures["drift_margin_tt_mv"] > 0
+    assert "miss: ss 1000 MHz, band 5 picked at -40 C" in captured.out
+    assert "above the window" in captured.out
+    assert "not listed" in captured.out
+
+
+def test_a_listed_miss_passes(tmp_path, capsys):
+    folder = build(tmp_path, (0.02, 0.10, 0.02))
+    status, _, captured = run(folder, pending(tmp_path, True), capsys)
+    assert status == 0
+    assert "miss: ss" in captured.out
+    assert "listed in" in captured.out
+
+
+def test_a_listed_row_without_a_miss_fails(tmp_path, capsys):
+    folder = build(tmp_path, (0.02, 0.02, 0.02))
+    status, _, captured = run(folder, pending(tmp_path, True), capsys)
+    assert status == 1
+    assert "must be removed" in captured.out
+
+
+def test_a_missing_pending_list_fails(tmp_path, capsys):
+    folder = build(tmp_path, (0.02, 0.02, 0.02))
+    status, _, captured = run(folder, tmp_path / "absent", capsys)
+    assert status == 2
+    assert "pending list" in captured.err
+
+
+# unreadable inputs
+
+def test_a_missing_log_fails(tmp_path, capsys):
+    folder = build(tmp_path, (0.02, 0.02, 0.02))
+    (folder / "spec" / "osc" / "ss_temp_125" / "command.log").unlink()
+    status, figures, captured = run(folder, pending(tmp_path, False), capsys)
+    assert status == 2
+    assert figures == {}
+    assert "ss_temp_125" in captured.err
+
+
+def test_a_garbled_log_fails(tmp_path, capsys):
+    folder = build(tmp_path, (0.02, 0.02, 0.02))
+    path = folder / "spec" / "osc" / "ff_temp_-40" / "command.log"
+    path.write_text(path.read_text().replace("f_b3_vmid_mhz = 875", "f_b3_vmid_mhz = 8x75"))
+    status, figures, captured = run(folder, pending(tmp_path, True), capsys)
+    assert status == 2
+    assert figures == {}
+    assert "f_b3_vmid_mhz = 8x75 is not a number" in captured.err
+
+
+def test_a_band_without_a_step_inside_the_window_fails(tmp_path, capsys):
+    folder = build(tmp_path, (0.02, 0.02, 0.02))
+    path = folder / "spec" / "osc" / "tt_temp_-40" / "command.log"
+    kept = [line for line in path.read_text().splitlines() if not line.startswith("f_b6_vmid_p150_mhz")]
+    path.write_text("\n".join(kept) + "\n")
+    status, _, captured = run(folder, pending(tmp_path, True), capsys)
+    assert status == 2
+    assert "no f_b6_vmid_p150_mhz" in captured.err
+
+
+def test_a_missing_window_fails(tmp_path, capsys):
+    folder = build(tmp_path, (0.02, 0.02, 0.02))
+    path = folder / "spec" / "osc" / "tt_temp_125" / "command.log"
+    path.write_text(path.read_text().replace("window_high_v", "window_top_v"))
+    status, _, captured = run(folder, pending(tmp_path, True), capsys)
+    assert status == 2
+    assert "no window_high_v" in captured.err
+
+
+def test_the_script_exits_with_its_status(tmp_path):
+    folder = build(tmp_path, (0.02, 0.10, 0.02))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "drift.py"), str(folder),
+                             "--pending", str(pending(tmp_path, False))], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "drift_margin_mv = " in result.stdout

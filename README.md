@@ -29,6 +29,7 @@ Figures from single-bench `signoff sim` runs on the circuits and benches of this
 | Closed loop reaches and holds lock under the logic, ratio 16 | locked | locked at tt, ss and ff; the logic's own `locked` output high at each | `loop`, tt, ss, ff | schematic and model |
 | Model against the settling run on the phase step | at most 20 % | 8.0 % (tt), 6.9 % (ss), 8.3 % (ff) | `loop`, tt, ss, ff | model and schematic |
 | Power in lock at 1 GHz | at most 18 mW | 3.86 mW | `loop`, tt | schematic |
+| Margin of a searched band to the window after the drift from -40 to 125 C | inside the window | +60.4 mV (tt), -96.2 mV (ss), +126.9 mV (ff); missed at ss | `drift` on the `osc` runs of the clean-clone CI run of adc0128 | schematic |
 | Static phase error, cell A and cell B | | +22.1 and +19.1 ps (tt), +44.0 and +44.8 ps (ss), +12.0 and +5.9 ps (ff) | `loop`, tt, ss, ff | schematic and model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 278 checks, 0 | `logic` | RTL |
 | Jitter, reference spur, logic flow | | not built | | |
@@ -37,7 +38,7 @@ Figures from single-bench `signoff sim` runs on the circuits and benches of this
 
 ```
 make lock    # the loop bench at typical, and doc/plots/lock_transient.png
-make test    # the unit tests, then signoff run on every configuration in signoff/
+make test    # the unit tests, signoff run on every configuration in signoff/, then the drift check on its osc runs
 ```
 
 Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss`, `make dcc CORNER=ff`, `make model CORNER=tt` and `make logic` run one bench at one corner while designing, and `make plots` redraws the tuning curves at tt, ss and ff at both temperature ends.
@@ -60,7 +61,7 @@ Both install the Python packages of `requirements.txt` first. `make osc CORNER=s
 |---|---|
 | `cells/` | one leaf block a file, and `bazlo.spice`, the top that connects them |
 | `rtl/`, `tb/` | the control logic `bazlo_ctrl` and its self-checking bench and reset test |
-| `benches/` | the command benches `osc.py`, `loop.py` (also the `model` bench) and `logic.py`, the deck `dcc.sp`, block benches (`pump.sp`, `divider.sp`, `window_monitor.sp`), the power-up deck and the shared clock-pin load `clock_pin.spice` |
+| `benches/` | the command benches `osc.py`, `loop.py` (also the `model` bench) and `logic.py`, the drift check `drift.py` on the `osc` runs, the deck `dcc.sp`, block benches (`pump.sp`, `divider.sp`, `window_monitor.sp`), the power-up deck and the shared clock-pin load `clock_pin.spice` |
 | `model/` | measurement code (`measure.py`, `oscillator.py`), the behavioural ngspice loop (`behavioural.py`, `oscillator.va`, `ctrl_cosim.sv`), the loop transfer function (`transfer.py`), the older Python event loop (`loop_model.py`), ngspice runner and plots |
 | `signoff/` | configuration, the copy of the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
