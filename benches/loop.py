@@ -487,6 +487,15 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+# reference source of the loop decks: 300 ps edges, 7.7 ns flat top, 16 ns period
+SOURCE_EDGE = 300e-12
+SOURCE_HIGH = 7.7e-9
+
+
+def reference_source(delay):
+    return f"vref ref_source 0 pulse(0 {{vdd}} {delay} {SOURCE_EDGE:.4g} {SOURCE_EDGE:.4g} {SOURCE_HIGH:.4g} {1 / F_REF:.4g})"
+
+
 # whole loop
 def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=(), state=None, source=None):
     if controls is None:
@@ -502,7 +511,7 @@ def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=(), state=N
     return f"""
 vdd vdd 0 {{vdd}}
 vload vddl 0 {{vdd}}
-{source or f"vref ref_source 0 pulse(0 {{vdd}} {delay} 300p 300p 7.7n 16n)"}
+{source or reference_source(delay)}
 rsource ref_source ref_in 50
 cpad ref_in 0 2p
 xpll ref_in ref_clk fb_clk clk_p clk_n enable settle hold div_rst ratio0 ratio1 b0 b1 b2 vctrl_low vctrl_high vdd 0 bazlo
@@ -543,14 +552,20 @@ def transistor_edges(table, vdd, ref_level, fb_level):
     return edges
 
 
-def lock_figures(t, edges, vctrl, after):
-    """Lock, phase offsets and control ripple over the last LOCK_SPAN, from the first reference edge after after."""
+def vctrl_slope(t, vctrl, span):
+    """Straight-line slope of vctrl over the last span, in mV/us."""
+    tail = t >= t[-1] - span
+    return float(np.polyfit(t[tail], vctrl[tail], 1)[0]) * 1e-3
+
+
+def lock_figures(t, edges, vctrl, after, span=LOCK_SPAN):
+    """Lock, phase offsets and control ripple over the last span, from the first reference edge after after."""
     cells = []
     for ref, fb in (("ref_p", "fb_p"), ("ref_n", "fb_n")):
         times, errors = measure.phase_error(edges[ref][edges[ref] > after], edges[fb])
         cells.append((times, errors))
     (t_a, error_a), (t_b, error_b) = cells
-    start = t[-1] - LOCK_SPAN
+    start = t[-1] - span
     figures = {"initial_error_ns": error_a[0] * 1e9}
     figures["locked"] = measure.worse_lock(
         measure.lock_status(edges["ref_p"], edges["fb_p"], edges["clk"], RATIO, start, LOCK_TOLERANCE),
@@ -606,12 +621,13 @@ def logic_release(table, vdd):
     return float(falls[-1]), float(starts[0]), int(np.median(table["v(locked)"][end]) > vdd / 2)
 
 
-def settling_deck(blocks, controls, oscillator, vmid):
+def settling_deck(blocks, controls, oscillator, vmid, state=None, vectors=SETTLING_VECTORS + LOGIC_VECTORS):
     dcc = " ".join(f"v(xdcc.{name})={value:.5f}" for name, value in blocks["dcc_state"].items())
+    start = f".ic v(cp)={vmid:.5f} v(vctrl)={vmid:.5f} {dcc}" if state is None else initial_conditions(state)
     return f"""
 vdd vdd 0 {{vdd}}
 vload vddl 0 {{vdd}}
-vref ref_source 0 pulse(0 {{vdd}} {LOGIC_SOURCE_DELAY:.4e} 300p 300p 7.7n 16n)
+{reference_source(f"{LOGIC_SOURCE_DELAY:.4e}")}
 rsource ref_source ref_in 50
 cpad ref_in 0 2p
 xdcc ref_in ref_clk ref_p ref_n vdd 0 dcc
@@ -630,8 +646,8 @@ xv2i vctrl ioff enable vp vn vdd 0 v2i
 {clock_pins()}
 xfb_load fb_clk vddl 0 clock_pins pins=1
 {REF_LOAD}
-.ic v(cp)={vmid:.5f} v(vctrl)={vmid:.5f} {dcc}
-.save {" ".join(SETTLING_VECTORS + LOGIC_VECTORS)}
+{start}
+.save {" ".join(vectors)}
 .options klu
 """
 
@@ -688,22 +704,77 @@ def settling_run(bench, vdd, blocks):
     sources = LOGIC_SOURCE_DELAY + np.arange(round((stop - LOGIC_SOURCE_DELAY) * F_REF)) * period
     receiver = measure.source_delay(sources[sources > stop - LOCK_SPAN], ref_p, period)
     bench.figure("receiver_delay_ns", receiver * 1e9)
+    last = t > stop - 2 * period
+    static_run(bench, vdd, blocks, osdi, float(np.mean(table["i(vioff)"][last])))
     return dict(locked=locked, offset_a=offset, receiver=receiver, state=core_state(bench.path("locked.ic")))
+
+
+# static run: the settling run's end state with the offset current that the ring sees held at its
+# last value. the bias current still creeps through its slow gate filter at the end of the settling
+# run and vctrl follows it, so the filter takes a steady charge each cycle that reads as phase error.
+STATIC_CYCLES = 64
+STATIC_SPAN = 0.25e-6
+STATIC_VECTORS = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(phase)", "v(vctrl)", "v(cp)"]
+# nodes that only sources and the oscillator's ports touch have no diagonal entry, which KLU needs for
+# an .ic, and the logic's own outputs are not in the deck
+UNSET_NODES = ("locked", "cal_fail", "ratio0", "ratio1", "b0", "b1", "b2", "div_rst", "vring", "fbp", "fbn")
+
+
+def static_state(path):
+    nodes = {}
+    for line in Path(path).read_text().splitlines():
+        match = NODE.match(line.strip())
+        if match and match.group(1) not in UNSET_NODES:
+            nodes[match.group(1)] = float(match.group(2))
+    if "cp" not in nodes or "phase" not in nodes:
+        raise SimulationError(f"{path} holds no loop state")
+    return nodes
+
+
+def static_run(bench, vdd, blocks, osdi, ioff):
+    """Phase offsets in lock with the ring's offset current held, from the settling run's end state."""
+    model = behavioural.check_parameters(blocks["model"])
+    oscillator = behavioural.transistor_oscillator(model, vdd, RATIO, "vheld", blocks["ioff"], blocks["ioff_shift"],
+                                                   FEEDBACK_EDGE)
+    # the ring reads the held current through vheld as it reads the bias through vioff
+    held = f"iheld 0 held {ioff:.6e}\nvheld held 0 0"
+    deck = settling_deck(blocks, control_inputs(vdd, blocks["band"], RATIO, None) + "\n" + held, oscillator, model["vmid"],
+                         static_state(bench.path("locked.ic")), STATIC_VECTORS)
+    stop = LOGIC_SOURCE_DELAY + STATIC_CYCLES / F_REF - SOURCE_LEAD
+    step = f"{SETTLING_STEP * 1e12:g}p"
+    bench.run("static", deck,
+              [f"pre_osdi {osdi}", "set numdgt=12", f"tran {step} {stop:.6e} 0 {step}",
+               "wrdata static.txt " + " ".join(STATIC_VECTORS)])
+    table = measure.read_table(bench.path("static.txt"), ["time"] + STATIC_VECTORS)
+    t = table["time"]
+    measure.reached_stop(t, stop)
+    figures, _, _ = lock_figures(t, behavioural_edges(table, vdd, blocks), table["v(vctrl)"], 0.0, STATIC_SPAN)
+    bench.figure("static_locked", figures["locked"])
+    for cell in ("a", "b"):
+        bench.figure(f"phase_offset_{cell}_ps", figures[f"phase_offset_{cell}_ps"])
+    bench.figure("static_vctrl_slope_mv_per_us", vctrl_slope(t, table["v(vctrl)"], STATIC_SPAN))
+
+
+def behavioural_edges(table, vdd, blocks):
+    """Detector input edges at their thresholds, and the count from the behavioural oscillator's own cycles."""
+    t = table["time"]
+    levels = {"ref_p": blocks["ref_threshold"], "ref_n": blocks["ref_threshold"], "fb_p": blocks["fb_threshold"],
+              "fb_n": blocks["fb_threshold"]}
+    edges = {name: measure.crossings(t, table[f"v({name})"], level or vdd / 2, "rise") for name, level in levels.items()}
+    edges["clk"] = measure.cycle_edges(t, table["v(phase)"])
+    return edges
 
 
 def settling_figures(bench, vdd, blocks, table):
     """Lock, offsets, settling and model agreement of the settling run; returns the lock and cell A's offset."""
     t = table["time"]
     release, enabled, logic_locked = logic_release(table, vdd)
-
-    # the count comes from the behavioural oscillator's own cycles
-    levels = {"ref_p": blocks["ref_threshold"], "ref_n": blocks["ref_threshold"], "fb_p": blocks["fb_threshold"],
-              "fb_n": blocks["fb_threshold"]}
-    edges = {name: measure.crossings(t, table[f"v({name})"], level or vdd / 2, "rise") for name, level in levels.items()}
-    edges["clk"] = measure.cycle_edges(t, table["v(phase)"])
+    edges = behavioural_edges(table, vdd, blocks)
     figures, cell_a, cell_b = lock_figures(t, edges, table["v(vctrl)"], release)
-    # locked itself is left for the verdict of both runs
+    # locked itself is left for the verdict of both runs, and the static run gives the phase offsets
     figures["settling_locked"] = figures.pop("locked")
+    for cell in ("a", "b"):
+        figures[f"settling_offset_{cell}_ps"] = figures.pop(f"phase_offset_{cell}_ps")
     for name, value in figures.items():
         bench.figure(name, value)
     bench.figure("logic_locked", logic_locked)
@@ -712,7 +783,8 @@ def settling_figures(bench, vdd, blocks, table):
     settle_time(bench, cell_a, cell_b)
     f_start = measure.start_frequency(edges["clk"], release - FREE_RUN, release)
     compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release, blocks["model"]["vmid"])
-    return figures["settling_locked"], figures["phase_offset_a_ps"] * 1e-12
+    bench.figure("settling_vctrl_slope_mv_per_us", vctrl_slope(t, table["v(vctrl)"], LOCK_SPAN))
+    return figures["settling_locked"], figures["settling_offset_a_ps"] * 1e-12
 
 
 def settle_time(bench, *cells):
@@ -787,8 +859,6 @@ CHARGE_VECTORS = ["v(xpll.xfilter.zero)"]
 CHARGE_NODES = (("v(xpll.xfilter.zero)", "c1"), ("v(xpll.cp)", "c2"), ("v(xpll.vctrl)", "c3"))
 IDLE = 0.5e-9
 RESOLVED = ("xpll.xpump_a.", "xpll.xpump_b.", "xpll.xbuffer.")
-SOURCE_EDGE = 300e-12
-SOURCE_HIGH = 7.7e-9
 
 
 def stepped_source(delay, vdd, periods, swap, step, period=1 / F_REF):

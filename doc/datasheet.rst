@@ -369,7 +369,7 @@ The whole loop on transistors takes over 30 minutes of one core a corner, so the
 
 The transistor run counted exactly 16 in every period at every corner. Its lagging half gained 13.4 fC of net charge at tt (from +53.0 ps), 21.0 fC at ss (+60.3 ps) and 4.0 fC at ff (+38.9 ps), and its leading half lost 15.5 fC at tt (from -57.3 ps), 5.8 fC at ss (-16.2 ps) and 17.1 fC at ff (-88.3 ps). The check asks that the later feedback gain at least a tenth of both pumps' full charge over five cycles for each second of error more, which the corners meet by 8.2 (tt), 13.6 (ss) and 4.2 times (ff). The static phase error of the settling run is within the 50 ps of the lock criterion but not within 15 ps at tt and ss, where the whole transistor loop gives +16.7 and +11.5 ps (tt) and +27.7 and +24.7 ps (ss).
 
-The whole transistor loop (``loop --full``, 2.5 us from a 1 ns phase error, trap with a 20 ps maximum step, sources in place of the logic) was also run on this revision at tt and ss. It locked at both, with +16.7 and +11.5 ps at tt and +27.7 and +24.7 ps at ss, settling in 0.36 and 0.31 us, and its model error was 8.3 % and 17.3 %. It took 2290 and 2090 s of one core for the transistor run alone. At ff it did not finish within the bench's 60 minutes on a loaded machine.
+The whole transistor loop (``loop --full``, 2.5 us from a 1 ns phase error, trap with a 20 ps maximum step, sources in place of the logic) was also run at tt and ss on revision 41bfe09, whose circuits are those of this revision. It locked at both, with +16.7 and +11.5 ps at tt and +27.7 and +24.7 ps at ss, settling in 0.36 and 0.31 us, and its model error was 8.3 % and 17.3 %. It took 2290 and 2090 s of one core for the transistor run alone. At ff it did not finish within the bench's 60 minutes on a loaded machine.
 
 Behavioural model
 -----------------

@@ -151,6 +151,8 @@ Search residual and temperature drift (open)
 
    At ss a code drifts -1.1 % (band 0) to -6.9 % (band 7) from -40 to 125 C, and half a band's span at 125 C is 5.3 to 6.7 % of its vmid frequency, so bands 6 and 7 drift by more than half their span. Band 4 drifts by 3.7 %, but at 875 MHz the count at -40 C can pick it 3.6 % below the target at vmid, and together they need 1.192 V at 125 C against a window end of 1.096 V. Exact counts pick the same failing bands, so the ss misses do not come from the count resolution. The window monitor then trips and the search runs again, but the architecture's drift rule is not met. The quadratic fit departs from the measured steps by at most 0.51 % (ss, -40 C), which moves a margin by up to 12 mV inside the window and 19 mV outside it against straight lines between the steps.
 
+   A second attempt gave the offset current a positive temperature coefficient. A 1:3 input pair in the reference amplifier leaves the switched node 52 to 106 mV above ``vlo`` at ss and 72 to 128 mV at ff over -40 to 125 C, and 37 units in place of 43 keep 126.6 uA at tt, 27 C, so the offset current rises about 10 % from -40 to 125 C. A 2:3 pair gave only 3.6 % at ss, and a 1:2 pair with 39 units closed every case with 15.1 mV to spare. With the 1:3 pair the drift check passed at every corner (least margins 112.2 mV at tt, 29.5 mV at ss and 72.5 mV at ff on single-bench ``osc`` runs at all six cases), with the bottom of ff, 125 C at 715 MHz and the least overlap at 22.9 %. It was not taken, because the ``loop`` bench at ss then failed: band 7 locked at 0.652 V, the offset current crept faster after ``settle`` fell (vctrl rising 6.3 mV/us at the end of the settling run against 5.1), the settling run ended with +64.2 and +64.8 ps, over the 50 ps of the lock criterion, and the logic never raised ``locked``. The temperature coefficient must wait until the offset current's slow drift after ``settle`` is understood (``bias_drift``).
+
 Divider count read 13 for 14
    The ``osc`` bench counted ``clk_p`` rises between ``fb_clk`` rises. Where the divider delay put an ``fb_clk`` edge on a ``clk_p`` edge, a few picoseconds of timing decided on which side that edge was counted, so a trial ring at ff, -40 C read 13 and 15 in turn where 14 were run. Each ``fb_clk`` period is now counted between its two edges moved to midway between clock edges, by the mean phase of the ``fb_clk`` edges around it, so both ends fall on the same side and a real miscount still shows.
 
@@ -273,6 +275,12 @@ Detectors started in an undefined state
 
 Oscillator tables 4 % fast
    The stepped ``osc`` run raised the ring's enable at 1 ns. The offset mirror's drain then fell by about 1 V and pulled its filtered gate 10 mV down through its gate-drain capacitance, so the ring ran on about 7 % more offset current than the settled state and every band read about 4 % fast (1004 against 962 MHz for band 4 at 0.779 V at tt). The loop deck, with enable high from the start, ran 2 to 5 % slow of the preset at every corner, which made the start a frequency step rather than a phase step. The stepped run now keeps enable high from the start, holds the divider in reset for 1 ns and starts the ring with ``o1`` held low at the operating point, and both decks then give 962 MHz. The whole-loop run also trims its preset on its own start run until the ring starts within 0.3 % of N f_ref.
+
+Static phase error read on a moving control voltage
+   The settling run ended with +44.0 and +44.8 ps at ss, +22.1 and +19.1 ps at tt and +12.0 and +5.9 ps at ff, against under 15 ps for the same cells on the pump bench. At the end of the run the offset current was still creeping through the bias cell's slow gate filter, and vctrl followed it at 5.1 mV/us (ss), 3.8 mV/us (tt) and 3.6 mV/us (ff). Charging the 36 pF of the filter at that rate takes 0.18 uA at ss, which each cell must supply as 1.46 fC of net UP charge a cycle, and that reads as the fb lag that was seen: 45, 26 and 18 ps predicted against 42, 25 and 18 ps measured. Continuing the settling run with the offset current that the ring sees held at its last value settled to +1.4 and +2.9 ps at ss within 1 us. The ``loop`` bench now continues the settling run for 64 cycles in that way and reads the phase offsets there (``phase_offset_a_ps``, ``phase_offset_b_ps``); the settling run's own figures are printed as ``settling_offset_a_ps`` and ``settling_offset_b_ps`` with the slope of vctrl. The remaining offset is the pumps' charge at zero phase (about -6 to -10 ps with equal edges) and the corrector's skew of ``ref_n`` against ``ref_p``, which splits the two cells by up to 6.8 ps at ff because the loop balances their sum. Why the offset current still drifts about 3 us after reset, when ``settle`` has bypassed the gate filter for 64 cycles, is not known yet (``bias_drift`` in ``signoff/pending``).
+
+Two-run loop bench over its CPU budget (open)
+   The two-run ``loop`` bench took 1329 to 1732 s of one core a corner, against 25 minutes. The transistor check ran ten cycles twice, once with the feedback late and once early. It is now one ten-cycle run whose reference source moves 60 ps later after the fifth cycle, which halves it (142 to 170 s against 250 to 423 s) and still shows both signs. The control logic's ``d_cosim`` bridges are XSPICE devices, and with any such device in a circuit ngspice lowers the truncation-error tolerance ``trtol`` from 7 to 1 for the whole circuit, so the settling run took 70500 time points. Keeping ``trtol`` at 7 (``set xtrtol``) cut it by 27 % and changed the ff result by 0.1 ps, but at ss the loop then settled in 1.66 us against 1.09 us and missed the lock criterion within the run, so the settling run keeps the tighter tolerance under which the model was compared. A larger maximum step did not help, because the edges set the step: the transistor check with 50 ps took 255 s against 226 s with 20 ps, run side by side, and a settling run with 250 ps had used more time than the whole 100 ps run when it was stopped.
 
 Two-run loop bench
    The whole transistor loop takes 38 to 40 minutes of one core a corner, so the ``loop`` bench uses the specification's two runs. These failures were met while building them. The logic's ``fb_clk`` was first taken from ``fb_n``, which made its phase check see ``fb_clk`` high at every ``ref_clk`` edge, so ``logic_locked`` stayed 0; it is the inverse of ``fb_n``, in phase with ``fb_p``. With the behavioural oscillator's frequency proportional to the offset current, the offset current's slow drift after the bias wait (-0.6 % over 1.6 us) was weighed twice and the loop tracked it 57 ps off. A change in offset current is now turned into the control shift that moves the starving gate equally (11.2 mV/uA at tt, from a DC run of the V-to-I), which left +28 ps. Holding the reference low while the ring started the transistor run moved the corrector and shifted ``ref_n`` 260 ps against ``ref_p``, so the settling run ends 1 ns before a source edge and the transistor run continues the same source. The receiver's delay in the loop differs from the block run's (4.27 against 3.74 ns at ss), which placed ``fb`` 450 ps early, so it is measured in the settling run itself. The mean of vctrl over the ten cycles is dominated by the R1 term and can take the wrong sign once the error overshoots, so the correction is judged by the net charge on C1, C2 and C3 read while no pump is active. Counting clock edges between reference edges gave 16 or 17 while the phase was still moving, so each count window is one reference period long and starts midway between clock edges. After the logic's divider restart the feedback lags by 4.5 ns, so the model comparison starts before whichever of the first two edges comes first.

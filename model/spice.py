@@ -69,13 +69,14 @@ class Bench:
 
 
 def control_inputs(vdd, band, ratio, release, hold=False, settle=False):
-    """Sources standing for the control logic's outputs."""
+    """Sources standing for the control logic's outputs; a release of None leaves the divider running."""
     code = {12: 0, 14: 1, 16: 2}[ratio]
     level = {True: "{vdd}", False: "0"}
     lines = [
         "venable enable 0 {vdd}",
         f"vsettle settle 0 {level[settle]}",
         f"vhold hold 0 {level[hold]}",
+        "vrst div_rst 0 0" if release is None else
         f"vrst div_rst 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + 50e-12:.4e} 0)",
         f"vratio0 ratio0 0 {level[bool(code & 1)]}",
         f"vratio1 ratio1 0 {level[bool(code & 2)]}",

@@ -363,3 +363,35 @@ def test_check_source_turns_the_lag_into_a_lead():
     errors = feedback - rises[:loop.CHECK_PERIODS]
     assert np.allclose(errors[:loop.CHECK_SWAP], loop.CHECK_ERROR, atol=1e-15)
     assert np.allclose(errors[loop.CHECK_SWAP:], -loop.CHECK_ERROR, atol=1e-15)
+
+
+def test_static_state_drops_the_logic_outputs(tmp_path):
+    path = tmp_path / "locked.ic"
+    path.write_text(".ic v(cp) = 0.7374\n.ic v(phase) = 2994.83\n.ic v(locked) = 1.71\n.ic v(cal_fail) = 0\n"
+                    ".ic v(xpfd_a.up_n) = 1.71\n.ic v(fbp) = -0.889\n.ic v(b0) = 1.71\n")
+    assert loop.static_state(path) == {"cp": 0.7374, "phase": 2994.83, "xpfd_a.up_n": 1.71}
+
+
+def test_static_state_needs_the_loop_state(tmp_path):
+    path = tmp_path / "locked.ic"
+    path.write_text(".ic v(cp) = 0.7374\n")
+    with pytest.raises(loop.SimulationError):
+        loop.static_state(path)
+    path.write_text("")
+    with pytest.raises(loop.SimulationError):
+        loop.static_state(path)
+
+
+def test_control_inputs_without_a_release_leave_the_divider_running():
+    lines = control_inputs(1.8, band=5, ratio=16, release=None).splitlines()
+    assert "vrst div_rst 0 0" in lines
+    assert "vband0 b0 0 {vdd}" in lines and "vband1 b1 0 0" in lines and "vband2 b2 0 {vdd}" in lines
+    assert "vhold hold 0 0" in lines and "vsettle settle 0 0" in lines
+
+
+@pytest.mark.parametrize("slope", [5.06e3, -1.8e3])
+def test_vctrl_slope_reads_the_tail_in_mv_per_us(slope):
+    t = np.linspace(0, 3e-6, 3001)
+    # a ramp over the last half microsecond only, after a step that an average over the run would see
+    vctrl = 0.8 + np.where(t > 2.4e-6, slope * (t - 2.4e-6), -0.01)
+    assert loop.vctrl_slope(t, vctrl, 0.5e-6) == pytest.approx(slope * 1e-3, rel=1e-6)
