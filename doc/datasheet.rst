@@ -54,7 +54,7 @@ Ports
 Results
 -------
 
-Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from single-bench ``signoff sim`` runs on the circuits and benches of this revision, one run a corner or case, unless a line says otherwise.
+Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from single-bench ``signoff sim`` runs, one run a corner or case: the ``loop`` figures on this revision, and the ``osc``, ``model``, ``dcc`` and ``logic`` figures on revision 41bfe09, whose circuits and logic are those of this revision, unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,7 @@ Every figure below names its bench and corner and whether it comes from the sche
      - schematic and model
    * - Model against the settling run on the phase step, worse cell
      - at most 20 %
-     - 8.0 % (tt), 6.9 % (ss), 8.3 % (ff)
+     - 8.0 % (tt), 6.9 % (ss), 8.2 % (ff)
      - ``loop``
      - model and schematic
    * - Power in lock at 1 GHz over the ten transistor cycles, output buffer and corrector included
@@ -115,7 +115,12 @@ Every figure below names its bench and corner and whether it comes from the sche
      - 3.86 mW
      - ``loop``
      - schematic
-   * - Static phase error in lock, cell A and cell B, at the detector's input threshold (settling run)
+   * - Static phase error in lock, cell A and cell B, at the detector's input threshold, offset current held
+     -
+     - -2.4 and -7.1 ps (tt), +1.2 and +2.8 ps (ss), -5.4 and -12.0 ps (ff)
+     - ``loop``
+     - schematic and model
+   * - Phase error at the end of the settling run, 3.2 us after reset, cell A and cell B
      -
      - +22.1 and +19.1 ps (tt), +44.0 and +44.8 ps (ss), +12.0 and +5.9 ps (ff)
      - ``loop``
@@ -331,43 +336,47 @@ The whole loop on transistors takes over 30 minutes of one core a corner, so the
 
 .. image:: plots/lock_transient.png
 
-.. list-table:: ``loop`` bench at each corner
+.. list-table:: Single-bench ``loop`` runs of this revision at each corner
    :header-rows: 1
 
    * - Corner
      - Locked, logic's own ``locked``
-     - Phase offset, cell A and B (ps)
+     - Static phase error, cell A and B, offset current held (ps)
+     - Settling run's end, cell A and B (ps), vctrl slope (mV/us)
      - Settling (us)
      - Model error (%)
      - Ring off the settled point, trim (mV)
      - Power (mW)
-     - CPU (s)
+     - CPU on a loaded machine (s)
    * - tt
      - 1, 1
-     - +22.1 and +19.1
+     - -2.4 and -7.1
+     - +22.1 and +19.1, 3.8
      - 0.57
      - 8.0
      - +0.89 %, -23.0
      - 3.86
-     - 1704
+     - 2174
    * - ss
      - 1, 1
-     - +44.0 and +44.8
+     - +1.2 and +2.8
+     - +44.0 and +44.8, 5.1
      - 1.09
      - 6.9
      - +0.54 %, -27.2
-     - 3.31
-     - 1329
+     - 3.30
+     - 1986
    * - ff
      - 1, 1
-     - +12.0 and +5.9
+     - -5.4 and -12.0
+     - +12.0 and +5.9, 3.6
      - 0.30
-     - 8.3
+     - 8.2
      - +1.63 %, -25.5
      - 4.46
-     - 1732
+     - 2388
 
-The transistor run counted exactly 16 in every period at every corner. Its lagging half gained 13.4 fC of net charge at tt (from +53.0 ps), 21.0 fC at ss (+60.3 ps) and 4.0 fC at ff (+38.9 ps), and its leading half lost 15.5 fC at tt (from -57.3 ps), 5.8 fC at ss (-16.2 ps) and 17.1 fC at ff (-88.3 ps). The check asks that the later feedback gain at least a tenth of both pumps' full charge over five cycles for each second of error more, which the corners meet by 8.2 (tt), 13.6 (ss) and 4.2 times (ff). The static phase error of the settling run is within the 50 ps of the lock criterion but not within 15 ps at tt and ss, where the whole transistor loop gives +16.7 and +11.5 ps (tt) and +27.7 and +24.7 ps (ss).
+The transistor run counted exactly 16 in every period at every corner. Its lagging half gained 13.4 fC of net charge at tt (from +53.0 ps), 21.0 fC at ss (+60.3 ps) and 4.0 fC at ff (+38.9 ps), and its leading half lost 15.5 fC at tt (from -57.3 ps), 5.8 fC at ss (-16.2 ps) and 17.1 fC at ff (-88.3 ps). The check asks that the later feedback gain at least a tenth of both pumps' full charge over five cycles for each second of error more, which the corners meet by 8.2 (tt), 13.6 (ss) and 4.2 times (ff). At the end of the settling run the offset current is still creeping through the bias cell's gate filter, and vctrl follows it, so the filter takes a steady charge that reads as 12 to 45 ps of lag. The static phase error is therefore read in 64 further cycles from the settled state with the offset current that the behavioural ring sees held at its last value, where vctrl stays within 0.17 mV/us. The remaining offset is the pumps' charge at zero phase, and the corrector's skew of ``ref_n`` against ``ref_p`` splits the two cells by up to 6.6 ps.
 
 The whole transistor loop (``loop --full``, 2.5 us from a 1 ns phase error, trap with a 20 ps maximum step, sources in place of the logic) was also run at tt and ss on revision 41bfe09, whose circuits are those of this revision. It locked at both, with +16.7 and +11.5 ps at tt and +27.7 and +24.7 ps at ss, settling in 0.36 and 0.31 us, and its model error was 8.3 % and 17.3 %. It took 2290 and 2090 s of one core for the transistor run alone. At ff it did not finish within the bench's 60 minutes on a loaded machine.
 
@@ -376,7 +385,7 @@ Behavioural model
 
 The ``model`` bench measures, at its corner, the band table over the judged window, the pump currents, the detector's reset pulse, the divider's and corrector's delays, the filter (fitted to its AC impedance with the V-to-I and monitor gates on vctrl) and the offset current's settling with ``settle`` high and low. These set a behavioural loop in ngspice: the oscillator and divider in Verilog-A, compiled by OpenVAF, behavioural detectors and pumps with the measured delays, the filter, and ``bazlo_ctrl`` through ``d_cosim`` in Icarus. Its cold start at ratios 12, 14 and 16 gives the lock time. The bandwidth and phase margin come from the loop's transfer function with C2, the third pole and the update delay, for every band that can hold 750, 875 and 1000 MHz at each ratio, at the vctrl where it would lock.
 
-.. list-table:: ``model`` bench at each corner
+.. list-table:: Single-bench ``model`` runs on revision 41bfe09 at each corner
    :header-rows: 1
 
    * - Corner
@@ -411,4 +420,4 @@ The ``model`` bench measures, at its corner, the band table over the judged wind
 Not yet built or not met
 ------------------------
 
-The bandwidth exceeds 4.5 MHz at tt and ff and the margin falls to 38.5 deg at ff, because the oscillator gain spreads about three times more than the resistor and capacitor corners between ss and ff (three recorded attempts in the design notes). The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The ``loop`` bench takes 1329 to 1732 s of one core a corner against the 25 minutes of its budget. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The bandwidth exceeds 4.5 MHz at tt and ff and the margin falls to 38.5 deg at ff, because the oscillator gain spreads about three times more than the resistor and capacitor corners between ss and ff (three recorded attempts in the design notes). The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The ``loop`` bench takes 1986 to 2388 s of one core a corner on a loaded machine against the 25 minutes of its budget. The offset current still drifts about 3 us after reset, and the search's temperature drift leaves the window at ss (three cases, up to 96.2 mV). Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.

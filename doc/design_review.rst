@@ -86,7 +86,7 @@ The plan was reviewed before design work by readers who had only the requirement
 Review of the first loop
 ------------------------
 
-The first transistor loop was read as netlists and benches and run once through ``signoff run`` on a clean clone. Each finding below was shown by a run or by the netlist. R15 to R26 are that review's findings, and R27 to R35 were found while they were repaired.
+The first transistor loop was read as netlists and benches and run once through ``signoff run`` on a clean clone. Each finding below was shown by a run or by the netlist. R15 to R26 are that review's findings, and R27 to R36 were found while they were repaired.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,8 @@ The first transistor loop was read as netlists and benches and run once through 
      - stops ``loop`` and ``model`` at a corner
      - The detector starts cleared, as in the loop deck (R30).
      - ``tests/test_netlists.py`` checks the cleared state in the detector deck; the failing deck rerun with it pairs every pulse.
+   * - R36
+     - The settling run ended with +44.0 and +44.8 ps of static phase error at ss, because the offset current was still creeping through the bias cell's gate filter and vctrl followed it at 5.1 mV/us, so the filter took a steady charge that read as lag.
+     - hides the detector and pump offset in the lock figures
+     - The ``loop`` bench reads the static phase error in 64 further cycles with the ring's offset current held, and prints the settling run's own offsets and vctrl slope beside it. The drift itself stays open (``bias_drift``).
+     - ``loop`` at tt, ss and ff: -2.4 and -7.1 ps, +1.2 and +2.8 ps, -5.4 and -12.0 ps; ``tests/test_benches.py`` covers the slope and the static run's state and controls.
