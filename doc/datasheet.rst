@@ -420,4 +420,4 @@ The ``model`` bench measures, at its corner, the band table over the judged wind
 Not yet built or not met
 ------------------------
 
-The bandwidth exceeds 4.5 MHz at tt and ff and the margin falls to 38.5 deg at ff, because the oscillator gain spreads about three times more than the resistor and capacitor corners between ss and ff (three recorded attempts in the design notes). The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The ``loop`` bench takes 1986 to 2388 s of one core a corner on a loaded machine against the 25 minutes of its budget. The offset current still drifts about 3 us after reset, and the search's temperature drift leaves the window at ss (three cases, up to 96.2 mV). Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The bandwidth exceeds 4.5 MHz at tt and ff and the margin falls to 38.5 deg at ff, because the oscillator gain spreads about three times more than the resistor and capacitor corners between ss and ff (three recorded attempts in the design notes). The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The ``loop`` bench took 1299 to 1490 s of one core a corner in a clean-clone CI run, within its 25 minutes, but CI as a whole took about 62 minutes on 8 cores. The offset current still drifts about 3 us after reset, and the search's temperature drift leaves the window at ss (three cases, up to 96.2 mV). Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.

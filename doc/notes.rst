@@ -279,8 +279,8 @@ Oscillator tables 4 % fast
 Static phase error read on a moving control voltage
    The settling run ended with +44.0 and +44.8 ps at ss, +22.1 and +19.1 ps at tt and +12.0 and +5.9 ps at ff, against under 15 ps for the same cells on the pump bench. At the end of the run the offset current was still creeping through the bias cell's slow gate filter, and vctrl followed it at 5.1 mV/us (ss), 3.8 mV/us (tt) and 3.6 mV/us (ff). Charging the 36 pF of the filter at that rate takes 0.18 uA at ss, which each cell must supply as 1.46 fC of net UP charge a cycle, and that reads as the fb lag that was seen: 45, 26 and 18 ps predicted against 42, 25 and 18 ps measured. The ``loop`` bench now continues the settling run for 64 cycles with the offset current that the ring sees held at its last value and reads the phase offsets there (``phase_offset_a_ps``, ``phase_offset_b_ps``), which gives -2.4 and -7.1 ps at tt, +1.2 and +2.8 ps at ss and -5.4 and -12.0 ps at ff. The settling run's own figures are printed as ``settling_offset_a_ps`` and ``settling_offset_b_ps`` with the slope of vctrl. The remaining offset is the pumps' charge at zero phase (about -6 to -10 ps with equal edges) and the corrector's skew of ``ref_n`` against ``ref_p``, which splits the two cells by up to 6.6 ps at ff because the loop balances their sum. Why the offset current still drifts about 3 us after reset, when ``settle`` has bypassed the gate filter for 64 cycles, is not resolved (``bias_drift`` in ``signoff/pending``). In the ss settling run it rises to 145.1 uA by the end of the bias wait, steps down 1.1 uA when ``settle`` falls and then drifts by -0.4 uA/us, so the bypass switches' charge and the gate filter's slow recovery are both suspects.
 
-Two-run loop bench over its CPU budget (open)
-   The two-run ``loop`` bench took 1329 to 1732 s of one core a corner, against 25 minutes. The transistor check ran ten cycles twice, once with the feedback late and once early. It is now one ten-cycle run whose reference source moves 60 ps later after the fifth cycle, which halves it (142 to 170 s against 250 to 423 s) and still shows both signs. The control logic's ``d_cosim`` bridges are XSPICE devices, and with any such device in a circuit ngspice lowers the truncation-error tolerance ``trtol`` from 7 to 1 for the whole circuit, so the settling run took 70500 time points. Keeping ``trtol`` at 7 (``set xtrtol``) cut it by 27 % and changed the ff result by 0.1 ps, but at ss the loop then settled in 1.66 us against 1.09 us and missed the lock criterion within the run, so the settling run keeps the tighter tolerance under which the model was compared. A larger maximum step did not help, because the edges set the step: the transistor check with 50 ps took 255 s against 226 s with 20 ps, run side by side, and a settling run with 250 ps had used more time than the whole 100 ps run when it was stopped.
+Two-run loop bench over its CPU budget
+   The two-run ``loop`` bench took 1329 to 1732 s of one core a corner, against 25 minutes. The transistor check ran ten cycles twice, once with the feedback late and once early. It is now one ten-cycle run whose reference source moves 60 ps later after the fifth cycle, which halves it (142 to 170 s against 250 to 423 s) and still shows both signs. The control logic's ``d_cosim`` bridges are XSPICE devices, and with any such device in a circuit ngspice lowers the truncation-error tolerance ``trtol`` from 7 to 1 for the whole circuit, so the settling run took 70500 time points. Keeping ``trtol`` at 7 (``set xtrtol``) cut it by 27 % and changed the ff result by 0.1 ps, but at ss the loop then settled in 1.66 us against 1.09 us and missed the lock criterion within the run, so the settling run keeps the tighter tolerance under which the model was compared. A larger maximum step did not help, because the edges set the step: the transistor check with 50 ps took 255 s against 226 s with 20 ps, run side by side, and a settling run with 250 ps had used more time than the whole 100 ps run when it was stopped. With the check halved and the static run added, the bench took 1388 (tt), 1299 (ss) and 1490 s (ff) in a clean-clone CI run, within its budget but with only 10 s to spare at ff, and 1986 to 2388 s on a machine loaded by another CI run. CI as a whole still takes about an hour (``ci_time`` in ``signoff/pending``).
 
 Two-run loop bench
    The whole transistor loop takes 38 to 40 minutes of one core a corner, so the ``loop`` bench uses the specification's two runs. These failures were met while building them. The logic's ``fb_clk`` was first taken from ``fb_n``, which made its phase check see ``fb_clk`` high at every ``ref_clk`` edge, so ``logic_locked`` stayed 0; it is the inverse of ``fb_n``, in phase with ``fb_p``. With the behavioural oscillator's frequency proportional to the offset current, the offset current's slow drift after the bias wait (-0.6 % over 1.6 us) was weighed twice and the loop tracked it 57 ps off. A change in offset current is now turned into the control shift that moves the starving gate equally (11.2 mV/uA at tt, from a DC run of the V-to-I), which left +28 ps. Holding the reference low while the ring started the transistor run moved the corrector and shifted ``ref_n`` 260 ps against ``ref_p``, so the settling run ends 1 ns before a source edge and the transistor run continues the same source. The receiver's delay in the loop differs from the block run's (4.27 against 3.74 ns at ss), which placed ``fb`` 450 ps early, so it is measured in the settling run itself. The mean of vctrl over the ten cycles is dominated by the R1 term and can take the wrong sign once the error overshoots, so the correction is judged by the net charge on C1, C2 and C3 read while no pump is active. Counting clock edges between reference edges gave 16 or 17 while the phase was still moving, so each count window is one reference period long and starts midway between clock edges. After the logic's divider restart the feedback lags by 4.5 ns, so the model comparison starts before whichever of the first two edges comes first.
