@@ -199,7 +199,7 @@ cpad ref_in 0 2p
 xdcc ref_in ref_clk ref_p ref_n vdd 0 dcc"""
 
 # nodes whose settled state carries over into the oscillator runs and the loop
-CARRIED = re.compile(r"^\.ic v\(((?:xbias|xdcc)\.[^)]*)\) = (\S+)$")
+NODE = re.compile(r"^\.ic v\(([^)]*)\) = (\S+)$")
 
 
 # bias and corrector settled with the reference running, on the osc bench's schedule
@@ -231,15 +231,21 @@ def settle_stop():
     return osc.SETTLE_CYCLES / F_REF
 
 
-def carried_state(path):
+def saved_nodes(path):
+    """Every node voltage of an ngspice wrnodev file."""
     nodes = {}
     for line in Path(path).read_text().splitlines():
-        match = CARRIED.match(line.strip())
+        match = NODE.match(line.strip())
         if match:
             try:
                 nodes[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise SimulationError(f"{path}: {line.strip()} holds no number") from None
+    return nodes
+
+
+def carried_state(path):
+    nodes = {name: value for name, value in saved_nodes(path).items() if name.startswith(("xbias.", "xdcc."))}
     for part in ("xbias.", "xdcc."):
         if not any(name.startswith(part) for name in nodes):
             raise SimulationError(f"{path} holds no settled {part[:-1]} state")
@@ -594,7 +600,6 @@ SOURCE_LEAD = 1e-9
 CORE_BLOCKS = ("xdcc", "xpfd_a", "xpfd_b", "xpump_a", "xpump_b", "xbuffer", "xbias", "xfilter", "xmonitor")
 CORE_NETS = ("ref_p", "ref_n", "up_a", "upb_a", "dn_a", "dnb_a", "up_b", "upb_b", "dn_b", "dnb_b", "cp", "vbuf",
              "ip_a", "in_a", "ip_b", "in_b", "in_buf", "in_mon", "vmid", "vlo", "vhi", "vctrl", "ioff")
-NODE = re.compile(r"^\.ic v\(([^)]*)\) = (\S+)$")
 
 
 def logic_writes(band):
@@ -654,17 +659,8 @@ xfb_load fb_clk vddl 0 clock_pins pins=1
 
 def core_state(path):
     """Settled node voltages of every block but the oscillator and divider, named inside the bazlo instance."""
-    nodes = {}
-    for line in Path(path).read_text().splitlines():
-        match = NODE.match(line.strip())
-        if not match:
-            continue
-        name = match.group(1)
-        if name.split(".")[0] in CORE_BLOCKS and "." in name or name in CORE_NETS:
-            try:
-                nodes[f"xpll.{name}"] = float(match.group(2))
-            except ValueError:
-                raise SimulationError(f"{path}: {line.strip()} holds no number") from None
+    nodes = {f"xpll.{name}": value for name, value in saved_nodes(path).items()
+             if name.split(".")[0] in CORE_BLOCKS and "." in name or name in CORE_NETS}
     for part in CORE_BLOCKS:
         if not any(name.startswith(f"xpll.{part}.") for name in nodes):
             raise SimulationError(f"{path} holds no state of {part}")
@@ -705,8 +701,8 @@ def settling_run(bench, vdd, blocks):
     receiver = measure.source_delay(sources[sources > stop - LOCK_SPAN], ref_p, period)
     bench.figure("receiver_delay_ns", receiver * 1e9)
     last = t > stop - 2 * period
-    static_run(bench, vdd, blocks, osdi, float(np.mean(table["i(vioff)"][last])))
-    return dict(locked=locked, offset_a=offset, receiver=receiver, state=core_state(bench.path("locked.ic")))
+    return dict(locked=locked, offset_a=offset, receiver=receiver, state=core_state(bench.path("locked.ic")),
+                osdi=osdi, ioff=float(np.mean(table["i(vioff)"][last])))
 
 
 # static run: the settling run's end state with the offset current that the ring sees held at its
@@ -721,11 +717,7 @@ UNSET_NODES = ("locked", "cal_fail", "ratio0", "ratio1", "b0", "b1", "b2", "div_
 
 
 def static_state(path):
-    nodes = {}
-    for line in Path(path).read_text().splitlines():
-        match = NODE.match(line.strip())
-        if match and match.group(1) not in UNSET_NODES:
-            nodes[match.group(1)] = float(match.group(2))
+    nodes = {name: value for name, value in saved_nodes(path).items() if name not in UNSET_NODES}
     if "cp" not in nodes or "phase" not in nodes:
         raise SimulationError(f"{path} holds no loop state")
     return nodes
@@ -986,10 +978,12 @@ def transistor_check(bench, vdd, blocks, state, offset, receiver):
     return count_ok, sign_ok
 
 
-# the settling run gives settling_locked, the phase offsets, settle_us, logic_locked and model_err_pct,
-# the transistor run count_ok, correction_sign_ok and power_mw, and locked needs all three
+# the settling run gives settling_locked, settle_us, logic_locked and model_err_pct, the static run
+# the phase offsets, the transistor run count_ok, correction_sign_ok and power_mw; locked needs the
+# settling run's lock, the count and the sign
 def two_runs(bench, vdd, blocks):
     settled = settling_run(bench, vdd, blocks)
+    static_run(bench, vdd, blocks, settled["osdi"], settled["ioff"])
     count_ok, sign_ok = transistor_check(bench, vdd, blocks, settled["state"], settled["offset_a"],
                                          settled["receiver"])
     bench.figure("locked", int(settled["locked"] and count_ok and sign_ok))

@@ -380,6 +380,9 @@ def test_static_state_needs_the_loop_state(tmp_path):
     path.write_text("")
     with pytest.raises(loop.SimulationError):
         loop.static_state(path)
+    path.write_text(".ic v(cp) = 0.7374\n.ic v(phase) = nan-ish\n")
+    with pytest.raises(loop.SimulationError, match="no number"):
+        loop.static_state(path)
 
 
 def test_control_inputs_without_a_release_leave_the_divider_running():

@@ -107,23 +107,14 @@ def test_a_band_drifting_two_percent_keeps_its_known_margin(tmp_path, capsys):
     assert "miss:" not in captured.out
 
 
-def test_the_worst_corner_first(tmp_path, capsys):
-    folder = build(tmp_path, (0.03, 0.01, 0.02))
+@pytest.mark.parametrize("drops", [(0.03, 0.01, 0.02), (0.01, 0.02, 0.03)], ids=["worst_first", "worst_last"])
+def test_the_worst_corner_in_either_order(tmp_path, capsys, drops):
+    folder = build(tmp_path, drops)
     status, figures, _ = run(folder, pending(tmp_path, False), capsys)
     assert status == 0
-    assert figures["drift_margin_tt_mv"] == pytest.approx(expected_margin(0.03), abs=1e-3)
-    assert figures["drift_margin_ss_mv"] == pytest.approx(expected_margin(0.01), abs=1e-3)
-    assert figures["drift_margin_ff_mv"] == pytest.approx(expected_margin(0.02), abs=1e-3)
-    assert figures["drift_margin_mv"] == pytest.approx(expected_margin(0.03), abs=1e-3)
-
-
-def test_the_worst_corner_last(tmp_path, capsys):
-    folder = build(tmp_path, (0.01, 0.02, 0.03))
-    status, figures, _ = run(folder, pending(tmp_path, False), capsys)
-    assert status == 0
-    assert figures["drift_margin_tt_mv"] == pytest.approx(expected_margin(0.01), abs=1e-3)
-    assert figures["drift_margin_ff_mv"] == pytest.approx(expected_margin(0.03), abs=1e-3)
-    assert figures["drift_margin_mv"] == pytest.approx(expected_margin(0.03), abs=1e-3)
+    for corner, drop in zip(drift.CORNERS, drops):
+        assert figures[f"drift_margin_{corner}_mv"] == pytest.approx(expected_margin(drop), abs=1e-3)
+    assert figures["drift_margin_mv"] == pytest.approx(expected_margin(max(drops)), abs=1e-3)
 
 
 # listed misses
