@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import sys
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,7 +22,7 @@ import osc_figures
 import osc_schedule
 import oscillator
 from loop_model import ModelError, fit_filter
-from spice import Bench, SimulationError, control_inputs
+from spice import Bench, SimulationError, control_inputs, parallel
 
 F_REF = 62.5e6
 RATIO = 16
@@ -41,6 +42,7 @@ PRESET_TOLERANCE = 0.003
 
 SETTLE_VCTRL = 0.85
 RING_LEVEL_COLUMNS = ["v(o1)", "v(fb_p)"]
+STEP_RUNS = 2
 
 # bias settling from enable with settle low, ref_clk from a source
 BIAS_ENABLE = 32e-9
@@ -88,28 +90,47 @@ def oscillator_window(bench):
     return osc_figures.read_window(bench.folder), bias_line
 
 
-def oscillator_steps(bench, window, bias_line, settled):
-    cases = osc_figures.schedule(window)
-    state, values = osc.carried_state(settled)
-    osc.check_inputs(window["inputs"], values)
+def step_groups(cases, runs):
+    """The stepped cases split by band into at most runs groups, each in its own serpentine order."""
+    bands = sorted({band for band, _, _ in cases})
+    share = -(-len(bands) // runs)
+    return [[case for case in cases if case[0] in bands[k:k + share]] for k in range(0, len(bands), share)]
+
+
+def stepped_run(bench, name, bias_line, cases, state):
     stop = osc_schedule.stop(len(cases))
-    columns = [name for name in osc_figures.OSC_COLUMNS if name != "time"] + RING_LEVEL_COLUMNS
+    columns = [column for column in osc_figures.OSC_COLUMNS if column != "time"] + RING_LEVEL_COLUMNS
     deck = osc.osc_deck(bias_line, True, cases, state) + "\n.save " + " ".join(RING_LEVEL_COLUMNS)
     step = f"{osc.STEP * 1e12:g}p"
-    bench.run("osc", deck, [f"tran {step} {stop * 1e9:.3f}n 0 {step}", "wrdata osc.txt " + " ".join(columns)])
-    table = measure.read_table(bench.path("osc.txt"), ["time"] + columns)
-    return table, osc_figures.step_table(table, window, cases)
+    bench.run(name, deck, [f"tran {step} {stop * 1e9:.3f}n 0 {step}", f"wrdata {name}.txt " + " ".join(columns)])
+    return measure.read_table(bench.path(f"{name}.txt"), ["time"] + columns)
 
 
-def divider_delay(table, steps, vdd):
-    """Ring node o1 to fb_p at the target frequency, from the steps of every band."""
-    t = table["time"]
-    ring = measure.crossings(t, table["v(o1)"], vdd / 2, "rise")
-    feedback = measure.crossings(t, table["v(fb_p)"], vdd / 2, "rise")
-    readings = [measure.ring_delays(ring, feedback, *osc_schedule.window(k)) for k in range(len(steps))]
-    delays = np.concatenate([delay for delay, _ in readings])
-    periods = np.concatenate([period for _, period in readings])
-    return measure.wrapped_delay_fit(delays, periods, 1 / F_TARGET)
+def oscillator_steps(bench, window, bias_line, settled):
+    """Every band and step from the settled state, half the bands a run and the runs side by side.
+
+    Returns each run's table with its steps, and every step in band order.
+    """
+    state, values = osc.carried_state(settled)
+    osc.check_inputs(window["inputs"], values)
+    groups = step_groups(osc_figures.schedule(window), STEP_RUNS)
+    tables = parallel(*[partial(stepped_run, bench, f"osc{k}", bias_line, cases, state) for k, cases in enumerate(groups)])
+    runs = [(table, osc_figures.step_table(table, window, cases)) for table, cases in zip(tables, groups)]
+    return runs, [step for _, steps in runs for step in steps]
+
+
+def divider_delay(runs, vdd):
+    """Ring node o1 to fb_p at the target frequency, from every step of the stepped runs."""
+    delays, periods = [], []
+    for table, steps in runs:
+        t = table["time"]
+        ring = measure.crossings(t, table["v(o1)"], vdd / 2, "rise")
+        feedback = measure.crossings(t, table["v(fb_p)"], vdd / 2, "rise")
+        for k in range(len(steps)):
+            delay, period = measure.ring_delays(ring, feedback, *osc_schedule.window(k))
+            delays.append(delay)
+            periods.append(period)
+    return measure.wrapped_delay_fit(np.concatenate(delays), np.concatenate(periods), 1 / F_TARGET)
 
 
 # pump current at the preset control voltage
@@ -367,7 +388,9 @@ def detector_run(bench, vdd, vctrl, name, edge):
 
 def detector(bench, vdd, vctrl, thresholds=True):
     """Reset delay and pump charge a cycle with ref and fb edges together, and the level at which each input switches."""
-    fast = detector_run(bench, vdd, vctrl, "detector", DETECTOR_EDGE)
+    runs = [("detector", DETECTOR_EDGE)] + ([("detector_slow", DETECTOR_SLOW_EDGE)] if thresholds else [])
+    tables = parallel(*[partial(detector_run, bench, vdd, vctrl, name, edge) for name, edge in runs])
+    fast = tables[0]
 
     # whole cycles after the first, which starts from the operating point
     starts = 1e-9 + np.arange(1, DETECTOR_CYCLES) / F_REF
@@ -376,7 +399,7 @@ def detector(bench, vdd, vctrl, thresholds=True):
     levels = {}
     if not thresholds:
         return reset_delay, charge, levels
-    slow = detector_run(bench, vdd, vctrl, "detector_slow", DETECTOR_SLOW_EDGE)
+    slow = tables[1]
     for port, output in (("ref", "v(up)"), ("fb", "v(dn)")):
         rises = [measure.crossings(table["time"], table[output], vdd / 2, "rise") for table in (fast, slow)]
         fast_rises, slow_rises = (edges[edges > starts[0]] for edges in rises)
@@ -401,18 +424,16 @@ def lock_band(band_vctrl, band_freq, window):
 
 def measure_blocks(bench, vdd, thresholds=True):
     """Block parameters at the corner in SI units; model holds behavioural's parameter dict."""
-    settled = settle(bench, vdd)
-    window, bias_line = oscillator_window(bench)
-    table, steps = oscillator_steps(bench, window, bias_line, bench.path("settled.ic"))
+    settled, (window, bias_line) = parallel(partial(settle, bench, vdd), partial(oscillator_window, bench))
+    (runs, steps), tau_bias = parallel(partial(oscillator_steps, bench, window, bias_line, bench.path("settled.ic")),
+                                       partial(bias_settling, bench, settled))
     band_vctrl, band_freq = measure.band_grid([(s["band"], s["vctrl"], s["frequency"]) for s in steps])
     band, vctrl, kvco = lock_band(band_vctrl, band_freq, window)
-    divider = divider_delay(table, steps, vdd)
-    tau_bias = bias_settling(bench, settled)
+    divider = divider_delay(runs, vdd)
 
-    icp_up, icp_dn = pump_current(bench, vdd, vctrl)
-    shift = offset_shift(bench, vctrl, settled["ioff"])
-    rc = filter_values(bench, vctrl)
-    reset_delay, charge, levels = detector(bench, vdd, vctrl, thresholds)
+    (icp_up, icp_dn), shift, rc, (reset_delay, charge, levels) = parallel(
+        partial(pump_current, bench, vdd, vctrl), partial(offset_shift, bench, vctrl, settled["ioff"]),
+        partial(filter_values, bench, vctrl), partial(detector, bench, vdd, vctrl, thresholds))
     model = dict(
         band_vctrl=band_vctrl, band_freq=band_freq, icp_up=icp_up, icp_dn=icp_dn, reset_delay=reset_delay,
         divider_delay=divider, corrector_delay=settled["corrector_delay"], **rc, tau_bias=tau_bias,
@@ -481,7 +502,7 @@ def behavioural_model(bench, blocks):
     except ModelError as problem:
         raise ModelError(f"cold start: {problem}") from None
     finally:
-        bench.cpu += child_cpu() - before
+        bench.add_cpu(child_cpu() - before)
     for run in lock["runs"]:
         print(f"note: ratio {run['ratio']} locked after {run['lock_us']:.3g} us in band {run['band']} at "
               f"{run['vctrl']:.3f} V")
@@ -692,7 +713,7 @@ def settling_run(bench, vdd, blocks):
     if missing:
         raise SimulationError(f"settling.txt lacks {', '.join(missing)}")
     measure.reached_stop(table["time"], stop)
-    locked, offset = settling_figures(bench, vdd, blocks, table)
+    locked, offset, comparison = settling_figures(bench, vdd, blocks, table)
 
     # source to ref_p in this run's own settled state, which the transistor run takes over
     t = table["time"]
@@ -702,7 +723,7 @@ def settling_run(bench, vdd, blocks):
     bench.figure("receiver_delay_ns", receiver * 1e9)
     last = t > stop - 2 * period
     return dict(locked=locked, offset_a=offset, receiver=receiver, state=core_state(bench.path("locked.ic")),
-                osdi=osdi, ioff=float(np.mean(table["i(vioff)"][last])))
+                osdi=osdi, ioff=float(np.mean(table["i(vioff)"][last])), comparison=comparison)
 
 
 # static run: the settling run's end state with the offset current that the ring sees held at its
@@ -773,10 +794,10 @@ def settling_figures(bench, vdd, blocks, table):
     bench.figure("release_ns", release * 1e9)
     bench.figure("vctrl_locked_v", measure.mean_after(t, table["v(vctrl)"], t[-1] - LOCK_SPAN))
     settle_time(bench, cell_a, cell_b)
-    f_start = measure.start_frequency(edges["clk"], release - FREE_RUN, release)
-    compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release, blocks["model"]["vmid"])
     bench.figure("settling_vctrl_slope_mv_per_us", vctrl_slope(t, table["v(vctrl)"], LOCK_SPAN))
-    return figures["settling_locked"], figures["settling_offset_a_ps"] * 1e-12
+    f_start = measure.start_frequency(edges["clk"], release - FREE_RUN, release)
+    comparison = partial(compare_model, bench, blocks, edges, cell_a, cell_b, f_start, release, blocks["model"]["vmid"])
+    return figures["settling_locked"], figures["settling_offset_a_ps"] * 1e-12, comparison
 
 
 def settle_time(bench, *cells):
@@ -784,7 +805,7 @@ def settle_time(bench, *cells):
     try:
         ends = [measure.settling_time(times, errors, LOCK_TOLERANCE) for times, errors in cells]
     except measure.MeasureError as problem:
-        print(f"note: settling time not measured: {problem}")
+        bench.say(f"note: settling time not measured: {problem}")
         return
     bench.figure("settle_us", (max(ends) - min(times[0] for times, _ in cells)) * 1e6)
 
@@ -983,9 +1004,9 @@ def transistor_check(bench, vdd, blocks, state, offset, receiver):
 # settling run's lock, the count and the sign
 def two_runs(bench, vdd, blocks):
     settled = settling_run(bench, vdd, blocks)
-    static_run(bench, vdd, blocks, settled["osdi"], settled["ioff"])
-    count_ok, sign_ok = transistor_check(bench, vdd, blocks, settled["state"], settled["offset_a"],
-                                         settled["receiver"])
+    _, _, (count_ok, sign_ok) = parallel(
+        settled["comparison"], partial(static_run, bench, vdd, blocks, settled["osdi"], settled["ioff"]),
+        partial(transistor_check, bench, vdd, blocks, settled["state"], settled["offset_a"], settled["receiver"]))
     bench.figure("locked", int(settled["locked"] and count_ok and sign_ok))
 
 
@@ -1020,7 +1041,7 @@ def compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release=RELEASE
     history, cpu = behavioural.phase_step(values, blocks["band"], v_start, model_reference(edges, origin),
                                           f_start * (feedback - origin), COMPARE_SPAN + 20e-9, bench.path("phase_step"),
                                           ratio=RATIO, f_start=f_start)
-    bench.cpu += cpu
+    bench.add_cpu(cpu)
     case = [c for c in behavioural.loop_sweep(values)["cases"] if c["ratio"] == RATIO and c["band"] == blocks["band"]]
     if case:
         bench.figure("model_bw_mhz", case[0]["bandwidth"] / 1e6)

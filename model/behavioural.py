@@ -1,11 +1,12 @@
 import math
-import resource
 import subprocess
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 import measure
+import spice
 import transfer
 from transfer import ModelError
 
@@ -303,14 +304,10 @@ def run_ngspice(folder, name, deck):
     folder = Path(folder).resolve()
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not installed") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = result.stdout + result.stderr
+        code, log, cpu = spice.ngspice(folder, path.name)
+    except spice.SimulationError as problem:
+        raise ModelError(str(problem)) from None
     (folder / f"{name}.log").write_text(log)
     # Icarus cannot step back when ngspice rejects a time point after a logic event, so it reports
     # a time reversal and keeps its state. Its inputs come from the same events when the step is
@@ -319,8 +316,8 @@ def run_ngspice(folder, name, deck):
     bad = [line for line in log.splitlines() if "time reversal" not in line
            and any(word in line.lower() for word in ("error", "fatal", "aborted", "timestep too small",
                                                      "singular matrix", "no such vector", "failed"))]
-    if result.returncode != 0 or bad:
-        raise ModelError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
+    if code != 0 or bad:
+        raise ModelError(f"{name}: ngspice exit {code}: {'; '.join(bad[:3])}")
     figures = {"time_reversals": reversals}
     for line in log.splitlines():
         match = measure_line(line)
@@ -584,8 +581,8 @@ def lock_time(params, folder, writes=None, logic=None, t_end=COLD_START_TIME):
     values = params if "curves" in params else check_parameters(params)
     folder = Path(folder).resolve()
     image = Path(logic) if logic else build_logic(folder / "build")
-    runs = [cold_start(values, ratio, folder / f"cold_{ratio}",
-                       None if writes is None else writes(ratio), image, t_end) for ratio in RATIOS]
+    runs = spice.parallel(*[partial(cold_start, values, ratio, folder / f"cold_{ratio}",
+                                    None if writes is None else writes(ratio), image, t_end) for ratio in RATIOS])
     return dict(lock_us=max(run["lock_us"] for run in runs), runs=runs, cpu_s=sum(run["cpu_s"] for run in runs))
 
 

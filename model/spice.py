@@ -1,7 +1,10 @@
 import os
 import re
-import resource
 import subprocess
+import sys
+import tempfile
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,12 +17,37 @@ class SimulationError(RuntimeError):
     pass
 
 
+def ngspice(folder, deck):
+    """Runs one deck in batch mode; returns the exit code, the log and the CPU time of that process alone.
+
+    The time comes from the process's own accounting, so runs side by side are each counted once.
+    """
+    with tempfile.TemporaryFile("w+") as log:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                       text=True)
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not installed") from None
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.seek(0)
+        return process.returncode, log.read(), usage.ru_utime + usage.ru_stime
+
+
+def parallel(*tasks):
+    """Runs independent tasks side by side and returns their results in order; the first failure is raised."""
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = [pool.submit(task) for task in tasks]
+    return [future.result() for future in futures]
+
+
 class Bench:
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.cpu = 0.0
+        self.lock = threading.Lock()
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"missing {path}")
@@ -38,8 +66,18 @@ class Bench:
     def path(self, name):
         return self.folder / name
 
+    def say(self, line):
+        # one write a line, so that runs side by side never mix their lines
+        with self.lock:
+            sys.stdout.write(line + "\n")
+            sys.stdout.flush()
+
     def figure(self, name, value):
-        print(f"{name} = {float(value):.6g}", flush=True)
+        self.say(f"{name} = {float(value):.6g}")
+
+    def add_cpu(self, seconds):
+        with self.lock:
+            self.cpu += seconds
 
     def run(self, name, body, commands):
         """Runs one deck and returns its echoed figures."""
@@ -49,17 +87,13 @@ class Bench:
             f"{body}\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + "\n".join(commands) + "\nquit\n.endc\n.end\n"
         )
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu += cpu
-        log = result.stdout + result.stderr
+        code, log, cpu = ngspice(self.folder, deck.name)
+        self.add_cpu(cpu)
         self.path(f"{name}.log").write_text(log)
         bad = [line for line in log.splitlines() if FAILURE.search(line)]
-        if result.returncode != 0 or bad:
-            raise SimulationError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
-        print(f"{name}_cpu_s = {cpu:.3g}", flush=True)
+        if code != 0 or bad:
+            raise SimulationError(f"{name}: ngspice exit {code}: {'; '.join(bad[:3])}")
+        self.say(f"{name}_cpu_s = {cpu:.3g}")
         figures = {}
         for line in log.splitlines():
             match = FIGURE.match(line)

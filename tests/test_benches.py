@@ -191,14 +191,33 @@ PERIODS = [1.4e-9, 1.3e-9, 1.2e-9, 1.1e-9, 1.0e-9, 0.9e-9, 0.8e-9, 0.7e-9]
 @pytest.mark.parametrize("offset, slope", [(0.4e-9, 0.6), (1.0e-9, 0.0), (0.2e-9, 0.3)])
 def test_divider_delay_longer_than_a_ring_period(offset, slope):
     table, steps = ring_run(offset, slope, PERIODS)
-    assert loop.divider_delay(table, steps, 1.8) == pytest.approx(offset + slope * 1e-9, abs=10e-12)
+    assert loop.divider_delay([(table, steps)], 1.8) == pytest.approx(offset + slope * 1e-9, abs=10e-12)
+
+
+def test_divider_delay_over_runs_of_two_bands():
+    # each run holds two bands, and the fit needs the periods of all four
+    runs = [ring_run(0.4e-9, 0.6, PERIODS[k:k + 2]) for k in range(0, len(PERIODS), 2)]
+    assert loop.divider_delay(runs, 1.8) == pytest.approx(0.4e-9 + 0.6 * 1e-9, abs=10e-12)
 
 
 def test_divider_delay_needs_feedback_edges():
     table, steps = ring_run(0.4e-9, 0.6, PERIODS)
     table["v(fb_p)"] = np.zeros(table["time"].size)
     with pytest.raises(measure.MeasureError):
-        loop.divider_delay(table, steps, 1.8)
+        loop.divider_delay([(table, steps)], 1.8)
+
+
+def test_step_groups_split_by_band_in_serpentine_order():
+    cases = loop.osc_schedule.cases(0.55, 1.15, 0.85)
+    groups = loop.step_groups(cases, 4)
+    assert [sorted({band for band, _, _ in group}) for group in groups] == [[0, 1], [2, 3], [4, 5], [6, 7]]
+    assert [case for group in groups for case in group] == cases
+    assert groups[1][0][2] == 1.15 and groups[1][-1][2] == 1.15
+
+
+def test_step_groups_never_give_an_empty_run():
+    cases = loop.osc_schedule.cases(0.55, 1.15, 0.85)
+    assert [len(group) for group in loop.step_groups(cases, 3)] == [15, 15, 10]
 
 
 MODEL = {"band_vctrl": GRID, "band_freq": [[band_frequency(b, v) for v in GRID] for b in range(8)],
