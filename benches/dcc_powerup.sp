@@ -1,11 +1,18 @@
-dcc power-up with the bias disabled, ref_clk from the first reference cycle
+dcc power-up and reference restarts with the bias disabled, ref_clk from the first reference cycle
 .param period=16n
 .param edge=300p
 .param ramp=200n
 
+* reference stopped low and then high, each time long enough for the trim to reach a rail
+.param low_from=25.6 low_to=119.6 high_from=135 high_to=229.5
+
 * supply ramp and pad
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vsrc src 0 pulse(0 {vdd} 0 {edge} {edge} {0.5*period-edge} {period})
+vclk clk 0 pulse(0 {vdd} 0 {edge} {edge} {0.5*period-edge} {period})
+vrun run 0 pwl(0 1 {low_from*period} 1 {low_from*period+0.1n} 0 {low_to*period} 0 {low_to*period+0.1n} 1
++ {high_from*period+2n} 1 {high_from*period+2.1n} 0 {high_to*period-2n} 0 {high_to*period-1.9n} 1)
+vhold hold 0 pwl(0 0 {high_from*period} 0 {high_from*period+edge} {vdd} {high_to*period} {vdd} {high_to*period+edge} 0)
+bsrc src 0 v = max(v(clk)*v(run), v(hold))
 rsrc src ref_in 50
 cpad ref_in 0 2p
 
@@ -37,7 +44,7 @@ xff2 ref_clk 0 0 0 vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 let period = 16e-9
 let ramp = 200e-9
-tran 1n 400n 0 1n
+tran 1n 3850n 0 1n
 
 let vsupply = v(vdd)[length(v(vdd))-1]
 let half = vsupply/2
@@ -63,6 +70,67 @@ while next > 0 and next < stop
 end
 echo "first_ref_clk_edge_ns = $&first_ref_clk_edge_ns"
 echo "ref_clk_edges = $&edges"
+
+* trim at each rail, then one ref_p and one ref_n rise in every one of the first ten cycles,
+* each window opened a quarter period before the source edge that output follows
+let vtrim_low_v = -9
+let vtrim_high_v = -9
+let low_to = 119.6*period
+let high_to = 229.5*period
+meas tran vtrim_low_v find v(xdcc.vtrim) at=$&low_to
+meas tran vtrim_high_v find v(xdcc.vtrim) at=$&high_to
+if vtrim_low_v < -1 or vtrim_high_v < -1
+  echo "error: no trim voltage at the end of a stop"
+  quit 1
+end
+
+let restart_low_ok = 1
+let t0 = 120*period
+let shifts = vector(2)*0.5
+let k = 0
+foreach sig ref_p ref_n
+  let start = t0 + (shifts[k] - 0.25)*period
+  let from = start
+  let i = 0
+  while i < 10
+    let te = -1
+    meas tran te when v($sig)=$&half rise=1 td=$&from
+    if te < start + i*period or te >= start + (i + 1)*period
+      let restart_low_ok = 0
+    end
+    if te > 0
+      let from = te + 1e-9
+    end
+    let i = i + 1
+  end
+  let k = k + 1
+end
+
+let restart_high_ok = 1
+let t0 = high_to
+let shifts = 0.5 - vector(2)*0.5
+let k = 0
+foreach sig ref_p ref_n
+  let start = t0 + (shifts[k] - 0.25)*period
+  let from = start
+  let i = 0
+  while i < 10
+    let te = -1
+    meas tran te when v($sig)=$&half rise=1 td=$&from
+    if te < start + i*period or te >= start + (i + 1)*period
+      let restart_high_ok = 0
+    end
+    if te > 0
+      let from = te + 1e-9
+    end
+    let i = i + 1
+  end
+  let k = k + 1
+end
+echo "vtrim_low_v = $&vtrim_low_v"
+echo "vtrim_high_v = $&vtrim_high_v"
+echo "restart_low_ok = $&restart_low_ok"
+echo "restart_high_ok = $&restart_high_ok"
 rusage time
 .endc
 .end

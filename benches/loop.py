@@ -223,8 +223,13 @@ xdcc ref_in ref_clk ref_p ref_n vdd 0 dcc"""
 NODE = re.compile(r"^\.ic v\(([^)]*)\) = (\S+)$")
 
 
-# bias and corrector settled with the reference running, on the osc bench's schedule
-def settle_deck():
+# bias and corrector settled with the reference running, on the osc bench's schedule. The trim starts
+# where the split integrating capacitor leaves it after the supply ramp, which the operating point,
+# with the reference at a DC level, would put at a rail.
+TRIM_START = 5 / 9
+
+
+def settle_deck(vdd):
     high = osc.SETTLE_HIGH_CYCLES / F_REF
     return f"""
 vdd vdd 0 {{vdd}}
@@ -242,6 +247,7 @@ xv2i vctrl ioff enable vp vn vdd 0 v2i
 xmonitor vctrl vlo vhi in_mon enable low high vdd 0 window_monitor
 {clock_pins()}
 {REF_LOAD}
+.ic v(xdcc.vtrim)={TRIM_START * vdd:.4f}
 .save v(xbias.filtered) v(ref_in) v(ref_clk) v(ref_p) v(ref_n) v(xdcc.vtrim) v(xdcc.sense_p) v(xdcc.sense_n) i(vioff)
 * the corrector steps 1 ns between edges, which needs the tighter tolerance
 .options reltol=1e-4
@@ -283,7 +289,7 @@ def settle(bench, vdd):
                      f'echo "ioff_cycle_{k} = $&ioff_{k}"']
     commands += ["wrdata settle.txt v(ref_in) v(ref_clk) v(ref_p) v(ref_n) v(xdcc.vtrim) v(xdcc.sense_p) "
                  "v(xdcc.sense_n) i(vioff) v(xbias.filtered)", "wrnodev settled.ic"]
-    figures = bench.run("settle", settle_deck(), commands)
+    figures = bench.run("settle", settle_deck(vdd), commands)
     ioff = [figures[f"ioff_cycle_{k}"] for k in range(osc.DRIFT_CYCLES)]
     drift = oscillator.settling_drift(ioff)
     if abs(drift) > osc.DRIFT_LIMIT:

@@ -41,13 +41,16 @@ xnd1 trim_dn trim_dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 xnd2 stage_n trim_dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one to one
 
 * floor currents
-xpmin stage_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 5 ua floor
-xnmin stage_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua floor
+xpmin stage_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 7.3 ua floor
+xnmin stage_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ 7.3 ua floor
 
 * starved edge stage
 xsp ramp rx stage_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
 xsn ramp rx stage_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch only
-xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ sets 2.5 ns edge
+* the ramp load is a pfet gate over its own well held at vss, which stays in accumulation over
+* the whole swing. a mim load adds the cap corner to the current's spread, and at ss, -40 c the
+* floor edge then missed reference edges.
+xcra vss ramp vss vss sky130_fd_pr__pfet_01v8 w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5.6 um2 of gate, about 45 ff
 xshn sharp ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small crowbar
 xshp sharp ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ threshold near mid-supply
 

@@ -21,12 +21,12 @@ The plan was reviewed before design work by readers who had only the requirement
      - ``enable`` gated ``ref_clk`` and the corrector had no bias with ``enable`` low, so the logic never saw a clock and cold start deadlocked.
      - breaks lock
      - ``ref_clk`` comes from a self-biased receiver in ``dcc`` that ``enable`` never gates. The corrector has its own bias.
-     - ``benches/dcc_powerup.sp`` (``make blocks``), run from power-up with ``enable`` low: at tt ``ref_clk`` gives its first edge on the first reference edge after the supply ramp and ten edges in ten cycles.
+     - ``benches/dcc_powerup.sp`` (``make blocks``), run from power-up with ``enable`` low: at tt ``ref_clk`` gives its first edge on the first reference edge after the supply ramp and ten edges in ten cycles. The same deck stops the reference low and then high until the trim reaches a rail, and checks an edge of ``ref_p`` and ``ref_n`` in each of the first ten cycles after each restart (met at tt, ss and ss, -40 C).
    * - R3
      - A corrector that delays one edge only could correct 40 % duty but not 60 %, leaving 10 % duty error and the integrator at a rail.
      - breaks ``duty_cycle``
      - Both edges pass through starved stages trimmed differentially, so zero correction sits mid-range. Trim range at least 15 % of duty.
-     - ``dcc`` bench at duty 0.4 and 0.6, eight mismatch samples at every corner, printing the integrator's distance from its rails (worst 0.47 % with 0.14 V of margin in the full signoff run).
+     - ``dcc`` bench at duty 0.4 and 0.6, eight mismatch samples at every corner, printing the integrator's distance from its rails. In single-bench runs with the present floors the worst duty error is 0.28 % (ss), and at ff with duty 0.4 one sample ends at the rail with 0.24 % error.
    * - R4
      - With the reference stopped the logic froze with ``locked`` high while both detectors held ``dn`` and vctrl ran to a rail.
      - breaks lock status

@@ -163,7 +163,7 @@ Duty-cycle corrector
 --------------------
 
 One-sided trim range
-   With 60 % input the first version left 1.5 % error with the trim voltage still climbing. The PMOS diode loads and a reference at two thirds of vdd pushed the trim pair into triode. Wider and shorter diodes, a reference at 5/9 of vdd and half the degeneration give about +-40 % of range.
+   With 60 % input the first version left 1.5 % error with the trim voltage still climbing. The PMOS diode loads and a reference at two thirds of vdd pushed the trim pair into triode. Wider and shorter diodes, a reference at 5/9 of vdd and half the degeneration give about +-40 % of range. The higher floor currents of the rail fix below narrow it to +15.9 and -23.2 % of duty at ff, -40 C (nominal open-loop trim sweep).
 
 Zero correction off centre by 67 mV
    The sharpening inverter's threshold sat below mid-supply, so the two ramps reached it unevenly. Its PMOS is now three times its NMOS.
@@ -176,6 +176,15 @@ ref_n 30 ps early
 
 Skew between ref_p and ref_n over the corners
    The ``ref_p`` path of the phase split uses a pass gate where the ``ref_n`` path uses an inverter, and their delay difference moves by 12 to 15 ps over the corners, which the duty sense at ``ref_p`` and ``ref_n`` cannot see. A shorter first inverter in the ``ref_n`` path and stronger edge-alignment keepers moved the skew from +0.5 to +9.8 ps to -8.3 to +6.6 ps over tt, ss and ff at both temperature ends, on a bench of the corrector into one detector input, but did not narrow it. That is inside the 20 ps that the architecture budgets for driver skew after the sense point, so the split was kept. A phase split whose two paths have the same stages would narrow the spread further. The ``dcc`` row passes at every corner (worst 0.53 % at ss).
+
+Edges lost with the trim at a rail at ss, -40 C
+   The loop bench's settle deck starts from the operating point, where the reference sits at a DC level and the integrator puts the trim at 0 V. At ss, -40 C the corrector then held ``ref_p`` high and ``ref_n`` low from 0.1 to 0.9 us, because the only pull-up left was the 5 uA floor, which charged the MIM ramp at about 75 mV/ns and did not reach the sharpening inverter within half a period. The MIM corner stacks on the floor current's own spread there. The same state follows a long reference outage in the chip. The ramp load is now a pfet gate over its own well at vss, which stays in accumulation over the whole swing and carries no MIM corner, and the floors are 7.3 uA. With the trim forced to either rail an edge now passes in every cycle at tt, at ss and ff at both temperature ends, the floor edge at ss, -40 C takes 7.2 to 7.5 ns, and the duty error is back under 1 % within 80 cycles (ss, -40 C from 0 V, nominal hand runs of the settle deck). ``benches/dcc_powerup.sp`` now also stops the reference low and then high until the trim reaches a rail, and checks one ``ref_p`` and one ``ref_n`` edge in each of the first ten cycles after each restart (``restart_low_ok``, ``restart_high_ok``, 1 at tt, ss and ss, -40 C, 0 with the old cell at ss, -40 C). The settle deck of the ``loop`` and ``model`` benches starts the trim at 5/9 of vdd, where the split integrating capacitor leaves it after the supply ramp.
+
+Skew from an inversion-mode ramp load
+   A first MOS ramp load, an nfet gate to vss beside a pfet gate to vdd, passed edges at every trim but moved the ``ref_n`` to ``ref_p`` skew from -8.1 to +28.0 ps at ss, 125 C and from +3.5 to +10.7 ps at tt, against +4.4 ps with the MIM load and the same floors. The pfet gate over a well at vss gives -6.9 ps at ss, 125 C and +1.7 ps at tt.
+
+Higher floors slow the fast edge
+   A higher floor lets the ramp swing further towards the rail during its slow phase, so the fast edge also slows (1.03 to 1.31 ns at ff, -40 C) and the trim range shrinks from both ends. 7.3 uA is the compromise between the floor edge at ss, -40 C and the range at ff, -40 C. With duty 0.4 at ff one of the eight mismatch samples ends with its trim at the rail, with 0.24 % duty error (``dcc_trim_margin`` in ``signoff/pending``).
 
 Divider
 -------

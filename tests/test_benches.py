@@ -66,7 +66,7 @@ def test_bias_terminates_only_the_outputs_left_open():
 
 
 def test_every_deck_terminates_every_bias_output():
-    decks = [loop.bias_deck(), loop.settle_deck(), loop.pump_deck(0.85), loop.filter_deck(0.85),
+    decks = [loop.bias_deck(), loop.settle_deck(1.8), loop.pump_deck(0.85), loop.filter_deck(0.85),
              loop.detector_deck(0.85, 100e-12, 1.8)]
     bias_line = "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias"
     decks += [osc.trip_deck(bias_line, True), osc.settle_deck(bias_line, True, 0.85),

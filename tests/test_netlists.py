@@ -192,7 +192,7 @@ DECKS = {
     "bias": lambda: loop.bias_deck(),
     "pump": lambda: loop.pump_deck(0.85),
     "filter": lambda: loop.filter_deck(0.85),
-    "settle": lambda: loop.settle_deck(),
+    "settle": lambda: loop.settle_deck(1.8),
     "detector": lambda: loop.detector_deck(0.85, loop.DETECTOR_EDGE, 1.8),
     "loop": lambda: loop.loop_deck("3.2e-9", BLOCKS, 1.8),
 }
