@@ -72,8 +72,12 @@ xdl2n2 late2 early2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * switched-capacitor ring reference
 * the capacitor is made of the ring's own mim unit, so the ring current follows the
 * bank through the cap corner and frequency follows only the capacitor ratio.
+* the units are split over two branches that charge on opposite phases. scnode then gives up
+* half the charge twice a cycle, and the follower current into scdiode carries little ripple.
 xsca sccap phase1 scnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges from scnode
 xscb sccap phase2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties to ground
+xsca_b sccap_b phase2 scnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xscb_b sccap_b phase1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcsc_0 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 $ ring unit
 xcsc_1 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcsc_2 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -92,39 +96,34 @@ xcsc_14 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcsc_15 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcsc_16 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcsc_17 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_18 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_19 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_20 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_21 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_22 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_23 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_24 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_25 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_26 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_27 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_28 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_29 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_30 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_31 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_32 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_33 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_34 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_35 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_36 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_37 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_38 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_39 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_40 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_41 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcsc_42 sccap vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xcx scnode vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ ripple near a tenth of scnode
+xcsc_18 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_19 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_20 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_21 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_22 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_23 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_24 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_25 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_26 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_27 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_28 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_29 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_30 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_31 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_32 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_33 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_34 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcsc_35 sccap_b vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xcx scnode vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ smooths the follower current
 
-* reference amplifier and follower, scnode held at vlo
+* reference amplifier and follower, scnode held just above vlo
+* the 1:3 input pair leaves scnode 50 to 130 mv above vlo, rising with temperature, so the offset
+* current rises about 10 % from -40 to 125 c and makes up for the ring slowing when hot.
 * the follower keeps scnode a low-impedance node, so the loop has one slow pole at scgate and
 * the 50 khz gate filter stays outside it.
 xtail2 tail2 tailbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fast slewing at start
-xina2 loada2 vlo tail2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xinb2 scgate scnode tail2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xina2 loada2 vlo tail2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one finger of xinb2
+xinb2 scgate scnode tail2 vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xla2 loada2 loada2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlb2 scgate loada2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcc2 scgate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ dominant pole
@@ -139,12 +138,24 @@ xrlp2 lowpass1 lowpass2 vss sky130_fd_pr__res_high_po w=0.5 l=243
 xrlp3 lowpass2 lowpass3 vss sky130_fd_pr__res_high_po w=0.5 l=243
 xrlp4 lowpass3 filtered vss sky130_fd_pr__res_high_po w=0.5 l=243
 xclp filtered vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xsettle scdiode settle filtered vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass for a fast start
-xsettlep scdiode settle_b filtered vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, the gate sits mid rail
+xoff ioff filtered vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163 $ long against flicker
+xfoff filtered enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases the filter cap, long to keep its leakage off it when hot
+
+* filter bypass while settle is high
+* xclp must be left at the mean of scdiode when the bypass opens. ripple sampled at that edge, or
+* charge left by the switches, would relax through the filter for microseconds, so the bypass runs
+* through xrbypass and the half-size dummies turn on only after both switches are off.
+xrbypass scdiode bypass vss sky130_fd_pr__res_high_po w=1 l=4
+xsettle bypass settle filtered vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsettlep bypass settle_b filtered vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, the gate sits mid rail
+xdummyp filtered settle_d filtered vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummyn filtered settle_dd filtered vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsip settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsin settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoff ioff filtered vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163 $ long against flicker
-xfoff filtered enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ releases the filter cap
+xsdp settle_d settle_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsdn settle_d settle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsddp settle_dd settle_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsddn settle_dd settle_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 cw_enable_b enable_b vss 3f
@@ -160,11 +171,16 @@ cw_lowpass1 lowpass1 vss 2f
 cw_lowpass2 lowpass2 vss 2f
 cw_lowpass3 lowpass3 vss 2f
 cw_filtered filtered vss 3f
+cw_bypass bypass vss 2f
+cw_settle_b settle_b vss 1f
+cw_settle_d settle_d vss 1f
+cw_settle_dd settle_dd vss 1f
 cw_clock clock vss 1f
 cw_clock_b clock_b vss 1f
 cw_phase1 phase1 vss 2f
 cw_phase2 phase2 vss 2f
 cw_sccap sccap vss 2f
+cw_sccap_b sccap_b vss 2f
 cw_scnode scnode vss 3f
 cw_tail2 tail2 vss 2f
 cw_loada2 loada2 vss 2f

@@ -81,12 +81,12 @@ The plan was reviewed before design work by readers who had only the requirement
      - The search can settle about 7 % below the target at vmid, leaving only 30 mV to the monitor threshold, so a permitted temperature drift trips ``vctrl_high`` in service.
      - loss of lock after drift
      - Double the last two search windows and set the temperature coefficient of the offset current so that search residual plus drift stays inside the monitor window.
-     - ``logic`` bench checks the doubled last windows. ``benches/drift.py`` (``make drift``, after ``signoff run`` in ``make test``) checks every band that the search can pick at one temperature end against the window at the other, on the ``osc`` runs. It passes at tt and ff and misses at ss (``search_residual`` in ``signoff/pending``).
+     - ``logic`` bench checks the doubled last windows. ``benches/drift.py`` (``make drift``, after ``signoff run`` in ``make test``) checks every band that the search can pick at one temperature end against the window at the other, on the ``osc`` runs. With the 1:3 reference pair it passes at every corner (single-bench ``osc`` runs at all six cases: +218.6 mV at tt, +41.7 mV at ss, +56.3 mV at ff).
 
 Review of the first loop
 ------------------------
 
-The first transistor loop was read as netlists and benches and run once through ``signoff run`` on a clean clone. Each finding below was shown by a run or by the netlist. R15 to R26 are that review's findings, and R27 to R36 were found while they were repaired.
+The first transistor loop was read as netlists and benches and run once through ``signoff run`` on a clean clone. Each finding below was shown by a run or by the netlist. R15 to R26 are that review's findings, and R27 to R38 were found while they were repaired.
 
 .. list-table::
    :header-rows: 1
@@ -205,5 +205,15 @@ The first transistor loop was read as netlists and benches and run once through 
    * - R36
      - The settling run ended with +44.0 and +44.8 ps of static phase error at ss, because the offset current was still creeping through the bias cell's gate filter and vctrl followed it at 5.1 mV/us, so the filter took a steady charge that read as lag.
      - hides the detector and pump offset in the lock figures
-     - The ``loop`` bench reads the static phase error in 64 further cycles with the ring's offset current held, and prints the settling run's own offsets and vctrl slope beside it. The drift itself stays open (``bias_drift``).
+     - The ``loop`` bench reads the static phase error in 64 further cycles with the ring's offset current held, and prints the settling run's own offsets and vctrl slope beside it. The drift itself is repaired under R37.
      - ``loop`` at tt, ss and ff: -2.4 and -7.1 ps, +1.2 and +2.8 ps, -5.4 and -12.0 ps; ``tests/test_benches.py`` covers the slope and the static run's state and controls.
+   * - R37
+     - After ``settle`` fell the offset current stepped by up to -2.2 % and drifted about -0.4 uA/us for microseconds, because the bypass froze the filter at a sample of the switched-capacitor ripple on ``scdiode`` and the ripple's mean moved when the bypass opened.
+     - static phase error and lock criterion (ff, 125 C reached 50.8 ps)
+     - Two reference branches on opposite phases, four times the capacitance on ``scnode``, a resistive bypass with delayed dummies, and a long ``xfoff`` against leakage when hot.
+     - Bias decks at tt, ss and ff at both temperature ends (step under 0.1 %, at most 0.034 uA/us). ``loop`` at ss: vctrl slope 1.40 mV/us against 5.1 at the end of the settling run.
+   * - R38
+     - With the trim at a rail the corrector held ``ref_p`` still for 0.8 us at ss, -40 C, as after a long reference outage or from an operating point.
+     - missing reference edges after a restart
+     - A MOS ramp load without the MIM corner and 7.3 uA floor currents, so an edge passes at any trim voltage.
+     - ``benches/dcc_powerup.sp`` restarts the reference after the trim reached each rail (``restart_low_ok``, ``restart_high_ok``, 1 at tt, ss and ss, -40 C). ``model`` at ss, -40 C runs the settle deck to its end (corrector delay 3.74 ns).

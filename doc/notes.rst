@@ -112,7 +112,7 @@ Oscillator gain spread (open, second attempt)
 Oscillator gain spread (open, third attempt)
    On the corrected oscillator tables the lock points span Kvco/f of 0.185 to 0.221 /V at ss and 0.515 to 0.907 /V at ff, 4.9 times, against about 2.6 times that the bandwidth limits allow. Doubling the lvt inverters raised alpha at ss, 125 C from 0.44 to 0.55 to 0.66 to 0.82, but at ff, -40 C it rose to 1.2 to 1.4 and the ring slowed from 871 to 631 MHz in band 0, because with both rails starved a strong inverter has an input range in which both devices carry the starved current and the output stalls, and that range shrinks as the current rises. Standard-threshold inverters left the ring unstarved at ff (band 7 flat at 1.86 GHz, alpha 0.27), a MIM reservoir on each starver drain made it run from the reservoirs (alpha 0.06 to 0.26), and an lvt NMOS with a standard PMOS stopped the ring at ff, -40 C with ``o1`` at 0.77 V. The best variant (inverters doubled, two fixed MIM units instead of five, degeneration l = 29) gave 2.15 to 2.52 MHz at ss and 6.61 to 8.87 MHz with 42.1 deg at ff (3.9 times of Kvco/f), but its bands 6 and 7 overlapped only 3.5 % at ss, -40 C and its ``osc`` run at ff, -40 C stopped on a divider count, so it was not taken. This is the third recorded attempt at ``bandwidth_max`` and ``phase_margin``. One inverter size cannot sit at the same point of its stall range at ss and ff, so closing the rows needs a different oscillator structure or a loop gain that follows the band code.
 
-Search residual and temperature drift (open)
+Search residual and temperature drift
    A band that the search picks at vmid at one temperature end must still hold its target inside the judged window at the other end of the same corner. ``benches/drift.py`` (``make drift``) checks this on the six ``osc`` logs of a signoff run. For each target it takes every band that the search of ``bazlo_ctrl`` can end on when each window count may read either whole number next to its true value, and it finds the lock voltage on the band curves fitted as in the behavioural model. On the clean-clone CI run on revision adc0128 of the ``osc`` bench, tt keeps at least 60.4 mV to the window and ff 126.9 mV, but ss misses three cases.
 
    .. list-table::
@@ -152,6 +152,11 @@ Search residual and temperature drift (open)
    At ss a code drifts -1.1 % (band 0) to -6.9 % (band 7) from -40 to 125 C, and half a band's span at 125 C is 5.3 to 6.7 % of its vmid frequency, so bands 6 and 7 drift by more than half their span. Band 4 drifts by 3.7 %, but at 875 MHz the count at -40 C can pick it 3.6 % below the target at vmid, and together they need 1.192 V at 125 C against a window end of 1.096 V. Exact counts pick the same failing bands, so the ss misses do not come from the count resolution. The window monitor then trips and the search runs again, but the architecture's drift rule is not met. The quadratic fit departs from the measured steps by at most 0.51 % (ss, -40 C), which moves a margin by up to 12 mV inside the window and 19 mV outside it against straight lines between the steps.
 
    A second attempt gave the offset current a positive temperature coefficient. A 1:3 input pair in the reference amplifier leaves the switched node 52 to 106 mV above ``vlo`` at ss and 72 to 128 mV at ff over -40 to 125 C, and 37 units in place of 43 keep 126.6 uA at tt, 27 C, so the offset current rises about 10 % from -40 to 125 C. A 2:3 pair gave only 3.6 % at ss, and a 1:2 pair with 39 units closed every case with 15.1 mV to spare. With the 1:3 pair the drift check passed at every corner (least margins 112.2 mV at tt, 29.5 mV at ss and 72.5 mV at ff on single-bench ``osc`` runs at all six cases), with the bottom of ff, 125 C at 715 MHz and the least overlap at 22.9 %. It was not taken, because the ``loop`` bench at ss then failed: band 7 locked at 0.652 V, the offset current crept faster after ``settle`` fell (vctrl rising 6.3 mV/us at the end of the settling run against 5.1), the settling run ended with +64.2 and +64.8 ps, over the 50 ps of the lock criterion, and the logic never raised ``locked``. The temperature coefficient must wait until the offset current's slow drift after ``settle`` is understood (``bias_drift``).
+
+   The third attempt is the second one on the bias cell whose drift after ``settle`` was repaired (next entry). The 1:3 pair takes 36 units (18 in each branch), which give 126.2 uA at tt, 27 C, and the offset current rises 10 to 12 % from -40 to 125 C. On single-bench ``osc`` runs at all six cases the drift check passes at every corner, with least margins of +218.6 mV at tt, +41.7 mV at ss and +56.3 mV at ff. The ``osc`` rows hold (ss 565.5 to 1088.0 MHz with 21.5 % least overlap, ff 660.6 to 1530.1 MHz, the bottom of ff, 125 C at 723 MHz). The ``loop`` bench at ss locks in band 6 at 1.028 V, with the logic's own ``locked`` high, +0.8 and +1.3 ps at the end of the settling run, +4.1 and +4.5 ps static, 1.46 % model error and 3.55 mW. The repaired cell alone, with the old pair and 42 units, still missed at ss by up to 71.5 mV.
+
+Offset current drift after ``settle``
+   After ``settle`` fell the offset current stepped by -0.5 to -2.2 % and then drifted by about -0.4 uA/us for several microseconds, which vctrl followed at 3.6 to 5.1 mV/us at the end of the ``loop`` settling run. Neither first suspect was the main cause: across the fall ``scgate`` moved 40 uV and the switches left -0.26 mV on ``filtered`` at ss, -40 C, a tenth of the step. The switched-capacitor reference took its charge from ``scnode`` in one burst a cycle, so ``scdiode`` carried 25 to 34 mV of 62.5 MHz ripple with the bypass closed and 130 mV open. The bypass froze ``filtered`` at a sample of that ripple (2.96 mV above its mean at ss, -40 C), and with the bypass open the mean of ``scdiode`` sat 3 to 5 mV higher, towards which ``filtered`` relaxed with about 6.5 us. When hot, ``xfoff`` also leaked 1.3 nA (ss, 125 C) to 23 nA (ff, 125 C) into the filter, about 1 mV across its ladder. The units are now split into two branches charged on opposite phases, ``scnode`` has four times the capacitance, the bypass runs through a 2 kOhm resistor with half-size dummies switched on after both switches are off, and ``xfoff`` is 0.42/1. The step is now under 0.1 % and the slope from 0.5 us after the fall at most 0.034 uA/us at tt, at ss and ff at both temperature ends (bias decks, nominal), and the ``loop`` settling run at ss ends with vctrl moving 1.40 mV/us against 5.1. A 2 pF MIM on ``scdiode`` removed the drift but left the offset current 0.7 % short after the 64-cycle wait, a PMOS-only bypass lacked gate drive at ss, -40 C (``scdiode`` at 0.81 V), slow switch edges rectified the ripple for 1.5 us, dummies alone left the sampled ripple, and a 3 kOhm bypass left 0.30 % of movement over the last eight cycles at ss, 125 C. With the ripple gone the reference charged to ``vlo`` rather than a dipped ``scnode``, so 43 units gave 2 to 3 % more current and the band frequencies 1.7 % more, and the unit count was cut to keep the level.
 
 Divider count read 13 for 14
    The ``osc`` bench counted ``clk_p`` rises between ``fb_clk`` rises. Where the divider delay put an ``fb_clk`` edge on a ``clk_p`` edge, a few picoseconds of timing decided on which side that edge was counted, so a trial ring at ff, -40 C read 13 and 15 in turn where 14 were run. Each ``fb_clk`` period is now counted between its two edges moved to midway between clock edges, by the mean phase of the ``fb_clk`` edges around it, so both ends fall on the same side and a real miscount still shows.
@@ -286,7 +291,7 @@ Oscillator tables 4 % fast
    The stepped ``osc`` run raised the ring's enable at 1 ns. The offset mirror's drain then fell by about 1 V and pulled its filtered gate 10 mV down through its gate-drain capacitance, so the ring ran on about 7 % more offset current than the settled state and every band read about 4 % fast (1004 against 962 MHz for band 4 at 0.779 V at tt). The loop deck, with enable high from the start, ran 2 to 5 % slow of the preset at every corner, which made the start a frequency step rather than a phase step. The stepped run now keeps enable high from the start, holds the divider in reset for 1 ns and starts the ring with ``o1`` held low at the operating point, and both decks then give 962 MHz. The whole-loop run also trims its preset on its own start run until the ring starts within 0.3 % of N f_ref.
 
 Static phase error read on a moving control voltage
-   The settling run ended with +44.0 and +44.8 ps at ss, +22.1 and +19.1 ps at tt and +12.0 and +5.9 ps at ff, against under 15 ps for the same cells on the pump bench. At the end of the run the offset current was still creeping through the bias cell's slow gate filter, and vctrl followed it at 5.1 mV/us (ss), 3.8 mV/us (tt) and 3.6 mV/us (ff). Charging the 36 pF of the filter at that rate takes 0.18 uA at ss, which each cell must supply as 1.46 fC of net UP charge a cycle, and that reads as the fb lag that was seen: 45, 26 and 18 ps predicted against 42, 25 and 18 ps measured. The ``loop`` bench now continues the settling run for 64 cycles with the offset current that the ring sees held at its last value and reads the phase offsets there (``phase_offset_a_ps``, ``phase_offset_b_ps``), which gives -2.4 and -7.1 ps at tt, +1.2 and +2.8 ps at ss and -5.4 and -12.0 ps at ff. The settling run's own figures are printed as ``settling_offset_a_ps`` and ``settling_offset_b_ps`` with the slope of vctrl. The remaining offset is the pumps' charge at zero phase (about -6 to -10 ps with equal edges) and the corrector's skew of ``ref_n`` against ``ref_p``, which splits the two cells by up to 6.6 ps at ff because the loop balances their sum. Why the offset current still drifts about 3 us after reset, when ``settle`` has bypassed the gate filter for 64 cycles, is not resolved (``bias_drift`` in ``signoff/pending``). In the ss settling run it rises to 145.1 uA by the end of the bias wait, steps down 1.1 uA when ``settle`` falls and then drifts by -0.4 uA/us, so the bypass switches' charge and the gate filter's slow recovery are both suspects.
+   The settling run ended with +44.0 and +44.8 ps at ss, +22.1 and +19.1 ps at tt and +12.0 and +5.9 ps at ff, against under 15 ps for the same cells on the pump bench. At the end of the run the offset current was still creeping through the bias cell's slow gate filter, and vctrl followed it at 5.1 mV/us (ss), 3.8 mV/us (tt) and 3.6 mV/us (ff). Charging the 36 pF of the filter at that rate takes 0.18 uA at ss, which each cell must supply as 1.46 fC of net UP charge a cycle, and that reads as the fb lag that was seen: 45, 26 and 18 ps predicted against 42, 25 and 18 ps measured. The ``loop`` bench now continues the settling run for 64 cycles with the offset current that the ring sees held at its last value and reads the phase offsets there (``phase_offset_a_ps``, ``phase_offset_b_ps``), which gives -2.4 and -7.1 ps at tt, +1.2 and +2.8 ps at ss and -5.4 and -12.0 ps at ff. The settling run's own figures are printed as ``settling_offset_a_ps`` and ``settling_offset_b_ps`` with the slope of vctrl. The remaining offset is the pumps' charge at zero phase (about -6 to -10 ps with equal edges) and the corrector's skew of ``ref_n`` against ``ref_p``, which splits the two cells by up to 6.6 ps at ff because the loop balances their sum. In the ss settling run the offset current rose to 145.1 uA by the end of the bias wait, stepped down 1.1 uA when ``settle`` fell and then drifted by -0.4 uA/us. The cause and its repair are in the entry on the offset current drift after ``settle``.
 
 Two-run loop bench over its CPU budget
    The two-run ``loop`` bench took 1329 to 1732 s of one core a corner, against 25 minutes. The transistor check ran ten cycles twice, once with the feedback late and once early. It is now one ten-cycle run whose reference source moves 60 ps later after the fifth cycle, which halves it (142 to 170 s against 250 to 423 s) and still shows both signs. The control logic's ``d_cosim`` bridges are XSPICE devices, and with any such device in a circuit ngspice lowers the truncation-error tolerance ``trtol`` from 7 to 1 for the whole circuit, so the settling run took 70500 time points. Keeping ``trtol`` at 7 (``set xtrtol``) cut it by 27 % and changed the ff result by 0.1 ps, but at ss the loop then settled in 1.66 us against 1.09 us and missed the lock criterion within the run, so the settling run keeps the tighter tolerance under which the model was compared. A larger maximum step did not help, because the edges set the step: the transistor check with 50 ps took 255 s against 226 s with 20 ps, run side by side, and a settling run with 250 ps had used more time than the whole 100 ps run when it was stopped. With the check halved and the static run added, the bench took 1388 (tt), 1299 (ss) and 1490 s (ff) in a clean-clone CI run, within its budget but with only 10 s to spare at ff, and 1986 to 2388 s on a machine loaded by another CI run. CI as a whole still takes about an hour (``ci_time`` in ``signoff/pending``).
