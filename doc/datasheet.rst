@@ -54,7 +54,7 @@ Ports
 Results
 -------
 
-Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from single-bench ``signoff sim`` runs, one run a corner or case: the ``loop`` figures on this revision, and the ``osc``, ``model``, ``dcc`` and ``logic`` figures on revision 41bfe09, whose circuits and logic are those of this revision, unless a line says otherwise.
+Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from the clean-clone CI run of revision 2a9a2f8 (``signoff run signoff/bazlo.toml``, one run a corner or case), unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -67,37 +67,37 @@ Every figure below names its bench and corner and whether it comes from the sche
      - Source
    * - Lowest frequency of band 0 in the judged window
      - at most 750 MHz
-     - 669 and 661 MHz (tt, -40 and 125 C), 583 and 590 MHz (ss), 670 and 676 MHz (ff)
+     - 653 and 691 MHz (tt, -40 and 125 C), 565 and 609 MHz (ss), 660 and 723 MHz (ff)
      - ``osc``
      - schematic
    * - Highest frequency of band 7 in the judged window
      - at least 1000 MHz
-     - 1461 and 1280 MHz (tt), 1178 and 1071 MHz (ss), 1698 and 1478 MHz (ff)
+     - 1445 and 1310 MHz (tt), 1158 and 1088 MHz (ss), 1687 and 1530 MHz (ff)
      - ``osc``
      - schematic
    * - Least overlap of adjacent bands
      - at least 15 %
-     - 54.8 and 54.3 % (tt), 40.0 and 27.0 % (ss), 69.8 and 70.4 % (ff)
+     - 55.5 and 51.5 % (tt), 41.9 and 21.5 % (ss), 69.8 and 68.7 % (ff)
      - ``osc``
      - schematic
    * - Closed-loop bandwidth over every band and ratio that holds 750, 875 and 1000 MHz
      - 1.5 to 4.5 MHz
-     - 3.56 to 5.11 MHz (tt), 1.95 to 2.25 MHz (ss), 5.49 to 9.95 MHz (ff), missed at tt and ff
+     - 3.54 to 4.79 MHz (tt), 1.59 to 2.18 MHz (ss), 5.39 to 9.94 MHz (ff), missed at tt and ff
      - ``model``
      - model
    * - Least phase margin over the same bands and ratios
      - at least 45 deg
-     - 49.2 deg (tt), 54.6 deg (ss), 38.5 deg (ff), missed at ff
+     - 50.2 deg (tt), 54.0 deg (ss), 38.5 deg (ff), missed at ff
      - ``model``
      - model
    * - Cold start to lock, bias settling and band search included, worst ratio
      - at most 10 us
-     - 6.26 us (tt), 6.29 us (ss), 6.61 us (ff)
+     - 6.27 us (tt), 6.99 us (ss), 6.59 us (ff)
      - ``model``
      - model
    * - Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples
      - 50 +- 1 %
-     - worst 0.53 % off (ss, 60 % in)
+     - worst 0.28 % off (ss, 60 % in)
      - ``dcc``
      - schematic
    * - Closed loop reaches and holds lock under the logic, ratio 16 (settling run, then ten transistor cycles with the right count and sign)
@@ -107,22 +107,22 @@ Every figure below names its bench and corner and whether it comes from the sche
      - schematic and model
    * - Model against the settling run on the phase step, worse cell
      - at most 20 %
-     - 8.0 % (tt), 6.9 % (ss), 8.2 % (ff)
+     - 1.6 % (tt), 1.5 % (ss), 3.0 % (ff)
      - ``loop``
      - model and schematic
    * - Power in lock at 1 GHz over the ten transistor cycles, output buffer and corrector included
      - at most 18 mW
-     - 3.86 mW
+     - 3.85 mW
      - ``loop``
      - schematic
    * - Static phase error in lock, cell A and cell B, at the detector's input threshold, offset current held
      -
-     - -2.4 and -7.1 ps (tt), +1.2 and +2.8 ps (ss), -5.4 and -12.0 ps (ff)
+     - -2.3 and -4.0 ps (tt), +1.7 and +4.8 ps (ss), +0.0 and -4.1 ps (ff)
      - ``loop``
      - schematic and model
    * - Phase error at the end of the settling run, 3.2 us after reset, cell A and cell B
      -
-     - +22.1 and +19.1 ps (tt), +44.0 and +44.8 ps (ss), +12.0 and +5.9 ps (ff)
+     - +1.5 and -0.1 ps (tt), +1.5 and +4.0 ps (ss), +1.0 and -3.0 ps (ff)
      - ``loop``
      - schematic and model
    * - Control logic bench failures and unknown outputs after reset
@@ -152,32 +152,32 @@ The ``osc`` bench first measures the vctrl levels at which the window monitor, f
      - Kvco, band 0 to band 7 (MHz/V)
    * - tt, -40 C
      - 0.561 to 1.146
-     - 775 to 1329
-     - 364 to 478
+     - 760 to 1312
+     - 367 to 486
    * - tt, 125 C
      - 0.559 to 1.155
-     - 744 to 1186
-     - 272 to 342
+     - 771 to 1220
+     - 261 to 325
    * - ss, -40 C
      - 0.533 to 1.088
-     - 641 to 1094
-     - 227 to 324
+     - 624 to 1071
+     - 232 to 336
    * - ss, 125 C
      - 0.532 to 1.096
-     - 634 to 1019
-     - 153 to 198
+     - 650 to 1040
+     - 144 to 186
    * - ff, -40 C
      - 0.590 to 1.205
-     - 858 to 1486
-     - 593 to 801
+     - 849 to 1476
+     - 594 to 807
    * - ff, 125 C
      - 0.587 to 1.215
-     - 825 to 1318
-     - 453 to 581
+     - 867 to 1376
+     - 441 to 554
 
-The offset current comes from a switched-capacitor reference of 43 MIM units of the ring's own size, charged to ``vlo`` at 62.5 MHz by ``ref_clk``, so the band frequencies follow the bank's capacitance and not the resistor corner. One band code at vmid spreads 1.35 (band 0) to 1.46 times (band 7) over the six cases. The oscillator gain does not track as well: Kvco/f is about 0.2 /V at ss, 125 C and 0.65 /V at ff, -40 C, which moves the loop bandwidth out of its limits at tt and ff (see the design notes, oscillator gain spread). The fastest band reaches 1.70 GHz at the top of the judged window at ff, -40 C, where the V-to-I's current limit flattens it, below the divider's 2.2 GHz at ss, -40 C. The bias draws no offset current without ``ref_clk``, and it needs about 0.8 us with ``settle`` high to reach 99 % after ``enable`` rises, which the start-up sequence's 64-cycle wait covers.
+The offset current comes from a switched-capacitor reference of 36 MIM units of the ring's own size, in two branches charged on opposite phases of ``ref_clk`` at 62.5 MHz, so the band frequencies follow the bank's capacitance and not the resistor corner. The reference amplifier's 1:3 input pair holds the switched node 50 to 130 mV above ``vlo``, rising with temperature, so the offset current rises 10 to 12 % from -40 to 125 C and makes up for most of the ring's slowing when hot. One band code at vmid spreads 1.39 (band 0) to 1.42 times (band 7) over the six cases. The oscillator gain does not track as well: Kvco/f is about 0.2 /V at ss, 125 C and 0.6 /V at ff, -40 C, which moves the loop bandwidth out of its limits at tt and ff (see the design notes, oscillator gain spread). The fastest band reaches 1.69 GHz at the top of the judged window at ff, -40 C, where the V-to-I's current limit flattens it, below the divider's 2.2 GHz at ss, -40 C. The bias draws no offset current without ``ref_clk``, and it needs about 0.8 us with ``settle`` high to reach 99 % after ``enable`` rises, which the start-up sequence's 64-cycle wait covers. When ``settle`` falls the offset current steps by under 0.1 % and then moves by at most 0.034 uA/us (bias decks at tt and at ss and ff at both temperature ends), because the gate filter is bypassed through a resistor with delayed dummy switches and the reference carries little ripple.
 
-A band found by the search at one temperature end must still reach its target inside the judged window at the other. ``benches/drift.py`` (``make drift``, run by ``make test`` after ``signoff run``) takes from the ``osc`` runs at both ends every band that the search's counts can pick for 750, 875 and 1000 MHz and finds where each reaches its target. On the clean-clone CI run of adc0128 the least margin to the window was +60.4 mV at tt and +126.9 mV at ff. At ss a code drifts -1.1 % (band 0) to -6.9 % (band 7) from -40 to 125 C, more than half a band's span at the upper bands, and three cases leave the window by up to 96.2 mV. There the window monitor trips and the search runs again, as it does for any drift that leaves the window.
+A band found by the search at one temperature end must still reach its target inside the judged window at the other. ``benches/drift.py`` (``make drift``, run by ``make test`` after ``signoff run``) takes from the ``osc`` runs at both ends every band that the search's counts can pick for 750, 875 and 1000 MHz and finds where each reaches its target. The offset current's rise with temperature keeps every such band inside the window at the other end: the least margin was +218.6 mV at tt, +44.1 mV at ss and +56.8 mV at ff. Without it a code drifted -1.1 % (band 0) to -6.9 % (band 7) from -40 to 125 C at ss, more than half a band's span at the upper bands, and three cases left the window by up to 96.2 mV (design notes, search residual and temperature drift). Should a drift still leave the window, the window monitor trips and the search runs again.
 
 Detectors and pumps
 -------------------
@@ -219,7 +219,7 @@ Control logic
 
 ``bazlo_ctrl`` (``rtl/bazlo_ctrl.sv``) is clocked by ``ref_clk`` and counts ``fb_clk``. Its reset ``rst_n`` asserts asynchronously and is released synchronously. After reset it raises ``enable`` and ``settle`` with ``hold`` asserted, waits 64 reference cycles for the bias, and searches the band with the divider running and vctrl held at vmid. Each window counts ``fb_clk`` rising edges over 32 reference cycles, opened on a falling ``ref_clk`` edge and opened and closed through the same synchroniser, and the last two windows are doubled. The band whose count is nearest the window length is kept. ``div_rst`` is then asserted for two reference cycles, and ``hold`` and ``div_rst`` fall together on a rising ``ref_clk`` edge so that both detector cells start on a reference edge. Lock is declared after four consecutive 16-cycle windows with an exact count, vctrl inside the monitor window and ``fb_clk`` low at every rising ``ref_clk`` edge.
 
-Lock is lost when two consecutive windows miscount or when ``vctrl_low`` or ``vctrl_high`` is asserted, and with relock set a new search starts. A write that changes the ratio restarts the search. A watchdog in the ``fb_clk`` domain clears ``locked`` and asserts ``hold`` after four ``fb_clk`` cycles without a ``ref_clk`` edge, and the loop reacquires without a new search when the reference returns. ``cal_fail`` is raised when a search window does not close within twice its length. When the search ends on band 0 with a count above the window length, or on band 7 with a count below it, the band is kept and acquired as usual, because only the loop can show whether the band reaches the target inside the monitor window. ``cal_fail`` is then raised, with the band kept and ``hold`` asserted, if the monitor reports ``vctrl_low`` (band 0) or ``vctrl_high`` (band 7) for 64 consecutive reference cycles of that acquisition, or if lock is not reached within 64 acquisition windows.
+Lock is lost when two consecutive windows miscount or when ``vctrl_low`` or ``vctrl_high`` is asserted, and with relock set a new search starts. A write that changes the ratio restarts the search. A watchdog in the ``fb_clk`` domain clears ``locked`` and asserts ``hold`` after four ``fb_clk`` cycles without a ``ref_clk`` edge, and the loop reacquires without a new search when the reference returns. While the reference is away the corrector's integrator runs to a rail, but the corrector still passes an edge of ``ref_p`` and ``ref_n`` in every cycle from the first one after the reference returns, and its duty error is back under 1 % within 80 cycles (ss, -40 C, nominal). ``cal_fail`` is raised when a search window does not close within twice its length. When the search ends on band 0 with a count above the window length, or on band 7 with a count below it, the band is kept and acquired as usual, because only the loop can show whether the band reaches the target inside the monitor window. ``cal_fail`` is then raised, with the band kept and ``hold`` asserted, if the monitor reports ``vctrl_low`` (band 0) or ``vctrl_high`` (band 7) for 64 consecutive reference cycles of that acquisition, or if lock is not reached within 64 acquisition windows.
 
 The register port (``reg_addr[2:0]``, ``reg_wdata[7:0]``, ``reg_write``, ``reg_rdata[7:0]``) is synchronous to ``ref_clk`` and is live from the third rising ``ref_clk`` edge after ``rst_n`` rises. ``reg_rdata`` is registered and shows the register addressed at the previous rising edge.
 
@@ -336,7 +336,7 @@ The whole loop on transistors takes over 30 minutes of one core a corner, so the
 
 .. image:: plots/lock_transient.png
 
-.. list-table:: Single-bench ``loop`` runs of this revision at each corner
+.. list-table:: ``loop`` runs of the clean-clone CI run of 2a9a2f8 at each corner
    :header-rows: 1
 
    * - Corner
@@ -347,45 +347,45 @@ The whole loop on transistors takes over 30 minutes of one core a corner, so the
      - Model error (%)
      - Ring off the settled point, trim (mV)
      - Power (mW)
-     - CPU on a loaded machine (s)
+     - CPU (s)
    * - tt
      - 1, 1
-     - -2.4 and -7.1
-     - +22.1 and +19.1, 3.8
-     - 0.57
-     - 8.0
-     - +0.89 %, -23.0
-     - 3.86
-     - 2174
+     - -2.3 and -4.0
+     - +1.5 and -0.1, 0.71
+     - 0.85
+     - 1.6
+     - +0.12 %, -3.2
+     - 3.85
+     - 1962
    * - ss
      - 1, 1
-     - +1.2 and +2.8
-     - +44.0 and +44.8, 5.1
-     - 1.09
-     - 6.9
-     - +0.54 %, -27.2
-     - 3.30
-     - 1986
+     - +1.7 and +4.8
+     - +1.5 and +4.0, 2.64
+     - 1.40
+     - 1.5
+     - +0.13 %, -7.9
+     - 3.55
+     - 1849
    * - ff
      - 1, 1
-     - -5.4 and -12.0
-     - +12.0 and +5.9, 3.6
-     - 0.30
-     - 8.2
-     - +1.63 %, -25.5
-     - 4.46
-     - 2388
+     - +0.0 and -4.1
+     - +1.0 and -3.0, 0.26
+     - 0.75
+     - 3.0
+     - +0.24 %, -3.4
+     - 4.32
+     - 2130
 
-The transistor run counted exactly 16 in every period at every corner. Its lagging half gained 13.4 fC of net charge at tt (from +53.0 ps), 21.0 fC at ss (+60.3 ps) and 4.0 fC at ff (+38.9 ps), and its leading half lost 15.5 fC at tt (from -57.3 ps), 5.8 fC at ss (-16.2 ps) and 17.1 fC at ff (-88.3 ps). The check asks that the later feedback gain at least a tenth of both pumps' full charge over five cycles for each second of error more, which the corners meet by 8.2 (tt), 13.6 (ss) and 4.2 times (ff). At the end of the settling run the offset current is still creeping through the bias cell's gate filter, and vctrl follows it, so the filter takes a steady charge that reads as 12 to 45 ps of lag. The static phase error is therefore read in 64 further cycles from the settled state with the offset current that the behavioural ring sees held at its last value, where vctrl stays within 0.17 mV/us. The remaining offset is the pumps' charge at zero phase, and the corrector's skew of ``ref_n`` against ``ref_p`` splits the two cells by up to 6.6 ps.
+The transistor run counted exactly 16 in every period at every corner. Its lagging half gained 8.6 fC of net charge at tt (from +24.8 ps), 7.5 fC at ss (+24.9 ps) and 3.7 fC at ff (+31.1 ps), and its leading half lost 16.7 fC at tt (from -50.2 ps), 20.8 fC at ss (-56.7 ps) and 15.7 fC at ff (-77.2 ps). The check asks that the later feedback gain at least a tenth of both pumps' full charge over five cycles for each second of error more, which the corners meet by 10.5 (tt), 13.4 (ss) and 4.5 times (ff). With the offset current steady after ``settle`` falls, the settling run ends within 4 ps of the static run at every corner, and vctrl moves by at most 2.6 mV/us there (ss). The static phase error is read in 64 further cycles from the settled state with the offset current that the behavioural ring sees held at its last value. The remaining offset is the pumps' charge at zero phase and the corrector's skew of ``ref_n`` against ``ref_p``, which splits the two cells by up to 4.1 ps.
 
-The whole transistor loop (``loop --full``, 2.5 us from a 1 ns phase error, trap with a 20 ps maximum step, sources in place of the logic) was also run at tt and ss on revision 41bfe09, whose circuits are those of this revision. It locked at both, with +16.7 and +11.5 ps at tt and +27.7 and +24.7 ps at ss, settling in 0.36 and 0.31 us, and its model error was 8.3 % and 17.3 %. It took 2290 and 2090 s of one core for the transistor run alone. At ff it did not finish within the bench's 60 minutes on a loaded machine.
+The whole transistor loop (``loop --full``, 2.5 us from a 1 ns phase error, trap with a 20 ps maximum step, sources in place of the logic) was also run at tt and ss on revision 41bfe09, before the bias and corrector changes of revisions 24ce234 and 2a9a2f8, and has not been run since. It locked at both, with +16.7 and +11.5 ps at tt and +27.7 and +24.7 ps at ss, settling in 0.36 and 0.31 us, and its model error was 8.3 % and 17.3 %. It took 2290 and 2090 s of one core for the transistor run alone. At ff it did not finish within the bench's 60 minutes on a loaded machine.
 
 Behavioural model
 -----------------
 
 The ``model`` bench measures, at its corner, the band table over the judged window, the pump currents, the detector's reset pulse, the divider's and corrector's delays, the filter (fitted to its AC impedance with the V-to-I and monitor gates on vctrl) and the offset current's settling with ``settle`` high and low. These set a behavioural loop in ngspice: the oscillator and divider in Verilog-A, compiled by OpenVAF, behavioural detectors and pumps with the measured delays, the filter, and ``bazlo_ctrl`` through ``d_cosim`` in Icarus. Its cold start at ratios 12, 14 and 16 gives the lock time. The bandwidth and phase margin come from the loop's transfer function with C2, the third pole and the update delay, for every band that can hold 750, 875 and 1000 MHz at each ratio, at the vctrl where it would lock.
 
-.. list-table:: Single-bench ``model`` runs on revision 41bfe09 at each corner
+.. list-table:: ``model`` runs of the clean-clone CI run of 2a9a2f8 at each corner
    :header-rows: 1
 
    * - Corner
@@ -396,28 +396,28 @@ The ``model`` bench measures, at its corner, the band table over the judged wind
      - Least margin (deg)
      - Lock (us)
    * - tt
-     - 376 (band 4)
+     - 377 (band 4)
      - 31.7 and 32.3
      - 10.0 kOhm, 29.9 pF, 1.97 pF
-     - 3.56 to 5.11
-     - 49.2
-     - 6.26
+     - 3.54 to 4.79
+     - 50.2
+     - 6.27
    * - ss
-     - 200 (band 7)
-     - 25.6 and 25.8
+     - 162 (band 6)
+     - 25.6 and 25.9
      - 12.0 kOhm, 33.5 pF, 2.21 pF
-     - 1.95 to 2.25
-     - 54.6
-     - 6.29
+     - 1.59 to 2.18
+     - 54.0
+     - 6.99
    * - ff
-     - 623 (band 2)
-     - 39.4 and 40.3
+     - 699 (band 3)
+     - 39.4 and 40.2
      - 8.36 kOhm, 26.5 pF, 1.74 pF
-     - 5.49 to 9.95
+     - 5.39 to 9.94
      - 38.5
-     - 6.61
+     - 6.59
 
 Not yet built or not met
 ------------------------
 
-The bandwidth exceeds 4.5 MHz at tt and ff and the margin falls to 38.5 deg at ff, because the oscillator gain spreads about three times more than the resistor and capacitor corners between ss and ff (three recorded attempts in the design notes). The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The ``loop`` bench took 1299 to 1490 s of one core a corner in a clean-clone CI run, within its 25 minutes, but CI as a whole took about 62 minutes on 8 cores. The offset current still drifts about 3 us after reset, and the search's temperature drift leaves the window at ss (three cases, up to 96.2 mV). Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The bandwidth exceeds 4.5 MHz at tt and ff and the margin falls to 38.5 deg at ff, because the oscillator gain spreads about three times more than the resistor and capacitor corners between ss and ff (three recorded attempts in the design notes). The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The planted fault that makes the pump reference five times too strong cannot be told apart while ``bandwidth_max`` fails without it, and the one that doubles the bias reference resistor is caught by ``bandwidth_min``. The ``loop`` bench took 1849 to 2130 s of one core a corner in the clean-clone CI run, over its 25 minutes, and CI as a whole took 64 minutes on 8 cores. With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.

@@ -15,23 +15,23 @@ ref_in --->| dcc |------->| pfd A |------------->| pump A |--+
 
 ## Results
 
-Figures from single-bench `signoff sim` runs, one run a corner (the oscillator rows at each corner's two temperature ends): the `loop` figures on this revision, the `osc`, `model`, `dcc` and `logic` figures on revision 41bfe09, whose circuits and logic are those of this revision, and the drift margins on the `osc` runs of the clean-clone CI run of adc0128. Schematic means the transistor netlists with junction areas and estimated wire loads; model means the behavioural ngspice loop fitted to block runs at the same corner. The `loop` bench uses the specification's two runs, because the whole transistor loop takes over 30 minutes a corner: a settling run under `bazlo_ctrl` with every block on transistors but the oscillator and divider, which are behavioural and fitted at the corner, then ten reference cycles of the whole loop on transistors from the settled state. The static phase error is read in a further 64 cycles after the settling run with the offset current that the behavioural ring sees held, because the transistor bias's offset current still drifts at the end of the settling run. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). `signoff/pending` lists every row that is not met and every part of the specification that is not built.
+Figures from the clean-clone CI run of revision 2a9a2f8 (`signoff run signoff/bazlo.toml`, every bench at every corner, the oscillator rows at each corner's two temperature ends), with the drift margins from `benches/drift.py` on that run's `osc` logs. Schematic means the transistor netlists with junction areas and estimated wire loads; model means the behavioural ngspice loop fitted to block runs at the same corner. The `loop` bench uses the specification's two runs, because the whole transistor loop takes over 30 minutes a corner: a settling run under `bazlo_ctrl` with every block on transistors but the oscillator and divider, which are behavioural and fitted at the corner, then ten reference cycles of the whole loop on transistors from the settled state. The static phase error is read in a further 64 cycles after the settling run with the offset current that the behavioural ring sees held. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). `signoff/pending` lists every row that is not met and every part of the specification that is not built.
 
 | Figure | Limit | Result | Bench, corners | Source |
 |---|---|---|---|---|
-| Lowest frequency in the judged window | at most 750 MHz | 583 to 676 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
-| Highest frequency in the judged window | at least 1000 MHz | 1071 to 1698 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
-| Least band overlap | at least 15 % | 27.0 % (ss, 125 C) | `osc`, tt, ss, ff at -40 and 125 C | schematic |
-| Closed-loop bandwidth, every band and ratio | 1.5 to 4.5 MHz | 3.56 to 5.11 (tt), 1.95 to 2.25 (ss), 5.49 to 9.95 MHz (ff); missed at tt and ff | `model`, tt, ss, ff | model |
-| Least phase margin | at least 45 deg | 49.2 (tt), 54.6 (ss), 38.5 deg (ff); missed at ff | `model`, tt, ss, ff | model |
-| Cold start to lock, worst ratio | at most 10 us | 6.26 (tt), 6.29 (ss), 6.61 us (ff) | `model`, tt, ss, ff | model |
-| Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples | 50 +- 1 % | worst 0.53 % off (ss, 60 % in) | `dcc`, tt, ss, ff | schematic |
+| Lowest frequency in the judged window | at most 750 MHz | 565 to 723 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
+| Highest frequency in the judged window | at least 1000 MHz | 1088 to 1687 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
+| Least band overlap | at least 15 % | 21.5 % (ss, 125 C) | `osc`, tt, ss, ff at -40 and 125 C | schematic |
+| Closed-loop bandwidth, every band and ratio | 1.5 to 4.5 MHz | 3.54 to 4.79 (tt), 1.59 to 2.18 (ss), 5.39 to 9.94 MHz (ff); missed at tt and ff | `model`, tt, ss, ff | model |
+| Least phase margin | at least 45 deg | 50.2 (tt), 54.0 (ss), 38.5 deg (ff); missed at ff | `model`, tt, ss, ff | model |
+| Cold start to lock, worst ratio | at most 10 us | 6.27 (tt), 6.99 (ss), 6.59 us (ff) | `model`, tt, ss, ff | model |
+| Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples | 50 +- 1 % | worst 0.28 % off (ss, 60 % in) | `dcc`, tt, ss, ff | schematic |
 | Closed loop reaches and holds lock under the logic, ratio 16 | locked | locked at tt, ss and ff; the logic's own `locked` output high at each | `loop`, tt, ss, ff | schematic and model |
-| Model against the settling run on the phase step | at most 20 % | 8.0 % (tt), 6.9 % (ss), 8.2 % (ff) | `loop`, tt, ss, ff | model and schematic |
-| Power in lock at 1 GHz | at most 18 mW | 3.86 mW | `loop`, tt | schematic |
-| Margin of a searched band to the window after the drift from -40 to 125 C | inside the window | +60.4 mV (tt), -96.2 mV (ss), +126.9 mV (ff); missed at ss | `drift` on the `osc` runs of the clean-clone CI run of adc0128 | schematic |
-| Static phase error, cell A and cell B, offset current held | | -2.4 and -7.1 ps (tt), +1.2 and +2.8 ps (ss), -5.4 and -12.0 ps (ff) | `loop`, tt, ss, ff | schematic and model |
-| Phase error at the end of the settling run, 3.2 us after reset | | +22.1 and +19.1 ps (tt), +44.0 and +44.8 ps (ss), +12.0 and +5.9 ps (ff), with vctrl still rising 3.8, 5.1 and 3.6 mV/us | `loop`, tt, ss, ff | schematic and model |
+| Model against the settling run on the phase step | at most 20 % | 1.6 % (tt), 1.5 % (ss), 3.0 % (ff) | `loop`, tt, ss, ff | model and schematic |
+| Power in lock at 1 GHz | at most 18 mW | 3.85 mW | `loop`, tt | schematic |
+| Margin of a searched band to the window after the drift from -40 to 125 C | inside the window | +218.6 mV (tt), +44.1 mV (ss), +56.8 mV (ff) | `drift` on the `osc` runs | schematic |
+| Static phase error, cell A and cell B, offset current held | | -2.3 and -4.0 ps (tt), +1.7 and +4.8 ps (ss), +0.0 and -4.1 ps (ff) | `loop`, tt, ss, ff | schematic and model |
+| Phase error at the end of the settling run, 3.2 us after reset | | +1.5 and -0.1 ps (tt), +1.5 and +4.0 ps (ss), +1.0 and -3.0 ps (ff), with vctrl moving 0.7, 2.6 and 0.3 mV/us | `loop`, tt, ss, ff | schematic and model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 278 checks, 0 | `logic` | RTL |
 | Jitter, reference spur, logic flow | | not built | | |
 
