@@ -297,7 +297,7 @@ Two-run loop bench over its CPU budget
    The two-run ``loop`` bench took 1329 to 1732 s of one core a corner, against 25 minutes. The transistor check ran ten cycles twice, once with the feedback late and once early. It is now one ten-cycle run whose reference source moves 60 ps later after the fifth cycle, which halves it (142 to 170 s against 250 to 423 s) and still shows both signs. The control logic's ``d_cosim`` bridges are XSPICE devices, and with any such device in a circuit ngspice lowers the truncation-error tolerance ``trtol`` from 7 to 1 for the whole circuit, so the settling run took 70500 time points. Keeping ``trtol`` at 7 (``set xtrtol``) cut it by 27 % and changed the ff result by 0.1 ps, but at ss the loop then settled in 1.66 us against 1.09 us and missed the lock criterion within the run, so the settling run keeps the tighter tolerance under which the model was compared. A larger maximum step did not help, because the edges set the step: the transistor check with 50 ps took 255 s against 226 s with 20 ps, run side by side, and a settling run with 250 ps had used more time than the whole 100 ps run when it was stopped. With the check halved and the static run added, the bench took 1388 (tt), 1299 (ss) and 1490 s (ff) in a clean-clone CI run, within its budget but with only 10 s to spare at ff, and 1986 to 2388 s on a machine loaded by another CI run. CI as a whole still takes about an hour (``ci_time`` in ``signoff/pending``).
 
 CI time
-   signoff dispatches its runs in the order of the specification's rows, so the three ``loop`` runs, the longest, start only after every ``osc``, ``model`` and ``dcc`` run has been handed out, and then run nearly alone. The ``loop`` and ``model`` benches now run their independent decks side by side: the trip run beside the settle run, the stepped oscillator run as two runs of four bands each with the bias run beside them, the pump, V-to-I, filter and both detector runs together, and after the settling run the model comparison, the static run and the transistor check. Each ngspice process is timed by its own accounting (``wait4``), so runs side by side are counted once, and ``tests/test_spice.py`` checks that with a stand-in simulator. The split oscillator run costs its lead-in and tail twice, and each half starts from the settled bias, which moved the band frequencies at tt by up to 0.35 % (single-bench ``model`` run, band 7) and left the model figures within 0.1 %. It did not shorten CI. The clean-clone CI run of 2a9a2f8 took 64 minutes (unit tests 74 s, spec 2748 s, faults 752 s) against 59 to 62 before. The ``loop`` runs started 22 minutes in and took 25 minutes, and the bench took 1849 to 2130 s of one core, over its 25 minutes, against 1299 to 1490 s on 3b36b16. Most of that is the settling run, 820 s at tt against 470 s. Run from the CI run's own tt deck on an otherwise idle machine (the first two side by side, the third alone), the settling run took 688 s with this revision's cells, 664 s with the bias cell before its repair and 687 s with both the bias and corrector cells of revision 90f7fbc, so neither cell change accounts for the longer run. Why 3b36b16's CI run gave 470 s was not found.
+   signoff dispatches its runs in the order of the specification's rows, so the three ``loop`` runs, the longest, start only after every ``osc``, ``model`` and ``dcc`` run has been handed out, and then run nearly alone. The ``loop`` and ``model`` benches now run their independent decks side by side: the trip run beside the settle run, the stepped oscillator run as two runs of four bands each with the bias run beside them, the pump, V-to-I, filter and both detector runs together, and after the settling run the model comparison, the static run and the transistor check. Each ngspice process is timed by its own accounting (``wait4``), so runs side by side are counted once, and ``tests/test_spice.py`` checks that with a stand-in simulator. The split oscillator run costs its lead-in and tail twice, and each half starts from the settled bias, which moved the band frequencies at tt by up to 0.35 % (single-bench ``model`` run, band 7) and left the model figures within 0.1 %. It did not shorten CI. The clean-clone CI run of 2a9a2f8 took 64 minutes (unit tests 74 s, spec 2748 s, faults 752 s) against 59 to 62 before. The ``loop`` runs started 22 minutes in and took 25 minutes, and the bench took 1849 to 2130 s of one core, over its 25 minutes, against 1299 to 1490 s on 3b36b16. Most of that is the settling run, 820 s at tt against 470 s. Run from the CI run's own tt deck on an otherwise idle machine (the first two side by side, the third alone), the settling run took 688 s with this revision's cells, 664 s with the bias cell before its repair and 687 s with both the bias and corrector cells of revision 90f7fbc, so neither cell change accounts for the longer run. Single-bench ``loop`` runs at tt of 3b36b16 and of this revision, side by side on one machine, gave 622 and 604 s for the settling run, 128 and 164 s for the settle run and 191 s for the single stepped run against 116 and 123 s for its two halves, so the settling run costs what it did and the 470 s of 3b36b16's CI run was not reproduced. The split stepped run costs about a quarter more CPU than the single one.
 
 Two-run loop bench
    The whole transistor loop takes 38 to 40 minutes of one core a corner, so the ``loop`` bench uses the specification's two runs. These failures were met while building them. The logic's ``fb_clk`` was first taken from ``fb_n``, which made its phase check see ``fb_clk`` high at every ``ref_clk`` edge, so ``logic_locked`` stayed 0; it is the inverse of ``fb_n``, in phase with ``fb_p``. With the behavioural oscillator's frequency proportional to the offset current, the offset current's slow drift after the bias wait (-0.6 % over 1.6 us) was weighed twice and the loop tracked it 57 ps off. A change in offset current is now turned into the control shift that moves the starving gate equally (11.2 mV/uA at tt, from a DC run of the V-to-I), which left +28 ps. Holding the reference low while the ring started the transistor run moved the corrector and shifted ``ref_n`` 260 ps against ``ref_p``, so the settling run ends 1 ns before a source edge and the transistor run continues the same source. The receiver's delay in the loop differs from the block run's (4.27 against 3.74 ns at ss), which placed ``fb`` 450 ps early, so it is measured in the settling run itself. The mean of vctrl over the ten cycles is dominated by the R1 term and can take the wrong sign once the error overshoots, so the correction is judged by the net charge on C1, C2 and C3 read while no pump is active. Counting clock edges between reference edges gave 16 or 17 while the phase was still moving, so each count window is one reference period long and starts midway between clock edges. After the logic's divider restart the feedback lags by 4.5 ns, so the model comparison starts before whichever of the first two edges comes first.
