@@ -84,48 +84,37 @@ if vtrim_low_v < -1 or vtrim_high_v < -1
   quit 1
 end
 
+* after the low stop ref_p follows the first source edge, after the high stop ref_n does
+compose restarts values 120 229.5
 let restart_low_ok = 1
-let t0 = 120*period
-let shifts = vector(2)*0.5
-let k = 0
-foreach sig ref_p ref_n
-  let start = t0 + (shifts[k] - 0.25)*period
-  let from = start
-  let i = 0
-  while i < 10
-    let te = -1
-    meas tran te when v($sig)=$&half rise=1 td=$&from
-    if te < start + i*period or te >= start + (i + 1)*period
-      let restart_low_ok = 0
-    end
-    if te > 0
-      let from = te + 1e-9
-    end
-    let i = i + 1
-  end
-  let k = k + 1
-end
-
 let restart_high_ok = 1
-let t0 = high_to
-let shifts = 0.5 - vector(2)*0.5
-let k = 0
-foreach sig ref_p ref_n
-  let start = t0 + (shifts[k] - 0.25)*period
-  let from = start
-  let i = 0
-  while i < 10
-    let te = -1
-    meas tran te when v($sig)=$&half rise=1 td=$&from
-    if te < start + i*period or te >= start + (i + 1)*period
-      let restart_high_ok = 0
+let r = 0
+while r < 2
+  let ok = 1
+  let k = 0
+  foreach sig ref_p ref_n
+    let start = (restarts[r] + 0.5*abs(k - r) - 0.25)*period
+    let from = start
+    let i = 0
+    while i < 10
+      let te = -1
+      meas tran te when v($sig)=$&half rise=1 td=$&from
+      if te < start + i*period or te >= start + (i + 1)*period
+        let ok = 0
+      end
+      if te > 0
+        let from = te + 1e-9
+      end
+      let i = i + 1
     end
-    if te > 0
-      let from = te + 1e-9
-    end
-    let i = i + 1
+    let k = k + 1
   end
-  let k = k + 1
+  if r = 0
+    let restart_low_ok = ok
+  else
+    let restart_high_ok = ok
+  end
+  let r = r + 1
 end
 echo "vtrim_low_v = $&vtrim_low_v"
 echo "vtrim_high_v = $&vtrim_high_v"
