@@ -16,6 +16,21 @@ RESET_BENCH = ROOT / "tb" / "bazlo_ctrl_reset_tb.sv"
 BANDS = ROOT / "tests" / "cases" / "osc_bands.txt"
 TOP = "bazlo_ctrl"
 BAND_COUNT = 8
+GAIN_SWEEP = range(1, 301)
+CODE_COUNT = 32
+
+# a root module beside each bench ends vvp after this many reference cycles of 16 ns, above the
+# bench's own watchdog, so a bench that stops advancing its cases still ends
+LIMIT_CYCLES = 80000
+LIMIT_MODULE = """`timescale 1ns / 1ps
+module bench_limit;
+  initial begin
+    #({cycles} * 16);
+    $display("bench_limit: stopped after {cycles} reference cycles");
+    $finish;
+  end
+endmodule
+"""
 
 SYNTHESIS = """read_slang {rtl}
 synth -top {top}
@@ -84,6 +99,42 @@ def unknown_outputs(log):
     return int(found[0])
 
 
+def check_bound(log):
+    if re.search(r"^bench_limit: ", log, re.MULTILINE):
+        raise BenchError(f"vvp reached its bound of {LIMIT_CYCLES} reference cycles")
+
+
+def gain_target(text):
+    """GAIN_TARGET as the RTL source declares it."""
+    found = re.findall(r"^\s*localparam\s+int\s+GAIN_TARGET\s*=\s*(\d+)\s*;", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError("the RTL declares no single GAIN_TARGET")
+    return int(found[0])
+
+
+def gain_codes(log):
+    """(target, {difference: (code, at_end)}) from the bench's sweep of the gain code."""
+    targets = re.findall(r"^gain_target = (\d+)\s*$", log, re.MULTILINE)
+    if len(targets) != 1:
+        raise BenchError("the bench log holds no single gain_target line")
+    codes = {}
+    for line in log.splitlines():
+        if not line.startswith("gain_code "):
+            continue
+        found = re.fullmatch(r"gain_code difference=(\d+) code=(\d+) at_end=([01])\s*", line)
+        if not found:
+            raise BenchError(f"unreadable gain code line: {line}")
+        difference, code, at_end = (int(field) for field in found.groups())
+        if difference in codes:
+            raise BenchError(f"count difference {difference} given twice")
+        if code >= CODE_COUNT:
+            raise BenchError(f"gain code {code} out of range")
+        codes[difference] = (code, at_end == 1)
+    if sorted(codes) != list(GAIN_SWEEP):
+        raise BenchError(f"the gain code sweep must give differences {GAIN_SWEEP.start} to {GAIN_SWEEP.stop - 1} once each")
+    return int(targets[0]), codes
+
+
 def lock_times(log):
     """Lock time in us at each ratio, from the cold starts that locked."""
     times = {}
@@ -128,10 +179,21 @@ def main():
 
     (folder / "osc_bands.svh").write_text(band_include(read_bands(BANDS.read_text())))
 
-    run(["iverilog", "-g2012", "-I", str(folder), "-o", "bench.vvp", str(BENCH), str(RTL)], folder, "bench_compile.log")
+    (folder / "bench_limit.sv").write_text(LIMIT_MODULE.format(cycles=LIMIT_CYCLES))
+    run(["iverilog", "-g2012", "-I", str(folder), "-s", "bazlo_ctrl_tb", "-s", "bench_limit", "-o", "bench.vvp",
+         str(BENCH), str(RTL), "bench_limit.sv"], folder, "bench_compile.log")
     bench_log = run(["vvp", "-n", "bench.vvp"], folder, "bench.log")
-    run(["iverilog", "-g2012", "-o", "reset.vvp", str(RESET_BENCH), str(RTL)], folder, "reset_compile.log")
+    check_bound(bench_log)
+    run(["iverilog", "-g2012", "-s", "bazlo_ctrl_reset_tb", "-s", "bench_limit", "-o", "reset.vvp", str(RESET_BENCH), str(RTL),
+         "bench_limit.sv"], folder, "reset_compile.log")
     reset_log = run(["vvp", "-n", "reset.vvp"], folder, "reset.log")
+    check_bound(reset_log)
+
+    # the sweep is what the model's copy of the gain arithmetic is tested against
+    target, codes = gain_codes(bench_log)
+    if target != gain_target(RTL.read_text()):
+        raise BenchError(f"the bench swept the gain code with target {target}, the RTL declares {gain_target(RTL.read_text())}")
+    (folder / "gain_codes.txt").write_text("".join(f"{difference} {code} {int(at_end)}\n" for difference, (code, at_end) in sorted(codes.items())))
 
     # abc inside Yosys can hang with a long TMPDIR
     (folder / "synth.ys").write_text(SYNTHESIS.format(rtl=RTL, top=TOP))

@@ -1,8 +1,30 @@
 `timescale 1ns / 1ps
 
+// the largest code whose current M(g) = 2^c * 8 / (15 - f) keeps difference * M(g) within TARGET
+module bazlo_gain_code #(
+    parameter int TARGET = 68
+) (
+    input  logic [9:0] difference,
+    output logic [4:0] code,
+    output logic       at_end
+);
+
+  always_comb begin
+    code   = 5'd0;
+    at_end = 1'b1;
+    for (int g = 0; g < 32; g++)
+      if ({10'd0, difference} * (20'd8 << (g / 8)) <= 20'(TARGET) * 20'(15 - g % 8)) begin
+        code   = 5'(g);
+        at_end = g == 31;
+      end
+  end
+
+endmodule
+
 module bazlo_ctrl (
     input  logic       ref_clk,
     input  logic       fb_clk,
+    input  logic       fb_fast,
     input  logic       rst_n,
     input  logic       vctrl_low,
     input  logic       vctrl_high,
@@ -16,6 +38,8 @@ module bazlo_ctrl (
     output logic       div_rst,
     output logic [1:0] ratio,
     output logic [2:0] band,
+    output logic [4:0] gain,
+    output logic [1:0] hold_level,
     output logic       locked,
     output logic       cal_fail
 );
@@ -23,13 +47,19 @@ module bazlo_ctrl (
   localparam int BIAS_CYCLES = 64;
   localparam int BAND_SETTLE_CYCLES = 2;
   localparam int DIVIDER_RESET_CYCLES = 2;
-  localparam int SEARCH_WINDOW = 32;
+  localparam int SEARCH_WINDOW = 16;
+  localparam int GAIN_WINDOW = 64;
+  localparam int HOLD_SETTLE_CYCLES = 16;
+  localparam int GAIN_TARGET = 68;
   localparam int LOCK_WINDOW = 16;
   localparam int LOCK_WINDOWS = 4;
   localparam int LOSS_WINDOWS = 2;
   localparam int FALSE_LOCK_WINDOWS = 8;
   localparam int ACQUIRE_WINDOWS = 64;
   localparam int WATCHDOG_CYCLES = 4;
+
+  // code 24 gives 32 uA a cell at tt, the current of the pump before it was calibrated
+  localparam logic [4:0] RESET_GAIN = 5'd24;
 
   // the monitor must report for four lock windows in a row, so that an overshoot during acquisition
   // does not fail a band that holds the target near the window edge
@@ -39,6 +69,9 @@ module bazlo_ctrl (
     OFF,
     BIAS,
     SEARCH,
+    GAIN_HIGH,
+    GAIN_LOW,
+    GAIN_RETURN,
     DIVIDER_RESET,
     ACQUIRE,
     LOCKED,
@@ -56,8 +89,10 @@ module bazlo_ctrl (
   // reset synchronisers
   logic [1:0] ref_reset_sync;
   logic [1:0] fb_reset_sync;
+  logic [1:0] fast_reset_sync;
   logic ref_rst_n;
   logic fb_rst_n;
+  logic fast_rst_n;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) ref_reset_sync <= 2'b00;
@@ -67,8 +102,13 @@ module bazlo_ctrl (
     if (!rst_n) fb_reset_sync <= 2'b00;
     else fb_reset_sync <= {fb_reset_sync[0], 1'b1};
 
-  assign ref_rst_n = ref_reset_sync[1];
-  assign fb_rst_n  = fb_reset_sync[1];
+  always_ff @(posedge fb_fast or negedge rst_n)
+    if (!rst_n) fast_reset_sync <= 2'b00;
+    else fast_reset_sync <= {fast_reset_sync[0], 1'b1};
+
+  assign ref_rst_n  = ref_reset_sync[1];
+  assign fb_rst_n   = fb_reset_sync[1];
+  assign fast_rst_n = fast_reset_sync[1];
 
   // signals crossing between the domains
   logic       window_request;
@@ -77,6 +117,11 @@ module bazlo_ctrl (
   logic       window_last;
   logic [7:0] fb_count;
   logic [1:0] window_ack_sync;
+  logic [1:0] fast_window_sync;
+  logic       fast_window_last;
+  logic [9:0] fast_count;
+  logic [1:0] fast_missing_sync;
+  logic [1:0] fast_ack_sync;
   logic [1:0] ref_gray;
   logic [1:0] ref_gray_sync0;
   logic [1:0] ref_gray_sync1;
@@ -101,11 +146,36 @@ module bazlo_ctrl (
       window_sync <= 2'b00;
       window_last <= 1'b0;
       fb_count    <= 8'd0;
+    end else if (ref_missing) begin
+      window_sync <= 2'b00;
+      window_last <= 1'b0;
+      fb_count    <= 8'd0;
     end else begin
       window_sync <= {window_sync[0], window_launch};
       window_last <= window_sync[1];
       if (window_sync[1] && !window_last) fb_count <= 8'd1;
       else if (window_sync[1] && fb_count != 8'hff) fb_count <= fb_count + 8'd1;
+    end
+
+  // fast feedback domain: window counter for the search and the gain calibration
+  always_ff @(posedge fb_fast or negedge fast_rst_n)
+    if (!fast_rst_n) begin
+      fast_missing_sync <= 2'b00;
+      fast_window_sync  <= 2'b00;
+      fast_window_last  <= 1'b0;
+      fast_count        <= 10'd0;
+    end else begin
+      fast_missing_sync <= {fast_missing_sync[0], ref_missing};
+      if (fast_missing_sync[1]) begin
+        fast_window_sync <= 2'b00;
+        fast_window_last <= 1'b0;
+        fast_count       <= 10'd0;
+      end else begin
+        fast_window_sync <= {fast_window_sync[0], window_launch};
+        fast_window_last <= fast_window_sync[1];
+        if (fast_window_sync[1] && !fast_window_last) fast_count <= 10'd1;
+        else if (fast_window_sync[1] && fast_count != 10'h3ff) fast_count <= fast_count + 10'd1;
+      end
     end
 
   // feedback domain: reference watchdog
@@ -148,6 +218,7 @@ module bazlo_ctrl (
     if (!ref_rst_n) begin
       ref_gray        <= 2'b00;
       window_ack_sync <= 2'b00;
+      fast_ack_sync   <= 2'b00;
       missing_sync    <= 2'b00;
       phase_sample    <= 1'b0;
       phase_late      <= 1'b0;
@@ -156,6 +227,7 @@ module bazlo_ctrl (
     end else begin
       ref_gray        <= {ref_gray[0], !ref_gray[1]};
       window_ack_sync <= {window_ack_sync[0], window_sync[1]};
+      fast_ack_sync   <= {fast_ack_sync[0], fast_window_sync[1]};
       missing_sync    <= {missing_sync[0], ref_missing};
       phase_sample    <= fb_clk;
       phase_late      <= phase_sample;
@@ -163,7 +235,9 @@ module bazlo_ctrl (
       high_sync       <= {high_sync[0], vctrl_high};
     end
 
-  wire window_ack   = window_ack_sync[1];
+  wire slow_ack     = window_ack_sync[1];
+  wire fast_ack     = fast_ack_sync[1];
+  wire any_ack      = slow_ack || fast_ack;
   wire missing      = missing_sync[1];
   wire out_of_window = low_sync[1] || high_sync[1];
 
@@ -173,17 +247,22 @@ module bazlo_ctrl (
   logic       control_manual;
   logic       control_relock;
   logic [2:0] manual_band;
+  logic [4:0] manual_gain;
   logic       lost_sticky;
   logic       ref_lost_sticky;
   logic       cal_done;
   logic       cal_fail_flag;
+  logic       gain_out_of_range;
   logic       locked_flag;
   logic [7:0] last_count;
+  logic [7:0] gain_count;
   logic [2:0] band_flop;
+  logic [4:0] gain_flop;
 
   wire write_control = reg_write && reg_addr == 3'd0;
   wire write_band    = reg_write && reg_addr == 3'd1;
   wire write_status  = reg_write && reg_addr == 3'd2;
+  wire write_gain    = reg_write && reg_addr == 3'd4;
   wire restart_request = write_control && reg_wdata[3] && reg_wdata[0];
   wire ratio_change    = write_control && reg_wdata[2:1] != control_ratio && reg_wdata[0];
 
@@ -194,6 +273,7 @@ module bazlo_ctrl (
       control_manual <= 1'b0;
       control_relock <= 1'b1;
       manual_band    <= 3'd4;
+      manual_gain    <= RESET_GAIN;
     end else begin
       if (write_control) begin
         control_enable <= reg_wdata[0];
@@ -202,54 +282,61 @@ module bazlo_ctrl (
         control_relock <= reg_wdata[5];
       end
       if (write_band) manual_band <= reg_wdata[2:0];
+      if (write_gain) manual_gain <= reg_wdata[4:0];
     end
 
   // window engine
   window_state_t window_state;
   logic [7:0] window_length;
-  logic [7:0] window_timer;
+  logic [8:0] window_timer;
   logic [7:0] window_open_cycles;
   logic       window_ack_seen;
   logic       window_done;
   logic       window_valid;
-  logic [7:0] window_count;
+  logic [9:0] window_count;
+  logic       window_fast;
   logic       window_start;
   logic [7:0] window_start_length;
+  logic       window_start_fast;
   logic       window_abort;
 
-  wire window_timeout = window_timer == {window_length[6:0], 1'b0} - 8'd1;
+  wire window_ack     = window_fast ? fast_ack : slow_ack;
+  wire window_timeout = window_timer == {window_length, 1'b0} - 9'd1;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       window_state       <= WINDOW_IDLE;
-      window_length      <= 8'(SEARCH_WINDOW);
-      window_timer       <= 8'd0;
+      window_length      <= 8'(2 * SEARCH_WINDOW);
+      window_timer       <= 9'd0;
       window_open_cycles <= 8'd0;
       window_ack_seen    <= 1'b0;
       window_request     <= 1'b0;
       window_done        <= 1'b0;
       window_valid       <= 1'b0;
-      window_count       <= 8'd0;
+      window_count       <= 10'd0;
+      window_fast        <= 1'b0;
     end else begin
       window_done <= 1'b0;
       if (window_abort) begin
         window_state   <= WINDOW_IDLE;
         window_request <= 1'b0;
       end else begin
-        if (window_state != WINDOW_IDLE) window_timer <= window_timer + 8'd1;
+        if (window_state != WINDOW_IDLE) window_timer <= window_timer + 9'd1;
         case (window_state)
+          // both counters must have seen the last window close before the next one opens
           WINDOW_IDLE:
             if (window_start) begin
-              if (window_ack) window_state <= WINDOW_WAIT;
+              if (any_ack) window_state <= WINDOW_WAIT;
               else window_state <= WINDOW_OPEN;
-              window_request     <= !window_ack;
+              window_request     <= !any_ack;
               window_length      <= window_start_length;
-              window_timer       <= 8'd0;
+              window_fast        <= window_start_fast;
+              window_timer       <= 9'd0;
               window_open_cycles <= 8'd0;
               window_ack_seen    <= 1'b0;
             end
           WINDOW_WAIT:
-            if (!window_ack) begin
+            if (!any_ack) begin
               window_state   <= WINDOW_OPEN;
               window_request <= 1'b1;
             end
@@ -267,7 +354,7 @@ module bazlo_ctrl (
               window_state <= WINDOW_IDLE;
               window_done  <= 1'b1;
               window_valid <= 1'b1;
-              window_count <= fb_count;
+              window_count <= window_fast ? fast_count : {2'b00, fb_count};
             end
           end
         endcase
@@ -285,13 +372,31 @@ module bazlo_ctrl (
     if (!ref_rst_n) window_launch <= 1'b0;
     else window_launch <= window_request;
 
+  // gain code
+  logic [9:0] count_high;
+  logic [9:0] count_low;
+  logic [4:0] calibrated_gain;
+  logic [4:0] gain_code;
+  logic       gain_at_end;
+
+  wire       gain_rising     = count_high > count_low;
+  wire [9:0] gain_difference = gain_rising ? count_high - count_low : 10'd0;
+
+  bazlo_gain_code #(
+      .TARGET(GAIN_TARGET)
+  ) gain_calculator (
+      .difference(gain_difference),
+      .code(gain_code),
+      .at_end(gain_at_end)
+  );
+
   // sequencer
   state_t     state;
   logic [6:0] step_timer;
   logic [1:0] search_step;
   logic [2:0] search_band;
   logic [2:0] trial_band;
-  logic [7:0] trial_count;
+  logic [9:0] trial_count;
   logic       window_pending;
   logic [2:0] good_run;
   logic [2:0] false_run;
@@ -302,15 +407,16 @@ module bazlo_ctrl (
   logic       end_trial;
   logic       resume_allowance;
   logic [5:0] outside_run;
+  logic       keep_calibration;
 
-  wire [7:0] trial_target = search_step >= 2'd2 ? 8'(2 * SEARCH_WINDOW) : 8'(SEARCH_WINDOW);
+  wire [9:0] trial_target = search_step >= 2'd2 ? 10'(4 * SEARCH_WINDOW) : 10'(2 * SEARCH_WINDOW);
   wire       trial_slow   = window_count < trial_target;
 
-  function automatic logic [7:0] distance(input logic [7:0] count, input logic [7:0] target);
+  function automatic logic [9:0] distance(input logic [9:0] count, input logic [9:0] target);
     return count > target ? count - target : target - count;
   endfunction
 
-  wire exact_window = window_valid && window_count == 8'(LOCK_WINDOW);
+  wire exact_window = window_valid && window_count == 10'(LOCK_WINDOW);
 
   // an end band whose count lies beyond the target is tried in the loop, because its span is not
   // known here: a target below band 0 rails vctrl low, one above band 7 rails it high
@@ -318,6 +424,7 @@ module bazlo_ctrl (
   wire end_trial_failed  = end_trial && outside_run == 6'(OUTSIDE_CYCLES - 1) && end_trial_outside;
 
   wire [2:0] next_band_bit = search_step == 2'd0 ? 3'b010 : 3'b001;
+  wire       gain_window   = state == GAIN_HIGH || state == GAIN_LOW;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -326,10 +433,11 @@ module bazlo_ctrl (
       search_step          <= 2'd0;
       search_band          <= 3'd4;
       trial_band           <= 3'd4;
-      trial_count          <= 8'd0;
+      trial_count          <= 10'd0;
       window_pending       <= 1'b0;
       window_start         <= 1'b0;
-      window_start_length  <= 8'(SEARCH_WINDOW);
+      window_start_length  <= 8'(2 * SEARCH_WINDOW);
+      window_start_fast    <= 1'b0;
       window_abort         <= 1'b0;
       good_run             <= 3'd0;
       false_run            <= 3'd0;
@@ -340,6 +448,12 @@ module bazlo_ctrl (
       end_trial            <= 1'b0;
       resume_allowance     <= 1'b0;
       outside_run          <= 6'd0;
+      keep_calibration     <= 1'b0;
+      count_high           <= 10'd0;
+      count_low            <= 10'd0;
+      calibrated_gain      <= RESET_GAIN;
+      gain_count           <= 8'd0;
+      gain_out_of_range    <= 1'b0;
       cal_done             <= 1'b0;
       cal_fail_flag        <= 1'b0;
       locked_flag          <= 1'b0;
@@ -351,7 +465,7 @@ module bazlo_ctrl (
       window_abort <= 1'b0;
       step_timer   <= step_timer + 7'd1;
 
-      if (window_done && window_valid) last_count <= window_count;
+      if (window_done && window_valid) last_count <= window_count > 10'd255 ? 8'd255 : window_count[7:0];
       if (state == ACQUIRE && end_trial && end_trial_outside) outside_run <= outside_run + 6'd1;
       else outside_run <= 6'd0;
       if (state == OFF || state == BIAS || state == SEARCH) end_trial <= 1'b0;
@@ -364,18 +478,22 @@ module bazlo_ctrl (
       if (write_status && reg_wdata[4]) ref_lost_sticky <= 1'b0;
       if (missing) ref_lost_sticky <= 1'b1;
 
+      // a restart or ratio write while the reference is away or during the bias wait is kept
+      // until the wait ends
+      if ((restart_request || ratio_change) && (state == RECOVER || state == BIAS)) keep_calibration <= 1'b0;
+
       if (!control_enable || (write_control && !reg_wdata[0])) begin
-        state        <= OFF;
-        locked_flag  <= 1'b0;
-        window_abort <= 1'b1;
-        window_pending <= 1'b0;
+        state            <= OFF;
+        locked_flag      <= 1'b0;
+        window_abort     <= 1'b1;
+        window_pending   <= 1'b0;
+        keep_calibration <= 1'b0;
       end else if (missing && state != OFF && state != FAILED && state != RECOVER) begin
-        state        <= RECOVER;
-        locked_flag  <= 1'b0;
-        window_abort <= 1'b1;
+        state          <= RECOVER;
+        locked_flag    <= 1'b0;
+        window_abort   <= 1'b1;
         window_pending <= 1'b0;
-      // a restart or ratio write during the bias wait takes effect when the wait ends, so the
-      // offset current has settled before hold falls
+        if (state != BIAS) keep_calibration <= cal_done;
       end else if ((restart_request || ratio_change) && state != BIAS && state != OFF && state != RECOVER) begin
         end_trial      <= 1'b0;
         locked_flag    <= 1'b0;
@@ -385,30 +503,34 @@ module bazlo_ctrl (
         if (write_control ? reg_wdata[4] : control_manual) begin
           state <= DIVIDER_RESET;
         end else begin
-          state         <= SEARCH;
-          search_step   <= 2'd0;
-          search_band   <= 3'd4;
-          cal_done      <= 1'b0;
-          cal_fail_flag <= 1'b0;
+          state             <= SEARCH;
+          search_step       <= 2'd0;
+          search_band       <= 3'd4;
+          cal_done          <= 1'b0;
+          cal_fail_flag     <= 1'b0;
+          gain_out_of_range <= 1'b0;
         end
       end else begin
         case (state)
           OFF: begin
-            step_timer <= 7'd0;
+            step_timer       <= 7'd0;
+            keep_calibration <= 1'b0;
             if (control_enable) state <= BIAS;
           end
 
           BIAS:
             if (step_timer == 7'(BIAS_CYCLES - 1)) begin
-              step_timer <= 7'd0;
-              if (control_manual) begin
+              step_timer       <= 7'd0;
+              keep_calibration <= 1'b0;
+              if (control_manual || (keep_calibration && !restart_request && !ratio_change)) begin
                 state <= DIVIDER_RESET;
               end else begin
-                state         <= SEARCH;
-                search_step   <= 2'd0;
-                search_band   <= 3'd4;
-                cal_done      <= 1'b0;
-                cal_fail_flag <= 1'b0;
+                state             <= SEARCH;
+                search_step       <= 2'd0;
+                search_band       <= 3'd4;
+                cal_done          <= 1'b0;
+                cal_fail_flag     <= 1'b0;
+                gain_out_of_range <= 1'b0;
               end
             end
 
@@ -417,6 +539,7 @@ module bazlo_ctrl (
               if (step_timer == 7'(BAND_SETTLE_CYCLES)) begin
                 window_start        <= 1'b1;
                 window_start_length <= search_step >= 2'd2 ? 8'(2 * SEARCH_WINDOW) : 8'(SEARCH_WINDOW);
+                window_start_fast   <= 1'b1;
                 window_pending      <= 1'b1;
               end
             end else if (window_done) begin
@@ -431,10 +554,9 @@ module bazlo_ctrl (
                 trial_count <= window_count;
                 if (search_step == 2'd2) begin
                   if (trial_slow && search_band == 3'd7) begin
-                    cal_done         <= 1'b1;
                     end_trial        <= 1'b1;
                     resume_allowance <= 1'b0;
-                    state            <= DIVIDER_RESET;
+                    state            <= GAIN_HIGH;
                   end else begin
                     search_band <= trial_slow ? search_band + 3'd1 : search_band - 3'd1;
                     search_step <= 2'd3;
@@ -444,15 +566,55 @@ module bazlo_ctrl (
                   search_step <= search_step + 2'd1;
                 end
               end else begin
-                cal_done         <= 1'b1;
                 resume_allowance <= 1'b0;
-                state            <= DIVIDER_RESET;
-                if (distance(window_count, 8'(2 * SEARCH_WINDOW)) < distance(trial_count, 8'(2 * SEARCH_WINDOW))) begin
-                  end_trial <= search_band == 3'd0 && window_count > 8'(2 * SEARCH_WINDOW);
+                state            <= GAIN_HIGH;
+                if (distance(window_count, 10'(4 * SEARCH_WINDOW)) < distance(trial_count, 10'(4 * SEARCH_WINDOW))) begin
+                  end_trial <= search_band == 3'd0 && window_count > 10'(4 * SEARCH_WINDOW);
                 end else begin
                   search_band <= trial_band;
-                  end_trial   <= trial_band == 3'd0 && trial_count > 8'(2 * SEARCH_WINDOW);
+                  end_trial   <= trial_band == 3'd0 && trial_count > 10'(4 * SEARCH_WINDOW);
                 end
+              end
+            end
+
+          // hold above vmid, then below it, one window at each level after the settle
+          GAIN_HIGH, GAIN_LOW:
+            if (!window_pending) begin
+              if (step_timer == 7'(HOLD_SETTLE_CYCLES - 1)) begin
+                window_start        <= 1'b1;
+                window_start_length <= 8'(GAIN_WINDOW);
+                window_start_fast   <= 1'b1;
+                window_pending      <= 1'b1;
+              end
+            end else if (window_done) begin
+              window_pending <= 1'b0;
+              step_timer     <= 7'd0;
+              if (!window_valid) begin
+                cal_done      <= 1'b1;
+                cal_fail_flag <= 1'b1;
+                state         <= FAILED;
+              end else if (state == GAIN_HIGH) begin
+                count_high <= window_count;
+                state      <= GAIN_LOW;
+              end else begin
+                count_low <= window_count;
+                state     <= GAIN_RETURN;
+              end
+            end
+
+          // back at vmid for a settle before the divider restart
+          GAIN_RETURN:
+            if (step_timer == 7'(HOLD_SETTLE_CYCLES - 1)) begin
+              step_timer        <= 7'd0;
+              cal_done          <= 1'b1;
+              calibrated_gain   <= gain_code;
+              gain_out_of_range <= gain_at_end;
+              gain_count        <= gain_difference > 10'd255 ? 8'd255 : gain_difference[7:0];
+              if (gain_rising) begin
+                state <= DIVIDER_RESET;
+              end else begin
+                cal_fail_flag <= 1'b1;
+                state         <= FAILED;
               end
             end
 
@@ -470,6 +632,7 @@ module bazlo_ctrl (
             if (!window_pending || window_done) begin
               window_start         <= 1'b1;
               window_start_length  <= 8'(LOCK_WINDOW);
+              window_start_fast    <= 1'b0;
               window_pending       <= 1'b1;
               window_phase_bad     <= 1'b0;
               window_out_of_window <= 1'b0;
@@ -488,11 +651,12 @@ module bazlo_ctrl (
               if (control_relock && control_manual) begin
                 state <= DIVIDER_RESET;
               end else if (control_relock) begin
-                state         <= SEARCH;
-                search_step   <= 2'd0;
-                search_band   <= 3'd4;
-                cal_done      <= 1'b0;
-                cal_fail_flag <= 1'b0;
+                state             <= SEARCH;
+                search_step       <= 2'd0;
+                search_band       <= 3'd4;
+                cal_done          <= 1'b0;
+                cal_fail_flag     <= 1'b0;
+                gain_out_of_range <= 1'b0;
               end else begin
                 state <= ACQUIRE;
               end
@@ -543,11 +707,12 @@ module bazlo_ctrl (
                   if (control_manual) begin
                     state <= DIVIDER_RESET;
                   end else begin
-                    state         <= SEARCH;
-                    search_step   <= 2'd0;
-                    search_band   <= 3'd4;
-                    cal_done      <= 1'b0;
-                    cal_fail_flag <= 1'b0;
+                    state             <= SEARCH;
+                    search_step       <= 2'd0;
+                    search_band       <= 3'd4;
+                    cal_done          <= 1'b0;
+                    cal_fail_flag     <= 1'b0;
+                    gain_out_of_range <= 1'b0;
                   end
                 end
               end
@@ -556,16 +721,11 @@ module bazlo_ctrl (
 
           FAILED: ;
 
+          // the offset current stops with ref_clk, so a returning reference goes back through the bias wait
           RECOVER:
-            if (!missing && !window_ack) begin
+            if (!missing && !any_ack) begin
               step_timer <= 7'd0;
-              if (cal_done || control_manual) begin
-                state <= DIVIDER_RESET;
-              end else begin
-                state       <= SEARCH;
-                search_step <= 2'd0;
-                search_band <= 3'd4;
-              end
+              state      <= BIAS;
             end
 
           default: state <= OFF;
@@ -574,10 +734,11 @@ module bazlo_ctrl (
     end
 
   // outputs
-  logic hold_request;
-  logic div_rst_request;
-  logic hold_flop;
-  logic settle_flop;
+  logic       hold_request;
+  logic       div_rst_request;
+  logic       hold_flop;
+  logic       settle_flop;
+  logic [1:0] hold_level_flop;
   logic [7:0] read_data;
 
   assign hold_request    = !(state == ACQUIRE || state == LOCKED);
@@ -588,39 +749,48 @@ module bazlo_ctrl (
   // a reference edge. A later ref_clk edge can fall next to an fb edge, so hold must not wait for one.
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      hold_flop    <= 1'b1;
-      div_rst_flop <= 1'b1;
-      missing_ack  <= 1'b0;
-      enable_flop  <= 1'b0;
-      settle_flop  <= 1'b0;
-      band_flop    <= 3'd4;
-      reg_rdata    <= 8'd0;
+      hold_flop       <= 1'b1;
+      hold_level_flop <= 2'b00;
+      div_rst_flop    <= 1'b1;
+      missing_ack     <= 1'b0;
+      enable_flop     <= 1'b0;
+      settle_flop     <= 1'b0;
+      band_flop       <= 3'd4;
+      gain_flop       <= RESET_GAIN;
+      reg_rdata       <= 8'd0;
     end else begin
-      hold_flop    <= hold_request;
-      div_rst_flop <= div_rst_request;
-      missing_ack  <= missing && hold_request;
-      enable_flop  <= state != OFF;
-      settle_flop  <= state == BIAS;
-      band_flop    <= control_manual ? manual_band : search_band;
-      reg_rdata    <= read_data;
+      hold_flop       <= hold_request;
+      hold_level_flop <= state == GAIN_HIGH ? 2'b01 : (state == GAIN_LOW ? 2'b10 : 2'b00);
+      div_rst_flop    <= div_rst_request;
+      missing_ack     <= missing && hold_request;
+      enable_flop     <= state != OFF;
+      settle_flop     <= state == BIAS;
+      band_flop       <= control_manual ? manual_band : search_band;
+      gain_flop       <= control_manual ? manual_gain : calibrated_gain;
+      reg_rdata       <= read_data;
     end
 
   always_comb
     case (reg_addr)
       3'd0: read_data = {2'b00, control_relock, control_manual, 1'b0, control_ratio, control_enable};
       3'd1: read_data = {5'b00000, band_flop};
-      3'd2: read_data = {3'b000, ref_lost_sticky, lost_sticky, cal_fail_flag, cal_done, locked_flag};
+      3'd2: read_data = {2'b00, gain_out_of_range, ref_lost_sticky, lost_sticky, cal_fail_flag, cal_done, locked_flag};
       3'd3: read_data = last_count;
+      3'd4: read_data = {3'b000, gain_flop};
+      3'd5: read_data = gain_count;
       default: read_data = 8'd0;
     endcase
 
-  assign enable   = enable_flop;
-  assign settle   = settle_flop;
-  assign hold     = hold_flop || ref_missing;
-  assign div_rst  = div_rst_flop;
-  assign ratio    = control_ratio;
-  assign band     = band_flop;
-  assign locked   = locked_flag && !ref_missing;
-  assign cal_fail = cal_fail_flag;
+  // a missing reference freezes the ref_clk flops, so the watchdog parks the hold at vmid itself
+  assign enable     = enable_flop;
+  assign settle     = settle_flop;
+  assign hold       = hold_flop || ref_missing;
+  assign hold_level = ref_missing ? 2'b00 : hold_level_flop;
+  assign div_rst    = div_rst_flop;
+  assign ratio      = control_ratio;
+  assign band       = band_flop;
+  assign gain       = gain_flop;
+  assign locked     = locked_flag && !ref_missing;
+  assign cal_fail   = cal_fail_flag;
 
 endmodule

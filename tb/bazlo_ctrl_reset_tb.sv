@@ -4,6 +4,7 @@ module bazlo_ctrl_reset_tb;
 
   logic ref_clk = 0;
   logic fb_clk = 0;
+  logic fb_fast = 0;
   logic rst_n = 1;
   logic vctrl_low;
   logic vctrl_high;
@@ -14,10 +15,13 @@ module bazlo_ctrl_reset_tb;
   wire enable, settle, hold, div_rst, locked, cal_fail;
   wire [1:0] ratio;
   wire [2:0] band;
+  wire [4:0] gain;
+  wire [1:0] hold_level;
 
   bazlo_ctrl dut (
       .ref_clk(ref_clk),
       .fb_clk(fb_clk),
+      .fb_fast(fb_fast),
       .rst_n(rst_n),
       .vctrl_low(vctrl_low),
       .vctrl_high(vctrl_high),
@@ -31,12 +35,14 @@ module bazlo_ctrl_reset_tb;
       .div_rst(div_rst),
       .ratio(ratio),
       .band(band),
+      .gain(gain),
+      .hold_level(hold_level),
       .locked(locked),
       .cal_fail(cal_fail)
   );
 
-  wire [23:0] outputs = {reg_rdata, enable, settle, hold, div_rst, ratio, band, locked, cal_fail};
-  localparam logic [23:0] RESET_VALUES = {8'h00, 1'b0, 1'b0, 1'b1, 1'b1, 2'd2, 3'd4, 1'b0, 1'b0};
+  wire [30:0] outputs = {reg_rdata, enable, settle, hold, div_rst, ratio, band, gain, hold_level, locked, cal_fail};
+  localparam logic [30:0] RESET_VALUES = {8'h00, 1'b0, 1'b0, 1'b1, 1'b1, 2'd2, 3'd4, 5'd24, 2'b00, 1'b0, 1'b0};
 
   int unknown_outputs = 0;
   int failures = 0;
@@ -45,11 +51,12 @@ module bazlo_ctrl_reset_tb;
 
   always #8 if (ref_running) ref_clk = !ref_clk;
   always #7.3 if (fb_running) fb_clk = !fb_clk;
+  always #3.65 if (fb_running) fb_fast = !fb_fast;
 
   task automatic check_outputs(input string when);
     int unknown;
     unknown = 0;
-    for (int k = 0; k < 24; k++)
+    for (int k = 0; k < $bits(outputs); k++)
       if ($isunknown(outputs[k])) unknown++;
     unknown_outputs += unknown;
     if (unknown == 0 && outputs == RESET_VALUES) $display("PASS reset: %s", when);
