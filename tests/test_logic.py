@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic
-from logic import BenchError, band_include, count_checks, lock_times, read_bands, run, synthesis_figures, unknown_outputs
+from logic import (BenchError, band_include, check_bound, count_checks, gain_codes, gain_target, lock_times, read_bands, run,
+                   synthesis_figures, unknown_outputs)
 
 TABLE = """# band  f_mhz  kvco_mhz_per_v
 0 700 190
@@ -138,3 +139,51 @@ def test_the_bench_exits_non_zero_without_its_simulator(tmp_path):
     assert result.returncode != 0
     assert "failures" not in result.stdout
     assert "iverilog is not installed" in result.stderr
+
+
+def test_a_bench_stopped_by_its_bound_fails():
+    check_bound("PASS a: b\nfailures = 0\n")
+    with pytest.raises(BenchError, match="bound"):
+        check_bound("PASS a: b\nbench_limit: stopped after 80000 reference cycles\n")
+
+
+def test_the_gain_target_is_read_from_the_rtl():
+    assert gain_target("  localparam int SEARCH_WINDOW = 16;\n  localparam int GAIN_TARGET = 68;\n") == 68
+    assert gain_target((ROOT / "rtl" / "bazlo_ctrl.sv").read_text()) > 0
+
+
+@pytest.mark.parametrize("text", ["", "localparam int GAIN_TARGET = 68;\nlocalparam int GAIN_TARGET = 70;\n",
+                                  "// localparam int GAIN_TARGET = 68;\n", "localparam int GAIN_TARGET = x;\n"])
+def test_a_missing_gain_target_fails(text):
+    with pytest.raises(BenchError):
+        gain_target(text)
+
+
+def sweep(rows=None):
+    rows = rows if rows is not None else [(n, 31 if n < 3 else (7 if n < 200 else 0), int(n < 3 or n >= 200)) for n in range(1, 301)]
+    return "PASS x: y\ngain_target = 68\n" + "".join(f"gain_code difference={n} code={g} at_end={e}\n" for n, g, e in rows) + "failures = 0\n"
+
+
+def test_the_gain_code_sweep_is_read():
+    target, codes = gain_codes(sweep())
+    assert target == 68
+    assert len(codes) == 300
+    assert codes[1] == (31, True)
+    assert codes[64] == (7, False)
+    assert codes[300] == (0, True)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    sweep().replace("gain_target = 68\n", ""),
+    sweep().replace("gain_target = 68\n", "gain_target = 68\ngain_target = 68\n"),
+    sweep().replace("gain_code difference=150 code=7 at_end=0\n", ""),
+    sweep().replace("gain_code difference=150 code=7 at_end=0\n", "gain_code difference=150 code=7 at_end=0\n" * 2),
+    sweep().replace("difference=150 code=7", "difference=150 code=32"),
+    sweep().replace("difference=150 code=7 at_end=0", "difference=150 code=7 at_end=2"),
+    sweep().replace("difference=150 code=7", "difference=150 code=seven"),
+    sweep() + "gain_code difference=301 code=0 at_end=1\n",
+])
+def test_a_garbled_gain_code_sweep_fails(text):
+    with pytest.raises(BenchError):
+        gain_codes(text)
