@@ -628,7 +628,9 @@ module bazlo_ctrl (
             end
 
           ACQUIRE, LOCKED: begin
-            // the next window is requested as the last one reports; a change of state aborts it
+            // the next window is requested as the last one reports; a change of state aborts it.
+            // Lock windows count fb_clk, because in lock fb_fast rises next to the falling ref_clk
+            // edge that launches the window.
             if (!window_pending || window_done) begin
               window_start         <= 1'b1;
               window_start_length  <= 8'(LOCK_WINDOW);
