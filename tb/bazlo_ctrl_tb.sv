@@ -849,12 +849,30 @@ module bazlo_ctrl_tb;
     read_register(3'd5, data);
     check(data == 8'd0, $sformatf("count difference %0d", data));
 
-    // a gain window at ratio 12 in band 0 on a part twice as fast counts past 255
+    // a gain window at ratio 12 in band 0 of a part 2.3 times as fast counts past 255, and a gain of
+    // Kvco/N 254 MHz/V puts the difference past it too
     start_case("counts_above_255", 2.3);
+    set_gain(0, 2'd0, 254e6);
     write_register(3'd0, 8'h21);
     for (int k = 0; k < 940 && !cal_fail; k++) @(posedge bench_clk);
     check(dut.count_high > 10'd255 && search_count_errors == 0 && calibration_windows == 2,
           $sformatf("high count %0d, every window within one count of the model", dut.count_high));
+    read_register(3'd5, data);
+    check(data == 8'd255 && model_difference() > 256.0 && gain == 5'd0,
+          $sformatf("count difference reads %0d, model %.2f, code %0d", data, model_difference(), gain));
+
+    // monitor reports throughout the calibration change nothing
+    start_case("monitor_in_calibration", 1.0);
+    wait_for_step(STEP_CALIBRATION, 600, seen);
+    force_low = 1;
+    force_high = 1;
+    for (int k = 0; k < 400 && hold_level != 2'b00; k++) @(posedge bench_clk);
+    force_low = 0;
+    force_high = 0;
+    wait_for_lock(300, seen);
+    check(seen && !cal_fail, "locked");
+    check_calibration_sequence();
+    check_gain();
 
     // reference duty at both ends of its range, before the corrector
     foreach (duties[k]) begin
