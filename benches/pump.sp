@@ -4,8 +4,16 @@ pump bench: detectors, pumps and pump buffer into the loop filter
 .param cp_level=0.85
 .param period=16n
 .param t0=2n
+.param code=31
 
 vdd vdd 0 {vdd}
+
+* pump current code, g = 16 g4 + 8 g3 + 4 g2 + 2 g1 + g0
+vg0 g0 0 {vdd*(floor(code)-2*floor(code/2))}
+vg1 g1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vg2 g2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vg3 g3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vg4 g4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
 * supply ammeters
 vi_pfd vdd vdd_pfd 0
@@ -38,12 +46,12 @@ vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 * detectors and pumps
 xpfd_a ref_p fb_p hold up_a upb_a dn_a dnb_a vdd_pfd 0 pfd
 xpfd_b ref_n fb_n hold up_b upb_b dn_b dnb_b vdd_pfd 0 pfd
-xpump_a up_a upb_a dn_a dnb_a cp vbuf ip_a in_a vdd_pump 0 pump
-xpump_b up_b upb_b dn_b dnb_b cp vbuf ip_b in_b vdd_pump 0 pump
-xbuffer cp vbuf in_buf vdd_buf 0 pump_buffer
+xpump_a up_a upb_a dn_a dnb_a cp vbuf ip_a in_a g3 g4 vdd_pump 0 pump
+xpump_b up_b upb_b dn_b dnb_b cp vbuf ip_b in_b g3 g4 vdd_pump 0 pump
+xbuffer cp vbuf in_buf g3 g4 vdd_buf 0 pump_buffer
 
 * bias, with diode stand-ins for the v2i and monitor references
-xbias vdd 0 0 ioff ip_a in_a ip_b in_b in_buf in_mon vmid_bias vlo vhi vdd 0 bias
+xbias vdd 0 0 ioff ip_a in_a ip_b in_b in_buf in_mon vmid_bias vlo vhi g0 g1 g2 vdd 0 bias
 xioff ioff ioff 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmon in_mon in_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -89,8 +97,10 @@ echo "threshold_fb_v = $&threshold_fb_v"
 alterparam ramp = 0
 alterparam t0 = 2e-9
 
-* headroom at both window ends, both detectors cleared
-foreach level 500 1200
+* headroom at both window ends at the top code, both detectors cleared
+* every slice is alike, so slice 0 stands for all of them.
+alterparam code = 31
+foreach level 550 1150
   let volts = $level/1000
   alterparam cp_level = $&volts
   rusage time
@@ -101,7 +111,7 @@ foreach level 500 1200
   let m_follow = abs(@m.xbuffer.xin2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbuffer.xin2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   let m_load = abs(@m.xbuffer.xpl2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuffer.xpl2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let m_source = abs(@m.xbuffer.xpo.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuffer.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let m_sink = abs(@m.xbuffer.xno.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuffer.xno.msky130_fd_pr__nfet_01v8[vdsat])
+  let m_sink = abs(@m.xbuffer.xsink0.xno.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuffer.xsink0.xno.msky130_fd_pr__nfet_01v8[vdsat])
   let margins = vector(6)
   let margins[0] = m_tail
   let margins[1] = m_input
@@ -110,8 +120,8 @@ foreach level 500 1200
   let margins[4] = m_source
   let margins[5] = m_sink
   let buffer_margin = 1000*minimum(margins)
-  let up_margin = 1000*(abs(@m.xpump_a.xpsc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpump_a.xpsc.msky130_fd_pr__pfet_01v8[vdsat]))
-  let dn_margin = 1000*(abs(@m.xpump_a.xnsc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpump_a.xnsc.msky130_fd_pr__nfet_01v8[vdsat]))
+  let up_margin = 1000*(abs(@m.xpump_a.xslice0.xpsc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xpump_a.xslice0.xpsc.msky130_fd_pr__pfet_01v8[vdsat]))
+  let dn_margin = 1000*(abs(@m.xpump_a.xslice0.xnsc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xpump_a.xslice0.xnsc.msky130_fd_pr__nfet_01v8[vdsat]))
   let buffer_error = 1000*(v(vbuf) - v(cp))
   echo "buffer_margin_mv_$level = $&buffer_margin"
   let f_buffer_tail_margin_mv = 1000*m_tail
@@ -148,115 +158,89 @@ echo "hold_pmos_kohm = $&hold_pmos_kohm"
 alter vvmid dc=0.85
 alter vhold_filter dc=0
 
-* pump current of cell A at three levels of cp
+* figure names join their parts through these, because ngspice reads an underscore after a
+* variable as part of its name
+set tag_m = _m
+set tag_p = _p
+set tag_g = _g
+
+* pump current of cell A at three levels of cp and each code
 * each pulse of cell A lasts 6 ns, and its current is averaged over the middle, after the
-* switching transient.
-foreach level 500 850 1200
-  let volts = $level/1000
-  alterparam cp_level = $&volts
-  alterparam t0 = 2e-9
-  alterparam dly = 6e-9
-  rusage time
-  reset
-  tran 20p 8n
-  meas tran q_up integ i(vcp) from=5n to=7.5n
-  let icp = q_up/2.5e-9*1e6
-  echo "icp_up_ua_$level = $&icp"
-  alterparam t0 = 8e-9
-  alterparam dly = -6e-9
-  rusage time
-  reset
-  tran 20p 8n
-  meas tran q_dn integ i(vcp) from=5n to=7.5n
-  let icp = -q_dn/2.5e-9*1e6
-  echo "icp_dn_ua_$level = $&icp"
+* switching transient. code 7 gives I_unit and is run at mid-window only.
+alterparam t0 = 2e-9
+foreach code 0 7 15 31
+  alterparam code = $code
+  foreach level 550 850 1150
+    if $code = 7
+      if $level <> 850
+        continue
+      end
+    end
+    let volts = $level/1000
+    alterparam cp_level = $&volts
+    alterparam t0 = 2e-9
+    alterparam dly = 6e-9
+    rusage time
+    reset
+    tran 20p 8n
+    meas tran q_up integ i(vcp) from=5n to=7.5n
+    let icp = q_up/2.5e-9*1e6
+    echo "icp_up_ua_$level$tag_g$code = $&icp"
+    alterparam t0 = 8e-9
+    alterparam dly = -6e-9
+    rusage time
+    reset
+    tran 20p 8n
+    meas tran q_dn integ i(vcp) from=5n to=7.5n
+    let icp = -q_dn/2.5e-9*1e6
+    echo "icp_dn_ua_$level$tag_g$code = $&icp"
+  end
 end
 
 * net charge of each cell over one reference period against phase error
 * cell A fires at 2 ns and cell B at 10 ns, both from the reset state left by hold. The
-* window ends come first, and the last run of the mid-window sweep (zero phase) also gives
-* the pulse timing and the supply power.
+* window ends come first, and the last run (top code, mid-window, zero phase) also gives the
+* pulse timing and the supply power.
 alterparam t0 = 2e-9
-alterparam cp_level = 0.5
-foreach skew 20 5
-  let seconds = -$skew*1e-12
-  alterparam dly = $&seconds
-  rusage time
-  reset
-  tran 50p 18n
-  meas tran q_a integ i(vcp) from=1.5n to=9.5n
-  meas tran q_b integ i(vcp) from=9.5n to=17.5n
-  let charge_a = q_a*1e15
-  let charge_b = q_b*1e15
-  echo "charge_a_fc_500_m$skew = $&charge_a"
-  echo "charge_b_fc_500_m$skew = $&charge_b"
-end
-foreach skew 5 20 0
-  let seconds = $skew*1e-12
-  alterparam dly = $&seconds
-  rusage time
-  reset
-  tran 50p 18n
-  meas tran q_a integ i(vcp) from=1.5n to=9.5n
-  meas tran q_b integ i(vcp) from=9.5n to=17.5n
-  let charge_a = q_a*1e15
-  let charge_b = q_b*1e15
-  echo "charge_a_fc_500_p$skew = $&charge_a"
-  echo "charge_b_fc_500_p$skew = $&charge_b"
-end
-alterparam cp_level = 1.2
-foreach skew 20 5
-  let seconds = -$skew*1e-12
-  alterparam dly = $&seconds
-  rusage time
-  reset
-  tran 50p 18n
-  meas tran q_a integ i(vcp) from=1.5n to=9.5n
-  meas tran q_b integ i(vcp) from=9.5n to=17.5n
-  let charge_a = q_a*1e15
-  let charge_b = q_b*1e15
-  echo "charge_a_fc_1200_m$skew = $&charge_a"
-  echo "charge_b_fc_1200_m$skew = $&charge_b"
-end
-foreach skew 5 20 0
-  let seconds = $skew*1e-12
-  alterparam dly = $&seconds
-  rusage time
-  reset
-  tran 50p 18n
-  meas tran q_a integ i(vcp) from=1.5n to=9.5n
-  meas tran q_b integ i(vcp) from=9.5n to=17.5n
-  let charge_a = q_a*1e15
-  let charge_b = q_b*1e15
-  echo "charge_a_fc_1200_p$skew = $&charge_a"
-  echo "charge_b_fc_1200_p$skew = $&charge_b"
-end
-alterparam cp_level = 0.85
-foreach skew 20 10 5
-  let seconds = -$skew*1e-12
-  alterparam dly = $&seconds
-  rusage time
-  reset
-  tran 50p 18n
-  meas tran q_a integ i(vcp) from=1.5n to=9.5n
-  meas tran q_b integ i(vcp) from=9.5n to=17.5n
-  let charge_a = q_a*1e15
-  let charge_b = q_b*1e15
-  echo "charge_a_fc_850_m$skew = $&charge_a"
-  echo "charge_b_fc_850_m$skew = $&charge_b"
-end
-foreach skew 5 10 20 0
-  let seconds = $skew*1e-12
-  alterparam dly = $&seconds
-  rusage time
-  reset
-  tran 50p 18n
-  meas tran q_a integ i(vcp) from=1.5n to=9.5n
-  meas tran q_b integ i(vcp) from=9.5n to=17.5n
-  let charge_a = q_a*1e15
-  let charge_b = q_b*1e15
-  echo "charge_a_fc_850_p$skew = $&charge_a"
-  echo "charge_b_fc_850_p$skew = $&charge_b"
+foreach code 0 15 31
+  alterparam code = $code
+  foreach level 550 1150 850
+    let volts = $level/1000
+    alterparam cp_level = $&volts
+    if $level = 850
+      set skews_down = ( 20 5 )
+      set skews_up = ( 5 20 0 )
+    else
+      set skews_down = ( 5 )
+      set skews_up = ( 5 0 )
+    end
+    foreach skew $skews_down
+      let seconds = -$skew*1e-12
+      alterparam dly = $&seconds
+      rusage time
+      reset
+      tran 50p 18n
+      meas tran q_a integ i(vcp) from=1.5n to=9.5n
+      meas tran q_b integ i(vcp) from=9.5n to=17.5n
+      let charge_a = q_a*1e15
+      let charge_b = q_b*1e15
+      echo "charge_a_fc_$level$tag_m$skew$tag_g$code = $&charge_a"
+      echo "charge_b_fc_$level$tag_m$skew$tag_g$code = $&charge_b"
+    end
+    foreach skew $skews_up
+      let seconds = $skew*1e-12
+      alterparam dly = $&seconds
+      rusage time
+      reset
+      tran 50p 18n
+      meas tran q_a integ i(vcp) from=1.5n to=9.5n
+      meas tran q_b integ i(vcp) from=9.5n to=17.5n
+      let charge_a = q_a*1e15
+      let charge_b = q_b*1e15
+      echo "charge_a_fc_$level$tag_p$skew$tag_g$code = $&charge_a"
+      echo "charge_b_fc_$level$tag_p$skew$tag_g$code = $&charge_b"
+    end
+  end
 end
 
 * pump switch drive at zero phase, at half the supply
@@ -292,6 +276,26 @@ let f_skew_up_ps = (up_a_rise-upb_a_fall)*1e12
 echo "skew_up_ps = $&f_skew_up_ps"
 let f_skew_dn_ps = (dnb_a_fall-dn_a_rise)*1e12
 echo "skew_dn_ps = $&f_skew_dn_ps"
+
+* switch gate edges at zero phase, 20 to 80 % of the supply
+let low = 0.2*v(vdd)[0]
+let high = 0.8*v(vdd)[0]
+meas tran upb_fall_start when v(upb_a)=$&high fall=1
+meas tran upb_fall_end when v(upb_a)=$&low fall=1
+meas tran upb_rise_start when v(upb_a)=$&low rise=1
+meas tran upb_rise_end when v(upb_a)=$&high rise=1
+meas tran dn_rise_start when v(dn_a)=$&low rise=1
+meas tran dn_rise_end when v(dn_a)=$&high rise=1
+meas tran dn_fall_start when v(dn_a)=$&high fall=1
+meas tran dn_fall_end when v(dn_a)=$&low fall=1
+let f_edge_upb_fall_ps = (upb_fall_end-upb_fall_start)*1e12
+echo "edge_upb_fall_ps = $&f_edge_upb_fall_ps"
+let f_edge_upb_rise_ps = (upb_rise_end-upb_rise_start)*1e12
+echo "edge_upb_rise_ps = $&f_edge_upb_rise_ps"
+let f_edge_dn_rise_ps = (dn_rise_end-dn_rise_start)*1e12
+echo "edge_dn_rise_ps = $&f_edge_dn_rise_ps"
+let f_edge_dn_fall_ps = (dn_fall_end-dn_fall_start)*1e12
+echo "edge_dn_fall_ps = $&f_edge_dn_fall_ps"
 
 * supply power over the period, both cells
 meas tran i_pfd avg i(vi_pfd) from=1.5n to=17.5n

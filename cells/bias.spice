@@ -1,4 +1,4 @@
-.subckt bias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd vss
+.subckt bias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi g0 g1 g2 vdd vss
 
 * enable inverter
 xipe enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -29,18 +29,70 @@ xoffg gate enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xmain sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ unit source, long for matching
 xrref sense vss vss sky130_fd_pr__res_high_po w=1 l=168 $ vlo across it gives 10 uA
 
+* pump reference, ptat share
+* the 1:8 input pair runs in weak inversion, so ptat_sense settles about n kT/q ln 8 above vss and
+* the current through xrptat is proportional to absolute temperature over a res_high_po resistor.
+xptail ptat_tail tailbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of the tail bias
+xpina ptat_load vss ptat_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ one unit
+xpinb ptat_diode ptat_sense ptat_tail vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ eight units
+xpla ptat_diode ptat_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplb ptat_load ptat_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcc ptat_load vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dominant pole of the loop
+xpoffg ptat_load enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xptat ptat_sense ptat_load vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xrptat ptat_sense vss vss sky130_fd_pr__res_high_po w=1 l=47 $ 7.5 uA at 27 C
+
+* pump reference diode
+* the ptat copy feeds a diode of 15 - f units, so each eight-unit output carries 8/(15 - f) of the
+* reference. the three code bits take out 4, 2 and 1 units at their gates.
+xpref pref ptat_load vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ copy of xptat
+* every unit and every output is a long device under a four times stronger short one, as in the
+* pumps, so the long devices see the same small drain voltage whatever the output node does.
+xunit8 mid8 pref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ eight units always in
+xunit8c pref pref mid8 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xunit4 mid4 unit4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xunit4c pref unit4 mid4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xunit2 mid2 unit2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit2c pref unit2 mid2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit1 mid1 unit1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xunit1c pref unit1 mid1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnboff pref enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fine code gate switches
+xg2p g2_b g2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg2n g2_b g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg1p g1_b g1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg1n g1_b g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xg0p g0_b g0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xg0n g0_b g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs4n pref g2_b unit4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage into the reference when hot
+xs4p pref g2 unit4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage into the reference when hot
+xs4off unit4 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage into the reference when hot
+xs2n pref g1_b unit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage into the reference when hot
+xs2p pref g1 unit2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage into the reference when hot
+xs2off unit2 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage into the reference when hot
+xs1n pref g0_b unit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage into the reference when hot
+xs1p pref g0 unit1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage into the reference when hot
+xs1off unit1 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage into the reference when hot
+
 * sourced outputs
-xsrc_a in_a gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xsrc_b in_b gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xsrc_pump mid_p pref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ eight units
+xsrc_pumpc pref_p pref mid_p vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xpref_p pref_pmid pref_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xpref_pc pref_p pref_p pref_pmid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xpoffp pref_p enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsrc_a mid_in_a pref_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xsrc_ac in_a pref_p mid_in_a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xsrc_b mid_in_b pref_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xsrc_bc in_b pref_p mid_in_b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xsrc_buf in_buf gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xsrc_mon in_mon gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * sunk outputs
-xsrc_sink nbias gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink
-xsnk_a ip_a nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsnk_b ip_b nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnboff nbias enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsnk_a mid_ip_a pref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ eight units
+xsnk_ac ip_a pref mid_ip_a vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xsnk_b mid_ip_b pref vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ eight units
+xsnk_bc ip_b pref mid_ip_b vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
 * ring reference clock phases
 * both phases stay low while disabled, so the reference draws nothing then.
@@ -166,7 +218,25 @@ cw_tail tail vss 2f
 cw_loada loada vss 2f
 cw_gate gate vss 10f
 cw_sense sense vss 3f
-cw_nbias nbias vss 3f
+cw_pref pref vss 5f
+cw_pref_p pref_p vss 3f
+cw_ptat_tail ptat_tail vss 1f
+cw_ptat_load ptat_load vss 2f
+cw_ptat_diode ptat_diode vss 1f
+cw_ptat_sense ptat_sense vss 2f
+cw_unit4 unit4 vss 1f
+cw_unit2 unit2 vss 1f
+cw_unit1 unit1 vss 1f
+cw_mid8 mid8 vss 0.5f
+cw_mid4 mid4 vss 0.5f
+cw_mid2 mid2 vss 0.5f
+cw_mid1 mid1 vss 0.5f
+cw_mid_p mid_p vss 0.5f
+cw_pref_pmid pref_pmid vss 0.5f
+cw_mid_in_a mid_in_a vss 0.5f
+cw_mid_in_b mid_in_b vss 0.5f
+cw_mid_ip_a mid_ip_a vss 0.5f
+cw_mid_ip_b mid_ip_b vss 0.5f
 cw_lowpass1 lowpass1 vss 2f
 cw_lowpass2 lowpass2 vss 2f
 cw_lowpass3 lowpass3 vss 2f

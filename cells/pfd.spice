@@ -31,16 +31,23 @@ xuop2 up_n up_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xuop3 up_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * up drivers
-* the pass gate stands in for the inverter of the other path. Both final inverters pull down
-* hard and up weakly, so up and upb cross low and one of the pump's PMOS switches always conducts.
-xutn up_n vdd up_pass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches one inverter
-xutp up_n vss up_pass vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches one inverter
-xuon up up_pass vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives switch gate
-xuop up up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives switch gate
-xumn upb_mid up_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xump upb_mid up_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xubn upb upb_mid vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ drives switch gate
-xubp upb upb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives switch gate
+* both sides share one driver. The inverter path and the pass-gate path are held in step by a weak
+* cross-coupled pair, and every final inverter is sized for equal rise and fall into its load, so
+* each switch turns on and off on equally strong edges.
+xu1n up_e1 up_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xu1p up_e1 up_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xuan up_a1 up_e1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xuap up_a1 up_e1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xutn up_e1 vdd up_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stands in for one inverter
+xutp up_e1 vss up_b1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stands in for one inverter
+xukan up_b1 up_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns the two paths
+xukap up_b1 up_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak, aligns the two paths
+xukbn up_a1 up_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns the two paths
+xukbp up_a1 up_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak, aligns the two paths
+xuon up up_a1 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives switch gate
+xuop up up_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ drives switch gate
+xubn upb up_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives switch gate
+xubp upb up_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ drives switch gate
 
 * down side, input gate
 xdan1 dn_in fb_n dn_in_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -67,16 +74,20 @@ xdop2 dn_n dn_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xdop3 dn_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * down drivers
-* here the final inverters pull up hard and down weakly, so dn and dnb cross high and one of the
-* pump's NMOS switches always conducts.
-xdtn dn_n vdd dn_pass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches one inverter
-xdtp dn_n vss dn_pass vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches one inverter
-xdon dn dn_pass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives switch gate
-xdop dn dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives switch gate
-xdmn dnb_mid dn_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdmp dnb_mid dn_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdbn dnb dnb_mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives switch gate
-xdbp dnb dnb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives switch gate
+xd1n dn_e1 dn_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd1p dn_e1 dn_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdan dn_a1 dn_e1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdap dn_a1 dn_e1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdtn dn_e1 vdd dn_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stands in for one inverter
+xdtp dn_e1 vss dn_b1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ stands in for one inverter
+xdkan dn_b1 dn_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns the two paths
+xdkap dn_b1 dn_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak, aligns the two paths
+xdkbn dn_a1 dn_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, aligns the two paths
+xdkbp dn_a1 dn_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak, aligns the two paths
+xdon dn dn_a1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives switch gate
+xdop dn dn_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives switch gate
+xdbn dnb dn_b1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives switch gate
+xdbp dnb dn_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ drives switch gate
 
 * reset with delay
 * reset_late rises only once both up_n and dn_n have fallen, and its series pull-up is the
@@ -104,14 +115,16 @@ cw_up_in up_in vss 1f
 cw_up_hold up_hold vss 1f
 cw_up_latch up_latch vss 0.5f
 cw_up_n up_n vss 1f
-cw_up_pass up_pass vss 0.5f
-cw_upb_mid upb_mid vss 0.5f
+cw_up_e1 up_e1 vss 0.5f
+cw_up_a1 up_a1 vss 0.5f
+cw_up_b1 up_b1 vss 0.5f
 cw_dn_in dn_in vss 1f
 cw_dn_hold dn_hold vss 1f
 cw_dn_latch dn_latch vss 0.5f
 cw_dn_n dn_n vss 1f
-cw_dn_pass dn_pass vss 0.5f
-cw_dnb_mid dnb_mid vss 0.5f
+cw_dn_e1 dn_e1 vss 0.5f
+cw_dn_a1 dn_a1 vss 0.5f
+cw_dn_b1 dn_b1 vss 0.5f
 cw_reset_stack reset_stack vss 0.3f
 cw_reset_late reset_late vss 1f
 cw_reset_n reset_n vss 3f

@@ -1,35 +1,90 @@
-.subckt pump up upb dn dnb out vbuf ipref inref vdd vss
+.subckt pump up upb dn dnb out vbuf ipref inref g3 g4 vdd vss
 
-* up source, 10 uA reference mirrored 16:5
+* reference diodes
 * each mirror is a long device under a four times stronger short one on the same gate, so the
-* long devices of the reference and the output see the same small drain voltage at any level
+* long devices of the reference and of every slice see the same small drain voltage at any level
 * of out, and up and down currents match over the window.
-xpd ipref_mid ipref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five units, long for matching
+xpd ipref_mid ipref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ one slice, long for matching
 xpdc ipref ipref ipref_mid vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xps src_mid ipref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ sixteen units for 32 uA
-xpsc srcp ipref src_mid vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-
-* up steering
-xpo out upb srcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop at 1.2 V out
-xpb vbuf up srcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches output switch
-xpd_out out up out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, half the switch
-
-* down sink, 10 uA reference mirrored 16:5
-xnd inref_mid inref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ five units, long for matching
+xnd inref_mid inref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ one slice, long for matching
 xndc inref inref inref_mid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-xns sink_mid inref vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ sixteen units for 32 uA
-xnsc sinkn inref sink_mid vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 
-* down steering
-xno out dn sinkn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop at 0.5 V out
-xnb vbuf dnb sinkn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches output switch
-xnd_out out dnb out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, half the switch
+* coarse code, 1, 2, 4 or 8 slices
+xc1p1 c1_stack g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc1p2 c1_b g4 c1_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc1n1 c1_b g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1n2 c1_b g4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1ip c1 c1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc1in c1 c1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2bp c2_b g4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc2bn c2_b g4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2ip c2 c2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc2in c2 c2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3p1 c3_b g3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc3p2 c3_b g4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc3n1 c3_b g3 c3_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc3n2 c3_stack g4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc3ip c3 c3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc3in c3 c3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slices
+* slice 0 is always on. Its gate switches are kept and tied on, so every slice presents the same
+* gate network to the reference.
+xslice0 up upb dn dnb out vbuf ipref inref vdd vss vdd vss pump_slice
+xslice1 up upb dn dnb out vbuf ipref inref c1 c1_b vdd vss pump_slice
+xslice2 up upb dn dnb out vbuf ipref inref c2 c2_b vdd vss pump_slice
+xslice3 up upb dn dnb out vbuf ipref inref c2 c2_b vdd vss pump_slice
+xslice4 up upb dn dnb out vbuf ipref inref c3 c3_b vdd vss pump_slice
+xslice5 up upb dn dnb out vbuf ipref inref c3 c3_b vdd vss pump_slice
+xslice6 up upb dn dnb out vbuf ipref inref c3 c3_b vdd vss pump_slice
+xslice7 up upb dn dnb out vbuf ipref inref c3 c3_b vdd vss pump_slice
 
 * wire loads
-cw_srcp srcp vss 3f
-cw_sinkn sinkn vss 3f
-cw_src_mid src_mid vss 1f
-cw_sink_mid sink_mid vss 1f
 cw_ipref_mid ipref_mid vss 0.5f
 cw_inref_mid inref_mid vss 0.5f
+cw_c1 c1 vss 2f
+cw_c2 c2 vss 2f
+cw_c3 c3 vss 3f
+cw_c1_b c1_b vss 2f
+cw_c2_b c2_b vss 2f
+cw_c3_b c3_b vss 3f
 .ends pump
+
+.subckt pump_slice up upb dn dnb out vbuf ipref inref on on_b vdd vss
+
+* gate switches
+* an idle slice has its mirror gates at the rails, so its switches still toggle but carry no
+* current, and the switch charge follows the slice count.
+xpgn ipref on pgate vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage into the reference when hot
+xpgp ipref on_b pgate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage into the reference when hot
+xpgoff pgate on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage into the reference when hot
+xngn inref on ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage into the reference when hot
+xngp inref on_b ngate vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long against leakage into the reference when hot
+xngoff ngate on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long against leakage into the reference when hot
+
+* up source
+xps src_mid pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 1:1 with the reference diode
+xpsc srcp pgate src_mid vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+
+* up steering
+xpo out upb srcp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low drop at 1.15 V out
+xpb vbuf up srcp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches output switch
+xpd_out out up out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, half the switch
+
+* down sink
+xns sink_mid ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 1:1 with the reference diode
+xnsc sinkn ngate sink_mid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+
+* down steering
+xno out dn sinkn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low drop at 0.55 V out
+xnb vbuf dnb sinkn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches output switch
+xnd_out out dnb out vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ dummy, half the switch
+
+* wire loads
+cw_pgate pgate vss 1f
+cw_ngate ngate vss 1f
+cw_srcp srcp vss 1f
+cw_sinkn sinkn vss 1f
+cw_src_mid src_mid vss 0.5f
+cw_sink_mid sink_mid vss 0.5f
+.ends pump_slice
