@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vmon_supply vdd mon_supply 0
 
 * bias, with diode stand-ins for the pumps, pump buffer and v2i
-xbias enable 0 0 ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias
+xbias enable 0 0 ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup vdown vdd 0 bias
 vmon_ref in_mon inref 0
 xip_a ip_a ip_a vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xip_b ip_b ip_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
@@ -16,7 +16,7 @@ xioff ioff ioff 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 p
 * control line through the filter, pumps replaced by a slow ramp
 * 5 mV/us keeps the comparator delay under 1 mV of trip error
 vcp cp 0 pwl(0 0.4 2u 0.4 182u 1.3 362u 0.4)
-xfilter cp vctrl 0 vmid vdd 0 filter
+xfilter cp vctrl 0 0 0 enable vmid vup vdown vdd 0 filter
 
 xmonitor vctrl vlo vhi inref enable low high mon_supply 0 window_monitor
 venable enable 0 pwl(0 0 0.5u 0 0.6u {vdd} 363u {vdd} 363.1u 0)

@@ -1,4 +1,4 @@
-.subckt bazlo ref_in ref_clk fb_clk clk_p clk_n enable settle hold div_rst ratio0 ratio1 b0 b1 b2 vctrl_low vctrl_high vdd vss
+.subckt bazlo ref_in ref_clk fb_clk clk_p clk_n enable settle hold div_rst ratio0 ratio1 b0 b1 b2 vctrl_low vctrl_high hl0 hl1 fb_fast vdd vss
 
 * reference path
 xdcc ref_in ref_clk ref_p ref_n vdd vss dcc
@@ -11,8 +11,8 @@ xpump_b up_b upb_b dn_b dnb_b cp vbuf ip_b in_b vdd vss pump
 xbuffer cp vbuf in_buf vdd vss pump_buffer
 
 * bias and filter
-xbias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd vss bias
-xfilter cp vctrl hold vmid vdd vss filter
+xbias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup vdown vdd vss bias
+xfilter cp vctrl hold hl0 hl1 enable vmid vup vdown vdd vss filter
 xmonitor vctrl vlo vhi in_mon enable vctrl_low vctrl_high vdd vss window_monitor
 
 * oscillator
@@ -20,6 +20,6 @@ xv2i vctrl ioff enable vp vn vdd vss v2i
 xring vp vn enable b0 b1 b2 o1 o2 o3 vdd vss ring
 
 * feedback and output
-xdivider o1 ratio0 ratio1 div_rst enable fb_p fb_n fb_clk vdd vss divider
+xdivider o1 ratio0 ratio1 div_rst enable fb_p fb_n fb_clk fb_fast vdd vss divider
 xout o2 enable clk_p clk_n vdd vss out_buffer
 .ends

@@ -1,4 +1,4 @@
-.subckt bias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd vss
+.subckt bias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup vdown vdd vss
 
 * enable inverter
 xipe enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -6,8 +6,11 @@ xine enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 
 * window ladder
 xrtop vdd vhi vss sky130_fd_pr__res_high_po w=1 l=70 $ sets vhi
-xrhigh vhi vmid vss sky130_fd_pr__res_high_po w=1 l=32
-xrlow vmid vlo vss sky130_fd_pr__res_high_po w=1 l=32
+* each extra segment adds a head of about 0.93 um, taken off its neighbour
+xrhigh vhi vup vss sky130_fd_pr__res_high_po w=1 l=4.47
+xrup vup vmid vss sky130_fd_pr__res_high_po w=1 l=26.35 $ 0.25 V at 1.8 V
+xrdown vmid vdown vss sky130_fd_pr__res_high_po w=1 l=26.35 $ 0.25 V at 1.8 V
+xrlow vdown vlo vss sky130_fd_pr__res_high_po w=1 l=4.47
 xrbottom vlo ladder vss sky130_fd_pr__res_high_po w=1 l=59 $ sets vlo
 xlen ladder enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder off when disabled
 
