@@ -18,8 +18,7 @@ xsn1 hn1 vn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50
 xc0_1_0 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 $ fixed load, same unit as the bank
 xc0_1_1 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_1_2 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xc0_1_3 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xc0_1_4 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xc0_1_3 o1 vss sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 $ trim unit, gives up 14 fF to the wire
 xcb0_1_0 o1 bank0_1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xsw0_1 bank0_1 b0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the bank
 xcb1_1_0 o1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -39,8 +38,7 @@ xsn2 hn2 vn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50
 xc0_2_0 o2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_2_1 o2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_2_2 o2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xc0_2_3 o2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xc0_2_4 o2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xc0_2_3 o2 vss sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xcb0_2_0 o2 bank0_2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xsw0_2 bank0_2 b0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb1_2_0 o2 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -60,8 +58,7 @@ xsn3 hn3 vn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50
 xc0_3_0 o3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_3_1 o3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_3_2 o3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xc0_3_3 o3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xc0_3_4 o3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xc0_3_3 o3 vss sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xcb0_3_0 o3 bank0_3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xsw0_3 bank0_3 b0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb1_3_0 o3 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -80,9 +77,12 @@ xhold3 o3 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * wire loads
 cw_enable_b enable_b vss 3f
-cw_o1 o1 vss 4f
-cw_o2 o2 vss 4f
-cw_o3 o3 vss 4f
+* floorplan estimate for each stage node at about 0.2 fF/um over met1 to met4: output strap 10 um,
+* straps over its eleven bank and fixed units 30 um, route to the next stage 25 um, and the feedback
+* route or the divider or buffer tap 25 um, 90 um in all
+cw_o1 o1 vss 18f
+cw_o2 o2 vss 18f
+cw_o3 o3 vss 18f
 cw_b0_b b0_b vss 5f
 cw_b1_b b1_b vss 5f
 cw_b2_b b2_b vss 5f
