@@ -34,6 +34,15 @@ RESET_RELEASE = 3e-9
 START_CLEAR = 0.5e-9
 FIRST_REFERENCE = 5e-9
 LEVEL_LAG = 1e-9
+READ_SPAN = 0.3e-6
+GAIN_COUNT_REGISTER = 5
+
+# pump code and hold levels of the gain calibration
+GAIN_BITS = 5
+TOP_GAIN = 31
+HOLD_STEP = 0.25
+# the switches set C1 directly, so a few hundred ohms settle it in a few ns
+HOLD_SWITCH_RESISTANCE = 300.0
 
 
 def check_parameters(params):
@@ -204,14 +213,35 @@ def oscillator_model(values, ratio, trim=1.0):
     return "\n".join(lines)
 
 
+def gain_multiple(code):
+    """Pump current at code over the current at code 7, 2^c 8 / (15 - f)."""
+    if code not in range(TOP_GAIN + 1):
+        raise ModelError(f"gain code {code!r} is not 0 to {TOP_GAIN}")
+    return 2 ** (code >> 3) * 8 / (15 - (code & 7))
+
+
+def pump_scale():
+    """Expression for M(g) / 8 of the gain nodes g0 to g4, which sit at 0 or 1."""
+    fine = "(v(g0)+2*v(g1)+4*v(g2))"
+    return f"pow(2,v(g3)+2*v(g4))/(15-{fine})"
+
+
+def hold_levels(values):
+    """Hold levels for hl = 00, 01, 10 as the model takes them."""
+    vmid = values["vmid"]
+    return vmid, values.get("hold_high", vmid + HOLD_STEP), values.get("hold_low", vmid - HOLD_STEP)
+
+
 def core_deck(values, osdi, ratio, trim=1.0):
-    """Oscillator, divider bridges, detectors, pumps, filter and hold switch."""
+    """Oscillator, divider bridges, detectors, pumps, filter and hold switches."""
     reset_gate = values["reset_delay"] - 2 * GATE_DELAY
+    vmid, hold_high, hold_low = hold_levels(values)
+    hold_resistance = values.get("hold_switch_resistance", HOLD_SWITCH_RESISTANCE)
     return f"""
 * oscillator and divider
-nring vctrl b0 b1 b2 enable settle div_rst level phase count fbp fbn oscillator
+nring vctrl b0 b1 b2 enable settle div_rst level phase count fbp fbn fbf oscillator
 {oscillator_model(values, ratio, trim)}
-afeedback [fbp fbn] [fb_p fb_n] zero_crossing
+afeedback [fbp fbn fbf] [fb_p fb_n fb_fast] zero_crossing
 .model zero_crossing adc_bridge in_low=0 in_high=0 rise_delay={GATE_DELAY} fall_delay={GATE_DELAY}
 
 * detectors with their reset delay, cleared by hold
@@ -229,20 +259,22 @@ aclear_b [both_b hold_d] clear_b or_gate
 .model reset_gate d_and rise_delay={reset_gate:.6g} fall_delay={GATE_DELAY}
 .model or_gate d_or rise_delay={GATE_DELAY} fall_delay={GATE_DELAY}
 
-* pumps, scaled by the bias level
+* pumps, scaled by the bias level and the gain code
 apumps [up_a dn_a up_b dn_b] [pu_a pd_a pu_b pd_b] pump_switch
 .model pump_switch dac_bridge out_low=0 out_high=1 t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}
-bpump 0 cp i=v(level)*({values['icp_up']:.6g}*(v(pu_a)+v(pu_b))-{values['icp_dn']:.6g}*(v(pd_a)+v(pd_b)))
+bpump 0 cp i=v(level)*{pump_scale()}*({values['icp_up']:.6g}*(v(pu_a)+v(pu_b))-{values['icp_dn']:.6g}*(v(pd_a)+v(pd_b)))
 
-* filter and hold switch
+* filter and hold switches
 r1 cp c1 {values['r1']:.6g}
 c1 c1 0 {values['c1']:.6g}
 c2 cp 0 {values['c2']:.6g}
 r3 cp vctrl {values['r3']:.6g}
 c3 vctrl 0 {values['c3']:.6g}
-vmid vmid 0 {values['vmid']}
-shold cp vmid hold 0 hold_switch
-.model hold_switch sw vt=0.5 vh=0.1 ron={values['hold_resistance']:.6g} roff=1e12
+bheld held 0 v={vmid:.6g}+v(hl0)*(1-v(hl1))*{hold_high - vmid:.6g}+v(hl1)*(1-v(hl0))*{hold_low - vmid:.6g}
+shold_cp cp held hold 0 hold_switch
+shold_c1 c1 held hold 0 hold_switch
+shold_vctrl vctrl held hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron={hold_resistance:.6g} roff=1e12
 """
 
 
@@ -251,8 +283,8 @@ def transistor_oscillator(values, vdd, ratio, probe, ioff, shift, edge):
 
     The ring sees the control voltage moved by shift volts for each ampere of offset current,
     measured through the source probe, above its settled value ioff, so the transistor bias sets
-    the frequency. fb_p, fb_n and fb_clk leave at vdd with linear edges of length edge, whose
-    midpoint keeps the measured divider delay. The deck must load the OSDI file of
+    the frequency. fb_p, fb_n, fb_clk and fb_fast leave at vdd with linear edges of length edge,
+    whose midpoint keeps the measured divider delay. The deck must load the OSDI file of
     build_oscillator with pre_osdi.
     """
     if not 1e-6 < ioff < 1e-3:
@@ -263,14 +295,14 @@ def transistor_oscillator(values, vdd, ratio, probe, ioff, shift, edge):
                  tau_bias=LEVEL_LAG, tau_settle=LEVEL_LAG)
     return f"""* oscillator and divider, behavioural
 bshift vring 0 v=v(vctrl) + {shift:.6g} * (i({probe}) - {ioff:.6g})
-nring vring b0 b1 b2 enable settle div_rst level phase count fbp fbn oscillator
+nring vring b0 b1 b2 enable settle div_rst level phase count fbp fbn fbf oscillator
 {oscillator_model(timed, ratio)}
 * the state nodes only integrate, so a leak gives them a dc path
 rphase phase 0 1e12
 rcount count 0 1e12
-afeedback [fbp fbn] [fb_p_d fb_n_d] zero_crossing
+afeedback [fbp fbn fbf] [fb_p_d fb_n_d fb_fast_d] zero_crossing
 .model zero_crossing adc_bridge in_low=0 in_high=0 rise_delay={GATE_DELAY} fall_delay={GATE_DELAY}
-afeedback_out [fb_p_d fb_n_d] [fb_p fb_n] feedback_level
+afeedback_out [fb_p_d fb_n_d fb_fast_d] [fb_p fb_n fb_fast] feedback_level
 * fb_clk is the inverse of fb_n, in phase with fb_p
 afeedback_clock [fb_p_d] [fb_clk] feedback_level
 .model feedback_level dac_bridge out_low=0 out_high={vdd:.4g} t_rise={edge:.4g} t_fall={edge:.4g}"""
@@ -355,8 +387,9 @@ def measure_line(line):
 
 # phase step from a preset state
 
-def phase_step(params, band, vctrl, reference, first_fb_phase, t_end, folder, ratio=16, f_start=None):
-    """Phase error of each cell, feedback minus reference, from a preset band and vctrl.
+def phase_step(params, band, vctrl, reference, first_fb_phase, t_end, folder, ratio=16, f_start=None,
+               gain=TOP_GAIN):
+    """Phase error of each cell, feedback minus reference, from a preset band, gain code and vctrl.
 
     reference holds the rising ref_p ("a") and ref_n ("b") times from the start of the run;
     first_fb_phase is the oscillator phase in cycles at the first fb_p edge; f_start, when given,
@@ -365,6 +398,7 @@ def phase_step(params, band, vctrl, reference, first_fb_phase, t_end, folder, ra
     values = params if "curves" in params else check_parameters(params)
     if band not in range(BANDS):
         raise ModelError(f"band {band} is not 0 to {BANDS - 1}")
+    gain_multiple(gain)
     if ratio not in RATIOS:
         raise ModelError(f"ratio {ratio} is not one of {RATIOS}")
     if not 0 < first_fb_phase < ratio:
@@ -400,6 +434,9 @@ def phase_step(params, band, vctrl, reference, first_fb_phase, t_end, folder, ra
 vb0 b0 0 {level[bool(band & 1)]}
 vb1 b1 0 {level[bool(band & 2)]}
 vb2 b2 0 {level[bool(band & 4)]}
+{chr(10).join(f"vg{bit} g{bit} 0 {gain >> bit & 1}" for bit in range(GAIN_BITS))}
+vhl0 hl0 0 0
+vhl1 hl1 0 0
 venable enable 0 1
 vsettle settle 0 0
 vrst div_rst 0 0
@@ -434,10 +471,11 @@ def control_word(ratio):
 
 STIMULUS = ["ref_clk", "ref_p", "ref_n", "rst_n", "reg_addr2", "reg_addr1", "reg_addr0"] + \
     [f"reg_wdata{bit}" for bit in range(7, -1, -1)] + ["reg_write"]
-LOGIC_IN = ["ref_clk", "fb_p", "rst_n", "vctrl_low_d", "vctrl_high_d", "reg_addr2", "reg_addr1", "reg_addr0"] + \
-    [f"reg_wdata{bit}" for bit in range(7, -1, -1)] + ["reg_write"]
-LOGIC_OUT = ["enable_d", "settle_d", "hold_d", "div_rst_d", "ratio1_d", "ratio0_d", "b2_d", "b1_d", "b0_d",
-             "locked_d", "cal_fail_d"] + [f"reg_rdata{bit}" for bit in range(7, -1, -1)]
+LOGIC_IN = ["ref_clk", "fb_p", "fb_fast", "rst_n", "vctrl_low_d", "vctrl_high_d", "reg_addr2", "reg_addr1",
+            "reg_addr0"] + [f"reg_wdata{bit}" for bit in range(7, -1, -1)] + ["reg_write"]
+CONTROL_PINS = ["enable", "settle", "hold", "div_rst", "ratio1", "ratio0", "b2", "b1", "b0"] + \
+    [f"g{bit}" for bit in range(GAIN_BITS - 1, -1, -1)] + ["hl1", "hl0", "locked", "cal_fail"]
+LOGIC_OUT = [f"{pin}_d" for pin in CONTROL_PINS] + [f"reg_rdata{bit}" for bit in range(7, -1, -1)]
 
 
 def logic_instance(image):
@@ -457,7 +495,13 @@ def cold_start_stimulus(values, writes, t_end):
         events += [(rise, "ref_clk", 1), (fall, "ref_clk", 0),
                    (rise + delay, "ref_p", 1), (fall + delay, "ref_p", 0),
                    (fall + delay, "ref_n", 1), (rise + period + delay, "ref_n", 0)]
-    return events + register_events(writes, FIRST_REFERENCE + 2 * period, period)
+    events += register_events(writes, FIRST_REFERENCE + 2 * period, period)
+
+    # the gain count register is read over the end of the run
+    read = t_end - READ_SPAN
+    if read <= FIRST_REFERENCE + (len(writes) + 2) * period:
+        raise ModelError("the cold start ends before its register writes and the gain count read")
+    return events + [(read, f"reg_addr{bit}", GAIN_COUNT_REGISTER >> bit & 1) for bit in range(3)]
 
 
 def register_events(writes, first_edge, period):
@@ -479,10 +523,10 @@ def register_events(writes, first_edge, period):
 def transistor_logic(folder, image, vdd, writes, first_edge, t_end, reset_release=RESET_RELEASE, f_ref=F_REF):
     """Deck lines that put bazlo_ctrl through d_cosim on the pins of the bazlo subcircuit.
 
-    The logic reads ref_clk, fb_clk, vctrl_low and vctrl_high at vdd / 2 and drives enable,
-    settle, hold, div_rst, ratio0, ratio1, b0 to b2, locked and cal_fail with 30 ps edges at vdd.
-    writes go in on successive ref_clk rising edges from first_edge, which must be the time of
-    a ref_clk rising edge in the transistor run.
+    The logic reads ref_clk, fb_clk, fb_fast, vctrl_low and vctrl_high at vdd / 2 and drives
+    enable, settle, hold, div_rst, ratio0, ratio1, b0 to b2, g0 to g4, hl0, hl1, locked and
+    cal_fail with 30 ps edges at vdd. writes go in on successive ref_clk rising edges from
+    first_edge, which must be the time of a ref_clk rising edge in the transistor run.
     """
     folder = Path(folder).resolve()
     names = ["rst_n", "reg_addr2", "reg_addr1", "reg_addr0"] + [f"reg_wdata{bit}" for bit in range(7, -1, -1)] + \
@@ -492,13 +536,13 @@ def transistor_logic(folder, image, vdd, writes, first_edge, t_end, reset_releas
     events = [(reset_release, "rst_n", 1)] + register_events(writes, first_edge, 1 / f_ref)
     digital_table(folder / "registers.txt", names, events, t_end)
     level = vdd / 2
-    pins = ["enable", "settle", "hold", "div_rst", "ratio1", "ratio0", "b2", "b1", "b0", "locked", "cal_fail"]
+    pins = CONTROL_PINS
     return f"""* control logic through d_cosim, with its pins bridged at vdd
 aregisters [{' '.join(names)}] registers
 .model registers d_source input_file="{folder / 'registers.txt'}"
-alogic_in [ref_clk fb_clk vctrl_low vctrl_high] [ref_clk_d fb_clk_d vctrl_low_d vctrl_high_d] logic_input
+alogic_in [ref_clk fb_clk fb_fast vctrl_low vctrl_high] [ref_clk_d fb_clk_d fb_fast_d vctrl_low_d vctrl_high_d] logic_input
 .model logic_input adc_bridge in_low={level:.4g} in_high={level:.4g} rise_delay={GATE_DELAY} fall_delay={GATE_DELAY}
-alogic [ref_clk_d fb_clk_d {' '.join(names[:1])} vctrl_low_d vctrl_high_d {' '.join(names[1:])}]
+alogic [ref_clk_d fb_clk_d fb_fast_d {' '.join(names[:1])} vctrl_low_d vctrl_high_d {' '.join(names[1:])}]
 + [{' '.join(pin + '_d' for pin in pins)} {' '.join(f'reg_rdata{bit}' for bit in range(7, -1, -1))}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["{image}"] delay={GATE_DELAY}
 alogic_out [{' '.join(pin + '_d' for pin in pins)}] [{' '.join(pins)}] logic_output
@@ -526,8 +570,8 @@ astimulus [{' '.join(STIMULUS)}] stimulus
 .model stimulus d_source input_file="stimulus.txt"
 
 {logic_instance(image)}
-acontrols [enable_d settle_d hold_d div_rst_d b0_d b1_d b2_d locked_d cal_fail_d ratio0_d ratio1_d]
-+ [enable settle hold div_rst b0 b1 b2 locked cal_fail ratio0 ratio1] control_level
+acontrols [{' '.join(pin + '_d' for pin in CONTROL_PINS)}] [{' '.join(CONTROL_PINS)}] control_level
+areadback [{' '.join(f'reg_rdata{bit}' for bit in range(8))}] [{' '.join(f'rd{bit}' for bit in range(8))}] control_level
 .model control_level dac_bridge out_low=0 out_high=1 t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}
 
 * window monitor, off while enable is low
@@ -550,7 +594,9 @@ let fb_offset = (fb_cycles - floor(fb_cycles + 0.5)) / {values['f_ref']:.9e}
 echo "final_offset = $&fb_offset"
 let band_code = v(b0) + 2 * v(b1) + 4 * v(b2)
 let ratio_code = v(ratio0) + 2 * v(ratio1)
-wrdata cold.txt v(vctrl) v(locked) v(cal_fail) v(hold) v(div_rst) band_code ratio_code v(level)
+let gain_code = {' + '.join(f'{1 << bit} * v(g{bit})' for bit in range(GAIN_BITS))}
+let read_data = {' + '.join(f'{1 << bit} * v(rd{bit})' for bit in range(8))}
+wrdata cold.txt v(vctrl) v(locked) v(cal_fail) v(hold) v(div_rst) band_code ratio_code gain_code read_data v(level)
 quit
 .endc
 .end
@@ -559,21 +605,31 @@ quit
     t = table["time"]
     end = t >= t_end - 0.1e-6
     band = int(round(float(np.median(table["band_code"][end]))))
+    gain = int(round(float(np.median(table["gain_code"][end]))))
+    gain_count = int(round(float(np.median(table["read_data"][end]))))
     failed = float(np.median(table["v(cal_fail)"][end])) > 0.5
     seen_ratio = int(round(float(np.median(table["ratio_code"][end]))))
     if seen_ratio != code:
         raise ModelError(f"ratio {ratio}: the logic set ratio code {seen_ratio}, not {code}")
     locked_at = measure.crossings(t, table["v(locked)"], 0.5, "rise")
     if len(locked_at) == 0 or failed:
-        raise ModelError(f"ratio {ratio}: no lock within {t_end * 1e6:.1f} us (band {band}, cal_fail {int(failed)})")
+        raise ModelError(f"ratio {ratio}: no lock within {t_end * 1e6:.1f} us (band {band}, gain {gain}, "
+                         f"gain count {gain_count}, cal_fail {int(failed)})")
     if float(np.median(table["v(locked)"][end])) < 0.5:
         raise ModelError(f"ratio {ratio}: locked rose at {locked_at[0] * 1e6:.2f} us but did not hold")
     error = figures.get("final_offset")
     if error is None:
         raise ModelError(f"ratio {ratio}: no final phase error in the cold-start log")
-    return dict(ratio=ratio, lock_us=(locked_at[0] - RESET_RELEASE) * 1e6, band=band,
-                vctrl=float(np.median(table["v(vctrl)"][end])),
+    return dict(ratio=ratio, lock_us=(locked_at[0] - RESET_RELEASE) * 1e6, band=band, gain=gain,
+                gain_count=gain_count, vctrl=float(np.median(table["v(vctrl)"][end])),
                 final_error_ps=error * 1e12, time_reversals=figures["time_reversals"], cpu_s=cpu)
+
+
+def slowest_lock(runs):
+    """The cold start with the longest lock time."""
+    if not runs:
+        raise ModelError("no cold start to judge")
+    return max(runs, key=lambda run: run["lock_us"])
 
 
 def lock_time(params, folder, writes=None, logic=None, t_end=COLD_START_TIME):
@@ -583,7 +639,7 @@ def lock_time(params, folder, writes=None, logic=None, t_end=COLD_START_TIME):
     image = Path(logic) if logic else build_logic(folder / "build")
     runs = spice.parallel(*[partial(cold_start, values, ratio, folder / f"cold_{ratio}",
                                     None if writes is None else writes(ratio), image, t_end) for ratio in RATIOS])
-    return dict(lock_us=max(run["lock_us"] for run in runs), runs=runs, cpu_s=sum(run["cpu_s"] for run in runs))
+    return dict(lock_us=slowest_lock(runs)["lock_us"], runs=runs, cpu_s=sum(run["cpu_s"] for run in runs))
 
 
 def model_figures(params, folder):
@@ -610,7 +666,8 @@ def main(argv):
               f"kvco {case['kvco'] / 1e6:.1f} MHz/V, bandwidth {case['bandwidth'] / 1e6:.2f} MHz, "
               f"margin {case['margin']:.1f} deg")
     for run in figures["runs"]:
-        print(f"ratio {run['ratio']}: locked after {run['lock_us']:.2f} us in band {run['band']} at "
+        print(f"ratio {run['ratio']}: locked after {run['lock_us']:.2f} us in band {run['band']} with gain "
+              f"{run['gain']} (count difference {run['gain_count']}) at "
               f"{run['vctrl']:.3f} V, final error {run['final_error_ps']:.0f} ps, "
               f"{run['time_reversals']} logic time reversals, cpu {run['cpu_s']:.1f} s")
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "lock_us", "cpu_s"):

@@ -3,11 +3,11 @@
 
 // The state nodes level, phase and count are ports, because OpenVAF's idt() drops its initial
 // value in transient, so a run starts with uic and presets them with .ic.
-module bazlo_oscillator(vctrl, b0, b1, b2, enable, settle, div_rst, level, phase, count, fb_p, fb_n);
+module bazlo_oscillator(vctrl, b0, b1, b2, enable, settle, div_rst, level, phase, count, fb_p, fb_n, fb_fast);
   input vctrl, b0, b1, b2, enable, settle, div_rst;
   inout level, phase, count;
-  output fb_p, fb_n;
-  electrical vctrl, b0, b1, b2, enable, settle, div_rst, level, phase, count, fb_p, fb_n;
+  output fb_p, fb_n, fb_fast;
+  electrical vctrl, b0, b1, b2, enable, settle, div_rst, level, phase, count, fb_p, fb_n, fb_fast;
 
   // band curves, f = f0 + k (v - vmid) + q (v - vmid)^2 inside the fitted span
   parameter real f0_0 = 7.0e8 from (0:inf);
@@ -103,6 +103,9 @@ module bazlo_oscillator(vctrl, b0, b1, b2, enable, settle, div_rst, level, phase
     theta = `M_TWO_PI * (V(count) - f * divider_delay) / ratio;
     V(fb_p) <+ (1.0 - en) * (-1.0) + en * ((1.0 - rst) * (-sin(theta)) - rst);
     V(fb_n) <+ (1.0 - en) * (-1.0) + en * ((1.0 - rst) * sin(theta) + rst);
+
+    // fb_fast, the counter output ahead of the divide-by-2, rises at every multiple of ratio/2
+    V(fb_fast) <+ (1.0 - en) * (-1.0) + en * ((1.0 - rst) * sin(2.0 * theta) - rst);
 
     // short steps only near a divider edge, so the bridges see it within edge_step
     if (f > 1e6) begin

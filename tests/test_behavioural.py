@@ -119,6 +119,101 @@ def test_no_band_at_all_fails():
         behavioural.loop_sweep(parameters(band_freq=linear_bands(centre=3e9)))
 
 
+# pump code
+
+def test_gain_multiple_of_the_interface_codes():
+    assert behavioural.gain_multiple(0) == pytest.approx(8 / 15)
+    assert behavioural.gain_multiple(7) == 1.0
+    assert behavioural.gain_multiple(8) == pytest.approx(16 / 15)
+    assert behavioural.gain_multiple(23) == 4.0
+    assert behavioural.gain_multiple(31) == 8.0
+    steps = [behavioural.gain_multiple(code + 1) / behavioural.gain_multiple(code) for code in range(31)]
+    assert min(steps) > 1.0
+    assert max(steps) == pytest.approx(9 / 8)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 3.5])
+def test_a_gain_code_out_of_range_fails(code):
+    with pytest.raises(ModelError):
+        behavioural.gain_multiple(code)
+
+
+# worst of the cold starts
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_lock_in_either_order(order):
+    runs = [dict(ratio=12, lock_us=6.1), dict(ratio=14, lock_us=7.9), dict(ratio=16, lock_us=5.2)][::order]
+    assert behavioural.slowest_lock(runs)["ratio"] == 14
+
+
+def test_slowest_lock_of_no_run_fails():
+    with pytest.raises(ModelError):
+        behavioural.slowest_lock([])
+
+
+# core deck with fixed controls
+
+def core_run(tmp_path, controls, events, t_end, vectors, band=6, ratio=16, vstart=0.85):
+    """Core deck with constant or pulsed control sources and a d_source for ref_p, ref_n and hold_d."""
+    values = behavioural.check_parameters(parameters())
+    osdi = behavioural.build_oscillator(tmp_path)
+    behavioural.digital_table(tmp_path / "edges.txt", ["ref_p", "ref_n", "hold_d"], events, t_end)
+    levels = dict(enable="1", settle="0", div_rst="0", hold="0", hl0="0", hl1="0")
+    levels.update({f"b{bit}": str(band >> bit & 1) for bit in range(3)})
+    levels.update({f"g{bit}": str(31 >> bit & 1) for bit in range(5)})
+    levels.update(controls)
+    sources = "\n".join(f"v{name} {name} 0 {level}" for name, level in levels.items())
+    deck = f"""core probe
+{behavioural.core_deck(values, osdi, ratio)}
+{sources}
+aedges [ref_p ref_n hold_d] edges
+.model edges d_source input_file="edges.txt"
+.ic v(cp)={vstart} v(c1)={vstart} v(vctrl)={vstart} v(level)=1 v(phase)=0 v(count)=0
+.control
+{behavioural.simulator_setup(osdi)}
+tran 10p {t_end:.6e} 0 0.2n uic
+wrdata core.txt {' '.join(vectors)}
+quit
+.endc
+.end
+"""
+    _, _, table = behavioural.run_to_end(tmp_path, "core", deck, t_end)
+    return table
+
+
+@pytest.mark.parametrize("code", [7, 23, 31])
+def test_pump_charge_follows_the_gain_code(tmp_path, code):
+    # one ref_p edge and a divider held in reset leave UP of cell A on from 2 ns
+    events = [(0.0, "hold_d", 1), (0.5e-9, "hold_d", 0), (2e-9, "ref_p", 1)]
+    table = core_run(tmp_path, dict(div_rst="1", **{f"g{bit}": str(code >> bit & 1) for bit in range(5)}),
+                     events, 42e-9, ["v(cp)", "v(c1)", "v(vctrl)"], vstart=0.0)
+    end = -1
+    charge = 30e-12 * table["v(c1)"][end] + 2e-12 * table["v(cp)"][end] + 0.4e-12 * table["v(vctrl)"][end]
+    assert charge == pytest.approx(32e-6 * behavioural.gain_multiple(code) / 8 * 40e-9, rel=0.02)
+
+
+def test_hold_levels_and_fast_feedback_count(tmp_path):
+    # hold at vmid + 0.25 V from 0.2 us, at vmid - 0.25 V from 1.4 us, back at vmid from 2.6 us
+    controls = dict(hold="1", hl0="pwl(0 0 0.2u 0 0.2001u 1 1.4u 1 1.4001u 0)",
+                    hl1="pwl(0 0 1.4u 0 1.4001u 1 2.6u 1 2.6001u 0)")
+    table = core_run(tmp_path, controls, [(0.0, "hold_d", 1)], 2.8e-6,
+                     ["v(vctrl)", "v(c1)", "v(cp)", "v(fbf)", "v(fbp)"])
+    t = table["time"]
+    for start, level in ((0.2e-6, 1.1), (1.4e-6, 0.6), (2.6e-6, 0.85)):
+        settled = (t > start + 100e-9) & (t < start + 150e-9)
+        for node in ("v(vctrl)", "v(c1)", "v(cp)"):
+            assert np.max(np.abs(table[node][settled] - level)) < 1e-3, (node, start)
+
+    def count(name, start):
+        edges = behavioural.measure.crossings(t, table[name], 0.0, "rise")
+        return np.sum((edges > start) & (edges <= start + 1.024e-6))
+
+    # band 6 at 250 MHz/V: 1062.5 and 937.5 MHz, divided by 8 over 64 reference cycles
+    high, low = count("v(fbf)", 0.3e-6), count("v(fbf)", 1.5e-6)
+    assert abs(high - 136) <= 1 and abs(low - 120) <= 1
+    assert abs(count("v(fbp)", 0.3e-6) - 68) <= 1
+
+
 # ngspice loop
 
 def event_loop():
@@ -182,13 +277,14 @@ rload seen_enable_d 0 1k
 .control
 {behavioural.simulator_setup(osdi)}
 tran 10p 25n
-""" + "\n".join(f"meas tran at_{name} when v(seen_{name})=0.5 rise=1" for name in outputs if name not in
-                ("reg_rdata1", "reg_rdata0")) + "\nquit\n.endc\n.end\n"
+""" + "\n".join(f"meas tran at_{name} when v(seen_{name})=0.5 rise=1" for name in outputs) + "\nquit\n.endc\n.end\n"
     figures, _ = behavioural.run_ngspice(tmp_path, "probe", deck)
-    source = dict(enable_d="ref_clk", settle_d="fb_p", hold_d="rst_n", div_rst_d="vctrl_low_d",
-                  ratio1_d="vctrl_high_d", ratio0_d="reg_write", b2_d="reg_addr2", b1_d="reg_addr1",
-                  b0_d="reg_addr0", locked_d="reg_wdata7", cal_fail_d="reg_wdata0")
-    source.update({f"reg_rdata{bit}": f"reg_wdata{bit - 1}" for bit in range(2, 8)})
+    source = dict(enable_d="ref_clk", settle_d="fb_p", hold_d="fb_fast", div_rst_d="rst_n", ratio1_d="vctrl_low_d",
+                  ratio0_d="vctrl_high_d", b2_d="reg_addr2", b1_d="reg_addr1", b0_d="reg_addr0", hl1_d="reg_wdata2",
+                  hl0_d="reg_wdata1", locked_d="reg_wdata0", cal_fail_d="reg_write")
+    source.update({f"g{bit}_d": f"reg_wdata{bit + 3}" for bit in range(5)})
+    source.update({f"reg_rdata{bit}": f"reg_wdata{7 - bit}" for bit in range(8)})
+    assert sorted(source) == sorted(outputs)
     for output, input_name in source.items():
         assert figures[f"at_{output}"] == pytest.approx((inputs.index(input_name) + 1) * 1e-9, abs=20e-12), output
 

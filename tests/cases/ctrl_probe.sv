@@ -4,6 +4,7 @@
 module bazlo_ctrl (
     input  logic       ref_clk,
     input  logic       fb_clk,
+    input  logic       fb_fast,
     input  logic       rst_n,
     input  logic       vctrl_low,
     input  logic       vctrl_high,
@@ -17,16 +18,21 @@ module bazlo_ctrl (
     output logic       div_rst,
     output logic [1:0] ratio,
     output logic [2:0] band,
+    output logic [4:0] gain,
+    output logic [1:0] hold_level,
     output logic       locked,
     output logic       cal_fail
 );
   assign enable = ref_clk;
   assign settle = fb_clk;
-  assign hold = rst_n;
-  assign div_rst = vctrl_low;
-  assign ratio = {vctrl_high, reg_write};
+  assign hold = fb_fast;
+  assign div_rst = rst_n;
+  assign ratio = {vctrl_low, vctrl_high};
   assign band = reg_addr;
-  assign locked = reg_wdata[7];
-  assign cal_fail = reg_wdata[0];
-  assign reg_rdata = {reg_wdata[6:1], 2'b00};
+  assign gain = reg_wdata[7:3];
+  assign hold_level = reg_wdata[2:1];
+  assign locked = reg_wdata[0];
+  assign cal_fail = reg_write;
+  assign reg_rdata = {reg_wdata[0], reg_wdata[1], reg_wdata[2], reg_wdata[3],
+                      reg_wdata[4], reg_wdata[5], reg_wdata[6], reg_wdata[7]};
 endmodule
