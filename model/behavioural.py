@@ -226,17 +226,26 @@ def pump_scale():
     return f"pow(2,v(g3)+2*v(g4))/(15-{fine})"
 
 
-def hold_levels(values):
-    """Hold levels for hl = 00, 01, 10 as the model takes them."""
+def hold_settings(values):
+    """Hold levels for hl = 00, 01 and 10, and the resistance of each hold switch."""
     vmid = values["vmid"]
-    return vmid, values.get("hold_high", vmid + HOLD_STEP), values.get("hold_low", vmid - HOLD_STEP)
+    high = values.get("hold_high", vmid + HOLD_STEP)
+    low = values.get("hold_low", vmid - HOLD_STEP)
+    resistance = values.get("hold_switch_resistance", HOLD_SWITCH_RESISTANCE)
+    for name, value in (("hold_high", high), ("hold_low", low), ("hold_switch_resistance", resistance)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{name} = {value!r} is not a number")
+    if not 0 < low < vmid < high < 2.0:
+        raise ModelError(f"hold levels {low} and {high} V must lie either side of vmid")
+    if not 1.0 <= resistance <= 10e3:
+        raise ModelError(f"hold_switch_resistance = {resistance} is not a switch resistance in ohms")
+    return vmid, high, low, resistance
 
 
 def core_deck(values, osdi, ratio, trim=1.0):
     """Oscillator, divider bridges, detectors, pumps, filter and hold switches."""
     reset_gate = values["reset_delay"] - 2 * GATE_DELAY
-    vmid, hold_high, hold_low = hold_levels(values)
-    hold_resistance = values.get("hold_switch_resistance", HOLD_SWITCH_RESISTANCE)
+    vmid, hold_high, hold_low, hold_resistance = hold_settings(values)
     return f"""
 * oscillator and divider
 nring vctrl b0 b1 b2 enable settle div_rst level phase count fbp fbn fbf oscillator

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -136,6 +137,24 @@ def test_gain_multiple_of_the_interface_codes():
 def test_a_gain_code_out_of_range_fails(code):
     with pytest.raises(ModelError):
         behavioural.gain_multiple(code)
+
+
+@pytest.mark.parametrize("change", [
+    dict(hold_switch_resistance="300R"),
+    dict(hold_switch_resistance=0.3e6),                       # kilohms read as ohms
+    dict(hold_high=0.6),                                      # below vmid
+    dict(hold_low=float("nan")),
+])
+def test_a_garbled_hold_setting_fails(change):
+    values = behavioural.check_parameters(parameters())
+    values.update(change)
+    with pytest.raises(ModelError, match="hold"):
+        behavioural.core_deck(values, "oscillator.osdi", 16)
+
+
+def test_hold_settings_default_to_the_ladder_taps():
+    values = behavioural.check_parameters(parameters())
+    assert behavioural.hold_settings(values) == (0.85, 1.1, 0.6, 300.0)
 
 
 # worst of the cold starts
@@ -299,9 +318,19 @@ def test_cold_start_refuses_an_unknown_ratio(tmp_path):
         behavioural.cold_start(parameters(), 13, tmp_path)
 
 
-def test_cold_start_searches_the_band_and_locks(tmp_path):
-    result = behavioural.cold_start(parameters(), 16, tmp_path)
+def gain_target():
+    found = re.findall(r"localparam int GAIN_TARGET = (\d+);", (ROOT / "rtl" / "bazlo_ctrl.sv").read_text())
+    assert len(found) == 1
+    return int(found[0])
+
+
+def test_cold_start_searches_the_band_calibrates_and_locks(tmp_path):
+    result = behavioural.cold_start(parameters(icp_up=60e-6, icp_dn=60e-6), 16, tmp_path)
     assert result["band"] == 6
+    # band 6 runs at 1062.5 and 937.5 MHz at the hold levels: 136 and 120 counts of f / 8 in 64 cycles
+    assert result["gain_count"] in (15, 16, 17)
+    limit = gain_target() / result["gain_count"]
+    assert behavioural.gain_multiple(result["gain"]) <= limit < behavioural.gain_multiple(result["gain"] + 1)
     assert 1.0 < result["lock_us"] < 10.0
     assert result["vctrl"] == pytest.approx(0.85, abs=0.02)
     assert abs(result["final_error_ps"]) < 20
@@ -312,25 +341,30 @@ def test_cold_start_with_every_band_too_fast_fails(tmp_path):
         behavioural.cold_start(parameters(band_freq=linear_bands(centre=3.0e9)), 12, tmp_path)
 
 
-def test_transistor_pins_take_the_preset_band_by_register(tmp_path):
+def test_transistor_pins_take_the_preset_band_and_gain_by_register(tmp_path):
     image = behavioural.build_logic(tmp_path)
     osdi = behavioural.build_oscillator(tmp_path)
-    pins = behavioural.transistor_logic(tmp_path, image, 1.8, [(1, 5), (0, 0x3D)], 37e-9, 300e-9)
+    pins = behavioural.transistor_logic(tmp_path, image, 1.8, [(1, 5), (4, 19), (0, 0x3D)], 37e-9, 300e-9)
     deck = f"""logic pins
 vref ref_clk 0 pulse(0 1.8 5n 100p 100p 7.9n 16n)
 vfb fb_clk 0 pulse(0 1.8 9n 100p 100p 7.9n 16n)
+vfast fb_fast 0 pulse(0 1.8 9n 100p 100p 3.9n 8n)
 vlow vctrl_low 0 0
 vhigh vctrl_high 0 0
 {pins}
 .control
 {behavioural.simulator_setup(osdi)}
 tran 10p 300n
-""" + "\n".join(f"meas tran {pin}_end find v({pin}) at=290n" for pin in ("b0", "b1", "b2", "ratio1", "ratio0", "enable")) + \
+""" + "\n".join(f"meas tran {pin}_end find v({pin}) at=290n" for pin in PIN_ORDER) + \
         "\nmeas tran hold_start find v(hold) at=4n\nquit\n.endc\n.end\n"
     figures, _ = behavioural.run_ngspice(tmp_path, "pins", deck)
-    assert [round(figures[f"{pin}_end"], 3) for pin in ("b0", "b1", "b2", "ratio1", "ratio0", "enable")] == \
-        [1.8, 0.0, 1.8, 1.8, 0.0, 1.8]
+    # band 5, ratio code 2, gain 19 (10011), hold level 00
+    assert [round(figures[f"{pin}_end"], 3) for pin in PIN_ORDER] == \
+        [1.8, 0.0, 1.8, 1.8, 0.0, 1.8, 1.8, 1.8, 0.0, 0.0, 1.8, 0.0, 0.0]
     assert figures["hold_start"] == pytest.approx(1.8)
+
+
+PIN_ORDER = ("b0", "b1", "b2", "ratio1", "ratio0", "enable", "g0", "g1", "g2", "g3", "g4", "hl0", "hl1")
 
 
 def test_a_register_write_before_reset_release_fails(tmp_path):
