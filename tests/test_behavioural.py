@@ -364,6 +364,14 @@ tran 10p 300n
     assert figures["hold_start"] == pytest.approx(1.8)
 
 
+def test_transistor_oscillator_drives_fb_fast_at_vdd():
+    values = behavioural.check_parameters(parameters())
+    lines = behavioural.transistor_oscillator(values, 1.71, 16, "vioff", 125e-6, 1.1e4, 140e-12)
+    assert "nring vring b0 b1 b2 enable settle div_rst level phase count fbp fbn fbf oscillator" in lines
+    assert "[fb_p_d fb_n_d fb_fast_d] [fb_p fb_n fb_fast] feedback_level" in lines
+    assert "out_high=1.71" in lines
+
+
 PIN_ORDER = ("b0", "b1", "b2", "ratio1", "ratio0", "enable", "g0", "g1", "g2", "g3", "g4", "hl0", "hl1")
 
 
