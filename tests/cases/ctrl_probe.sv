@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// stands in for bazlo_ctrl: each output copies one input, or its inverse where the inputs run out,
-// and no input and polarity is used twice, so a swapped bit shows
+// stands in for bazlo_ctrl: each output copies one input, so a swapped bit shows
 module bazlo_ctrl (
     input  logic       ref_clk,
     input  logic       fb_clk,
@@ -26,13 +25,14 @@ module bazlo_ctrl (
 );
   assign enable = ref_clk;
   assign settle = fb_clk;
-  assign hold = rst_n;
-  assign div_rst = vctrl_low;
-  assign ratio = {vctrl_high, reg_write};
+  assign hold = fb_fast;
+  assign div_rst = rst_n;
+  assign ratio = {vctrl_low, vctrl_high};
   assign band = reg_addr;
-  assign locked = reg_wdata[7];
-  assign cal_fail = reg_wdata[0];
-  assign reg_rdata = {reg_wdata[6:1], ~reg_addr[1:0]};
-  assign gain = ~{ref_clk, fb_clk, fb_fast, rst_n, vctrl_low};
-  assign hold_level = {fb_fast, ~vctrl_high};
+  assign gain = reg_wdata[7:3];
+  assign hold_level = reg_wdata[2:1];
+  assign locked = reg_wdata[0];
+  assign cal_fail = reg_write;
+  assign reg_rdata = {reg_wdata[0], reg_wdata[1], reg_wdata[2], reg_wdata[3],
+                      reg_wdata[4], reg_wdata[5], reg_wdata[6], reg_wdata[7]};
 endmodule
