@@ -19,7 +19,7 @@ xpb ioff signal vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=3 ad=4.64 as=4.6
 * xbs holds a standing current in xmv so that its gm keeps up at the bottom of the window, and xbr takes
 * the same current off ioff, so the ring current holds. A larger bleed lowers V0 further, but at ss and
 * -40 c xbs then leaves saturation at the window bottom and steepens the tuning curve there instead.
-xbp bleed vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 4 uA at ss, -40 c
+xbp bleed vp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 5 uA at ss, -40 c
 xbd bleed bleed vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long against flicker
 xbs source bleed vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbr ioff bleed vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
