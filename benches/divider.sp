@@ -30,7 +30,7 @@ vrat0 ratio0 0 {rat0*vdd}
 vrat1 ratio1 0 {rat1*vdd}
 
 * blocks
-xdiv o1 ratio0 ratio1 rst enable fb_p fb_n fb_clk vdd_div 0 divider
+xdiv o1 ratio0 ratio1 rst enable fb_p fb_n fb_clk fb_fast vdd_div 0 divider
 xbuf o2 enable_buf clk_p clk_n vdd_buf 0 out_buffer
 
 * detector loads, held clear
@@ -39,9 +39,11 @@ xpfd_b ref_b fb_n vdd up_b upb_b dn_b dnb_b vdd 0 pfd
 vref_a ref_a 0 0
 vref_b ref_b 0 0
 
-* logic load
+* logic loads
 cfb_clk fb_clk 0 10f
 xload_fb fb_clk 0 0 0 vdd vdd q_fb sky130_fd_sc_hd__dfxtp_1
+cfb_fast fb_fast 0 10f
+xload_fast fb_fast 0 0 0 vdd vdd q_fast sky130_fd_sc_hd__dfxtp_1
 
 * serializer load
 cwire_p clk_p 0 50f
@@ -127,6 +129,28 @@ let fb_p_rise_ps = 1e12*(p80 - p20)
 let fb_n_rise_ps = 1e12*(n80 - n20)
 let first_fb_edge_cycles = (r1 - trel)/tin
 
+* fb_fast, one rising edge every eight input cycles
+let s1 = -1
+let s2 = -1
+let s20 = -1
+let s80 = -1
+meas tran s1 when v(fb_fast)=$&vmid rise=1 from=$&r1
+meas tran s2 when v(fb_fast)=$&vmid rise=2 from=$&r1
+let next = s1 + tin
+meas tran s20 when v(fb_fast)=$&v20 rise=1 from=$&next
+meas tran s80 when v(fb_fast)=$&v80 rise=1 from=$&next
+if (s1 < 0) | (s2 < 0) | (s20 < 0) | (s80 < s20)
+  echo "error: fb_fast edges missing at 1 GHz, divide by 16"
+  set failed = 1
+  let s2 = s1 + 1
+end
+if abs(s2 - s1 - 8*tin) > 0.05*tin
+  echo "error: fb_fast period differs from 8 input cycles"
+  set failed = 1
+end
+let fb_fast_period_ns = 1e9*(s2 - s1)
+let fb_fast_rise_ps = 1e12*(s80 - s20)
+
 let idiv = 1
 let ibuf = 1
 let qin_div = 0
@@ -195,6 +219,8 @@ echo "first_fb_edge_ns = $&first_fb_edge_ns"
 echo "fb_p_rise_ps = $&fb_p_rise_ps"
 echo "fb_n_rise_ps = $&fb_n_rise_ps"
 echo "first_fb_edge_cycles = $&first_fb_edge_cycles"
+echo "fb_fast_period_ns = $&fb_fast_period_ns"
+echo "fb_fast_rise_ps = $&fb_fast_rise_ps"
 echo "div_power_mw = $&div_power_mw"
 echo "buf_power_mw = $&buf_power_mw"
 echo "div_input_ff = $&div_input_ff"
@@ -203,45 +229,88 @@ echo "clk_duty_pct = $&clk_duty_pct"
 echo "clk_skew_ps = $&clk_skew_ps"
 echo "enable_off_mv = $&enable_off_mv"
 
-* every ratio at the top input frequency, output buffer idle
-* only the first high phase of fb_p is simulated here. It spans one counter cycle, half the
-* feedback period, and the divide-by-2 has already been shown at 1 GHz.
+* every ratio from the bottom of the ring to past its top
+* the ring tops out near 1.7 GHz at ff and -40 C, so 2.6 GHz leaves margin at every corner.
+* three fb_fast periods after release must each hold ratio/2 input cycles, and one fb_p high phase
+* ratio/2 cycles. A miscount moves an edge by a whole cycle, far outside the 0.2 cycle tolerance,
+* which leaves room for the late first fb_p edge after release at 2.6 GHz.
 foreach ratio 12 14 16
-  let fin = 1.6e9
-  let tin = 1/fin
-  let tstop = (2.5 + 5 + $ratio/2)*tin
-  let tmax = tin/50
-  alterparam fin = $&fin
-  alterparam rat0 = 0
-  alterparam rat1 = 0
-  if $ratio = 14
-    alterparam rat0 = 1
+  foreach fghz 0.5 1.6 2.2 2.6
+    let fin = $fghz*1e9
+    let tin = 1/fin
+    let half = $ratio/2
+    let tstop = (2.5 + 5*half + 2)*tin
+    let tmax = tin/30
+    alterparam fin = $&fin
+    alterparam rat0 = 0
+    alterparam rat1 = 0
+    if $ratio = 14
+      alterparam rat0 = 1
+    end
+    if $ratio = 16
+      alterparam rat1 = 1
+    end
+    alterparam toff = 1
+    alterparam bufamp = 0
+    let toffbuf = tin
+    alterparam toffbuf = $&toffbuf
+    reset
+    tran $&tmax $&tstop
+
+    * vectors made before tran stay with the previous plot, so the step values are set again here
+    let tin = 1e-9/$fghz
+    let half = $ratio/2
+    let vmid = v(vdd)[0]/2
+    let from = 4*tin
+    let worst = 0
+    let checked = 0
+    let e1 = -1
+    meas tran e1 when v(fb_fast)=$&vmid rise=1 from=$&from
+    let k = 2
+    while k <= 4
+      let e2 = -1
+      meas tran e2 when v(fb_fast)=$&vmid rise=$&k from=$&from
+      let miss = -1
+      if (e1 > 0) & (e2 > 0)
+        let miss = abs((e2 - e1)/tin - half)
+      end
+      if miss < 0
+        let worst = 99
+      else
+        let checked = checked + 1
+        if miss > worst
+          let worst = miss
+        end
+      end
+      let e1 = e2
+      let k = k + 1
+    end
+    let r1 = -1
+    let f1 = -1
+    meas tran r1 when v(fb_p)=$&vmid rise=1
+    meas tran f1 when v(fb_p)=$&vmid fall=1 from=$&r1
+    let miss = -1
+    if (r1 > 0) & (f1 > 0)
+      let miss = abs((f1 - r1)/tin - half)
+    end
+    if miss < 0
+      let worst = 99
+    else
+      let checked = checked + 1
+      if miss > worst
+        let worst = miss
+      end
+    end
+    if checked < 4
+      let worst = 99
+    end
+    if worst > 0.2
+      echo "error: divide by $ratio at $fghz GHz misses by $&worst input cycles"
+      set failed = 1
+    end
+    let name = 10*$fghz
+    echo "count_error_{$ratio}_{$&name} = $&worst"
   end
-  if $ratio = 16
-    alterparam rat1 = 1
-  end
-  alterparam toff = 1
-  alterparam bufamp = 0
-  let toffbuf = tin
-  alterparam toffbuf = $&toffbuf
-  reset
-  tran $&tmax $&tstop
-  let vmid = v(vdd)[0]/2
-  let r1 = -1
-  let f1 = -1
-  meas tran r1 when v(fb_p)=$&vmid rise=1
-  meas tran f1 when v(fb_p)=$&vmid fall=1
-  if (r1 < 0) | (f1 < 0)
-    echo "error: feedback edges missing at 1.6 GHz, divide by $ratio"
-    set failed = 1
-    let f1 = r1 + 1
-  end
-  if abs(f1 - r1 - $ratio/2/1.6e9) > 0.01/1.6e9
-    echo "error: divide by $ratio high phase differs from $ratio/2 input cycles at 1.6 GHz"
-    set failed = 1
-  end
-  let fb_high_ns = 1e9*(f1 - r1)
-  echo "fb_high_top_ns_$ratio = $&fb_high_ns"
 end
 
 * results of earlier runs are lost with their plots, so the flag is a shell variable

@@ -1,4 +1,4 @@
-.subckt divider clk ratio0 ratio1 rst enable fb_p fb_n fb_clk vdd vss
+.subckt divider clk ratio0 ratio1 rst enable fb_p fb_n fb_clk fb_fast vdd vss
 
 * clock input, squares the ring edge
 xin ck0 clk vdd vss divider_inv_min
@@ -14,14 +14,20 @@ xrel rel ck1 rst enb vdd vss divider_release
 xrelb relb rel vdd vss divider_inv_release
 
 * ratio decode
+* sel_b is ratio0 or ratio1, so the select flop has one device on that side of each stack.
 xsela sel_a ratio1 vdd vss divider_inv_min
+xnor0 sel_bn ratio0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor1 sel_bn ratio1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnorp0 nor_mid ratio0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnorp1 sel_bn ratio1 nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xselb sel_b sel_bn vdd vss divider_inv_min
 
 * johnson counter, y0 y2 hold q0 q2, y1 y3 hold their inverse
-xf0 y0 sel_a y2 ratio0 ratio1 y3b cki relb vdd vss divider_tspc_select
+xf0 y0 sel_a y2 sel_b y3b cki relb vdd vss divider_tspc_select
 xf1 y1 y0 cki rel vdd vss divider_tspc_high
 xf2 y2 y1 cki relb vdd vss divider_tspc_low
 xf3 y3 y2 cki rel vdd vss divider_tspc_high
-xf3b y3b y3 vdd vss divider_inv_min
+xf3b y3b y3 vdd vss divider_inv_stage
 
 * divide-by-2 master, open while y0 is low
 * the master samples fb_clk rather than fb_p, so its charge sharing lands on the
@@ -47,6 +53,11 @@ xon fb_n sn vdd vss divider_inv_output
 xfc fb_clk fb_n vdd vss divider_inv_logic
 xfd fb_dummy fb_p vdd vss divider_inv_logic $ matches fb_clk load
 
+* counter output for the logic
+* the tap sits on y0, which clocks both slaves alike, so fb_p and fb_n keep equal loads.
+xft fast_b y0 vdd vss divider_inv_min
+xfo fb_fast fast_b vdd vss divider_inv_stage
+
 * wire loads
 cw_ck0 ck0 vss 0.5f
 cw_ck1 ck1 vss 1.5f
@@ -55,6 +66,9 @@ cw_enb enb vss 1f
 cw_rel rel vss 3f
 cw_relb relb vss 3f
 cw_sel_a sel_a vss 1f
+cw_sel_bn sel_bn vss 0.5f
+cw_nor_mid nor_mid vss 0.1f
+cw_sel_b sel_b vss 1f
 cw_y0 y0 vss 2f
 cw_y1 y1 vss 1f
 cw_y2 y2 vss 1.5f
@@ -70,6 +84,8 @@ cw_fb_dummy fb_dummy vss 0.2f
 cw_fb_p fb_p vss 10f $ to detector a
 cw_fb_n fb_n vss 10f $ to detector b
 cw_fb_clk fb_clk vss 20f $ to the control logic
+cw_fast_b fast_b vss 0.5f
+cw_fb_fast fb_fast vss 20f $ to the control logic
 .ends divider
 
 .subckt divider_inv_min y a vdd vss
@@ -186,19 +202,20 @@ cw_e1 e1 vss 0.1f
 cw_e3 e3 vss 0.1f
 .ends divider_tspc_high
 
-* input stage latches a*b + (c0 + c1)*d
-.subckt divider_tspc_select y a b c0 c1 d clk rstb vdd vss
+* input stage latches a*b + c*d
+* every pull-up path has three devices. With c0 and c1 in series the ratio-12 path had four,
+* and the ratio-14 path, with a off, had half the ratio-16 drive, so n1 missed the low clock
+* phase at ss and -40 c.
+.subckt divider_tspc_select y a b c d clk rstb vdd vss
 xn1a n1 a f1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xn1b f1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-xn1c n1 c0 f2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-xn1e n1 c1 f2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
+xn1c n1 c f2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xn1d f2 d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-xp1a u1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
-xp1b u1 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
-xp1c u3 c0 u1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series
-xp1e u2 c1 u3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four in series
-xp1d u2 d u1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
-xp2 n1 clk u2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+xp1a u1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ three in series
+xp1b u1 b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ three in series
+xp1c u2 c u1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ three in series
+xp1d u2 d u1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ three in series
+xp2 n1 clk u2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ three in series
 xp3 n2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge
 xp4 n2 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset holds n2 high
 xn2 n2 n1 e1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
@@ -211,7 +228,6 @@ cw_n1 n1 vss 0.3f
 cw_n2 n2 vss 0.3f
 cw_u1 u1 vss 0.2f
 cw_u2 u2 vss 0.2f
-cw_u3 u3 vss 0.1f
 cw_f1 f1 vss 0.1f
 cw_f2 f2 vss 0.1f
 cw_e1 e1 vss 0.1f
