@@ -20,12 +20,12 @@ xv2i_ioff v2i_ioff v2i_ioff 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.3
 xring_p vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * controls
-* the loop leaves vctrl near the window top before hold rises, then the logic steps the level
-* every microsecond: vmid, vmid + 0.25 V, vmid - 0.25 V, vmid.
+* the loop leaves vctrl near the window top before hold rises, then the level steps every
+* microsecond: vmid, vmid + 0.25 V, vmid - 0.25 V, vmid, and vmid again with both selects high.
 venable enable 0 {vdd}
-vhold hold 0 pwl(0 0 0.2u 0 0.201u {vdd} 4.2u {vdd} 4.201u 0)
-vhl0 hl0 0 pwl(0 0 1.2u 0 1.201u {vdd} 2.2u {vdd} 2.201u 0)
-vhl1 hl1 0 pwl(0 0 2.2u 0 2.201u {vdd} 3.2u {vdd} 3.201u 0)
+vhold hold 0 pwl(0 0 0.2u 0 0.201u {vdd} 5.2u {vdd} 5.201u 0)
+vhl0 hl0 0 pwl(0 0 1.2u 0 1.201u {vdd} 2.2u {vdd} 2.201u 0 4.2u 0 4.201u {vdd})
+vhl1 hl1 0 pwl(0 0 2.2u 0 2.201u {vdd} 3.2u {vdd} 3.201u 0 4.2u 0 4.201u {vdd})
 .ic v(cp)=1.15 v(vctrl)=1.15 v(xfilter.zero)=1.15
 
 * forcing source for the leakage run, open during the transient
@@ -35,7 +35,7 @@ rforce force cp 1e12
 .control
 set num_threads=1
 set failed = 0
-tran 1n 4.3u 0 2n
+tran 1n 5.3u 0 2n
 let vdd_v = v(vdd)[0]
 
 * levels at the end of each step, and the ladder taps
@@ -47,10 +47,12 @@ meas tran level_mid find v(vctrl) at=1.19u
 meas tran level_high find v(vctrl) at=2.19u
 meas tran level_low find v(vctrl) at=3.19u
 meas tran level_back find v(vctrl) at=4.19u
+let level_both = -1
+meas tran level_both find v(vctrl) at=5.19u
 meas tran tap_mid find v(vmid) at=1.19u
 meas tran tap_high find v(vup) at=2.19u
 meas tran tap_low find v(vdown) at=3.19u
-if (level_mid < 0) | (level_high < 0) | (level_low < 0) | (level_back < 0)
+if (level_mid < 0) | (level_high < 0) | (level_low < 0) | (level_back < 0) | (level_both < 0)
   echo "error: hold levels not measured"
   set failed = 1
 end
@@ -59,6 +61,11 @@ let chord_mv = 1000*chord
 let level_mid_error_mv = 1000*(level_mid - tap_mid)
 let level_high_error_mv = 1000*(level_high - tap_high)
 let level_low_error_mv = 1000*(level_low - tap_low)
+let level_both_error_mv = 1000*(level_both - level_back)
+if abs(level_both_error_mv) > 1
+  echo "error: both selects high do not hold vmid"
+  set failed = 1
+end
 
 * settling to 1 mV of each step's final level, on c1, cp and vctrl
 let worst_ns = 0
@@ -115,6 +122,7 @@ echo "hold_chord_mv = $&chord_mv"
 echo "level_mid_error_mv = $&level_mid_error_mv"
 echo "level_high_error_mv = $&level_high_error_mv"
 echo "level_low_error_mv = $&level_low_error_mv"
+echo "level_both_error_mv = $&level_both_error_mv"
 echo "settle_worst_ns = $&worst_ns"
 echo "filter_power_uw = $&filter_power_uw"
 if worst_ns > 500
