@@ -46,12 +46,12 @@ xson odd hl1 target vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0
 xsop odd hl1_b target vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * level buffer bias
-xnr vdd nbias vss sky130_fd_pr__res_high_po w=1 l=160 $ about 20 uA at tt
-xnd nbias nbias nbias_src vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the n tail
+xnr vdd nbias vss sky130_fd_pr__res_high_po w=1 l=320 $ about 10 uA at tt
+xnd nbias nbias nbias_src vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of the n tail
 xne nbias_src enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnoff nbias enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ unit of the p tail
-xpr pbias pbias_src vss sky130_fd_pr__res_high_po w=1 l=150 $ about 20 uA at tt
+xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ unit of the p tail
+xpr pbias pbias_src vss sky130_fd_pr__res_high_po w=1 l=300 $ about 12 uA at tt
 xpe pbias_src enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpoff pbias enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -61,13 +61,13 @@ xpoff pbias enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * near either end the one that still works holds the level.
 * the buffer runs whenever enable is high and keeps the level node at vmid in lock, so the hold
 * switches see at most a few hundred mV with their gates at the rails.
-xntail ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=6.96 pd=43.16 ps=51.79 $ four units
+xntail ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=8.7 as=9.86 pd=64.74 ps=73.37 $ twelve units, the high level rests on this follower alone
 xnin1 nmirror target ntail ntail sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=12.76 pd=86.32 ps=94.9 $ own p-well, body on tail
 xnin2 level level ntail ntail sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=12.76 pd=86.32 ps=94.9 $ own p-well, body on tail
 xnm1 nmirror nmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ low threshold for headroom, long against the drain mismatch
 xnm2 level nmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ low threshold for headroom, long against the drain mismatch
 xnmoff nmirror enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xptail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=0.5 nf=32 ad=37.12 as=38.28 pd=274.56 ps=283.14 $ four units, wide for a low saturation voltage
+xptail ptail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=0.5 nf=28 ad=32.48 as=33.64 pd=240.24 ps=248.82 $ seven units, wide for a low saturation voltage
 xpin1 pmirror target ptail ptail sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=48 ad=55.68 as=56.84 pd=411.84 ps=420.42 $ weak inversion for headroom, long against dibl
 xpin2 level level ptail ptail sky130_fd_pr__pfet_01v8_lvt w=384 l=1 nf=48 ad=55.68 as=56.84 pd=411.84 ps=420.42 $ weak inversion for headroom, long against dibl
 xpm1 pmirror pmirror vss vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ long against the drain mismatch, wide to leave the pair saturated
