@@ -29,7 +29,7 @@ xl1p hl1_b hl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xenn enable_b enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xenp enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* level select, 00 and 11 vmid, 01 vup, 10 vdown
+* level select on hl1 hl0, 00 and 11 vmid, 01 vup, 10 vdown
 * low-threshold gates pass every level. They are four times minimum, so the ladder rather than the
 * gates sets how fast the buffer input follows a new level.
 xsun vup hl0 even vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
