@@ -217,3 +217,128 @@ The first transistor loop was read as netlists and benches and run once through 
      - missing reference edges after a restart
      - A MOS ramp load without the MIM corner and 7.3 uA floor currents, so an edge passes at any trim voltage.
      - ``benches/dcc_powerup.sp`` restarts the reference after the trim reached each rail (``restart_low_ok``, ``restart_high_ok``, 1 at tt, ss and ss, -40 C). ``model`` at ss, -40 C runs the settle deck to its end (corrector delay 3.74 ns).
+
+Review of the corners
+---------------------
+
+The revision that locked at every corner was read as netlists, RTL, benches and model, with a few single-corner block runs and the project's own fitting code applied to the clean-clone CI run's tables. R39 to R55 are that review's findings. The loop gain calibration that R39 asked for was then reviewed on its own by a reader who had only the specification, the plan and the measured gains, and R56 to R60 are that review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - Kvco/N at the lock point ran from 10.1 MHz/V (ss, 125 C) to 62.9 MHz/V (ff, -40 C), so the bandwidth spread from 1.59 to 9.94 MHz and the margin fell to 38.5 deg at ff. Three attempts on the ring had shown that one inverter size cannot hold d ln f / d ln I at both ends.
+     - breaks ``bandwidth_max`` and ``phase_margin``
+     - The logic measures Kvco/N of the chosen band at two hold levels and sets a pump current code inversely to the count difference (datasheet, loop gain calibration).
+     - ``model`` at tt, ss and ff (``bandwidth_min``, ``bandwidth_max``, ``phase_margin``, ``lock_time``), with the code that the logic's arithmetic picks for every band and ratio.
+   * - R40
+     - ``transfer.py`` treated the 125 MHz charge packets as a continuous loop with half an update period of delay, which read 46.3 deg at ff as 38.5 deg and the bandwidth 3 to 8 % high.
+     - a row's verdict rests on an approximation
+     - The loop is computed as a sampled-data loop, the forward path's impulse response summed in closed form over the updates, with the divider delay.
+     - ``tests/test_transfer.py``: the R1 and C1 loop without C2 reaches the stability limit exactly at wc T = 2, the closed form agrees with a sum over 4001 aliases, and the error sequence of a 100 ps step agrees with the ngspice behavioural loop within 1.5 % at tt.
+   * - R41
+     - The charge slope near zero phase was 1.34 times the DC current at ss, 125 C and 1.22 times at ff, -40 C. The DN driver turned its switch off on a weak pull-down whose edge had not settled when the reset came, and vbuf recovered slowly after a lone pump.
+     - bandwidth and margin read optimistic
+     - One driver topology for UP and DN with strong, equal edges on both switch transitions; the model bench measures the charge slope at +-20 ps (``charge_gain``) and the model scales its packets by it.
+     - ``model`` at tt, ss and ff prints ``charge_gain``; ``pump`` bench at ss, 125 C, ss, -40 C and ff, -40 C.
+   * - R42
+     - The V-to-I and ring's own response from vctrl to frequency was absent from the transfer, with vp carrying about 1.2 pF behind a transmission gate, an estimated 3 to 6 deg at the crossover.
+     - margin reads optimistic
+     - The model bench measures the lag of the ring frequency behind a 50 mV vctrl step through the transistor V-to-I and ring at the lock point (``tau_tuning``), and the transfer includes it.
+     - ``model`` at tt, ss and ff prints ``tau_tuning``.
+   * - R43
+     - The settling run that stands for the transistors used the same Verilog-A oscillator as the model, so ``model_err_pct`` did not test the oscillator.
+     - a gating row does not test its largest error
+     - The transistor V-to-I, ring and divider are driven open loop with the settling run's vctrl and offset current, and their divider count is compared with the Verilog-A one at each of its edges. The largest difference, less a steady rate, in % of the initial error is added to the detector and filter comparison. ``make full`` runs the whole transistor loop.
+     - ``loop`` at tt, ss and ff (``model_err_osc_pct``, ``model_err_pct``).
+   * - R44
+     - The model swept lock points between the monitor's trip level and the judged edge (0.545 V at tt), which set the tt maximum.
+     - inconsistent with the range rows
+     - Lock points are taken inside the judged window only.
+     - ``tests/test_loop_model.py``; ``model`` at tt, ss and ff.
+   * - R45
+     - After a reference loss RECOVER returned to the search with ``settle`` never raised again, though the offset current's switched-capacitor reference stops with ``ref_clk``.
+     - search and acquisition on an unsettled bias
+     - A returning reference goes back through the 64-cycle bias wait with ``settle`` high, and a search or calibration cut short reruns in full. A restart or ratio write made meanwhile is kept.
+     - ``logic`` bench: the reference dropped in the bias wait, search, calibration, acquisition and lock, and a ratio write during recovery.
+   * - R46
+     - Five mutants passed every check of the logic bench: ``vctrl_low`` ignored while locked, reset released asynchronously, a restart skipped in automatic mode, the monitor ignored in acquisition, and the manual band read back wrong.
+     - R4, R5 and the reset rule unguarded
+     - A case for each. Each mutant is a planted fault that the logic bench must fail, beside three for the calibration and recovery.
+     - ``signoff run`` faults ``locked_ignores_vctrl_low``, ``reset_release_unsynchronised``, ``restart_manual_only``, ``acquire_ignores_monitor``, ``band_reads_search``, ``hold_level_kept_without_reference``, ``gain_counts_fb_clk`` and ``recovery_drops_ratio_write``.
+   * - R47
+     - The logic bench had unbounded waits, and ``vvp`` was started with no limit.
+     - a check that can't finish is not a failure
+     - Every wait is bounded, the bench ends itself with a failure after 60000 reference cycles, and a second root module stops ``vvp`` after 80000 cycles, which fails the bench.
+     - ``tests/test_logic.py``; ``logic`` bench.
+   * - R48
+     - With 40 % in, the corrector's trim rail gave +13.2 % of duty at ff, -40 C, 3 % left for mismatch, because the floors from (vdd - Vgs)/R rose 1.5 times from ss to ff.
+     - ``duty_cycle`` without margin
+     - Not repaired. The floors were raised to 7.3 uA under R38, which narrows the range at ff, -40 C to +15.9 % of duty. The row is met there in CI with one mismatch sample near its rail.
+     - ``dcc`` at tt, ss and ff with eight mismatch samples (``duty_cycle``); ``dcc_trim_margin`` in ``signoff/pending``.
+   * - R49
+     - With 40 % and 60 % inputs and the trim at a rail after an outage, the floor edge (7.3 ns) outlasted the 6.4 ns short phase at ss, -40 C, so ``ref_p`` lost edges.
+     - no ``ref_p`` edge after a reference outage
+     - The floor change of R38.
+     - ``benches/dcc_powerup.sp`` (R38).
+   * - R50
+     - The zero-phase offset moved from +12.3 ps at 0.85 V to -14.0 ps at 1.2 V (ss, 125 C), and the DN gate pulse was 34 to 44 ps wider than UP, because each switch turned off on its weak edge and UP and DN went through different drivers.
+     - static error, worse at low pump codes
+     - PUMP_R50_FIX
+     - PUMP_R50_COVER
+   * - R51
+     - At ss, -40 C and 1.71 V ratio 12 miscounted at 2.2 GHz and ratio 14 from 2.0 GHz, because the select flop's pull-up had four devices in series for ratio 12 and one device for ratio 14.
+     - miscount if the ring overshoots there
+     - A static decode of the ratio gives every pull-up path three devices, with wider pull-ups and a stronger ``y3b`` inverter.
+     - ``divider`` bench: every ratio at 0.5, 1.6, 2.2 and 2.6 GHz counts exactly at tt, ss and ff at both temperature ends (worst 0.06 of a cycle, ss, -40 C).
+   * - R52
+     - At ss, -40 C the V-to-I's zero point was near 0.52 V and its signal current about 4 uA at the window bottom, so the gain there was 222 against 336 MHz/V at vmid, which bends the tuning curve and misleads the calibration's chord.
+     - misleads the calibration
+     - A standing bleed of about 4 uA through the input device, returned to the offset current. The chord is now within 1.1 % of the gain at vmid at ss, -40 C (it was -4.7 %). V0 is 0.49 V there, not 0.4 V, after three attempts.
+     - ``osc`` at tt, ss and ff at both temperature ends; ``v2i_zero_point`` in ``signoff/pending``.
+   * - R53
+     - Band 7 topped at 1080 MHz at ss, 125 C and loses 0.81 % per fF on each stage node, while a drawn ring adds 10 to 25 fF against 4 fF in the schematic.
+     - breaks ``range_high`` once drawn
+     - The stage nodes carry 18 fF of floorplan wire load each, and C0 gave up the same 14 fF.
+     - ``osc`` at tt, ss and ff at both temperature ends (highest frequency 1114.6 MHz at ss, 125 C); ``tests/test_osc_cells.py``.
+   * - R54
+     - A fake simulator's CPU ratio between two processes failed one clean-clone run in five.
+     - CI refused at random
+     - The stand-in reports its own ``time.process_time()``, and each figure is compared with that report.
+     - ``tests/test_spice.py``.
+   * - R55
+     - Without signoff's ``ngbehavior=hsa`` the offset current read 16 % low at ss, -40 C, so hand runs differed from the benches.
+     - wrong figures in the design notes
+     - Hand decks take signoff's ``.spiceinit``, and the design notes say which figures came from hand runs and with what settings.
+     - the design notes.
+   * - R56
+     - At Kvco/N of 10.1 MHz/V a 32-cycle window on ``fb_clk`` with 0.25 V gives 1.3 counts of difference, and 20 counts would need 7.9 us of windows and a 16 us cold start.
+     - breaks ``lock_time`` or ``bandwidth_max``
+     - The calibration counts ``fb_fast`` over 64 cycles at vmid +- 0.25 V (about 10 counts at the lowest gain), and the search windows count ``fb_fast`` and are halved.
+     - ``logic`` bench calibration cases at Kvco/N of 10 and 63 MHz/V; ``model`` at tt, ss and ff (``lock_time``).
+   * - R57
+     - At ss the gain falls 1.9 times from -40 to 125 C, so a perfect code found cold gives 1.39 MHz hot, and one found hot gives 4.74 MHz cold.
+     - breaks ``bandwidth_min`` or ``bandwidth_max`` after warm-up
+     - The pump reference's current is PTAT and rises about 1.5 times from -40 to 125 C.
+     - ``benches/drift.py``: the bandwidth at each temperature end with the code found at the other, both ways, at every corner.
+   * - R58
+     - A lock window launched near the ``fb_clk`` edge reads 15, 16 or 17, so lock is rarely declared.
+     - breaks lock detection
+     - Already taken under R12. Lock windows stay on ``fb_clk``, because ``fb_fast`` rises next to the falling ``ref_clk`` edge that launches them.
+     - ``logic`` bench phase sweep.
+   * - R59
+     - A 1 us reference outage in a calibration window adds 45 to 60 counts and sets the lowest code, 0.57 MHz and 31 deg.
+     - breaks bandwidth and margin
+     - The watchdog aborts a search or calibration, returns the hold to vmid and clears the window counters, and the sequence reruns through the bias wait.
+     - ``logic`` bench: the reference dropped in every sequencer state; fault ``hold_level_kept_without_reference``.
+   * - R60
+     - At ss, 125 C the code asks up to 60 uA, twice the current at which the pump's window was judged, and ``vctrl_high`` sat above the old pump's 1.10 V top.
+     - headroom lost unflagged
+     - PUMP_R60_FIX
+     - PUMP_R60_COVER
