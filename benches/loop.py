@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np
 
 import behavioural
+import calibration
 import measure
 import osc
 import osc_figures
@@ -51,6 +52,16 @@ BIAS_CYCLES = 96
 DETECTOR_CYCLES = 6
 DETECTOR_EDGE = 100e-12
 DETECTOR_SLOW_EDGE = 300e-12
+CHARGE_OFFSET = 20e-12
+CHARGE_GAIN_RANGE = (0.5, 2.0)
+
+# a 50 mV step puts tens of ps between the two edge-count lines
+TUNING_STEP = 0.05
+TUNING_EDGE = 0.1e-9
+TUNING_AT = 25e-9
+TUNING_SETTLE = 20e-9
+TUNING_SPAN = 15e-9
+TUNING_EDGES = 8
 CLOCK_PINS = ROOT / "benches" / "clock_pin.spice"
 
 
@@ -362,7 +373,7 @@ PFD_IDLE = ("up_n", "dn_n", "up_latch", "dn_latch")
 
 
 # detector reset pulse and input thresholds, with ref and fb edges together
-def detector_deck(vctrl, edge, vdd):
+def detector_deck(vctrl, edge, vdd, lead=0.0):
     idle = initial_conditions({f"xpfd.{node}": vdd for node in PFD_IDLE})
     return f"""
 vdd vdd 0 {{vdd}}
@@ -370,7 +381,7 @@ venable enable 0 {{vdd}}
 vsettle settle 0 0
 vclear clear 0 0
 vref ref 0 pulse(0 {{vdd}} 2n {edge:.4e} {edge:.4e} 7.7n 16n)
-vfb fb 0 pulse(0 {{vdd}} 2n {edge:.4e} {edge:.4e} 7.7n 16n)
+vfb fb 0 pulse(0 {{vdd}} {2e-9 + lead:.6e} {edge:.4e} {edge:.4e} 7.7n 16n)
 vcp cp 0 {vctrl:.5f}
 xpfd ref fb clear up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb cp vbuf ip_a in_a vdd 0 pump
@@ -384,33 +395,105 @@ def detector_stop():
     return 2e-9 + DETECTOR_CYCLES / F_REF
 
 
-def detector_run(bench, vdd, vctrl, name, edge):
+def detector_run(bench, vdd, vctrl, name, edge, lead=0.0):
     stop = detector_stop()
-    bench.run(name, detector_deck(vctrl, edge, vdd), [f"tran 5p {stop:.4e} 0 5p", f"wrdata {name}.txt v(up) v(dn) i(vcp)"])
+    bench.run(name, detector_deck(vctrl, edge, vdd, lead),
+              [f"tran 5p {stop:.4e} 0 5p", f"wrdata {name}.txt v(up) v(dn) i(vcp)"])
     table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(up)", "v(dn)", "i(vcp)"])
     measure.reached_stop(table["time"], stop)
     return table
 
 
 def detector(bench, vdd, vctrl, thresholds=True):
-    """Reset delay and pump charge a cycle with ref and fb edges together, and the level at which each input switches."""
-    runs = [("detector", DETECTOR_EDGE)] + ([("detector_slow", DETECTOR_SLOW_EDGE)] if thresholds else [])
-    tables = parallel(*[partial(detector_run, bench, vdd, vctrl, name, edge) for name, edge in runs])
+    """Reset delay, pump charge a cycle with ref and fb edges together, the charge slope about that
+    point per second of reference lead, and the level at which each input switches."""
+    runs = [("detector", DETECTOR_EDGE, 0.0), ("detector_lead", DETECTOR_EDGE, CHARGE_OFFSET),
+            ("detector_lag", DETECTOR_EDGE, -CHARGE_OFFSET)]
+    if thresholds:
+        runs.append(("detector_slow", DETECTOR_SLOW_EDGE, 0.0))
+    tables = parallel(*[partial(detector_run, bench, vdd, vctrl, name, edge, lead) for name, edge, lead in runs])
     fast = tables[0]
 
     # whole cycles after the first, which starts from the operating point
     starts = 1e-9 + np.arange(1, DETECTOR_CYCLES) / F_REF
     reset_delay = measure.reset_delay(fast["time"], fast["v(up)"], fast["v(dn)"], vdd / 2)
-    charge = measure.cycle_charge(fast["time"], fast["i(vcp)"], starts, 1 / F_REF)
+    charge, lead, lag = (measure.cycle_charge(table["time"], table["i(vcp)"], starts, 1 / F_REF) for table in tables[:3])
+    slope = (lead - lag) / (2 * CHARGE_OFFSET)
     levels = {}
     if not thresholds:
-        return reset_delay, charge, levels
-    slow = tables[1]
+        return reset_delay, charge, slope, levels
+    slow = tables[3]
     for port, output in (("ref", "v(up)"), ("fb", "v(dn)")):
         rises = [measure.crossings(table["time"], table[output], vdd / 2, "rise") for table in (fast, slow)]
         fast_rises, slow_rises = (edges[edges > starts[0]] for edges in rises)
         levels[port] = measure.input_threshold(fast_rises, slow_rises, DETECTOR_EDGE, DETECTOR_SLOW_EDGE, vdd)
-    return reset_delay, charge, levels
+    return reset_delay, charge, slope, levels
+
+
+def charge_gain(slope, icp_up, icp_dn):
+    """Small-signal charge slope over the mean pump current; a lead of ref must give positive charge."""
+    gain = slope / (0.5 * (icp_up + icp_dn))
+    if not np.isfinite(gain) or not CHARGE_GAIN_RANGE[0] < gain < CHARGE_GAIN_RANGE[1]:
+        raise SimulationError(f"charge slope {slope:.4g} A is {gain:.3g} times the pump current, outside "
+                              f"{CHARGE_GAIN_RANGE[0]} to {CHARGE_GAIN_RANGE[1]}")
+    return float(gain)
+
+
+# ring frequency against a small vctrl step through the transistor V-to-I, with the settled bias
+def tuning_deck(bias_line, state, band, vctrl):
+    low, high = vctrl - 0.5 * TUNING_STEP, vctrl + 0.5 * TUNING_STEP
+    start, end = TUNING_AT - 0.5 * TUNING_EDGE, TUNING_AT + 0.5 * TUNING_EDGE
+    bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(3))
+    return "\n".join([osc.SUPPLIES, bias_line, osc.IOFF_PROBE, osc.bias_terminations(["ioff"]), osc.RECEIVER,
+                      "vsettle settle 0 0", "venable enable 0 {vdd}", "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
+                      osc.ratio_sources(RATIO), bits,
+                      f"vctrl vctrl 0 pwl(0 {low:.5f} {start * 1e9:.4f}n {low:.5f} {end * 1e9:.4f}n {high:.5f})",
+                      osc.OSCILLATOR, f".include {osc.PINS}", state, ".ic v(o1)=0", ".save v(o1)", ".options klu"])
+
+
+def tuning_response(bench, vdd, bias_line, settled, band, vctrl):
+    """Time constant of the ring frequency after a vctrl step, V-to-I and ring on transistors."""
+    state, _ = osc.carried_state(settled)
+    stop = TUNING_AT + TUNING_SPAN + TUNING_SETTLE
+    step = f"{osc.STEP * 1e12:g}p"
+    bench.run("tuning", tuning_deck(bias_line, state, band, vctrl),
+              [f"tran {step} {stop:.4e} 0 {step}", "wrdata tuning.txt v(o1)"])
+    table = measure.read_table(bench.path("tuning.txt"), ["time", "v(o1)"])
+    measure.reached_stop(table["time"], stop)
+    rises = measure.crossings(table["time"], table["v(o1)"], vdd / 2, "rise")
+    return frequency_lag(rises, TUNING_AT, TUNING_SETTLE, TUNING_SPAN)
+
+
+def frequency_lag(rises, step, settle, span):
+    """Lag of the frequency behind a step at time step, from the edge count before and after it.
+
+    A straight line through the edge count over span before the step and another over span from
+    settle after it meet the step time a count apart that equals the frequency change times the lag,
+    which is the time constant of a first-order response.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if rises.ndim != 1 or rises.size < 3 or np.any(np.diff(rises) <= 0):
+        raise SimulationError("the ring gives too few rising edges for the tuning response")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.1):
+        raise SimulationError("the ring period jumps by more than 10 % in the tuning run")
+    count = np.arange(rises.size, dtype=float)
+    lines = []
+    for start, end in ((step - span, step), (step + settle, step + settle + span)):
+        chosen = (rises >= start) & (rises <= end)
+        if np.count_nonzero(chosen) < TUNING_EDGES:
+            raise SimulationError(f"fewer than {TUNING_EDGES} ring edges between {start * 1e9:.3g} and {end * 1e9:.3g} ns")
+        slope, offset = np.polyfit(rises[chosen], count[chosen], 1)
+        if np.max(np.abs(np.polyval([slope, offset], rises[chosen]) - count[chosen])) > 0.02:
+            raise SimulationError("the ring frequency is not steady on one side of the tuning step")
+        lines.append((slope, offset))
+    (f_before, n_before), (f_after, n_after) = lines
+    if abs(f_after / f_before - 1) < 1e-3:
+        raise SimulationError("the vctrl step does not move the ring frequency")
+    lag = ((f_before - f_after) * step + n_before - n_after) / (f_after - f_before)
+    if not 0 <= lag < settle:
+        raise SimulationError(f"tuning lag {lag * 1e9:.3g} ns is not between 0 and the {settle * 1e9:.3g} ns wait")
+    return float(lag)
 
 
 # blocks the model needs
@@ -437,14 +520,16 @@ def measure_blocks(bench, vdd, thresholds=True):
     band, vctrl, kvco = lock_band(band_vctrl, band_freq, window)
     divider = divider_delay(runs, vdd)
 
-    (icp_up, icp_dn), shift, rc, (reset_delay, charge, levels) = parallel(
+    (icp_up, icp_dn), shift, rc, (reset_delay, charge, slope, levels), tau_tuning = parallel(
         partial(pump_current, bench, vdd, vctrl), partial(offset_shift, bench, vctrl, settled["ioff"]),
-        partial(filter_values, bench, vctrl), partial(detector, bench, vdd, vctrl, thresholds))
+        partial(filter_values, bench, vctrl), partial(detector, bench, vdd, vctrl, thresholds),
+        partial(tuning_response, bench, vdd, bias_line, bench.path("settled.ic"), band, vctrl))
     model = dict(
         band_vctrl=band_vctrl, band_freq=band_freq, icp_up=icp_up, icp_dn=icp_dn, reset_delay=reset_delay,
         divider_delay=divider, corrector_delay=settled["corrector_delay"], **rc, tau_bias=tau_bias,
         tau_settle=settled["tau_settle"], vmid=window["vmid"], vctrl_low=window["trip_low"],
-        vctrl_high=window["trip_high"], f_ref=F_REF,
+        vctrl_high=window["trip_high"], f_ref=F_REF, charge_gain=charge_gain(slope, icp_up, icp_dn),
+        tau_tuning=tau_tuning,
     )
     # kept for a standalone run of the model: python3 model/behavioural.py FILE FOLDER
     bench.path("model_parameters.json").write_text(json.dumps(model, indent=1) + "\n")
@@ -488,7 +573,8 @@ def print_blocks(bench, blocks):
     # a missing model parameter is reported by the model itself
     for key, name, scale in (("vmid", "vmid_v", 1), ("vctrl_low", "vctrl_low_v", 1), ("vctrl_high", "vctrl_high_v", 1),
                              ("divider_delay", "divider_delay_ns", 1e9), ("corrector_delay", "corrector_delay_ns", 1e9),
-                             ("tau_bias", "tau_bias_us", 1e6), ("tau_settle", "tau_settle_us", 1e6)):
+                             ("tau_bias", "tau_bias_us", 1e6), ("tau_settle", "tau_settle_us", 1e6),
+                             ("charge_gain", "charge_gain", 1), ("tau_tuning", "tau_tuning_ns", 1e9)):
         if key in blocks["model"]:
             bench.figure(name, blocks["model"][key] * scale)
 
@@ -496,7 +582,15 @@ def print_blocks(bench, blocks):
 def behavioural_model(bench, blocks):
     """Bandwidth and margin of every band and ratio, then the cold starts; returns the model's CPU time."""
     values = behavioural.check_parameters(blocks["model"])
-    sweep = behavioural.loop_sweep(values)
+    try:
+        sweep = behavioural.loop_sweep(values)
+    except calibration.CalibrationError as problem:
+        raise ModelError(f"loop sweep: {problem}") from None
+    for case in sweep["cases"]:
+        print(f"note: ratio {case['ratio']} band {case['band']} at {case['vctrl']:.3f} V, {case['kvco'] / 1e6:.0f} MHz/V, "
+              f"difference {'/'.join(map(str, case['differences']))}, code {case['code']}, {case['icp'] * 1e6:.1f} uA: "
+              f"{case['bandwidth'] / 1e6:.2f} MHz, {case['margin']:.1f} deg")
+    bench.figure("gain_target", sweep["target"])
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"):
         bench.figure(name, sweep[name])
     if sweep["unreachable"]:

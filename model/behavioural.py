@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+import calibration
 import measure
 import spice
 import transfer
@@ -22,7 +23,8 @@ CELLS = 2
 # measured blocks at the corner, all in SI units
 REQUIRED = (
     "band_vctrl", "band_freq", "icp_up", "icp_dn", "reset_delay", "divider_delay", "corrector_delay",
-    "r1", "c1", "c2", "r3", "c3", "tau_bias", "tau_settle", "vmid", "vctrl_low", "vctrl_high",
+    "r1", "c1", "c2", "r3", "c3", "tau_bias", "tau_settle", "vmid", "vctrl_low", "vctrl_high", "charge_gain",
+    "tau_tuning",
 )
 OPTIONAL = {"f_ref": F_REF, "hold_resistance": 2e3}
 
@@ -51,7 +53,7 @@ def check_parameters(params):
         value = values[key]
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"{key} = {value!r} is not a number")
-        if value <= 0 and key != "divider_delay":
+        if value <= 0 and key not in ("divider_delay", "tau_tuning"):
             raise ModelError(f"{key} = {value} must be positive")
     for key in ("icp_up", "icp_dn"):
         if not isinstance(values[key], (int, float)) or not 1e-7 < values[key] < 1e-3:
@@ -61,6 +63,10 @@ def check_parameters(params):
             raise ModelError(f"{key} = {values[key]} is not a delay in seconds below {limit:.3g}")
     if not values["reset_delay"] > 3 * GATE_DELAY:
         raise ModelError("reset_delay is shorter than the gates it stands for")
+    if not 0.5 < values["charge_gain"] < 2.0:
+        raise ModelError(f"charge_gain = {values['charge_gain']} is not a charge slope over the pump current")
+    if not 0 <= values["tau_tuning"] < 50e-9:
+        raise ModelError(f"tau_tuning = {values['tau_tuning']} is not a time constant in seconds below 50 ns")
     if not 0 < values["vctrl_low"] < values["vmid"] < values["vctrl_high"] < 2.0:
         raise ModelError("the control window must hold vmid: vctrl_low < vmid < vctrl_high")
 
@@ -100,12 +106,15 @@ def band_frequency(curve, vmid, v):
     return f0 + k * inside + q * inside ** 2 + (k + 2 * q * inside) * (v - vmid - inside)
 
 
-def lock_point(values, band, target):
-    """Control voltage and gain where a band gives target inside the window, or None."""
+def lock_point(values, band, target, window=None):
+    """Control voltage and gain where a band gives target inside the window, or None.
+
+    window defaults to the monitor's trip levels, vctrl_low to vctrl_high.
+    """
     curve = values["curves"][band]
     f0, k, q, low, high = curve
     vmid = values["vmid"]
-    v_low, v_high = values["vctrl_low"], values["vctrl_high"]
+    v_low, v_high = window or (values["vctrl_low"], values["vctrl_high"])
     if not band_frequency(curve, vmid, v_low) <= target <= band_frequency(curve, vmid, v_high):
         return None
     a, b = v_low, v_high
@@ -120,36 +129,68 @@ def lock_point(values, band, target):
     return v, k + 2 * q * inside
 
 
-def loop_sweep(params):
-    """Bandwidth and phase margin for every band that can hold each ratio's frequency."""
-    values = params if "curves" in params else check_parameters(params)
+def judged_window(values):
+    """The span of the band table, which is the osc bench's judged window."""
+    spans = {(curve[3], curve[4]) for curve in values["curves"]}
+    if len(spans) != 1:
+        raise ModelError("the bands are fitted over different spans")
+    return spans.pop()
+
+
+def calibrated_cases(values, ratio, band, target, top_current, counted=None):
+    """Loop figures of a band locked at ratio inside the judged window, for each code the logic can pick.
+
+    counted holds the parameters whose band curves give the counts, when the calibration ran at
+    other conditions (the other temperature end); values give the loop in lock.
+    """
+    point = lock_point(values, band, ratio * values["f_ref"], judged_window(values))
+    if point is None:
+        return []
+    vctrl, kvco = point
+    source = counted or values
+    if counted and lock_point(counted, band, ratio * counted["f_ref"], judged_window(counted)) is None:
+        return []
+    curve, vmid = source["curves"][band], source["vmid"]
+    f_high = band_frequency(curve, vmid, vmid + calibration.HOLD_STEP)
+    f_low = band_frequency(curve, vmid, vmid - calibration.HOLD_STEP)
     filter_values = {key: values[key] for key in transfer.FILTER_KEYS}
-    icp = 0.5 * (values["icp_up"] + values["icp_dn"])
-    delay = transfer.update_delay(values["f_ref"], CELLS, values["divider_delay"])
+    cases = []
+    for code, found in sorted(calibration.codes(f_high, f_low, ratio, source["f_ref"], target).items()):
+        icp = calibration.pump_current(code, top_current)
+        bandwidth, margin, unity = transfer.bandwidth_and_margin(
+            icp, kvco, ratio, filter_values, values["f_ref"], CELLS, values["divider_delay"], values["tau_tuning"],
+            values["charge_gain"])
+        cases.append(dict(ratio=ratio, band=band, vctrl=vctrl, kvco=kvco, differences=found, code=code, icp=icp,
+                          bandwidth=bandwidth, margin=margin, unity=unity))
+    return cases
+
+
+def loop_sweep(params, target=None, counted=None):
+    """Bandwidth and phase margin for every band that holds a ratio's frequency inside the judged window.
+
+    Each band runs at every code that the logic can pick from its counts, with the pump current
+    measured at the top code (icp_up and icp_dn) scaled by M(g) / 8. target defaults to the
+    GAIN_TARGET of the RTL.
+    """
+    values = params if "curves" in params else check_parameters(params)
+    target = calibration.gain_target() if target is None else target
+    top_current = 0.5 * (values["icp_up"] + values["icp_dn"])
     cases, unreachable = [], []
     for ratio in RATIOS:
-        target = ratio * values["f_ref"]
-        found = False
-        for band in range(BANDS):
-            point = lock_point(values, band, target)
-            if point is None:
-                continue
-            found = True
-            vctrl, kvco = point
-            bandwidth, margin, unity = transfer.bandwidth_and_margin(
-                icp, kvco, ratio, filter_values, values["f_ref"], CELLS, delay)
-            cases.append(dict(ratio=ratio, band=band, vctrl=vctrl, kvco=kvco,
-                              bandwidth=bandwidth, margin=margin, unity=unity))
+        found = [case for band in range(BANDS) for case in calibrated_cases(values, ratio, band, target, top_current,
+                                                                            counted)]
         if not found:
             unreachable.append(ratio)
+        cases += found
     if not cases:
-        raise ModelError("no band holds any ratio's frequency inside the control window")
+        raise ModelError("no band holds any ratio's frequency inside the judged window")
     return dict(
         bw_min_mhz=min(case["bandwidth"] for case in cases) / 1e6,
         bw_max_mhz=max(case["bandwidth"] for case in cases) / 1e6,
         pm_min_deg=min(case["margin"] for case in cases),
         cases=cases,
         unreachable=unreachable,
+        target=target,
     )
 
 
