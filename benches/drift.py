@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import math
 import re
 import sys
@@ -10,6 +11,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import behavioural
+import calibration
 import osc_schedule
 from transfer import ModelError
 
@@ -17,10 +19,20 @@ CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 125)
 BANDS = behavioural.BANDS
 PENDING_KEY = "search_residual"
+GAIN_PENDING_KEY = "gain_drift"
+BANDWIDTH_LOW = 1.5e6
+BANDWIDTH_HIGH = 4.5e6
 
-# bazlo_ctrl counts two windows of SEARCH_WINDOW reference cycles, then two of twice that
-SEARCH_WINDOW = 32
+# bazlo_ctrl counts fb_fast, at f / (N / 2), over two windows of SEARCH_WINDOW reference cycles and
+# then two of twice that, so a band on target counts 2 and 4 times SEARCH_WINDOW
+SEARCH_WINDOW = 16
 FIRST_BAND = 4
+
+# pump current at the top code and filter at each temperature end, from the osc bench
+LOOP_FIGURES = {"icp_up": ("icp_up_ua", 1e-6), "icp_dn": ("icp_dn_ua", 1e-6), "r1": ("r1_kohm", 1e3),
+                "c1": ("c1_pf", 1e-12), "c2": ("c2_pf", 1e-12), "r3": ("r3_kohm", 1e3), "c3": ("c3_pf", 1e-12)}
+# taken from the model bench at the corner's own temperature for both ends
+HELD_KEYS = ("charge_gain", "tau_tuning", "divider_delay")
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -80,7 +92,12 @@ def read_table(folder, corner, temperature):
     except ModelError as problem:
         raise DriftError(f"{path}: {problem}") from None
     at_vmid = [figure(figures, f"f_b{band}_vmid_mhz", path) * 1e6 for band in range(BANDS)]
-    return {"vmid": vmid, "vctrl_low": v_low, "vctrl_high": v_high, "curves": curves, "at_vmid": at_vmid}
+    loop = {key: figure(figures, name, path) * scale for key, (name, scale) in LOOP_FIGURES.items()}
+    for key, value in loop.items():
+        if not value > 0:
+            raise DriftError(f"{path}: {LOOP_FIGURES[key][0]} = {value / LOOP_FIGURES[key][1]:g} is not positive")
+    return {"vmid": vmid, "vctrl_low": v_low, "vctrl_high": v_high, "curves": curves, "at_vmid": at_vmid,
+            "loop": loop}
 
 
 def read_tables(folder):
@@ -102,7 +119,7 @@ def counts(frequency, target, length):
 def picks(at_vmid, target):
     """Every band the search can end on when each count may fall on either side of its true value."""
     found = set()
-    short, long = SEARCH_WINDOW, 2 * SEARCH_WINDOW
+    short, long = 2 * SEARCH_WINDOW, 4 * SEARCH_WINDOW
 
     for first in counts(at_vmid[FIRST_BAND], target, short):
         band = (FIRST_BAND if first < short else FIRST_BAND & ~0b100) | 0b010
@@ -163,6 +180,82 @@ def worst(found, corner=None):
     return min(margin for case in found if corner in (None, case["corner"]) for margin in case["margins"].values())
 
 
+# calibrated gain across temperature
+
+def read_held(folder, corner):
+    """The model bench's figures at the corner that the osc bench does not measure at each end."""
+    path = Path(folder) / "spec" / "model" / corner / "model_parameters.json"
+    try:
+        params = json.loads(path.read_text())
+    except OSError as problem:
+        raise DriftError(f"cannot read {path}: {problem.strerror}") from None
+    except ValueError:
+        raise DriftError(f"{path} is not JSON") from None
+    held = {}
+    for key in HELD_KEYS:
+        value = params.get(key) if isinstance(params, dict) else None
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise DriftError(f"{path}: {key} is missing or not a number")
+        held[key] = float(value)
+    return held
+
+
+def loop_values(table, held):
+    values = {"curves": table["curves"], "vmid": table["vmid"], "vctrl_low": table["vctrl_low"],
+              "vctrl_high": table["vctrl_high"], "f_ref": behavioural.F_REF}
+    values.update(table["loop"])
+    values.update(held)
+    return values
+
+
+def gain_cases(tables, held, target):
+    """Loop figures at each end with the codes found at each end, every band that holds a ratio at both."""
+    found = []
+    for corner in CORNERS:
+        ends = {end: loop_values(tables[corner][end], held[corner]) for end in TEMPERATURES}
+        for start in TEMPERATURES:
+            for end in TEMPERATURES:
+                top = 0.5 * (ends[end]["icp_up"] + ends[end]["icp_dn"])
+                for ratio in behavioural.RATIOS:
+                    for band in range(BANDS):
+                        try:
+                            cases = behavioural.calibrated_cases(ends[end], ratio, band, target, top, ends[start])
+                        except ModelError as problem:
+                            raise DriftError(f"{corner}, ratio {ratio}, band {band}: {problem}") from None
+                        found += [dict(case, corner=corner, start=start, end=end) for case in cases]
+    return found
+
+
+def gain_extremes(found, corner=None):
+    chosen = [case["bandwidth"] for case in found if corner in (None, case["corner"])]
+    return min(chosen), max(chosen)
+
+
+def gain_report(folder, tables, target, listed):
+    """Prints the calibrated loop at both ends and returns the number of bandwidths outside the limits."""
+    held = {corner: read_held(folder, corner) for corner in CORNERS}
+    found = gain_cases(tables, held, target)
+    print(f"gain target {target}")
+    misses = 0
+    for case in found:
+        outside = not BANDWIDTH_LOW <= case["bandwidth"] <= BANDWIDTH_HIGH
+        misses += outside
+        print(f"{'miss: ' if outside else ''}{case['corner']} {case['ratio'] * behavioural.F_REF / 1e6:.0f} MHz, "
+              f"band {case['band']}, code {case['code']} found at {case['start']} C: "
+              f"{case['bandwidth'] / 1e6:.2f} MHz, {case['margin']:.1f} deg at {case['end']} C")
+    for corner in CORNERS:
+        if not any(case["corner"] == corner for case in found):
+            raise DriftError(f"no band holds a ratio inside the window at both ends at {corner}")
+        low, high = gain_extremes(found, corner)
+        print(f"gain_drift_bw_min_{corner}_mhz = {low / 1e6:.6g}")
+        print(f"gain_drift_bw_max_{corner}_mhz = {high / 1e6:.6g}")
+    low, high = gain_extremes(found)
+    print(f"gain_drift_bw_min_mhz = {low / 1e6:.6g}")
+    print(f"gain_drift_bw_max_mhz = {high / 1e6:.6g}")
+    return verdict(misses, listed, GAIN_PENDING_KEY, "every calibrated bandwidth lies inside "
+                   f"{BANDWIDTH_LOW / 1e6:g} to {BANDWIDTH_HIGH / 1e6:g} MHz at both ends")
+
+
 # pending list
 
 def pending_keys(path):
@@ -175,10 +268,30 @@ def pending_keys(path):
     return {line.split()[0] for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")}
 
 
-def report(folder, pending):
+def verdict(misses, listed, key, clean):
+    counted = f"{misses} miss" if misses == 1 else f"{misses} misses"
+    if misses and listed:
+        print(f"{counted}, listed in the pending list as {key}")
+        return 0
+    if misses:
+        print(f"drift check failed: {counted}, and {key} is not listed in the pending list")
+        return 1
+    if listed:
+        print(f"drift check failed: nothing misses, so the {key} row must be removed from the pending list")
+        return 1
+    print(clean)
+    return 0
+
+
+def report(folder, pending, target=None):
     tables = read_tables(folder)
     found = cases(tables)
-    listed = PENDING_KEY in pending_keys(pending)
+    keys = pending_keys(pending)
+    if target is None:
+        try:
+            target = calibration.gain_target()
+        except calibration.CalibrationError as problem:
+            raise DriftError(str(problem)) from None
 
     for case in found:
         ends = ", ".join(f"{case['margins'][end]:+.1f} mV at {end} C" for end in TEMPERATURES)
@@ -198,28 +311,20 @@ def report(folder, pending):
     for corner in CORNERS:
         print(f"drift_margin_{corner}_mv = {worst(found, corner):.6g}")
     print(f"drift_margin_mv = {worst(found):.6g}")
-
-    counted = f"{misses} miss" if misses == 1 else f"{misses} misses"
-    if misses and listed:
-        print(f"{counted}, listed in {pending} as {PENDING_KEY}")
-        return 0
-    if misses:
-        print(f"drift check failed: {counted}, and {PENDING_KEY} is not listed in {pending}")
-        return 1
-    if listed:
-        print(f"drift check failed: every band holds its target, so the {PENDING_KEY} row must be removed from {pending}")
-        return 1
-    print("every band holds its target inside the window at both temperature ends")
-    return 0
+    bands = verdict(misses, PENDING_KEY in keys, PENDING_KEY,
+                    "every band holds its target inside the window at both temperature ends")
+    gains = gain_report(folder, tables, target, GAIN_PENDING_KEY in keys)
+    return max(bands, gains)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="search residual and temperature drift of the osc bench's bands")
+    parser = argparse.ArgumentParser(description="search residual, band drift and calibrated gain drift over temperature")
     parser.add_argument("build", help="signoff build folder, for example build/signoff/bazlo")
     parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
+    parser.add_argument("--gain-target", type=int, help="GAIN_TARGET in place of the RTL's, to try another value")
     arguments = parser.parse_args(argv)
     try:
-        return report(Path(arguments.build), arguments.pending)
+        return report(Path(arguments.build), arguments.pending, arguments.gain_target)
     except DriftError as problem:
         print(f"drift check cannot run: {problem}", file=sys.stderr)
         return 2

@@ -2,6 +2,7 @@
 import os
 import re
 import sys
+from functools import partial
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,7 +13,7 @@ import measure
 import oscillator
 import osc_figures
 import osc_schedule
-from spice import Bench, SimulationError
+from spice import Bench, SimulationError, parallel
 
 PINS = ROOT / "benches" / "clock_pin.spice"
 F_REF = 62.5e6
@@ -182,6 +183,20 @@ def osc_deck(bias, clocked, cases, state):
                       ".ic v(o1)=0", ".save " + " ".join(columns), ".options klu"])
 
 
+def pump_and_filter(bench, vdd, vctrl):
+    """Pump current and loop filter at this temperature, for the drift of the calibrated gain."""
+    # loop imports this module at its top, so it comes in here
+    import loop
+
+    (icp_up, icp_dn), values = parallel(partial(loop.pump_current, bench, vdd, vctrl),
+                                        partial(loop.filter_values, bench, vctrl))
+    bench.figure("icp_up_ua", icp_up * 1e6)
+    bench.figure("icp_dn_ua", icp_dn * 1e6)
+    for key, scale, unit in (("r1", 1e-3, "kohm"), ("c1", 1e12, "pf"), ("c2", 1e12, "pf"), ("r3", 1e-3, "kohm"),
+                             ("c3", 1e12, "pf")):
+        bench.figure(f"{key}_{unit}", values[key] * scale)
+
+
 def main():
     bench = Bench.from_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -215,6 +230,7 @@ def main():
               [f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p", "wrdata osc.txt " + " ".join(columns)])
 
     osc_figures.report(bench.folder, vdd)
+    pump_and_filter(bench, vdd, window["vmid"])
     bench.figure("cpu_s", bench.cpu)
 
 

@@ -79,7 +79,8 @@ def window_counts(frequency, ratio, f_ref, cycles=WINDOW_CYCLES):
             raise CalibrationError(f"{name} = {value} is not a positive frequency")
     if ratio not in (12, 14, 16):
         raise CalibrationError(f"ratio {ratio} is not 12, 14 or 16")
-    periods = cycles * frequency / (ratio / 2) / f_ref
+    # rounded so that a whole number of periods is not split by the float error
+    periods = round(cycles * frequency / (ratio / 2) / f_ref, 9)
     return sorted({math.floor(periods), math.ceil(periods)})
 
 

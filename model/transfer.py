@@ -1,11 +1,12 @@
 import numpy as np
-from scipy.linalg import expm
-from scipy.signal import tf2ss
+from scipy.signal import residue
 
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 FREQUENCIES = np.logspace(3, 9, 6001)
 POINTS = 6001
 NYQUIST_SHARE = 0.999
+# scipy's own grouping of repeated poles
+RESIDUE_TOLERANCE = 1e-3
 
 
 class ModelError(ValueError):
@@ -66,19 +67,55 @@ def sampled_open_loop(numerator, denominator, theta, delay):
     """Open loop of the sampled detector at z = exp(j theta), delay in update periods.
 
     Each update puts one charge packet into the loop at the edge and reads the timing error at the
-    next edges, which the divider delays. The packet response is stepped exactly in state space,
-    g(kT - delay) summed over k, so a response that jumps at the packet is read as it is after it.
+    next edges, which the divider delays. The packet response h(t), a sum of r t^(m-1) e^(p t) / (m-1)!
+    over the partial fractions, is summed exactly as h(n - delay) z^-n over n >= 1, so a response
+    that jumps at the packet is read as it is just after it.
     """
-    a, b, c, _ = tf2ss(numerator, denominator)
     whole = int(np.floor(delay))
     fraction = delay - whole
-    step = expm(a)
-    lead = c @ expm(a * (1.0 - fraction))
     z = np.exp(1j * np.asarray(theta, dtype=float))
-    size = a.shape[0]
-    matrices = z[:, None, None] * np.eye(size)[None] - step[None]
-    states = np.linalg.solve(matrices, np.broadcast_to(b, (z.size, size, 1)).astype(complex))
-    return (lead @ states)[:, 0, 0] * z ** -whole
+    total = np.zeros(z.shape, dtype=complex)
+    for value, pole, order in partial_fractions(numerator, denominator):
+        ratio = np.exp(pole) / z
+        shift = np.exp(-pole * fraction)
+        if order == 1:
+            total += value * shift * ratio / (1 - ratio)
+        else:
+            total += value * shift * (ratio / (1 - ratio) ** 2 - fraction * ratio / (1 - ratio))
+    return total * z ** -whole
+
+
+def partial_fractions(numerator, denominator):
+    """(residue, pole, order) of each term r / (s - p)^order of the forward path."""
+    residues, poles, direct = residue(numerator, denominator)
+    if len(direct):
+        raise ModelError("the forward path passes the packet straight through")
+    terms, order = [], 0
+    for k, (value, pole) in enumerate(zip(residues, poles)):
+        order = order + 1 if k and abs(pole - poles[k - 1]) <= RESIDUE_TOLERANCE else 1
+        if order > 2:
+            raise ModelError("the forward path has a pole of order three or more")
+        terms.append((value, pole, order))
+    return terms
+
+
+def packet_response(numerator, denominator, times):
+    """Fb timing moved by one packet, at times in update periods after it; nothing before it."""
+    t = np.asarray(times, dtype=float)
+    total = np.zeros(t.shape, dtype=complex)
+    after = t > 0
+    for value, pole, order in partial_fractions(numerator, denominator):
+        total[after] += value * t[after] ** (order - 1) * np.exp(pole * t[after])
+    return total.real
+
+
+def error_sequence(numerator, denominator, delay, count, step=1.0):
+    """Timing error at each of count updates after the reference moves by step, the loop settled before."""
+    moved = packet_response(numerator, denominator, np.arange(1, count + 1) - delay)
+    errors = np.zeros(count)
+    for k in range(count):
+        errors[k] = step - np.dot(moved[:k][::-1], errors[:k])
+    return errors
 
 
 def alias_open_loop(numerator, denominator, theta, delay, aliases=2000):

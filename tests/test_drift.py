@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 import sys
@@ -9,15 +10,21 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import calibration  # noqa: E402
 import drift  # noqa: E402
 import osc_schedule  # noqa: E402
+import transfer  # noqa: E402
 
 # band centres at vmid and -40 C; 750, 875 and 1000 MHz sit exactly on bands 1, 3 and 5
 CENTRES_MHZ = [700, 750, 810, 875, 935, 1000, 1080, 1165]
 V_LOW, V_HIGH, VMID = 0.55, 1.10, 0.85
 
-# every band gains 40 % of its vmid frequency per volt
+# every band gains 40 % of its vmid frequency per volt at -40 C
 SLOPE = 0.4
+TARGET = 68
+FILTER = dict(r1=10e3, c1=30e-12, c2=2e-12, r3=10e3, c3=0.4e-12)
+CURRENT_UA = {-40: 60.0, 125: 66.0}
+HELD = dict(charge_gain=1.1, tau_tuning=1e-9, divider_delay=1.5e-9)
 
 
 def expected_margin(drop):
@@ -25,40 +32,56 @@ def expected_margin(drop):
     return 1e3 * (V_HIGH - VMID - (1 / (1 - drop) - 1) / SLOPE)
 
 
-def write_log(folder, corner, temperature, drop):
+def write_log(folder, corner, temperature, drop, gain=1.0):
     scale = 1 - drop if temperature == 125 else 1.0
+    slope = SLOPE * gain if temperature == 125 else SLOPE
     lines = [f"window_low_v = {V_LOW}", f"window_high_v = {V_HIGH}", f"vmid_v = {VMID}"]
     for band, centre in enumerate(CENTRES_MHZ):
         for label, vctrl in osc_schedule.levels(V_LOW, V_HIGH, VMID):
-            lines.append(f"f_b{band}_{label}_mhz = {centre * scale * (1 + SLOPE * (vctrl - VMID)):.12g}")
+            lines.append(f"f_b{band}_{label}_mhz = {centre * scale * (1 + slope * (vctrl - VMID)):.12g}")
+    lines += [f"icp_up_ua = {CURRENT_UA[temperature]}", f"icp_dn_ua = {CURRENT_UA[temperature]}",
+              f"r1_kohm = {FILTER['r1'] / 1e3}", f"c1_pf = {FILTER['c1'] * 1e12}", f"c2_pf = {FILTER['c2'] * 1e12}",
+              f"r3_kohm = {FILTER['r3'] / 1e3}", f"c3_pf = {FILTER['c3'] * 1e12}"]
     path = folder / "spec" / "osc" / f"{corner}_temp_{temperature}" / "command.log"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def build(tmp_path, drops):
+def build(tmp_path, drops, gains=(1.0, 1.0, 1.0)):
     folder = tmp_path / "build"
-    for corner, drop in zip(drift.CORNERS, drops):
+    for corner, drop, gain in zip(drift.CORNERS, drops, gains):
         for temperature in drift.TEMPERATURES:
-            write_log(folder, corner, temperature, drop)
+            write_log(folder, corner, temperature, drop, gain)
+        path = folder / "spec" / "model" / corner / "model_parameters.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(dict(HELD, vmid=VMID)))
     return folder
 
 
-def pending(tmp_path, listed):
+def pending(tmp_path, listed, gain_listed=False):
     path = tmp_path / "pending"
     rows = ["bazlo:spec:jitter                 not built", "spur                              not built"]
     if listed:
         rows.append("search_residual                   bands leave the window after drift")
+    if gain_listed:
+        rows.append("gain_drift                        calibrated bandwidth leaves its window after drift")
     path.write_text("\n".join(rows) + "\n")
     return path
 
 
-def run(folder, pending_path, capsys):
-    status = drift.main([str(folder), "--pending", str(pending_path)])
+def run(folder, pending_path, capsys, target=TARGET):
+    status = drift.main([str(folder), "--pending", str(pending_path), "--gain-target", str(target)])
     captured = capsys.readouterr()
-    figures = dict(re.findall(r"^(drift_margin\w*) = (\S+)$", captured.out, re.M))
+    figures = dict(re.findall(r"^((?:drift_margin|gain_drift)\w*) = (\S+)$", captured.out, re.M))
     return status, {name: float(value) for name, value in figures.items()}, captured
+
+
+def gain_lines(text):
+    pattern = r"^(?:miss: )?(\w+) (\d+) MHz, band (\d), code (\d+) found at (-?\d+) C: (\S+) MHz, (\S+) deg at (-?\d+) C$"
+    return [dict(corner=corner, target=int(target), band=int(band), code=int(code), start=int(start),
+                 bandwidth=float(bandwidth), margin=float(margin), end=int(end))
+            for corner, target, band, code, start, bandwidth, margin, end in re.findall(pattern, text, re.M)]
 
 
 # band search
@@ -91,7 +114,8 @@ def test_a_target_beyond_the_end_bands_picks_the_end_band():
 def test_the_search_window_matches_the_logic():
     source = (ROOT / "rtl" / "bazlo_ctrl.sv").read_text()
     assert re.search(r"localparam int SEARCH_WINDOW = (\d+);", source).group(1) == str(drift.SEARCH_WINDOW)
-    assert "search_step >= 2'd2 ? 8'(2 * SEARCH_WINDOW)" in source
+    assert "search_step >= 2'd2 ? 10'(4 * SEARCH_WINDOW) : 10'(2 * SEARCH_WINDOW)" in source
+    assert "window_start_fast   <= 1'b1;" in source
 
 
 # margins

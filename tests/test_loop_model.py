@@ -99,3 +99,71 @@ def test_recorded_reference_edges_replace_the_ideal_ones():
     edges["b"] = edges["b"] + 100e-12
     shifted, _ = simulate(loop, 20e-9, 21.0, 0.3e-6, edges)
     assert shifted["b"][1][0] == pytest.approx(ideal["b"][1][0] - 100e-12, abs=1e-13)
+
+
+# block measurements of the model bench
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+
+
+def first_order_rises(f_before, f_after, step, lag, stop):
+    """Rising edges of a ring whose frequency follows a step at time step with time constant lag."""
+    t = np.linspace(0.0, stop, 2_000_001)
+    after = np.clip(t - step, 0.0, None)
+    response = after - lag * (1 - np.exp(-after / lag)) if lag > 0 else after
+    cycles = f_before * t + (f_after - f_before) * response
+    whole = np.floor(cycles)
+    crossing = np.nonzero(np.diff(whole) > 0)[0]
+    fraction = (whole[crossing + 1] - cycles[crossing]) / (cycles[crossing + 1] - cycles[crossing])
+    return t[crossing] + fraction * (t[crossing + 1] - t[crossing])
+
+
+@pytest.mark.parametrize("f_after", [1.015e9, 0.985e9])
+def test_frequency_lag_of_a_first_order_step(f_after):
+    rises = first_order_rises(1e9, f_after, 25e-9, 2e-9, 65e-9)
+    assert loop.frequency_lag(rises, 25e-9, 20e-9, 15e-9) == pytest.approx(2e-9, rel=0.02)
+
+
+def test_frequency_lag_of_an_instant_step_is_zero():
+    rises = first_order_rises(1e9, 1.015e9, 25e-9, 0.0, 65e-9)
+    assert abs(loop.frequency_lag(rises, 25e-9, 20e-9, 15e-9)) < 0.05e-9
+
+
+def test_frequency_lag_fails_without_a_step_or_edges():
+    rises = first_order_rises(1e9, 1e9, 25e-9, 2e-9, 65e-9)
+    with pytest.raises(loop.SimulationError, match="does not move"):
+        loop.frequency_lag(rises, 25e-9, 20e-9, 15e-9)
+    with pytest.raises(loop.SimulationError):
+        loop.frequency_lag(rises[:20], 25e-9, 20e-9, 15e-9)
+    gapped = np.delete(first_order_rises(1e9, 1.015e9, 25e-9, 2e-9, 65e-9), 40)
+    with pytest.raises(loop.SimulationError, match="jumps"):
+        loop.frequency_lag(gapped, 25e-9, 20e-9, 15e-9)
+
+
+def test_charge_gain_from_charges_either_side_of_zero():
+    # 1.25 times 32 uA over +-20 ps about an offset of 0.25 fC
+    lead, lag = 0.25e-15 + 1.25 * 32e-6 * 20e-12, 0.25e-15 - 1.25 * 32e-6 * 20e-12
+    slope = (lead - lag) / (2 * loop.CHARGE_OFFSET)
+    assert loop.charge_gain(slope, 31e-6, 33e-6) == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("slope", [-40e-6, 4e-6, 400e-6, float("nan")])
+def test_a_charge_slope_of_the_wrong_sign_or_size_fails(slope):
+    with pytest.raises(loop.SimulationError):
+        loop.charge_gain(slope, 32e-6, 32e-6)
+
+
+def test_detector_deck_delays_fb_by_the_lead():
+    deck = loop.detector_deck(0.85, 100e-12, 1.8, lead=20e-12)
+    assert "vref ref 0 pulse(0 {vdd} 2n " in deck
+    assert "vfb fb 0 pulse(0 {vdd} 2.020000e-09 " in deck
+
+
+def test_tuning_deck_steps_vctrl_about_the_lock_point():
+    deck = loop.tuning_deck("xbias bias_enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi "
+                            "vdd 0 bias", ".ic v(xbias.filtered) = 1.1", 5, 0.86)
+    assert "vctrl vctrl 0 pwl(0 0.83500 24.9500n 0.83500 25.0500n 0.88500)" in deck
+    assert "vb0 b0 0 {vdd}" in deck and "vb1 b1 0 0" in deck and "vb2 b2 0 {vdd}" in deck
+    assert "xv2i vctrl ioff enable vp vn vdd_osc 0 v2i" in deck

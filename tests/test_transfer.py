@@ -169,3 +169,26 @@ def test_garbled_gain_fails(icp, kvco, ratio, extra):
 def test_a_loop_with_no_crossing_in_the_sweep_fails():
     with pytest.raises(ModelError):
         transfer.bandwidth_and_margin(1e-15, 1.0, 16, PLANNED, F_REF)
+
+
+def test_error_sequence_follows_the_recursion_of_the_r1_c1_loop():
+    # h(n) = k (tau1 + n) gives e(n + 2) = (2 - k tau1 - k) e(n + 1) - (1 - k tau1) e(n), from e(0) = 1
+    # and e(1) = 1 - k (tau1 + 1), for a reference step of 1 and a settled loop
+    icp = 0.5 * critical_current(10e3, 30e-12)
+    numerator, denominator = transfer.forward_polynomials(icp, 250e6, 16, SECOND_ORDER, F_REF)
+    k, tau1 = packet_gain(icp, 250e6, 16, 30e-12), 10e3 * 30e-12 / PERIOD
+    expected = [1.0, 1 - k * (tau1 + 1)]
+    for _ in range(58):
+        expected.append((2 - k * tau1 - k) * expected[-1] - (1 - k * tau1) * expected[-2])
+    errors = transfer.error_sequence(numerator, denominator, 0.0, 60)
+    assert errors == pytest.approx(expected, abs=1e-9)
+
+
+def test_error_sequence_of_the_planned_loop_settles_to_zero():
+    numerator, denominator = transfer.forward_polynomials(32e-6, 250e6, 16, PLANNED, F_REF)
+    errors = transfer.error_sequence(numerator, denominator, 0.2, 2000)
+    assert errors[0] == 1.0
+    assert abs(errors[-1]) < 1e-3
+    # a delay of more than one update leaves the first packets unanswered
+    late = transfer.error_sequence(numerator, denominator, 1.2, 3)
+    assert late[:2] == pytest.approx([1.0, 1.0])
