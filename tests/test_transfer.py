@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
+import behavioural
 import transfer
 from transfer import ModelError
 
@@ -192,3 +194,27 @@ def test_error_sequence_of_the_planned_loop_settles_to_zero():
     # a delay of more than one update leaves the first packets unanswered
     late = transfer.error_sequence(numerator, denominator, 1.2, 3)
     assert late[:2] == pytest.approx([1.0, 1.0])
+
+
+def step_case():
+    case = json.loads((Path(__file__).resolve().parent / "cases" / "phase_step_tt.json").read_text())
+    values = behavioural.check_parameters(case["parameters"])
+    f0, k, q, low, high = values["curves"][case["band"]]
+    inside = min(max(case["vctrl"], low), high) - values["vmid"]
+    trim = case["f_start"] / behavioural.band_frequency(values["curves"][case["band"]], values["vmid"], case["vctrl"])
+    return case, values, trim * (k + 2 * q * inside)
+
+
+@pytest.mark.parametrize("scale, agrees", [(1.0, True), (1.2, False), (2.0, False)])
+def test_error_sequence_matches_the_ngspice_behavioural_step(scale, agrees):
+    # errors of both cells in time order after a 100 ps reference lead, from the ngspice loop; its
+    # own static offset from the UP and DN mismatch is taken off as the mean of the last 20 updates
+    case, values, kvco = step_case()
+    errors = np.asarray(case["errors"])
+    icp = 0.5 * (values["icp_up"] + values["icp_dn"])
+    filter_values = {key: values[key] for key in transfer.FILTER_KEYS}
+    numerator, denominator = transfer.forward_polynomials(scale * icp, kvco, 16, filter_values, F_REF)
+    model = transfer.error_sequence(numerator, denominator, values["divider_delay"] / PERIOD, errors.size, case["step"])
+    deviation = np.max(np.abs(errors - np.mean(errors[-20:]) - model)) / case["step"]
+    assert np.diff(case["times"]) == pytest.approx(PERIOD, rel=1e-3)
+    assert (deviation < 0.03) == agrees
