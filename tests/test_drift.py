@@ -223,3 +223,89 @@ def test_the_script_exits_with_its_status(tmp_path):
                              "--pending", str(pending(tmp_path, False))], capture_output=True, text=True)
     assert result.returncode == 1
     assert "drift_margin_mv = " in result.stdout
+
+
+# calibrated gain across temperature
+
+def test_a_code_found_cold_sets_the_hot_bandwidth(tmp_path, capsys):
+    # ss band 5 at 1000 MHz has 400 MHz/V cold and 240 MHz/V hot. Cold, vmid -+ 0.25 V give 900 and
+    # 1100 MHz, 115.2 and 140.8 periods of fb_fast, so 24 to 26 counts and codes 19 and 18 at a target
+    # of 68; hot, 940 and 1060 MHz give 14 to 16 counts and codes 23 to 25
+    folder = build(tmp_path, (0.0, 0.0, 0.0), (1.0, 0.6, 1.0))
+    status, figures, captured = run(folder, pending(tmp_path, False, gain_listed=True), capsys)
+    lines = [line for line in gain_lines(captured.out) if line["corner"] == "ss" and line["band"] == 5
+             and line["target"] == 1000]
+    cold = {line["code"] for line in lines if line["start"] == -40}
+    hot = {line["code"] for line in lines if line["start"] == 125}
+    assert cold == {18, 19} and hot == {23, 24, 25}
+    assert {calibration.gain_code(difference, TARGET)[0] for difference in (24, 25, 26)} == cold
+
+    numerator_icp = CURRENT_UA[125] * 1e-6 * calibration.multiplier(18) / 8
+    expected = transfer.bandwidth_and_margin(numerator_icp, 0.6 * SLOPE * 1e9, 16, FILTER, 62.5e6, 2,
+                                             HELD["divider_delay"], HELD["tau_tuning"], HELD["charge_gain"])
+    found = [line for line in lines if line["start"] == -40 and line["end"] == 125 and line["code"] == 18]
+    assert found[0]["bandwidth"] == pytest.approx(expected[0] / 1e6, abs=0.006)
+    assert found[0]["margin"] == pytest.approx(expected[1], abs=0.06)
+    assert figures["gain_drift_bw_min_ss_mhz"] == pytest.approx(min(line["bandwidth"] for line in gain_lines(
+        captured.out) if line["corner"] == "ss"), abs=0.006)
+
+
+@pytest.mark.parametrize("gains", [(0.5, 0.8, 0.9), (0.9, 0.8, 0.5)], ids=["worst_first", "worst_last"])
+def test_the_widest_and_narrowest_calibrated_loops_in_either_order(tmp_path, capsys, gains):
+    folder = build(tmp_path, (0.0, 0.0, 0.0), gains)
+    _, figures, captured = run(folder, pending(tmp_path, False, gain_listed=True), capsys)
+    lines = gain_lines(captured.out)
+    for corner in drift.CORNERS:
+        chosen = [line["bandwidth"] for line in lines if line["corner"] == corner]
+        assert figures[f"gain_drift_bw_min_{corner}_mhz"] == pytest.approx(min(chosen), abs=0.006)
+        assert figures[f"gain_drift_bw_max_{corner}_mhz"] == pytest.approx(max(chosen), abs=0.006)
+    worst = drift.CORNERS[gains.index(0.5)]
+    assert figures["gain_drift_bw_min_mhz"] == figures[f"gain_drift_bw_min_{worst}_mhz"]
+    assert figures["gain_drift_bw_max_mhz"] == figures[f"gain_drift_bw_max_{worst}_mhz"]
+    assert figures["gain_drift_bw_min_mhz"] < min(figures[f"gain_drift_bw_min_{corner}_mhz"]
+                                                  for corner in drift.CORNERS if corner != worst) - 0.1
+
+
+def test_an_unlisted_gain_miss_fails_and_a_listed_one_passes(tmp_path, capsys):
+    folder = build(tmp_path, (0.0, 0.0, 0.0), (1.0, 0.5, 1.0))
+    status, figures, captured = run(folder, pending(tmp_path, False), capsys)
+    assert status == 1
+    assert figures["gain_drift_bw_max_ss_mhz"] > 4.5
+    assert "miss: ss 1000 MHz, band 5, code 2" in captured.out
+    assert "gain_drift is not listed" in captured.out
+    status, _, captured = run(folder, pending(tmp_path, False, gain_listed=True), capsys)
+    assert status == 0
+    assert "listed in the pending list as gain_drift" in captured.out
+
+
+def test_a_listed_gain_row_without_a_miss_fails(tmp_path, capsys):
+    folder = build(tmp_path, (0.0, 0.0, 0.0))
+    status, _, captured = run(folder, pending(tmp_path, False, gain_listed=True), capsys)
+    assert status == 1
+    assert "gain_drift row must be removed" in captured.out
+
+
+def test_the_gain_target_comes_from_the_rtl_without_the_option(tmp_path, capsys):
+    folder = build(tmp_path, (0.0, 0.0, 0.0))
+    drift.main([str(folder), "--pending", str(pending(tmp_path, False, gain_listed=True))])
+    assert f"gain target {calibration.gain_target()}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change", [
+    ("osc", "icp_dn_ua = 66.0", ""), ("osc", "r1_kohm = 10.0", "r1_kohm = ten"), ("osc", "c2_pf = 2.0", "c2_pf = -2.0"),
+    ("model", "tau_tuning", "tau_lag"), ("model", "{", "["), ("model", None, None),
+], ids=["current_missing", "resistor_garbled", "capacitor_negative", "lag_missing", "json_garbled", "json_missing"])
+def test_missing_or_garbled_gain_inputs_fail(tmp_path, capsys, change):
+    folder = build(tmp_path, (0.0, 0.0, 0.0))
+    where, old, new = change
+    if where == "osc":
+        path = folder / "spec" / "osc" / "ff_temp_125" / "command.log"
+    else:
+        path = folder / "spec" / "model" / "ff" / "model_parameters.json"
+    if old is None:
+        path.unlink()
+    else:
+        path.write_text(path.read_text().replace(old, new, 1))
+    status, _, captured = run(folder, pending(tmp_path, False), capsys)
+    assert status == 2
+    assert "drift check cannot run" in captured.err
