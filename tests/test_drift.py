@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 import sys
@@ -9,15 +10,21 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import calibration  # noqa: E402
 import drift  # noqa: E402
 import osc_schedule  # noqa: E402
+import transfer  # noqa: E402
 
 # band centres at vmid and -40 C; 750, 875 and 1000 MHz sit exactly on bands 1, 3 and 5
 CENTRES_MHZ = [700, 750, 810, 875, 935, 1000, 1080, 1165]
 V_LOW, V_HIGH, VMID = 0.55, 1.10, 0.85
 
-# every band gains 40 % of its vmid frequency per volt
+# every band gains 40 % of its vmid frequency per volt at -40 C
 SLOPE = 0.4
+TARGET = 68
+FILTER = dict(r1=10e3, c1=30e-12, c2=2e-12, r3=10e3, c3=0.4e-12)
+CURRENT_UA = {-40: 60.0, 125: 66.0}
+HELD = dict(charge_gain=1.1, tau_tuning=1e-9, divider_delay=1.5e-9)
 
 
 def expected_margin(drop):
@@ -25,40 +32,56 @@ def expected_margin(drop):
     return 1e3 * (V_HIGH - VMID - (1 / (1 - drop) - 1) / SLOPE)
 
 
-def write_log(folder, corner, temperature, drop):
+def write_log(folder, corner, temperature, drop, gain=1.0):
     scale = 1 - drop if temperature == 125 else 1.0
+    slope = SLOPE * gain if temperature == 125 else SLOPE
     lines = [f"window_low_v = {V_LOW}", f"window_high_v = {V_HIGH}", f"vmid_v = {VMID}"]
     for band, centre in enumerate(CENTRES_MHZ):
         for label, vctrl in osc_schedule.levels(V_LOW, V_HIGH, VMID):
-            lines.append(f"f_b{band}_{label}_mhz = {centre * scale * (1 + SLOPE * (vctrl - VMID)):.12g}")
+            lines.append(f"f_b{band}_{label}_mhz = {centre * scale * (1 + slope * (vctrl - VMID)):.12g}")
+    lines += [f"icp_up_ua = {CURRENT_UA[temperature]}", f"icp_dn_ua = {CURRENT_UA[temperature]}",
+              f"r1_kohm = {FILTER['r1'] / 1e3}", f"c1_pf = {FILTER['c1'] * 1e12}", f"c2_pf = {FILTER['c2'] * 1e12}",
+              f"r3_kohm = {FILTER['r3'] / 1e3}", f"c3_pf = {FILTER['c3'] * 1e12}"]
     path = folder / "spec" / "osc" / f"{corner}_temp_{temperature}" / "command.log"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def build(tmp_path, drops):
+def build(tmp_path, drops, gains=(1.0, 1.0, 1.0)):
     folder = tmp_path / "build"
-    for corner, drop in zip(drift.CORNERS, drops):
+    for corner, drop, gain in zip(drift.CORNERS, drops, gains):
         for temperature in drift.TEMPERATURES:
-            write_log(folder, corner, temperature, drop)
+            write_log(folder, corner, temperature, drop, gain)
+        path = folder / "spec" / "model" / corner / "model_parameters.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(dict(HELD, vmid=VMID)))
     return folder
 
 
-def pending(tmp_path, listed):
+def pending(tmp_path, listed, gain_listed=False):
     path = tmp_path / "pending"
     rows = ["bazlo:spec:jitter                 not built", "spur                              not built"]
     if listed:
         rows.append("search_residual                   bands leave the window after drift")
+    if gain_listed:
+        rows.append("gain_drift                        calibrated bandwidth leaves its window after drift")
     path.write_text("\n".join(rows) + "\n")
     return path
 
 
-def run(folder, pending_path, capsys):
-    status = drift.main([str(folder), "--pending", str(pending_path)])
+def run(folder, pending_path, capsys, target=TARGET):
+    status = drift.main([str(folder), "--pending", str(pending_path), "--gain-target", str(target)])
     captured = capsys.readouterr()
-    figures = dict(re.findall(r"^(drift_margin\w*) = (\S+)$", captured.out, re.M))
+    figures = dict(re.findall(r"^((?:drift_margin|gain_drift)\w*) = (\S+)$", captured.out, re.M))
     return status, {name: float(value) for name, value in figures.items()}, captured
+
+
+def gain_lines(text):
+    pattern = r"^(?:miss: )?(\w+) (\d+) MHz, band (\d), code (\d+) found at (-?\d+) C: (\S+) MHz, (\S+) deg at (-?\d+) C$"
+    return [dict(corner=corner, target=int(target), band=int(band), code=int(code), start=int(start),
+                 bandwidth=float(bandwidth), margin=float(margin), end=int(end))
+            for corner, target, band, code, start, bandwidth, margin, end in re.findall(pattern, text, re.M)]
 
 
 # band search
@@ -91,7 +114,8 @@ def test_a_target_beyond_the_end_bands_picks_the_end_band():
 def test_the_search_window_matches_the_logic():
     source = (ROOT / "rtl" / "bazlo_ctrl.sv").read_text()
     assert re.search(r"localparam int SEARCH_WINDOW = (\d+);", source).group(1) == str(drift.SEARCH_WINDOW)
-    assert "search_step >= 2'd2 ? 8'(2 * SEARCH_WINDOW)" in source
+    assert "search_step >= 2'd2 ? 10'(4 * SEARCH_WINDOW) : 10'(2 * SEARCH_WINDOW)" in source
+    assert "window_start_fast   <= 1'b1;" in source
 
 
 # margins
@@ -199,3 +223,89 @@ def test_the_script_exits_with_its_status(tmp_path):
                              "--pending", str(pending(tmp_path, False))], capture_output=True, text=True)
     assert result.returncode == 1
     assert "drift_margin_mv = " in result.stdout
+
+
+# calibrated gain across temperature
+
+def test_a_code_found_cold_sets_the_hot_bandwidth(tmp_path, capsys):
+    # ss band 5 at 1000 MHz has 400 MHz/V cold and 240 MHz/V hot. Cold, vmid -+ 0.25 V give 900 and
+    # 1100 MHz, 115.2 and 140.8 periods of fb_fast, so 24 to 26 counts and codes 19 and 18 at a target
+    # of 68; hot, 940 and 1060 MHz give 14 to 16 counts and codes 23 to 25
+    folder = build(tmp_path, (0.0, 0.0, 0.0), (1.0, 0.6, 1.0))
+    status, figures, captured = run(folder, pending(tmp_path, False, gain_listed=True), capsys)
+    lines = [line for line in gain_lines(captured.out) if line["corner"] == "ss" and line["band"] == 5
+             and line["target"] == 1000]
+    cold = {line["code"] for line in lines if line["start"] == -40}
+    hot = {line["code"] for line in lines if line["start"] == 125}
+    assert cold == {18, 19} and hot == {23, 24, 25}
+    assert {calibration.gain_code(difference, TARGET)[0] for difference in (24, 25, 26)} == cold
+
+    numerator_icp = CURRENT_UA[125] * 1e-6 * calibration.multiplier(18) / 8
+    expected = transfer.bandwidth_and_margin(numerator_icp, 0.6 * SLOPE * 1e9, 16, FILTER, 62.5e6, 2,
+                                             HELD["divider_delay"], HELD["tau_tuning"], HELD["charge_gain"])
+    found = [line for line in lines if line["start"] == -40 and line["end"] == 125 and line["code"] == 18]
+    assert found[0]["bandwidth"] == pytest.approx(expected[0] / 1e6, abs=0.006)
+    assert found[0]["margin"] == pytest.approx(expected[1], abs=0.06)
+    assert figures["gain_drift_bw_min_ss_mhz"] == pytest.approx(min(line["bandwidth"] for line in gain_lines(
+        captured.out) if line["corner"] == "ss"), abs=0.006)
+
+
+@pytest.mark.parametrize("gains", [(0.5, 0.8, 0.9), (0.9, 0.8, 0.5)], ids=["worst_first", "worst_last"])
+def test_the_widest_and_narrowest_calibrated_loops_in_either_order(tmp_path, capsys, gains):
+    folder = build(tmp_path, (0.0, 0.0, 0.0), gains)
+    _, figures, captured = run(folder, pending(tmp_path, False, gain_listed=True), capsys)
+    lines = gain_lines(captured.out)
+    for corner in drift.CORNERS:
+        chosen = [line["bandwidth"] for line in lines if line["corner"] == corner]
+        assert figures[f"gain_drift_bw_min_{corner}_mhz"] == pytest.approx(min(chosen), abs=0.006)
+        assert figures[f"gain_drift_bw_max_{corner}_mhz"] == pytest.approx(max(chosen), abs=0.006)
+    worst = drift.CORNERS[gains.index(0.5)]
+    assert figures["gain_drift_bw_min_mhz"] == figures[f"gain_drift_bw_min_{worst}_mhz"]
+    assert figures["gain_drift_bw_max_mhz"] == figures[f"gain_drift_bw_max_{worst}_mhz"]
+    assert figures["gain_drift_bw_min_mhz"] < min(figures[f"gain_drift_bw_min_{corner}_mhz"]
+                                                  for corner in drift.CORNERS if corner != worst) - 0.1
+
+
+def test_an_unlisted_gain_miss_fails_and_a_listed_one_passes(tmp_path, capsys):
+    folder = build(tmp_path, (0.0, 0.0, 0.0), (1.0, 0.5, 1.0))
+    status, figures, captured = run(folder, pending(tmp_path, False), capsys)
+    assert status == 1
+    assert figures["gain_drift_bw_max_ss_mhz"] > 4.5
+    assert "miss: ss 1000 MHz, band 5, code 2" in captured.out
+    assert "gain_drift is not listed" in captured.out
+    status, _, captured = run(folder, pending(tmp_path, False, gain_listed=True), capsys)
+    assert status == 0
+    assert "listed in the pending list as gain_drift" in captured.out
+
+
+def test_a_listed_gain_row_without_a_miss_fails(tmp_path, capsys):
+    folder = build(tmp_path, (0.0, 0.0, 0.0))
+    status, _, captured = run(folder, pending(tmp_path, False, gain_listed=True), capsys)
+    assert status == 1
+    assert "gain_drift row must be removed" in captured.out
+
+
+def test_the_gain_target_comes_from_the_rtl_without_the_option(tmp_path, capsys):
+    folder = build(tmp_path, (0.0, 0.0, 0.0))
+    drift.main([str(folder), "--pending", str(pending(tmp_path, False, gain_listed=True))])
+    assert f"gain target {calibration.gain_target()}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change", [
+    ("osc", "icp_dn_ua = 66.0", ""), ("osc", "r1_kohm = 10.0", "r1_kohm = ten"), ("osc", "c2_pf = 2.0", "c2_pf = -2.0"),
+    ("model", "tau_tuning", "tau_lag"), ("model", "{", "["), ("model", None, None),
+], ids=["current_missing", "resistor_garbled", "capacitor_negative", "lag_missing", "json_garbled", "json_missing"])
+def test_missing_or_garbled_gain_inputs_fail(tmp_path, capsys, change):
+    folder = build(tmp_path, (0.0, 0.0, 0.0))
+    where, old, new = change
+    if where == "osc":
+        path = folder / "spec" / "osc" / "ff_temp_125" / "command.log"
+    else:
+        path = folder / "spec" / "model" / "ff" / "model_parameters.json"
+    if old is None:
+        path.unlink()
+    else:
+        path.write_text(path.read_text().replace(old, new, 1))
+    status, _, captured = run(folder, pending(tmp_path, False), capsys)
+    assert status == 2
+    assert "drift check cannot run" in captured.err
