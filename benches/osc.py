@@ -18,9 +18,10 @@ from spice import Bench, SimulationError, parallel
 PINS = ROOT / "benches" / "clock_pin.spice"
 F_REF = 62.5e6
 STEP = 20e-12
-BIAS_NETS = {"enable": "bias_enable", "ioff": "ioff_bias", "vss": "0"}
+# the fine code is held at its top, as the pump current is printed at the top code
+BIAS_NETS = {"enable": "bias_enable", "ioff": "ioff_bias", "vss": "0", "g0": "vdd", "g1": "vdd", "g2": "vdd"}
 BIAS_PORTS = {"enable", "settle", "ref_clk", "ioff", "ip_a", "in_a", "ip_b", "in_b", "in_buf", "in_mon", "vmid", "vlo",
-              "vhi", "vdd", "vss"}
+              "vhi", "vup", "vdown", "g0", "g1", "g2", "vdd", "vss"}
 
 # the bias gets the 64 reference cycles that the sequencer waits, with settle high throughout as the
 # logic holds it, so the state carried into later runs has its gate filter at its final level
@@ -87,8 +88,9 @@ xv2i vctrl ioff enable vp vn vdd_osc 0 v2i
 xring vp vn enable b0 b1 b2 o1 o2 o3 vdd_osc 0 ring
 
 * divider with the logic's fb_clk pin
-xdivider o1 ratio0 ratio1 rst enable fb_p fb_n fb_clk vdd 0 divider
+xdivider o1 ratio0 ratio1 rst enable fb_p fb_n fb_clk fb_fast vdd 0 divider
 xfb_load fb_clk vddl 0 clock_pins
+xfast_load fb_fast vddl 0 clock_pins
 
 * output buffer into the serializer clock pins and their wire
 xout o2 enable clk_p clk_n vdd 0 out_buffer

@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import behavioural
+import calibration
 import loop_model
 from transfer import ModelError
 
@@ -27,7 +27,8 @@ def linear_bands(kvco=250e6, centre=1e9, step=0.1, top=6):
 def parameters(**changes):
     values = dict(band_vctrl=VCTRL, band_freq=linear_bands(), icp_up=32e-6, icp_dn=32e-6, reset_delay=200e-12,
                   divider_delay=0.0, corrector_delay=2.8e-9, r1=10e3, c1=30e-12, c2=2e-12, r3=10e3, c3=0.4e-12,
-                  tau_bias=15e-6, tau_settle=0.22e-6, vmid=0.85, vctrl_low=0.55, vctrl_high=1.15)
+                  tau_bias=15e-6, tau_settle=0.22e-6, vmid=0.85, vctrl_low=0.55, vctrl_high=1.15, charge_gain=1.0,
+                  tau_tuning=0.0)
     values.update(changes)
     return values
 
@@ -88,7 +89,7 @@ def test_lock_point_of_a_linear_band():
 
 def test_sweep_covers_every_band_that_holds_each_ratio():
     result = behavioural.loop_sweep(parameters())
-    held = sorted((case["ratio"], case["band"]) for case in result["cases"])
+    held = sorted({(case["ratio"], case["band"]) for case in result["cases"]})
     # bands 10 % apart, each spanning +-7.5 %: 750 MHz in bands 3 and 4, 875 MHz in 5, 1000 MHz in 6
     assert held == [(12, 3), (12, 4), (14, 5), (16, 6)]
     assert result["unreachable"] == []
@@ -97,15 +98,16 @@ def test_sweep_covers_every_band_that_holds_each_ratio():
     assert result["pm_min_deg"] == pytest.approx(min(c["margin"] for c in result["cases"]))
 
 
-@pytest.mark.parametrize("steep", [5, 6])
-def test_sweep_picks_the_steepest_band_in_either_place(steep):
-    rows = linear_bands()
-    rows[steep] = [1e9 + 400e6 * (v - 0.85) for v in VCTRL]
-    result = behavioural.loop_sweep(parameters(band_freq=rows))
-    widest = max(result["cases"], key=lambda case: case["bandwidth"])
-    assert (widest["ratio"], widest["band"]) == (16, steep)
-    assert widest["kvco"] == pytest.approx(400e6)
-    assert result["bw_max_mhz"] * 1e6 == pytest.approx(widest["bandwidth"])
+def test_sweep_gives_a_steeper_band_a_lower_code_and_the_same_bandwidth():
+    cases = {}
+    for kvco in (250e6, 400e6):
+        rows = linear_bands()
+        rows[6] = [1e9 + kvco * (v - 0.85) for v in VCTRL]
+        result = behavioural.loop_sweep(parameters(band_freq=rows))
+        cases[kvco] = [case for case in result["cases"] if (case["ratio"], case["band"]) == (16, 6)]
+    assert max(case["code"] for case in cases[400e6]) < min(case["code"] for case in cases[250e6])
+    bandwidths = [case["bandwidth"] for found in cases.values() for case in found]
+    assert max(bandwidths) / min(bandwidths) < 1.2
 
 
 def test_a_ratio_no_band_can_hold_is_listed():
@@ -318,19 +320,12 @@ def test_cold_start_refuses_an_unknown_ratio(tmp_path):
         behavioural.cold_start(parameters(), 13, tmp_path)
 
 
-def gain_target():
-    found = re.findall(r"localparam int GAIN_TARGET = (\d+);", (ROOT / "rtl" / "bazlo_ctrl.sv").read_text())
-    assert len(found) == 1
-    return int(found[0])
-
-
 def test_cold_start_searches_the_band_calibrates_and_locks(tmp_path):
     result = behavioural.cold_start(parameters(icp_up=60e-6, icp_dn=60e-6), 16, tmp_path)
     assert result["band"] == 6
     # band 6 runs at 1062.5 and 937.5 MHz at the hold levels: 136 and 120 counts of f / 8 in 64 cycles
     assert result["gain_count"] in (15, 16, 17)
-    limit = gain_target() / result["gain_count"]
-    assert behavioural.gain_multiple(result["gain"]) <= limit < behavioural.gain_multiple(result["gain"] + 1)
+    assert calibration.gain_code(result["gain_count"], calibration.gain_target()) == (result["gain"], False)
     assert 1.0 < result["lock_us"] < 10.0
     assert result["vctrl"] == pytest.approx(0.85, abs=0.02)
     assert abs(result["final_error_ps"]) < 20
