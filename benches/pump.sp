@@ -165,7 +165,7 @@ set tag_p = _p
 set tag_g = _g
 
 * pump current of cell A at three levels of cp and each code
-* each pulse of cell A lasts 6 ns, and its current is averaged over the middle, after the
+* each pulse of cell A lasts 4 ns, and its current is averaged over its second half, after the
 * switching transient. code 7 gives I_unit and is run at mid-window only.
 alterparam t0 = 2e-9
 foreach code 0 7 15 31
@@ -179,20 +179,20 @@ foreach code 0 7 15 31
     let volts = $level/1000
     alterparam cp_level = $&volts
     alterparam t0 = 2e-9
-    alterparam dly = 6e-9
+    alterparam dly = 4e-9
     rusage time
     reset
-    tran 20p 8n
-    meas tran q_up integ i(vcp) from=5n to=7.5n
-    let icp = q_up/2.5e-9*1e6
+    tran 20p 6n
+    meas tran q_up integ i(vcp) from=4n to=5.5n
+    let icp = q_up/1.5e-9*1e6
     echo "icp_up_ua_$level$tag_g$code = $&icp"
-    alterparam t0 = 8e-9
-    alterparam dly = -6e-9
+    alterparam t0 = 6e-9
+    alterparam dly = -4e-9
     rusage time
     reset
-    tran 20p 8n
-    meas tran q_dn integ i(vcp) from=5n to=7.5n
-    let icp = -q_dn/2.5e-9*1e6
+    tran 20p 6n
+    meas tran q_dn integ i(vcp) from=4n to=5.5n
+    let icp = -q_dn/1.5e-9*1e6
     echo "icp_dn_ua_$level$tag_g$code = $&icp"
   end
 end
@@ -207,14 +207,7 @@ foreach code 0 15 31
   foreach level 550 1150 850
     let volts = $level/1000
     alterparam cp_level = $&volts
-    if $level = 850
-      set skews_down = ( 20 5 )
-      set skews_up = ( 5 20 0 )
-    else
-      set skews_down = ( 5 )
-      set skews_up = ( 5 0 )
-    end
-    foreach skew $skews_down
+    foreach skew 5
       let seconds = -$skew*1e-12
       alterparam dly = $&seconds
       rusage time
@@ -227,7 +220,7 @@ foreach code 0 15 31
       echo "charge_a_fc_$level$tag_m$skew$tag_g$code = $&charge_a"
       echo "charge_b_fc_$level$tag_m$skew$tag_g$code = $&charge_b"
     end
-    foreach skew $skews_up
+    foreach skew 5 0
       let seconds = $skew*1e-12
       alterparam dly = $&seconds
       rusage time
@@ -243,59 +236,61 @@ foreach code 0 15 31
   end
 end
 
-* pump switch drive at zero phase, at half the supply
-* upb and dn gate the output switches, so their overlap is the reset pulse that the pumps see.
+* detector pulses at zero phase, at half the supply
+* their overlap is the reset pulse that the pumps see.
 let half = v(vdd)[0]/2
-meas tran upb_a_fall when v(upb_a)=$&half fall=1
-meas tran upb_a_rise when v(upb_a)=$&half rise=1
+meas tran up_a_rise when v(up_a)=$&half rise=1
+meas tran up_a_fall when v(up_a)=$&half fall=1
 meas tran dn_a_rise when v(dn_a)=$&half rise=1
 meas tran dn_a_fall when v(dn_a)=$&half fall=1
-meas tran upb_b_fall when v(upb_b)=$&half fall=1
-meas tran upb_b_rise when v(upb_b)=$&half rise=1
+meas tran up_b_rise when v(up_b)=$&half rise=1
+meas tran up_b_fall when v(up_b)=$&half fall=1
 meas tran dn_b_rise when v(dn_b)=$&half rise=1
 meas tran dn_b_fall when v(dn_b)=$&half fall=1
-meas tran up_a_rise when v(up_a)=$&half rise=1
-meas tran dnb_a_fall when v(dnb_a)=$&half fall=1
-let upb_a_fall_ps = upb_a_fall*1e12
-echo "upb_a_fall_ps = $&upb_a_fall_ps"
-let upb_a_rise_ps = upb_a_rise*1e12
-echo "upb_a_rise_ps = $&upb_a_rise_ps"
+let up_a_rise_ps = up_a_rise*1e12
+echo "up_a_rise_ps = $&up_a_rise_ps"
+let up_a_fall_ps = up_a_fall*1e12
+echo "up_a_fall_ps = $&up_a_fall_ps"
 let dn_a_rise_ps = dn_a_rise*1e12
 echo "dn_a_rise_ps = $&dn_a_rise_ps"
 let dn_a_fall_ps = dn_a_fall*1e12
 echo "dn_a_fall_ps = $&dn_a_fall_ps"
-let upb_b_fall_ps = upb_b_fall*1e12
-echo "upb_b_fall_ps = $&upb_b_fall_ps"
-let upb_b_rise_ps = upb_b_rise*1e12
-echo "upb_b_rise_ps = $&upb_b_rise_ps"
+let up_b_rise_ps = up_b_rise*1e12
+echo "up_b_rise_ps = $&up_b_rise_ps"
+let up_b_fall_ps = up_b_fall*1e12
+echo "up_b_fall_ps = $&up_b_fall_ps"
 let dn_b_rise_ps = dn_b_rise*1e12
 echo "dn_b_rise_ps = $&dn_b_rise_ps"
 let dn_b_fall_ps = dn_b_fall*1e12
 echo "dn_b_fall_ps = $&dn_b_fall_ps"
-let f_skew_up_ps = (up_a_rise-upb_a_fall)*1e12
-echo "skew_up_ps = $&f_skew_up_ps"
-let f_skew_dn_ps = (dnb_a_fall-dn_a_rise)*1e12
-echo "skew_dn_ps = $&f_skew_dn_ps"
 
-* switch gate edges at zero phase, 20 to 80 % of the supply
+* output switch gates of one slice of cell A, widths at half the supply and 20 to 80 % edges
 let low = 0.2*v(vdd)[0]
 let high = 0.8*v(vdd)[0]
-meas tran upb_fall_start when v(upb_a)=$&high fall=1
-meas tran upb_fall_end when v(upb_a)=$&low fall=1
-meas tran upb_rise_start when v(upb_a)=$&low rise=1
-meas tran upb_rise_end when v(upb_a)=$&high rise=1
-meas tran dn_rise_start when v(dn_a)=$&low rise=1
-meas tran dn_rise_end when v(dn_a)=$&high rise=1
-meas tran dn_fall_start when v(dn_a)=$&high fall=1
-meas tran dn_fall_end when v(dn_a)=$&low fall=1
-let f_edge_upb_fall_ps = (upb_fall_end-upb_fall_start)*1e12
-echo "edge_upb_fall_ps = $&f_edge_upb_fall_ps"
-let f_edge_upb_rise_ps = (upb_rise_end-upb_rise_start)*1e12
-echo "edge_upb_rise_ps = $&f_edge_upb_rise_ps"
-let f_edge_dn_rise_ps = (dn_rise_end-dn_rise_start)*1e12
-echo "edge_dn_rise_ps = $&f_edge_dn_rise_ps"
-let f_edge_dn_fall_ps = (dn_fall_end-dn_fall_start)*1e12
-echo "edge_dn_fall_ps = $&f_edge_dn_fall_ps"
+meas tran po_fall when v(xpump_a.xslice0.po)=$&half fall=1
+meas tran po_rise when v(xpump_a.xslice0.po)=$&half rise=1
+meas tran no_rise when v(xpump_a.xslice0.no)=$&half rise=1
+meas tran no_fall when v(xpump_a.xslice0.no)=$&half fall=1
+let f_switch_width_up_ps = (po_rise-po_fall)*1e12
+echo "switch_width_up_ps = $&f_switch_width_up_ps"
+let f_switch_width_dn_ps = (no_fall-no_rise)*1e12
+echo "switch_width_dn_ps = $&f_switch_width_dn_ps"
+meas tran po_fall_start when v(xpump_a.xslice0.po)=$&high fall=1
+meas tran po_fall_end when v(xpump_a.xslice0.po)=$&low fall=1
+meas tran po_rise_start when v(xpump_a.xslice0.po)=$&low rise=1
+meas tran po_rise_end when v(xpump_a.xslice0.po)=$&high rise=1
+meas tran no_rise_start when v(xpump_a.xslice0.no)=$&low rise=1
+meas tran no_rise_end when v(xpump_a.xslice0.no)=$&high rise=1
+meas tran no_fall_start when v(xpump_a.xslice0.no)=$&high fall=1
+meas tran no_fall_end when v(xpump_a.xslice0.no)=$&low fall=1
+let f_edge_up_on_ps = (po_fall_end-po_fall_start)*1e12
+echo "edge_up_on_ps = $&f_edge_up_on_ps"
+let f_edge_up_off_ps = (po_rise_end-po_rise_start)*1e12
+echo "edge_up_off_ps = $&f_edge_up_off_ps"
+let f_edge_dn_on_ps = (no_rise_end-no_rise_start)*1e12
+echo "edge_dn_on_ps = $&f_edge_dn_on_ps"
+let f_edge_dn_off_ps = (no_fall_end-no_fall_start)*1e12
+echo "edge_dn_off_ps = $&f_edge_dn_off_ps"
 
 * supply power over the period, both cells
 meas tran i_pfd avg i(vi_pfd) from=1.5n to=17.5n

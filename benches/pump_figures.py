@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from cpu_time import PATTERN
 
 # phase errors run at each level of cp, finer at mid-window
-SKEWS_PS = {550: (-5, 0, 5), 850: (-20, -5, 0, 5, 20), 1150: (-5, 0, 5)}
+SKEWS_PS = {550: (-5, 0, 5), 850: (-5, 0, 5), 1150: (-5, 0, 5)}
 LEVELS_MV = (550, 850, 1150)
 MID_MV = 850
 CELLS = ("a", "b")
@@ -133,9 +133,8 @@ def pump_figures(figures):
     result[f"updn_mismatch_pct_{MID_MV}_g{UNIT_CODE}"] = 100 * (up - dn) / result["icp_unit_ua"]
 
     for cell in CELLS:
-        # upb is active low
         pulse = overlap_ps(*(need(figures, f"{side}_{cell}_{edge}_ps")
-                             for side, edge in (("upb", "fall"), ("upb", "rise"), ("dn", "rise"), ("dn", "fall"))))
+                             for side, edge in (("up", "rise"), ("up", "fall"), ("dn", "rise"), ("dn", "fall"))))
         result[f"reset_pulse_{cell}_ps"] = pulse
     result["monotonic"] = steady
     result["dead_zone_ps"] = max(dead)

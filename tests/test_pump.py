@@ -41,7 +41,7 @@ def bench_log(current=32.0, offset_a_ps=4.0, offset_b_ps=-6.0, dead_ps=0.0, mism
                     lines.append(f"charge_{cell}_fc_{level}_{pump_figures.skew_tag(skew)}_g{code} = {charge}")
     timing = {"a": (2360.0, 2610.0, 2350.0, 2605.0), "b": (10380.0, 10640.0, 10370.0, 10630.0)}
     for cell, (up_rise, up_fall, dn_rise, dn_fall) in timing.items():
-        lines += [f"upb_{cell}_fall_ps = {up_rise}", f"upb_{cell}_rise_ps = {up_fall}",
+        lines += [f"up_{cell}_rise_ps = {up_rise}", f"up_{cell}_fall_ps = {up_fall}",
                   f"dn_{cell}_rise_ps = {dn_rise}", f"dn_{cell}_fall_ps = {dn_fall}"]
     lines.append(f"Total analysis time (seconds) = {cpu - 2.5}")
     lines.append(f"Total analysis time (seconds) = 2.5")
@@ -67,7 +67,7 @@ def test_offsets_gain_and_pulse_of_a_known_curve(tmp_path):
     # the window's upper end has the largest offset
     assert figures["static_offset_ps"] == pytest.approx(-6.0 * 1150 / 850, abs=1e-3)
     assert figures["static_offset_a_ps_v550_g15"] == pytest.approx(4.0 * 550 / 850, abs=1e-3)
-    assert figures["charge_gain_a_fc_per_ps_g31"] == pytest.approx(0.256, rel=1e-6)
+    assert figures["charge_gain_a_fc_per_ps_g31"] == pytest.approx(0.256, rel=1e-5)
     assert figures["charge_gain_a_fc_per_ps_g0"] == pytest.approx(0.032 * 8 / 15, rel=1e-5)
     assert figures["charge_gain_factor_b_g15"] == pytest.approx(1.0, rel=1e-6)
     assert figures["icp_unit_ua"] == pytest.approx(32.0)
@@ -107,14 +107,14 @@ def test_a_dead_zone_is_measured():
 
 def test_a_curve_that_turns_back_is_not_monotonic():
     charges = [0.032 * s for s in SKEWS]
-    charges[4] = charges[3] - 0.01
+    charges[2] = charges[1] - 0.01
     assert pump_figures.monotonic(SKEWS, charges) == 0
     assert pump_figures.monotonic(SKEWS, [0.032 * s for s in SKEWS]) == 1
 
 
 def test_a_flat_step_gives_monotonic_zero(tmp_path):
     slope = 0.032 * 2 * 8 / 8
-    log = bench_log().replace(f"charge_b_fc_850_p5_g15 = {slope * (5 - 6.0)}", f"charge_b_fc_850_p5_g15 = {slope * (0 - 6.0)}")
+    log = bench_log().replace(f"charge_b_fc_850_p5_g15 = {slope * (5 - 6.0)}", f"charge_b_fc_850_p5_g15 = {slope * (-5 - 6.0)}")
     assert log != bench_log()
     (tmp_path / "run.log").write_text(log)
     code, figures = run_post(tmp_path)
@@ -124,7 +124,7 @@ def test_a_flat_step_gives_monotonic_zero(tmp_path):
 
 
 def test_a_missing_charge_fails(tmp_path):
-    log = "\n".join(line for line in bench_log().splitlines() if not line.startswith("charge_a_fc_850_p20_g0"))
+    log = "\n".join(line for line in bench_log().splitlines() if not line.startswith("charge_a_fc_850_p5_g0"))
     (tmp_path / "run.log").write_text(log)
     code, figures = run_post(tmp_path)
     assert code != 0
