@@ -168,14 +168,14 @@ set tag_g = _g
 * each pulse of cell A lasts 4 ns, and its current is averaged over its second half, after the
 * switching transient. code 7 gives I_unit and is run at mid-window only.
 alterparam t0 = 2e-9
-foreach code 0 7 15 31
+foreach code 7 0 15 31
   alterparam code = $code
-  foreach level 550 850 1150
-    if $code = 7
-      if $level <> 850
-        continue
-      end
-    end
+  if $code = 7
+    set levels = ( 850 )
+  else
+    set levels = ( 550 850 1150 )
+  end
+  foreach level $levels
     let volts = $level/1000
     alterparam cp_level = $&volts
     alterparam t0 = 2e-9
