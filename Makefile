@@ -2,18 +2,26 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+CORNERS ?= tt ss ff
 SIM := build/signoff/bazlo.sim
 
-.PHONY: lock test unit signoff drift osc dcc model logic blocks plots deps tools clean
+.PHONY: lock full test unit signoff drift cpu osc dcc model logic blocks plots deps tools clean
 
 lock: deps tools
 	$(SIGNOFF) sim signoff/bazlo.toml loop --corner $(CORNER)
 	$(PYTHON) model/plot_lock.py $(SIM).loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
 
+# whole transistor loop, about 40 minutes of one core a corner; the loop bench reads LOOP_FULL
+full: deps tools
+	@for corner in $(CORNERS); do \
+		LOOP_FULL=1 $(SIGNOFF) sim signoff/bazlo.toml loop --corner $$corner --out build/full/$$corner || exit 1; \
+	done
+
 test: unit signoff drift
+	$(PYTHON) benches/cpu_time.py total build/signoff/bazlo build/unit_cpu
 
 unit: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) benches/cpu_time.py unit build/unit_cpu -- $(PYTHON) -m pytest -q tests
 
 signoff: deps tools
 	@for config in $(CONFIGS); do \

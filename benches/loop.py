@@ -42,7 +42,8 @@ PRESET_TOLERANCE = 0.003
 
 SETTLE_VCTRL = 0.85
 RING_LEVEL_COLUMNS = ["v(o1)", "v(fb_p)"]
-STEP_RUNS = 2
+# one run costs a quarter less than two side by side, which repeat the lead-in and tail
+STEP_RUNS = 1
 
 # bias settling from enable with settle low, ref_clk from a source
 BIAS_ENABLE = 32e-9
@@ -106,17 +107,31 @@ def stepped_run(bench, name, bias_line, cases, state):
     return measure.read_table(bench.path(f"{name}.txt"), ["time"] + columns)
 
 
-def oscillator_steps(bench, window, bias_line, settled):
-    """Every band and step from the settled state, half the bands a run and the runs side by side.
+def oscillator_steps(bench, window, bias_line, settled, every_band=True):
+    """Steps of the osc bench's schedule from the settled state, in STEP_RUNS runs side by side.
 
-    Returns each run's table with its steps, and every step in band order.
+    Without every_band a first run at vmid finds the band nearest the target, and only that band
+    and its neighbours are stepped, so the other bands hold their vmid step alone. Returns each
+    run's table with its steps, and every step in band order.
     """
     state, values = osc.carried_state(settled)
     osc.check_inputs(window["inputs"], values)
-    groups = step_groups(osc_figures.schedule(window), STEP_RUNS)
+    cases = osc_figures.schedule(window)
+    runs, kept = [], []
+    if not every_band:
+        middle = [case for case in cases if case[1] == "vmid"]
+        table = stepped_run(bench, "osc_vmid", bias_line, middle, state)
+        found = osc_figures.step_table(table, window, middle)
+        band = measure.pick_band({step["band"]: step["frequency"] for step in found}, F_TARGET)
+        near = {band - 1, band, band + 1}
+        runs.append((table, found))
+        kept = [step for step in found if step["band"] not in near]
+        cases = [case for case in cases if case[0] in near]
+    groups = step_groups(cases, STEP_RUNS)
     tables = parallel(*[partial(stepped_run, bench, f"osc{k}", bias_line, cases, state) for k, cases in enumerate(groups)])
-    runs = [(table, osc_figures.step_table(table, window, cases)) for table, cases in zip(tables, groups)]
-    return runs, [step for _, steps in runs for step in steps]
+    stepped = [(table, osc_figures.step_table(table, window, cases)) for table, cases in zip(tables, groups)]
+    steps = kept + [step for _, steps in stepped for step in steps]
+    return runs + stepped, sorted(steps, key=lambda step: step["band"])
 
 
 def divider_delay(runs, vdd):
@@ -613,7 +628,7 @@ def lock_figures(t, edges, vctrl, after, span=LOCK_SPAN):
 
 # settling run: transistor blocks with a behavioural oscillator and divider, under bazlo_ctrl
 LOGIC_SOURCE_DELAY = 1e-9
-LOGIC_VECTORS = ["v(enable)", "v(div_rst)", "v(hold)", "v(locked)"]
+LOGIC_VECTORS = ["v(enable)", "v(div_rst)", "v(hold)", "v(locked)", "v(ratio0)", "v(ratio1)", "v(b0)", "v(b1)", "v(b2)"]
 LOGIC_READY_EDGE = 3
 SETTLING_CYCLES = 196
 SETTLING_STEP = 100e-12
@@ -629,10 +644,32 @@ CORE_NETS = ("ref_p", "ref_n", "up_a", "upb_a", "dn_a", "dnb_a", "up_b", "upb_b"
              "ip_a", "in_a", "ip_b", "in_b", "in_buf", "in_mon", "vmid", "vlo", "vhi", "vctrl", "ioff")
 
 
-def logic_writes(band):
-    # band register, then enable, ratio 16, manual and relock; out of reset the logic enters its
+MANUAL = 0x10
+
+
+def logic_writes(band, ratio=RATIO):
+    # band register, then enable, ratio, manual and relock; out of reset the logic enters its
     # bias wait on its own, so no restart is needed
-    return [(1, band), (0, 0x35)]
+    return [(1, band), (0, behavioural.control_word(ratio) | MANUAL)]
+
+
+def driven_codes(table, vdd, after):
+    """Ratio and band that the logic's pins hold from after to the end of a run."""
+    tail = table["time"] >= after
+    if np.count_nonzero(tail) < 2:
+        raise SimulationError("the run holds no samples of the logic's pins after release")
+    bits = {}
+    for pin in ("ratio0", "ratio1", "b0", "b1", "b2"):
+        levels = table[f"v({pin})"][tail]
+        high = levels > vdd / 2
+        if high.any() and not high.all():
+            raise SimulationError(f"the logic's {pin} pin changes after release")
+        bits[pin] = int(high[0])
+    codes = {0: 12, 1: 14, 2: 16}
+    code = bits["ratio0"] | bits["ratio1"] << 1
+    if code not in codes:
+        raise SimulationError(f"the logic drives ratio code {code}, which selects no ratio")
+    return codes[code], bits["b0"] | bits["b1"] << 1 | bits["b2"] << 2
 
 
 def first_write_edge(ref_clk_delay, reset_release, period=1 / F_REF):
@@ -719,7 +756,7 @@ def settling_run(bench, vdd, blocks):
     if missing:
         raise SimulationError(f"settling.txt lacks {', '.join(missing)}")
     measure.reached_stop(table["time"], stop)
-    locked, offset, comparison = settling_figures(bench, vdd, blocks, table)
+    locked, offset, comparison, replay = settling_figures(bench, vdd, blocks, table)
 
     # source to ref_p in this run's own settled state, which the transistor run takes over
     t = table["time"]
@@ -729,7 +766,7 @@ def settling_run(bench, vdd, blocks):
     bench.figure("receiver_delay_ns", receiver * 1e9)
     last = t > stop - 2 * period
     return dict(locked=locked, offset_a=offset, receiver=receiver, state=core_state(bench.path("locked.ic")),
-                osdi=osdi, ioff=float(np.mean(table["i(vioff)"][last])), comparison=comparison)
+                osdi=osdi, ioff=float(np.mean(table["i(vioff)"][last])), comparison=comparison, replay=replay)
 
 
 # static run: the settling run's end state with the offset current that the ring sees held at its
@@ -788,6 +825,12 @@ def settling_figures(bench, vdd, blocks, table):
     """Lock, offsets, settling and model agreement of the settling run; returns the lock and cell A's offset."""
     t = table["time"]
     release, enabled, logic_locked = logic_release(table, vdd)
+
+    # the behavioural divider holds its ratio as a parameter, so the logic's pins are checked against it
+    ratio, band = driven_codes(table, vdd, release)
+    if (ratio, band) != (RATIO, blocks["band"]):
+        raise SimulationError(f"the logic drives ratio {ratio} and band {band}, while the behavioural oscillator runs "
+                              f"ratio {RATIO} in band {blocks['band']}")
     edges = behavioural_edges(table, vdd, blocks)
     figures, cell_a, cell_b = lock_figures(t, edges, table["v(vctrl)"], release)
     # locked itself is left for the verdict of both runs, and the static run gives the phase offsets
@@ -803,7 +846,8 @@ def settling_figures(bench, vdd, blocks, table):
     bench.figure("settling_vctrl_slope_mv_per_us", vctrl_slope(t, table["v(vctrl)"], LOCK_SPAN))
     f_start = measure.start_frequency(edges["clk"], release - FREE_RUN, release)
     comparison = partial(compare_model, bench, blocks, edges, cell_a, cell_b, f_start, release, blocks["model"]["vmid"])
-    return figures["settling_locked"], figures["settling_offset_a_ps"] * 1e-12, comparison
+    replay = partial(oscillator_replay, bench, vdd, blocks, table, release, edges["fb_p"], abs(cell_a[1][0]))
+    return figures["settling_locked"], figures["settling_offset_a_ps"] * 1e-12, comparison, replay
 
 
 def settle_time(bench, *cells):
@@ -813,7 +857,7 @@ def settle_time(bench, *cells):
     except measure.MeasureError as problem:
         bench.say(f"note: settling time not measured: {problem}")
         return
-    bench.figure("settle_us", (max(ends) - min(times[0] for times, _ in cells)) * 1e6)
+    bench.figure("settle_us", measure.settling_span([times[0] for times, _ in cells], ends) * 1e6)
 
 
 def preset(bench, vdd, blocks):
@@ -854,7 +898,8 @@ def transistor_loop(bench, vdd, blocks):
     for name, value in figures.items():
         bench.figure(name, value)
     settle_time(bench, cell_a)
-    compare_model(bench, blocks, edges, cell_a, cell_b, f_start, v_start=v_start)
+    errors = compare_model(bench, blocks, edges, cell_a, cell_b, f_start, v_start=v_start)
+    bench.figure("model_err_pct", measure.worst_cell_error(errors))
 
 
 # transistor run: ten reference cycles from the settled state, in one run whose source moves
@@ -965,7 +1010,7 @@ def check_run(bench, vdd, blocks, state, delay, release, receiver):
                                        [blocks[key] for _, key in CHARGE_NODES], ref[begin] - IDLE, ref[end] - IDLE)
         halves.append(dict(error=float(errors[begin]), final=float(errors[end - 1]), charge=charge))
     power = measure.supply_power(t, table["i(vdd)"], vdd, ref[0], ref[-1])
-    return min(counted), halves, power
+    return measure.every_count(counted), halves, power
 
 
 def transistor_check(bench, vdd, blocks, state, offset, receiver):
@@ -1010,10 +1055,66 @@ def transistor_check(bench, vdd, blocks, state, offset, receiver):
 # settling run's lock, the count and the sign
 def two_runs(bench, vdd, blocks):
     settled = settling_run(bench, vdd, blocks)
-    _, _, (count_ok, sign_ok) = parallel(
-        settled["comparison"], partial(static_run, bench, vdd, blocks, settled["osdi"], settled["ioff"]),
+    errors, oscillator, _, (count_ok, sign_ok) = parallel(
+        settled["comparison"], settled["replay"],
+        partial(static_run, bench, vdd, blocks, settled["osdi"], settled["ioff"]),
         partial(transistor_check, bench, vdd, blocks, settled["state"], settled["offset_a"], settled["receiver"]))
+
+    # the settling run's oscillator is the Verilog-A one, so the replay's drift adds to the cells' worst
+    bench.figure("model_err_loop_pct", measure.worst_cell_error(errors))
+    bench.figure("model_err_pct", measure.worst_cell_error(errors) + oscillator)
     bench.figure("locked", int(settled["locked"] and count_ok and sign_ok))
+
+
+# oscillator replay: the transistor V-to-I, ring and divider open loop on the settling run's vctrl
+# and offset current, against the Verilog-A oscillator's fb_p edges from the same divider release
+REPLAY_LEAD = 30e-9
+REPLAY_GRID = 0.5e-9
+REPLAY_STEP = 20e-12
+
+
+def pwl_source(name, nodes, times, values):
+    points = [f"{time:.6e} {value:.6g}" for time, value in zip(times, values)]
+    lines = [f"{name} {nodes} pwl("] + ["+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    return "\n".join(lines + ["+ )"])
+
+
+def replay_deck(table, release, stop, band, ratio):
+    """The stepped run's oscillator, with vctrl and the offset current as bin means of the settling run
+    on a grid that starts REPLAY_LEAD before the divider release, which comes at REPLAY_LEAD."""
+    start = release - REPLAY_LEAD
+    count = int((stop - start) / REPLAY_GRID)
+    times = REPLAY_GRID * (np.arange(count) + 0.5)
+    vctrl = measure.bin_means(table["time"], table["v(vctrl)"], start, REPLAY_GRID, count)
+    ioff = measure.bin_means(table["time"], table["i(vioff)"], start, REPLAY_GRID, count)
+    bits = "\n".join(f"vband{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(3))
+    fall = [REPLAY_LEAD - 15e-12, REPLAY_LEAD + 15e-12]
+    return "\n".join([osc.SUPPLIES, "venable enable 0 {vdd}", "vsettle settle 0 0",
+                      f"vrst rst 0 pwl(0 {{vdd}} {fall[0]:.6e} {{vdd}} {fall[1]:.6e} 0)",
+                      osc.ratio_sources(ratio), bits, pwl_source("vctl", "vctrl 0", times, vctrl),
+                      pwl_source("iioff", "0 ioff", times, ioff), osc.OSCILLATOR, f".include {osc.PINS}",
+                      ".ic v(o1)=0", ".save v(fb_p)", ".options klu"]), start, count * REPLAY_GRID
+
+
+def oscillator_replay(bench, vdd, blocks, table, release, model_edges, initial_error):
+    """Largest phase drift of the transistor oscillator against the Verilog-A one over the compared span, in % of
+    the settling run's first phase error."""
+    stop = table["time"][-1]
+    deck, start, length = replay_deck(table, release, stop, blocks["band"], RATIO)
+    step = f"{REPLAY_STEP * 1e12:g}p"
+    bench.run("replay", deck, [f"tran {step} {length:.6e} 0 {step}", "wrdata replay.txt v(fb_p)"])
+    replayed = measure.read_table(bench.path("replay.txt"), ["time", "v(fb_p)"])
+    measure.reached_stop(replayed["time"], length)
+    level = blocks["fb_threshold"] or vdd / 2
+    edges = start + measure.crossings(replayed["time"], replayed["v(fb_p)"], level, "rise")
+    edges, model_edges = edges[edges > release], model_edges[model_edges > release]
+    if model_edges.size == 0:
+        raise SimulationError("the settling run gave no fb_p edge after release")
+    drift, rate = measure.replay_drift(edges, model_edges, model_edges[0], COMPARE_SPAN, LOCK_SPAN)
+    bench.figure("replay_drift_ps", drift * 1e12)
+    bench.figure("replay_rate_ppm", rate * 1e6)
+    bench.figure("model_err_osc_pct", drift / initial_error * 100)
+    return drift / initial_error * 100
 
 
 def model_reference(edges, origin):
@@ -1058,7 +1159,6 @@ def compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release=RELEASE
         errors[cell] = measure.model_error_pct(times, error, model_t + origin, model_error, COMPARE_SPAN,
                                                PAIR_TOLERANCE)
         bench.figure(f"model_err_{cell}_pct", errors[cell])
-    bench.figure("model_err_pct", max(errors.values()))
 
     times, error = cell_a
     model_t, model_error = history["a"]
@@ -1066,6 +1166,7 @@ def compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release=RELEASE
     pairs = measure.pair_by_time(times[compare], model_t + origin, PAIR_TOLERANCE)
     np.savetxt(bench.path("compare.txt"), np.column_stack([times[compare], error[compare], model_error[pairs]]),
                header="time error_transistor error_model")
+    return errors
 
 
 def load_blocks(path):
@@ -1085,6 +1186,8 @@ def main(argv=None):
     parser.add_argument("--full", action="store_true", help="whole transistor loop for RUN_TIME instead of the two runs")
     parser.add_argument("--blocks", help="blocks.json of an earlier run at the same corner, in place of the block runs")
     args = parser.parse_args(argv)
+    # make full runs the loop bench through signoff, which passes no arguments of its own
+    args.full = args.full or os.environ.get("LOOP_FULL") == "1"
 
     bench = Bench.from_environment()
     try:

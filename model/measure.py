@@ -566,6 +566,77 @@ def worst(values, key):
     return float(values[np.argmax(np.abs(values))])
 
 
+def worst_cell_error(errors):
+    """Largest model error of the detector cells, in %; errors maps each cell to its figure."""
+    if not errors:
+        raise MeasureError("no cell error given")
+    values = [_number(f"cell {cell} error", value) for cell, value in errors.items()]
+    if min(values) < 0:
+        raise MeasureError("a model error is a magnitude and cannot be negative")
+    return max(values)
+
+
+def every_count(states):
+    """Count verdict of several count windows, 1 only when every window holds the ratio."""
+    states = list(states)
+    if not states:
+        raise MeasureError("no count verdict given")
+    for state in states:
+        if isinstance(state, bool) or state not in (0, 1):
+            raise MeasureError(f"count verdict must be 0 or 1, got {state!r}")
+    return int(min(states))
+
+
+def settling_span(starts, ends):
+    """From the earliest start to the latest end over several cells."""
+    starts = _vector("starts", starts)
+    ends = _vector("ends", ends)
+    if starts.size != ends.size:
+        raise MeasureError(f"{starts.size} starts but {ends.size} ends")
+    return float(ends.max() - starts.min())
+
+
+def bin_means(t, v, start, width, count):
+    """Mean of v over each of count bins of width from start, from the trapezoid integral."""
+    t, v = _waveform(t, v)
+    start, width = _number("start", start), _positive("width", width)
+    if not isinstance(count, (int, np.integer)) or count < 1:
+        raise MeasureError(f"count must be a positive integer, got {count!r}")
+    bounds = start + width * np.arange(count + 1)
+    if bounds[0] < t[0] or bounds[-1] > t[-1] * (1 + 1e-12):
+        raise MeasureError(f"bins from {bounds[0]:g} to {bounds[-1]:g} lie outside the data [{t[0]:g}, {t[-1]:g}]")
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+    return np.diff(np.interp(bounds, t, integral)) / width
+
+
+def replay_drift(edges, model_edges, start, span, tail, minimum=8):
+    """Largest time that edges gather against model_edges over span from start, and the steady rate taken out.
+
+    Both lists begin at the same divider release, so their k-th edges pair. The difference is
+    taken from its value at the first pair inside the span, and the rate fitted over the last tail
+    of the span is removed, because a steady frequency offset is taken up by the closed loop's
+    control voltage.
+    """
+    edges = _increasing("edges", edges, 2)
+    model = _increasing("model_edges", model_edges, 2)
+    start, span, tail = _number("start", start), _positive("span", span), _positive("tail", tail)
+    if tail > span:
+        raise MeasureError("the tail is longer than the span")
+    count = min(edges.size, model.size)
+    edges, model = edges[:count], model[:count]
+    if model[0] > start or model[-1] < start + span:
+        raise MeasureError(f"the paired edges cover {model[0]:g} to {model[-1]:g}, not the span from {start:g}")
+    chosen = (model >= start) & (model <= start + span)
+    times = model[chosen] - model[chosen][0]
+    difference = edges[chosen] - model[chosen]
+    difference = difference - difference[0]
+    late = times >= times[-1] - tail
+    if np.count_nonzero(late) < minimum:
+        raise MeasureError(f"{np.count_nonzero(late)} edges in the tail, at least {minimum} needed")
+    rate = float(np.polyfit(times[late], difference[late], 1)[0])
+    return float(np.max(np.abs(difference - rate * times))), rate
+
+
 # model parameters from block runs
 
 def band_grid(steps, bands=8):

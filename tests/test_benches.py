@@ -130,6 +130,64 @@ def test_logic_writes_keep_the_bias_wait():
     address, data = writes[-1]
     # enable, ratio 16, manual and no restart bit
     assert address == 0 and data & 1 and data >> 1 & 3 == 2 and data & 0x10 and not data & 0x08
+    assert loop.logic_writes(5, 12)[-1][1] >> 1 & 3 == 0
+
+
+def pin_table(ratio0, ratio1, band, vdd=1.8, release=100e-9, before=0.0):
+    t = np.arange(0, 300e-9, 1e-9)
+    table = {"time": t}
+    for pin, high in (("ratio0", ratio0), ("ratio1", ratio1), ("b0", band & 1), ("b1", band & 2), ("b2", band & 4)):
+        table[f"v({pin})"] = np.where(t < release, before, vdd if high else 0.0)
+    return table
+
+
+@pytest.mark.parametrize("ratio0, ratio1, ratio", [(0, 1, 16), (1, 0, 14), (0, 0, 12)])
+def test_driven_codes_read_the_logic_pins_after_release(ratio0, ratio1, ratio):
+    assert loop.driven_codes(pin_table(ratio0, ratio1, 6, before=1.8), 1.8, 100e-9) == (ratio, 6)
+    assert loop.driven_codes(pin_table(ratio0, ratio1, 1), 1.8, 100e-9) == (ratio, 1)
+
+
+def test_driven_codes_refuse_a_pin_that_moves_or_an_unknown_code():
+    with pytest.raises(SimulationError, match="changes"):
+        loop.driven_codes(pin_table(0, 1, 6, release=150e-9), 1.8, 100e-9)
+    with pytest.raises(SimulationError, match="code 3"):
+        loop.driven_codes(pin_table(1, 1, 6), 1.8, 100e-9)
+    with pytest.raises(SimulationError):
+        loop.driven_codes(pin_table(0, 1, 6), 1.8, 400e-9)
+    with pytest.raises(KeyError):
+        loop.driven_codes({key: value for key, value in pin_table(0, 1, 6).items() if key != "v(b2)"}, 1.8, 100e-9)
+
+
+def pwl_points(deck, name):
+    lines = deck.splitlines()
+    first = next(k for k, line in enumerate(lines) if line.startswith(f"{name} "))
+    words = []
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].replace(")", " ").split()
+    values = np.array([float(word) for word in words])
+    return values[0::2], values[1::2]
+
+
+def test_replay_deck_carries_vctrl_and_the_offset_current_from_the_release():
+    t = np.linspace(0, 2e-6, 20001)
+    table = {"time": t, "v(vctrl)": 0.8 + 0.05 * t / 2e-6, "i(vioff)": 120e-6 + 0 * t}
+    release = 0.5e-6
+    deck, start, length = loop.replay_deck(table, release, 2e-6, 5, 16)
+    assert start == pytest.approx(release - loop.REPLAY_LEAD)
+    assert length == pytest.approx(2e-6 - start, abs=loop.REPLAY_GRID)
+    times, vctrl = pwl_points(deck, "vctl")
+    assert vctrl == pytest.approx(0.8 + 0.05 * (times + start) / 2e-6, abs=1e-6)
+    _, ioff = pwl_points(deck, "iioff")
+    assert ioff == pytest.approx(np.full(ioff.size, 120e-6))
+    assert "iioff 0 ioff pwl(" in deck
+    rst = next(line for line in deck.splitlines() if line.startswith("vrst "))
+    fall = [float(word) for word in rst.split("pwl(")[1].rstrip(")").split()[2::2]]
+    assert 0.5 * sum(fall) == pytest.approx(loop.REPLAY_LEAD)
+    assert "vband0 b0 0 {vdd}" in deck and "vband1 b1 0 0" in deck and "vband2 b2 0 {vdd}" in deck
+    assert "vratio1 ratio1 0 {vdd}" in deck and "vratio0 ratio0 0 0" in deck
+    assert "xring " in deck and "xdivider " in deck
 
 
 def test_oscillator_among_transistors():
@@ -150,6 +208,46 @@ def band_frequency(band, vctrl):
 
 WINDOW = {"vmid": 0.85, "trip_low": 0.54, "trip_high": 1.17}
 GRID = [0.56, 0.7, 0.85, 1.0, 1.15]
+
+
+def stepped_bands(monkeypatch, every_band):
+    """Runs and cases that oscillator_steps hands to the stepped runs, with band_frequency's bands."""
+    window = {"v_low": 0.56, "v_high": 1.15, "vmid": 0.85, "inputs": {}}
+    monkeypatch.setattr(loop.osc, "carried_state", lambda path: ("", {}))
+    monkeypatch.setattr(loop.osc, "check_inputs", lambda held, running: None)
+    runs = []
+
+    def stepped_run(bench, name, bias_line, cases, state):
+        runs.append((name, cases))
+        return {"name": name}
+
+    def step_table(table, window, cases):
+        return [{"band": band, "label": label, "vctrl": vctrl, "frequency": band_frequency(band, vctrl)}
+                for band, label, vctrl in cases]
+
+    monkeypatch.setattr(loop, "stepped_run", stepped_run)
+    monkeypatch.setattr(loop.osc_figures, "step_table", step_table)
+    result = loop.oscillator_steps(None, window, "", "settled.ic", every_band)
+    return runs, result
+
+
+def test_oscillator_steps_cover_every_band_for_the_model(monkeypatch):
+    runs, (tables, steps) = stepped_bands(monkeypatch, True)
+    assert len(runs) == loop.STEP_RUNS
+    assert sorted({case[0] for _, cases in runs for case in cases}) == list(range(8))
+    assert len(steps) == 40 and [step["band"] for step in steps] == sorted(step["band"] for step in steps)
+
+
+def test_oscillator_steps_step_the_lock_band_and_its_neighbours_for_the_loop(monkeypatch):
+    runs, (tables, steps) = stepped_bands(monkeypatch, False)
+    # band 5 is nearest 1 GHz at vmid
+    assert runs[0][0] == "osc_vmid" and [case[0] for case in runs[0][1]] == list(range(8))
+    assert {case[1] for case in runs[0][1]} == {"vmid"}
+    assert sorted({case[0] for _, cases in runs[1:] for case in cases}) == [4, 5, 6]
+    assert len(tables) == 1 + loop.STEP_RUNS and len(tables[0][1]) == 8
+    for band in range(8):
+        labels = {step["label"] for step in steps if step["band"] == band}
+        assert labels == ({"low", "vmid_m150", "vmid", "vmid_p150", "high"} if band in (4, 5, 6) else {"vmid"})
 
 
 def test_lock_band_from_the_band_table():
@@ -290,12 +388,12 @@ def test_model_comparison_starts_at_the_run_own_first_feedback_edge(monkeypatch,
     monkeypatch.setattr(loop.behavioural, "phase_step", phase_step)
     bench_ = bench(tmp_path)
     edges["fb_p"] = np.concatenate([[loop.RELEASE + 1e-9], fb_p[1:]])
-    loop.compare_model(bench_, {"model": MODEL, "band": 5, "v_start": 0.9}, edges, cell_a, cell_b, 1e9)
+    errors = loop.compare_model(bench_, {"model": MODEL, "band": 5, "v_start": 0.9}, edges, cell_a, cell_b, 1e9)
     printed = capsys.readouterr().out
     first = abs(cell_a[1][0])
     assert f"model_err_a_pct = {20e-12 / first * 100:.6g}" in printed
     assert "model_err_b_pct = 0" in printed
-    assert f"model_err_pct = {20e-12 / first * 100:.6g}" in printed
+    assert errors == pytest.approx({"a": 20e-12 / first * 100, "b": 0.0})
     assert seen["band"] == 5 and seen["ratio"] == 16 and seen["phase"] == pytest.approx(2.0)
     origin = loop.RELEASE + 1e-9 - loop.MODEL_LEAD
     assert seen["reference"]["a"][0] == pytest.approx(ref_p[ref_p - origin > 0.6e-9][0] - origin)

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from cpu_time import analysis_seconds
+from cpu_time import analysis_seconds, bench_seconds, figure_seconds, main, timed
 
 
 def test_the_last_analysis_time_is_taken():
@@ -16,3 +16,67 @@ def test_the_last_analysis_time_is_taken():
 def test_a_log_without_rusage_fails():
     with pytest.raises(ValueError):
         analysis_seconds("Total elapsed time (seconds) = 20.7\n")
+
+
+def test_the_last_cpu_figure_is_taken():
+    assert figure_seconds("trip_cpu_s = 3.9\ncpu_s = 12.5\nlocked = 1\ncpu_s = 1849\n") == 1849
+
+
+@pytest.mark.parametrize("log", ["locked = 1\n", "cpu_s = nan\n", "cpu_s = fast\n", "cpu_s = -3\n"])
+def test_a_missing_or_garbled_cpu_figure_fails(log):
+    with pytest.raises(ValueError):
+        figure_seconds(log)
+
+
+def run_folder(build, *parts, **logs):
+    folder = build.joinpath(*parts)
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* cells\n")
+    for name, text in logs.items():
+        (folder / f"{name}.log").write_text(text)
+    return folder
+
+
+def test_bench_runs_are_summed_by_bench_with_the_fault_copies(tmp_path):
+    run_folder(tmp_path, "spec", "loop", "tt", command="cpu_s = 900\n")
+    run_folder(tmp_path, "spec", "loop", "ss", command="cpu_s = 1000\n")
+    run_folder(tmp_path, "spec", "dcc", "tt", run="Total analysis time (seconds) = 9\n", post="cpu_s = 20\n")
+    run_folder(tmp_path, "faults", "pump_reference_unit", "run", "spec", "model", "tt", command="cpu_s = 600\n")
+    run_folder(tmp_path, "spec", "divider", "tt", run="Total analysis time (seconds) = 7\n")
+    assert bench_seconds(tmp_path) == {"loop": 1900, "dcc": 20, "model": 600, "divider": 7}
+
+
+def test_a_run_without_a_figure_fails(tmp_path):
+    run_folder(tmp_path, "spec", "loop", "tt", command="cpu_s = 900\n")
+    run_folder(tmp_path, "spec", "model", "tt", command="loop bench failed\n")
+    with pytest.raises(ValueError, match="model"):
+        bench_seconds(tmp_path)
+    with pytest.raises(ValueError):
+        bench_seconds(tmp_path / "spec" / "none")
+
+
+def test_the_total_adds_the_unit_tests(tmp_path, capsys):
+    run_folder(tmp_path, "spec", "loop", "tt", command="cpu_s = 900\n")
+    record = tmp_path / "unit_cpu"
+    record.write_text("cpu_s = 75\n")
+    assert main(["total", str(tmp_path), str(record)]) == 0
+    assert "make test cpu: 975 s" in capsys.readouterr().out
+    record.write_text("")
+    with pytest.raises(ValueError):
+        main(["total", str(tmp_path), str(record)])
+
+
+# the stand-in's interpreter exit is not in its own report
+EXIT_SHARE = 0.05
+STAND_IN = "import sys, time\nsum(range(3_000_000))\nprint(f'own_cpu = {time.process_time():.6f}')\nsys.exit(4)\n"
+
+
+def test_a_command_is_timed_by_its_own_accounting(tmp_path):
+    script = tmp_path / "stand_in.py"
+    script.write_text(STAND_IN)
+    output = tmp_path / "out.txt"
+    # through a shell, so the time must include a child that the command waited for
+    code, seconds = timed(["sh", "-c", f"{sys.executable} {script} > {output}"])
+    assert code == 4
+    reported = float(output.read_text().split("=")[1])
+    assert seconds == pytest.approx(reported, abs=EXIT_SHARE)

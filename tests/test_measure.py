@@ -49,6 +49,11 @@ from model.measure import (  # noqa: E402
     tone_amplitude,
     worse_lock,
     worst,
+    worst_cell_error,
+    bin_means,
+    replay_drift,
+    every_count,
+    settling_span,
     write_table,
 )
 
@@ -595,6 +600,92 @@ def test_worst_reject():
         worst([], "max")
     with pytest.raises(MeasureError):
         worst([1.0, 2.0], "mean")
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_cell_error_takes_the_larger_cell(order):
+    figures = {"a": 3.5, "b": 12.0}
+    assert worst_cell_error({cell: figures[cell] for cell in order}) == 12.0
+
+
+def test_worst_cell_error_refuses_missing_or_garbled_figures():
+    for errors in ({}, {"a": 3.0, "b": None}, {"a": float("nan")}, {"a": -1.0, "b": 2.0}, {"a": "high"}):
+        with pytest.raises(MeasureError):
+            worst_cell_error(errors)
+
+
+@pytest.mark.parametrize("states", [(1, 0), (0, 1)])
+def test_every_count_fails_on_either_window(states):
+    assert every_count(states) == 0
+    assert every_count((1, 1)) == 1
+
+
+def test_every_count_refuses_missing_or_garbled_verdicts():
+    for states in ((), (1, 2), (1, True), (1, None)):
+        with pytest.raises(MeasureError):
+            every_count(states)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_settling_span_runs_from_the_earliest_start_to_the_latest_end(flip):
+    starts, ends = [1.0e-6, 1.1e-6], [2.5e-6, 1.9e-6]
+    if flip:
+        starts, ends = starts[::-1], ends[::-1]
+    assert settling_span(starts, ends) == pytest.approx(1.5e-6)
+
+
+def test_settling_span_refuses_missing_or_garbled_times():
+    for starts, ends in (([], []), ([1e-6], [2e-6, 3e-6]), ([1e-6, float("nan")], [2e-6, 3e-6]), ([1e-6], ["late"])):
+        with pytest.raises(MeasureError):
+            settling_span(starts, ends)
+
+
+def test_bin_means_of_a_ramp_and_a_tone():
+    t = np.linspace(0, 10e-9, 2001)
+    means = bin_means(t, 2e8 * t + 0.5, 1e-9, 0.5e-9, 4)
+    assert means == pytest.approx(0.5 + 2e8 * (1.25e-9 + 0.5e-9 * np.arange(4)), rel=1e-9)
+    tone = 0.3 + np.sin(2 * np.pi * t / 0.5e-9)
+    assert bin_means(t, tone, 2e-9, 0.5e-9, 6) == pytest.approx(np.full(6, 0.3), abs=1e-4)
+
+
+def test_bin_means_refuse_bins_outside_the_data():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        bin_means(t, t, 8e-9, 1e-9, 3)
+    with pytest.raises(MeasureError):
+        bin_means(t, t, -1e-9, 1e-9, 2)
+    with pytest.raises(MeasureError):
+        bin_means(t, t[:-1], 0, 1e-9, 2)
+
+
+def feedback_edges(offset, rate, bump, count=160, period=16e-9):
+    """Edges from 1 us at one period, late by offset plus rate times the time plus a bump over the first 0.5 us."""
+    model = 1e-6 + period * np.arange(count)
+    since = model - model[0]
+    late = offset + rate * since + bump * np.sin(np.pi * np.clip(since / 0.5e-6, 0, 1))
+    return model + late, model
+
+
+def test_replay_drift_gives_the_bump_without_the_rate_or_offset():
+    edges, model = feedback_edges(0.7e-9, 2e-3, 40e-12)
+    drift, rate = replay_drift(edges, model, 1e-6, 2e-6, 0.5e-6)
+    assert rate == pytest.approx(2e-3, rel=1e-6)
+    assert drift == pytest.approx(40e-12, rel=0.02)
+    # the transistor edges late or early by the same bump give the same magnitude
+    edges, model = feedback_edges(-0.3e-9, -1e-3, -40e-12)
+    assert replay_drift(edges, model, 1e-6, 2e-6, 0.5e-6)[0] == pytest.approx(40e-12, rel=0.02)
+
+
+def test_replay_drift_refuses_a_short_or_garbled_run():
+    edges, model = feedback_edges(0.0, 0.0, 40e-12)
+    with pytest.raises(MeasureError):
+        replay_drift(edges[:100], model, 1e-6, 2e-6, 0.5e-6)
+    with pytest.raises(MeasureError):
+        replay_drift(edges, model, 0.9e-6, 2e-6, 0.5e-6)
+    with pytest.raises(MeasureError):
+        replay_drift(np.r_[edges[:-1], np.nan], model, 1e-6, 2e-6, 0.5e-6)
+    with pytest.raises(MeasureError):
+        replay_drift(edges, model, 1e-6, 2e-6, 3e-6)
 
 
 # model parameters

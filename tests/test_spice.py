@@ -9,14 +9,16 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import spice  # noqa: E402
 
-# stands in for ngspice: burns a fixed count of loop turns, prints a figure and exits with the
-# code named in the deck's first line
+# stands in for ngspice: burns a fixed count of loop turns, prints the count and its own process
+# time, and exits with the code named in the deck's first line
 FAKE = f"""#!{sys.executable}
 import sys
+import time
 deck = open(sys.argv[-1]).read().split()
 turns, code = int(deck[0]), int(deck[1])
 total = sum(range(turns))
 print(f"turns = {{turns}}")
+print(f"own_cpu = {{time.process_time():.6f}}")
 sys.exit(code)
 """
 TURNS = 4_000_000
@@ -38,11 +40,21 @@ def deck(folder, name, turns, code=0):
     return name
 
 
+def own_cpu(log):
+    lines = [line for line in log.splitlines() if line.startswith("own_cpu = ")]
+    assert len(lines) == 1, log
+    return float(lines[0].split("=")[1])
+
+
+# the stand-in's interpreter exit is not in its own report, so its accounting may run a little over it
+EXIT_SHARE = 0.05
+
+
 def test_ngspice_returns_code_log_and_own_time(fake_ngspice):
     code, log, cpu = spice.ngspice(fake_ngspice, deck(fake_ngspice, "one.sp", TURNS))
     assert code == 0
     assert f"turns = {TURNS}" in log
-    assert cpu > 0.01
+    assert cpu == pytest.approx(own_cpu(log), abs=EXIT_SHARE)
 
 
 def test_ngspice_reports_a_failed_exit(fake_ngspice):
@@ -51,13 +63,11 @@ def test_ngspice_reports_a_failed_exit(fake_ngspice):
 
 
 def test_runs_side_by_side_count_each_process_once(fake_ngspice):
-    _, _, alone = spice.ngspice(fake_ngspice, deck(fake_ngspice, "alone.sp", TURNS))
     short, long = deck(fake_ngspice, "short.sp", TURNS), deck(fake_ngspice, "long.sp", 3 * TURNS)
     results = spice.parallel(lambda: spice.ngspice(fake_ngspice, long), lambda: spice.ngspice(fake_ngspice, short))
-    long_cpu, short_cpu = results[0][2], results[1][2]
-    # a time taken from the children's total would give the short run the long one's share too
-    assert short_cpu == pytest.approx(alone, rel=0.5)
-    assert long_cpu == pytest.approx(3 * alone, rel=0.5)
+    # a time taken from the children's total would give each run the other's share too
+    for _, log, cpu in results:
+        assert cpu == pytest.approx(own_cpu(log), abs=EXIT_SHARE)
 
 
 def test_parallel_keeps_the_order_of_its_tasks():
