@@ -545,7 +545,12 @@ def reference_source(delay):
 
 
 # whole loop
-def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=(), state=None, source=None):
+def top_instance(top):
+    """The top level as xpll, each port on the deck net of its own name."""
+    return "xpll " + " ".join("0" if port == "vss" else port for port in osc.subckt_ports(top, "bazlo")) + " bazlo"
+
+
+def loop_deck(top, delay, blocks, vdd, controls=None, v_start=None, saved=(), state=None, source=None):
     if controls is None:
         controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=RELEASE)
     if state is None:
@@ -562,7 +567,7 @@ vload vddl 0 {{vdd}}
 {source or reference_source(delay)}
 rsource ref_source ref_in 50
 cpad ref_in 0 2p
-xpll ref_in ref_clk fb_clk clk_p clk_n enable settle hold div_rst ratio0 ratio1 b0 b1 b2 vctrl_low vctrl_high vdd 0 bazlo
+{top_instance(top)}
 {controls}
 {clock_pins()}
 {OUTPUT_LOADS}
@@ -578,7 +583,7 @@ LOOP_VECTORS = ["v(xpll.ref_p)", "v(xpll.ref_n)", "v(xpll.fb_p)", "v(xpll.fb_n)"
 
 def first_feedback(bench, vdd, blocks, v_start=None, name="start"):
     # the reference is held low, so the first feedback edge and the free-running frequency are seen
-    bench.run(name, loop_deck("1", blocks, vdd, v_start=v_start),
+    bench.run(name, loop_deck(bench.top, "1", blocks, vdd, v_start=v_start),
               [f"tran 20p {START_TIME:.4e} 0 20p", f"wrdata {name}.txt v(xpll.fb_p) v(clk_p)"])
     table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(xpll.fb_p)", "v(clk_p)"])
     measure.reached_stop(table["time"], START_TIME)
@@ -690,7 +695,63 @@ def logic_release(table, vdd):
     return float(falls[-1]), float(starts[0]), int(np.median(table["v(locked)"][end]) > vdd / 2)
 
 
-def settling_deck(blocks, controls, oscillator, vmid, state=None, vectors=SETTLING_VECTORS + LOGIC_VECTORS):
+# the top level's blocks that the settling and static runs keep on transistors. The behavioural
+# oscillator takes the place of the ring, divider and output buffer, and reads the offset current
+# through the probe between the bias cell and the V-to-I.
+BEHAVIOURAL_BLOCKS = ("xring", "xdivider", "xout")
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def top_blocks(top):
+    """Instance lines of the top level by name, with their nets named at deck level."""
+    blocks, inside = {}, False
+    for line in joined_lines(Path(top).read_text()):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "bazlo"
+            continue
+        if not inside or words[0].lower() == ".ends":
+            inside = False
+            continue
+        name = words[0].lower()
+        if name.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            nets = ["0" if net == "vss" else net for net in nodes[:-1]]
+            blocks[name] = " ".join([name] + nets + [nodes[-1]] + [word for word in words[1:] if "=" in word])
+    return blocks
+
+
+def chosen_blocks(top, names):
+    blocks = top_blocks(top)
+    missing = [name for name in names if name not in blocks]
+    if missing:
+        raise SimulationError(f"{top} holds no {', '.join(missing)} in the bazlo subcircuit")
+    return [blocks[name] for name in names]
+
+
+def core_lines(top):
+    """The top level's blocks less the behavioural ones, the bias's offset current leaving on ioff_bias."""
+    names = [name for name in top_blocks(top) if name not in BEHAVIOURAL_BLOCKS]
+    lines = chosen_blocks(top, list(CORE_BLOCKS) + ["xv2i"] + [name for name in names if name not in CORE_BLOCKS + ("xv2i",)])
+    bias = lines[CORE_BLOCKS.index("xbias")].split()
+    if "ioff" not in bias:
+        raise SimulationError(f"the bias instance of {top} has no ioff net")
+    lines[CORE_BLOCKS.index("xbias")] = " ".join("ioff_bias" if net == "ioff" else net for net in bias)
+    return "\n".join(lines)
+
+
+def settling_deck(blocks, controls, oscillator, vmid, core, state=None, vectors=SETTLING_VECTORS + LOGIC_VECTORS):
     dcc = " ".join(f"v(xdcc.{name})={value:.5f}" for name, value in blocks["dcc_state"].items())
     start = f".ic v(cp)={vmid:.5f} v(vctrl)={vmid:.5f} {dcc}" if state is None else initial_conditions(state)
     return f"""
@@ -699,17 +760,8 @@ vload vddl 0 {{vdd}}
 {reference_source(f"{LOGIC_SOURCE_DELAY:.4e}")}
 rsource ref_source ref_in 50
 cpad ref_in 0 2p
-xdcc ref_in ref_clk ref_p ref_n vdd 0 dcc
-xpfd_a ref_p fb_p hold up_a upb_a dn_a dnb_a vdd 0 pfd
-xpfd_b ref_n fb_n hold up_b upb_b dn_b dnb_b vdd 0 pfd
-xpump_a up_a upb_a dn_a dnb_a cp vbuf ip_a in_a vdd 0 pump
-xpump_b up_b upb_b dn_b dnb_b cp vbuf ip_b in_b vdd 0 pump
-xbuffer cp vbuf in_buf vdd 0 pump_buffer
-xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias
+{core}
 {osc.IOFF_PROBE}
-xfilter cp vctrl hold vmid vdd 0 filter
-xmonitor vctrl vlo vhi in_mon enable vctrl_low vctrl_high vdd 0 window_monitor
-xv2i vctrl ioff enable vp vn vdd 0 v2i
 {oscillator}
 {controls}
 {clock_pins()}
@@ -748,7 +800,7 @@ def settling_run(bench, vdd, blocks):
                                                    FEEDBACK_EDGE)
     step = f"{SETTLING_STEP * 1e12:g}p"
     vectors = SETTLING_VECTORS + LOGIC_VECTORS
-    bench.run("settling", settling_deck(blocks, controls, oscillator, model["vmid"]),
+    bench.run("settling", settling_deck(blocks, controls, oscillator, model["vmid"], core_lines(bench.top)),
               [f"pre_osdi {osdi}", "set numdgt=12", f"tran {step} {stop:.6e} 0 {step}",
                "wrdata settling.txt " + " ".join(vectors), "wrnodev locked.ic"])
     table = behavioural.read_run(bench.path("settling.txt"))
@@ -795,7 +847,7 @@ def static_run(bench, vdd, blocks, osdi, ioff):
     # the ring reads the held current through vheld as it reads the bias through vioff
     held = f"iheld 0 held {ioff:.6e}\nvheld held 0 0"
     deck = settling_deck(blocks, control_inputs(vdd, blocks["band"], RATIO, None) + "\n" + held, oscillator, model["vmid"],
-                         static_state(bench.path("locked.ic")), STATIC_VECTORS)
+                         core_lines(bench.top), static_state(bench.path("locked.ic")), STATIC_VECTORS)
     stop = LOGIC_SOURCE_DELAY + STATIC_CYCLES / F_REF - SOURCE_LEAD
     step = f"{SETTLING_STEP * 1e12:g}p"
     bench.run("static", deck,
@@ -885,7 +937,7 @@ def transistor_loop(bench, vdd, blocks):
     # reference edge placed so that fb_p lags ref_p by the initial error
     delay = t_fb - INITIAL_ERROR - blocks["dcc_delay"]
     stop = delay + RUN_TIME
-    bench.run("loop", loop_deck(f"{delay:.6e}", blocks, vdd, v_start=v_start),
+    bench.run("loop", loop_deck(bench.top, f"{delay:.6e}", blocks, vdd, v_start=v_start),
               [f"tran 20p {stop:.6e} 0 20p", "wrdata loop.txt " + " ".join(LOOP_VECTORS)])
     table = measure.read_table(bench.path("loop.txt"), ["time"] + LOOP_VECTORS)
     t = table["time"]
@@ -954,14 +1006,14 @@ def trimmed_state(state, step):
     return trimmed
 
 
-def check_deck(blocks, vdd, state, delay, release, source=None):
+def check_deck(top, blocks, vdd, state, delay, release, source=None):
     controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=release)
-    return loop_deck(delay, blocks, vdd, controls, saved=CHARGE_VECTORS, state=state, source=source)
+    return loop_deck(top, delay, blocks, vdd, controls, saved=CHARGE_VECTORS, state=state, source=source)
 
 
 def free_frequency(bench, vdd, blocks, state, name):
     # divider held and reference held low, so the pumps stay idle and the ring runs at the preset
-    bench.run(name, check_deck(blocks, vdd, state, "1", 1.0),
+    bench.run(name, check_deck(bench.top, blocks, vdd, state, "1", 1.0),
               [f"tran 20p {FREE_TIME:.4e} 0 20p", f"wrdata {name}.txt v(clk_p)"])
     table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(clk_p)"])
     measure.reached_stop(table["time"], FREE_TIME)
@@ -971,7 +1023,7 @@ def free_frequency(bench, vdd, blocks, state, name):
 
 def first_edge(bench, vdd, blocks, state, release):
     # reference held low, so nothing but the ring sets the first fb_p edge
-    bench.run("first", check_deck(blocks, vdd, state, "1", release),
+    bench.run("first", check_deck(bench.top, blocks, vdd, state, "1", release),
               [f"tran 20p {FIRST_TIME:.4e} 0 20p", "wrdata first.txt v(xpll.fb_p)"])
     table = measure.read_table(bench.path("first.txt"), ["time", "v(xpll.fb_p)"])
     measure.reached_stop(table["time"], FIRST_TIME)
@@ -988,7 +1040,7 @@ def check_run(bench, vdd, blocks, state, delay, release, receiver):
     first = delay + receiver
     stop = first + (CHECK_PERIODS + 0.5) * period + CHECK_MARGIN
     vectors = LOOP_VECTORS + CHARGE_VECTORS
-    bench.run("check", check_deck(blocks, vdd, state, f"{delay:.6e}", release, check_source(delay, vdd)),
+    bench.run("check", check_deck(bench.top, blocks, vdd, state, f"{delay:.6e}", release, check_source(delay, vdd)),
               [f"tran 20p {stop:.6e} 0 20p", "wrdata check.txt " + " ".join(vectors)])
     table = measure.read_table(bench.path("check.txt"), ["time"] + vectors)
     t = table["time"]
@@ -1079,20 +1131,30 @@ def pwl_source(name, nodes, times, values):
     return "\n".join(lines + ["+ )"])
 
 
-def replay_deck(table, release, stop, band, ratio):
-    """The stepped run's oscillator, with vctrl and the offset current as bin means of the settling run
-    on a grid that starts REPLAY_LEAD before the divider release, which comes at REPLAY_LEAD."""
+# the output buffer's input stages stand for the buffer on o2, at 40 % less time than the whole buffer
+# into the clock pins and 0.002 % off in frequency (tt)
+RING_LOAD = """xload_x0 load_x0 o2 vdd 0 out_buffer_inv_input
+xload_x1 load_x1 load_x0 vdd 0 out_buffer_inv_x2
+cw_load_x0 load_x0 0 0.5f
+cw_load_x1 load_x1 0 1.5f"""
+
+
+def replay_deck(top, table, release, stop, band, ratio):
+    """V-to-I, ring and divider of the top level, with vctrl and the offset current as bin means of the settling
+    run on a grid that starts REPLAY_LEAD before the divider release, which comes at REPLAY_LEAD."""
     start = release - REPLAY_LEAD
     count = int((stop - start) / REPLAY_GRID)
     times = REPLAY_GRID * (np.arange(count) + 0.5)
     vctrl = measure.bin_means(table["time"], table["v(vctrl)"], start, REPLAY_GRID, count)
     ioff = measure.bin_means(table["time"], table["i(vioff)"], start, REPLAY_GRID, count)
+    blocks = chosen_blocks(top, ["xv2i", "xring", "xdivider"])
+    loads = ["xfb_load fb_clk vddl 0 clock_pins"] + (["xfast_load fb_fast vddl 0 clock_pins"] if " fb_fast " in blocks[-1] else [])
     bits = "\n".join(f"vband{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(3))
     fall = [REPLAY_LEAD - 15e-12, REPLAY_LEAD + 15e-12]
-    return "\n".join([osc.SUPPLIES, "venable enable 0 {vdd}", "vsettle settle 0 0",
-                      f"vrst rst 0 pwl(0 {{vdd}} {fall[0]:.6e} {{vdd}} {fall[1]:.6e} 0)",
+    return "\n".join(["vdd vdd 0 {vdd}", "vload vddl 0 {vdd}", "venable enable 0 {vdd}",
+                      f"vrst div_rst 0 pwl(0 {{vdd}} {fall[0]:.6e} {{vdd}} {fall[1]:.6e} 0)",
                       osc.ratio_sources(ratio), bits, pwl_source("vctl", "vctrl 0", times, vctrl),
-                      pwl_source("iioff", "0 ioff", times, ioff), osc.OSCILLATOR, f".include {osc.PINS}",
+                      pwl_source("iioff", "0 ioff", times, ioff), *blocks, RING_LOAD, *loads, clock_pins(),
                       ".ic v(o1)=0", ".save v(fb_p)", ".options klu"]), start, count * REPLAY_GRID
 
 
@@ -1100,7 +1162,7 @@ def oscillator_replay(bench, vdd, blocks, table, release, model_edges, initial_e
     """Largest phase drift of the transistor oscillator against the Verilog-A one over the compared span, in % of
     the settling run's first phase error."""
     stop = table["time"][-1]
-    deck, start, length = replay_deck(table, release, stop, blocks["band"], RATIO)
+    deck, start, length = replay_deck(bench.top, table, release, stop, blocks["band"], RATIO)
     step = f"{REPLAY_STEP * 1e12:g}p"
     bench.run("replay", deck, [f"tran {step} {length:.6e} 0 {step}", "wrdata replay.txt v(fb_p)"])
     replayed = measure.read_table(bench.path("replay.txt"), ["time", "v(fb_p)"])

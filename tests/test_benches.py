@@ -124,6 +124,27 @@ def test_core_state_refuses_a_missing_block_or_garbage(tmp_path):
         loop.core_state(path)
 
 
+def test_core_lines_keep_the_transistor_blocks_of_the_top_level():
+    lines = loop.core_lines(ROOT / "cells" / "bazlo.spice").splitlines()
+    names = [line.split()[0] for line in lines]
+    assert set(names) == set(loop.CORE_BLOCKS) | {"xv2i"}
+    assert "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias" in lines
+    assert "xv2i vctrl ioff enable vp vn vdd 0 v2i" in lines
+    assert all(" vss" not in line for line in lines)
+
+
+def test_core_lines_follow_new_pins_and_refuse_a_missing_block(tmp_path):
+    text = (ROOT / "cells" / "bazlo.spice").read_text()
+    top = tmp_path / "bazlo.spice"
+    top.write_text(text.replace("ip_a in_a vdd vss pump\n", "ip_a in_a g3\n+ g4 vdd vss pump\n", 1)
+                   .replace("vctrl_high vdd vss\n", "vctrl_high g0 g1 g2 g3 g4 hl0 hl1 fb_fast vdd vss\n", 1))
+    assert "xpump_a up_a upb_a dn_a dnb_a cp vbuf ip_a in_a g3 g4 vdd 0 pump" in loop.core_lines(top).splitlines()
+    assert loop.top_instance(top).endswith("vctrl_high g0 g1 g2 g3 g4 hl0 hl1 fb_fast vdd 0 bazlo")
+    top.write_text(text.replace("xfilter", "* xfilter"))
+    with pytest.raises(SimulationError, match="xfilter"):
+        loop.core_lines(top)
+
+
 def test_logic_writes_keep_the_bias_wait():
     writes = loop.logic_writes(5)
     assert writes[0] == (1, 5)
@@ -174,7 +195,7 @@ def test_replay_deck_carries_vctrl_and_the_offset_current_from_the_release():
     t = np.linspace(0, 2e-6, 20001)
     table = {"time": t, "v(vctrl)": 0.8 + 0.05 * t / 2e-6, "i(vioff)": 120e-6 + 0 * t}
     release = 0.5e-6
-    deck, start, length = loop.replay_deck(table, release, 2e-6, 5, 16)
+    deck, start, length = loop.replay_deck(ROOT / "cells" / "bazlo.spice", table, release, 2e-6, 5, 16)
     assert start == pytest.approx(release - loop.REPLAY_LEAD)
     assert length == pytest.approx(2e-6 - start, abs=loop.REPLAY_GRID)
     times, vctrl = pwl_points(deck, "vctl")
@@ -187,7 +208,8 @@ def test_replay_deck_carries_vctrl_and_the_offset_current_from_the_release():
     assert 0.5 * sum(fall) == pytest.approx(loop.REPLAY_LEAD)
     assert "vband0 b0 0 {vdd}" in deck and "vband1 b1 0 0" in deck and "vband2 b2 0 {vdd}" in deck
     assert "vratio1 ratio1 0 {vdd}" in deck and "vratio0 ratio0 0 0" in deck
-    assert "xring " in deck and "xdivider " in deck
+    assert "xring vp vn enable b0 b1 b2 o1 o2 o3 vdd 0 ring" in deck.splitlines()
+    assert "xdivider o1 ratio0 ratio1 div_rst enable fb_p fb_n fb_clk vdd 0 divider" in deck.splitlines()
 
 
 def test_oscillator_among_transistors():
