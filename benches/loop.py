@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import resource
@@ -635,7 +636,11 @@ def lock_figures(t, edges, vctrl, after, span=LOCK_SPAN):
 LOGIC_SOURCE_DELAY = 1e-9
 LOGIC_VECTORS = ["v(enable)", "v(div_rst)", "v(hold)", "v(locked)", "v(ratio0)", "v(ratio1)", "v(b0)", "v(b1)", "v(b2)"]
 LOGIC_READY_EDGE = 3
-SETTLING_CYCLES = 196
+# the logic releases the divider 67 reference cycles after the first register write (its bias wait
+# and divider restart), and the run then holds the compared span, the first compared edge after the
+# release and the last one's feedback edge
+RELEASE_CYCLES = 67
+SETTLING_CYCLES = RELEASE_CYCLES + math.ceil(COMPARE_SPAN * F_REF) + 3
 SETTLING_STEP = 100e-12
 FEEDBACK_EDGE = 140e-12
 FREE_RUN = 100e-9
@@ -808,7 +813,8 @@ def settling_run(bench, vdd, blocks):
     if missing:
         raise SimulationError(f"settling.txt lacks {', '.join(missing)}")
     measure.reached_stop(table["time"], stop)
-    locked, offset, comparison, replay = settling_figures(bench, vdd, blocks, table)
+    latest = first_edge + (RELEASE_CYCLES + 0.5) * period
+    locked, offset, comparison, replay = settling_figures(bench, vdd, blocks, table, latest)
 
     # source to ref_p in this run's own settled state, which the transistor run takes over
     t = table["time"]
@@ -873,10 +879,13 @@ def behavioural_edges(table, vdd, blocks):
     return edges
 
 
-def settling_figures(bench, vdd, blocks, table):
+def settling_figures(bench, vdd, blocks, table, latest):
     """Lock, offsets, settling and model agreement of the settling run; returns the lock and cell A's offset."""
     t = table["time"]
     release, enabled, logic_locked = logic_release(table, vdd)
+    if release > latest:
+        raise SimulationError(f"the logic released the divider at {release * 1e9:.1f} ns, after the "
+                              f"{RELEASE_CYCLES} reference cycles that the settling run's length allows for")
 
     # the behavioural divider holds its ratio as a parameter, so the logic's pins are checked against it
     ratio, band = driven_codes(table, vdd, release)

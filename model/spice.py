@@ -102,8 +102,11 @@ class Bench:
         return figures
 
 
-def control_inputs(vdd, band, ratio, release, hold=False, settle=False):
-    """Sources standing for the control logic's outputs; a release of None leaves the divider running."""
+def control_inputs(vdd, band, ratio, release, hold=False, settle=False, gain=None, hold_level=0):
+    """Sources standing for the control logic's outputs; a release of None leaves the divider running.
+
+    gain, when given, is the pump current code on g0 to g4, and hold_level the code on hl0 and hl1.
+    """
     code = {12: 0, 14: 1, 16: 2}[ratio]
     level = {True: "{vdd}", False: "0"}
     lines = [
@@ -116,4 +119,11 @@ def control_inputs(vdd, band, ratio, release, hold=False, settle=False):
         f"vratio1 ratio1 0 {level[bool(code & 2)]}",
     ]
     lines += [f"vband{bit} b{bit} 0 {level[bool(band >> bit & 1)]}" for bit in range(3)]
+    if gain is not None:
+        if isinstance(gain, bool) or not isinstance(gain, int) or not 0 <= gain < 32:
+            raise SimulationError(f"gain code {gain!r} is not 0 to 31")
+        if hold_level not in range(4):
+            raise SimulationError(f"hold level {hold_level!r} is not 0 to 3")
+        lines += [f"vgain{bit} g{bit} 0 {level[bool(gain >> bit & 1)]}" for bit in range(5)]
+        lines += [f"vhold_level{bit} hl{bit} 0 {level[bool(hold_level >> bit & 1)]}" for bit in range(2)]
     return "\n".join(lines)

@@ -24,6 +24,17 @@ def test_control_inputs_encode_ratio_and_band():
     assert "vhold hold 0 0" in lines
 
 
+def test_control_inputs_drive_the_gain_code_and_hold_level():
+    lines = control_inputs(1.8, band=5, ratio=16, release=None, gain=22, hold_level=1).splitlines()
+    assert [line for line in lines if line.startswith("vgain")] == [
+        "vgain0 g0 0 0", "vgain1 g1 0 {vdd}", "vgain2 g2 0 {vdd}", "vgain3 g3 0 0", "vgain4 g4 0 {vdd}"]
+    assert "vhold_level0 hl0 0 {vdd}" in lines and "vhold_level1 hl1 0 0" in lines
+    assert not any(line.startswith(("vgain", "vhold_level")) for line in control_inputs(1.8, 5, 16, None).splitlines())
+    for gain, hold_level in ((32, 0), (-1, 0), (3.0, 0), (True, 0), (5, 4)):
+        with pytest.raises(SimulationError):
+            control_inputs(1.8, 5, 16, None, gain=gain, hold_level=hold_level)
+
+
 def test_control_inputs_refuse_an_odd_ratio():
     with pytest.raises(KeyError):
         control_inputs(1.8, band=0, ratio=15, release=3e-9)
