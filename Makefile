@@ -18,7 +18,7 @@ full: deps tools
 	done
 
 test: unit signoff drift
-	$(PYTHON) benches/cpu_time.py total build/signoff/bazlo build/unit_cpu
+	$(PYTHON) benches/cpu_time.py total build/unit_cpu $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
 
 unit: deps
 	$(PYTHON) benches/cpu_time.py unit build/unit_cpu -- $(PYTHON) -m pytest -q tests

@@ -73,8 +73,11 @@ def unit(record, command):
     return code
 
 
-def total(build, record):
-    benches = bench_seconds(build)
+def total(record, builds):
+    benches = {}
+    for build in builds:
+        for bench, seconds in bench_seconds(build).items():
+            benches[bench] = benches.get(bench, 0.0) + seconds
     unit_seconds = figure_seconds(Path(record).read_text())
     for bench, seconds in sorted(benches.items()):
         print(f"{bench} cpu: {seconds:.0f} s")
@@ -88,10 +91,10 @@ def main(argv):
         return 0
     if argv[0] == "unit" and len(argv) > 3 and argv[2] == "--":
         return unit(argv[1], argv[3:])
-    if argv[0] == "total" and len(argv) == 3:
-        total(argv[1], argv[2])
+    if argv[0] == "total" and len(argv) > 2:
+        total(argv[1], argv[2:])
         return 0
-    raise ValueError("usage: cpu_time.py [unit RECORD -- COMMAND... | total BUILD RECORD]")
+    raise ValueError("usage: cpu_time.py [unit RECORD -- COMMAND... | total RECORD BUILD...]")
 
 
 if __name__ == "__main__":

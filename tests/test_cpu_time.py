@@ -59,11 +59,14 @@ def test_the_total_adds_the_unit_tests(tmp_path, capsys):
     run_folder(tmp_path, "spec", "loop", "tt", command="cpu_s = 900\n")
     record = tmp_path / "unit_cpu"
     record.write_text("cpu_s = 75\n")
-    assert main(["total", str(tmp_path), str(record)]) == 0
-    assert "make test cpu: 975 s" in capsys.readouterr().out
+    other = tmp_path / "other"
+    run_folder(other, "spec", "loop", "tt", command="cpu_s = 100\n")
+    assert main(["total", str(record), str(tmp_path / "spec"), str(other)]) == 0
+    printed = capsys.readouterr().out
+    assert "loop cpu: 1000 s" in printed and "make test cpu: 1075 s" in printed
     record.write_text("")
     with pytest.raises(ValueError):
-        main(["total", str(tmp_path), str(record)])
+        main(["total", str(record), str(tmp_path / "spec")])
 
 
 # the stand-in's interpreter exit is not in its own report
