@@ -639,10 +639,11 @@ def replay_drift(edges, model_edges, start, span, tail, minimum=8):
 
 # model parameters from block runs
 
-def band_grid(steps, bands=8):
+def band_grid(steps, bands=8, holes=False):
     """Control voltages and one row of frequencies a band from (band, vctrl, frequency) steps.
 
-    Every band must hold a frequency at every control voltage of the grid.
+    Every band must hold a frequency at every control voltage of the grid, or with holes at one
+    control voltage at least, the others reading nan.
     """
     table = {}
     for step in steps:
@@ -662,9 +663,11 @@ def band_grid(steps, bands=8):
     if len(levels) < 2:
         raise MeasureError("the band grid needs at least two control voltages")
     missing = [(band, vctrl) for band in range(bands) for vctrl in levels if (band, vctrl) not in table]
-    if missing:
-        raise MeasureError(f"band {missing[0][0]} has no step at {missing[0][1]} V")
-    return levels, [[table[(band, vctrl)] for vctrl in levels] for band in range(bands)]
+    empty = [band for band in range(bands) if all((band, vctrl) not in table for vctrl in levels)]
+    if missing and not holes or empty:
+        band, vctrl = (empty[0], levels[0]) if empty else missing[0]
+        raise MeasureError(f"band {band} has no step at {vctrl} V")
+    return levels, [[table.get((band, vctrl), math.nan) for vctrl in levels] for band in range(bands)]
 
 
 def ring_delays(source_rises, rises, start, end):

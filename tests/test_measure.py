@@ -711,6 +711,18 @@ def test_band_grid_refuses_a_hole_or_garbage(steps, match):
         band_grid(steps, bands=2)
 
 
+def test_band_grid_with_holes_keeps_the_vmid_step_of_an_unstepped_band():
+    steps = [(1, vctrl, 1.1e9 + vctrl * 1e7) for vctrl in (0.85, 0.55, 1.15)] + [(0, 0.85, 1e9)]
+    levels, rows = band_grid(steps, bands=2, holes=True)
+    assert levels == [0.55, 0.85, 1.15]
+    assert math.isnan(rows[0][0]) and rows[0][1] == 1e9 and math.isnan(rows[0][2])
+    assert rows[1] == pytest.approx([1.1e9 + 5.5e6, 1.1e9 + 8.5e6, 1.1e9 + 11.5e6])
+    with pytest.raises(MeasureError, match="band 0 has no step"):
+        band_grid(steps, bands=2)
+    with pytest.raises(MeasureError, match="band 2 has no step"):
+        band_grid(steps, bands=3, holes=True)
+
+
 def test_ring_delays_from_the_latest_source_rise():
     source = np.concatenate([np.arange(20) * 1e-9, 20e-9 + np.arange(1, 20) * 1.5e-9])
     delays, periods = ring_delays(source, [5.3e-9, 12.3e-9, 24.2e-9], 0, 30e-9)
