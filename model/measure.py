@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 class MeasureError(ValueError):
@@ -612,29 +613,34 @@ def bin_means(t, v, start, width, count):
 def replay_drift(edges, model_edges, start, span, tail, minimum=8):
     """Largest time that edges gather against model_edges over span from start, and the steady rate taken out.
 
-    Both lists begin at the same divider release, so their k-th edges pair. The difference is
-    taken from its value at the first pair inside the span, and the rate fitted over the last tail
-    of the span is removed, because a steady frequency offset is taken up by the closed loop's
-    control voltage.
+    The count of edges is interpolated at each model edge, so that the two dividers need not
+    restart at the same count, and taken from its value at the first model edge in the span. A
+    count that grows steadily with time is a frequency offset, which the closed loop takes up in
+    its control voltage, so the straight line fitted over the last tail of the span is removed.
+    What is left is turned into time by the model's own period at each edge. Positive times mean
+    later edges, and the rate is the removed offset in seconds a second.
     """
     edges = _increasing("edges", edges, 2)
-    model = _increasing("model_edges", model_edges, 2)
+    model = _increasing("model_edges", model_edges, 3)
     start, span, tail = _number("start", start), _positive("span", span), _positive("tail", tail)
     if tail > span:
         raise MeasureError("the tail is longer than the span")
-    count = min(edges.size, model.size)
-    edges, model = edges[:count], model[:count]
-    if model[0] > start or model[-1] < start + span:
-        raise MeasureError(f"the paired edges cover {model[0]:g} to {model[-1]:g}, not the span from {start:g}")
-    chosen = (model >= start) & (model <= start + span)
-    times = model[chosen] - model[chosen][0]
-    difference = edges[chosen] - model[chosen]
-    difference = difference - difference[0]
+    end = start + span
+    for name, times in (("edges", edges), ("model_edges", model)):
+        if times[0] > start or times[-1] <= end:
+            raise MeasureError(f"the {name} cover {times[0]:g} to {times[-1]:g}, not the span from {start:g} to {end:g}")
+    chosen = np.flatnonzero((model >= start) & (model <= end))
+    times = model[chosen] - model[chosen[0]]
+    periods = model[chosen + 1] - model[chosen]
+    # a cubic through the edges keeps the count within a few ps where the frequency swings by 5 % in 0.1 us
+    counts = CubicSpline(edges, np.arange(edges.size))(model[chosen]) - np.arange(chosen.size)
+    counts = counts - counts[0]
     late = times >= times[-1] - tail
     if np.count_nonzero(late) < minimum:
         raise MeasureError(f"{np.count_nonzero(late)} edges in the tail, at least {minimum} needed")
-    rate = float(np.polyfit(times[late], difference[late], 1)[0])
-    return float(np.max(np.abs(difference - rate * times))), rate
+    slope = float(np.polyfit(times[late], counts[late], 1)[0])
+    difference = -(counts - slope * times) * periods
+    return float(np.max(np.abs(difference))), -slope * float(np.mean(periods[late]))
 
 
 # model parameters from block runs

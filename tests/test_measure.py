@@ -658,30 +658,48 @@ def test_bin_means_refuse_bins_outside_the_data():
         bin_means(t, t[:-1], 0, 1e-9, 2)
 
 
-def feedback_edges(offset, rate, bump, count=160, period=16e-9):
-    """Edges from 1 us at one period, late by offset plus rate times the time plus a bump over the first 0.5 us."""
-    model = 1e-6 + period * np.arange(count)
-    since = model - model[0]
-    late = offset + rate * since + bump * np.sin(np.pi * np.clip(since / 0.5e-6, 0, 1))
-    return model + late, model
+def edges_of(phase, start, stop, offset=0.0, step=0.01e-9):
+    """Times at which phase(t) + offset passes each whole number, phase in feedback cycles."""
+    t = np.arange(start, stop, step)
+    cycles = phase(t) + offset
+    wholes = np.arange(math.ceil(cycles[0]), math.floor(cycles[-1]) + 1)
+    return np.interp(wholes, cycles, t)
 
 
-def test_replay_drift_gives_the_bump_without_the_rate_or_offset():
-    edges, model = feedback_edges(0.7e-9, 2e-3, 40e-12)
-    drift, rate = replay_drift(edges, model, 1e-6, 2e-6, 0.5e-6)
-    assert rate == pytest.approx(2e-3, rel=1e-6)
-    assert drift == pytest.approx(40e-12, rel=0.02)
-    # the transistor edges late or early by the same bump give the same magnitude
-    edges, model = feedback_edges(-0.3e-9, -1e-3, -40e-12)
-    assert replay_drift(edges, model, 1e-6, 2e-6, 0.5e-6)[0] == pytest.approx(40e-12, rel=0.02)
+F_FEEDBACK = 62.5e6
+
+
+def swing(t):
+    return np.sin(np.pi * np.clip((t - 1e-6) / 0.5e-6, 0, 1)) ** 4
+
+
+def wobble(t):
+    # feedback phase of a loop whose frequency swings by about 5 % over the first half microsecond
+    return F_FEEDBACK * t + 0.5 * swing(t)
+
+
+def test_replay_drift_gives_the_bump_without_the_rate_or_a_count_offset():
+    model = edges_of(wobble, 0.9e-6, 3.2e-6)
+    # later by a 40 ps bump, 0.2 % slower, and 0.4 of a feedback cycle behind from the start
+    slow = lambda t: wobble(t) - 2e-3 * F_FEEDBACK * t - 40e-12 * F_FEEDBACK * swing(t)
+    drift, rate = replay_drift(edges_of(slow, 0.9e-6, 3.2e-6, -0.4), model, 1e-6, 2e-6, 0.5e-6)
+    assert rate == pytest.approx(2e-3, rel=1e-3)
+    assert drift == pytest.approx(40e-12, abs=3e-12)
+    # an early bump gives the same magnitude
+    fast = lambda t: wobble(t) + 40e-12 * F_FEEDBACK * swing(t)
+    assert replay_drift(edges_of(fast, 0.9e-6, 3.2e-6, 0.3), model, 1e-6, 2e-6, 0.5e-6)[0] == pytest.approx(40e-12, abs=3e-12)
+    # the same phase a part or a whole number of cycles off reads no drift, though the period swings
+    assert replay_drift(edges_of(wobble, 0.9e-6, 3.2e-6, 0.4), model, 1e-6, 2e-6, 0.5e-6)[0] < 3e-12
+    assert replay_drift(edges_of(wobble, 0.9e-6, 3.2e-6, 6), model, 1e-6, 2e-6, 0.5e-6)[0] < 1e-12
 
 
 def test_replay_drift_refuses_a_short_or_garbled_run():
-    edges, model = feedback_edges(0.0, 0.0, 40e-12)
+    model = edges_of(wobble, 0.9e-6, 3.2e-6)
+    edges = edges_of(wobble, 0.9e-6, 3.2e-6, 0.3)
     with pytest.raises(MeasureError):
         replay_drift(edges[:100], model, 1e-6, 2e-6, 0.5e-6)
     with pytest.raises(MeasureError):
-        replay_drift(edges, model, 0.9e-6, 2e-6, 0.5e-6)
+        replay_drift(edges, model, 0.8e-6, 2e-6, 0.5e-6)
     with pytest.raises(MeasureError):
         replay_drift(np.r_[edges[:-1], np.nan], model, 1e-6, 2e-6, 0.5e-6)
     with pytest.raises(MeasureError):
