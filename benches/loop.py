@@ -65,6 +65,7 @@ TUNING_SETTLE = 20e-9
 TUNING_SPAN = 15e-9
 TUNING_EDGES = 8
 CLOCK_PINS = ROOT / "benches" / "clock_pin.spice"
+TOP = ROOT / "cells" / "bazlo.spice"
 
 
 # every output of the bias cell whose block is not in a deck ends in that block's own
@@ -640,14 +641,19 @@ def reference_source(delay):
 
 
 # whole loop
+def fast_load(top):
+    # the logic's own input flop on fb_fast, where the top level brings it out
+    return "xfast_load fb_fast vddl 0 clock_pins pins=1" if "fb_fast" in osc.subckt_ports(top, "bazlo") else ""
+
+
 def top_instance(top):
     """The top level as xpll, each port on the deck net of its own name."""
     return "xpll " + " ".join("0" if port == "vss" else port for port in osc.subckt_ports(top, "bazlo")) + " bazlo"
 
 
-def loop_deck(top, delay, blocks, vdd, controls=None, v_start=None, saved=(), state=None, source=None):
+def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=(), state=None, source=None, top=TOP):
     if controls is None:
-        controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=RELEASE)
+        controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=RELEASE, gain=blocks.get("gain"))
     if state is None:
         v_start = blocks["v_start"] if v_start is None else v_start
         dcc = " ".join(f"v(xpll.xdcc.{name})={value:.5f}" for name, value in blocks["dcc_state"].items())
@@ -666,6 +672,7 @@ cpad ref_in 0 2p
 {controls}
 {clock_pins()}
 {OUTPUT_LOADS}
+{fast_load(top)}
 {REF_LOAD}
 {preset}
 .save {" ".join(LOOP_VECTORS + list(saved))}
@@ -678,7 +685,7 @@ LOOP_VECTORS = ["v(xpll.ref_p)", "v(xpll.ref_n)", "v(xpll.fb_p)", "v(xpll.fb_n)"
 
 def first_feedback(bench, vdd, blocks, v_start=None, name="start"):
     # the reference is held low, so the first feedback edge and the free-running frequency are seen
-    bench.run(name, loop_deck(bench.top, "1", blocks, vdd, v_start=v_start),
+    bench.run(name, loop_deck("1", blocks, vdd, v_start=v_start, top=bench.top),
               [f"tran 20p {START_TIME:.4e} 0 20p", f"wrdata {name}.txt v(xpll.fb_p) v(clk_p)"])
     table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(xpll.fb_p)", "v(clk_p)"])
     measure.reached_stop(table["time"], START_TIME)
@@ -728,7 +735,8 @@ def lock_figures(t, edges, vctrl, after, span=LOCK_SPAN):
 
 # settling run: transistor blocks with a behavioural oscillator and divider, under bazlo_ctrl
 LOGIC_SOURCE_DELAY = 1e-9
-LOGIC_VECTORS = ["v(enable)", "v(div_rst)", "v(hold)", "v(locked)", "v(ratio0)", "v(ratio1)", "v(b0)", "v(b1)", "v(b2)"]
+LOGIC_VECTORS = ["v(enable)", "v(div_rst)", "v(hold)", "v(locked)", "v(ratio0)", "v(ratio1)", "v(b0)", "v(b1)", "v(b2)",
+                 "v(g0)", "v(g1)", "v(g2)", "v(g3)", "v(g4)"]
 LOGIC_READY_EDGE = 3
 # the logic releases the divider 67 reference cycles after the first register write (its bias wait
 # and divider restart), and the run then holds the compared span, the first compared edge after the
@@ -751,10 +759,11 @@ CORE_NETS = ("ref_p", "ref_n", "up_a", "upb_a", "dn_a", "dnb_a", "up_b", "upb_b"
 MANUAL = 0x10
 
 
-def logic_writes(band, ratio=RATIO):
-    # band register, then enable, ratio, manual and relock; out of reset the logic enters its
-    # bias wait on its own, so no restart is needed
-    return [(1, band), (0, behavioural.control_word(ratio) | MANUAL)]
+def logic_writes(band, gain=None, ratio=RATIO):
+    # band and gain registers, then enable, ratio, manual and relock; out of reset the logic enters
+    # its bias wait on its own, so no restart is needed
+    codes = [(1, band)] + ([] if gain is None else [(4, gain)])
+    return codes + [(0, behavioural.control_word(ratio) | MANUAL)]
 
 
 def driven_codes(table, vdd, after):
@@ -763,7 +772,7 @@ def driven_codes(table, vdd, after):
     if np.count_nonzero(tail) < 2:
         raise SimulationError("the run holds no samples of the logic's pins after release")
     bits = {}
-    for pin in ("ratio0", "ratio1", "b0", "b1", "b2"):
+    for pin in ("ratio0", "ratio1", "b0", "b1", "b2", "g0", "g1", "g2", "g3", "g4"):
         levels = table[f"v({pin})"][tail]
         high = levels > vdd / 2
         if high.any() and not high.all():
@@ -773,7 +782,8 @@ def driven_codes(table, vdd, after):
     code = bits["ratio0"] | bits["ratio1"] << 1
     if code not in codes:
         raise SimulationError(f"the logic drives ratio code {code}, which selects no ratio")
-    return codes[code], bits["b0"] | bits["b1"] << 1 | bits["b2"] << 2
+    return (codes[code], bits["b0"] | bits["b1"] << 1 | bits["b2"] << 2,
+            sum(bits[f"g{bit}"] << bit for bit in range(5)))
 
 
 def first_write_edge(ref_clk_delay, reset_release, period=1 / F_REF):
@@ -850,7 +860,7 @@ def core_lines(top):
     return "\n".join(lines)
 
 
-def settling_deck(blocks, controls, oscillator, vmid, core, state=None, vectors=SETTLING_VECTORS + LOGIC_VECTORS):
+def settling_deck(blocks, controls, oscillator, vmid, top, state=None, vectors=SETTLING_VECTORS + LOGIC_VECTORS):
     dcc = " ".join(f"v(xdcc.{name})={value:.5f}" for name, value in blocks["dcc_state"].items())
     start = f".ic v(cp)={vmid:.5f} v(vctrl)={vmid:.5f} {dcc}" if state is None else initial_conditions(state)
     return f"""
@@ -859,12 +869,13 @@ vload vddl 0 {{vdd}}
 {reference_source(f"{LOGIC_SOURCE_DELAY:.4e}")}
 rsource ref_source ref_in 50
 cpad ref_in 0 2p
-{core}
+{core_lines(top)}
 {osc.IOFF_PROBE}
 {oscillator}
 {controls}
 {clock_pins()}
 xfb_load fb_clk vddl 0 clock_pins pins=1
+{fast_load(top)}
 {REF_LOAD}
 {start}
 .save {" ".join(vectors)}
@@ -894,12 +905,13 @@ def settling_run(bench, vdd, blocks):
     ref_clk_delay = LOGIC_SOURCE_DELAY + blocks["dcc_delay"] - model["corrector_delay"]
     first_edge = first_write_edge(ref_clk_delay, behavioural.RESET_RELEASE)
     stop = LOGIC_SOURCE_DELAY + (round((first_edge - LOGIC_SOURCE_DELAY) * F_REF) + SETTLING_CYCLES) * period - SOURCE_LEAD
-    controls = behavioural.transistor_logic(folder, image, vdd, logic_writes(blocks["band"]), first_edge, stop)
+    controls = behavioural.transistor_logic(folder, image, vdd, logic_writes(blocks["band"], blocks["gain"]), first_edge,
+                                            stop)
     oscillator = behavioural.transistor_oscillator(model, vdd, RATIO, "vioff", blocks["ioff"], blocks["ioff_shift"],
                                                    FEEDBACK_EDGE)
     step = f"{SETTLING_STEP * 1e12:g}p"
     vectors = SETTLING_VECTORS + LOGIC_VECTORS
-    bench.run("settling", settling_deck(blocks, controls, oscillator, model["vmid"], core_lines(bench.top)),
+    bench.run("settling", settling_deck(blocks, controls, oscillator, model["vmid"], bench.top),
               [f"pre_osdi {osdi}", "set numdgt=12", f"tran {step} {stop:.6e} 0 {step}",
                "wrdata settling.txt " + " ".join(vectors), "wrnodev locked.ic"])
     table = behavioural.read_run(bench.path("settling.txt"))
@@ -929,7 +941,8 @@ STATIC_SPAN = 0.25e-6
 STATIC_VECTORS = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(phase)", "v(vctrl)", "v(cp)"]
 # nodes that only sources and the oscillator's ports touch have no diagonal entry, which KLU needs for
 # an .ic, and the logic's own outputs are not in the deck
-UNSET_NODES = ("locked", "cal_fail", "ratio0", "ratio1", "b0", "b1", "b2", "div_rst", "vring", "fbp", "fbn")
+UNSET_NODES = ("locked", "cal_fail", "ratio0", "ratio1", "b0", "b1", "b2", "g0", "g1", "g2", "g3", "g4", "hl0", "hl1",
+               "div_rst", "vring", "fbp", "fbn", "fbf")
 
 
 def static_state(path):
@@ -946,8 +959,9 @@ def static_run(bench, vdd, blocks, osdi, ioff):
                                                    FEEDBACK_EDGE)
     # the ring reads the held current through vheld as it reads the bias through vioff
     held = f"iheld 0 held {ioff:.6e}\nvheld held 0 0"
-    deck = settling_deck(blocks, control_inputs(vdd, blocks["band"], RATIO, None) + "\n" + held, oscillator, model["vmid"],
-                         core_lines(bench.top), static_state(bench.path("locked.ic")), STATIC_VECTORS)
+    controls = control_inputs(vdd, blocks["band"], RATIO, None, gain=blocks["gain"])
+    deck = settling_deck(blocks, controls + "\n" + held, oscillator, model["vmid"], bench.top,
+                         static_state(bench.path("locked.ic")), STATIC_VECTORS)
     stop = LOGIC_SOURCE_DELAY + STATIC_CYCLES / F_REF - SOURCE_LEAD
     step = f"{SETTLING_STEP * 1e12:g}p"
     bench.run("static", deck,
@@ -982,10 +996,11 @@ def settling_figures(bench, vdd, blocks, table, latest):
                               f"{RELEASE_CYCLES} reference cycles that the settling run's length allows for")
 
     # the behavioural divider holds its ratio as a parameter, so the logic's pins are checked against it
-    ratio, band = driven_codes(table, vdd, release)
-    if (ratio, band) != (RATIO, blocks["band"]):
-        raise SimulationError(f"the logic drives ratio {ratio} and band {band}, while the behavioural oscillator runs "
-                              f"ratio {RATIO} in band {blocks['band']}")
+    driven = driven_codes(table, vdd, release)
+    if driven != (RATIO, blocks["band"], blocks["gain"]):
+        raise SimulationError(f"the logic drives ratio {driven[0]}, band {driven[1]} and gain {driven[2]}, while the "
+                              f"behavioural oscillator runs ratio {RATIO} in band {blocks['band']} and the preset gain "
+                              f"is {blocks['gain']}")
     edges = behavioural_edges(table, vdd, blocks)
     figures, cell_a, cell_b = lock_figures(t, edges, table["v(vctrl)"], release)
     # locked itself is left for the verdict of both runs, and the static run gives the phase offsets
@@ -1040,7 +1055,7 @@ def transistor_loop(bench, vdd, blocks):
     # reference edge placed so that fb_p lags ref_p by the initial error
     delay = t_fb - INITIAL_ERROR - blocks["dcc_delay"]
     stop = delay + RUN_TIME
-    bench.run("loop", loop_deck(bench.top, f"{delay:.6e}", blocks, vdd, v_start=v_start),
+    bench.run("loop", loop_deck(f"{delay:.6e}", blocks, vdd, v_start=v_start, top=bench.top),
               [f"tran 20p {stop:.6e} 0 20p", "wrdata loop.txt " + " ".join(LOOP_VECTORS)])
     table = measure.read_table(bench.path("loop.txt"), ["time"] + LOOP_VECTORS)
     t = table["time"]
@@ -1110,8 +1125,8 @@ def trimmed_state(state, step):
 
 
 def check_deck(top, blocks, vdd, state, delay, release, source=None):
-    controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=release)
-    return loop_deck(top, delay, blocks, vdd, controls, saved=CHARGE_VECTORS, state=state, source=source)
+    controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=release, gain=blocks["gain"])
+    return loop_deck(delay, blocks, vdd, controls, saved=CHARGE_VECTORS, state=state, source=source, top=top)
 
 
 def free_frequency(bench, vdd, blocks, state, name):
@@ -1312,7 +1327,7 @@ def compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release=RELEASE
     v_start = blocks["v_start"] if v_start is None else v_start
     history, cpu = behavioural.phase_step(values, blocks["band"], v_start, model_reference(edges, origin),
                                           f_start * (feedback - origin), COMPARE_SPAN + 20e-9, bench.path("phase_step"),
-                                          ratio=RATIO, f_start=f_start)
+                                          ratio=RATIO, f_start=f_start, gain=blocks["gain"])
     bench.add_cpu(cpu)
     case = [c for c in behavioural.loop_sweep(values)["cases"] if c["ratio"] == RATIO and c["band"] == blocks["band"]]
     if case:
@@ -1332,6 +1347,22 @@ def compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release=RELEASE
     np.savetxt(bench.path("compare.txt"), np.column_stack([times[compare], error[compare], model_error[pairs]]),
                header="time error_transistor error_model")
     return errors
+
+
+def preset_gain(model, band, ratio=RATIO):
+    """Pump code that bazlo_ctrl picks for band, by the model's counts at the two hold levels.
+
+    Of the codes that the window phase allows, the one from the difference nearest the exact
+    count difference is taken.
+    """
+    values = behavioural.check_parameters(model)
+    cases = [case for case in behavioural.loop_sweep(values)["cases"] if case["ratio"] == ratio and case["band"] == band]
+    if not cases:
+        raise SimulationError(f"band {band} holds ratio {ratio} nowhere inside the judged window")
+    curve, vmid = values["curves"][band], values["vmid"]
+    high, low = (behavioural.band_frequency(curve, vmid, vmid + sign * calibration.HOLD_STEP) for sign in (1, -1))
+    exact = calibration.WINDOW_CYCLES * (high - low) / (ratio / 2) / values["f_ref"]
+    return min(cases, key=lambda case: min(abs(difference - exact) for difference in case["differences"]))["code"]
 
 
 def load_blocks(path):
@@ -1365,6 +1396,9 @@ def main(argv=None):
         else:
             blocks = measure_blocks(bench, vdd, thresholds=not args.model)
         print_blocks(bench, blocks)
+        if not args.model:
+            blocks["gain"] = preset_gain(blocks["model"], blocks["band"])
+            bench.figure("gain_code", blocks["gain"])
         if args.model:
             behavioural_model(bench, blocks)
         elif args.full:

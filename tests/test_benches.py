@@ -139,44 +139,74 @@ def test_core_lines_keep_the_transistor_blocks_of_the_top_level():
     lines = loop.core_lines(ROOT / "cells" / "bazlo.spice").splitlines()
     names = [line.split()[0] for line in lines]
     assert set(names) == set(loop.CORE_BLOCKS) | {"xv2i"}
-    assert "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias" in lines
+    bias = next(line.split() for line in lines if line.startswith("xbias "))
+    assert bias[1:5] == ["enable", "settle", "ref_clk", "ioff_bias"] and "ioff" not in bias
     assert "xv2i vctrl ioff enable vp vn vdd 0 v2i" in lines
-    assert all(" vss" not in line for line in lines)
+    assert all(line.split()[-3:-1] == ["vdd", "0"] for line in lines)
+
+
+NEW_TOP = """.subckt bazlo ref_in ref_clk fb_clk clk_p clk_n enable settle hold div_rst ratio0 ratio1 b0 b1 b2 vctrl_low
++ vctrl_high g0 g1 g2 g3 g4 hl0 hl1 fb_fast vdd vss
+xdcc ref_in ref_clk ref_p ref_n vdd vss dcc
+xpfd_a ref_p fb_p hold up_a upb_a dn_a dnb_a vdd vss pfd
+xpfd_b ref_n fb_n hold up_b upb_b dn_b dnb_b vdd vss pfd
+xpump_a up_a upb_a dn_a dnb_a cp vbuf ip_a in_a g3
++ g4 vdd vss pump
+xpump_b up_b upb_b dn_b dnb_b cp vbuf ip_b in_b g3 g4 vdd vss pump
+xbuffer cp vbuf in_buf g3 g4 vdd vss pump_buffer
+* bias and filter
+xbias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup vdown g0 g1 g2 vdd vss bias
+xfilter cp vctrl hold hl0 hl1 enable vmid vup vdown vdd vss filter
+xmonitor vctrl vlo vhi in_mon enable vctrl_low vctrl_high vdd vss window_monitor
+xv2i vctrl ioff enable vp vn vdd vss v2i
+xring vp vn enable b0 b1 b2 o1 o2 o3 vdd vss ring
+xdivider o1 ratio0 ratio1 div_rst enable fb_p fb_n fb_clk fb_fast vdd vss divider
+xout o2 enable clk_p clk_n vdd vss out_buffer
+.ends
+"""
 
 
 def test_core_lines_follow_new_pins_and_refuse_a_missing_block(tmp_path):
-    text = (ROOT / "cells" / "bazlo.spice").read_text()
     top = tmp_path / "bazlo.spice"
-    top.write_text(text.replace("ip_a in_a vdd vss pump\n", "ip_a in_a g3\n+ g4 vdd vss pump\n", 1)
-                   .replace("vctrl_high vdd vss\n", "vctrl_high g0 g1 g2 g3 g4 hl0 hl1 fb_fast vdd vss\n", 1))
-    assert "xpump_a up_a upb_a dn_a dnb_a cp vbuf ip_a in_a g3 g4 vdd 0 pump" in loop.core_lines(top).splitlines()
+    top.write_text(NEW_TOP)
+    lines = loop.core_lines(top).splitlines()
+    assert "xpump_a up_a upb_a dn_a dnb_a cp vbuf ip_a in_a g3 g4 vdd 0 pump" in lines
+    assert "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup vdown g0 g1 g2 vdd 0 bias" in lines
+    assert not any(line.startswith(("xring", "xdivider", "xout")) for line in lines)
     assert loop.top_instance(top).endswith("vctrl_high g0 g1 g2 g3 g4 hl0 hl1 fb_fast vdd 0 bazlo")
-    top.write_text(text.replace("xfilter", "* xfilter"))
+    assert loop.fast_load(top) == "xfast_load fb_fast vddl 0 clock_pins pins=1"
+    top.write_text(NEW_TOP.replace("xfilter", "* xfilter"))
     with pytest.raises(SimulationError, match="xfilter"):
+        loop.core_lines(top)
+    top.write_text(NEW_TOP.replace("ref_clk ioff ip_a", "ref_clk ioff_x ip_a"))
+    with pytest.raises(SimulationError, match="ioff"):
         loop.core_lines(top)
 
 
 def test_logic_writes_keep_the_bias_wait():
-    writes = loop.logic_writes(5)
-    assert writes[0] == (1, 5)
+    writes = loop.logic_writes(5, 22)
+    assert writes[:2] == [(1, 5), (4, 22)]
     address, data = writes[-1]
     # enable, ratio 16, manual and no restart bit
     assert address == 0 and data & 1 and data >> 1 & 3 == 2 and data & 0x10 and not data & 0x08
-    assert loop.logic_writes(5, 12)[-1][1] >> 1 & 3 == 0
+    assert loop.logic_writes(5, 22, 12)[-1][1] >> 1 & 3 == 0
+    assert [address for address, _ in loop.logic_writes(5)] == [1, 0]
 
 
-def pin_table(ratio0, ratio1, band, vdd=1.8, release=100e-9, before=0.0):
+def pin_table(ratio0, ratio1, band, vdd=1.8, release=100e-9, before=0.0, gain=21):
     t = np.arange(0, 300e-9, 1e-9)
     table = {"time": t}
-    for pin, high in (("ratio0", ratio0), ("ratio1", ratio1), ("b0", band & 1), ("b1", band & 2), ("b2", band & 4)):
+    pins = [("ratio0", ratio0), ("ratio1", ratio1), ("b0", band & 1), ("b1", band & 2), ("b2", band & 4)]
+    pins += [(f"g{bit}", gain >> bit & 1) for bit in range(5)]
+    for pin, high in pins:
         table[f"v({pin})"] = np.where(t < release, before, vdd if high else 0.0)
     return table
 
 
 @pytest.mark.parametrize("ratio0, ratio1, ratio", [(0, 1, 16), (1, 0, 14), (0, 0, 12)])
 def test_driven_codes_read_the_logic_pins_after_release(ratio0, ratio1, ratio):
-    assert loop.driven_codes(pin_table(ratio0, ratio1, 6, before=1.8), 1.8, 100e-9) == (ratio, 6)
-    assert loop.driven_codes(pin_table(ratio0, ratio1, 1), 1.8, 100e-9) == (ratio, 1)
+    assert loop.driven_codes(pin_table(ratio0, ratio1, 6, before=1.8), 1.8, 100e-9) == (ratio, 6, 21)
+    assert loop.driven_codes(pin_table(ratio0, ratio1, 1, gain=10), 1.8, 100e-9) == (ratio, 1, 10)
 
 
 def test_driven_codes_refuse_a_pin_that_moves_or_an_unknown_code():
@@ -220,7 +250,8 @@ def test_replay_deck_carries_vctrl_and_the_offset_current_from_the_release():
     assert "vband0 b0 0 {vdd}" in deck and "vband1 b1 0 0" in deck and "vband2 b2 0 {vdd}" in deck
     assert "vratio1 ratio1 0 {vdd}" in deck and "vratio0 ratio0 0 0" in deck
     assert "xring vp vn enable b0 b1 b2 o1 o2 o3 vdd 0 ring" in deck.splitlines()
-    assert "xdivider o1 ratio0 ratio1 div_rst enable fb_p fb_n fb_clk vdd 0 divider" in deck.splitlines()
+    divider = next(line.split() for line in deck.splitlines() if line.startswith("xdivider "))
+    assert divider[1:9] == ["o1", "ratio0", "ratio1", "div_rst", "enable", "fb_p", "fb_n", "fb_clk"]
 
 
 def test_oscillator_among_transistors():
@@ -354,11 +385,20 @@ def test_step_groups_never_give_an_empty_run():
 MODEL = {"band_vctrl": GRID, "band_freq": [[band_frequency(b, v) for v in GRID] for b in range(8)],
          "icp_up": 32e-6, "icp_dn": 32e-6, "reset_delay": 240e-12, "divider_delay": 1e-9, "corrector_delay": 2.8e-9,
          "r1": 1e4, "c1": 3e-11, "c2": 2e-12, "r3": 1e4, "c3": 4e-13, "tau_bias": 15e-6, "tau_settle": 0.2e-6,
-         "vmid": 0.85, "vctrl_low": 0.54, "vctrl_high": 1.17, "f_ref": 62.5e6}
+         "vmid": 0.85, "vctrl_low": 0.54, "vctrl_high": 1.17, "f_ref": 62.5e6, "charge_gain": 1.0, "tau_tuning": 0.5e-9}
 BLOCKS = {"ratio": 16, "f_band": [1e9] * 8, "band": 5, "v_start": 0.85, "kvco": 300e6, "icp_up": 32e-6,
           "icp_dn": 32e-6, "r1": 1e4, "c1": 3e-11, "c2": 2e-12, "r3": 1e4, "c3": 4e-13, "dcc_delay": 3.2e-9,
           "dcc_state": {"vtrim": 0.9}, "reset_delay": 374e-12, "ref_threshold": None, "fb_threshold": None,
           "zero_error_charge": -5.7e-15, "ioff": 125e-6, "ioff_shift": 1.1e4, "bias_state": {"xbias.filtered": 1.1}, "model": MODEL}
+
+
+def test_preset_gain_takes_the_code_of_the_nearest_count_difference():
+    # band 5 spans 0.15 of 1008 MHz over the 0.5 V between the hold levels: 19.36 counts in 64 cycles at ratio 16
+    exact = 64 * 0.3 * 0.5 * band_frequency(5, 0.85) / 8 / 62.5e6
+    target = loop.calibration.gain_target()
+    assert loop.preset_gain(MODEL, 5) == loop.calibration.gain_code(round(exact), target)[0]
+    with pytest.raises(SimulationError, match="band 0"):
+        loop.preset_gain(MODEL, 0)
 
 
 def model_mode(monkeypatch, tmp_path, lock_time):
@@ -412,8 +452,8 @@ def test_model_comparison_starts_at_the_run_own_first_feedback_edge(monkeypatch,
     cell_b = measure.phase_error(ref_p + period / 2, fb_p[1:] + period / 2)
     seen = {}
 
-    def phase_step(values, band, vctrl, reference, first_fb_phase, t_end, folder, ratio, f_start):
-        seen.update(band=band, vctrl=vctrl, reference=reference, phase=first_fb_phase, ratio=ratio)
+    def phase_step(values, band, vctrl, reference, first_fb_phase, t_end, folder, ratio, f_start, gain):
+        seen.update(band=band, vctrl=vctrl, reference=reference, phase=first_fb_phase, ratio=ratio, gain=gain)
         origin = loop.RELEASE + 1e-9 - loop.MODEL_LEAD
         # cell a 20 ps late of the transistors throughout, cell b exact
         return {"a": (cell_a[0] - origin, cell_a[1] + 20e-12), "b": (cell_b[0] - origin, cell_b[1])}, 1.5
@@ -421,13 +461,14 @@ def test_model_comparison_starts_at_the_run_own_first_feedback_edge(monkeypatch,
     monkeypatch.setattr(loop.behavioural, "phase_step", phase_step)
     bench_ = bench(tmp_path)
     edges["fb_p"] = np.concatenate([[loop.RELEASE + 1e-9], fb_p[1:]])
-    errors = loop.compare_model(bench_, {"model": MODEL, "band": 5, "v_start": 0.9}, edges, cell_a, cell_b, 1e9)
+    errors = loop.compare_model(bench_, {"model": MODEL, "band": 5, "v_start": 0.9, "gain": 17}, edges, cell_a, cell_b,
+                                1e9)
     printed = capsys.readouterr().out
     first = abs(cell_a[1][0])
     assert f"model_err_a_pct = {20e-12 / first * 100:.6g}" in printed
     assert "model_err_b_pct = 0" in printed
     assert errors == pytest.approx({"a": 20e-12 / first * 100, "b": 0.0})
-    assert seen["band"] == 5 and seen["ratio"] == 16 and seen["phase"] == pytest.approx(2.0)
+    assert seen["band"] == 5 and seen["ratio"] == 16 and seen["gain"] == 17 and seen["phase"] == pytest.approx(2.0)
     origin = loop.RELEASE + 1e-9 - loop.MODEL_LEAD
     assert seen["reference"]["a"][0] == pytest.approx(ref_p[ref_p - origin > 0.6e-9][0] - origin)
     assert seen["reference"]["b"][0] == pytest.approx(ref_p[0] + period / 2 - origin)
