@@ -66,18 +66,26 @@ TUNING_SPAN = 15e-9
 TUNING_EDGES = 8
 CLOCK_PINS = ROOT / "benches" / "clock_pin.spice"
 TOP = ROOT / "cells" / "bazlo.spice"
+BIAS_CELL = ROOT / "cells" / "bias.spice"
 
 
 # every output of the bias cell whose block is not in a deck ends in that block's own
 # input device (the osc bench's set), so each mirror sees the drain voltage it has in the loop
 def bias(consumers, ref_clk="0", probe=False):
     terminations = osc.bias_terminations(consumers)
-    ioff = "ioff_bias" if probe else "ioff"
-    lines = [f"xbias enable settle {ref_clk} {ioff} ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias"]
+    nets = {"ref_clk": ref_clk, "ioff": "ioff_bias" if probe else "ioff", "vss": "0"}
+    ports = osc.subckt_ports(BIAS_CELL, "bias")
+    lines = ["xbias " + " ".join(nets.get(port, port) for port in ports) + " bias"]
     if probe:
         lines.append(osc.IOFF_PROBE)
     lines.append(terminations)
     return "\n".join(lines)
+
+
+def bias_codes():
+    # pump code pins of the bias cell at the top code, at which the pumps are measured
+    return "\n".join(f"vcode_{port} {port} 0 {{vdd}}" for port in osc.subckt_ports(BIAS_CELL, "bias")
+                     if re.fullmatch(r"g\d", port))
 
 
 def clock_pins():
@@ -271,6 +279,7 @@ vclear clear 0 {{vdd}}
 xpfd_a ref_p fb clear up_a upb_a dn_a dnb_a vdd 0 pfd
 xpfd_b ref_n fb clear up_b upb_b dn_b dnb_b vdd 0 pfd
 {bias(["ioff", "in_mon"], ref_clk="ref_clk", probe=True)}
+{bias_codes()}
 xv2i vctrl ioff enable vp vn vdd 0 v2i
 xmonitor vctrl vlo vhi in_mon enable low high vdd 0 window_monitor
 {clock_pins()}
@@ -360,6 +369,7 @@ venable enable 0 pwl(0 0 {BIAS_ENABLE * 1e9:.3f}n 0 {BIAS_ENABLE * 1e9 + 0.05:.3
 vsettle settle 0 0
 vref_clk ref_clk 0 pulse(0 {{vdd}} 1n 100p 100p 7.9n 16n)
 {bias([], ref_clk="ref_clk", probe=True)}
+{bias_codes()}
 """
 
 

@@ -76,6 +76,16 @@ def test_bias_terminates_only_the_outputs_left_open():
         loop.bias(["ip_c"])
 
 
+def test_bias_follows_the_ports_of_the_bias_cell(tmp_path, monkeypatch):
+    cell = tmp_path / "bias.spice"
+    cell.write_text(".subckt bias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup\n"
+                    "+ vdown g0 g1 g2 vdd vss\n.ends\n")
+    monkeypatch.setattr(loop, "BIAS_CELL", cell)
+    line = loop.bias(["ioff", "in_mon"], ref_clk="ref_clk", probe=True).splitlines()[0]
+    assert line == "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup vdown g0 g1 g2 vdd 0 bias"
+    assert loop.bias_codes().splitlines() == ["vcode_g0 g0 0 {vdd}", "vcode_g1 g1 0 {vdd}", "vcode_g2 g2 0 {vdd}"]
+
+
 def test_every_deck_terminates_every_bias_output():
     decks = [loop.bias_deck(), loop.settle_deck(1.8), loop.pump_deck(0.85), loop.filter_deck(0.85),
              loop.detector_deck(0.85, 100e-12, 1.8)]
