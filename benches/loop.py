@@ -814,7 +814,7 @@ def logic_release(table, vdd):
     return float(falls[-1]), float(starts[0]), int(np.median(table["v(locked)"][end]) > vdd / 2)
 
 
-# the top level's blocks that the settling and static runs keep on transistors. The behavioural
+# the top level's blocks that the settling and static runs keep on transistors. the behavioural
 # oscillator takes the place of the ring, divider and output buffer, and reads the offset current
 # through the probe between the bias cell and the V-to-I.
 BEHAVIOURAL_BLOCKS = ("xring", "xdivider", "xout")
