@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import resource
@@ -43,7 +44,8 @@ PRESET_TOLERANCE = 0.003
 
 SETTLE_VCTRL = 0.85
 RING_LEVEL_COLUMNS = ["v(o1)", "v(fb_p)"]
-STEP_RUNS = 2
+# one run costs a quarter less than two side by side, which repeat the lead-in and tail
+STEP_RUNS = 1
 
 # bias settling from enable with settle low, ref_clk from a source
 BIAS_ENABLE = 32e-9
@@ -63,18 +65,27 @@ TUNING_SETTLE = 20e-9
 TUNING_SPAN = 15e-9
 TUNING_EDGES = 8
 CLOCK_PINS = ROOT / "benches" / "clock_pin.spice"
+TOP = ROOT / "cells" / "bazlo.spice"
+BIAS_CELL = ROOT / "cells" / "bias.spice"
 
 
 # every output of the bias cell whose block is not in a deck ends in that block's own
 # input device (the osc bench's set), so each mirror sees the drain voltage it has in the loop
 def bias(consumers, ref_clk="0", probe=False):
     terminations = osc.bias_terminations(consumers)
-    ioff = "ioff_bias" if probe else "ioff"
-    lines = [f"xbias enable settle {ref_clk} {ioff} ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias"]
+    nets = {"ref_clk": ref_clk, "ioff": "ioff_bias" if probe else "ioff", "vss": "0"}
+    ports = osc.subckt_ports(BIAS_CELL, "bias")
+    lines = ["xbias " + " ".join(nets.get(port, port) for port in ports) + " bias"]
     if probe:
         lines.append(osc.IOFF_PROBE)
     lines.append(terminations)
     return "\n".join(lines)
+
+
+def bias_codes():
+    # pump code pins of the bias cell at the top code, at which the pumps are measured
+    return "\n".join(f"vcode_{port} {port} 0 {{vdd}}" for port in osc.subckt_ports(BIAS_CELL, "bias")
+                     if re.fullmatch(r"g\d", port))
 
 
 def clock_pins():
@@ -117,17 +128,31 @@ def stepped_run(bench, name, bias_line, cases, state):
     return measure.read_table(bench.path(f"{name}.txt"), ["time"] + columns)
 
 
-def oscillator_steps(bench, window, bias_line, settled):
-    """Every band and step from the settled state, half the bands a run and the runs side by side.
+def oscillator_steps(bench, window, bias_line, settled, every_band=True):
+    """Steps of the osc bench's schedule from the settled state, in STEP_RUNS runs side by side.
 
-    Returns each run's table with its steps, and every step in band order.
+    Without every_band a first run at vmid finds the band nearest the target, and only that band
+    and its neighbours are stepped, so the other bands hold their vmid step alone. Returns each
+    run's table with its steps, and every step in band order.
     """
     state, values = osc.carried_state(settled)
     osc.check_inputs(window["inputs"], values)
-    groups = step_groups(osc_figures.schedule(window), STEP_RUNS)
+    cases = osc_figures.schedule(window)
+    runs, kept = [], []
+    if not every_band:
+        middle = [case for case in cases if case[1] == "vmid"]
+        table = stepped_run(bench, "osc_vmid", bias_line, middle, state)
+        found = osc_figures.step_table(table, window, middle)
+        band = measure.pick_band({step["band"]: step["frequency"] for step in found}, F_TARGET)
+        near = {band - 1, band, band + 1}
+        runs.append((table, found))
+        kept = [step for step in found if step["band"] not in near]
+        cases = [case for case in cases if case[0] in near]
+    groups = step_groups(cases, STEP_RUNS)
     tables = parallel(*[partial(stepped_run, bench, f"osc{k}", bias_line, cases, state) for k, cases in enumerate(groups)])
-    runs = [(table, osc_figures.step_table(table, window, cases)) for table, cases in zip(tables, groups)]
-    return runs, [step for _, steps in runs for step in steps]
+    stepped = [(table, osc_figures.step_table(table, window, cases)) for table, cases in zip(tables, groups)]
+    steps = kept + [step for _, steps in stepped for step in steps]
+    return runs + stepped, sorted(steps, key=lambda step: step["band"])
 
 
 def divider_delay(runs, vdd):
@@ -254,6 +279,7 @@ vclear clear 0 {{vdd}}
 xpfd_a ref_p fb clear up_a upb_a dn_a dnb_a vdd 0 pfd
 xpfd_b ref_n fb clear up_b upb_b dn_b dnb_b vdd 0 pfd
 {bias(["ioff", "in_mon"], ref_clk="ref_clk", probe=True)}
+{bias_codes()}
 xv2i vctrl ioff enable vp vn vdd 0 v2i
 xmonitor vctrl vlo vhi in_mon enable low high vdd 0 window_monitor
 {clock_pins()}
@@ -343,6 +369,7 @@ venable enable 0 pwl(0 0 {BIAS_ENABLE * 1e9:.3f}n 0 {BIAS_ENABLE * 1e9 + 0.05:.3
 vsettle settle 0 0
 vref_clk ref_clk 0 pulse(0 {{vdd}} 1n 100p 100p 7.9n 16n)
 {bias([], ref_clk="ref_clk", probe=True)}
+{bias_codes()}
 """
 
 
@@ -624,9 +651,19 @@ def reference_source(delay):
 
 
 # whole loop
-def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=(), state=None, source=None):
+def fast_load(top):
+    # the logic's own input flop on fb_fast, where the top level brings it out
+    return "xfast_load fb_fast vddl 0 clock_pins pins=1" if "fb_fast" in osc.subckt_ports(top, "bazlo") else ""
+
+
+def top_instance(top):
+    """The top level as xpll, each port on the deck net of its own name."""
+    return "xpll " + " ".join("0" if port == "vss" else port for port in osc.subckt_ports(top, "bazlo")) + " bazlo"
+
+
+def loop_deck(delay, blocks, vdd, controls=None, v_start=None, saved=(), state=None, source=None, top=TOP):
     if controls is None:
-        controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=RELEASE)
+        controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=RELEASE, gain=blocks.get("gain"))
     if state is None:
         v_start = blocks["v_start"] if v_start is None else v_start
         dcc = " ".join(f"v(xpll.xdcc.{name})={value:.5f}" for name, value in blocks["dcc_state"].items())
@@ -641,10 +678,11 @@ vload vddl 0 {{vdd}}
 {source or reference_source(delay)}
 rsource ref_source ref_in 50
 cpad ref_in 0 2p
-xpll ref_in ref_clk fb_clk clk_p clk_n enable settle hold div_rst ratio0 ratio1 b0 b1 b2 vctrl_low vctrl_high vdd 0 bazlo
+{top_instance(top)}
 {controls}
 {clock_pins()}
 {OUTPUT_LOADS}
+{fast_load(top)}
 {REF_LOAD}
 {preset}
 .save {" ".join(LOOP_VECTORS + list(saved))}
@@ -657,7 +695,7 @@ LOOP_VECTORS = ["v(xpll.ref_p)", "v(xpll.ref_n)", "v(xpll.fb_p)", "v(xpll.fb_n)"
 
 def first_feedback(bench, vdd, blocks, v_start=None, name="start"):
     # the reference is held low, so the first feedback edge and the free-running frequency are seen
-    bench.run(name, loop_deck("1", blocks, vdd, v_start=v_start),
+    bench.run(name, loop_deck("1", blocks, vdd, v_start=v_start, top=bench.top),
               [f"tran 20p {START_TIME:.4e} 0 20p", f"wrdata {name}.txt v(xpll.fb_p) v(clk_p)"])
     table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(xpll.fb_p)", "v(clk_p)"])
     measure.reached_stop(table["time"], START_TIME)
@@ -707,9 +745,14 @@ def lock_figures(t, edges, vctrl, after, span=LOCK_SPAN):
 
 # settling run: transistor blocks with a behavioural oscillator and divider, under bazlo_ctrl
 LOGIC_SOURCE_DELAY = 1e-9
-LOGIC_VECTORS = ["v(enable)", "v(div_rst)", "v(hold)", "v(locked)"]
+LOGIC_VECTORS = ["v(enable)", "v(div_rst)", "v(hold)", "v(locked)", "v(ratio0)", "v(ratio1)", "v(b0)", "v(b1)", "v(b2)",
+                 "v(g0)", "v(g1)", "v(g2)", "v(g3)", "v(g4)"]
 LOGIC_READY_EDGE = 3
-SETTLING_CYCLES = 196
+# the logic releases the divider 67 reference cycles after the first register write (its bias wait
+# and divider restart), and the run then holds the compared span, the first compared edge after the
+# release and the last one's feedback edge
+RELEASE_CYCLES = 67
+SETTLING_CYCLES = RELEASE_CYCLES + math.ceil(COMPARE_SPAN * F_REF) + 3
 SETTLING_STEP = 100e-12
 FEEDBACK_EDGE = 140e-12
 FREE_RUN = 100e-9
@@ -723,10 +766,34 @@ CORE_NETS = ("ref_p", "ref_n", "up_a", "upb_a", "dn_a", "dnb_a", "up_b", "upb_b"
              "ip_a", "in_a", "ip_b", "in_b", "in_buf", "in_mon", "vmid", "vlo", "vhi", "vctrl", "ioff")
 
 
-def logic_writes(band):
-    # band register, then enable, ratio 16, manual and relock; out of reset the logic enters its
-    # bias wait on its own, so no restart is needed
-    return [(1, band), (0, 0x35)]
+MANUAL = 0x10
+
+
+def logic_writes(band, gain=None, ratio=RATIO):
+    # band and gain registers, then enable, ratio, manual and relock; out of reset the logic enters
+    # its bias wait on its own, so no restart is needed
+    codes = [(1, band)] + ([] if gain is None else [(4, gain)])
+    return codes + [(0, behavioural.control_word(ratio) | MANUAL)]
+
+
+def driven_codes(table, vdd, after):
+    """Ratio and band that the logic's pins hold from after to the end of a run."""
+    tail = table["time"] >= after
+    if np.count_nonzero(tail) < 2:
+        raise SimulationError("the run holds no samples of the logic's pins after release")
+    bits = {}
+    for pin in ("ratio0", "ratio1", "b0", "b1", "b2", "g0", "g1", "g2", "g3", "g4"):
+        levels = table[f"v({pin})"][tail]
+        high = levels > vdd / 2
+        if high.any() and not high.all():
+            raise SimulationError(f"the logic's {pin} pin changes after release")
+        bits[pin] = int(high[0])
+    codes = {0: 12, 1: 14, 2: 16}
+    code = bits["ratio0"] | bits["ratio1"] << 1
+    if code not in codes:
+        raise SimulationError(f"the logic drives ratio code {code}, which selects no ratio")
+    return (codes[code], bits["b0"] | bits["b1"] << 1 | bits["b2"] << 2,
+            sum(bits[f"g{bit}"] << bit for bit in range(5)))
 
 
 def first_write_edge(ref_clk_delay, reset_release, period=1 / F_REF):
@@ -747,7 +814,63 @@ def logic_release(table, vdd):
     return float(falls[-1]), float(starts[0]), int(np.median(table["v(locked)"][end]) > vdd / 2)
 
 
-def settling_deck(blocks, controls, oscillator, vmid, state=None, vectors=SETTLING_VECTORS + LOGIC_VECTORS):
+# the top level's blocks that the settling and static runs keep on transistors. the behavioural
+# oscillator takes the place of the ring, divider and output buffer, and reads the offset current
+# through the probe between the bias cell and the V-to-I.
+BEHAVIOURAL_BLOCKS = ("xring", "xdivider", "xout")
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def top_blocks(top):
+    """Instance lines of the top level by name, with their nets named at deck level."""
+    blocks, inside = {}, False
+    for line in joined_lines(Path(top).read_text()):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "bazlo"
+            continue
+        if not inside or words[0].lower() == ".ends":
+            inside = False
+            continue
+        name = words[0].lower()
+        if name.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            nets = ["0" if net == "vss" else net for net in nodes[:-1]]
+            blocks[name] = " ".join([name] + nets + [nodes[-1]] + [word for word in words[1:] if "=" in word])
+    return blocks
+
+
+def chosen_blocks(top, names):
+    blocks = top_blocks(top)
+    missing = [name for name in names if name not in blocks]
+    if missing:
+        raise SimulationError(f"{top} holds no {', '.join(missing)} in the bazlo subcircuit")
+    return [blocks[name] for name in names]
+
+
+def core_lines(top):
+    """The top level's blocks less the behavioural ones, the bias's offset current leaving on ioff_bias."""
+    names = [name for name in top_blocks(top) if name not in BEHAVIOURAL_BLOCKS]
+    lines = chosen_blocks(top, list(CORE_BLOCKS) + ["xv2i"] + [name for name in names if name not in CORE_BLOCKS + ("xv2i",)])
+    bias = lines[CORE_BLOCKS.index("xbias")].split()
+    if "ioff" not in bias:
+        raise SimulationError(f"the bias instance of {top} has no ioff net")
+    lines[CORE_BLOCKS.index("xbias")] = " ".join("ioff_bias" if net == "ioff" else net for net in bias)
+    return "\n".join(lines)
+
+
+def settling_deck(blocks, controls, oscillator, vmid, top, state=None, vectors=SETTLING_VECTORS + LOGIC_VECTORS):
     dcc = " ".join(f"v(xdcc.{name})={value:.5f}" for name, value in blocks["dcc_state"].items())
     start = f".ic v(cp)={vmid:.5f} v(vctrl)={vmid:.5f} {dcc}" if state is None else initial_conditions(state)
     return f"""
@@ -756,21 +879,13 @@ vload vddl 0 {{vdd}}
 {reference_source(f"{LOGIC_SOURCE_DELAY:.4e}")}
 rsource ref_source ref_in 50
 cpad ref_in 0 2p
-xdcc ref_in ref_clk ref_p ref_n vdd 0 dcc
-xpfd_a ref_p fb_p hold up_a upb_a dn_a dnb_a vdd 0 pfd
-xpfd_b ref_n fb_n hold up_b upb_b dn_b dnb_b vdd 0 pfd
-xpump_a up_a upb_a dn_a dnb_a cp vbuf ip_a in_a vdd 0 pump
-xpump_b up_b upb_b dn_b dnb_b cp vbuf ip_b in_b vdd 0 pump
-xbuffer cp vbuf in_buf vdd 0 pump_buffer
-xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias
+{core_lines(top)}
 {osc.IOFF_PROBE}
-xfilter cp vctrl hold vmid vdd 0 filter
-xmonitor vctrl vlo vhi in_mon enable vctrl_low vctrl_high vdd 0 window_monitor
-xv2i vctrl ioff enable vp vn vdd 0 v2i
 {oscillator}
 {controls}
 {clock_pins()}
 xfb_load fb_clk vddl 0 clock_pins pins=1
+{fast_load(top)}
 {REF_LOAD}
 {start}
 .save {" ".join(vectors)}
@@ -800,12 +915,13 @@ def settling_run(bench, vdd, blocks):
     ref_clk_delay = LOGIC_SOURCE_DELAY + blocks["dcc_delay"] - model["corrector_delay"]
     first_edge = first_write_edge(ref_clk_delay, behavioural.RESET_RELEASE)
     stop = LOGIC_SOURCE_DELAY + (round((first_edge - LOGIC_SOURCE_DELAY) * F_REF) + SETTLING_CYCLES) * period - SOURCE_LEAD
-    controls = behavioural.transistor_logic(folder, image, vdd, logic_writes(blocks["band"]), first_edge, stop)
+    controls = behavioural.transistor_logic(folder, image, vdd, logic_writes(blocks["band"], blocks["gain"]), first_edge,
+                                            stop)
     oscillator = behavioural.transistor_oscillator(model, vdd, RATIO, "vioff", blocks["ioff"], blocks["ioff_shift"],
                                                    FEEDBACK_EDGE)
     step = f"{SETTLING_STEP * 1e12:g}p"
     vectors = SETTLING_VECTORS + LOGIC_VECTORS
-    bench.run("settling", settling_deck(blocks, controls, oscillator, model["vmid"]),
+    bench.run("settling", settling_deck(blocks, controls, oscillator, model["vmid"], bench.top),
               [f"pre_osdi {osdi}", "set numdgt=12", f"tran {step} {stop:.6e} 0 {step}",
                "wrdata settling.txt " + " ".join(vectors), "wrnodev locked.ic"])
     table = behavioural.read_run(bench.path("settling.txt"))
@@ -813,7 +929,8 @@ def settling_run(bench, vdd, blocks):
     if missing:
         raise SimulationError(f"settling.txt lacks {', '.join(missing)}")
     measure.reached_stop(table["time"], stop)
-    locked, offset, comparison = settling_figures(bench, vdd, blocks, table)
+    latest = first_edge + (RELEASE_CYCLES + 0.5) * period
+    locked, offset, comparison, replay = settling_figures(bench, vdd, blocks, table, latest)
 
     # source to ref_p in this run's own settled state, which the transistor run takes over
     t = table["time"]
@@ -823,7 +940,7 @@ def settling_run(bench, vdd, blocks):
     bench.figure("receiver_delay_ns", receiver * 1e9)
     last = t > stop - 2 * period
     return dict(locked=locked, offset_a=offset, receiver=receiver, state=core_state(bench.path("locked.ic")),
-                osdi=osdi, ioff=float(np.mean(table["i(vioff)"][last])), comparison=comparison)
+                osdi=osdi, ioff=float(np.mean(table["i(vioff)"][last])), comparison=comparison, replay=replay)
 
 
 # static run: the settling run's end state with the offset current that the ring sees held at its
@@ -834,7 +951,8 @@ STATIC_SPAN = 0.25e-6
 STATIC_VECTORS = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(phase)", "v(vctrl)", "v(cp)"]
 # nodes that only sources and the oscillator's ports touch have no diagonal entry, which KLU needs for
 # an .ic, and the logic's own outputs are not in the deck
-UNSET_NODES = ("locked", "cal_fail", "ratio0", "ratio1", "b0", "b1", "b2", "div_rst", "vring", "fbp", "fbn")
+UNSET_NODES = ("locked", "cal_fail", "ratio0", "ratio1", "b0", "b1", "b2", "g0", "g1", "g2", "g3", "g4", "hl0", "hl1",
+               "div_rst", "vring", "fbp", "fbn", "fbf")
 
 
 def static_state(path):
@@ -851,7 +969,8 @@ def static_run(bench, vdd, blocks, osdi, ioff):
                                                    FEEDBACK_EDGE)
     # the ring reads the held current through vheld as it reads the bias through vioff
     held = f"iheld 0 held {ioff:.6e}\nvheld held 0 0"
-    deck = settling_deck(blocks, control_inputs(vdd, blocks["band"], RATIO, None) + "\n" + held, oscillator, model["vmid"],
+    controls = control_inputs(vdd, blocks["band"], RATIO, None, gain=blocks["gain"])
+    deck = settling_deck(blocks, controls + "\n" + held, oscillator, model["vmid"], bench.top,
                          static_state(bench.path("locked.ic")), STATIC_VECTORS)
     stop = LOGIC_SOURCE_DELAY + STATIC_CYCLES / F_REF - SOURCE_LEAD
     step = f"{SETTLING_STEP * 1e12:g}p"
@@ -878,10 +997,20 @@ def behavioural_edges(table, vdd, blocks):
     return edges
 
 
-def settling_figures(bench, vdd, blocks, table):
+def settling_figures(bench, vdd, blocks, table, latest):
     """Lock, offsets, settling and model agreement of the settling run; returns the lock and cell A's offset."""
     t = table["time"]
     release, enabled, logic_locked = logic_release(table, vdd)
+    if release > latest:
+        raise SimulationError(f"the logic released the divider at {release * 1e9:.1f} ns, after the "
+                              f"{RELEASE_CYCLES} reference cycles that the settling run's length allows for")
+
+    # the behavioural divider holds its ratio as a parameter, so the logic's pins are checked against it
+    driven = driven_codes(table, vdd, release)
+    if driven != (RATIO, blocks["band"], blocks["gain"]):
+        raise SimulationError(f"the logic drives ratio {driven[0]}, band {driven[1]} and gain {driven[2]}, while the "
+                              f"behavioural oscillator runs ratio {RATIO} in band {blocks['band']} and the preset gain "
+                              f"is {blocks['gain']}")
     edges = behavioural_edges(table, vdd, blocks)
     figures, cell_a, cell_b = lock_figures(t, edges, table["v(vctrl)"], release)
     # locked itself is left for the verdict of both runs, and the static run gives the phase offsets
@@ -897,7 +1026,8 @@ def settling_figures(bench, vdd, blocks, table):
     bench.figure("settling_vctrl_slope_mv_per_us", vctrl_slope(t, table["v(vctrl)"], LOCK_SPAN))
     f_start = measure.start_frequency(edges["clk"], release - FREE_RUN, release)
     comparison = partial(compare_model, bench, blocks, edges, cell_a, cell_b, f_start, release, blocks["model"]["vmid"])
-    return figures["settling_locked"], figures["settling_offset_a_ps"] * 1e-12, comparison
+    replay = partial(oscillator_replay, bench, vdd, blocks, table, release, edges["fb_p"], abs(cell_a[1][0]))
+    return figures["settling_locked"], figures["settling_offset_a_ps"] * 1e-12, comparison, replay
 
 
 def settle_time(bench, *cells):
@@ -907,7 +1037,7 @@ def settle_time(bench, *cells):
     except measure.MeasureError as problem:
         bench.say(f"note: settling time not measured: {problem}")
         return
-    bench.figure("settle_us", (max(ends) - min(times[0] for times, _ in cells)) * 1e6)
+    bench.figure("settle_us", measure.settling_span([times[0] for times, _ in cells], ends) * 1e6)
 
 
 def preset(bench, vdd, blocks):
@@ -935,7 +1065,7 @@ def transistor_loop(bench, vdd, blocks):
     # reference edge placed so that fb_p lags ref_p by the initial error
     delay = t_fb - INITIAL_ERROR - blocks["dcc_delay"]
     stop = delay + RUN_TIME
-    bench.run("loop", loop_deck(f"{delay:.6e}", blocks, vdd, v_start=v_start),
+    bench.run("loop", loop_deck(f"{delay:.6e}", blocks, vdd, v_start=v_start, top=bench.top),
               [f"tran 20p {stop:.6e} 0 20p", "wrdata loop.txt " + " ".join(LOOP_VECTORS)])
     table = measure.read_table(bench.path("loop.txt"), ["time"] + LOOP_VECTORS)
     t = table["time"]
@@ -948,7 +1078,8 @@ def transistor_loop(bench, vdd, blocks):
     for name, value in figures.items():
         bench.figure(name, value)
     settle_time(bench, cell_a)
-    compare_model(bench, blocks, edges, cell_a, cell_b, f_start, v_start=v_start)
+    errors = compare_model(bench, blocks, edges, cell_a, cell_b, f_start, v_start=v_start)
+    bench.figure("model_err_pct", measure.worst_cell_error(errors))
 
 
 # transistor run: ten reference cycles from the settled state, in one run whose source moves
@@ -1003,14 +1134,14 @@ def trimmed_state(state, step):
     return trimmed
 
 
-def check_deck(blocks, vdd, state, delay, release, source=None):
-    controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=release)
-    return loop_deck(delay, blocks, vdd, controls, saved=CHARGE_VECTORS, state=state, source=source)
+def check_deck(top, blocks, vdd, state, delay, release, source=None):
+    controls = control_inputs(vdd, band=blocks["band"], ratio=RATIO, release=release, gain=blocks["gain"])
+    return loop_deck(delay, blocks, vdd, controls, saved=CHARGE_VECTORS, state=state, source=source, top=top)
 
 
 def free_frequency(bench, vdd, blocks, state, name):
     # divider held and reference held low, so the pumps stay idle and the ring runs at the preset
-    bench.run(name, check_deck(blocks, vdd, state, "1", 1.0),
+    bench.run(name, check_deck(bench.top, blocks, vdd, state, "1", 1.0),
               [f"tran 20p {FREE_TIME:.4e} 0 20p", f"wrdata {name}.txt v(clk_p)"])
     table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(clk_p)"])
     measure.reached_stop(table["time"], FREE_TIME)
@@ -1020,7 +1151,7 @@ def free_frequency(bench, vdd, blocks, state, name):
 
 def first_edge(bench, vdd, blocks, state, release):
     # reference held low, so nothing but the ring sets the first fb_p edge
-    bench.run("first", check_deck(blocks, vdd, state, "1", release),
+    bench.run("first", check_deck(bench.top, blocks, vdd, state, "1", release),
               [f"tran 20p {FIRST_TIME:.4e} 0 20p", "wrdata first.txt v(xpll.fb_p)"])
     table = measure.read_table(bench.path("first.txt"), ["time", "v(xpll.fb_p)"])
     measure.reached_stop(table["time"], FIRST_TIME)
@@ -1037,7 +1168,7 @@ def check_run(bench, vdd, blocks, state, delay, release, receiver):
     first = delay + receiver
     stop = first + (CHECK_PERIODS + 0.5) * period + CHECK_MARGIN
     vectors = LOOP_VECTORS + CHARGE_VECTORS
-    bench.run("check", check_deck(blocks, vdd, state, f"{delay:.6e}", release, check_source(delay, vdd)),
+    bench.run("check", check_deck(bench.top, blocks, vdd, state, f"{delay:.6e}", release, check_source(delay, vdd)),
               [f"tran 20p {stop:.6e} 0 20p", "wrdata check.txt " + " ".join(vectors)])
     table = measure.read_table(bench.path("check.txt"), ["time"] + vectors)
     t = table["time"]
@@ -1059,7 +1190,7 @@ def check_run(bench, vdd, blocks, state, delay, release, receiver):
                                        [blocks[key] for _, key in CHARGE_NODES], ref[begin] - IDLE, ref[end] - IDLE)
         halves.append(dict(error=float(errors[begin]), final=float(errors[end - 1]), charge=charge))
     power = measure.supply_power(t, table["i(vdd)"], vdd, ref[0], ref[-1])
-    return min(counted), halves, power
+    return measure.every_count(counted), halves, power
 
 
 def transistor_check(bench, vdd, blocks, state, offset, receiver):
@@ -1104,10 +1235,76 @@ def transistor_check(bench, vdd, blocks, state, offset, receiver):
 # settling run's lock, the count and the sign
 def two_runs(bench, vdd, blocks):
     settled = settling_run(bench, vdd, blocks)
-    _, _, (count_ok, sign_ok) = parallel(
-        settled["comparison"], partial(static_run, bench, vdd, blocks, settled["osdi"], settled["ioff"]),
+    errors, oscillator, _, (count_ok, sign_ok) = parallel(
+        settled["comparison"], settled["replay"],
+        partial(static_run, bench, vdd, blocks, settled["osdi"], settled["ioff"]),
         partial(transistor_check, bench, vdd, blocks, settled["state"], settled["offset_a"], settled["receiver"]))
+
+    # the settling run's oscillator is the Verilog-A one, so the replay's drift adds to the cells' worst
+    bench.figure("model_err_loop_pct", measure.worst_cell_error(errors))
+    bench.figure("model_err_pct", measure.worst_cell_error(errors) + oscillator)
     bench.figure("locked", int(settled["locked"] and count_ok and sign_ok))
+
+
+# oscillator replay: the transistor V-to-I, ring and divider open loop on the settling run's vctrl
+# and offset current, against the Verilog-A oscillator's fb_p edges from the same divider release
+REPLAY_LEAD = 30e-9
+REPLAY_GRID = 0.5e-9
+REPLAY_STEP = 20e-12
+
+
+def pwl_source(name, nodes, times, values):
+    points = [f"{time:.6e} {value:.6g}" for time, value in zip(times, values)]
+    lines = [f"{name} {nodes} pwl("] + ["+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    return "\n".join(lines + ["+ )"])
+
+
+# the output buffer's input stages stand for the buffer on o2, at 40 % less time than the whole buffer
+# into the clock pins and 0.002 % off in frequency (tt)
+RING_LOAD = """xload_x0 load_x0 o2 vdd 0 out_buffer_inv_input
+xload_x1 load_x1 load_x0 vdd 0 out_buffer_inv_x2
+cw_load_x0 load_x0 0 0.5f
+cw_load_x1 load_x1 0 1.5f"""
+
+
+def replay_deck(top, table, release, stop, band, ratio):
+    """V-to-I, ring and divider of the top level, with vctrl and the offset current as bin means of the settling
+    run on a grid that starts REPLAY_LEAD before the divider release, which comes at REPLAY_LEAD."""
+    start = release - REPLAY_LEAD
+    count = int((stop - start) / REPLAY_GRID)
+    times = REPLAY_GRID * (np.arange(count) + 0.5)
+    vctrl = measure.bin_means(table["time"], table["v(vctrl)"], start, REPLAY_GRID, count)
+    ioff = measure.bin_means(table["time"], table["i(vioff)"], start, REPLAY_GRID, count)
+    blocks = chosen_blocks(top, ["xv2i", "xring", "xdivider"])
+    loads = ["xfb_load fb_clk vddl 0 clock_pins"] + (["xfast_load fb_fast vddl 0 clock_pins"] if " fb_fast " in blocks[-1] else [])
+    bits = "\n".join(f"vband{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(3))
+    fall = [REPLAY_LEAD - 15e-12, REPLAY_LEAD + 15e-12]
+    return "\n".join(["vdd vdd 0 {vdd}", "vload vddl 0 {vdd}", "venable enable 0 {vdd}",
+                      f"vrst div_rst 0 pwl(0 {{vdd}} {fall[0]:.6e} {{vdd}} {fall[1]:.6e} 0)",
+                      osc.ratio_sources(ratio), bits, pwl_source("vctl", "vctrl 0", times, vctrl),
+                      pwl_source("iioff", "0 ioff", times, ioff), *blocks, RING_LOAD, *loads, clock_pins(),
+                      ".ic v(o1)=0", ".save v(fb_p)", ".options klu"]), start, count * REPLAY_GRID
+
+
+def oscillator_replay(bench, vdd, blocks, table, release, model_edges, initial_error):
+    """Largest phase drift of the transistor oscillator against the Verilog-A one over the compared span, in % of
+    the settling run's first phase error."""
+    stop = table["time"][-1]
+    deck, start, length = replay_deck(bench.top, table, release, stop, blocks["band"], RATIO)
+    step = f"{REPLAY_STEP * 1e12:g}p"
+    bench.run("replay", deck, [f"tran {step} {length:.6e} 0 {step}", "wrdata replay.txt v(fb_p)"])
+    replayed = measure.read_table(bench.path("replay.txt"), ["time", "v(fb_p)"])
+    measure.reached_stop(replayed["time"], length)
+    level = blocks["fb_threshold"] or vdd / 2
+    edges = start + measure.crossings(replayed["time"], replayed["v(fb_p)"], level, "rise")
+    edges, model_edges = edges[edges > release], model_edges[model_edges > release]
+    if model_edges.size == 0:
+        raise SimulationError("the settling run gave no fb_p edge after release")
+    drift, rate = measure.replay_drift(edges, model_edges, model_edges[0], COMPARE_SPAN, LOCK_SPAN)
+    bench.figure("replay_drift_ps", drift * 1e12)
+    bench.figure("replay_rate_ppm", rate * 1e6)
+    bench.figure("model_err_osc_pct", drift / initial_error * 100)
+    return drift / initial_error * 100
 
 
 def model_reference(edges, origin):
@@ -1140,7 +1337,7 @@ def compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release=RELEASE
     v_start = blocks["v_start"] if v_start is None else v_start
     history, cpu = behavioural.phase_step(values, blocks["band"], v_start, model_reference(edges, origin),
                                           f_start * (feedback - origin), COMPARE_SPAN + 20e-9, bench.path("phase_step"),
-                                          ratio=RATIO, f_start=f_start)
+                                          ratio=RATIO, f_start=f_start, gain=blocks["gain"])
     bench.add_cpu(cpu)
     case = [c for c in behavioural.loop_sweep(values)["cases"] if c["ratio"] == RATIO and c["band"] == blocks["band"]]
     if case:
@@ -1152,7 +1349,6 @@ def compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release=RELEASE
         errors[cell] = measure.model_error_pct(times, error, model_t + origin, model_error, COMPARE_SPAN,
                                                PAIR_TOLERANCE)
         bench.figure(f"model_err_{cell}_pct", errors[cell])
-    bench.figure("model_err_pct", max(errors.values()))
 
     times, error = cell_a
     model_t, model_error = history["a"]
@@ -1160,6 +1356,23 @@ def compare_model(bench, blocks, edges, cell_a, cell_b, f_start, release=RELEASE
     pairs = measure.pair_by_time(times[compare], model_t + origin, PAIR_TOLERANCE)
     np.savetxt(bench.path("compare.txt"), np.column_stack([times[compare], error[compare], model_error[pairs]]),
                header="time error_transistor error_model")
+    return errors
+
+
+def preset_gain(model, band, ratio=RATIO):
+    """Pump code that bazlo_ctrl picks for band, by the model's counts at the two hold levels.
+
+    Of the codes that the window phase allows, the one from the difference nearest the exact
+    count difference is taken.
+    """
+    values = behavioural.check_parameters(model)
+    cases = [case for case in behavioural.loop_sweep(values)["cases"] if case["ratio"] == ratio and case["band"] == band]
+    if not cases:
+        raise SimulationError(f"band {band} holds ratio {ratio} nowhere inside the judged window")
+    curve, vmid = values["curves"][band], values["vmid"]
+    high, low = (behavioural.band_frequency(curve, vmid, vmid + sign * calibration.HOLD_STEP) for sign in (1, -1))
+    exact = calibration.WINDOW_CYCLES * (high - low) / (ratio / 2) / values["f_ref"]
+    return min(cases, key=lambda case: min(abs(difference - exact) for difference in case["differences"]))["code"]
 
 
 def load_blocks(path):
@@ -1179,6 +1392,8 @@ def main(argv=None):
     parser.add_argument("--full", action="store_true", help="whole transistor loop for RUN_TIME instead of the two runs")
     parser.add_argument("--blocks", help="blocks.json of an earlier run at the same corner, in place of the block runs")
     args = parser.parse_args(argv)
+    # make full runs the loop bench through signoff, which passes no arguments of its own
+    args.full = args.full or os.environ.get("LOOP_FULL") == "1"
 
     bench = Bench.from_environment()
     try:
@@ -1191,6 +1406,9 @@ def main(argv=None):
         else:
             blocks = measure_blocks(bench, vdd, thresholds=not args.model)
         print_blocks(bench, blocks)
+        if not args.model:
+            blocks["gain"] = preset_gain(blocks["model"], blocks["band"])
+            bench.figure("gain_code", blocks["gain"])
         if args.model:
             behavioural_model(bench, blocks)
         elif args.full:

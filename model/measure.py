@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 class MeasureError(ValueError):
@@ -566,12 +567,89 @@ def worst(values, key):
     return float(values[np.argmax(np.abs(values))])
 
 
+def worst_cell_error(errors):
+    """Largest model error of the detector cells, in %; errors maps each cell to its figure."""
+    if not errors:
+        raise MeasureError("no cell error given")
+    values = [_number(f"cell {cell} error", value) for cell, value in errors.items()]
+    if min(values) < 0:
+        raise MeasureError("a model error is a magnitude and cannot be negative")
+    return max(values)
+
+
+def every_count(states):
+    """Count verdict of several count windows, 1 only when every window holds the ratio."""
+    states = list(states)
+    if not states:
+        raise MeasureError("no count verdict given")
+    for state in states:
+        if isinstance(state, bool) or state not in (0, 1):
+            raise MeasureError(f"count verdict must be 0 or 1, got {state!r}")
+    return int(min(states))
+
+
+def settling_span(starts, ends):
+    """From the earliest start to the latest end over several cells."""
+    starts = _vector("starts", starts)
+    ends = _vector("ends", ends)
+    if starts.size != ends.size:
+        raise MeasureError(f"{starts.size} starts but {ends.size} ends")
+    return float(ends.max() - starts.min())
+
+
+def bin_means(t, v, start, width, count):
+    """Mean of v over each of count bins of width from start, from the trapezoid integral."""
+    t, v = _waveform(t, v)
+    start, width = _number("start", start), _positive("width", width)
+    if not isinstance(count, (int, np.integer)) or count < 1:
+        raise MeasureError(f"count must be a positive integer, got {count!r}")
+    bounds = start + width * np.arange(count + 1)
+    if bounds[0] < t[0] or bounds[-1] > t[-1] * (1 + 1e-12):
+        raise MeasureError(f"bins from {bounds[0]:g} to {bounds[-1]:g} lie outside the data [{t[0]:g}, {t[-1]:g}]")
+    integral = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+    return np.diff(np.interp(bounds, t, integral)) / width
+
+
+def replay_drift(edges, model_edges, start, span, tail, minimum=8):
+    """Largest time that edges gather against model_edges over span from start, and the steady rate taken out.
+
+    The count of edges is interpolated at each model edge, so that the two dividers need not
+    restart at the same count, and taken from its value at the first model edge in the span. A
+    count that grows steadily with time is a frequency offset, which the closed loop takes up in
+    its control voltage, so the straight line fitted over the last tail of the span is removed.
+    What is left is turned into time by the model's own period at each edge. Positive times mean
+    later edges, and the rate is the removed offset in seconds a second.
+    """
+    edges = _increasing("edges", edges, 2)
+    model = _increasing("model_edges", model_edges, 3)
+    start, span, tail = _number("start", start), _positive("span", span), _positive("tail", tail)
+    if tail > span:
+        raise MeasureError("the tail is longer than the span")
+    end = start + span
+    for name, times in (("edges", edges), ("model_edges", model)):
+        if times[0] > start or times[-1] <= end:
+            raise MeasureError(f"the {name} cover {times[0]:g} to {times[-1]:g}, not the span from {start:g} to {end:g}")
+    chosen = np.flatnonzero((model >= start) & (model <= end))
+    times = model[chosen] - model[chosen[0]]
+    periods = model[chosen + 1] - model[chosen]
+    # a cubic through the edges keeps the count within a few ps where the frequency swings by 5 % in 0.1 us
+    counts = CubicSpline(edges, np.arange(edges.size))(model[chosen]) - np.arange(chosen.size)
+    counts = counts - counts[0]
+    late = times >= times[-1] - tail
+    if np.count_nonzero(late) < minimum:
+        raise MeasureError(f"{np.count_nonzero(late)} edges in the tail, at least {minimum} needed")
+    slope = float(np.polyfit(times[late], counts[late], 1)[0])
+    difference = -(counts - slope * times) * periods
+    return float(np.max(np.abs(difference))), -slope * float(np.mean(periods[late]))
+
+
 # model parameters from block runs
 
-def band_grid(steps, bands=8):
+def band_grid(steps, bands=8, holes=False):
     """Control voltages and one row of frequencies a band from (band, vctrl, frequency) steps.
 
-    Every band must hold a frequency at every control voltage of the grid.
+    Every band must hold a frequency at every control voltage of the grid, or with holes at one
+    control voltage at least, the others reading nan.
     """
     table = {}
     for step in steps:
@@ -591,9 +669,11 @@ def band_grid(steps, bands=8):
     if len(levels) < 2:
         raise MeasureError("the band grid needs at least two control voltages")
     missing = [(band, vctrl) for band in range(bands) for vctrl in levels if (band, vctrl) not in table]
-    if missing:
-        raise MeasureError(f"band {missing[0][0]} has no step at {missing[0][1]} V")
-    return levels, [[table[(band, vctrl)] for vctrl in levels] for band in range(bands)]
+    empty = [band for band in range(bands) if all((band, vctrl) not in table for vctrl in levels)]
+    if missing and not holes or empty:
+        band, vctrl = (empty[0], levels[0]) if empty else missing[0]
+        raise MeasureError(f"band {band} has no step at {vctrl} V")
+    return levels, [[table.get((band, vctrl), math.nan) for vctrl in levels] for band in range(bands)]
 
 
 def ring_delays(source_rises, rises, start, end):

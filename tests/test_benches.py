@@ -24,6 +24,17 @@ def test_control_inputs_encode_ratio_and_band():
     assert "vhold hold 0 0" in lines
 
 
+def test_control_inputs_drive_the_gain_code_and_hold_level():
+    lines = control_inputs(1.8, band=5, ratio=16, release=None, gain=22, hold_level=1).splitlines()
+    assert [line for line in lines if line.startswith("vgain")] == [
+        "vgain0 g0 0 0", "vgain1 g1 0 {vdd}", "vgain2 g2 0 {vdd}", "vgain3 g3 0 0", "vgain4 g4 0 {vdd}"]
+    assert "vhold_level0 hl0 0 {vdd}" in lines and "vhold_level1 hl1 0 0" in lines
+    assert not any(line.startswith(("vgain", "vhold_level")) for line in control_inputs(1.8, 5, 16, None).splitlines())
+    for gain, hold_level in ((32, 0), (-1, 0), (3.0, 0), (True, 0), (5, 4)):
+        with pytest.raises(SimulationError):
+            control_inputs(1.8, 5, 16, None, gain=gain, hold_level=hold_level)
+
+
 def test_control_inputs_refuse_an_odd_ratio():
     with pytest.raises(KeyError):
         control_inputs(1.8, band=0, ratio=15, release=3e-9)
@@ -63,6 +74,16 @@ def test_bias_terminates_only_the_outputs_left_open():
     assert "xterm_ip_b ip_b ip_b vdd vdd sky130_fd_pr__pfet_01v8" in loop.bias([])
     with pytest.raises(SimulationError):
         loop.bias(["ip_c"])
+
+
+def test_bias_follows_the_ports_of_the_bias_cell(tmp_path, monkeypatch):
+    cell = tmp_path / "bias.spice"
+    cell.write_text(".subckt bias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup\n"
+                    "+ vdown g0 g1 g2 vdd vss\n.ends\n")
+    monkeypatch.setattr(loop, "BIAS_CELL", cell)
+    line = loop.bias(["ioff", "in_mon"], ref_clk="ref_clk", probe=True).splitlines()[0]
+    assert line == "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup vdown g0 g1 g2 vdd 0 bias"
+    assert loop.bias_codes().splitlines() == ["vcode_g0 g0 0 {vdd}", "vcode_g1 g1 0 {vdd}", "vcode_g2 g2 0 {vdd}"]
 
 
 def test_every_deck_terminates_every_bias_output():
@@ -124,12 +145,123 @@ def test_core_state_refuses_a_missing_block_or_garbage(tmp_path):
         loop.core_state(path)
 
 
+def test_core_lines_keep_the_transistor_blocks_of_the_top_level():
+    lines = loop.core_lines(ROOT / "cells" / "bazlo.spice").splitlines()
+    names = [line.split()[0] for line in lines]
+    assert set(names) == set(loop.CORE_BLOCKS) | {"xv2i"}
+    bias = next(line.split() for line in lines if line.startswith("xbias "))
+    assert bias[1:5] == ["enable", "settle", "ref_clk", "ioff_bias"] and "ioff" not in bias
+    assert "xv2i vctrl ioff enable vp vn vdd 0 v2i" in lines
+    assert all(line.split()[-3:-1] == ["vdd", "0"] for line in lines)
+
+
+NEW_TOP = """.subckt bazlo ref_in ref_clk fb_clk clk_p clk_n enable settle hold div_rst ratio0 ratio1 b0 b1 b2 vctrl_low
++ vctrl_high g0 g1 g2 g3 g4 hl0 hl1 fb_fast vdd vss
+xdcc ref_in ref_clk ref_p ref_n vdd vss dcc
+xpfd_a ref_p fb_p hold up_a upb_a dn_a dnb_a vdd vss pfd
+xpfd_b ref_n fb_n hold up_b upb_b dn_b dnb_b vdd vss pfd
+xpump_a up_a upb_a dn_a dnb_a cp vbuf ip_a in_a g3
++ g4 vdd vss pump
+xpump_b up_b upb_b dn_b dnb_b cp vbuf ip_b in_b g3 g4 vdd vss pump
+xbuffer cp vbuf in_buf g3 g4 vdd vss pump_buffer
+* bias and filter
+xbias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup vdown g0 g1 g2 vdd vss bias
+xfilter cp vctrl hold hl0 hl1 enable vmid vup vdown vdd vss filter
+xmonitor vctrl vlo vhi in_mon enable vctrl_low vctrl_high vdd vss window_monitor
+xv2i vctrl ioff enable vp vn vdd vss v2i
+xring vp vn enable b0 b1 b2 o1 o2 o3 vdd vss ring
+xdivider o1 ratio0 ratio1 div_rst enable fb_p fb_n fb_clk fb_fast vdd vss divider
+xout o2 enable clk_p clk_n vdd vss out_buffer
+.ends
+"""
+
+
+def test_core_lines_follow_new_pins_and_refuse_a_missing_block(tmp_path):
+    top = tmp_path / "bazlo.spice"
+    top.write_text(NEW_TOP)
+    lines = loop.core_lines(top).splitlines()
+    assert "xpump_a up_a upb_a dn_a dnb_a cp vbuf ip_a in_a g3 g4 vdd 0 pump" in lines
+    assert "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup vdown g0 g1 g2 vdd 0 bias" in lines
+    assert not any(line.startswith(("xring", "xdivider", "xout")) for line in lines)
+    assert loop.top_instance(top).endswith("vctrl_high g0 g1 g2 g3 g4 hl0 hl1 fb_fast vdd 0 bazlo")
+    assert loop.fast_load(top) == "xfast_load fb_fast vddl 0 clock_pins pins=1"
+    top.write_text(NEW_TOP.replace("xfilter", "* xfilter"))
+    with pytest.raises(SimulationError, match="xfilter"):
+        loop.core_lines(top)
+    top.write_text(NEW_TOP.replace("ref_clk ioff ip_a", "ref_clk ioff_x ip_a"))
+    with pytest.raises(SimulationError, match="ioff"):
+        loop.core_lines(top)
+
+
 def test_logic_writes_keep_the_bias_wait():
-    writes = loop.logic_writes(5)
-    assert writes[0] == (1, 5)
+    writes = loop.logic_writes(5, 22)
+    assert writes[:2] == [(1, 5), (4, 22)]
     address, data = writes[-1]
     # enable, ratio 16, manual and no restart bit
     assert address == 0 and data & 1 and data >> 1 & 3 == 2 and data & 0x10 and not data & 0x08
+    assert loop.logic_writes(5, 22, 12)[-1][1] >> 1 & 3 == 0
+    assert [address for address, _ in loop.logic_writes(5)] == [1, 0]
+
+
+def pin_table(ratio0, ratio1, band, vdd=1.8, release=100e-9, before=0.0, gain=21):
+    t = np.arange(0, 300e-9, 1e-9)
+    table = {"time": t}
+    pins = [("ratio0", ratio0), ("ratio1", ratio1), ("b0", band & 1), ("b1", band & 2), ("b2", band & 4)]
+    pins += [(f"g{bit}", gain >> bit & 1) for bit in range(5)]
+    for pin, high in pins:
+        table[f"v({pin})"] = np.where(t < release, before, vdd if high else 0.0)
+    return table
+
+
+@pytest.mark.parametrize("ratio0, ratio1, ratio", [(0, 1, 16), (1, 0, 14), (0, 0, 12)])
+def test_driven_codes_read_the_logic_pins_after_release(ratio0, ratio1, ratio):
+    assert loop.driven_codes(pin_table(ratio0, ratio1, 6, before=1.8), 1.8, 100e-9) == (ratio, 6, 21)
+    assert loop.driven_codes(pin_table(ratio0, ratio1, 1, gain=10), 1.8, 100e-9) == (ratio, 1, 10)
+
+
+def test_driven_codes_refuse_a_pin_that_moves_or_an_unknown_code():
+    with pytest.raises(SimulationError, match="changes"):
+        loop.driven_codes(pin_table(0, 1, 6, release=150e-9), 1.8, 100e-9)
+    with pytest.raises(SimulationError, match="code 3"):
+        loop.driven_codes(pin_table(1, 1, 6), 1.8, 100e-9)
+    with pytest.raises(SimulationError):
+        loop.driven_codes(pin_table(0, 1, 6), 1.8, 400e-9)
+    with pytest.raises(KeyError):
+        loop.driven_codes({key: value for key, value in pin_table(0, 1, 6).items() if key != "v(b2)"}, 1.8, 100e-9)
+
+
+def pwl_points(deck, name):
+    lines = deck.splitlines()
+    first = next(k for k, line in enumerate(lines) if line.startswith(f"{name} "))
+    words = []
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].replace(")", " ").split()
+    values = np.array([float(word) for word in words])
+    return values[0::2], values[1::2]
+
+
+def test_replay_deck_carries_vctrl_and_the_offset_current_from_the_release():
+    t = np.linspace(0, 2e-6, 20001)
+    table = {"time": t, "v(vctrl)": 0.8 + 0.05 * t / 2e-6, "i(vioff)": 120e-6 + 0 * t}
+    release = 0.5e-6
+    deck, start, length = loop.replay_deck(ROOT / "cells" / "bazlo.spice", table, release, 2e-6, 5, 16)
+    assert start == pytest.approx(release - loop.REPLAY_LEAD)
+    assert length == pytest.approx(2e-6 - start, abs=loop.REPLAY_GRID)
+    times, vctrl = pwl_points(deck, "vctl")
+    assert vctrl == pytest.approx(0.8 + 0.05 * (times + start) / 2e-6, abs=1e-6)
+    _, ioff = pwl_points(deck, "iioff")
+    assert ioff == pytest.approx(np.full(ioff.size, 120e-6))
+    assert "iioff 0 ioff pwl(" in deck
+    rst = next(line for line in deck.splitlines() if line.startswith("vrst "))
+    fall = [float(word) for word in rst.split("pwl(")[1].rstrip(")").split()[2::2]]
+    assert 0.5 * sum(fall) == pytest.approx(loop.REPLAY_LEAD)
+    assert "vband0 b0 0 {vdd}" in deck and "vband1 b1 0 0" in deck and "vband2 b2 0 {vdd}" in deck
+    assert "vratio1 ratio1 0 {vdd}" in deck and "vratio0 ratio0 0 0" in deck
+    assert "xring vp vn enable b0 b1 b2 o1 o2 o3 vdd 0 ring" in deck.splitlines()
+    divider = next(line.split() for line in deck.splitlines() if line.startswith("xdivider "))
+    assert divider[1:9] == ["o1", "ratio0", "ratio1", "div_rst", "enable", "fb_p", "fb_n", "fb_clk"]
 
 
 def test_oscillator_among_transistors():
@@ -150,6 +282,46 @@ def band_frequency(band, vctrl):
 
 WINDOW = {"vmid": 0.85, "trip_low": 0.54, "trip_high": 1.17}
 GRID = [0.56, 0.7, 0.85, 1.0, 1.15]
+
+
+def stepped_bands(monkeypatch, every_band):
+    """Runs and cases that oscillator_steps hands to the stepped runs, with band_frequency's bands."""
+    window = {"v_low": 0.56, "v_high": 1.15, "vmid": 0.85, "inputs": {}}
+    monkeypatch.setattr(loop.osc, "carried_state", lambda path: ("", {}))
+    monkeypatch.setattr(loop.osc, "check_inputs", lambda held, running: None)
+    runs = []
+
+    def stepped_run(bench, name, bias_line, cases, state):
+        runs.append((name, cases))
+        return {"name": name}
+
+    def step_table(table, window, cases):
+        return [{"band": band, "label": label, "vctrl": vctrl, "frequency": band_frequency(band, vctrl)}
+                for band, label, vctrl in cases]
+
+    monkeypatch.setattr(loop, "stepped_run", stepped_run)
+    monkeypatch.setattr(loop.osc_figures, "step_table", step_table)
+    result = loop.oscillator_steps(None, window, "", "settled.ic", every_band)
+    return runs, result
+
+
+def test_oscillator_steps_cover_every_band_for_the_model(monkeypatch):
+    runs, (tables, steps) = stepped_bands(monkeypatch, True)
+    assert len(runs) == loop.STEP_RUNS
+    assert sorted({case[0] for _, cases in runs for case in cases}) == list(range(8))
+    assert len(steps) == 40 and [step["band"] for step in steps] == sorted(step["band"] for step in steps)
+
+
+def test_oscillator_steps_step_the_lock_band_and_its_neighbours_for_the_loop(monkeypatch):
+    runs, (tables, steps) = stepped_bands(monkeypatch, False)
+    # band 5 is nearest 1 GHz at vmid
+    assert runs[0][0] == "osc_vmid" and [case[0] for case in runs[0][1]] == list(range(8))
+    assert {case[1] for case in runs[0][1]} == {"vmid"}
+    assert sorted({case[0] for _, cases in runs[1:] for case in cases}) == [4, 5, 6]
+    assert len(tables) == 1 + loop.STEP_RUNS and len(tables[0][1]) == 8
+    for band in range(8):
+        labels = {step["label"] for step in steps if step["band"] == band}
+        assert labels == ({"low", "vmid_m150", "vmid", "vmid_p150", "high"} if band in (4, 5, 6) else {"vmid"})
 
 
 def test_lock_band_from_the_band_table():
@@ -223,11 +395,20 @@ def test_step_groups_never_give_an_empty_run():
 MODEL = {"band_vctrl": GRID, "band_freq": [[band_frequency(b, v) for v in GRID] for b in range(8)],
          "icp_up": 32e-6, "icp_dn": 32e-6, "reset_delay": 240e-12, "divider_delay": 1e-9, "corrector_delay": 2.8e-9,
          "r1": 1e4, "c1": 3e-11, "c2": 2e-12, "r3": 1e4, "c3": 4e-13, "tau_bias": 15e-6, "tau_settle": 0.2e-6,
-         "vmid": 0.85, "vctrl_low": 0.54, "vctrl_high": 1.17, "f_ref": 62.5e6}
+         "vmid": 0.85, "vctrl_low": 0.54, "vctrl_high": 1.17, "f_ref": 62.5e6, "charge_gain": 1.0, "tau_tuning": 0.5e-9}
 BLOCKS = {"ratio": 16, "f_band": [1e9] * 8, "band": 5, "v_start": 0.85, "kvco": 300e6, "icp_up": 32e-6,
           "icp_dn": 32e-6, "r1": 1e4, "c1": 3e-11, "c2": 2e-12, "r3": 1e4, "c3": 4e-13, "dcc_delay": 3.2e-9,
           "dcc_state": {"vtrim": 0.9}, "reset_delay": 374e-12, "ref_threshold": None, "fb_threshold": None,
           "zero_error_charge": -5.7e-15, "ioff": 125e-6, "ioff_shift": 1.1e4, "bias_state": {"xbias.filtered": 1.1}, "model": MODEL}
+
+
+def test_preset_gain_takes_the_code_of_the_nearest_count_difference():
+    # band 5 spans 0.15 of 1008 MHz over the 0.5 V between the hold levels: 19.36 counts in 64 cycles at ratio 16
+    exact = 64 * 0.3 * 0.5 * band_frequency(5, 0.85) / 8 / 62.5e6
+    target = loop.calibration.gain_target()
+    assert loop.preset_gain(MODEL, 5) == loop.calibration.gain_code(round(exact), target)[0]
+    with pytest.raises(SimulationError, match="band 0"):
+        loop.preset_gain(MODEL, 0)
 
 
 def model_mode(monkeypatch, tmp_path, lock_time):
@@ -281,8 +462,8 @@ def test_model_comparison_starts_at_the_run_own_first_feedback_edge(monkeypatch,
     cell_b = measure.phase_error(ref_p + period / 2, fb_p[1:] + period / 2)
     seen = {}
 
-    def phase_step(values, band, vctrl, reference, first_fb_phase, t_end, folder, ratio, f_start):
-        seen.update(band=band, vctrl=vctrl, reference=reference, phase=first_fb_phase, ratio=ratio)
+    def phase_step(values, band, vctrl, reference, first_fb_phase, t_end, folder, ratio, f_start, gain):
+        seen.update(band=band, vctrl=vctrl, reference=reference, phase=first_fb_phase, ratio=ratio, gain=gain)
         origin = loop.RELEASE + 1e-9 - loop.MODEL_LEAD
         # cell a 20 ps late of the transistors throughout, cell b exact
         return {"a": (cell_a[0] - origin, cell_a[1] + 20e-12), "b": (cell_b[0] - origin, cell_b[1])}, 1.5
@@ -290,13 +471,14 @@ def test_model_comparison_starts_at_the_run_own_first_feedback_edge(monkeypatch,
     monkeypatch.setattr(loop.behavioural, "phase_step", phase_step)
     bench_ = bench(tmp_path)
     edges["fb_p"] = np.concatenate([[loop.RELEASE + 1e-9], fb_p[1:]])
-    loop.compare_model(bench_, {"model": MODEL, "band": 5, "v_start": 0.9}, edges, cell_a, cell_b, 1e9)
+    errors = loop.compare_model(bench_, {"model": MODEL, "band": 5, "v_start": 0.9, "gain": 17}, edges, cell_a, cell_b,
+                                1e9)
     printed = capsys.readouterr().out
     first = abs(cell_a[1][0])
     assert f"model_err_a_pct = {20e-12 / first * 100:.6g}" in printed
     assert "model_err_b_pct = 0" in printed
-    assert f"model_err_pct = {20e-12 / first * 100:.6g}" in printed
-    assert seen["band"] == 5 and seen["ratio"] == 16 and seen["phase"] == pytest.approx(2.0)
+    assert errors == pytest.approx({"a": 20e-12 / first * 100, "b": 0.0})
+    assert seen["band"] == 5 and seen["ratio"] == 16 and seen["gain"] == 17 and seen["phase"] == pytest.approx(2.0)
     origin = loop.RELEASE + 1e-9 - loop.MODEL_LEAD
     assert seen["reference"]["a"][0] == pytest.approx(ref_p[ref_p - origin > 0.6e-9][0] - origin)
     assert seen["reference"]["b"][0] == pytest.approx(ref_p[0] + period / 2 - origin)

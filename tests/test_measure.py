@@ -49,6 +49,11 @@ from model.measure import (  # noqa: E402
     tone_amplitude,
     worse_lock,
     worst,
+    worst_cell_error,
+    bin_means,
+    replay_drift,
+    every_count,
+    settling_span,
     write_table,
 )
 
@@ -597,6 +602,110 @@ def test_worst_reject():
         worst([1.0, 2.0], "mean")
 
 
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_cell_error_takes_the_larger_cell(order):
+    figures = {"a": 3.5, "b": 12.0}
+    assert worst_cell_error({cell: figures[cell] for cell in order}) == 12.0
+
+
+def test_worst_cell_error_refuses_missing_or_garbled_figures():
+    for errors in ({}, {"a": 3.0, "b": None}, {"a": float("nan")}, {"a": -1.0, "b": 2.0}, {"a": "high"}):
+        with pytest.raises(MeasureError):
+            worst_cell_error(errors)
+
+
+@pytest.mark.parametrize("states", [(1, 0), (0, 1)])
+def test_every_count_fails_on_either_window(states):
+    assert every_count(states) == 0
+    assert every_count((1, 1)) == 1
+
+
+def test_every_count_refuses_missing_or_garbled_verdicts():
+    for states in ((), (1, 2), (1, True), (1, None)):
+        with pytest.raises(MeasureError):
+            every_count(states)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_settling_span_runs_from_the_earliest_start_to_the_latest_end(flip):
+    starts, ends = [1.0e-6, 1.1e-6], [2.5e-6, 1.9e-6]
+    if flip:
+        starts, ends = starts[::-1], ends[::-1]
+    assert settling_span(starts, ends) == pytest.approx(1.5e-6)
+
+
+def test_settling_span_refuses_missing_or_garbled_times():
+    for starts, ends in (([], []), ([1e-6], [2e-6, 3e-6]), ([1e-6, float("nan")], [2e-6, 3e-6]), ([1e-6], ["late"])):
+        with pytest.raises(MeasureError):
+            settling_span(starts, ends)
+
+
+def test_bin_means_of_a_ramp_and_a_tone():
+    t = np.linspace(0, 10e-9, 2001)
+    means = bin_means(t, 2e8 * t + 0.5, 1e-9, 0.5e-9, 4)
+    assert means == pytest.approx(0.5 + 2e8 * (1.25e-9 + 0.5e-9 * np.arange(4)), rel=1e-9)
+    tone = 0.3 + np.sin(2 * np.pi * t / 0.5e-9)
+    assert bin_means(t, tone, 2e-9, 0.5e-9, 6) == pytest.approx(np.full(6, 0.3), abs=1e-4)
+
+
+def test_bin_means_refuse_bins_outside_the_data():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        bin_means(t, t, 8e-9, 1e-9, 3)
+    with pytest.raises(MeasureError):
+        bin_means(t, t, -1e-9, 1e-9, 2)
+    with pytest.raises(MeasureError):
+        bin_means(t, t[:-1], 0, 1e-9, 2)
+
+
+def edges_of(phase, start, stop, offset=0.0, step=0.01e-9):
+    """Times at which phase(t) + offset passes each whole number, phase in feedback cycles."""
+    t = np.arange(start, stop, step)
+    cycles = phase(t) + offset
+    wholes = np.arange(math.ceil(cycles[0]), math.floor(cycles[-1]) + 1)
+    return np.interp(wholes, cycles, t)
+
+
+F_FEEDBACK = 62.5e6
+
+
+def swing(t):
+    return np.sin(np.pi * np.clip((t - 1e-6) / 0.5e-6, 0, 1)) ** 4
+
+
+def wobble(t):
+    # feedback phase of a loop whose frequency swings by about 5 % over the first half microsecond
+    return F_FEEDBACK * t + 0.5 * swing(t)
+
+
+def test_replay_drift_gives_the_bump_without_the_rate_or_a_count_offset():
+    model = edges_of(wobble, 0.9e-6, 3.2e-6)
+    # later by a 40 ps bump, 0.2 % slower, and 0.4 of a feedback cycle behind from the start
+    slow = lambda t: wobble(t) - 2e-3 * F_FEEDBACK * t - 40e-12 * F_FEEDBACK * swing(t)
+    drift, rate = replay_drift(edges_of(slow, 0.9e-6, 3.2e-6, -0.4), model, 1e-6, 2e-6, 0.5e-6)
+    assert rate == pytest.approx(2e-3, rel=1e-3)
+    assert drift == pytest.approx(40e-12, abs=3e-12)
+    # an early bump gives the same magnitude
+    fast = lambda t: wobble(t) + 40e-12 * F_FEEDBACK * swing(t)
+    assert replay_drift(edges_of(fast, 0.9e-6, 3.2e-6, 0.3), model, 1e-6, 2e-6, 0.5e-6)[0] == pytest.approx(40e-12, abs=3e-12)
+    # the same phase a part or a whole number of cycles off reads no drift, though the period swings
+    assert replay_drift(edges_of(wobble, 0.9e-6, 3.2e-6, 0.4), model, 1e-6, 2e-6, 0.5e-6)[0] < 3e-12
+    assert replay_drift(edges_of(wobble, 0.9e-6, 3.2e-6, 6), model, 1e-6, 2e-6, 0.5e-6)[0] < 1e-12
+
+
+def test_replay_drift_refuses_a_short_or_garbled_run():
+    model = edges_of(wobble, 0.9e-6, 3.2e-6)
+    edges = edges_of(wobble, 0.9e-6, 3.2e-6, 0.3)
+    with pytest.raises(MeasureError):
+        replay_drift(edges[:100], model, 1e-6, 2e-6, 0.5e-6)
+    with pytest.raises(MeasureError):
+        replay_drift(edges, model, 0.8e-6, 2e-6, 0.5e-6)
+    with pytest.raises(MeasureError):
+        replay_drift(np.r_[edges[:-1], np.nan], model, 1e-6, 2e-6, 0.5e-6)
+    with pytest.raises(MeasureError):
+        replay_drift(edges, model, 1e-6, 2e-6, 3e-6)
+
+
 # model parameters
 
 def test_band_grid_sorts_each_band_by_control_voltage():
@@ -618,6 +727,18 @@ def test_band_grid_sorts_each_band_by_control_voltage():
 def test_band_grid_refuses_a_hole_or_garbage(steps, match):
     with pytest.raises(MeasureError, match=match):
         band_grid(steps, bands=2)
+
+
+def test_band_grid_with_holes_keeps_the_vmid_step_of_an_unstepped_band():
+    steps = [(1, vctrl, 1.1e9 + vctrl * 1e7) for vctrl in (0.85, 0.55, 1.15)] + [(0, 0.85, 1e9)]
+    levels, rows = band_grid(steps, bands=2, holes=True)
+    assert levels == [0.55, 0.85, 1.15]
+    assert math.isnan(rows[0][0]) and rows[0][1] == 1e9 and math.isnan(rows[0][2])
+    assert rows[1] == pytest.approx([1.1e9 + 5.5e6, 1.1e9 + 8.5e6, 1.1e9 + 11.5e6])
+    with pytest.raises(MeasureError, match="band 0 has no step"):
+        band_grid(steps, bands=2)
+    with pytest.raises(MeasureError, match="band 2 has no step"):
+        band_grid(steps, bands=3, holes=True)
 
 
 def test_ring_delays_from_the_latest_source_rise():
