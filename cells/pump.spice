@@ -62,7 +62,8 @@ xngoff ngate on_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 
 * switch drive
 * an idle slice holds its output switches off and its buffer-side switches on, so it neither
-* toggles nor leaks into out, and the switch charge follows the slice count.
+* toggles nor leaks into out, and the switch charge follows the slice count. The NOR pull-downs
+* are sized so that each buffer-side switch moves with its output switch.
 xponp1 po up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xponp2 po on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xponn1 po up po_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
