@@ -73,19 +73,14 @@ BIAS_CELL = ROOT / "cells" / "bias.spice"
 # input device (the osc bench's set), so each mirror sees the drain voltage it has in the loop
 def bias(consumers, ref_clk="0", probe=False):
     terminations = osc.bias_terminations(consumers)
-    nets = {"ref_clk": ref_clk, "ioff": "ioff_bias" if probe else "ioff", "vss": "0"}
+    # the fine code is held at its top, as the block decks measure the pumps at the top code
+    nets = {"ref_clk": ref_clk, "ioff": "ioff_bias" if probe else "ioff", "vss": "0", **{f"g{bit}": "vdd" for bit in range(3)}}
     ports = osc.subckt_ports(BIAS_CELL, "bias")
     lines = ["xbias " + " ".join(nets.get(port, port) for port in ports) + " bias"]
     if probe:
         lines.append(osc.IOFF_PROBE)
     lines.append(terminations)
     return "\n".join(lines)
-
-
-def bias_codes():
-    # pump code pins of the bias cell at the top code, at which the pumps are measured
-    return "\n".join(f"vcode_{port} {port} 0 {{vdd}}" for port in osc.subckt_ports(BIAS_CELL, "bias")
-                     if re.fullmatch(r"g\d", port))
 
 
 def clock_pins():
@@ -181,8 +176,8 @@ vupb upb 0 {{vdd}}
 vdn dn 0 0
 vdnb dnb 0 {{vdd}}
 {bias(["ip_a", "in_a", "in_buf"])}
-xpump_a up upb dn dnb cp vbuf ip_a in_a vdd 0 pump
-xbuffer cp vbuf in_buf vdd 0 pump_buffer
+xpump_a up upb dn dnb cp vbuf ip_a in_a vdd vdd vdd 0 pump
+xbuffer cp vbuf in_buf vdd vdd vdd 0 pump_buffer
 """
 
 
@@ -205,10 +200,12 @@ vdd vdd 0 {{vdd}}
 venable enable 0 {{vdd}}
 vsettle settle 0 0
 vhold hold 0 0
+vhl0 hl0 0 0
+vhl1 hl1 0 0
 vcp_dc cp_dc 0 {vctrl:.5f}
 rcp_dc cp_dc cp 1g
 iin 0 cp dc 0 ac 1
-xfilter cp vctrl hold vmid vdd 0 filter
+xfilter cp vctrl hold hl0 hl1 enable vmid vup vdown vdd 0 filter
 {bias(["ioff", "in_mon"])}
 xv2i vctrl ioff enable vp vn vdd 0 v2i
 xmonitor vctrl vlo vhi in_mon enable low high vdd 0 window_monitor
@@ -279,7 +276,6 @@ vclear clear 0 {{vdd}}
 xpfd_a ref_p fb clear up_a upb_a dn_a dnb_a vdd 0 pfd
 xpfd_b ref_n fb clear up_b upb_b dn_b dnb_b vdd 0 pfd
 {bias(["ioff", "in_mon"], ref_clk="ref_clk", probe=True)}
-{bias_codes()}
 xv2i vctrl ioff enable vp vn vdd 0 v2i
 xmonitor vctrl vlo vhi in_mon enable low high vdd 0 window_monitor
 {clock_pins()}
@@ -369,7 +365,6 @@ venable enable 0 pwl(0 0 {BIAS_ENABLE * 1e9:.3f}n 0 {BIAS_ENABLE * 1e9 + 0.05:.3
 vsettle settle 0 0
 vref_clk ref_clk 0 pulse(0 {{vdd}} 1n 100p 100p 7.9n 16n)
 {bias([], ref_clk="ref_clk", probe=True)}
-{bias_codes()}
 """
 
 
@@ -411,8 +406,8 @@ vref ref 0 pulse(0 {{vdd}} 2n {edge:.4e} {edge:.4e} 7.7n 16n)
 vfb fb 0 pulse(0 {{vdd}} {2e-9 + lead:.6e} {edge:.4e} {edge:.4e} 7.7n 16n)
 vcp cp 0 {vctrl:.5f}
 xpfd ref fb clear up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb cp vbuf ip_a in_a vdd 0 pump
-xbuffer cp vbuf in_buf vdd 0 pump_buffer
+xpump up upb dn dnb cp vbuf ip_a in_a vdd vdd vdd 0 pump
+xbuffer cp vbuf in_buf vdd vdd vdd 0 pump_buffer
 {bias(["ip_a", "in_a", "in_buf"])}
 {idle}
 """

@@ -82,8 +82,7 @@ def test_bias_follows_the_ports_of_the_bias_cell(tmp_path, monkeypatch):
                     "+ vdown g0 g1 g2 vdd vss\n.ends\n")
     monkeypatch.setattr(loop, "BIAS_CELL", cell)
     line = loop.bias(["ioff", "in_mon"], ref_clk="ref_clk", probe=True).splitlines()[0]
-    assert line == "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup vdown g0 g1 g2 vdd 0 bias"
-    assert loop.bias_codes().splitlines() == ["vcode_g0 g0 0 {vdd}", "vcode_g1 g1 0 {vdd}", "vcode_g2 g2 0 {vdd}"]
+    assert line == "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup vdown vdd vdd vdd vdd 0 bias"
 
 
 def test_every_deck_terminates_every_bias_output():
