@@ -29,6 +29,9 @@ Ports
    * - ``fb_clk``
      - output
      - divided clock, counted by the control logic
+   * - ``fb_fast``
+     - output
+     - the divider's counter output before the static divide-by-2, f/(N/2), counted by the band search and the gain calibration
    * - ``enable``
      - input
      - low turns off the bias, ring and divider and holds ``clk_p``, ``clk_n`` and ``fb_clk`` low
@@ -37,7 +40,13 @@ Ports
      - high shorts the resistor of the offset mirror's 50 kHz gate filter, during the wait after enable
    * - ``hold``
      - input
-     - ties vctrl and the pump node to vmid and clears both detectors
+     - ties vctrl, the pump node and C1 to the hold level and clears both detectors
+   * - ``hl0``, ``hl1``
+     - input
+     - hold level with ``hold`` high: 0 and 3 vmid, 1 vmid + 0.25 V, 2 vmid - 0.25 V
+   * - ``g0`` to ``g4``
+     - input
+     - pump current code g, from the loop gain calibration
    * - ``div_rst``
      - input
      - holds the divider in reset with ``fb_p`` low
@@ -182,37 +191,42 @@ A band found by the search at one temperature end must still reach its target in
 Detectors and pumps
 -------------------
 
-Each cell is a tristate NAND detector whose reset passes through a NOR with a slow series pull-up, and a current-steering pump with self-cascode mirrors that steers its unused currents into ``vbuf``. The ``pump`` bench (``benches/pump.sp``) drives both cells through 50 ohm and real edges into the filter and the pump buffer and integrates the charge per reference period. The figures below come from that bench, run once on the final detector, pump, buffer and filter cells at each corner and temperature end, and not from the CI run.
+Each cell is a tristate NAND detector whose reset passes through a NOR with a slow series pull-up, and a current-steering pump that steers its unused currents into ``vbuf``. UP and DN reach their switches through drivers of one topology, a buffer inverter followed by an inverter path and a pass-gate path, so both transitions of both switches have strong edges. Each pump is eight identical slices, each with its own self-cascoded source and sink, steering pair, dummy and switch gating. The coarse code g[4:3] turns on 1, 2, 4 or 8 slices at their mirror gates, so no switch is in series with the output and the switch charge scales with the current. An idle slice holds its output switches off. The fine code g[2:0] sets the unit count of one reference diode (15 - f units), which feeds UP and DN of both cells, so the current per cell and direction is I_unit 2^c 8/(15 - f). The pump buffer's sink follows the coarse code in eight slices of 15 uA.
+
+The pump reference is a PTAT loop of its own: a 1:8 PMOS pair in weak inversion holds n kT/q ln 8 across a res_high_po resistor, so the current follows the resistor corner as R1 does and rises 1.50 times from -40 to 125 C at ss and 1.48 times at ff. That rise makes up most of the ring's loss of gain when hot, so a code found at one temperature end still serves at the other.
+
+The ``pump`` bench (``benches/pump.sp``) drives both cells through 50 ohm and real edges into the filter and the pump buffer and integrates the charge per reference period at codes 0, 15 and 31 at 0.55, 0.85 and 1.15 V. The figures below come from single-bench runs of the final detector, pump, buffer and filter cells (schematic), and not from the CI run. The ff, 125 C case was not run on the final cells.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Reset pulse (ps)
-     - UP and DN at 0.85 V (uA)
-     - Zero-phase offset per cell at 0.5, 0.85 and 1.2 V (ps)
+     - Current at 0.85 V, g = 0, 7, 15, 31 (uA)
+     - UP above DN, worst (at 0.55 V)
+     - Zero-phase offset at 0.55, 0.85 and 1.15 V, codes 0 to 31 (ps)
+     - Charge slope over current
    * - tt, 27 C
-     - 243
-     - 31.7 and 31.7
-     - -6.2, +7.0, +1.2
+     - 3.83, 7.10, 14.39, 59.39
+     - 2.39 %
+     - -12 to -4, -8 to +1, +14 to +44
+     - 1.27 to 1.33
    * - ss, 125 C
-     - 310
-     - 25.3 and 25.3
-     - +1.8, +12.3, -14.0
+     - 3.96, 7.30, 14.73, 60.38
+     - 1.98 %
+     - -22 to -11, -7 to +14, +8 to +47
+     - 1.41 to 1.47
    * - ss, -40 C
-     - 310
-     - 26.7 and 27.4
-     - -11.7, +1.1, -9.2
+     - 2.64, 4.88, 9.89, 40.90
+     - 2.08 %
+     - -7 to +4, +24 to +53, +31 to +61
+     - 1.19 to 1.67
    * - ff, -40 C
-     - 192
-     - 39.7 and 39.7
-     - -10.8, +2.6, +12.7
-   * - ff, 125 C
-     - 204
-     - 37.2 and 36.6
-     - -6.1, +1.2, -0.9
+     - 3.65, 6.82, 13.92, 57.64
+     - 2.65 %
+     - -0.4 to +8, -6 to -0.5, +19 to +42
+     - 1.18 to 1.33
 
-The charge over -20 to +20 ps of phase rises monotonically with no dead zone at 0.5, 0.85 and 1.2 V in every case. Cells A and B agree within 0.5 ps on this bench, so a difference between them in the loop comes from their input edges.
+Every slice stays in saturation over the window at the top code, with at least 230 mV across the source (ss, 125 C, 1.15 V) and 361 mV across the sink. The charge rises monotonically with phase with no dead zone at tt, ss, 125 C and ss, -40 C; at ff, -40 C one 5 ps step is flat. The offset at the top of the window and at ss, -40 C is well above the 10 ps aimed at, and the charge slope near zero phase is 1.2 to 1.7 times the DC current, because the switch pulse widths still change faster than the phase (design notes). The model takes the measured slope at each corner (``charge_gain``).
 
 Control logic
 -------------

@@ -290,8 +290,8 @@ The revision that locked at every corner was read as netlists, RTL, benches and 
    * - R50
      - The zero-phase offset moved from +12.3 ps at 0.85 V to -14.0 ps at 1.2 V (ss, 125 C), and the DN gate pulse was 34 to 44 ps wider than UP, because each switch turned off on its weak edge and UP and DN went through different drivers.
      - static error, worse at low pump codes
-     - PUMP_R50_FIX
-     - PUMP_R50_COVER
+     - Both detector outputs reach their switches through one driver topology with strong edges on both transitions, and each pump slice gates its own steering pair so that the two switches of a pair cross together. The 10 ps aim is not met at the top of the window (+8 to +47 ps at ss, 125 C) and at ss, -40 C (+24 to +61 ps from 0.85 to 1.15 V).
+     - ``pump`` bench at tt, ss, 125 C, ss, -40 C and ff, -40 C at codes 0, 15 and 31 and 0.55, 0.85 and 1.15 V; ``pump_offset`` in ``signoff/pending``.
    * - R51
      - At ss, -40 C and 1.71 V ratio 12 miscounted at 2.2 GHz and ratio 14 from 2.0 GHz, because the select flop's pull-up had four devices in series for ratio 12 and one device for ratio 14.
      - miscount if the ring overshoots there
@@ -340,5 +340,5 @@ The revision that locked at every corner was read as netlists, RTL, benches and 
    * - R60
      - At ss, 125 C the code asks up to 60 uA, twice the current at which the pump's window was judged, and ``vctrl_high`` sat above the old pump's 1.10 V top.
      - headroom lost unflagged
-     - PUMP_R60_FIX
-     - PUMP_R60_COVER
+     - The pump slices are sized for the top code, so every slice stays in saturation over the judged window at every corner with at least 230 mV across its source (ss, 125 C, 1.15 V). The monitor trips at 1.116 V at 1.71 V and 125 C, inside that window, and was left where it was.
+     - ``pump`` bench saturation margins at the top code at tt, ss, 125 C, ss, -40 C and ff, -40 C; ``window_monitor`` bench at ss at both temperature ends.

@@ -21,6 +21,30 @@ Hold switch too weak on the pump node
 Pole-zero analysis did not converge
    ngspice's ``pz`` reached its iteration limit with the monitor in the deck, so the filter's poles are fitted to its AC transimpedance instead. The fit agrees with a hand calculation within 1 %.
 
+Hold settled through R1
+   The hold switch tied only cp and vctrl to vmid, so C1 settled through R1 and a new level took about 2 us. C1 now has its own transmission gate (8/0.15 um low-threshold NMOS, 16/0.35 um low-threshold PMOS), and all three switches are driven from one level node. The window ladder gives the levels as taps at vmid + 0.25 V and vmid - 0.25 V (``vup``, ``vdown``), and a tree of minimum gates selected by ``hl0`` and ``hl1`` passes one of them to a unity-gain buffer that drives the level node.
+
+Ladder too weak to drive C1
+   The ladder carries about 28 uA, so its taps have about 16 kOhm behind them. A 0.5 V step on 30 pF to within 1 mV needs about 1.5 kOhm in all, and a ladder that stiff would draw about 1 mW. The taps now only see gates, and the buffer supplies the charge.
+
+Single-pair buffers ran out of headroom
+   At ss and -40 C the low-threshold NMOS and PMOS thresholds both sit near 0.69 V. An NMOS pair with its body on the tail left its tail at 22 mV at the low level (0.58 V) and settled to it in 484 ns, and a PMOS pair with its n-well on the tail left 34 mV across its tail at the high level (1.05 V) and took 700 ns. The buffer is now two followers in parallel on the same output, one of each type. Near either level the follower that still has headroom holds it, and in the middle both share it. The high level rests on the NMOS follower alone, so it takes twelve units of its bias (about 125 uA at tt) and the PMOS follower seven (about 85 uA), which brought the step to the high level at ss and -40 C from 283 to 240 ns, inside the 16 reference cycles that the logic waits.
+
+Short input pair read the drain mismatch
+   With a 0.5 um PMOS pair the level stood 15 mV below ``vup`` and 14 mV above ``vdown`` at tt, because drain-induced barrier lowering turned the different drain voltages of the two halves into an offset. A 1 um pair and 2 um mirrors bring this to -3 and +6 mV.
+
+Level select kicked by the buffer input
+   The input pairs' gate-to-well capacitance, with the wells on the tails, dragged the buffer input 65 mV past vmid while the output slewed up from ``vdown`` at ss and -40 C, because the minimum select gates and the ladder left about 30 kOhm behind it, and the step took 329 ns. Wells on the rails removed the kick but slowed the other steps (358 ns worst). Select gates four times minimum bring the worst step to 283 ns.
+
+Mirror diode squeezed the pair at ff and 125 C
+   At ff and 125 C the NMOS mirror of the PMOS follower needed 0.85 V, which left 0.11 V across the input device and put the low level 21 mV high. The mirror was made four times wider (64/2 um).
+
+Hold switch leakage
+   The buffer stays on whenever ``enable`` is high and holds the level node at vmid in lock, so each off switch has its gate at a rail and at most a few hundred mV across it. A floating level node would instead be pulled to a rail by the buffer's own devices, and a low-threshold PMOS switch with no gate drive leaks 0.1 to 0.4 uA per um at ff and 125 C.
+
+High threshold above the pump window at ss
+   The threshold ladder runs from vdd, so at 1.71 V ``vctrl_high`` asserts at 1.116 V (125 C) and 1.108 V (-40 C), and ``vctrl_low`` at 0.513 V, on the window monitor bench. The earlier pump held only up to 1.10 V at ss and 125 C at its 32 uA, so a lock point between 1.10 V and the trip point was neither held nor flagged. The rebuilt pump must hold the monitor's trip points at its top code. The thresholds were not moved, so the ``osc`` range rows keep their judged window.
+
 Detectors, pumps and pump buffer
 --------------------------------
 
@@ -62,6 +86,45 @@ False non-monotonic charge curve at ss and -40 C
 
 Pump current of 35.7 and 27.4 uA at 0.5 V
    A bench fault, not a circuit one: the filter's hold switch in the pump bench tied vctrl to a fixed vmid, which then discharged through R3 into the pump node. The bench now makes vmid follow the pump node.
+
+Slices in the pump cell
+   Each pump is eight identical slices (``pump_slice``), each with its own self-cascoded source and sink, steering pair, dummy and switch drive, and 1:1 with the pump's reference diodes. A slice is turned off by taking its mirror gates to the rails through long gate switches, so no switch is in series with ``srcp``, ``sinkn`` or the output. Slice 0 is always on and the coarse code c turns on 1, 2, 4 or 8 slices.
+
+Idle slices pumped charge at the low codes
+   In the first cut the steering switches of all eight slices were driven straight from the detector, so the seven idle slices at code 0 kept toggling with no current behind them. Their switch charge and the leakage gathered on their floating ``srcp`` nodes reached the output every cycle: at ss, 125 C the charge at zero phase was 0.68 fC against 4 uA (an offset of 170 ps), and 0.30 fC at 0.55 V at ss, -40 C. Each slice now drives its own switches through a NAND and a NOR gated by its enable, and an idle slice holds its output switches off and its buffer-side switches on, so nothing of it toggles and its source leakage goes to vbuf. At ss, -40 C and 0.85 V the offset at code 0 became +10.8 ps (hand run with signoff's ``.spiceinit``).
+
+Leakage of the slice gate switches into the reference
+   With minimum-length gate switches the UP current at ff, 125 C was 2.5 % below the DN current at code 7 (10.47 against 10.74 uA, DC run by hand with signoff's ``.spiceinit``). The PMOS half of each idle slice's transmission gate held about 30 nA at zero gate drive with 1 V across it, and that current went into the pump's PMOS reference diode in place of the bias cell's. The gate switches, their pull-offs and the fine-code switches in the bias cell are now 1 um long, which brings the mismatch to 0.4 %.
+
+Pump reference with a PTAT current
+   The pump reference in the bias cell is a loop of its own: a 1:8 PMOS input pair in weak inversion holds ``ptat_sense`` at about n kT/q ln 8 above ground (92 mV at -40 C and 146 mV at 125 C at ss), across a res_high_po resistor (``xrptat``). A first cut added a fixed share from the main reference (vlo across ``xrref``) and rose only 1.36 times at ss and 1.33 times at ff from -40 to 125 C, because the resistor itself rises 9.2 % over that range. Without the fixed share the unit current rises 1.50 times at ss and 1.48 times at ff. The current still follows the res_high_po corner, as the filter's R1 does.
+
+Fine code in the reference diode
+   The PTAT current feeds one diode of 15 - f units, eight fixed and 4, 2 and 1 switched at their gates by g2, g1 and g0. Every output (``ip_a``, ``ip_b`` and, through a PMOS diode, ``in_a`` and ``in_b``) is eight units, so it carries 8/(15 - f) of the reference. UP and DN of both cells follow the one diode. The first cut had plain l = 2 um outputs, and the DN path through the extra PMOS mirror came out 2.5 % above UP at ff, 125 C. All units and outputs are now self-cascoded like the pump mirrors.
+
+Pump buffer sink
+   The buffer's 80 uA sink is now eight gate-switched slices of 15 uA each, turned on with the pump slices (1, 2, 4 or 8), so the buffer can still take one cell's full current at the top code.
+
+Charge gain of 1.34 on the previous pump
+   On the pump bench at ss, 125 C the charge slope at mid-window was 0.0338 fC/ps against a DC current of 25.3 uA, 1.34 times. A hand run of the same deck with signoff's ``.spiceinit`` gave the parts. Between -20 and +20 ps of skew the reset edge moved 18.7 ps, but the UP switch pulse widened by 21.5 ps and the DN switch pulse narrowed by 26.6 ps, so the net width changed 48 ps for 40 ps of phase (1.20 times). The DN driver turned its switch off on a 0.5 um pull-down whose edge had not settled when the reset came, so its end moved less than the reset. The other 0.06 was a slow tail after the pulse: while one pump steers alone, vbuf dips about 1 mV and the buffer's recovery over several ns couples through its input pair's gate capacitance into cp. That charge returns over a full cycle in steady state, but it falls partly outside the bench's 8 ns window.
+
+Driver with one topology for UP and DN
+   Both sides of the detector now use the same driver: a buffer inverter, then an inverter path and a pass-gate path to two final inverters of equal rise and fall. In each pump slice a NAND gated by the slice enable drives the PMOS output switch (from ``up``) and the NMOS buffer-side switch (from ``dn``), and a NOR drives the other switch of each pair (from ``upb`` and ``dnb``).
+
+Truncated pulses at ss, -40 C
+   The first version of that driver had minimum first stages and a weak cross-coupled pair between the two paths. At ss, -40 C the first inverter reached only 1.24 V before the reset returned, so neither output switch turned on at zero phase and the charge at +-5 ps was near zero (a dead zone). The latch was removed and the first stages were enlarged, which gives full pulses of about 300 ps at the switch gates.
+
+Steering pairs that did not switch together
+   With the first slice gates (NOR pull-downs of 0.42 um) the buffer-side PMOS switch turned on 77 ps after its output switch turned off, and the DN output switch stayed on 48 ps after its buffer-side switch had turned on (ss, 125 C, code 31, 0.85 V). The DN switch pulse was then 73 ps wider than the UP one, and the offset was -32 ps at 0.85 V and -46 ps at 0.55 V on the pump bench. The NOR pull-downs are now 1 um and the pass-gate path's final inverters are symmetric, so each pair crosses within a few ps at turn-off. A hand run of the same deck (signoff's ``.spiceinit``) then gave -2 ps at 0.85 V. A version that made each buffer-side drive by inverting the output-switch drive in the slice gave equal switch widths but left one inverter delay between the switches of each pair, a gap on one edge and an overlap on the other, and -6.2 fC (-100 ps) at zero phase, so it was not taken.
+
+Charge gain still above the pump current (open)
+   The pump bench now prints the small-signal charge gain of each cell and code at 0.85 V, the charge slope between -5 and +5 ps over the DC current (``charge_gain_factor_*``). On the present cells it reads 1.41 to 1.47 at ss, 125 C and 1.18 to 1.33 at ff, -40 C, so the detector and pump still deliver more charge per ps of phase than the current alone gives. The model should take this factor per corner from the bench until the cause is removed. On the previous cells the same ratio came from the widths of the switch pulses, which moved 1.2 ps per ps of phase, with 0.06 more from the buffer tail.
+
+Switch charge at the window ends
+   The eight slices carry four times the switch width of the previous pump. At ss, 125 C the zero-phase charge at code 31 was -1.25 fC at 0.55 V and +1.44 fC at 1.15 V (-21 and +24 ps), the switch saturation effect already noted for the previous pump. Halving the switches (1 um PMOS, 0.84 um NMOS) brought 1.15 V to +12 ps and left 0.55 V at -22 ps, so the low end is not switch charge alone and stays open.
+
+Zero-phase offset over the window and codes (open)
+   On the pump bench at revision 7dc99a9 (schematic, through ``signoff sim``, -40 C through ``--at temp=-40``) the mid-window offset is -8 to +1 ps at tt, -7 to +14 ps at ss, 125 C and -6 to -1 ps at ff, -40 C over codes 0, 15 and 31, but +24 to +53 ps at ss, -40 C. At 1.15 V every corner reads +9 to +61 ps, worst at code 0, and at 0.55 V ss, 125 C reads -22 ps. The slice gates fix the steering pair's timing at one corner only, because the NAND and NOR paths from ``up`` and ``upb`` do not track over process and temperature, and the switch charge at the window ends does not fall with the current below one slice's full current (code 0 runs each slice at 8/15 of it). Both remain to be done.
 
 Oscillator path
 ---------------
@@ -164,6 +227,19 @@ Divider count read 13 for 14
 Stepped osc bench read high after large steps
    The V-to-I settles over a few ns with a slow tail, so a step from 1.2 to 0.5 V at a band change left the first reading up to 15 % high. The schedule now turns round at each band change, never jumps across the window, and waits 5 ns before measuring.
 
+V-to-I bleed and its zero point
+   At ss, -40 C the V-to-I input (``xmv``, nfet_01v8_lvt 64/0.5 um) carried 4.3 uA at the window bottom (0.533 V), so its 1/gm added to the degeneration and the gain of band 7 from the window bottom to vmid - 0.15 V was 221 against 336 MHz/V at vmid (``osc`` bench, ss, -40 C, revision 122b768). A bleed sink (``xbs``) now draws a standing current through ``xmv`` from its source node, and an identical device (``xbr``) takes the same current off ``ioff``, so the ring current at vmid moves by less than 1 %. Both copy a diode (``xbd``) fed by a small PMOS on ``vp``, so the bleed is a fixed fraction of the ring reference and is off with ``enable`` low. The current limit is unchanged, because ``xlim`` still limits only the current in the degeneration resistor. The same bench segment is now 313 against 341 MHz/V (revision 9de34d5).
+   V0 is quoted here as the intercept of the tangent to the input device current at 0.85 V, from a DC sweep of the V-to-I and ring with an ideal offset current set to the ``osc`` bench's measured value (schematic, signoff's header and ``.spiceinit``). That definition gives 0.52 V at ss, -40 C for revision 122b768. With the kept bleed of about 5 uA it is 0.49 V there, not the 0.4 V that the architecture sets. The input cannot carry the current that a zero at 0.4 V implies: with the slope of 90 uA/V at vmid such a line needs 12 uA at 0.533 V, while the device gives 10 uA at a gate-source voltage of 0.53 V even with its source at ground, and the bleed sink needs some of that voltage to stay saturated. Shorter channels do not help, because the low-threshold device has a reverse short-channel effect (64/0.15 um carries 1.5 uA at 0.53 V against 10 uA at 64/0.5 um).
+
+Bleed too large at ss, -40 C
+   A 16 uA bleed through low-density sinks (W = 32, L = 4 um) reached V0 = 0.38 V at ss, -40 C, but there the input's source sits between 20 and 120 mV from the window bottom up to 0.7 V, so the sink is in triode and its conductance adds to that of the degeneration resistor. The current slope rose to 126 against 92 uA/V at vmid, band 7's gain at 0.6 V was 526 against 332 MHz/V, and the chord between vmid - 0.25 V and vmid + 0.25 V read 12 % above the gain at vmid. An 8 uA bleed gave V0 = 0.45 V with 397 against 336 MHz/V at 0.6 V (both with the ring before the wire loads). The bleed was reduced to about 5 uA, which puts the chord 1.1 % above the gain at 0.85 V at ss, -40 C and 2.9 % above it at ss, 125 C, against 4.7 % below and 0.5 % below before (band 7, hand decks as above). With a linear V-to-I the ring's own curvature remains, because the frequency follows the current less than proportionally at ss, and the gain rises towards the window bottom at 125 C (220 against 190 MHz/V at 0.6 V). The earlier sag of the V-to-I had partly cancelled it there.
+
+Wider V-to-I input not taken
+   An input four times wider (256/0.5 um) with an 11 uA bleed gave V0 = 0.41 V and a flat current slope down to 0.6 V at ss, -40 C, but it loads ``vctrl`` with about 270 fF instead of 74 fF at 0.85 V (AC run of the V-to-I and ring at ss, -40 C), a large share of C3, so it was left for a joint change with the filter.
+
+Floorplan wire loads on the ring nodes
+   A drawn three-stage ring puts 10 to 25 fF on each stage node. The estimate used here is about 90 um of route on each node at about 0.2 fF/um (the output strap, the straps over the eleven bank and fixed MIM units, the route to the next stage, and the feedback route or the divider or buffer tap), so ``cw_o1`` to ``cw_o3`` are 18 fF instead of 4 fF. C0 gave up the same 14 fF at nominal: it is now three 2.0 um units and one 1.35 um trim unit instead of five 2.0 um units. The MIM capacitance moves with the capacitor corner while the wire load does not, so the swap raises band 7 by about 2.6 % at ss, 125 C and lowers it by about 4 % at ff, -40 C (hand decks with the old V-to-I and the new ring), both towards the middle of the range. When the ring is drawn, the extracted loads replace ``cw_o1`` to ``cw_o3`` and the fixed units are trimmed back from the measured frequencies.
+
 Duty-cycle corrector
 --------------------
 
@@ -200,6 +276,12 @@ Feedback skew and slow edges
 High phase short at 1.6 GHz
    With minimum slave gates a slave node rose later than it fell, because the gate's PMOS turns on one inverter after ``y0``, and ``fb_p``'s high phase at 1.6 GHz came out 31 ps long at ss, 125 C against the bench's 6 ps limit. A 2.52 um PMOS in the slave gates brings it to 1.9 ps.
 
+Ratios 12 and 14 miscounted at ss and -40 C
+   In the select flop the first stage must pull ``n1`` up during the 205 ps low phase of the counter clock. For ratio 16 the ``sel_a`` device is on and doubles the drive of the first series pair, for ratio 14 only the ``y2`` device drives it, and for ratio 12 the path through ``ratio0`` and ``ratio1`` had four devices in series. At ss and -40 C ratio 14 counted 8 for 7 from 2.0 GHz and ratio 12 failed at 2.2 GHz, while ratio 16 held to 2.6 GHz. A static decode now gives ``sel_b`` (``ratio0`` or ``ratio1``), so every pull-up path has three devices, the pull-up devices are 2.5 um wide, and the ``y3b`` inverter drives twice the width. Every ratio now counts exactly to 2.6 GHz at ss and -40 C.
+
+Feedback counted at half rate
+   The logic counted ``fb_clk``. The counter output ``y0`` now leaves through a minimum inverter and a stage inverter as ``fb_fast``. The tap is on ``y0``, which clocks both slave gates alike, so ``fb_p`` and ``fb_n`` keep equal loads.
+
 Control logic
 -------------
 
@@ -223,6 +305,21 @@ Ratio write during the bias wait
 
 First register write after reset lost
    The write landed on the edge that releases the reset synchroniser. The register port is specified as live from the third rising ``ref_clk`` edge after ``rst_n`` rises.
+
+Gain calibration in the control logic
+   After the band search ``bazlo_ctrl`` holds vctrl at vmid + 0.25 V (``hold_level`` 01), waits ``HOLD_SETTLE_CYCLES`` (16) reference cycles, counts rising ``fb_fast`` edges over 64 cycles, does the same at vmid - 0.25 V (``hold_level`` 10), and returns to vmid for a further 16 cycles before ``div_rst`` rises. The code is taken by ``bazlo_gain_code`` from the count difference, with ``GAIN_TARGET`` = 68 a localparam of ``bazlo_ctrl``. The search windows count ``fb_fast`` too and are 16 and 32 cycles long. Lock windows still count ``fb_clk``, because in lock ``fb_fast`` rises next to the falling ``ref_clk`` edge that launches each window, so a count on ``fb_fast`` there would read one high or low at random. The ``fb_fast`` counter has ten bits, because a 64-cycle window at ratio 12 in the top band (about 1.75 GHz) counts about 290. In the logic bench, with the model oscillator fitted to the tt band table, a cold start takes 4 cycles of reset synchroniser, 64 of bias wait, 132 of search, 188 of calibration (172 for the two settles and windows, 16 for the return to vmid), 2 of divider restart and 115 from ``hold`` release to ``locked``, 505 cycles or 8.07 us at every ratio.
+
+Reference loss during the calibration
+   A reference that stops freezes every ``ref_clk`` flop, so the hold level would stay 0.25 V away from vmid until the reference came back. ``hold_level`` is forced to 00 by the ``fb_clk`` watchdog as ``hold`` is, and both window counters are cleared while the watchdog reports. A returning reference now goes back through the 64-cycle bias wait with ``settle`` high before anything else, since the offset current's switched-capacitor reference stops with ``ref_clk``. A search or calibration that the loss cut short is run again in full. After a loss during acquisition or lock the band and code are kept, unless a restart or ratio write arrived while the reference was away or during the bias wait that follows, in which case the search and calibration run again.
+
+Logic bench blind to five rules
+   The logic bench passed with each of five planted mutants: ``vctrl_low`` ignored while locked, reset released without the synchroniser, a restart ignored in automatic mode, the monitor ignored during acquisition, and the band register reading the searched band in manual mode. The bench had no case that pulled ``vctrl_low`` in lock with exact counts, timed the first output change after ``rst_n``, wrote a restart in automatic mode with the ratio unchanged, held a lock point beyond the monitor threshold, or read the band register in manual mode. Each now has a case, and each mutant is a planted fault that fails the bench. Every wait in the bench is bounded, the bench ends itself with a failure after 60000 reference cycles, and ``benches/logic.py`` compiles a second root module that stops ``vvp`` after 80000 cycles, which fails the bench.
+
+Bench measurement errors met while adding the calibration
+   The bench first classified a window as a search or calibration window by ``hold`` at the end of the window. A lock window aborted by a restart ends with ``hold`` already high, so it was listed as a calibration window of 2 cycles. The class is now taken when the window opens. After the reference was dropped during the bias wait the bench counted 68 cycles of ``settle``, because ``settle`` stays high while ``ref_clk`` is stopped and for the two cycles that the logic needs to see the reference back. The bench now measures the length of the last ``settle`` pulse. In the case with Kvco/N of 63 MHz/V the difference read 63 against 64.5 in the model, which gives code 8 rather than 7, because each count is exact to one edge and so the difference is exact to two. The case now accepts either code, and the exact code is checked against the measured difference.
+
+Icarus limits met in the logic bench
+   Icarus 13 rejects a hierarchical reference in a parameter override, so the sweep of the gain code forces the input of the instance inside ``bazlo_ctrl`` with the sequencer in reset. Icarus reports the ``force`` as not fully supported, which is harmless here because each force is a constant. The enum method ``name()`` called on an element of an array of enums compiles without error but stops ``vvp`` at once with a compiler error, so the bench copies the element to a variable first.
 
 Benches and the closed loop
 ---------------------------
@@ -305,6 +402,27 @@ Two-run loop bench
 Model comparison off at the start
    The behavioural phase step moved away from the transistor trajectory in the first cycles (1461 against 926 ps at the second comparison at tt), and the model error was 118 to 162 % of the step. The start was a frequency step of 2 to 5 %, from the fast oscillator tables above, which the model and the transistors followed differently. With the tables and the detectors' start fixed, the whole transistor loop (``loop --full``) gives 8.3 % at tt and 17.3 % at ss.
 
+Flaky CPU-time test
+   ``tests/test_spice.py::test_runs_side_by_side_count_each_process_once`` compared the CPU time of a stand-in simulator run alone with the same stand-in run beside a longer one, within 50 %. Under a loaded machine the same loop count costs a different CPU time from run to run, so the test failed one clean-clone run in five. The stand-in now prints its own ``time.process_time()`` before it exits, and each figure that ``spice.ngspice`` returns is compared with the report of its own process, within 50 ms for the interpreter's exit. The same check covers the unit tests' timing in ``benches/cpu_time.py``.
+
+CPU time under load
+   CPU time is not a stable measure on a loaded machine. The same 160 ns oscillator deck took 65, 102 and 123 s of CPU in three runs at load averages of 9 to 13 on 8 cores, and the settling run of revision 122b768 took 976 s at tt against 604 to 688 s on an idle machine. Every CPU figure below names its run and load, and only figures from the same run are compared with each other.
+
+Oscillator replay
+   The settling run uses the Verilog-A oscillator, so ``model_err_pct`` did not test the transistor V-to-I, ring and divider. They are now driven open loop with the settling run's vctrl and offset current, as 0.5 ns bin means from 30 ns before the divider release to the end of the run, and the divider is released at the instant at which the logic released it. The k-th ``fb_p`` edges after the release are paired, and their time difference is taken from its value at the first edge. A steady frequency offset, which the closed loop takes up in vctrl, is removed as the slope of the difference over the last 0.5 us. The largest remaining difference over the 2 us compared span, in % of the settling run's first phase error, is ``model_err_osc_pct``, and ``model_err_pct`` is the larger detector cell's comparison plus that figure. On the settling run of revision 122b768 at tt the transistor ring ran 0.195 % faster than the Verilog-A one at the settled vctrl, and after that offset the difference peaked at about 0.3 ns 0.1 us after the release, where vctrl overshot to 0.97 V, and fell back to tens of ps. That gives 7.8 % against the 1.6 % of the detector and filter comparison.
+
+Replay cost
+   The first replay deck used the osc bench's oscillator lines, with the output buffer driving the serializer's clock pins, and cost about 0.25 s of CPU a ns. The output buffer only loads o2 in this run, so its two input stages stand for it. That costs 40 % less and moves the ring by 0.002 % (tt, 160 ns, band 4). A 40 ps step cut another 20 % but moved the ring by 0.42 % and left 22 ps of error that a steady rate does not remove over a 50 mV excursion, so the replay keeps the stepped run's 20 ps.
+
+Replay edges paired by count
+   The first replay paired the k-th ``fb_p`` edge of each divider after the release. The transistor divider gives its first edge 1.2 ns after the release and the Verilog-A one 7.6 ns after it (tt), so each pair was about six ring cycles apart, and the difference moved by six times the change in ring period while vctrl overshot. That read 410 ps and 8.0 % at tt. The transistor divider's count is now interpolated with a cubic at each Verilog-A edge, so both are compared at the same instant, and a steady count rate over the last 0.5 us is removed before the count is turned into time. The same run's replay then gives 82 ps and 1.6 %, a dip of -81 ps 0.2 us after the release while vctrl overshoots to 1.01 V and +60 ps at the end while it creeps up by 10 mV. The offset of the transistor ring over the Verilog-A one was 0.41 % at the settled vctrl. Linear interpolation of the count was first tried and left up to 47 ps of error where the frequency swings by 5 % in 0.1 us.
+
+Loop bench CPU
+   The settling run cannot be shortened much. The logic releases the divider 67 reference cycles after its first register write, and the compared span needs 125 more, so the run holds 195 cycles against 196, and the bench now fails if the logic releases later than that. The oscillator steps run as one run instead of two side by side, which repeated the lead-in and tail (307 s against 333 s at tt, loaded). Stepping only the lock band and its neighbours after a vmid run of every band would cover 395 ns of stepped run against 554 ns, but the model's band table then has holes, which the band fit does not take yet. With the replay added the bench took 2438 s of CPU at tt on a machine at load 9 to 19 (replay 357 s, settling run 955 s, static run 283 s, stepped run 307 s), against 2029 s for revision 122b768 in the same conditions, so it stays over its 25 minutes.
+
+Gain code in the loop decks
+   The settling, static and check decks now take their blocks and pins from the top level, so the pump code, hold level and ``fb_fast`` pins reach them without a change to the bench. The logic is written the code that it would pick for the lock band, from the model's counts at the two hold levels, in manual mode, and the bench fails if the logic's ratio, band or gain pins differ from what the behavioural oscillator and the model run at. The check, static and whole-loop decks hold ``g0`` to ``g4`` at that code and ``hl0``, ``hl1`` low.
+
 Behavioural model
 -----------------
 
@@ -322,3 +440,15 @@ Logic outputs late by 1 ns
 
 Repeated time points in the written tables
    ``wrdata`` with few digits wrote equal times, which broke the edge finder. The tables are written with 12 digits and repeated points are dropped.
+
+Second cell read as halving the update delay
+   A test of the sampled loop first expected the second detector cell to halve the update delay, as the held-delay model says. The charge packets are impulses, not a sample and hold, so that delay belongs to the approximation. The test now checks that one cell at twice the current gives the same margin.
+
+Drift tests slow on a loaded machine
+   The first drift tests took 194 s on a loaded machine, because ``scipy.linalg.expm`` and a batched solve on 5 by 5 matrices cost 20 ms a call while OpenBLAS threads waited for cores. The partial-fraction sum of the packet response needs no matrix work, and the tests take 10 s.
+
+Whole count read as two counts
+   A band whose count at a hold level was a whole number (1.0625 GHz at ratio 16 gives 136) was given two counts, because the floating-point product came out a few ulp above 136. The period count is rounded to 1e-9 before the floor and ceiling are taken.
+
+Hold level read too early in a test
+   The behavioural hold test first read C1 1.6 mV from its level 50 ns after a 0.5 V step, under six time constants of the 300 ohm switch. It now reads the level after 100 ns, still well inside the logic's 256 ns wait.
