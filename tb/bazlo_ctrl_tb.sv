@@ -821,13 +821,15 @@ module bazlo_ctrl_tb;
     start_case("gain_lowest", 1.0);
     set_gain(nearest_band(2'd2), 2'd2, 10e6);
     check_cold_start(2'd2);
-    check(gain >= 5'd28 && gain <= 5'd29, $sformatf("code %0d", gain));
+    // each window count is exact to one edge, so the difference of 10.24 may read 9 to 12
+    check(gain >= expected_code(12) && gain <= expected_code(9), $sformatf("code %0d", gain));
 
     start_case("gain_highest", 1.0);
     set_gain(nearest_band(2'd0), 2'd0, 63e6);
     write_register(3'd0, 8'h21);
     check_cold_start(2'd0);
-    check(gain >= 5'd7 && gain <= 5'd8, $sformatf("code %0d", gain));
+    // the difference of 64.5 may read 63 to 66
+    check(gain >= expected_code(66) && gain <= expected_code(63), $sformatf("code %0d", gain));
 
     // too much gain for the weakest pump: code 0, flagged, and the loop acquired all the same
     start_case("gain_above_range", 1.0);
