@@ -231,9 +231,16 @@ Every slice stays in saturation over the window at the top code, with at least 2
 Control logic
 -------------
 
-``bazlo_ctrl`` (``rtl/bazlo_ctrl.sv``) is clocked by ``ref_clk`` and counts ``fb_clk``. Its reset ``rst_n`` asserts asynchronously and is released synchronously. After reset it raises ``enable`` and ``settle`` with ``hold`` asserted, waits 64 reference cycles for the bias, and searches the band with the divider running and vctrl held at vmid. Each window counts ``fb_clk`` rising edges over 32 reference cycles, opened on a falling ``ref_clk`` edge and opened and closed through the same synchroniser, and the last two windows are doubled. The band whose count is nearest the window length is kept. ``div_rst`` is then asserted for two reference cycles, and ``hold`` and ``div_rst`` fall together on a rising ``ref_clk`` edge so that both detector cells start on a reference edge. Lock is declared after four consecutive 16-cycle windows with an exact count, vctrl inside the monitor window and ``fb_clk`` low at every rising ``ref_clk`` edge.
+``bazlo_ctrl`` (``rtl/bazlo_ctrl.sv``) is clocked by ``ref_clk`` and counts ``fb_fast`` and ``fb_clk``. Its reset ``rst_n`` asserts asynchronously and is released synchronously. After reset it raises ``enable`` and ``settle`` with ``hold`` asserted, waits 64 reference cycles for the bias, and searches the band with the divider running and vctrl held at vmid. Each search window counts ``fb_fast`` rising edges (f/(N/2), twice the ``fb_clk`` rate) over 16 reference cycles, opened on a falling ``ref_clk`` edge and opened and closed through the same synchroniser, and the last two windows are doubled. The band whose count is nearest twice the window length is kept. The loop gain is then calibrated (next section). ``div_rst`` is then asserted for two reference cycles, and ``hold`` and ``div_rst`` fall together on a rising ``ref_clk`` edge so that both detector cells start on a reference edge. Lock is declared after four consecutive 16-cycle windows on ``fb_clk`` with an exact count, vctrl inside the monitor window and ``fb_clk`` low at every rising ``ref_clk`` edge. Lock windows stay on ``fb_clk`` because in lock ``fb_fast`` rises next to the falling ``ref_clk`` edge that launches each window.
 
-Lock is lost when two consecutive windows miscount or when ``vctrl_low`` or ``vctrl_high`` is asserted, and with relock set a new search starts. A write that changes the ratio restarts the search. A watchdog in the ``fb_clk`` domain clears ``locked`` and asserts ``hold`` after four ``fb_clk`` cycles without a ``ref_clk`` edge, and the loop reacquires without a new search when the reference returns. While the reference is away the corrector's integrator runs to a rail, but the corrector still passes an edge of ``ref_p`` and ``ref_n`` in every cycle from the first one after the reference returns, and its duty error is back under 1 % within 80 cycles (ss, -40 C, nominal). ``cal_fail`` is raised when a search window does not close within twice its length. When the search ends on band 0 with a count above the window length, or on band 7 with a count below it, the band is kept and acquired as usual, because only the loop can show whether the band reaches the target inside the monitor window. ``cal_fail`` is then raised, with the band kept and ``hold`` asserted, if the monitor reports ``vctrl_low`` (band 0) or ``vctrl_high`` (band 7) for 64 consecutive reference cycles of that acquisition, or if lock is not reached within 64 acquisition windows.
+Loop gain calibration
+~~~~~~~~~~~~~~~~~~~~~
+
+The oscillator gain at the lock point spreads about six times over the corners and bands, so the pump current is set by a code that the logic measures after the band search. With ``hold`` still asserted and the window monitor ignored, ``hold_level`` moves the hold to vmid + 0.25 V, and after 16 reference cycles ``fb_fast`` is counted over 64 cycles. The same is done at vmid - 0.25 V, and the hold then returns to vmid for 16 cycles before the divider restart. Both levels are taps of the ladder that sets vmid. The count difference dn = 64 Kvco (0.5 V) / ((N/2) f_ref) is proportional to Kvco/N, about 1.02 counts per MHz/V, so a pump current set inversely to dn holds Icp Kvco/N, and with it the bandwidth, at every ratio without a table.
+
+The pump current per cell and direction is I_unit M(g) for code g = 0 to 31, with M(g) = 2^c 8/(15 - f), coarse part c = g[4:3] and fine part f = g[2:0]. M runs from 8/15 to 8 in steps of at most 12.5 %. ``bazlo_gain_code`` takes the largest code with dn 8 2^c <= GAIN_TARGET (15 - f), that is M(g) <= GAIN_TARGET/dn, with GAIN_TARGET = 68. A difference above 127 gives code 0 and one below 9 gives code 31, and both set the status bit gain out of range. A difference of zero or less raises ``cal_fail``. A new search, a ratio write, a relock and a search started by the window monitor recalibrate. In manual mode the code written to register 4 is used instead.
+
+Lock is lost when two consecutive windows miscount or when ``vctrl_low`` or ``vctrl_high`` is asserted, and with relock set a new search starts. A write that changes the ratio restarts the search. A watchdog in the ``fb_clk`` domain clears ``locked``, asserts ``hold`` and returns ``hold_level`` to vmid after four ``fb_clk`` cycles without a ``ref_clk`` edge, and clears the window counters. When the reference returns the logic goes back through the 64-cycle bias wait with ``settle`` high, because the offset current's switched-capacitor reference stops with ``ref_clk``. A search or calibration that the loss cut short is run again in full. After a loss during acquisition or lock the band and code are kept, unless a restart or ratio write arrived meanwhile. While the reference is away the corrector's integrator runs to a rail, but the corrector still passes an edge of ``ref_p`` and ``ref_n`` in every cycle from the first one after the reference returns, and its duty error is back under 1 % within 80 cycles (ss, -40 C, nominal). ``cal_fail`` is raised when a search or calibration window does not close within twice its length. When the search ends on band 0 with a count above the window length, or on band 7 with a count below it, the band is kept and acquired as usual, because only the loop can show whether the band reaches the target inside the monitor window. ``cal_fail`` is then raised, with the band kept and ``hold`` asserted, if the monitor reports ``vctrl_low`` (band 0) or ``vctrl_high`` (band 7) for 64 consecutive reference cycles of that acquisition, or if lock is not reached within 64 acquisition windows.
 
 The register port (``reg_addr[2:0]``, ``reg_wdata[7:0]``, ``reg_write``, ``reg_rdata[7:0]``) is synchronous to ``ref_clk`` and is live from the third rising ``ref_clk`` edge after ``rst_n`` rises. ``reg_rdata`` is registered and shows the register addressed at the previous rising edge.
 
