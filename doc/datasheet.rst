@@ -76,32 +76,32 @@ Every figure below names its bench and corner and whether it comes from the sche
      - Source
    * - Lowest frequency of band 0 in the judged window
      - at most 750 MHz
-     - 653 and 691 MHz (tt, -40 and 125 C), 565 and 609 MHz (ss), 660 and 723 MHz (ff)
+     - 642 and 684 MHz (tt, -40 and 125 C), 565 and 614 MHz (ss), 635 and 700 MHz (ff)
      - ``osc``
      - schematic
    * - Highest frequency of band 7 in the judged window
      - at least 1000 MHz
-     - 1445 and 1310 MHz (tt), 1158 and 1088 MHz (ss), 1687 and 1530 MHz (ff)
+     - 1442 and 1308 MHz (tt), 1189 and 1115 MHz (ss), 1622 and 1481 MHz (ff)
      - ``osc``
      - schematic
    * - Least overlap of adjacent bands
      - at least 15 %
-     - 55.5 and 51.5 % (tt), 41.9 and 21.5 % (ss), 69.8 and 68.7 % (ff)
+     - 57.2 and 52.8 % (tt), 43.9 and 22.2 % (ss), 72.7 and 71.1 % (ff)
      - ``osc``
      - schematic
-   * - Closed-loop bandwidth over every band and ratio that holds 750, 875 and 1000 MHz
+   * - Closed-loop bandwidth over every band and ratio that holds 750, 875 and 1000 MHz inside the judged window, at the codes that the calibration picks
      - 1.5 to 4.5 MHz
-     - 3.54 to 4.79 MHz (tt), 1.59 to 2.18 MHz (ss), 5.39 to 9.94 MHz (ff), missed at tt and ff
+     - 2.09 to 2.87 MHz (tt), 2.57 to 3.72 MHz (ss), 1.68 to 2.23 MHz (ff)
      - ``model``
      - model
    * - Least phase margin over the same bands and ratios
      - at least 45 deg
-     - 50.2 deg (tt), 54.0 deg (ss), 38.5 deg (ff), missed at ff
+     - 54.3 deg (tt), 51.5 deg (ss), 47.9 deg (ff)
      - ``model``
      - model
-   * - Cold start to lock, bias settling and band search included, worst ratio
+   * - Cold start to lock, bias settling, band search and gain calibration included, worst ratio
      - at most 10 us
-     - 6.27 us (tt), 6.99 us (ss), 6.59 us (ff)
+     - 8.42 us (tt), 8.42 us (ss), 8.40 us (ff)
      - ``model``
      - model
    * - Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples
@@ -136,9 +136,14 @@ Every figure below names its bench and corner and whether it comes from the sche
      - schematic and model
    * - Control logic bench failures and unknown outputs after reset
      - 0 and 0
-     - 0 failures in 278 checks, 0 unknown outputs
+     - 0 failures in 472 checks, 0 unknown outputs
      - ``logic``
      - RTL
+   * - Bandwidth at each temperature end with the code found at the other end, every band and ratio
+     - 1.5 to 4.5 MHz
+     - 1.65 to 3.73 MHz (tt), 1.66 to 3.80 MHz (ss), 1.68 to 3.59 MHz (ff)
+     - ``drift`` on the ``osc`` and ``model`` runs
+     - model
    * - Integrated jitter, reference spur, logic flow
      -
      - not built
@@ -274,7 +279,7 @@ The register port (``reg_addr[2:0]``, ``reg_wdata[7:0]``, ``reg_write``, ``reg_r
    * - 0
      - control
      - 4
-     - manual band, skips the search
+     - manual mode: the band and code of registers 1 and 4, no search or calibration
      - read, write
      - 0
    * - 0
@@ -319,27 +324,51 @@ The register port (``reg_addr[2:0]``, ``reg_wdata[7:0]``, ``reg_write``, ``reg_r
      - reference lost, sticky
      - read, write 1 to clear
      - 0
+   * - 2
+     - status
+     - 5
+     - gain out of range (the last calibration ended at code 0 or 31), cleared when a search starts
+     - read
+     - 0
    * - 3
      - count
      - 7:0
-     - feedback count of the last window
+     - count of the last window, saturated at 255
+     - read
+     - 0
+   * - 4
+     - gain
+     - 4:0
+     - pump current code in use on read, manual code on write (used in manual mode)
+     - read, write
+     - 24
+   * - 5
+     - gain count
+     - 7:0
+     - count difference of the last calibration, saturated to 0 to 255
      - read
      - 0
 
-Addresses 4 to 7 read 0 and ignore writes. In reset the outputs are ``enable`` 0, ``settle`` 0, ``hold`` 1, ``div_rst`` 1, ratio 2, band 4, ``locked`` 0 and ``cal_fail`` 0. To start in a known band without a search, write the band to address 1 and then 0x3D to address 0 (enable, ratio 16, restart, manual band, relock). A restart or ratio write made during the 64-cycle bias wait takes effect when the wait ends, so the offset current has settled before ``hold`` falls.
+Addresses 6 and 7 read 0 and ignore writes. In reset the outputs are ``enable`` 0, ``settle`` 0, ``hold`` 1, ``hold_level`` 0, ``div_rst`` 1, ratio 2, band 4, gain 24, ``locked`` 0 and ``cal_fail`` 0. To start in a known band and code without a search or calibration, write the band to address 1 and the code to address 4, and then 0x3D to address 0 (enable, ratio 16, restart, manual mode, relock). A restart or ratio write made during the 64-cycle bias wait takes effect when the wait ends, so the offset current has settled before ``hold`` falls.
 
-.. list-table:: Start-up sequence at ratio 16, from the ``logic`` bench
+.. list-table:: Start-up sequence at every ratio, from the ``logic`` bench with the oscillator model fitted to the tt band table
    :header-rows: 1
 
    * - Step
      - Reference cycles
      - Time
+   * - reset synchroniser
+     - 4
+     - 0.06 us
    * - bias wait with ``settle`` high
      - 64
      - 1.02 us
-   * - band search, windows of 32, 32, 64 and 64 cycles
-     - 231
-     - 3.70 us
+   * - band search, windows of 16, 16, 32 and 32 cycles on ``fb_fast``
+     - 132
+     - 2.11 us
+   * - gain calibration, two settles of 16 and two windows of 64 cycles, then 16 cycles back at vmid
+     - 188
+     - 3.01 us
    * - divider restart
      - 2
      - 0.03 us
@@ -347,13 +376,15 @@ Addresses 4 to 7 read 0 and ignore writes. In reset the outputs are ``enable`` 0
      - about 115
      - 1.84 us
    * - locked after reset release
-     - 416
-     - 6.65 us
+     - 505
+     - 8.07 us
 
 Closed loop
 -----------
 
-The whole loop on transistors takes over 30 minutes of one core a corner, so the ``loop`` bench uses the two runs that the specification allows. After the block runs that the ``model`` bench also makes, the settling run starts ``bazlo_ctrl`` (through ``d_cosim``) from reset with every analog block on transistors except the ring and divider, which are the fitted Verilog-A oscillator and divider of the behavioural model, driven by vctrl and by the transistor bias's offset current. The logic goes through its 64-cycle bias wait with ``settle`` high, takes the band preset by register, restarts the divider and releases ``hold``, and the run continues for 196 reference cycles. Lock means that over the last 0.5 us every reference period holds exactly 16 oscillator periods and both cells' phase errors stay within 50 ps, read at the detector's input threshold measured at the corner. The behavioural loop is started from the same state, driven by the recorded reference edges, and compared with each cell's phase error over the first 2 us. The transistor run then takes over the settled state of every block, trims the filter until the transistor ring runs within 0.02 % of 1 GHz, and runs ten reference cycles with the feedback placed 30 ps late. After the fifth cycle the reference source moves 60 ps later, so the feedback leads for the last five. Every period must hold exactly 16 output periods, and the half with the later feedback must put more net charge on the filter. ``locked`` needs the settling run's lock, the right count and the right sign. Power is the supply's average over the ten cycles.
+The whole loop on transistors takes over 30 minutes of one core a corner, so the ``loop`` bench uses the two runs that the specification allows. After the block runs that the ``model`` bench also makes, the settling run starts ``bazlo_ctrl`` (through ``d_cosim``) from reset with every analog block on transistors except the ring and divider, which are the fitted Verilog-A oscillator and divider of the behavioural model, driven by vctrl and by the transistor bias's offset current. The logic goes through its 64-cycle bias wait with ``settle`` high, takes the band and the pump code preset by register in manual mode (the code that the calibration would pick for that band, from the model's counts), restarts the divider and releases ``hold``, and the run continues for 195 reference cycles. The bench fails if the logic's ratio, band or code pins differ from those that the behavioural oscillator and the model run at. Lock means that over the last 0.5 us every reference period holds exactly 16 oscillator periods and both cells' phase errors stay within 50 ps, read at the detector's input threshold measured at the corner. The behavioural loop is started from the same state, driven by the recorded reference edges, and compared with each cell's phase error over the first 2 us. The transistor run then takes over the settled state of every block, trims the filter until the transistor ring runs within 0.02 % of 1 GHz, and runs ten reference cycles with the feedback placed 30 ps late. After the fifth cycle the reference source moves 60 ps later, so the feedback leads for the last five. Every period must hold exactly 16 output periods, and the half with the later feedback must put more net charge on the filter. ``locked`` needs the settling run's lock, the right count and the right sign. Power is the supply's average over the ten cycles.
+
+The settling run uses the Verilog-A oscillator, so the transistor V-to-I, ring and divider are also driven open loop with the settling run's vctrl and offset current (0.5 ns means), their divider released at the instant at which the logic released it. The transistor divider's count is read at each Verilog-A ``fb_p`` edge, a steady rate fitted over the last 0.5 us is removed as a frequency offset that the closed loop takes up in vctrl, and the largest remaining difference over the 2 us compared span, in % of the initial phase error, is ``model_err_osc_pct``. ``model_err_pct`` is the worse cell's comparison plus that figure.
 
 .. image:: plots/lock_transient.png
 
@@ -404,41 +435,53 @@ The whole transistor loop (``loop --full``, 2.5 us from a 1 ns phase error, trap
 Behavioural model
 -----------------
 
-The ``model`` bench measures, at its corner, the band table over the judged window, the pump currents, the detector's reset pulse, the divider's and corrector's delays, the filter (fitted to its AC impedance with the V-to-I and monitor gates on vctrl) and the offset current's settling with ``settle`` high and low. These set a behavioural loop in ngspice: the oscillator and divider in Verilog-A, compiled by OpenVAF, behavioural detectors and pumps with the measured delays, the filter, and ``bazlo_ctrl`` through ``d_cosim`` in Icarus. Its cold start at ratios 12, 14 and 16 gives the lock time. The bandwidth and phase margin come from the loop's transfer function with C2, the third pole and the update delay, for every band that can hold 750, 875 and 1000 MHz at each ratio, at the vctrl where it would lock.
+The ``model`` bench measures, at its corner, the band table over the judged window, the pump currents at the top code, the detector's reset pulse and its charge slope near zero phase (runs with the feedback 20 ps late and early), the lag of the ring frequency behind a 50 mV vctrl step through the transistor V-to-I and ring, the divider's and corrector's delays, the filter (fitted to its AC impedance with the V-to-I and monitor gates on vctrl) and the offset current's settling with ``settle`` high and low. These set a behavioural loop in ngspice: the oscillator and divider in Verilog-A, compiled by OpenVAF, with ``fb_fast``, behavioural detectors and pumps with the measured delays and the current of the logic's code, the filter with hold switches on cp, C1 and vctrl to the selected level, and ``bazlo_ctrl`` through ``d_cosim`` in Icarus. Its cold start at ratios 12, 14 and 16, with the band search and the gain calibration, gives the lock time.
 
-.. list-table:: ``model`` runs of the clean-clone CI run of 2a9a2f8 at each corner
+The bandwidth and phase margin come from a sampled-data model of the loop. Each detector update delivers a charge packet of the measured charge slope times the timing error, and the path from packet to feedback timing (the filter with C2 and the third pole, the V-to-I and ring lag, the oscillator and the divider delay) is summed exactly over the 8 ns updates. The judged bandwidth is the closed-loop -3 dB frequency from reference phase to output phase. Every band that holds 750, 875 or 1000 MHz inside the judged window is swept at the vctrl where it would lock and at every code that the logic can pick from its two counts, computed by the same integer arithmetic as ``bazlo_gain_code`` from the fitted band curve. The drift check (``benches/drift.py``) repeats the sweep at each temperature end of the ``osc`` runs with the code found at the other end, using the pump current and filter that the ``osc`` bench prints at each end.
+
+.. list-table:: ``model`` bench at each corner, revision 9919ee7 (GAIN_TARGET 51)
    :header-rows: 1
 
    * - Corner
      - Kvco at the 1 GHz lock point (MHz/V)
-     - Pump current UP and DN (uA)
+     - Top-code current UP and DN (uA)
+     - Charge slope over current, tuning lag
      - R1, C1, C2
+     - Codes
      - Bandwidth (MHz)
      - Least margin (deg)
      - Lock (us)
    * - tt
-     - 377 (band 4)
-     - 31.7 and 32.3
+     - 386 (band 4)
+     - 60.2 and 60.7
+     - 1.36, 1.89 ns
      - 10.0 kOhm, 29.9 pF, 1.97 pF
-     - 3.54 to 4.79
-     - 50.2
-     - 6.27
+     - 13 to 16
+     - 2.09 to 2.87
+     - 54.3
+     - 8.42
    * - ss
-     - 162 (band 6)
-     - 25.6 and 25.9
+     - 175 (band 6)
+     - 62.0 and 62.3
+     - 1.41, 2.43 ns
      - 12.0 kOhm, 33.5 pF, 2.21 pF
-     - 1.59 to 2.18
-     - 54.0
-     - 6.99
+     - 21 to 25
+     - 2.57 to 3.72
+     - 51.5
+     - 8.42
    * - ff
-     - 699 (band 3)
-     - 39.4 and 40.2
-     - 8.36 kOhm, 26.5 pF, 1.74 pF
-     - 5.39 to 9.94
-     - 38.5
-     - 6.59
+     - 676 (band 3)
+     - 57.8 and 58.5
+     - 1.25, 1.66 ns
+     - 8.37 kOhm, 26.6 pF, 1.75 pF
+     - 6 to 11
+     - 1.68 to 2.23
+     - 47.9
+     - 8.40
+
+GAIN_TARGET was chosen by sweeping it over these model runs and the drift cases of the ``osc`` runs at both temperature ends, taking the value that keeps every bandwidth nearest 2.5 MHz on a logarithmic scale. Over all of them 51 gives 1.65 to 3.80 MHz with at least 47.8 deg of margin.
 
 Not yet built or not met
 ------------------------
 
-The bandwidth exceeds 4.5 MHz at tt and ff and the margin falls to 38.5 deg at ff, because the oscillator gain spreads about three times more than the resistor and capacitor corners between ss and ff (three recorded attempts in the design notes). The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The planted fault that makes the pump reference five times too strong cannot be told apart while ``bandwidth_max`` fails without it, and the one that doubles the bias reference resistor is caught by ``bandwidth_min``. The ``loop`` bench took 1849 to 2130 s of one core a corner in the clean-clone CI run, over its 25 minutes, and CI as a whole took 64 minutes on 8 cores. With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min``. The sliced pumps made the ``loop`` bench's settling run about three times slower, so CI is well over its 30-minute aim and ``make test`` over 2.5 hours of one core (design notes, CI time). With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.

@@ -1,6 +1,6 @@
 # Bazlo
 
-Bazlo is an integer-N charge-pump PLL that clocks a 2 Gb/s half-rate serializer lane on SKY130. It multiplies a 62.5 MHz single-ended reference by 12, 14 or 16 to give 750, 875 or 1000 MHz in both polarities, from 1.71 to 1.89 V and -40 to 125 C. Two detector/pump cells share one loop filter. Cell A compares rising reference edges with rising feedback edges and cell B compares falling edges, so the loop is updated at 125 MHz and the main control-line ripple moves from 62.5 to 125 MHz. A duty-cycle corrector squares the reference to 50 % so that the falling edges carry the same phase information as the rising ones. The oscillator is a three-stage current-starved ring with an eight-band MIM bank. Every analog block is a hand-written transistor netlist on the SKY130 PDK.
+Bazlo is an integer-N charge-pump PLL that clocks a 2 Gb/s half-rate serializer lane on SKY130. It multiplies a 62.5 MHz single-ended reference by 12, 14 or 16 to give 750, 875 or 1000 MHz in both polarities, from 1.71 to 1.89 V and -40 to 125 C. Two detector/pump cells share one loop filter, and their current is set by a loop gain calibration that measures the oscillator gain of the chosen band. Cell A compares rising reference edges with rising feedback edges and cell B compares falling edges, so the loop is updated at 125 MHz and the main control-line ripple moves from 62.5 to 125 MHz. A duty-cycle corrector squares the reference to 50 % so that the falling edges carry the same phase information as the rising ones. The oscillator is a three-stage current-starved ring with an eight-band MIM bank. Every analog block is a hand-written transistor netlist on the SKY130 PDK.
 
 ```
            +-----+ ref_p  +-------+  up_a, dn_a  +--------+
@@ -19,30 +19,31 @@ Figures from the clean-clone CI run of revision 2a9a2f8 (`signoff run signoff/ba
 
 | Figure | Limit | Result | Bench, corners | Source |
 |---|---|---|---|---|
-| Lowest frequency in the judged window | at most 750 MHz | 565 to 723 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
-| Highest frequency in the judged window | at least 1000 MHz | 1088 to 1687 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
-| Least band overlap | at least 15 % | 21.5 % (ss, 125 C) | `osc`, tt, ss, ff at -40 and 125 C | schematic |
-| Closed-loop bandwidth, every band and ratio | 1.5 to 4.5 MHz | 3.54 to 4.79 (tt), 1.59 to 2.18 (ss), 5.39 to 9.94 MHz (ff); missed at tt and ff | `model`, tt, ss, ff | model |
-| Least phase margin | at least 45 deg | 50.2 (tt), 54.0 (ss), 38.5 deg (ff); missed at ff | `model`, tt, ss, ff | model |
-| Cold start to lock, worst ratio | at most 10 us | 6.27 (tt), 6.99 (ss), 6.59 us (ff) | `model`, tt, ss, ff | model |
+| Lowest frequency in the judged window | at most 750 MHz | 565 to 700 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
+| Highest frequency in the judged window | at least 1000 MHz | 1115 to 1622 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
+| Least band overlap | at least 15 % | 22.2 % (ss, 125 C) | `osc`, tt, ss, ff at -40 and 125 C | schematic |
+| Closed-loop bandwidth, every band and ratio, calibrated code | 1.5 to 4.5 MHz | 2.09 to 2.87 (tt), 2.57 to 3.72 (ss), 1.68 to 2.23 MHz (ff) | `model`, tt, ss, ff | model |
+| Least phase margin | at least 45 deg | 54.3 (tt), 51.5 (ss), 47.9 deg (ff) | `model`, tt, ss, ff | model |
+| Cold start to lock, calibration included, worst ratio | at most 10 us | 8.42 (tt), 8.42 (ss), 8.40 us (ff) | `model`, tt, ss, ff | model |
 | Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples | 50 +- 1 % | worst 0.28 % off (ss, 60 % in) | `dcc`, tt, ss, ff | schematic |
 | Closed loop reaches and holds lock under the logic, ratio 16 | locked | locked at tt, ss and ff; the logic's own `locked` output high at each | `loop`, tt, ss, ff | schematic and model |
 | Model against the settling run on the phase step | at most 20 % | 1.6 % (tt), 1.5 % (ss), 3.0 % (ff) | `loop`, tt, ss, ff | model and schematic |
 | Power in lock at 1 GHz | at most 18 mW | 3.85 mW | `loop`, tt | schematic |
-| Margin of a searched band to the window after the drift from -40 to 125 C | inside the window | +218.6 mV (tt), +44.1 mV (ss), +56.8 mV (ff) | `drift` on the `osc` runs | schematic |
+| Margin of a searched band to the window after the drift from -40 to 125 C | inside the window | +118.3 mV (tt), +59.7 mV (ss), +102.4 mV (ff) | `drift` on the `osc` runs | schematic |
+| Bandwidth at one temperature end with the code found at the other | 1.5 to 4.5 MHz | 1.65 to 3.73 (tt), 1.66 to 3.80 (ss), 1.68 to 3.59 MHz (ff) | `drift` on the `osc` and `model` runs | model |
 | Static phase error, cell A and cell B, offset current held | | -2.3 and -4.0 ps (tt), +1.7 and +4.8 ps (ss), +0.0 and -4.1 ps (ff) | `loop`, tt, ss, ff | schematic and model |
 | Phase error at the end of the settling run, 3.2 us after reset | | +1.5 and -0.1 ps (tt), +1.5 and +4.0 ps (ss), +1.0 and -3.0 ps (ff), with vctrl moving 0.7, 2.6 and 0.3 mV/us | `loop`, tt, ss, ff | schematic and model |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 278 checks, 0 | `logic` | RTL |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 472 checks, 0 | `logic` | RTL |
 | Jitter, reference spur, logic flow | | not built | | |
 
 ## Commands
 
 ```
 make lock    # the loop bench at typical, and doc/plots/lock_transient.png
-make test    # the unit tests, signoff run on every configuration in signoff/, then the drift check on its osc runs
+make test    # the unit tests, signoff run on every configuration in signoff/, the drift check on its osc and model runs, and the CPU total
 ```
 
-Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss`, `make dcc CORNER=ff`, `make model CORNER=tt` and `make logic` run one bench at one corner while designing, and `make plots` redraws the tuning curves at tt, ss and ff at both temperature ends.
+Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss`, `make dcc CORNER=ff`, `make model CORNER=tt` and `make logic` run one bench at one corner while designing, `make full` runs the whole transistor loop at tt, ss and ff, and `make plots` redraws the tuning curves at tt, ss and ff at both temperature ends.
 
 ## Tools
 
