@@ -815,20 +815,10 @@ def logic_release(table, vdd):
 BEHAVIOURAL_BLOCKS = ("xring", "xdivider", "xout")
 
 
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def top_blocks(top):
     """Instance lines of the top level by name, with their nets named at deck level."""
     blocks, inside = {}, False
-    for line in joined_lines(Path(top).read_text()):
+    for line in osc.joined_lines(Path(top).read_text()):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

@@ -101,15 +101,19 @@ cw_clk_n clk_n 0 50f
 """
 
 
-def subckt_ports(netlist, name):
-    text = Path(netlist).read_text()
+def joined_lines(text):
+    """Netlist lines with their continuation lines joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    for line in lines:
+    return lines
+
+
+def subckt_ports(netlist, name):
+    for line in joined_lines(Path(netlist).read_text()):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
             return [word for word in words[2:] if "=" not in word]

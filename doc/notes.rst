@@ -452,3 +452,6 @@ Whole count read as two counts
 
 Hold level read too early in a test
    The behavioural hold test first read C1 1.6 mV from its level 50 ns after a 0.5 V step, under six time constants of the 300 ohm switch. It now reads the level after 100 ns, still well inside the logic's 256 ns wait.
+
+Gain target of 68 put ss above 4.5 MHz
+   With GAIN_TARGET = 68, chosen before the sliced pump existed, single-bench ``model`` runs of revision fd63b96 at tt, ss and ff gave 2.87 to 3.97 MHz at tt, 3.53 to 4.84 MHz with 46.6 deg at ss and 2.09 to 2.96 MHz at ff, because the new pump gives about 60 uA at the top code at every corner against the 32 uA of the old fixed pump. The target was swept from 40 to 74 over those runs' parameter files and the drift cases of their ``osc`` runs at both temperature ends (model), and 51 keeps every bandwidth nearest 2.5 MHz on a logarithmic scale: 1.65 to 3.80 MHz with at least 47.8 deg. Behavioural cold starts from the same parameter files at 51 lock within 8.42 us at every corner and ratio.

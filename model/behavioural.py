@@ -41,8 +41,6 @@ GAIN_COUNT_REGISTER = 5
 
 # pump code and hold levels of the gain calibration
 GAIN_BITS = 5
-TOP_GAIN = 31
-HOLD_STEP = 0.25
 # the switches set C1 directly, so a few hundred ohms settle it in a few ns
 HOLD_SWITCH_RESISTANCE = 300.0
 
@@ -254,13 +252,6 @@ def oscillator_model(values, ratio, trim=1.0):
     return "\n".join(lines)
 
 
-def gain_multiple(code):
-    """Pump current at code over the current at code 7, 2^c 8 / (15 - f)."""
-    if code not in range(TOP_GAIN + 1):
-        raise ModelError(f"gain code {code!r} is not 0 to {TOP_GAIN}")
-    return 2 ** (code >> 3) * 8 / (15 - (code & 7))
-
-
 def pump_scale():
     """Expression for M(g) / 8 of the gain nodes g0 to g4, which sit at 0 or 1."""
     fine = "(v(g0)+2*v(g1)+4*v(g2))"
@@ -270,8 +261,8 @@ def pump_scale():
 def hold_settings(values):
     """Hold levels for hl = 00, 01 and 10, and the resistance of each hold switch."""
     vmid = values["vmid"]
-    high = values.get("hold_high", vmid + HOLD_STEP)
-    low = values.get("hold_low", vmid - HOLD_STEP)
+    high = values.get("hold_high", vmid + calibration.HOLD_STEP)
+    low = values.get("hold_low", vmid - calibration.HOLD_STEP)
     resistance = values.get("hold_switch_resistance", HOLD_SWITCH_RESISTANCE)
     for name, value in (("hold_high", high), ("hold_low", low), ("hold_switch_resistance", resistance)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -438,7 +429,7 @@ def measure_line(line):
 # phase step from a preset state
 
 def phase_step(params, band, vctrl, reference, first_fb_phase, t_end, folder, ratio=16, f_start=None,
-               gain=TOP_GAIN):
+               gain=calibration.TOP_CODE):
     """Phase error of each cell, feedback minus reference, from a preset band, gain code and vctrl.
 
     reference holds the rising ref_p ("a") and ref_n ("b") times from the start of the run;
@@ -448,7 +439,10 @@ def phase_step(params, band, vctrl, reference, first_fb_phase, t_end, folder, ra
     values = params if "curves" in params else check_parameters(params)
     if band not in range(BANDS):
         raise ModelError(f"band {band} is not 0 to {BANDS - 1}")
-    gain_multiple(gain)
+    try:
+        calibration.split(gain)
+    except calibration.CalibrationError as problem:
+        raise ModelError(str(problem)) from None
     if ratio not in RATIOS:
         raise ModelError(f"ratio {ratio} is not one of {RATIOS}")
     if not 0 < first_fb_phase < ratio:

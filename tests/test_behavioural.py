@@ -122,23 +122,12 @@ def test_no_band_at_all_fails():
         behavioural.loop_sweep(parameters(band_freq=linear_bands(centre=3e9)))
 
 
-# pump code
-
-def test_gain_multiple_of_the_interface_codes():
-    assert behavioural.gain_multiple(0) == pytest.approx(8 / 15)
-    assert behavioural.gain_multiple(7) == 1.0
-    assert behavioural.gain_multiple(8) == pytest.approx(16 / 15)
-    assert behavioural.gain_multiple(23) == 4.0
-    assert behavioural.gain_multiple(31) == 8.0
-    steps = [behavioural.gain_multiple(code + 1) / behavioural.gain_multiple(code) for code in range(31)]
-    assert min(steps) > 1.0
-    assert max(steps) == pytest.approx(9 / 8)
-
+# pump code and hold levels
 
 @pytest.mark.parametrize("code", [-1, 32, 3.5])
 def test_a_gain_code_out_of_range_fails(code):
-    with pytest.raises(ModelError):
-        behavioural.gain_multiple(code)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.multiplier(code)
 
 
 @pytest.mark.parametrize("change", [
@@ -210,7 +199,7 @@ def test_pump_charge_follows_the_gain_code(tmp_path, code):
                      events, 42e-9, ["v(cp)", "v(c1)", "v(vctrl)"], vstart=0.0)
     end = -1
     charge = 30e-12 * table["v(c1)"][end] + 2e-12 * table["v(cp)"][end] + 0.4e-12 * table["v(vctrl)"][end]
-    assert charge == pytest.approx(32e-6 * behavioural.gain_multiple(code) / 8 * 40e-9, rel=0.02)
+    assert charge == pytest.approx(32e-6 * calibration.multiplier(code) / 8 * 40e-9, rel=0.02)
 
 
 def test_hold_levels_and_fast_feedback_count(tmp_path):

@@ -12,8 +12,9 @@ import calibration
 from calibration import CalibrationError
 from transfer import ModelError
 
+from test_behavioural import VCTRL, linear_bands
+
 CASES = ROOT / "tests" / "cases"
-VCTRL = [0.55, 0.7, 0.85, 1.0, 1.15]
 
 
 # pump code arithmetic
@@ -132,14 +133,6 @@ def test_garbled_count_inputs_fail(frequency, ratio):
 
 
 # loop sweep at the calibrated codes
-
-def linear_bands(kvco=250e6, centre=1e9, step=0.1, top=6):
-    rows = []
-    for band in range(8):
-        f_mid = centre * (1 + step * (band - top))
-        rows.append([f_mid + kvco * f_mid / centre * (v - 0.85) for v in VCTRL])
-    return rows
-
 
 def parameters(**changes):
     values = dict(band_vctrl=VCTRL, band_freq=linear_bands(), icp_up=60e-6, icp_dn=60e-6, reset_delay=200e-12,
