@@ -183,7 +183,7 @@ STATE = {"xbias.filtered": 1.1, "xdcc.vtrim": 0.9}
 
 def bias_line():
     return loop.osc.bias_line(loop.osc.subckt_ports(ROOT / "cells" / "bias.spice", "bias"))
-BLOCKS = {"band": 5, "v_start": 0.85, "dcc_state": {"vtrim": 0.9, "sense_p": 0.9, "sense_n": 0.9},
+BLOCKS = {"band": 5, "gain": 19, "v_start": 0.85, "dcc_state": {"vtrim": 0.9, "sense_p": 0.9, "sense_n": 0.9},
           "bias_state": {"xbias.filtered": 1.1}}
 
 DECKS = {
