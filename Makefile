@@ -4,6 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CORNERS ?= tt ss ff
 SIM := build/signoff/bazlo.sim
+# the three loop runs are the longest and take a slot each, so fewer slots than cores leave
+# their block runs cores to themselves while two slots carry every other run
+JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores * 5 / 8)); echo $$((jobs > 0 ? jobs : 1)))
 
 .PHONY: lock full test unit signoff drift cpu osc dcc model logic blocks plots deps tools clean
 
@@ -25,8 +28,8 @@ unit: deps
 
 signoff: deps tools
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		echo "signoff run -j $(JOBS) $$config"; \
+		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "pending items:"; cat signoff/pending
 

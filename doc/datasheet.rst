@@ -63,7 +63,7 @@ Ports
 Results
 -------
 
-Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from the clean-clone CI run of revision 2a9a2f8 (``signoff run signoff/bazlo.toml``, one run a corner or case), unless a line says otherwise.
+Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from the clean-clone CI run of revision 9919ee7 (``signoff run signoff/bazlo.toml``, one run a corner or case), unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ Every figure below names its bench and corner and whether it comes from the sche
      - model
    * - Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples
      - 50 +- 1 %
-     - worst 0.28 % off (ss, 60 % in)
+     - worst 0.26 % off (ss, 60 % in)
      - ``dcc``
      - schematic
    * - Closed loop reaches and holds lock under the logic, ratio 16 (settling run, then ten transistor cycles with the right count and sign)
@@ -116,22 +116,22 @@ Every figure below names its bench and corner and whether it comes from the sche
      - schematic and model
    * - Model against the settling run on the phase step, worse cell
      - at most 20 %
-     - 1.6 % (tt), 1.5 % (ss), 3.0 % (ff)
+     - 3.2 % (tt), 7.9 % (ss), 4.9 % (ff), the oscillator replay's 2.1, 5.5 and 4.0 % included
      - ``loop``
      - model and schematic
    * - Power in lock at 1 GHz over the ten transistor cycles, output buffer and corrector included
      - at most 18 mW
-     - 3.85 mW
+     - 4.29 mW
      - ``loop``
      - schematic
    * - Static phase error in lock, cell A and cell B, at the detector's input threshold, offset current held
      -
-     - -2.3 and -4.0 ps (tt), +1.7 and +4.8 ps (ss), +0.0 and -4.1 ps (ff)
+     - +8.0 and +6.2 ps (tt), +6.1 and +9.0 ps (ss), +4.0 and -0.8 ps (ff)
      - ``loop``
      - schematic and model
    * - Phase error at the end of the settling run, 3.2 us after reset, cell A and cell B
      -
-     - +1.5 and -0.1 ps (tt), +1.5 and +4.0 ps (ss), +1.0 and -3.0 ps (ff)
+     - +11.8 and +9.2 ps (tt), +4.4 and +7.5 ps (ss), -14.5 and -20.3 ps (ff)
      - ``loop``
      - schematic and model
    * - Control logic bench failures and unknown outputs after reset
@@ -388,47 +388,51 @@ The settling run uses the Verilog-A oscillator, so the transistor V-to-I, ring a
 
 .. image:: plots/lock_transient.png
 
-.. list-table:: ``loop`` runs of the clean-clone CI run of 2a9a2f8 at each corner
+.. list-table:: ``loop`` runs of the clean-clone CI run of 9919ee7 at each corner
    :header-rows: 1
 
    * - Corner
      - Locked, logic's own ``locked``
+     - Preset code
      - Static phase error, cell A and B, offset current held (ps)
      - Settling run's end, cell A and B (ps), vctrl slope (mV/us)
      - Settling (us)
-     - Model error (%)
+     - Model error, cells plus oscillator (%)
      - Ring off the settled point, trim (mV)
      - Power (mW)
      - CPU (s)
    * - tt
      - 1, 1
-     - -2.3 and -4.0
-     - +1.5 and -0.1, 0.71
-     - 0.85
-     - 1.6
-     - +0.12 %, -3.2
-     - 3.85
-     - 1962
+     - 15
+     - +8.0 and +6.2
+     - +11.8 and +9.2, -0.29
+     - 1.00
+     - 1.1 + 2.1
+     - +0.30 %, -7.8
+     - 4.29
+     - 6778
    * - ss
      - 1, 1
-     - +1.7 and +4.8
-     - +1.5 and +4.0, 2.64
-     - 1.40
-     - 1.5
-     - +0.13 %, -7.9
-     - 3.55
-     - 1849
+     - 23
+     - +6.1 and +9.0
+     - +4.4 and +7.5, +0.34
+     - 0.94
+     - 2.3 + 5.5
+     - +0.23 %, -13.3
+     - 3.99
+     - 6461
    * - ff
      - 1, 1
-     - +0.0 and -4.1
-     - +1.0 and -3.0, 0.26
-     - 0.75
-     - 3.0
-     - +0.24 %, -3.4
-     - 4.32
-     - 2130
+     - 9
+     - +4.0 and -0.8
+     - -14.5 and -20.3, -1.78
+     - 1.51
+     - 0.8 + 4.0
+     - +0.36 %, -5.4
+     - 4.82
+     - 7319
 
-The transistor run counted exactly 16 in every period at every corner. Its lagging half gained 8.6 fC of net charge at tt (from +24.8 ps), 7.5 fC at ss (+24.9 ps) and 3.7 fC at ff (+31.1 ps), and its leading half lost 16.7 fC at tt (from -50.2 ps), 20.8 fC at ss (-56.7 ps) and 15.7 fC at ff (-77.2 ps). The check asks that the later feedback gain at least a tenth of both pumps' full charge over five cycles for each second of error more, which the corners meet by 10.5 (tt), 13.4 (ss) and 4.5 times (ff). With the offset current steady after ``settle`` falls, the settling run ends within 4 ps of the static run at every corner, and vctrl moves by at most 2.6 mV/us there (ss). The static phase error is read in 64 further cycles from the settled state with the offset current that the behavioural ring sees held at its last value. The remaining offset is the pumps' charge at zero phase and the corrector's skew of ``ref_n`` against ``ref_p``, which splits the two cells by up to 4.1 ps.
+The transistor run counted exactly 16 in every period at every corner. Its lagging half gained 5.8 fC of net charge at tt, 9.2 fC at ss and 0.9 fC at ff, and its leading half lost 7.2, 24.7 and 5.2 fC. The static phase error is read in 64 further cycles from the settled state with the offset current that the behavioural ring sees held at its last value. What remains is the pumps' charge at zero phase at the lock point and the corrector's skew of ``ref_n`` against ``ref_p``. The sliced pumps made the bench about three times slower than on revision 2a9a2f8, most of it in the settling run (3130 s at tt).
 
 The whole transistor loop (``loop --full``, 2.5 us from a 1 ns phase error, trap with a 20 ps maximum step, sources in place of the logic) was also run at tt and ss on revision 41bfe09, before the bias and corrector changes of revisions 24ce234 and 2a9a2f8, and has not been run since. It locked at both, with +16.7 and +11.5 ps at tt and +27.7 and +24.7 ps at ss, settling in 0.36 and 0.31 us, and its model error was 8.3 % and 17.3 %. It took 2290 and 2090 s of one core for the transistor run alone. At ff it did not finish within the bench's 60 minutes on a loaded machine.
 
@@ -439,7 +443,7 @@ The ``model`` bench measures, at its corner, the band table over the judged wind
 
 The bandwidth and phase margin come from a sampled-data model of the loop. Each detector update delivers a charge packet of the measured charge slope times the timing error, and the path from packet to feedback timing (the filter with C2 and the third pole, the V-to-I and ring lag, the oscillator and the divider delay) is summed exactly over the 8 ns updates. The judged bandwidth is the closed-loop -3 dB frequency from reference phase to output phase. Every band that holds 750, 875 or 1000 MHz inside the judged window is swept at the vctrl where it would lock and at every code that the logic can pick from its two counts, computed by the same integer arithmetic as ``bazlo_gain_code`` from the fitted band curve. The drift check (``benches/drift.py``) repeats the sweep at each temperature end of the ``osc`` runs with the code found at the other end, using the pump current and filter that the ``osc`` bench prints at each end.
 
-.. list-table:: ``model`` bench at each corner, revision 9919ee7 (GAIN_TARGET 51)
+.. list-table:: ``model`` runs of the clean-clone CI run of 9919ee7 at each corner (GAIN_TARGET 51)
    :header-rows: 1
 
    * - Corner
