@@ -455,3 +455,6 @@ Hold level read too early in a test
 
 Gain target of 68 put ss above 4.5 MHz
    With GAIN_TARGET = 68, chosen before the sliced pump existed, single-bench ``model`` runs of revision fd63b96 at tt, ss and ff gave 2.87 to 3.97 MHz at tt, 3.53 to 4.84 MHz with 46.6 deg at ss and 2.09 to 2.96 MHz at ff, because the new pump gives about 60 uA at the top code at every corner against the 32 uA of the old fixed pump. The target was swept from 40 to 74 over those runs' parameter files and the drift cases of their ``osc`` runs at both temperature ends (model), and 51 keeps every bandwidth nearest 2.5 MHz on a logarithmic scale: 1.65 to 3.80 MHz with at least 47.8 deg. Behavioural cold starts from the same parameter files at 51 lock within 8.42 us at every corner and ratio.
+
+Sliced pumps slowed the loop bench
+   In the clean-clone CI run of 9919ee7 the ``loop`` bench took 6461 to 7319 s of one core a corner, against 1849 to 2130 s on revision 2a9a2f8, and the spec phase took 5984 s. The settling run alone took 2920 s at ss and 3130 s at tt, against 955 s before the pump change. Raising the settling run's largest step from 100 to 200 ps cut only 5 % from its first 400 ns (hand runs of the CI's tt deck with signoff's ``.spiceinit``: 298 against 282 s), so the run is limited by the size of the core (sixteen pump slices and eight buffer sink slices where there were two pumps) and not by its step. The block runs at the start of each ``loop`` run took about 25 minutes because every other bench ran beside them. ``make test`` now runs signoff with five slots on eight cores, so the three ``loop`` runs hold three and the rest share two. No CI run has timed that yet.
