@@ -628,6 +628,20 @@ module bazlo_ctrl_tb;
                     hold_fall_cycle - vmid_return_cycle));
   endtask
 
+  // a write while locked drops lock and runs the search and calibration again
+  task automatic check_new_search(input string what);
+    int taken;
+    bit seen;
+    wait_for_loss(4, taken);
+    check(taken >= 0, {"locked falls on the ", what});
+    wait_cycles(1);
+    check(hold, "hold asserted for the new search");
+    wait_for_lock(800, seen);
+    check(seen, "locked again");
+    check(search_windows >= 3, $sformatf("new search of %0d windows", search_windows));
+    check_calibration_sequence();
+  endtask
+
   task automatic check_cold_start(input logic [1:0] code);
     bit seen;
     logic [7:0] status;
@@ -979,14 +993,7 @@ module bazlo_ctrl_tb;
     band_before = band;
     clear_monitors();
     write_register(3'd0, 8'h25);
-    wait_for_loss(4, taken);
-    check(taken >= 0, "locked falls on the ratio write");
-    wait_cycles(1);
-    check(hold, "hold asserted for the new search");
-    wait_for_lock(800, seen);
-    check(seen, "locked again");
-    check(search_windows >= 3, $sformatf("new search of %0d windows", search_windows));
-    check_calibration_sequence();
+    check_new_search("ratio write");
     check(band == nearest_band(2'd2) && band != band_before, $sformatf("band %0d at ratio 16", band));
     check(ratio == 2'd2, "ratio output 16");
     check_gain();
@@ -997,14 +1004,7 @@ module bazlo_ctrl_tb;
     check(seen, "locked");
     clear_monitors();
     write_register(3'd0, 8'h2d);
-    wait_for_loss(4, taken);
-    check(taken >= 0, "locked falls on the restart");
-    wait_cycles(1);
-    check(hold, "hold asserted for the new search");
-    wait_for_lock(800, seen);
-    check(seen, "locked again");
-    check(search_windows >= 3, $sformatf("new search of %0d windows", search_windows));
-    check_calibration_sequence();
+    check_new_search("restart");
     check(band == nearest_band(2'd2), $sformatf("band %0d", band));
     read_register(3'd0, data);
     check(data == 8'h25, $sformatf("control 0x%02h, restart cleared", data));
