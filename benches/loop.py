@@ -51,7 +51,10 @@ STEP_RUNS = 1
 BIAS_ENABLE = 32e-9
 BIAS_CYCLES = 96
 
-DETECTOR_CYCLES = 6
+# from the second cycle on, the charge a cycle repeats to 0.01 fC of the 1.7 fC that a 20 ps lead
+# gives (tt decks of the clean-clone CI run of 9919ee7, six cycles), so two whole cycles after the
+# first, which starts from the operating point, are enough
+DETECTOR_CYCLES = 3
 DETECTOR_EDGE = 100e-12
 DETECTOR_SLOW_EDGE = 300e-12
 CHARGE_OFFSET = 20e-12
@@ -931,7 +934,9 @@ def settling_run(bench, vdd, blocks):
 # static run: the settling run's end state with the offset current that the ring sees held at its
 # last value. the bias current still creeps through its slow gate filter at the end of the settling
 # run and vctrl follows it, so the filter takes a steady charge each cycle that reads as phase error.
-STATIC_CYCLES = 64
+# the run starts in lock, and 0.39 us before the measured span is about three time constants of the
+# loop at its least bandwidth, which leaves under a tenth of the few ps that the creep adds
+STATIC_CYCLES = 40
 STATIC_SPAN = 0.25e-6
 STATIC_VECTORS = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(phase)", "v(vctrl)", "v(cp)"]
 # nodes that only sources and the oscillator's ports touch have no diagonal entry, which KLU needs for

@@ -488,4 +488,4 @@ GAIN_TARGET was chosen by sweeping it over these model runs and the drift cases 
 Not yet built or not met
 ------------------------
 
-The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long was caught by ``bandwidth_min`` in the clean-clone CI run of 9919ee7 (1.23 MHz at tt), and is out of the CI configuration until the ``loop`` bench is cheaper, because its three model runs do not fit CI's time. The sliced pumps made the ``loop`` bench's settling run about three times slower, so CI is well over its 30-minute aim and ``make test`` over 2.5 hours of one core (design notes, CI time). With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long was caught by ``bandwidth_min`` in the clean-clone CI run of 9919ee7 (1.23 MHz at tt), and is in the CI configuration again now that the ``loop`` bench's detector and static runs are shorter. The sliced pumps made the ``loop`` bench's settling run about three times slower, so CI is well over its 30-minute aim and ``make test`` over 2.5 hours of one core (design notes, CI time). With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
