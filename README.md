@@ -15,7 +15,7 @@ ref_in --->| dcc |------->| pfd A |------------->| pump A |--+
 
 ## Results
 
-Figures from the clean-clone CI run of revision 9919ee7 (`signoff run signoff/bazlo.toml`, every bench at every corner, the oscillator rows at each corner's two temperature ends), with the drift margins from `benches/drift.py` on that run's `osc` logs. Schematic means the transistor netlists with junction areas and estimated wire loads; model means the behavioural ngspice loop fitted to block runs at the same corner. The `loop` bench uses the specification's two runs, because the whole transistor loop takes over 30 minutes a corner: a settling run under `bazlo_ctrl` with every block on transistors but the oscillator and divider, which are behavioural and fitted at the corner, then ten reference cycles of the whole loop on transistors from the settled state. The static phase error is read in a further 64 cycles after the settling run with the offset current that the behavioural ring sees held. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). `signoff/pending` lists every row that is not met and every part of the specification that is not built.
+Figures from the clean-clone CI run of revision 9919ee7 (`signoff run signoff/bazlo.toml`, every bench at every corner, the oscillator rows at each corner's two temperature ends), with the drift margins from `benches/drift.py` on that run's `osc` logs. Schematic means the transistor netlists with junction areas and estimated wire loads; model means the behavioural ngspice loop fitted to block runs at the same corner. The `loop` bench uses the specification's two runs, because the whole transistor loop takes over 30 minutes a corner: a settling run under `bazlo_ctrl` with every block on transistors but the oscillator and divider, which are behavioural and fitted at the corner, then ten reference cycles of the whole loop on transistors from the settled state. The static phase error is read in a further 40 cycles after the settling run with the offset current that the behavioural ring sees held. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). `signoff/pending` lists every row that is not met and every part of the specification that is not built.
 
 | Figure | Limit | Result | Bench, corners | Source |
 |---|---|---|---|---|
