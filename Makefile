@@ -8,7 +8,7 @@ SIM := build/signoff/bazlo.sim
 # their block runs cores to themselves while two slots carry every other run
 JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores * 5 / 8)); echo $$((jobs > 0 ? jobs : 1)))
 
-.PHONY: lock full test unit signoff drift cpu osc dcc model logic blocks plots deps tools clean
+.PHONY: lock full test unit signoff drift cpu osc dcc model logic blocks plots layout layout-plot deps tools clean
 
 lock: deps tools
 	$(SIGNOFF) sim signoff/bazlo.toml loop --corner $(CORNER)
@@ -58,6 +58,18 @@ plots: deps tools
 		$(SIGNOFF) sim signoff/bazlo.toml osc --corner $$corner --out build/plots/osc_$$corner -j 1 || exit 1; \
 	done
 	$(PYTHON) model/plot_bands.py doc/plots/tuning.png build/plots/osc_*/spec/osc/*_temp_*
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ring.gds
+
+build/layout/ring.gds: layout/ring.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ring.tcl $(CURDIR)/build/layout </dev/null > build/layout/ring.log 2>&1
+	@test -s build/layout/ring.gds || { tail -20 build/layout/ring.log; exit 1; }
+
+layout-plot: build/layout/ring.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/ring.gds doc/plots/ring_layout.png
 
 deps: build/.deps
 

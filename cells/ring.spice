@@ -18,7 +18,6 @@ xsn1 hn1 vn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50
 xc0_1_0 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 $ fixed load, same unit as the bank
 xc0_1_1 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_1_2 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xc0_1_3 o1 vss sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35 $ trim unit, gives up 14 fF to the wire
 xcb0_1_0 o1 bank0_1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xsw0_1 bank0_1 b0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the bank
 xcb1_1_0 o1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -38,7 +37,6 @@ xsn2 hn2 vn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50
 xc0_2_0 o2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_2_1 o2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_2_2 o2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xc0_2_3 o2 vss sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xcb0_2_0 o2 bank0_2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xsw0_2 bank0_2 b0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb1_2_0 o2 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -58,7 +56,6 @@ xsn3 hn3 vn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50
 xc0_3_0 o3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_3_1 o3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_3_2 o3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xc0_3_3 o3 vss sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 xcb0_3_0 o3 bank0_3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xsw0_3 bank0_3 b0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb1_3_0 o3 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -73,32 +70,4 @@ xsw2_3 bank2_3 b2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 * stop state
 xhold1 o1 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ o1 low when stopped
 xhold2 o2 enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ o2 high
-xhold3 o3 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ o3 low
-
-* wire loads
-cw_enable_b enable_b vss 3f
-* floorplan estimate for each stage node at about 0.2 fF/um over met1 to met4: output strap 10 um,
-* straps over its eleven bank and fixed units 30 um, route to the next stage 25 um, and the feedback
-* route or the divider or buffer tap 25 um, 90 um in all
-cw_o1 o1 vss 18f
-cw_o2 o2 vss 18f
-cw_o3 o3 vss 18f
-cw_b0_b b0_b vss 5f
-cw_b1_b b1_b vss 5f
-cw_b2_b b2_b vss 5f
-cw_hp1 hp1 vss 3f
-cw_hp2 hp2 vss 3f
-cw_hp3 hp3 vss 3f
-cw_hn1 hn1 vss 3f
-cw_hn2 hn2 vss 3f
-cw_hn3 hn3 vss 3f
-cw_bank0_1 bank0_1 vss 0.5f
-cw_bank1_1 bank1_1 vss 1f
-cw_bank2_1 bank2_1 vss 2f
-cw_bank0_2 bank0_2 vss 0.5f
-cw_bank1_2 bank1_2 vss 1f
-cw_bank2_2 bank2_2 vss 2f
-cw_bank0_3 bank0_3 vss 0.5f
-cw_bank1_3 bank1_3 vss 1f
-cw_bank2_3 bank2_3 vss 2f
-.ends ring
+xhold3 o3 enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ o3 low.ends ring
