@@ -23,6 +23,18 @@ CYCLES = 20
 SLOWEST = 0.8e9
 COLUMNS = ["time", "v(clk_p)", "v(o1)", "v(vctrl)", "v(b0)", "v(b1)", "v(b2)"]
 
+# the blocks around the ring are the bench's fixture, taken as schematics like the clock pin load, so that
+# the row judges the drawn ring alone
+FIXTURE = ["v2i", "bias", "window_monitor", "dcc", "divider", "out_buffer"]
+
+
+def fixture():
+    paths = [ROOT / "cells" / f"{name}.spice" for name in FIXTURE]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise SimulationError(f"missing fixture {', '.join(missing)}")
+    return "\n".join(f".include {path}" for path in paths)
+
 
 def top_deck(bias, clocked, vctrl, state):
     """The V-to-I and ring at one vctrl and the fastest band, with the divider on o1 and the buffer on o2."""
@@ -59,13 +71,14 @@ def read_frequency(folder, vdd, vctrl):
 def main():
     bench = Bench.from_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    ports = osc.subckt_ports(bench.netlist, "bias")
+    ports = osc.subckt_ports(ROOT / "cells" / "bias.spice", "bias")
+    blocks = fixture()
     clocked = "ref_clk" in ports
     bias = osc.bias_line(ports)
 
     # window monitor trip points, as the osc bench finds them
     trip_stop = osc_schedule.trip_ramps()[1][1]
-    bench.run("trip", osc.trip_deck(bias, clocked),
+    bench.run("trip", blocks + "\n" + osc.trip_deck(bias, clocked),
               [f"tran 20n {trip_stop * 1e9:.3f}n 0 20n", "wrdata trip.txt " + " ".join(osc_figures.TRIP_COLUMNS[1:])])
     window = osc_figures.read_window(bench.folder)
     if abs(window["vdd"] - vdd) > osc_figures.SUPPLY_TOLERANCE:
@@ -75,7 +88,7 @@ def main():
     bench.figure("window_high_v", vctrl)
 
     # offset current settled with the reference running, at that vctrl
-    figures = bench.run("settle", osc.settle_deck(bias, clocked, vctrl), osc.settle_commands())
+    figures = bench.run("settle", blocks + "\n" + osc.settle_deck(bias, clocked, vctrl), osc.settle_commands())
     averages = [figures[f"ioff_cycle_{k}"] for k in range(osc.DRIFT_CYCLES)]
     drift = oscillator.settling_drift(averages)
     bench.figure("ioff_ua", averages[-1] * 1e6)
@@ -85,7 +98,7 @@ def main():
 
     # fastest band at the top of the window
     stop = stop_time()
-    bench.run("ring", top_deck(bias, clocked, vctrl, state),
+    bench.run("ring", blocks + "\n" + top_deck(bias, clocked, vctrl, state),
               [f"tran {STEP * 1e12:g}p {stop * 1e9:.3f}n 0 {STEP * 1e12:g}p", "wrdata ring.txt " + " ".join(COLUMNS[1:])])
     frequency = read_frequency(bench.folder, vdd, vctrl)
     bench.figure("f_high_mhz", frequency / 1e6)
