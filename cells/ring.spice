@@ -18,6 +18,7 @@ xsn1 hn1 vn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50
 xc0_1_0 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 $ fixed load, same unit as the bank
 xc0_1_1 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_1_2 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xc0_1_3 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcb0_1_0 o1 bank0_1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xsw0_1 bank0_1 b0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ scaled with the bank
 xcb1_1_0 o1 bank1_1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -37,6 +38,7 @@ xsn2 hn2 vn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50
 xc0_2_0 o2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_2_1 o2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_2_2 o2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xc0_2_3 o2 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcb0_2_0 o2 bank0_2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xsw0_2 bank0_2 b0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb1_2_0 o2 bank1_2 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
@@ -56,6 +58,7 @@ xsn3 hn3 vn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50
 xc0_3_0 o3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_3_1 o3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xc0_3_2 o3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+xc0_3_3 o3 vss sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xcb0_3_0 o3 bank0_3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 xsw0_3 bank0_3 b0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcb1_3_0 o3 bank1_3 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0

@@ -321,8 +321,8 @@ proc stage {index x0 hold} {
     r m3 [expr {$xb0 - 0.2}] [expr {$row1 - 0.2}] [expr {$x0 + 10.3}] [expr {$row1 + $unit + 0.2}]
     foreach k {0 1 2 3} { mim [expr {$x1 + $k * $pitch_same}] $row2 }
     r m3 [expr {$x1 - 0.2}] [expr {$row2 - 0.2}] [expr {$x1 + 3 * $pitch_same + $unit + 0.2}] [expr {$row2 + $unit + 0.2}]
-    foreach k {0 1 2} { mim [expr {$x1 + $k * $pitch_same}] $row3 }
-    r m3 [expr {$x1 - 0.2}] [expr {$row3 - 0.2}] [expr {$x1 + 2 * $pitch_same + $unit + 0.2}] [expr {$row3 + $unit + 0.2}]
+    foreach k {0 1 2 3} { mim [expr {$x1 + $k * $pitch_same}] $row3 }
+    r m3 [expr {$x1 - 0.2}] [expr {$row3 - 0.2}] [expr {$x1 + 3 * $pitch_same + $unit + 0.2}] [expr {$row3 + $unit + 0.2}]
 
     # fixed units to vss through the middle rail
     foreach xg {3.32 6.16} {
@@ -331,7 +331,7 @@ proc stage {index x0 hold} {
     }
 
     # top plates: one strip a row and a spine up to the stage's track
-    foreach row [list $row1 $row2 $row3] last {9.38 11.42 8.58} {
+    foreach row [list $row1 $row2 $row3] last {9.38 11.42 11.42} {
         r m4 [expr {$x1 + 0.05}] [expr {$row + 0.15}] [expr {$x0 + $last - 0.05}] [expr {$row + $unit - 0.15}]
     }
     set spine [expr {$xc + 0.9}]
