@@ -1,4 +1,4 @@
-# layout of the ring: magic -dnull -noconsole -rcfile sky130A.magicrc layout/ring.tcl OUT_FOLDER
+# run by make layout; the last argument is the folder that receives ring.gds and ring.mag
 set out [lindex $argv end]
 if {![file isdirectory $out]} {
     puts stderr "ring.tcl: no output folder $out"
