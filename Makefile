@@ -10,12 +10,12 @@ JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores * 5 / 8)); echo $$((jobs > 0 ? j
 
 .PHONY: lock full test unit signoff drift cpu osc dcc model logic blocks plots layout layout-plot deps tools clean
 
-lock: deps tools
+lock: deps tools layout
 	$(SIGNOFF) sim signoff/bazlo.toml loop --corner $(CORNER)
 	$(PYTHON) model/plot_lock.py $(SIM).loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
 
 # whole transistor loop, about 40 minutes of one core a corner; the loop bench reads LOOP_FULL
-full: deps tools
+full: deps tools layout
 	@for corner in $(CORNERS); do \
 		LOOP_FULL=1 $(SIGNOFF) sim signoff/bazlo.toml loop --corner $$corner --out build/full/$$corner || exit 1; \
 	done
@@ -26,7 +26,7 @@ test: unit signoff drift
 unit: deps
 	$(PYTHON) benches/cpu_time.py unit build/unit_cpu -- $(PYTHON) -m pytest -q tests
 
-signoff: deps tools
+signoff: deps tools layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run -j $(JOBS) $$config"; \
 		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
@@ -36,24 +36,24 @@ signoff: deps tools
 drift: deps
 	$(PYTHON) benches/drift.py build/signoff/bazlo
 
-osc: deps tools
+osc: deps tools layout
 	$(SIGNOFF) sim signoff/bazlo.toml osc --corner $(CORNER)
 
-dcc: deps tools
+dcc: deps tools layout
 	$(SIGNOFF) sim signoff/bazlo.toml dcc --corner $(CORNER)
 
-model: deps tools
+model: deps tools layout
 	$(SIGNOFF) sim signoff/bazlo.toml model --corner $(CORNER)
 
 logic: deps tools
 	$(SIGNOFF) sim signoff/bazlo.toml logic --corner tt
 
-blocks: deps tools
+blocks: deps tools layout
 	@for bench in divider pump window_monitor powerup; do \
 		$(SIGNOFF) sim signoff/bazlo.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
-plots: deps tools
+plots: deps tools layout
 	@for corner in tt ss ff; do \
 		$(SIGNOFF) sim signoff/bazlo.toml osc --corner $$corner --out build/plots/osc_$$corner -j 1 || exit 1; \
 	done
@@ -78,7 +78,7 @@ build/.deps: requirements.txt
 	@mkdir -p build && touch $@
 
 tools:
-	@for tool in ngspice openvaf iverilog yosys $(SIGNOFF); do \
+	@for tool in ngspice openvaf iverilog yosys magic $(SIGNOFF); do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 

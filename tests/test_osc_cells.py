@@ -47,28 +47,31 @@ def farads(text):
 
 
 def fixed_load(devices, node):
-    """MIM to vss at the kit's nominal values plus the wire load, on one ring node."""
+    """MIM to vss at the kit's nominal values on one ring node."""
     total = 0.0
     for words in devices:
         if words[0].startswith("xc0") and words[1] == node and words[2] == "vss" and words[3] == MIM:
             size = parameters(words)
             total += MIM_AREA * (float(size["w"]) + MIM_EDGE) * (float(size["l"]) + MIM_EDGE)
-        elif words[0] == f"cw_{node}":
-            total += farads(words[3])
     return total
 
 
 def test_stage_nodes_carry_equal_fixed_loads():
     devices = elements(CELLS / "ring.spice", "ring")
     loads = [fixed_load(devices, node) for node in STAGE_NODES]
-    assert loads[0] > 40e-15
+    assert loads[0] > 35e-15
     assert loads == pytest.approx([loads[0]] * 3, rel=1e-9)
 
 
-def test_stage_wire_loads_lie_in_the_floorplan_range():
-    devices = {words[0]: words for words in elements(CELLS / "ring.spice", "ring")}
-    for node in STAGE_NODES:
-        assert 10e-15 <= farads(devices[f"cw_{node}"][3]) <= 25e-15
+def test_ring_units_are_of_one_size():
+    sizes = {(parameters(words)["w"], parameters(words)["l"])
+             for words in elements(CELLS / "ring.spice", "ring") if MIM in words}
+    assert sizes == {("2.0", "2.0")}
+
+
+# the drawn ring's wiring comes from its extraction, and LVS refuses ideal elements
+def test_ring_schematic_holds_no_ideal_capacitor():
+    assert not [words for words in elements(CELLS / "ring.spice", "ring") if words[0].startswith("c")]
 
 
 def test_bleed_sink_and_return_match():
