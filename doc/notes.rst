@@ -466,7 +466,7 @@ Drawn ring failed DRC
    The first drawing of the ring (``layout/ring.tcl``) matched LVS but failed DRC in four ways. The ties between stage columns stopped short of the rail ties, so their diffusion and local interconnect ended too close to them (difftap.3, li.3); they now run into the rails. The unused gate-contact rows of the smallest devices left metal1 pads under the least area (met1.6); each is widened to 0.4 um. Vias drawn larger than one contact had their cut snapped to Magic's cut grid off centre and lost enclosure on one side (via2.5, via2.4a); every via is now a minimum contact with its extra enclosure painted as metal. Magic's via1 enclosure check does not see the metal1 inside a generated device (via.5a), so each via1 carries its own metal1 in the top cell.
 
 Drawn ring fast with three fixed units
-   C0 was three 2 um units and one 1.35 um trim unit (32.2 fF nominal). A unit of another size tracks the MIM corners differently, because the edge term is a larger share of a small unit, so the trim unit could not stay in a bank drawn for matching. Drawn with three units (27.7 fF), the extracted ring ran 4 to 12 % faster than the schematic with its 18 fF floorplan loads (``ring`` bench, band 7 at the window top, revision 91688fe's predecessor), which would have raised the lowest band towards its 750 MHz limit. C0 is now four 2 um units (37.0 fF), which brings the extracted ring to 0.93 to 0.99 of that schematic. The extracted wiring is 23.2, 24.5 and 23.5 fF on o1, o2 and o3, against the 18 fF estimate, because the estimate left out the 4 fF of coupling between each stage's input and output. Two units in series would have matched the old C0 within 0.1 fF but leave a node with no DC path.
+   C0 was three 2 um units and one 1.35 um trim unit (32.2 fF nominal). A unit of another size tracks the MIM corners differently, because the edge term is a larger share of a small unit, so the trim unit could not stay in a bank drawn for matching. Drawn with three units (27.7 fF), the extracted ring ran 4 to 12 % faster than the schematic with its 18 fF floorplan loads (``ring`` bench on the three-unit drawing, band 7 at the window top), which would have raised the lowest band towards its 750 MHz limit. C0 is now four 2 um units (37.0 fF), which brings the extracted ring to 0.93 to 0.99 of that schematic. The extracted wiring is 23.2, 24.5 and 23.5 fF on o1, o2 and o3, against the 18 fF estimate, because the estimate left out the 4 fF of coupling between each stage's input and output. Two units in series would have matched the old C0 within 0.1 fF but leave a node with no DC path.
 
 Fixture blocks listed without a layout
    ``signoff/ring.toml`` first listed the V-to-I and the blocks that load the ring with an empty layout key, and the row then failed because those cells had no layout. The ``ring`` bench now includes their schematics itself, as the ``osc`` bench includes the clock-pin load, so the row judges the drawn ring alone.
