@@ -193,6 +193,15 @@ The offset current comes from a switched-capacitor reference of 36 MIM units of 
 
 A band found by the search at one temperature end must still reach its target inside the judged window at the other. ``benches/drift.py`` (``make drift``, run by ``make test`` after ``signoff run``) takes from the ``osc`` runs at both ends every band that the search's counts can pick for 750, 875 and 1000 MHz and finds where each reaches its target. The offset current's rise with temperature keeps every such band inside the window at the other end: the least margin was +218.6 mV at tt, +44.1 mV at ss and +56.8 mV at ff. Without it a code drifted -1.1 % (band 0) to -6.9 % (band 7) from -40 to 125 C at ss, more than half a band's span at the upper bands, and three cases left the window by up to 96.2 mV (design notes, search residual and temperature drift). Should a drift still leave the window, the window monitor trips and the search runs again.
 
+Ring layout
+-----------
+
+The ring with its band bank is the one drawn block. ``layout/ring.tcl`` draws it in Magic from the kit's device generators, and ``make layout`` writes ``build/layout/ring.gds``. The cell is 46.3 um by 48.0 um (2222 um\ :sup:`2`). The three stages are the same column repeated along x: the starving source, the core pfet and nfet between the three node tracks, the starving sink, and below them the three bank switches. The MIM units, all 2 um by 2 um, sit over the lower part of their column: the b0 and b1 units, the four b2 units, and the four fixed units of C0 on a vss plate. Each ring node runs on its own metal3 track, and the three tracks are of equal length. The starving devices take their gates from the vp and vn bars, away from the ring nodes, and the control inverters sit in a column on the left.
+
+.. image:: plots/ring_layout.png
+
+``signoff/ring.toml`` signs the drawn ring off as an analog block: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (65 devices, 11 ports) and a capacitance-only extraction, which every bench of ``signoff/bazlo.toml`` simulates in place of the schematic. The extraction puts 23.2, 24.5 and 23.5 fF of wiring on o1, o2 and o3, coupling between each stage's input and output included, against the 18 fF that the schematic estimated before the ring was drawn. C0 is four units (37.0 fF nominal) where the schematic had three units and a smaller trim unit (32.2 fF). The ``ring`` bench runs band 7 at the top of the judged window, with the V-to-I, bias, monitor, divider and output buffer as schematics around the drawn ring.
+
 Detectors and pumps
 -------------------
 
