@@ -63,7 +63,7 @@ Ports
 Results
 -------
 
-Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from the clean-clone CI run of revision 9919ee7 (``signoff run signoff/bazlo.toml``, one run a corner or case), unless a line says otherwise.
+Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from the clean-clone CI run of revision a35a133 (``signoff run signoff/bazlo.toml``, one run a corner or case), unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -388,7 +388,7 @@ The settling run uses the Verilog-A oscillator, so the transistor V-to-I, ring a
 
 .. image:: plots/lock_transient.png
 
-.. list-table:: ``loop`` runs of the clean-clone CI run of 9919ee7 at each corner
+.. list-table:: ``loop`` runs of the clean-clone CI run of a35a133 at each corner
    :header-rows: 1
 
    * - Corner
@@ -404,35 +404,35 @@ The settling run uses the Verilog-A oscillator, so the transistor V-to-I, ring a
    * - tt
      - 1, 1
      - 15
-     - +8.0 and +6.2
+     - +8.2 and +6.6
      - +11.8 and +9.2, -0.29
      - 1.00
      - 1.1 + 2.1
      - +0.30 %, -7.8
      - 4.29
-     - 6778
+     - 4987
    * - ss
      - 1, 1
      - 23
-     - +6.1 and +9.0
+     - +5.8 and +9.0
      - +4.4 and +7.5, +0.34
      - 0.94
      - 2.3 + 5.5
      - +0.23 %, -13.3
      - 3.99
-     - 6461
+     - 4661
    * - ff
      - 1, 1
      - 9
-     - +4.0 and -0.8
+     - +5.8 and +1.3
      - -14.5 and -20.3, -1.78
      - 1.51
      - 0.8 + 4.0
      - +0.36 %, -5.4
      - 4.82
-     - 7319
+     - 5353
 
-The transistor run counted exactly 16 in every period at every corner. Its lagging half gained 5.8 fC of net charge at tt, 9.2 fC at ss and 0.9 fC at ff, and its leading half lost 7.2, 24.7 and 5.2 fC. The static phase error is read in 64 further cycles from the settled state with the offset current that the behavioural ring sees held at its last value. What remains is the pumps' charge at zero phase at the lock point and the corrector's skew of ``ref_n`` against ``ref_p``. The sliced pumps made the bench about three times slower than on revision 2a9a2f8, most of it in the settling run (3130 s at tt).
+The transistor run counted exactly 16 in every period at every corner. Its lagging half gained 5.8 fC of net charge at tt, 9.2 fC at ss and 0.9 fC at ff, and its leading half lost 7.2, 24.7 and 5.2 fC. The static phase error is read in 40 further cycles from the settled state with the offset current that the behavioural ring sees held at its last value. What remains is the pumps' charge at zero phase at the lock point and the corrector's skew of ``ref_n`` against ``ref_p``. The sliced pumps made the bench two to three times slower than on revision 2a9a2f8, most of it in the settling run (2660 s at tt).
 
 The whole transistor loop (``loop --full``, 2.5 us from a 1 ns phase error, trap with a 20 ps maximum step, sources in place of the logic) was also run at tt and ss on revision 41bfe09, before the bias and corrector changes of revisions 24ce234 and 2a9a2f8, and has not been run since. It locked at both, with +16.7 and +11.5 ps at tt and +27.7 and +24.7 ps at ss, settling in 0.36 and 0.31 us, and its model error was 8.3 % and 17.3 %. It took 2290 and 2090 s of one core for the transistor run alone. At ff it did not finish within the bench's 60 minutes on a loaded machine.
 
@@ -443,7 +443,7 @@ The ``model`` bench measures, at its corner, the band table over the judged wind
 
 The bandwidth and phase margin come from a sampled-data model of the loop. Each detector update delivers a charge packet of the measured charge slope times the timing error, and the path from packet to feedback timing (the filter with C2 and the third pole, the V-to-I and ring lag, the oscillator and the divider delay) is summed exactly over the 8 ns updates. The judged bandwidth is the closed-loop -3 dB frequency from reference phase to output phase. Every band that holds 750, 875 or 1000 MHz inside the judged window is swept at the vctrl where it would lock and at every code that the logic can pick from its two counts, computed by the same integer arithmetic as ``bazlo_gain_code`` from the fitted band curve. The drift check (``benches/drift.py``) repeats the sweep at each temperature end of the ``osc`` runs with the code found at the other end, using the pump current and filter that the ``osc`` bench prints at each end.
 
-.. list-table:: ``model`` runs of the clean-clone CI run of 9919ee7 at each corner (GAIN_TARGET 51)
+.. list-table:: ``model`` runs of the clean-clone CI run of a35a133 at each corner (GAIN_TARGET 51)
    :header-rows: 1
 
    * - Corner
@@ -488,4 +488,4 @@ GAIN_TARGET was chosen by sweeping it over these model runs and the drift cases 
 Not yet built or not met
 ------------------------
 
-The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long was caught by ``bandwidth_min`` in the clean-clone CI run of 9919ee7 (1.23 MHz at tt), and is in the CI configuration again now that the ``loop`` bench's detector and static runs are shorter. The sliced pumps made the ``loop`` bench's settling run about three times slower, so CI is well over its 30-minute aim and ``make test`` over 2.5 hours of one core (design notes, CI time). With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so that CI run took 108 minutes on 8 cores against its 30-minute aim, and ``make test`` 25587 s of one core against 2.5 hours (design notes, CI time). With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.

@@ -15,7 +15,7 @@ ref_in --->| dcc |------->| pfd A |------------->| pump A |--+
 
 ## Results
 
-Figures from the clean-clone CI run of revision 9919ee7 (`signoff run signoff/bazlo.toml`, every bench at every corner, the oscillator rows at each corner's two temperature ends), with the drift margins from `benches/drift.py` on that run's `osc` logs. Schematic means the transistor netlists with junction areas and estimated wire loads; model means the behavioural ngspice loop fitted to block runs at the same corner. The `loop` bench uses the specification's two runs, because the whole transistor loop takes over 30 minutes a corner: a settling run under `bazlo_ctrl` with every block on transistors but the oscillator and divider, which are behavioural and fitted at the corner, then ten reference cycles of the whole loop on transistors from the settled state. The static phase error is read in a further 40 cycles after the settling run with the offset current that the behavioural ring sees held. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). `signoff/pending` lists every row that is not met and every part of the specification that is not built.
+Figures from the clean-clone CI run of revision a35a133 (`signoff run signoff/bazlo.toml`, every bench at every corner, the oscillator rows at each corner's two temperature ends), with the drift margins from `benches/drift.py` on that run's `osc` logs. Schematic means the transistor netlists with junction areas and estimated wire loads; model means the behavioural ngspice loop fitted to block runs at the same corner. The `loop` bench uses the specification's two runs, because the whole transistor loop takes over 30 minutes a corner: a settling run under `bazlo_ctrl` with every block on transistors but the oscillator and divider, which are behavioural and fitted at the corner, then ten reference cycles of the whole loop on transistors from the settled state. The static phase error is read in a further 40 cycles after the settling run with the offset current that the behavioural ring sees held. No block is drawn yet, so no figure comes from an extracted layout. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). `signoff/pending` lists every row that is not met and every part of the specification that is not built.
 
 | Figure | Limit | Result | Bench, corners | Source |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ Figures from the clean-clone CI run of revision 9919ee7 (`signoff run signoff/ba
 | Power in lock at 1 GHz | at most 18 mW | 4.29 mW | `loop`, tt | schematic |
 | Margin of a searched band to the window after the drift from -40 to 125 C | inside the window | +118.3 mV (tt), +59.7 mV (ss), +102.4 mV (ff) | `drift` on the `osc` runs | schematic |
 | Bandwidth at one temperature end with the code found at the other | 1.5 to 4.5 MHz | 1.65 to 3.73 (tt), 1.66 to 3.80 (ss), 1.68 to 3.59 MHz (ff) | `drift` on the `osc` and `model` runs | model |
-| Static phase error, cell A and cell B, offset current held | | +8.0 and +6.2 ps (tt), +6.1 and +9.0 ps (ss), +4.0 and -0.8 ps (ff) | `loop`, tt, ss, ff | schematic and model |
+| Static phase error, cell A and cell B, offset current held | | +8.2 and +6.6 ps (tt), +5.8 and +9.0 ps (ss), +5.8 and +1.3 ps (ff) | `loop`, tt, ss, ff | schematic and model |
 | Phase error at the end of the settling run, 3.2 us after reset | | +11.8 and +9.2 ps (tt), +4.4 and +7.5 ps (ss), -14.5 and -20.3 ps (ff), with vctrl moving -0.3, +0.3 and -1.8 mV/us | `loop`, tt, ss, ff | schematic and model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 472 checks, 0 | `logic` | RTL |
 | Jitter, reference spur, logic flow | | not built | | |
