@@ -63,7 +63,7 @@ Ports
 Results
 -------
 
-Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from the clean-clone CI run of revision a35a133 (``signoff run signoff/bazlo.toml``, one run a corner or case), unless a line says otherwise.
+Every figure below names its bench and corner and whether it comes from the schematic (the transistor netlists of ``cells/`` with junction areas and estimated wire loads, and the drawn ring's capacitance-only extraction in place of its schematic) or from the model (the behavioural ngspice loop fed by block runs at the same corner). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low), and the oscillator rows also run each corner at -40 and 125 C. The figures come from the clean-clone CI run of revision 05550fd (``signoff run`` on ``signoff/bazlo.toml`` and ``signoff/ring.toml``, one run a corner or case), unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ The ``osc`` bench first measures the vctrl levels at which the window monitor, f
 
 .. image:: plots/tuning.png
 
-.. list-table:: Bands at vmid and gain near vmid, ``osc`` bench at each case
+.. list-table:: Bands at vmid and gain near vmid, ``osc`` bench at each case, drawn ring extracted
    :header-rows: 1
 
    * - Case
@@ -166,28 +166,28 @@ The ``osc`` bench first measures the vctrl levels at which the window monitor, f
      - Kvco, band 0 to band 7 (MHz/V)
    * - tt, -40 C
      - 0.561 to 1.146
-     - 760 to 1312
-     - 367 to 486
+     - 736 to 1258
+     - 345 to 416
    * - tt, 125 C
-     - 0.559 to 1.155
-     - 771 to 1220
-     - 261 to 325
+     - 0.560 to 1.155
+     - 742 to 1163
+     - 242 to 283
    * - ss, -40 C
-     - 0.533 to 1.088
-     - 624 to 1071
-     - 232 to 336
+     - 0.532 to 1.088
+     - 605 to 1031
+     - 226 to 306
    * - ss, 125 C
-     - 0.532 to 1.096
-     - 650 to 1040
-     - 144 to 186
+     - 0.533 to 1.095
+     - 629 to 1000
+     - 138 to 170
    * - ff, -40 C
      - 0.590 to 1.205
-     - 849 to 1476
-     - 594 to 807
+     - 825 to 1444
+     - 556 to 658
    * - ff, 125 C
      - 0.587 to 1.215
-     - 867 to 1376
-     - 441 to 554
+     - 832 to 1309
+     - 404 to 461
 
 The offset current comes from a switched-capacitor reference of 36 MIM units of the ring's own size, in two branches charged on opposite phases of ``ref_clk`` at 62.5 MHz, so the band frequencies follow the bank's capacitance and not the resistor corner. The reference amplifier's 1:3 input pair holds the switched node 50 to 130 mV above ``vlo``, rising with temperature, so the offset current rises 10 to 12 % from -40 to 125 C and makes up for most of the ring's slowing when hot. One band code at vmid spreads 1.39 (band 0) to 1.42 times (band 7) over the six cases. The oscillator gain does not track as well: Kvco/f is about 0.2 /V at ss, 125 C and 0.6 /V at ff, -40 C, which moves the loop bandwidth out of its limits at tt and ff (see the design notes, oscillator gain spread). The fastest band reaches 1.69 GHz at the top of the judged window at ff, -40 C, where the V-to-I's current limit flattens it, below the divider's 2.2 GHz at ss, -40 C. The bias draws no offset current without ``ref_clk``, and it needs about 0.8 us with ``settle`` high to reach 99 % after ``enable`` rises, which the start-up sequence's 64-cycle wait covers. When ``settle`` falls the offset current steps by under 0.1 % and then moves by at most 0.034 uA/us (bias decks at tt and at ss and ff at both temperature ends), because the gate filter is bypassed through a resistor with delayed dummy switches and the reference carries little ripple.
 
@@ -199,6 +199,47 @@ Ring layout
 The ring with its band bank is the one drawn block. ``layout/ring.tcl`` draws it in Magic from the kit's device generators, and ``make layout`` writes ``build/layout/ring.gds``. The cell is 46.3 um by 48.0 um (2222 um\ :sup:`2`). The three stages are the same column repeated along x: the starving source, the core pfet and nfet between the three node tracks, the starving sink, and below them the three bank switches. The MIM units, all 2 um by 2 um, sit over the lower part of their column: the b0 and b1 units, the four b2 units, and the four fixed units of C0 on a vss plate. Each ring node runs on its own metal3 track, and the three tracks are of equal length. The starving devices take their gates from the vp and vn bars, away from the ring nodes, and the control inverters sit in a column on the left.
 
 .. image:: plots/ring_layout.png
+
+The drawn ring runs 3 to 6 % slower than its schematic with the floorplan wire loads at tt and ss, and within 2.5 % of it at ff. The reason for the smaller change at ff has not been traced.
+
+.. list-table:: Bands at vmid, ``osc`` bench, ring schematic with 18 fF estimates (clean-clone CI run of a35a133) against the drawn ring extracted (clean-clone CI run of 05550fd)
+   :header-rows: 1
+
+   * - Case
+     - Band 0, schematic and drawn (MHz)
+     - Band 7, schematic and drawn (MHz)
+     - Drawn over schematic, bands 0 to 7
+     - Least overlap, schematic and drawn (%)
+   * - tt, -40 C
+     - 757, 736
+     - 1307, 1258
+     - 0.963 to 0.973
+     - 57.2, 52.9
+   * - tt, 125 C
+     - 768, 742
+     - 1217, 1163
+     - 0.955 to 0.966
+     - 52.8, 49.4
+   * - ss, -40 C
+     - 633, 605
+     - 1101, 1031
+     - 0.937 to 0.956
+     - 43.9, 43.7
+   * - ss, 125 C
+     - 660, 629
+     - 1065, 1000
+     - 0.939 to 0.954
+     - 22.2, 20.8
+   * - ff, -40 C
+     - 826, 825
+     - 1409, 1444
+     - 0.998 to 1.025
+     - 72.7, 43.4
+   * - ff, 125 C
+     - 846, 832
+     - 1326, 1309
+     - 0.982 to 0.988
+     - 71.1, 63.0
 
 ``signoff/ring.toml`` signs the drawn ring off as an analog block: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (65 devices, 11 ports) and a capacitance-only extraction, which every bench of ``signoff/bazlo.toml`` simulates in place of the schematic. The extraction puts 23.2, 24.5 and 23.5 fF of wiring on o1, o2 and o3, coupling between each stage's input and output included, against the 18 fF that the schematic estimated before the ring was drawn. C0 is four units (37.0 fF nominal) where the schematic had three units and a smaller trim unit (32.2 fF). The ``ring`` bench runs band 7 at the top of the judged window, with the V-to-I, bias, monitor, divider and output buffer as schematics around the drawn ring.
 
@@ -397,7 +438,7 @@ The settling run uses the Verilog-A oscillator, so the transistor V-to-I, ring a
 
 .. image:: plots/lock_transient.png
 
-.. list-table:: ``loop`` runs of the clean-clone CI run of a35a133 at each corner
+.. list-table:: ``loop`` runs of the clean-clone CI run of 05550fd at each corner, drawn ring extracted
    :header-rows: 1
 
    * - Corner
@@ -411,37 +452,37 @@ The settling run uses the Verilog-A oscillator, so the transistor V-to-I, ring a
      - Power (mW)
      - CPU (s)
    * - tt
-     - 1, 1
-     - 15
-     - +8.2 and +6.6
-     - +11.8 and +9.2, -0.29
-     - 1.00
-     - 1.1 + 2.1
-     - +0.30 %, -7.8
-     - 4.29
-     - 4987
+     - 1, 0
+     - 16
+     - +13.3 and +11.3
+     - +16.1 and +13.4, -1.05
+     - 1.49
+     - 1.5 + 2.4
+     - +0.28 %, -7.7
+     - 4.27
+     - 4656
    * - ss
      - 1, 1
-     - 23
-     - +5.8 and +9.0
-     - +4.4 and +7.5, +0.34
-     - 0.94
-     - 2.3 + 5.5
-     - +0.23 %, -13.3
-     - 3.99
-     - 4661
+     - 25
+     - +9.2 and +10.3
+     - +4.0 and +6.7, +0.47
+     - 1.07
+     - 2.3 + 6.9
+     - +0.27 %, -16.1
+     - 4.04
+     - 4483
    * - ff
      - 1, 1
-     - 9
-     - +5.8 and +1.3
-     - -14.5 and -20.3, -1.78
+     - 10
+     - +5.9 and +1.2
+     - -20.2 and -25.9, -2.18
      - 1.51
-     - 0.8 + 4.0
-     - +0.36 %, -5.4
-     - 4.82
-     - 5353
+     - 0.8 + 3.2
+     - +0.28 %, -4.5
+     - 4.88
+     - 5229
 
-The transistor run counted exactly 16 in every period at every corner. Its lagging half gained 5.8 fC of net charge at tt, 9.2 fC at ss and 0.9 fC at ff, and its leading half lost 7.2, 24.7 and 5.2 fC. The static phase error is read in 40 further cycles from the settled state with the offset current that the behavioural ring sees held at its last value. What remains is the pumps' charge at zero phase at the lock point and the corrector's skew of ``ref_n`` against ``ref_p``. The sliced pumps made the bench two to three times slower than on revision 2a9a2f8, most of it in the settling run (2660 s at tt).
+The transistor run counted exactly 16 in every period at every corner. Its lagging half put +4.5 fC of net charge on the filter at tt, +8.2 fC at ss and -0.2 fC at ff, and its leading half -9.6, -30.8 and -6.9 fC, so the later feedback always gave the more positive charge. At tt the logic's own ``locked`` output had not risen by the end of the settling run, as it had at ss and ff and at every corner on the ring's schematic (revision a35a133), and the phase settled within 50 ps later there than before (1.49 against 1.00 us after the first compared edge). The cause has not been traced. ``locked`` in the table is the bench's own reading over the last 0.5 us, which the ``lock`` rows judge. The static phase error is read in 40 further cycles from the settled state with the offset current that the behavioural ring sees held at its last value. What remains is the pumps' charge at zero phase at the lock point and the corrector's skew of ``ref_n`` against ``ref_p``. The sliced pumps made the bench two to three times slower than on revision 2a9a2f8, most of it in the settling run (2340 s at tt).
 
 The whole transistor loop (``loop --full``, 2.5 us from a 1 ns phase error, trap with a 20 ps maximum step, sources in place of the logic) was also run at tt and ss on revision 41bfe09, before the bias and corrector changes of revisions 24ce234 and 2a9a2f8, and has not been run since. It locked at both, with +16.7 and +11.5 ps at tt and +27.7 and +24.7 ps at ss, settling in 0.36 and 0.31 us, and its model error was 8.3 % and 17.3 %. It took 2290 and 2090 s of one core for the transistor run alone. At ff it did not finish within the bench's 60 minutes on a loaded machine.
 
@@ -452,7 +493,7 @@ The ``model`` bench measures, at its corner, the band table over the judged wind
 
 The bandwidth and phase margin come from a sampled-data model of the loop. Each detector update delivers a charge packet of the measured charge slope times the timing error, and the path from packet to feedback timing (the filter with C2 and the third pole, the V-to-I and ring lag, the oscillator and the divider delay) is summed exactly over the 8 ns updates. The judged bandwidth is the closed-loop -3 dB frequency from reference phase to output phase. Every band that holds 750, 875 or 1000 MHz inside the judged window is swept at the vctrl where it would lock and at every code that the logic can pick from its two counts, computed by the same integer arithmetic as ``bazlo_gain_code`` from the fitted band curve. The drift check (``benches/drift.py``) repeats the sweep at each temperature end of the ``osc`` runs with the code found at the other end, using the pump current and filter that the ``osc`` bench prints at each end.
 
-.. list-table:: ``model`` runs of the clean-clone CI run of a35a133 at each corner (GAIN_TARGET 51)
+.. list-table:: ``model`` runs of the clean-clone CI run of 05550fd at each corner (GAIN_TARGET 51), drawn ring extracted
    :header-rows: 1
 
    * - Corner
@@ -465,36 +506,36 @@ The bandwidth and phase margin come from a sampled-data model of the loop. Each 
      - Least margin (deg)
      - Lock (us)
    * - tt
-     - 386 (band 4)
-     - 60.2 and 60.7
-     - 1.36, 1.89 ns
+     - 369 (band 5)
+     - 60.2 and 60.5
+     - 1.26, 1.91 ns
      - 10.0 kOhm, 29.9 pF, 1.97 pF
-     - 13 to 16
-     - 2.09 to 2.87
+     - 14 to 17
+     - 2.09 to 2.60
      - 54.3
      - 8.42
    * - ss
-     - 175 (band 6)
-     - 62.0 and 62.3
-     - 1.41, 2.43 ns
+     - 169 (band 7)
+     - 62.0 and 62.2
+     - 1.37, 2.53 ns
      - 12.0 kOhm, 33.5 pF, 2.21 pF
-     - 21 to 25
-     - 2.57 to 3.72
-     - 51.5
-     - 8.42
+     - 22 to 26
+     - 2.72 to 3.41
+     - 52.5
+     - 7.70
    * - ff
-     - 676 (band 3)
+     - 623 (band 3)
      - 57.8 and 58.5
-     - 1.25, 1.66 ns
+     - 1.24, 1.63 ns
      - 8.37 kOhm, 26.6 pF, 1.75 pF
-     - 6 to 11
-     - 1.68 to 2.23
-     - 47.9
-     - 8.40
+     - 6 to 12
+     - 1.64 to 2.37
+     - 47.4
+     - 8.42
 
-GAIN_TARGET was chosen by sweeping it over these model runs and the drift cases of the ``osc`` runs at both temperature ends, taking the value that keeps every bandwidth nearest 2.5 MHz on a logarithmic scale. Over all of them 51 gives 1.65 to 3.80 MHz with at least 47.8 deg of margin.
+GAIN_TARGET was chosen by sweeping it over the model runs of the clean-clone CI run of 9919ee7, on the ring's schematic, and the drift cases of the ``osc`` runs at both temperature ends, taking the value that keeps every bandwidth nearest 2.5 MHz on a logarithmic scale. Over all of them 51 gives 1.65 to 3.80 MHz with at least 47.8 deg of margin.
 
 Not yet built or not met
 ------------------------
 
-The jitter estimate, the ``spur`` and ``flow`` benches, the ring's layout with its fault, the noise-path fault and the crossings runs are not built. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so that CI run took 108 minutes on 8 cores against its 30-minute aim, and ``make test`` 25587 s of one core against 2.5 hours (design notes, CI time). With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The jitter estimate, the ``spur`` and ``flow`` benches, the noise-path fault and the crossings runs are not built. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so that CI run took 108 minutes on 8 cores against its 30-minute aim, and ``make test`` 25587 s of one core against 2.5 hours (design notes, CI time). With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.

@@ -305,8 +305,8 @@ The revision that locked at every corner was read as netlists, RTL, benches and 
    * - R53
      - Band 7 topped at 1080 MHz at ss, 125 C and loses 0.81 % per fF on each stage node, while a drawn ring adds 10 to 25 fF against 4 fF in the schematic.
      - breaks ``range_high`` once drawn
-     - The stage nodes carry 18 fF of floorplan wire load each, and C0 gave up the same 14 fF.
-     - ``osc`` at tt, ss and ff at both temperature ends (highest frequency 1114.6 MHz at ss, 125 C); ``tests/test_osc_cells.py``.
+     - The stage nodes carried 18 fF of floorplan wire load each, and C0 gave up the same 14 fF. The drawn ring carries 23 to 25 fF of extracted wiring on each node, and C0 is four units of the bank's size.
+     - ``osc`` at tt, ss and ff at both temperature ends (highest frequency 1114.6 MHz at ss, 125 C on the schematic); with the ring drawn, ``ring`` in ``signoff/ring.toml`` and ``osc`` on the extracted ring at every corner and both temperature ends (highest frequency 1043.8 MHz at ss, 125 C, clean-clone CI run of 05550fd); ``tests/test_osc_cells.py``.
    * - R54
      - A fake simulator's CPU ratio between two processes failed one clean-clone run in five.
      - CI refused at random

@@ -19,20 +19,20 @@ Figures from the clean-clone CI run of revision a35a133 (`signoff run signoff/ba
 
 | Figure | Limit | Result | Bench, corners | Source |
 |---|---|---|---|---|
-| Lowest frequency in the judged window | at most 750 MHz | 565 to 700 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
-| Highest frequency in the judged window | at least 1000 MHz | 1115 to 1622 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic |
-| Least band overlap | at least 15 % | 22.2 % (ss, 125 C) | `osc`, tt, ss, ff at -40 and 125 C | schematic |
-| Closed-loop bandwidth, every band and ratio, calibrated code | 1.5 to 4.5 MHz | 2.09 to 2.87 (tt), 2.57 to 3.72 (ss), 1.68 to 2.23 MHz (ff) | `model`, tt, ss, ff | model |
-| Least phase margin | at least 45 deg | 54.3 (tt), 51.5 (ss), 47.9 deg (ff) | `model`, tt, ss, ff | model |
-| Cold start to lock, calibration included, worst ratio | at most 10 us | 8.42 (tt), 8.42 (ss), 8.40 us (ff) | `model`, tt, ss, ff | model |
+| Lowest frequency in the judged window | at most 750 MHz | 542 to 695 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic, ring extracted |
+| Highest frequency in the judged window | at least 1000 MHz | 1044 to 1607 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic, ring extracted |
+| Least band overlap | at least 15 % | 20.8 % (ss, 125 C) | `osc`, tt, ss, ff at -40 and 125 C | schematic, ring extracted |
+| Closed-loop bandwidth, every band and ratio, calibrated code | 1.5 to 4.5 MHz | 2.09 to 2.60 (tt), 2.72 to 3.41 (ss), 1.64 to 2.37 MHz (ff) | `model`, tt, ss, ff | model, fed by the extracted ring |
+| Least phase margin | at least 45 deg | 54.3 (tt), 52.5 (ss), 47.4 deg (ff) | `model`, tt, ss, ff | model, fed by the extracted ring |
+| Cold start to lock, calibration included, worst ratio | at most 10 us | 8.42 (tt), 7.70 (ss), 8.42 us (ff) | `model`, tt, ss, ff | model, fed by the extracted ring |
 | Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples | 50 +- 1 % | worst 0.26 % off (ss, 60 % in) | `dcc`, tt, ss, ff | schematic |
-| Closed loop reaches and holds lock under the logic, ratio 16 | locked | locked at tt, ss and ff; the logic's own `locked` output high at each | `loop`, tt, ss, ff | schematic and model |
-| Model against the settling run on the phase step | at most 20 % | 3.2 % (tt), 7.9 % (ss), 4.9 % (ff), the oscillator replay included | `loop`, tt, ss, ff | model and schematic |
-| Power in lock at 1 GHz | at most 18 mW | 4.29 mW | `loop`, tt | schematic |
+| Closed loop reaches and holds lock under the logic, ratio 16 | locked | locked at tt, ss and ff; the logic's own `locked` output high at ss and ff, still low at the end of the run at tt | `loop`, tt, ss, ff | schematic with the ring extracted, and model |
+| Model against the settling run on the phase step | at most 20 % | 3.9 % (tt), 9.1 % (ss), 4.0 % (ff), the oscillator replay included | `loop`, tt, ss, ff | model, and schematic with the ring extracted |
+| Power in lock at 1 GHz | at most 18 mW | 4.27 mW | `loop`, tt | schematic, ring extracted |
 | Margin of a searched band to the window after the drift from -40 to 125 C | inside the window | +118.3 mV (tt), +59.7 mV (ss), +102.4 mV (ff) | `drift` on the `osc` runs | schematic |
 | Bandwidth at one temperature end with the code found at the other | 1.5 to 4.5 MHz | 1.65 to 3.73 (tt), 1.66 to 3.80 (ss), 1.68 to 3.59 MHz (ff) | `drift` on the `osc` and `model` runs | model |
-| Static phase error, cell A and cell B, offset current held | | +8.2 and +6.6 ps (tt), +5.8 and +9.0 ps (ss), +5.8 and +1.3 ps (ff) | `loop`, tt, ss, ff | schematic and model |
-| Phase error at the end of the settling run, 3.2 us after reset | | +11.8 and +9.2 ps (tt), +4.4 and +7.5 ps (ss), -14.5 and -20.3 ps (ff), with vctrl moving -0.3, +0.3 and -1.8 mV/us | `loop`, tt, ss, ff | schematic and model |
+| Static phase error, cell A and cell B, offset current held | | +13.3 and +11.3 ps (tt), +9.2 and +10.3 ps (ss), +5.9 and +1.2 ps (ff) | `loop`, tt, ss, ff | schematic and model |
+| Phase error at the end of the settling run, 3.2 us after reset | | +16.1 and +13.4 ps (tt), +4.0 and +6.7 ps (ss), -20.2 and -25.9 ps (ff), with vctrl moving -1.1, +0.5 and -2.2 mV/us | `loop`, tt, ss, ff | schematic and model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 472 checks, 0 | `logic` | RTL |
 | Jitter, reference spur, logic flow | | not built | | |
 
@@ -40,19 +40,21 @@ Figures from the clean-clone CI run of revision a35a133 (`signoff run signoff/ba
 
 ```
 make lock    # the loop bench at typical, and doc/plots/lock_transient.png
-make test    # the unit tests, signoff run on every configuration in signoff/, the drift check on its osc and model runs, and the CPU total
+make test    # the unit tests, the ring layout, signoff run on every configuration in signoff/, the drift check on its osc and model runs, and the CPU total
 ```
 
-Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss`, `make dcc CORNER=ff`, `make model CORNER=tt` and `make logic` run one bench at one corner while designing, `make full` runs the whole transistor loop at tt, ss and ff, and `make plots` redraws the tuning curves at tt, ss and ff at both temperature ends.
+Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss`, `make dcc CORNER=ff`, `make model CORNER=tt` and `make logic` run one bench at one corner while designing, `make full` runs the whole transistor loop at tt, ss and ff, `make plots` redraws the tuning curves at tt, ss and ff at both temperature ends, `make layout` draws the ring in Magic under `build/layout/`, and `make layout-plot` redraws `doc/plots/ring_layout.png` from it.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off command. `signoff run signoff/bazlo.toml` runs every bench at every corner and judges the locked limits. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. |
+| `signoff` | the project's sign-off command. `signoff run signoff/bazlo.toml` runs every bench at every corner and judges the locked limits, and `signoff run signoff/ring.toml` signs off the drawn ring (DRC, LVS, extraction and its own row). Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`. |
 | ngspice 45 | every simulation, one thread a run |
 | SKY130A under `$PDK_ROOT` | device models (`libs.tech/combined`) and the sky130_fd_sc_hd netlists of the serializer load |
 | OpenVAF | compiles the Verilog-A oscillator and divider of the behavioural loop |
+| Magic 8.3 | draws the ring from `layout/ring.tcl`; signoff also runs its DRC and extraction |
+| KLayout | signoff's second DRC deck, and the layout picture (Python module, `$PYTHON_EXE`) |
 | Icarus Verilog 13 | the logic bench, the reset test, and `bazlo_ctrl` inside ngspice through `d_cosim` |
 | Yosys with `read_slang` | synthesis check of `bazlo_ctrl` (no latch, no error) |
 | Python 3.11 | measurement code, bench scripts, the loop transfer function and plots (numpy, scipy, matplotlib, pytest) |
@@ -62,8 +64,9 @@ Both install the Python packages of `requirements.txt` first. `make osc CORNER=s
 | Path | Contents |
 |---|---|
 | `cells/` | one leaf block a file, and `bazlo.spice`, the top that connects them |
+| `layout/` | the Magic script that draws the ring, and the script that draws its picture |
 | `rtl/`, `tb/` | the control logic `bazlo_ctrl` and its self-checking bench and reset test |
-| `benches/` | the command benches `osc.py`, `loop.py` (also the `model` bench) and `logic.py`, the drift check `drift.py` on the `osc` runs, the deck `dcc.sp`, block benches (`pump.sp`, `divider.sp`, `window_monitor.sp`), the power-up deck and the shared clock-pin load `clock_pin.spice` |
+| `benches/` | the command benches `osc.py`, `loop.py` (also the `model` bench), `logic.py` and `ring.py` (the drawn ring alone), the drift check `drift.py` on the `osc` runs, the deck `dcc.sp`, block benches (`pump.sp`, `divider.sp`, `window_monitor.sp`), the power-up deck and the shared clock-pin load `clock_pin.spice` |
 | `model/` | measurement code (`measure.py`, `oscillator.py`), the behavioural ngspice loop (`behavioural.py`, `oscillator.va`, `ctrl_cosim.sv`), the loop transfer function (`transfer.py`), the older Python event loop (`loop_model.py`), ngspice runner and plots |
 | `signoff/` | configuration, the copy of the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
