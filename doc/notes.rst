@@ -460,4 +460,4 @@ Sliced pumps slowed the loop bench
    In the clean-clone CI run of 9919ee7 the ``loop`` bench took 6461 to 7319 s of one core a corner, against 1849 to 2130 s on revision 2a9a2f8, and the spec phase took 5984 s. The settling run alone took 2920 s at ss and 3130 s at tt, against 955 s before the pump change. Raising the settling run's largest step from 100 to 200 ps cut only 5 % from its first 400 ns (hand runs of the CI's tt deck with signoff's ``.spiceinit``: 298 against 282 s), so the run is limited by the size of the core (sixteen pump slices and eight buffer sink slices where there were two pumps) and not by its step. The block runs at the start of each ``loop`` run took about 25 minutes because every other bench ran beside them. ``make test`` now runs signoff with five slots on eight cores, so the three ``loop`` runs hold three and the rest share two. No CI run has timed that yet.
 
 Loop run past its time limit
-   In the clean-clone CI run of 9919ee7 the ``loop`` run at ff took 5983 s of its 100-minute limit, and the landing CI of the next submission failed its spec phase after 6198 s in all, which fits a ``loop`` run past that limit. Hand runs of that CI run's tt settling deck to 1.6 us with signoff's ``.spiceinit`` took 1567, 1540 and 1539 s with a largest step of 0.1, 0.5 and 1 ns, with 47560, 42401 and 42287 time points and about 11000 rejected in each: the transistor core sets a step of about 40 ps on its own, so the largest step is not what to raise. The detector runs held six reference cycles at a 5 ps step; from the second cycle on the charge repeats to 0.01 fC, so they now hold three (the tt decks of the same run, cut to three cycles, gave the same reset delay, charge slope and thresholds within 0.4 %). A 10 ps step was tried and moved the zero-phase charge from 0.125 to 0.110 fC, a 25 ps step to 0.407 fC, so the 5 ps step stays. The static run starts in lock and now holds 40 cycles instead of 64. Together that is about 800 s of one core less a ``loop`` corner, of which about 450 s on its longest path, and 450 s less a ``model`` corner, and the ``pump_reference_resistor`` fault, which reruns ``model`` at three corners, is back in the CI configuration. The clean-clone CI run of a35a133 then took 4339 s in its spec phase against 5984 s, the ``loop`` run at ff 4338 s, and the bench 4661 to 5353 s of one core a corner; the fault phase took 2019 s, most of it the three ``model`` reruns of that fault while a second CI run shared the machine.
+   In the clean-clone CI run of 9919ee7 the ``loop`` run at ff took 5983 s of its 100-minute limit, and the landing CI of the next submission failed its spec phase after 6198 s in all, which fits a ``loop`` run past that limit. Hand runs of that CI run's tt settling deck to 1.6 us with signoff's ``.spiceinit`` took 1567, 1540 and 1539 s with a largest step of 0.1, 0.5 and 1 ns, with 47560, 42401 and 42287 time points and about 11000 rejected in each: the transistor core sets a step of about 40 ps on its own, so the largest step is not what to raise. The detector runs held six reference cycles at a 5 ps step; from the second cycle on the charge repeats to 0.01 fC, so they now hold three (the tt decks of the same run, cut to three cycles, gave the same reset delay, charge slope and thresholds within 0.4 %). A 10 ps step was tried and moved the zero-phase charge from 0.125 to 0.110 fC, a 25 ps step to 0.407 fC, so the 5 ps step stays. The static run starts in lock and now holds 40 cycles instead of 64. Together that is about 800 s of one core less a ``loop`` corner, of which about 450 s on its longest path, and 450 s less a ``model`` corner, and the ``pump_reference_resistor`` fault, which reruns ``model`` at three corners, is back in the CI configuration. The clean-clone CI run of a35a133 then took 4339 s in its spec phase against 5984 s, the ``loop`` run at ff 4338 s, and the bench 4661 to 5353 s of one core a corner; the fault phase took 2019 s, most of it the three ``model`` reruns of that fault, which signoff makes one corner after another (``-j 1``), 555, 592 and 848 s, the last while a second CI run shared the machine.
