@@ -76,32 +76,32 @@ Every figure below names its bench and corner and whether it comes from the sche
      - Source
    * - Lowest frequency of band 0 in the judged window
      - at most 750 MHz
-     - 642 and 684 MHz (tt, -40 and 125 C), 565 and 614 MHz (ss), 635 and 700 MHz (ff)
+     - 630 and 665 MHz (tt, -40 and 125 C), 542 and 588 MHz (ss), 641 and 695 MHz (ff)
      - ``osc``
-     - schematic
+     - schematic, ring extracted
    * - Highest frequency of band 7 in the judged window
      - at least 1000 MHz
-     - 1442 and 1308 MHz (tt), 1189 and 1115 MHz (ss), 1622 and 1481 MHz (ff)
+     - 1373 and 1241 MHz (tt), 1109 and 1044 MHz (ss), 1607 and 1436 MHz (ff)
      - ``osc``
-     - schematic
+     - schematic, ring extracted
    * - Least overlap of adjacent bands
      - at least 15 %
-     - 57.2 and 52.8 % (tt), 43.9 and 22.2 % (ss), 72.7 and 71.1 % (ff)
+     - 52.9 and 49.4 % (tt), 43.7 and 20.8 % (ss), 43.4 and 63.0 % (ff)
      - ``osc``
-     - schematic
+     - schematic, ring extracted
    * - Closed-loop bandwidth over every band and ratio that holds 750, 875 and 1000 MHz inside the judged window, at the codes that the calibration picks
      - 1.5 to 4.5 MHz
-     - 2.09 to 2.87 MHz (tt), 2.57 to 3.72 MHz (ss), 1.68 to 2.23 MHz (ff)
+     - 2.09 to 2.60 MHz (tt), 2.72 to 3.41 MHz (ss), 1.64 to 2.37 MHz (ff)
      - ``model``
      - model
    * - Least phase margin over the same bands and ratios
      - at least 45 deg
-     - 54.3 deg (tt), 51.5 deg (ss), 47.9 deg (ff)
+     - 54.3 deg (tt), 52.5 deg (ss), 47.4 deg (ff)
      - ``model``
      - model
    * - Cold start to lock, bias settling, band search and gain calibration included, worst ratio
      - at most 10 us
-     - 8.42 us (tt), 8.42 us (ss), 8.40 us (ff)
+     - 8.42 us (tt), 7.70 us (ss), 8.42 us (ff)
      - ``model``
      - model
    * - Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples
@@ -111,27 +111,27 @@ Every figure below names its bench and corner and whether it comes from the sche
      - schematic
    * - Closed loop reaches and holds lock under the logic, ratio 16 (settling run, then ten transistor cycles with the right count and sign)
      - locked
-     - locked at tt, ss and ff, and the logic's own ``locked`` output high at each
+     - locked at tt, ss and ff, and the logic's own ``locked`` output high at ss and ff, still low at the end of the run at tt
      - ``loop``
-     - schematic and model
+     - schematic with the ring extracted, and model
    * - Model against the settling run on the phase step, worse cell
      - at most 20 %
-     - 3.2 % (tt), 7.9 % (ss), 4.9 % (ff), the oscillator replay's 2.1, 5.5 and 4.0 % included
+     - 3.9 % (tt), 9.1 % (ss), 4.0 % (ff), the oscillator replay's 2.4, 6.9 and 3.2 % included
      - ``loop``
      - model and schematic
    * - Power in lock at 1 GHz over the ten transistor cycles, output buffer and corrector included
      - at most 18 mW
-     - 4.29 mW
+     - 4.27 mW
      - ``loop``
-     - schematic
+     - schematic, ring extracted
    * - Static phase error in lock, cell A and cell B, at the detector's input threshold, offset current held
      -
-     - +8.0 and +6.2 ps (tt), +6.1 and +9.0 ps (ss), +4.0 and -0.8 ps (ff)
+     - +13.3 and +11.3 ps (tt), +9.2 and +10.3 ps (ss), +5.9 and +1.2 ps (ff)
      - ``loop``
      - schematic and model
    * - Phase error at the end of the settling run, 3.2 us after reset, cell A and cell B
      -
-     - +11.8 and +9.2 ps (tt), +4.4 and +7.5 ps (ss), -14.5 and -20.3 ps (ff)
+     - +16.1 and +13.4 ps (tt), +4.0 and +6.7 ps (ss), -20.2 and -25.9 ps (ff)
      - ``loop``
      - schematic and model
    * - Control logic bench failures and unknown outputs after reset
@@ -141,9 +141,14 @@ Every figure below names its bench and corner and whether it comes from the sche
      - RTL
    * - Bandwidth at each temperature end with the code found at the other end, every band and ratio
      - 1.5 to 4.5 MHz
-     - 1.65 to 3.73 MHz (tt), 1.66 to 3.80 MHz (ss), 1.68 to 3.59 MHz (ff)
+     - 1.48 to 3.51 MHz (tt), 1.60 to 3.74 MHz (ss), 1.63 to 3.58 MHz (ff); missed at tt, 1000 MHz in band 3 at -40 C (listed)
      - ``drift`` on the ``osc`` and ``model`` runs
      - model
+   * - Highest frequency of the drawn ring's band 7 at the top of the judged window
+     - at least 1000 MHz
+     - 1377 and 1245 MHz (tt), 1116 and 1046 MHz (ss), 1611 and 1440 MHz (ff)
+     - ``ring``
+     - extracted
    * - Integrated jitter, reference spur, logic flow
      -
      - not built
@@ -191,7 +196,7 @@ The ``osc`` bench first measures the vctrl levels at which the window monitor, f
 
 The offset current comes from a switched-capacitor reference of 36 MIM units of the ring's own size, in two branches charged on opposite phases of ``ref_clk`` at 62.5 MHz, so the band frequencies follow the bank's capacitance and not the resistor corner. The reference amplifier's 1:3 input pair holds the switched node 50 to 130 mV above ``vlo``, rising with temperature, so the offset current rises 10 to 12 % from -40 to 125 C and makes up for most of the ring's slowing when hot. One band code at vmid spreads 1.39 (band 0) to 1.42 times (band 7) over the six cases. The oscillator gain does not track as well: Kvco/f is about 0.2 /V at ss, 125 C and 0.6 /V at ff, -40 C, which moves the loop bandwidth out of its limits at tt and ff (see the design notes, oscillator gain spread). The fastest band reaches 1.69 GHz at the top of the judged window at ff, -40 C, where the V-to-I's current limit flattens it, below the divider's 2.2 GHz at ss, -40 C. The bias draws no offset current without ``ref_clk``, and it needs about 0.8 us with ``settle`` high to reach 99 % after ``enable`` rises, which the start-up sequence's 64-cycle wait covers. When ``settle`` falls the offset current steps by under 0.1 % and then moves by at most 0.034 uA/us (bias decks at tt and at ss and ff at both temperature ends), because the gate filter is bypassed through a resistor with delayed dummy switches and the reference carries little ripple.
 
-A band found by the search at one temperature end must still reach its target inside the judged window at the other. ``benches/drift.py`` (``make drift``, run by ``make test`` after ``signoff run``) takes from the ``osc`` runs at both ends every band that the search's counts can pick for 750, 875 and 1000 MHz and finds where each reaches its target. The offset current's rise with temperature keeps every such band inside the window at the other end: the least margin was +218.6 mV at tt, +44.1 mV at ss and +56.8 mV at ff. Without it a code drifted -1.1 % (band 0) to -6.9 % (band 7) from -40 to 125 C at ss, more than half a band's span at the upper bands, and three cases left the window by up to 96.2 mV (design notes, search residual and temperature drift). Should a drift still leave the window, the window monitor trips and the search runs again.
+A band found by the search at one temperature end must still reach its target inside the judged window at the other. ``benches/drift.py`` (``make drift``, run by ``make test`` after ``signoff run``) takes from the ``osc`` runs at both ends every band that the search's counts can pick for 750, 875 and 1000 MHz and finds where each reaches its target. The offset current's rise with temperature keeps every such band inside the window at the other end: the least margin was +51.1 mV at tt, +167.7 mV at ss and +119.5 mV at ff on the drawn ring. Without it a code drifted -1.1 % (band 0) to -6.9 % (band 7) from -40 to 125 C at ss, more than half a band's span at the upper bands, and three cases left the window by up to 96.2 mV (design notes, search residual and temperature drift). Should a drift still leave the window, the window monitor trips and the search runs again.
 
 Ring layout
 -----------
@@ -538,4 +543,4 @@ GAIN_TARGET was chosen by sweeping it over the model runs of the clean-clone CI 
 Not yet built or not met
 ------------------------
 
-The jitter estimate, the ``spur`` and ``flow`` benches, the noise-path fault and the crossings runs are not built. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so that CI run took 108 minutes on 8 cores against its 30-minute aim, and ``make test`` 25587 s of one core against 2.5 hours (design notes, CI time). With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The jitter estimate, the ``spur`` and ``flow`` benches, the noise-path fault and the crossings runs are not built. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so the clean-clone CI run of 05550fd took 99 minutes on 8 cores against its 30-minute aim, and ``make test`` 24773 s of one core against 2.5 hours (design notes, CI time). On the drawn ring the bandwidth with the calibrated code falls to 1.48 MHz at tt, -40 C for 1000 MHz in band 3, near the top of the window, against 1.5 MHz. With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
