@@ -160,6 +160,8 @@ Oscillator bands
 
 The ``osc`` bench first measures the vctrl levels at which the window monitor, fed by the bias cell, raises ``vctrl_low`` and ``vctrl_high`` at the run's supply and temperature, and moves each inwards by 20 mV for comparator offset. That is the judged window. It then settles the bias and the reference receiver for 64 reference cycles and steps every band through the window's two ends, vmid and vmid +-0.15 V in one transient, with the divider at ratio 14, the output buffer and the serializer's clock pins as load. Frequencies are read from full-swing edges that must span each step evenly, and every ``fb_clk`` period must hold exactly 14 oscillator periods.
 
+The tuning curves below are drawn by ``model/plot_bands.py`` from the ``osc`` runs of the clean-clone CI run of 05550fd, on the drawn ring.
+
 .. image:: plots/tuning.png
 
 .. list-table:: Bands at vmid and gain near vmid, ``osc`` bench at each case, drawn ring extracted
