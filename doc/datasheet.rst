@@ -443,6 +443,8 @@ The whole loop on transistors takes over 30 minutes of one core a corner, so the
 
 The settling run uses the Verilog-A oscillator, so the transistor V-to-I, ring and divider are also driven open loop with the settling run's vctrl and offset current (0.5 ns means), their divider released at the instant at which the logic released it. The transistor divider's count is read at each Verilog-A ``fb_p`` edge, a steady rate fitted over the last 0.5 us is removed as a frequency offset that the closed loop takes up in vctrl, and the largest remaining difference over the 2 us compared span, in % of the initial phase error, is ``model_err_osc_pct``. ``model_err_pct`` is the worse cell's comparison plus that figure.
 
+The plot below is the settling run at tt of the clean-clone CI run of 05550fd, on the drawn ring, with the model started from the same state (``model/plot_lock.py``). The divider is released with vctrl at vmid, 80 mV above the lock point of band 5, so the first compared error is about 5 ns.
+
 .. image:: plots/lock_transient.png
 
 .. list-table:: ``loop`` runs of the clean-clone CI run of 05550fd at each corner, drawn ring extracted
