@@ -310,8 +310,8 @@ The revision that locked at every corner was read as netlists, RTL, benches and 
    * - R54
      - A fake simulator's CPU ratio between two processes failed one clean-clone run in five.
      - CI refused at random
-     - The stand-in reports its own ``time.process_time()``, and each figure is compared with that report.
-     - ``tests/test_spice.py``.
+     - The tests time nothing: the process accounting is replaced by fixed seconds for each stand-in process, and each figure must equal its own process's.
+     - ``tests/test_spice.py``, ``tests/test_cpu_time.py``.
    * - R55
      - Without signoff's ``ngbehavior=hsa`` the offset current read 16 % low at ss, -40 C, so hand runs differed from the benches.
      - wrong figures in the design notes

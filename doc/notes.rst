@@ -403,7 +403,7 @@ Model comparison off at the start
    The behavioural phase step moved away from the transistor trajectory in the first cycles (1461 against 926 ps at the second comparison at tt), and the model error was 118 to 162 % of the step. The start was a frequency step of 2 to 5 %, from the fast oscillator tables above, which the model and the transistors followed differently. With the tables and the detectors' start fixed, the whole transistor loop (``loop --full``) gives 8.3 % at tt and 17.3 % at ss.
 
 Flaky CPU-time test
-   ``tests/test_spice.py::test_runs_side_by_side_count_each_process_once`` compared the CPU time of a stand-in simulator run alone with the same stand-in run beside a longer one, within 50 %. Under a loaded machine the same loop count costs a different CPU time from run to run, so the test failed one clean-clone run in five. The stand-in now prints its own ``time.process_time()`` before it exits, and each figure that ``spice.ngspice`` returns is compared with the report of its own process, within 50 ms for the interpreter's exit. The same check covers the unit tests' timing in ``benches/cpu_time.py``.
+   ``tests/test_spice.py::test_runs_side_by_side_count_each_process_once`` compared the CPU time of a stand-in simulator run alone with the same stand-in run beside a longer one, within 50 %. Under a loaded machine the same loop count costs a different CPU time from run to run, so the test failed one clean-clone run in five. The tests no longer time anything: the process accounting (``os.wait4``) is replaced by fixed user and system seconds for each stand-in process, and each figure that ``spice.ngspice`` or ``benches/cpu_time.py`` returns must equal the figures of its own process.
 
 CPU time under load
    CPU time is not a stable measure on a loaded machine. The same 160 ns oscillator deck took 65, 102 and 123 s of CPU in three runs at load averages of 9 to 13 on 8 cores, and the settling run of revision 122b768 took 976 s at tt against 604 to 688 s on an idle machine. Every CPU figure below names its run and load, and only figures from the same run are compared with each other.

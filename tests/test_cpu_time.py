@@ -1,11 +1,14 @@
+import os
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from cpu_time import analysis_seconds, bench_seconds, figure_seconds, main, timed
+import cpu_time  # noqa: E402
+from cpu_time import analysis_seconds, bench_seconds, figure_seconds, main, timed  # noqa: E402
 
 
 def test_the_last_analysis_time_is_taken():
@@ -69,17 +72,17 @@ def test_the_total_adds_the_unit_tests(tmp_path, capsys):
         main(["total", str(record), str(tmp_path / "spec")])
 
 
-# the stand-in's interpreter exit is not in its own report
-EXIT_SHARE = 0.05
-STAND_IN = "import sys, time\nsum(range(3_000_000))\nprint(f'own_cpu = {time.process_time():.6f}')\nsys.exit(4)\n"
+# the accounting of the waited process is replaced by known figures, so nothing is timed
+def test_a_command_takes_the_accounting_of_its_own_process(monkeypatch):
+    waited = []
 
+    def wait4(pid, options):
+        _, status = os.waitpid(pid, options)
+        waited.append(pid)
+        return pid, status, SimpleNamespace(ru_utime=2.5, ru_stime=0.75)
 
-def test_a_command_is_timed_by_its_own_accounting(tmp_path):
-    script = tmp_path / "stand_in.py"
-    script.write_text(STAND_IN)
-    output = tmp_path / "out.txt"
-    # through a shell, so the time must include a child that the command waited for
-    code, seconds = timed(["sh", "-c", f"{sys.executable} {script} > {output}"])
+    monkeypatch.setattr(cpu_time.os, "wait4", wait4)
+    code, seconds = timed([sys.executable, "-c", "import sys; sys.exit(4)"])
     assert code == 4
-    reported = float(output.read_text().split("=")[1])
-    assert seconds == pytest.approx(reported, abs=EXIT_SHARE)
+    assert len(waited) == 1
+    assert seconds == pytest.approx(3.25)

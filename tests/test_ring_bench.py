@@ -10,17 +10,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import ring  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from test_osc import VDD, clock  # noqa: E402
 
-VDD = 1.8
 VCTRL = 1.095
-
-
-def clock(t, frequency, edge=30e-12):
-    phase = np.mod(t * frequency + 0.25, 1.0) / frequency
-    period = 1 / frequency
-    rise = np.clip((phase - 0.25 * period + edge / 2) / edge, 0, 1)
-    fall = np.clip((phase - 0.75 * period + edge / 2) / edge, 0, 1)
-    return VDD * (rise - fall)
 
 
 def write_run(folder, frequency=1.25e9, bits=(1, 1, 1), vctrl=VCTRL, stop=None, columns=None):

@@ -1,6 +1,8 @@
 import os
+import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -9,19 +11,16 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import spice  # noqa: E402
 
-# stands in for ngspice: burns a fixed count of loop turns, prints the count and its own process
-# time, and exits with the code named in the deck's first line
+# stands in for ngspice: prints the deck's name and exits with the code named in the deck
 FAKE = f"""#!{sys.executable}
 import sys
-import time
-deck = open(sys.argv[-1]).read().split()
-turns, code = int(deck[0]), int(deck[1])
-total = sum(range(turns))
-print(f"turns = {{turns}}")
-print(f"own_cpu = {{time.process_time():.6f}}")
+code = int(open(sys.argv[-1]).read().split()[0])
+print(f"deck = {{sys.argv[-1]}}")
 sys.exit(code)
 """
-TURNS = 4_000_000
+
+# user and system seconds that the stand-in accounting gives each deck; nothing is timed
+USAGE = {"one.sp": (1.5, 0.25), "short.sp": (0.5, 0.125), "long.sp": (4.0, 1.0)}
 
 
 @pytest.fixture
@@ -32,42 +31,49 @@ def fake_ngspice(tmp_path, monkeypatch):
     program.write_text(FAKE)
     program.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+    # each process's own accounting, by the deck that it was started on
+    decks = {}
+    real_popen = subprocess.Popen
+
+    def popen(command, *args, **kwargs):
+        process = real_popen(command, *args, **kwargs)
+        decks[process.pid] = Path(command[-1]).name
+        return process
+
+    def wait4(pid, options):
+        _, status = os.waitpid(pid, options)
+        user, system = USAGE.get(decks[pid], (0.0, 0.0))
+        return pid, status, SimpleNamespace(ru_utime=user, ru_stime=system)
+
+    monkeypatch.setattr(spice.subprocess, "Popen", popen)
+    monkeypatch.setattr(spice.os, "wait4", wait4)
     return tmp_path
 
 
-def deck(folder, name, turns, code=0):
-    (folder / name).write_text(f"{turns} {code}\n")
+def deck(folder, name, code=0):
+    (folder / name).write_text(f"{code}\n")
     return name
 
 
-def own_cpu(log):
-    lines = [line for line in log.splitlines() if line.startswith("own_cpu = ")]
-    assert len(lines) == 1, log
-    return float(lines[0].split("=")[1])
-
-
-# the stand-in's interpreter exit is not in its own report, so its accounting may run a little over it
-EXIT_SHARE = 0.05
-
-
 def test_ngspice_returns_code_log_and_own_time(fake_ngspice):
-    code, log, cpu = spice.ngspice(fake_ngspice, deck(fake_ngspice, "one.sp", TURNS))
+    code, log, cpu = spice.ngspice(fake_ngspice, deck(fake_ngspice, "one.sp"))
     assert code == 0
-    assert f"turns = {TURNS}" in log
-    assert cpu == pytest.approx(own_cpu(log), abs=EXIT_SHARE)
+    assert "deck = one.sp" in log
+    assert cpu == pytest.approx(1.75)
 
 
 def test_ngspice_reports_a_failed_exit(fake_ngspice):
-    code, _, _ = spice.ngspice(fake_ngspice, deck(fake_ngspice, "bad.sp", 10, code=3))
+    code, _, _ = spice.ngspice(fake_ngspice, deck(fake_ngspice, "bad.sp", code=3))
     assert code == 3
 
 
 def test_runs_side_by_side_count_each_process_once(fake_ngspice):
-    short, long = deck(fake_ngspice, "short.sp", TURNS), deck(fake_ngspice, "long.sp", 3 * TURNS)
+    short, long = deck(fake_ngspice, "short.sp"), deck(fake_ngspice, "long.sp")
     results = spice.parallel(lambda: spice.ngspice(fake_ngspice, long), lambda: spice.ngspice(fake_ngspice, short))
     # a time taken from the children's total would give each run the other's share too
-    for _, log, cpu in results:
-        assert cpu == pytest.approx(own_cpu(log), abs=EXIT_SHARE)
+    assert [cpu for _, _, cpu in results] == pytest.approx([5.0, 0.625])
+    assert "deck = long.sp" in results[0][1] and "deck = short.sp" in results[1][1]
 
 
 def test_parallel_keeps_the_order_of_its_tasks():
