@@ -50,7 +50,7 @@ module bazlo_ctrl (
   localparam int SEARCH_WINDOW = 16;
   localparam int GAIN_WINDOW = 64;
   localparam int HOLD_SETTLE_CYCLES = 16;
-  localparam int GAIN_TARGET = 51;
+  localparam int GAIN_TARGET = 52;
   localparam int LOCK_WINDOW = 16;
   localparam int LOCK_WINDOWS = 4;
   localparam int LOSS_WINDOWS = 2;
