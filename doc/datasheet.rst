@@ -547,4 +547,4 @@ GAIN_TARGET was chosen by sweeping it over the model runs of the clean-clone CI 
 Not yet built or not met
 ------------------------
 
-The jitter estimate, the ``spur`` and ``flow`` benches, the noise-path fault and the crossings runs are not built. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so the clean-clone CI run of 05550fd took 99 minutes on 8 cores against its 30-minute aim, and ``make test`` 24773 s of one core against 2.5 hours (design notes, CI time). On the drawn ring the bandwidth with the calibrated code falls to 1.48 MHz at tt, -40 C for 1000 MHz in band 3, near the top of the window, against 1.5 MHz. With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The jitter estimate, the ``spur`` and ``flow`` benches, the noise-path fault and the crossings runs are not built. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so the clean-clone CI run of 05550fd took 99 minutes on 8 cores against its 30-minute aim, and ``make test`` 24773 s of one core against 2.5 hours (design notes, CI time). With GAIN_TARGET 51 the bandwidth with the calibrated code fell to 1.48 MHz at tt, -40 C for 1000 MHz in band 3 on the drawn ring, against 1.5 MHz; the RTL now holds 52, which gives 1.58 to 3.74 MHz in the drift check on the same run's figures (model, no new simulation), and a single-bench ``loop`` run at tt with 52 locked with 3.87 % model error. With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
