@@ -421,7 +421,7 @@ Loop bench CPU
    The settling run cannot be shortened much. The logic releases the divider 67 reference cycles after its first register write, and the compared span needs 125 more, so the run holds 195 cycles against 196, and the bench now fails if the logic releases later than that. The oscillator steps run as one run instead of two side by side, which repeated the lead-in and tail (307 s against 333 s at tt, loaded). Stepping only the lock band and its neighbours after a vmid run of every band would cover 395 ns of stepped run against 554 ns, but the model's band table then has holes, which the band fit does not take yet. With the replay added the bench took 2438 s of CPU at tt on a machine at load 9 to 19 (replay 357 s, settling run 955 s, static run 283 s, stepped run 307 s), against 2029 s for revision 122b768 in the same conditions, so it stays over its 25 minutes.
 
 Shorter bias wait in the settling run
-   The logic's bias wait takes the first 67 of the settling run's 195 reference cycles, so a version of the logic whose wait the bench could cut from 64 cycles to 4 was tried, on the belief that the bias state came in settled. It does not: the settling deck presets only ``cp``, ``vctrl`` and the corrector's trim and sense nodes, and the bias starts from its operating point, so the 64-cycle wait is what settles the offset current. With 4 cycles the single-bench ``loop`` run at tt released the divider at 161 ns, vctrl ran to 1.73 V and neither the settling run nor the static run locked (phase offsets +834 and +616 ps). The wait is also cheap: that run's settling run took 660 s of one core against 746 s for the whole run at tt with GAIN_TARGET 52 (both single-bench runs on an otherwise idle machine), so the bias wait is about a tenth of the run's CPU and the locked part the rest. The product logic keeps its fixed 64-cycle wait, and the change was not taken. The same idle tt run of the whole ``loop`` bench took 1632 s of one core, against 4661 to 5353 s a corner in the clean-clone CI run of a35a133, where every other bench ran beside it, so most of the CI figure is contention for memory and cores rather than the circuit.
+   The logic's bias wait takes the first 67 of the settling run's 195 reference cycles, so a version of the logic whose wait the bench could cut from 64 cycles to 4 was tried, on the belief that the bias state came in settled. It does not: the settling deck presets only ``cp``, ``vctrl`` and the corrector's trim and sense nodes, and the bias starts from its operating point, so the 64-cycle wait is what settles the offset current. With 4 cycles the single-bench ``loop`` run at tt released the divider at 161 ns, vctrl ran to 1.73 V and neither the settling run nor the static run locked (phase offsets +834 and +616 ps). The wait is also cheap: that run's settling run took 660 s of one core against 746 s for the whole run at tt with GAIN_TARGET 52 (both single-bench runs on an otherwise idle machine), so the bias wait is about a tenth of the run's CPU and the locked part the rest. The product logic keeps its fixed 64-cycle wait, and the change was not taken. The same idle tt run of the whole ``loop`` bench took 1632 s of one core, against 4661 to 5353 s a corner in the clean-clone CI run of a35a133, where every other bench ran beside it: under CI's load the same bench costs about three times the CPU time that it costs alone (not separated further).
 
 Gain code in the loop decks
    The settling, static and check decks now take their blocks and pins from the top level, so the pump code, hold level and ``fb_fast`` pins reach them without a change to the bench. The logic is written the code that it would pick for the lock band, from the model's counts at the two hold levels, in manual mode, and the bench fails if the logic's ratio, band or gain pins differ from what the behavioural oscillator and the model run at. The check, static and whole-loop decks hold ``g0`` to ``g4`` at that code and ``hl0``, ``hl1`` low.
