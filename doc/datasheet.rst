@@ -141,7 +141,7 @@ Every figure below names its bench and corner and whether it comes from the sche
      - RTL
    * - Bandwidth at each temperature end with the code found at the other end, every band and ratio
      - 1.5 to 4.5 MHz
-     - 1.48 to 3.51 MHz (tt), 1.60 to 3.74 MHz (ss), 1.63 to 3.58 MHz (ff); missed at tt, 1000 MHz in band 3 at -40 C (listed)
+     - 1.58 to 3.63 MHz (tt), 1.68 to 3.74 MHz (ss), 1.63 to 3.62 MHz (ff) (clean-clone CI run of 6fb12d3, GAIN_TARGET 52)
      - ``drift`` on the ``osc`` and ``model`` runs
      - model
    * - Highest frequency of the drawn ring's band 7 at the top of the judged window
@@ -447,7 +447,7 @@ The plot below is the settling run at tt of the clean-clone CI run of 05550fd, o
 
 .. image:: plots/lock_transient.png
 
-.. list-table:: ``loop`` runs of the clean-clone CI run of 05550fd at each corner, drawn ring extracted
+.. list-table:: ``loop`` runs of the clean-clone CI run of 6fb12d3 at each corner (GAIN_TARGET 52), drawn ring extracted
    :header-rows: 1
 
    * - Corner
@@ -463,33 +463,33 @@ The plot below is the settling run at tt of the clean-clone CI run of 05550fd, o
    * - tt
      - 1, 0
      - 16
-     - +13.3 and +11.3
-     - +16.1 and +13.4, -1.05
+     - +13.1 and +11.2
+     - +15.8 and +13.2, -1.01
      - 1.49
      - 1.5 + 2.4
      - +0.28 %, -7.7
      - 4.27
-     - 4656
+     - 1970
    * - ss
      - 1, 1
      - 25
-     - +9.2 and +10.3
+     - +8.8 and +10.4
      - +4.0 and +6.7, +0.47
      - 1.07
      - 2.3 + 6.9
      - +0.27 %, -16.1
      - 4.04
-     - 4483
+     - 1858
    * - ff
      - 1, 1
      - 10
-     - +5.9 and +1.2
-     - -20.2 and -25.9, -2.18
+     - +5.1 and +1.0
+     - -20.2 and -25.9, -2.19
      - 1.51
      - 0.8 + 3.2
      - +0.28 %, -4.5
      - 4.88
-     - 5229
+     - 2522
 
 The transistor run counted exactly 16 in every period at every corner. Its lagging half put +4.5 fC of net charge on the filter at tt, +8.2 fC at ss and -0.2 fC at ff, and its leading half -9.6, -30.8 and -6.9 fC, so the later feedback always gave the more positive charge. At tt the logic's own ``locked`` output had not risen by the end of the settling run, as it had at ss and ff and at every corner on the ring's schematic (revision a35a133), and the phase settled within 50 ps later there than before (1.49 against 1.00 us after the first compared edge). The cause has not been traced. ``locked`` in the table is the bench's own reading over the last 0.5 us, which the ``lock`` rows judge. The static phase error is read in 40 further cycles from the settled state with the offset current that the behavioural ring sees held at its last value. What remains is the pumps' charge at zero phase at the lock point and the corrector's skew of ``ref_n`` against ``ref_p``. The sliced pumps made the bench two to three times slower than on revision 2a9a2f8, most of it in the settling run (2340 s at tt).
 
@@ -502,7 +502,7 @@ The ``model`` bench measures, at its corner, the band table over the judged wind
 
 The bandwidth and phase margin come from a sampled-data model of the loop. Each detector update delivers a charge packet of the measured charge slope times the timing error, and the path from packet to feedback timing (the filter with C2 and the third pole, the V-to-I and ring lag, the oscillator and the divider delay) is summed exactly over the 8 ns updates. The judged bandwidth is the closed-loop -3 dB frequency from reference phase to output phase. Every band that holds 750, 875 or 1000 MHz inside the judged window is swept at the vctrl where it would lock and at every code that the logic can pick from its two counts, computed by the same integer arithmetic as ``bazlo_gain_code`` from the fitted band curve. The drift check (``benches/drift.py``) repeats the sweep at each temperature end of the ``osc`` runs with the code found at the other end, using the pump current and filter that the ``osc`` bench prints at each end.
 
-.. list-table:: ``model`` runs of the clean-clone CI run of 05550fd at each corner (GAIN_TARGET 51), drawn ring extracted
+.. list-table:: ``model`` runs of the clean-clone CI run of 6fb12d3 at each corner (GAIN_TARGET 52), drawn ring extracted
    :header-rows: 1
 
    * - Corner
@@ -519,8 +519,8 @@ The bandwidth and phase margin come from a sampled-data model of the loop. Each 
      - 60.2 and 60.5
      - 1.26, 1.91 ns
      - 10.0 kOhm, 29.9 pF, 1.97 pF
-     - 14 to 17
-     - 2.09 to 2.60
+     - 14 to 18
+     - 2.09 to 2.87
      - 54.3
      - 8.42
    * - ss
@@ -529,7 +529,7 @@ The bandwidth and phase margin come from a sampled-data model of the loop. Each 
      - 1.37, 2.53 ns
      - 12.0 kOhm, 33.5 pF, 2.21 pF
      - 22 to 26
-     - 2.72 to 3.41
+     - 2.89 to 3.44
      - 52.5
      - 7.70
    * - ff
@@ -537,14 +537,14 @@ The bandwidth and phase margin come from a sampled-data model of the loop. Each 
      - 57.8 and 58.5
      - 1.24, 1.63 ns
      - 8.37 kOhm, 26.6 pF, 1.75 pF
-     - 6 to 12
+     - 7 to 12
      - 1.64 to 2.37
      - 47.4
      - 8.42
 
-GAIN_TARGET was chosen by sweeping it over the model runs of the clean-clone CI run of 9919ee7, on the ring's schematic, and the drift cases of the ``osc`` runs at both temperature ends, taking the value that keeps every bandwidth nearest 2.5 MHz on a logarithmic scale. Over all of them 51 gives 1.65 to 3.80 MHz with at least 47.8 deg of margin.
+GAIN_TARGET was chosen by sweeping it over the model runs of the clean-clone CI run of 9919ee7, on the ring's schematic, and the drift cases of the ``osc`` runs at both temperature ends, taking the value that keeps every bandwidth nearest 2.5 MHz on a logarithmic scale. Over all of them 51 gives 1.65 to 3.80 MHz with at least 47.8 deg of margin. On the drawn ring 51 left 1.48 MHz at tt, -40 C in the drift check, so the RTL holds 52 (design notes).
 
 Not yet built or not met
 ------------------------
 
-The jitter estimate, the ``spur`` and ``flow`` benches, the noise-path fault and the crossings runs are not built. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so the clean-clone CI run of 05550fd took 99 minutes on 8 cores against its 30-minute aim, and ``make test`` 24773 s of one core against 2.5 hours (design notes, CI time). With GAIN_TARGET 51 the bandwidth with the calibrated code fell to 1.48 MHz at tt, -40 C for 1000 MHz in band 3 on the drawn ring, against 1.5 MHz; the RTL now holds 52, which gives 1.58 to 3.74 MHz in the drift check on the same run's figures (model, no new simulation), and a single-bench ``loop`` run at tt with 52 locked with 3.87 % model error. With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The jitter estimate, the ``spur`` and ``flow`` benches, the noise-path fault and the crossings runs are not built. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so the clean-clone CI run of 6fb12d3 took 56 minutes on 8 cores against its 30-minute aim, and ``make test`` 11036 s of one core against 2.5 hours (24773 s for the same benches in the run of 05550fd on a loaded machine; design notes, CI time). With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.

@@ -15,14 +15,14 @@ ref_in --->| dcc |------->| pfd A |------------->| pump A |--+
 
 ## Results
 
-Figures from the clean-clone CI run of revision 05550fd (`signoff run` on `signoff/bazlo.toml` and `signoff/ring.toml`, every bench at every corner, the oscillator rows at each corner's two temperature ends), with the drift margins from `benches/drift.py` on that run's `osc` logs. Schematic means the transistor netlists with junction areas and estimated wire loads, and ring extracted that the drawn ring's capacitance-only extraction stands in for its schematic; model means the behavioural ngspice loop fitted to block runs at the same corner. The `loop` bench uses the specification's two runs, because the whole transistor loop takes over 30 minutes a corner: a settling run under `bazlo_ctrl` with every block on transistors but the oscillator and divider, which are behavioural and fitted at the corner, then ten reference cycles of the whole loop on transistors from the settled state. The static phase error is read in a further 40 cycles after the settling run with the offset current that the behavioural ring sees held. The ring with its band bank is the one drawn block (`layout/ring.tcl`); every other block is simulated from its schematic. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). `signoff/pending` lists every row that is not met and every part of the specification that is not built.
+Figures from the clean-clone CI run of revision 6fb12d3 (GAIN_TARGET 52; `signoff run` on `signoff/bazlo.toml` and `signoff/ring.toml`, every bench at every corner, the oscillator rows at each corner's two temperature ends), with the drift margins from `benches/drift.py` on that run's `osc` logs. Schematic means the transistor netlists with junction areas and estimated wire loads, and ring extracted that the drawn ring's capacitance-only extraction stands in for its schematic; model means the behavioural ngspice loop fitted to block runs at the same corner. The `loop` bench uses the specification's two runs, because the whole transistor loop takes over 30 minutes a corner: a settling run under `bazlo_ctrl` with every block on transistors but the oscillator and divider, which are behavioural and fitted at the corner, then ten reference cycles of the whole loop on transistors from the settled state. The static phase error is read in a further 40 cycles after the settling run with the offset current that the behavioural ring sees held. The ring with its band bank is the one drawn block (`layout/ring.tcl`); every other block is simulated from its schematic. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). `signoff/pending` lists every row that is not met and every part of the specification that is not built.
 
 | Figure | Limit | Result | Bench, corners | Source |
 |---|---|---|---|---|
 | Lowest frequency in the judged window | at most 750 MHz | 542 to 695 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic, ring extracted |
 | Highest frequency in the judged window | at least 1000 MHz | 1044 to 1607 MHz | `osc`, tt, ss, ff at -40 and 125 C | schematic, ring extracted |
 | Least band overlap | at least 15 % | 20.8 % (ss, 125 C) | `osc`, tt, ss, ff at -40 and 125 C | schematic, ring extracted |
-| Closed-loop bandwidth, every band and ratio, calibrated code | 1.5 to 4.5 MHz | 2.09 to 2.60 (tt), 2.72 to 3.41 (ss), 1.64 to 2.37 MHz (ff) | `model`, tt, ss, ff | model, fed by the extracted ring |
+| Closed-loop bandwidth, every band and ratio, calibrated code | 1.5 to 4.5 MHz | 2.09 to 2.87 (tt), 2.89 to 3.44 (ss), 1.64 to 2.37 MHz (ff) | `model`, tt, ss, ff | model, fed by the extracted ring |
 | Least phase margin | at least 45 deg | 54.3 (tt), 52.5 (ss), 47.4 deg (ff) | `model`, tt, ss, ff | model, fed by the extracted ring |
 | Cold start to lock, calibration included, worst ratio | at most 10 us | 8.42 (tt), 7.70 (ss), 8.42 us (ff) | `model`, tt, ss, ff | model, fed by the extracted ring |
 | Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples | 50 +- 1 % | worst 0.26 % off (ss, 60 % in) | `dcc`, tt, ss, ff | schematic |
@@ -30,9 +30,9 @@ Figures from the clean-clone CI run of revision 05550fd (`signoff run` on `signo
 | Model against the settling run on the phase step | at most 20 % | 3.9 % (tt), 9.1 % (ss), 4.0 % (ff), the oscillator replay included | `loop`, tt, ss, ff | model, and schematic with the ring extracted |
 | Power in lock at 1 GHz | at most 18 mW | 4.27 mW | `loop`, tt | schematic, ring extracted |
 | Margin of a searched band to the window after the drift from -40 to 125 C | inside the window | +51.1 mV (tt), +167.7 mV (ss), +119.5 mV (ff) | `drift` on the `osc` runs | schematic, ring extracted |
-| Bandwidth at one temperature end with the code found at the other | 1.5 to 4.5 MHz | 1.48 to 3.51 (tt), 1.60 to 3.74 (ss), 1.63 to 3.58 MHz (ff); missed at tt, -40 C (listed) | `drift` on the `osc` and `model` runs | model |
-| Static phase error, cell A and cell B, offset current held | | +13.3 and +11.3 ps (tt), +9.2 and +10.3 ps (ss), +5.9 and +1.2 ps (ff) | `loop`, tt, ss, ff | schematic and model |
-| Phase error at the end of the settling run, 3.2 us after reset | | +16.1 and +13.4 ps (tt), +4.0 and +6.7 ps (ss), -20.2 and -25.9 ps (ff), with vctrl moving -1.1, +0.5 and -2.2 mV/us | `loop`, tt, ss, ff | schematic and model |
+| Bandwidth at one temperature end with the code found at the other | 1.5 to 4.5 MHz | 1.58 to 3.63 (tt), 1.68 to 3.74 (ss), 1.63 to 3.62 MHz (ff) | `drift` on the `osc` and `model` runs | model |
+| Static phase error, cell A and cell B, offset current held | | +13.1 and +11.2 ps (tt), +8.8 and +10.4 ps (ss), +5.1 and +1.0 ps (ff) | `loop`, tt, ss, ff | schematic and model |
+| Phase error at the end of the settling run, 3.2 us after reset | | +15.8 and +13.2 ps (tt), +3.9 and +6.7 ps (ss), -20.2 and -25.9 ps (ff), with vctrl moving -1.0, +0.5 and -2.2 mV/us | `loop`, tt, ss, ff | schematic and model |
 | Highest frequency of the drawn ring's band 7 at the window top | at least 1000 MHz | 1046 to 1611 MHz, least at ss, 125 C | `ring` (`signoff/ring.toml`), tt, ss, ff at -40 and 125 C | extracted |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 472 checks, 0 | `logic` | RTL |
 | Jitter, reference spur, logic flow | | not built | | |
