@@ -8,7 +8,7 @@ SIM := build/signoff/bazlo.sim
 # their block runs cores to themselves while two slots carry every other run
 JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores * 5 / 8)); echo $$((jobs > 0 ? jobs : 1)))
 
-.PHONY: lock full test unit signoff drift cpu osc dcc model logic blocks plots layout layout-plot deps tools clean
+.PHONY: lock full test unit signoff drift cpu osc dcc model logic flow blocks plots layout layout-plot deps tools clean
 
 lock: deps tools layout
 	$(SIGNOFF) sim signoff/bazlo.toml loop --corner $(CORNER)
@@ -47,6 +47,10 @@ model: deps tools layout
 
 logic: deps tools
 	$(SIGNOFF) sim signoff/bazlo.toml logic --corner tt
+
+# the stock OpenROAD flow on bazlo_ctrl, then slack at the slow and fast corners
+flow: deps tools
+	$(SIGNOFF) sim signoff/bazlo.toml flow --corner tt
 
 blocks: deps tools layout
 	@for bench in divider pump window_monitor powerup; do \
