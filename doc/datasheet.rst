@@ -149,7 +149,12 @@ Every figure below names its bench and corner and whether it comes from the sche
      - 1377 and 1245 MHz (tt), 1116 and 1046 MHz (ss), 1611 and 1440 MHz (ff)
      - ``ring``
      - extracted
-   * - Integrated jitter, reference spur, logic flow
+   * - Control logic after the stock flow: routing and antenna violations, worst setup and hold slack at the slow and fast corners with 5 % derate
+     - 0, at least 0 ns, at least 0 ns
+     - 0, +0.164 ns (slow), +0.095 ns (fast)
+     - ``flow``
+     - routed layout
+   * - Integrated jitter, reference spur
      -
      - not built
      -
@@ -435,6 +440,54 @@ Addresses 6 and 7 read 0 and ignore writes. In reset the outputs are ``enable`` 
    * - locked after reset release
      - 505
      - 8.07 us
+
+Logic implementation
+~~~~~~~~~~~~~~~~~~~~
+
+The ``flow`` bench (``flow/run_flow.py``) takes ``bazlo_ctrl`` through the stock OpenROAD-flow-scripts on sky130hd with ``flow/config.mk``, repairing the slow and fast corners together with a fixed seed on two cores. It then times the routed layout once with only the slow Liberty (ss, 100 C, 1.60 V, the kit's maximum RC rules) and once with only the fast one (ff, -40 C, 1.95 V, minimum RC rules), with 5 % derate on cell and net delays, and counts routing rule markers and antenna violations on the final layout.
+
+.. list-table:: Clocks in ``flow/bazlo_ctrl.sdc``
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Basis
+   * - ``ref_clk``
+     - 16 ns
+     - 62.5 MHz reference
+   * - ``fb_fast``
+     - 3.158 ns
+     - 1.9 GHz divided by 6 (ratio 12), above the 1.85 GHz that the V-to-I's current limit allows band 7 at ff, -40 C
+   * - ``fb_clk``
+     - 6.316 ns
+     - 1.9 GHz divided by 12
+
+The window is launched on the falling ``ref_clk`` edge, and that half-cycle path is timed. Every crossing into a two-stage synchroniser is held to half a period of the capturing clock with no hold check, and so are the asynchronous inputs ``rst_n``, ``vctrl_low`` and ``vctrl_high``. The window counts reach ``window_count`` without a synchroniser, two ``ref_clk`` cycles after the acknowledge shows the counter stopped, so they are held to one reference period. The watchdog's reset is released from ``enable`` and ``div_rst`` while the divider holds ``fb_clk`` stopped, and is held to a quarter of the reference period. The watchdog's flag reaches ``hold``, ``hold_level`` and ``locked`` through gates alone and is held to half a reference period. The clocks are not grouped, so a crossing left out would fail setup. Register inputs and every output have 30 % of the reference period outside, and outputs drive 10 fF.
+
+.. list-table:: ``flow`` bench, ``signoff sim`` on revision c852976, routed layout
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Worst setup slack
+     - +0.164 ns (``fb_fast`` counter)
+     - +1.212 ns
+   * - Worst hold slack
+     - +0.238 ns
+     - +0.095 ns
+   * - Standard cells, fill and taps left out
+     - 1569
+     -
+   * - Standard cell area
+     - 15367 um\ :sup:`2`
+     -
+   * - Routing and antenna violations
+     - 0
+     -
+   * - CPU time of the flow and both timing runs
+     - 1334 s
+     -
 
 Closed loop
 -----------

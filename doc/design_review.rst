@@ -71,7 +71,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - A window signal launched on the edge that the locked ``fb_clk`` sits on could be sampled on its own transition, so windows miscounted and good lock was reported lost.
      - false loss of lock
      - Launch the window on the falling edge of ``ref_clk``, constrain that path and sweep the clock phase in the logic bench.
-     - ``logic`` bench phase sweep over a whole reference cycle in 17 steps with no false loss. The constraint belongs to the flow, which is not built yet.
+     - ``logic`` bench phase sweep over a whole reference cycle in 17 steps with no false loss. ``flow`` bench: the SDC times the half-cycle path to the launch register at the slow and fast corners.
    * - R13
      - The range rows passed at vctrl values that the window monitor flags, so a band that meets ``range_high`` at 1.2 V could not hold 1000 MHz without tripping ``vctrl_high``.
      - breaks lock at a range end
@@ -342,3 +342,8 @@ The revision that locked at every corner was read as netlists, RTL, benches and 
      - headroom lost unflagged
      - The pump slices are sized for the top code, so every slice stays in saturation over the judged window at every corner with at least 230 mV across its source (ss, 125 C, 1.15 V). The monitor trips at 1.116 V at 1.71 V and 125 C, inside that window, and was left where it was.
      - ``pump`` bench saturation margins at the top code at tt, ss, 125 C, ss, -40 C and ff, -40 C; ``window_monitor`` bench at ss at both temperature ends.
+   * - R61
+     - The plan budgets 5 minutes of one core for the ``flow`` bench, but the stock flow took 1334 s of CPU for the 1569 cells of ``bazlo_ctrl`` on two cores, most of it in pin access and detailed routing.
+     - overruns the CI time
+     - None yet. The figure stands in the pending list.
+     - ``flow`` bench (``cpu_s``).
