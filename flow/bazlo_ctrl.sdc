@@ -39,7 +39,6 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # ports
-set clock_ports [get_ports {ref_clk fb_clk fb_fast}]
 set async_inputs [get_ports {rst_n vctrl_low vctrl_high}]
 set register_inputs [get_ports {reg_addr* reg_wdata* reg_write}]
 
