@@ -230,16 +230,16 @@ echo "clk_skew_ps = $&clk_skew_ps"
 echo "enable_off_mv = $&enable_off_mv"
 
 * every ratio from the bottom of the ring to past its top
-* the ring tops out near 1.7 GHz at ff and -40 C, so 2.6 GHz leaves margin at every corner.
-* three fb_fast periods after release must each hold ratio/2 input cycles, and one fb_p high phase
-* ratio/2 cycles. A miscount moves an edge by a whole cycle, far outside the 0.2 cycle tolerance,
-* which leaves room for the late first fb_p edge after release at 2.6 GHz.
+* the ring tops out near 1.85 GHz at ff and -40 C, so 2.6 GHz leaves margin at every corner.
+* each step is written out, and divider_figures.py counts the input edges in every fb_p, fb_n
+* and fb_fast period and half period of three whole fb_p periods after the first fb_p edge.
+set wr_singlescale
+set wr_vecnames
 foreach ratio 12 14 16
-  foreach fghz 0.5 1.6 2.2 2.6
-    let fin = $fghz*1e9
+  foreach tenths 5 16 22 26
+    let fin = $tenths*1e8
     let tin = 1/fin
-    let half = $ratio/2
-    let tstop = (2.5 + 5*half + 2)*tin
+    let tstop = (4*$ratio + 6)*tin
     let tmax = tin/30
     alterparam fin = $&fin
     alterparam rat0 = 0
@@ -256,60 +256,7 @@ foreach ratio 12 14 16
     alterparam toffbuf = $&toffbuf
     reset
     tran $&tmax $&tstop
-
-    * vectors made before tran stay with the previous plot, so the step values are set again here
-    let tin = 1e-9/$fghz
-    let half = $ratio/2
-    let vmid = v(vdd)[0]/2
-    let from = 4*tin
-    let worst = 0
-    let checked = 0
-    let e1 = -1
-    meas tran e1 when v(fb_fast)=$&vmid rise=1 from=$&from
-    let k = 2
-    while k <= 4
-      let e2 = -1
-      meas tran e2 when v(fb_fast)=$&vmid rise=$&k from=$&from
-      let miss = -1
-      if (e1 > 0) & (e2 > 0)
-        let miss = abs((e2 - e1)/tin - half)
-      end
-      if miss < 0
-        let worst = 99
-      else
-        let checked = checked + 1
-        if miss > worst
-          let worst = miss
-        end
-      end
-      let e1 = e2
-      let k = k + 1
-    end
-    let r1 = -1
-    let f1 = -1
-    meas tran r1 when v(fb_p)=$&vmid rise=1
-    meas tran f1 when v(fb_p)=$&vmid fall=1 from=$&r1
-    let miss = -1
-    if (r1 > 0) & (f1 > 0)
-      let miss = abs((f1 - r1)/tin - half)
-    end
-    if miss < 0
-      let worst = 99
-    else
-      let checked = checked + 1
-      if miss > worst
-        let worst = miss
-      end
-    end
-    if checked < 4
-      let worst = 99
-    end
-    if worst > 0.2
-      echo "error: divide by $ratio at $fghz GHz misses by $&worst input cycles"
-      set failed = 1
-    end
-    let name = 10*$fghz
-    echo "count_error_{$ratio}_{$&name} = $&worst"
+    wrdata divider_count_{$ratio}_{$tenths}.txt v(o1) v(fb_p) v(fb_n) v(fb_fast)
   end
 end
 
