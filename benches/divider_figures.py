@@ -54,7 +54,8 @@ def midway(osc, edges):
     """
     index = np.clip(np.searchsorted(osc, edges, side="right"), 1, osc.size - 1)
     period = osc[index] - osc[index - 1]
-    mean = np.angle(np.sum(np.exp(2j * np.pi * (edges - osc[index - 1]) / period))) / (2 * np.pi)
+    # the phase is kept in [0, 1), because edge kinds are paired after their own shifts
+    mean = np.angle(np.sum(np.exp(2j * np.pi * (edges - osc[index - 1]) / period))) / (2 * np.pi) % 1
     return edges - (mean - 0.5) * period
 
 

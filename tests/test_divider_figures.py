@@ -21,7 +21,7 @@ def square(t, edges, start_high=False):
     return VDD * ((toggles + start_high) % 2)
 
 
-def step_wave(ratio, fin=2.2e9, delay=0.3, counts=None, fast_counts=None, cycles=None, first=3.0):
+def step_wave(ratio, fin=2.2e9, delay=0.3, counts=None, fast_counts=None, cycles=None, first=3.0, n_lead=2e-12):
     """Input sine and divider outputs whose periods hold the given input counts.
 
     delay is the output delay in input cycles. counts lists the input cycles of each fb_p half
@@ -37,7 +37,7 @@ def step_wave(ratio, fin=2.2e9, delay=0.3, counts=None, fast_counts=None, cycles
     fast_counts = fast_counts or [half] * (2 * len(counts))
     fast = (first + delay + np.concatenate(([0], np.cumsum(fast_counts)))) * tin
     fast_toggles = np.sort(np.concatenate((fast, fast + 0.5 * tin)))
-    return {"time": t, "v(o1)": o1, "v(fb_p)": square(t, toggles), "v(fb_n)": square(t, toggles + 2e-12, True),
+    return {"time": t, "v(o1)": o1, "v(fb_p)": square(t, toggles), "v(fb_n)": square(t, toggles + n_lead, True),
             "v(fb_fast)": square(t, fast_toggles)}
 
 
@@ -75,6 +75,15 @@ def test_a_miscount_in_the_counter_alone_shows_on_fb_fast():
     fast = [7] * 24
     fast[2], fast[3] = 8, 6
     assert count_error(step_wave(14, fast_counts=fast), 14, VDD) == 1
+
+
+def test_half_periods_whose_edges_straddle_an_input_edge_count_exactly():
+    # fb_n falls 0.2 cycles early of fb_p and rises 0.2 cycles late, so its rise lies past mid-cycle
+    tin = 1 / 2.2e9
+    late = step_wave(14, delay=0.65, n_lead=0.2 * tin)
+    early = step_wave(14, delay=0.65, n_lead=-0.2 * tin)
+    wave = dict(late, **{"v(fb_n)": np.minimum(late["v(fb_n)"], early["v(fb_n)"])})
+    assert count_error(wave, 14, VDD) == 0
 
 
 def test_division_by_the_wrong_ratio_fails_by_the_difference():
