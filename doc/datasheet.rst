@@ -290,6 +290,43 @@ The ``pump`` bench (``benches/pump.sp``) drives both cells through 50 ohm and re
 
 Every slice stays in saturation over the window at the top code, with at least 230 mV across the source (ss, 125 C, 1.15 V) and 361 mV across the sink. The charge rises monotonically with phase with no dead zone at tt, ss, 125 C and ss, -40 C; at ff, -40 C one 5 ps step is flat. The offset at the top of the window and at ss, -40 C is well above the 10 ps aimed at, and the charge slope near zero phase is 1.2 to 1.7 times the DC current, because the switch pulse widths still change faster than the phase (design notes). The model takes the measured slope at each corner (``charge_gain``).
 
+Divider
+-------
+
+The divider squares the ring's ``o1`` edge, counts it in a four-flop TSPC Johnson counter whose select flop closes the loop at 6, 7 or 8 (``fb_fast``), and halves that in a static flop whose equal slave nodes drive ``fb_p`` and ``fb_n`` through equal inverters. ``fb_clk`` is the inverse of ``fb_n``.
+
+The ``divider`` bench (``benches/divider.sp`` with ``benches/divider_figures.py``) drives the divider from a sine through 2 kohm with the detector and logic loads, at each ratio and at 0.5, 1.6, 2.2 and 2.6 GHz, and counts the input rising edges in every ``fb_p`` and ``fb_n`` period and half period and every ``fb_fast`` period over three whole ``fb_p`` periods after the first ``fb_p`` edge. ``count_error_N_F`` is the largest count error in input cycles at ratio N and F tenths of a GHz, and a step with a missing edge fails the bench. The fastest band is near 1.85 GHz at ff, -40 C on the schematic ring and 1611 MHz on the drawn ring, so 2.2 and 2.6 GHz leave margin at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Count error, ratios 12, 14, 16 at 0.5, 1.6, 2.2 and 2.6 GHz
+     - ``fb_n`` rise from half a period after ``fb_p`` (ps)
+     - Divider power at 1 GHz (mW)
+   * - tt, 1.8 V, 27 C
+     - 0
+     - -1.70
+     - 0.286
+   * - ss, 1.71 V, -40 C
+     - 0
+     - -0.87
+     - 0.248
+   * - ss, 1.71 V, 125 C
+     - 0
+     - -3.07
+     - 0.265
+   * - ff, 1.89 V, -40 C
+     - 0
+     - -0.23
+     - 0.311
+   * - ff, 1.89 V, 125 C
+     - 0
+     - -2.86
+     - 0.349
+
+Schematic, from ``signoff sim signoff/bazlo.toml divider --corner ss --at temp=-40`` and the same command at tt, ss, ff and ``--corner ff --at temp=125``, on the deck of revision 0d7bbce with the count of a0386df. Ratio 14 is the first to miscount, at 2.8 GHz at ss, -40 C (hand deck).
+
 Control logic
 -------------
 
