@@ -325,7 +325,7 @@ The ``divider`` bench (``benches/divider.sp`` with ``benches/divider_figures.py`
      - -2.86
      - 0.349
 
-Schematic, from ``signoff sim signoff/bazlo.toml divider --corner ss --at temp=-40`` and the same command at tt, ss, ff and ``--corner ff --at temp=125``, on the deck of revision 0d7bbce with the count of a0386df. Ratio 14 is the first to miscount, at 2.8 GHz at ss, -40 C (hand deck).
+Schematic, from ``signoff sim signoff/bazlo.toml divider --corner ss --at temp=-40`` and the same command at tt, ss, ff and ``--corner ff --at temp=125``, on revision a0386df at ss, -40 C and ff, -40 C, and for the other cases on the deck of 0d7bbce with its step files counted by a0386df. Ratio 14 is the first to miscount, at 2.8 GHz at ss, -40 C (hand deck).
 
 Control logic
 -------------

@@ -296,7 +296,7 @@ The revision that locked at every corner was read as netlists, RTL, benches and 
      - At ss, -40 C and 1.71 V ratio 12 miscounted at 2.2 GHz and ratio 14 from 2.0 GHz, because the select flop's pull-up had four devices in series for ratio 12 and one device for ratio 14.
      - miscount if the ring overshoots there
      - A static decode of the ratio gives every pull-up path three devices, with wider pull-ups and a stronger ``y3b`` inverter.
-     - ``divider`` bench, schematic, deck of revision 0d7bbce with the count of a0386df: the input edges of every ``fb_p`` and ``fb_n`` period and half period and every ``fb_fast`` period over three whole ``fb_p`` periods, count error 0 at every ratio at 0.5, 1.6, 2.2 and 2.6 GHz at tt, 27 C, ss, 1.71 V at -40 and 125 C and ff, 1.89 V at -40 and 125 C. tt was not run at the temperature ends. Ratio 14 first miscounts (16 for 14) at 2.8 GHz at ss, -40 C, and still counts exactly at 2.7 GHz (hand decks).
+     - ``divider`` bench, schematic, revision a0386df at ss, -40 C and ff, -40 C, and the deck of 0d7bbce counted by a0386df for the other cases: the input edges of every ``fb_p`` and ``fb_n`` period and half period and every ``fb_fast`` period over three whole ``fb_p`` periods, count error 0 at every ratio at 0.5, 1.6, 2.2 and 2.6 GHz at tt, 27 C, ss, 1.71 V at -40 and 125 C and ff, 1.89 V at -40 and 125 C. tt was not run at the temperature ends. Ratio 14 first miscounts (16 for 14) at 2.8 GHz at ss, -40 C, and still counts exactly at 2.7 GHz (hand decks).
    * - R52
      - At ss, -40 C the V-to-I's zero point was near 0.52 V and its signal current about 4 uA at the window bottom, so the gain there was 222 against 336 MHz/V at vmid, which bends the tuning curve and misleads the calibration's chord.
      - misleads the calibration

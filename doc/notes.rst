@@ -283,7 +283,7 @@ Feedback counted at half rate
    The logic counted ``fb_clk``. The counter output ``y0`` now leaves through a minimum inverter and a stage inverter as ``fb_fast``. The tap is on ``y0``, which clocks both slave gates alike, so ``fb_p`` and ``fb_n`` keep equal loads.
 
 Divider bench read only part of the cycle
-   The sweep timed three ``fb_fast`` periods and one ``fb_p`` high phase against the input period, so a miscount in another half period of ``fb_p``, or on ``fb_n`` alone, would have passed. Each step of the sweep is now written out, and ``benches/divider_figures.py`` counts the input rising edges in every ``fb_p`` and ``fb_n`` period and half period and every ``fb_fast`` period over three whole ``fb_p`` periods after the first ``fb_p`` edge. The edges of each kind are first moved by their mean phase to midway between input edges, so an edge that lands on an input edge is not counted on either side at random. A step with too few edges fails the bench. With the full count, ratios 12 and 14 count exactly at 2.2 GHz at ss, -40 C and 1.71 V, and every ratio counts exactly at 0.5, 1.6, 2.2 and 2.6 GHz at tt, 27 C, at ss, 1.71 V at -40 and 125 C and at ff, 1.89 V at -40 and 125 C (``divider`` bench, schematic, the deck of revision 0d7bbce with the count of a0386df). The select flop is unchanged.
+   The sweep timed three ``fb_fast`` periods and one ``fb_p`` high phase against the input period, so a miscount in another half period of ``fb_p``, or on ``fb_n`` alone, would have passed. Each step of the sweep is now written out, and ``benches/divider_figures.py`` counts the input rising edges in every ``fb_p`` and ``fb_n`` period and half period and every ``fb_fast`` period over three whole ``fb_p`` periods after the first ``fb_p`` edge. The edges of each kind are first moved by their mean phase to midway between input edges, so an edge that lands on an input edge is not counted on either side at random. A step with too few edges fails the bench. With the full count, ratios 12 and 14 count exactly at 2.2 GHz at ss, -40 C and 1.71 V, and every ratio counts exactly at 0.5, 1.6, 2.2 and 2.6 GHz at tt, 27 C, at ss, 1.71 V at -40 and 125 C and at ff, 1.89 V at -40 and 125 C (``divider`` bench, schematic, on revision a0386df at ss, -40 C and ff, -40 C, and for the other cases the deck of 0d7bbce with its step files counted by a0386df). The select flop is unchanged.
 
 Half periods read one cycle out
    The first count took each edge kind's mean phase from the complex angle, which lies in -0.5 to 0.5 of a cycle, so a kind whose edges sat past mid-cycle was moved a whole cycle further than the kind it was paired with. At 2.7 GHz at ss, -40 C ``fb_n`` falls 0.22 cycles before ``fb_p`` rises and rises 0.23 cycles after it falls, and its half periods read 8 and 6 where the edges showed 7.3 and 6.7 cycles. The phase is now kept in 0 to 1 before the shift.
