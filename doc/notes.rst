@@ -476,3 +476,12 @@ Fixture blocks listed without a layout
 
 Calibrated bandwidth low at the top of a band on the drawn ring
    With the drawn ring the bands run 3 to 6 % slower at tt and ss, so 1000 MHz at tt, -40 C can lie in band 3 near the top of the judged window, where the band bends over (band 3 rises 397 MHz/V in the 150 mV below vmid and 347 MHz/V in the last 141 mV below the window top, ``osc`` run at tt, -40 C). The calibration reads the gain as the chord between the two hold levels about vmid, which is steeper than the band's slope at that lock point, so it picks too little pump current: the drift check gave 1.48 MHz against the 1.5 MHz floor with the code found at -40 C (clean-clone CI run of 05550fd), while every other case lay within 1.60 to 3.74 MHz. GAIN_TARGET 51 was chosen on the ring's schematic. Swept again by hand on the same run's ``osc`` and ``model`` figures (``benches/drift.py --gain-target`` and the model's loop sweep, no new simulation), 52 gives 1.58 to 3.74 MHz in the drift check and keeps the model's sweep at 2.09 to 2.87 (tt), 2.89 to 3.44 (ss) and 1.64 to 2.37 MHz (ff) with at least 47.4 deg, and 54 raises the drift check's top to 4.03 MHz. The RTL now holds 52; the logic bench, the unit tests and single-bench ``model`` runs at tt, ss and ff on the drawn ring were run with it before it was taken. The clean-clone CI run of 6fb12d3 with 52 gave 1.58 to 3.74 MHz in the drift check, 2.09 to 2.87 (tt), 2.89 to 3.44 (ss) and 1.64 to 2.37 MHz (ff) in the ``model`` runs with at least 47.4 deg, and the ``loop`` bench locked at tt, ss and ff.
+
+Reference spur bench
+--------------------
+
+Detector run of the spur bench far over its time
+   Both detector/pump cells with the transistor divider clocked at 1 GHz and a 5 ps maximum step took 339 s of one core for three reference cycles (tt, one mismatch sample), and 80 s with a 20 ps step. The divider switches every nanosecond and holds the step small over the whole period, while the cells need fine steps only near their edges. The divider now runs alone for 2.5 feedback periods, and its ``fb_p`` and ``fb_n`` offsets and rise times are replayed into the detectors, which lets ngspice take its own steps. With the default ``trtol`` of 7 the net charge a cycle then moved by up to 0.46 fC against the 20 ps run, and with ``trtol=1`` by at most 0.06 fC, for 21 s of one core against 57 s. The whole bench takes about 55 s of one core a run, over the 40 s aimed at, half of it in the detector run.
+
+Feedback lags of the spur bench missed the lock point
+   The first detector runs placed the feedback lags from the source edges, and the corrector's output driver delays ``ref_p`` by about 79 ps at tt, so both lags of duty 0.51 lay on one side of the lock point and the interpolation had to reach 65 ps past them, which the bench refuses. The driver's delay is now read in the divider run and taken off the source edges.
