@@ -544,7 +544,68 @@ The bandwidth and phase margin come from a sampled-data model of the loop. Each 
 
 GAIN_TARGET was chosen by sweeping it over the model runs of the clean-clone CI run of 9919ee7, on the ring's schematic, and the drift cases of the ``osc`` runs at both temperature ends, taking the value that keeps every bandwidth nearest 2.5 MHz on a logarithmic scale. Over all of them 51 gives 1.65 to 3.80 MHz with at least 47.8 deg of margin. On the drawn ring 51 left 1.48 MHz at tt, -40 C in the drift check, so the RTL holds 52 (design notes).
 
+Reference spur
+--------------
+
+The ``spur`` bench (``benches/spur.py``) finds the 62.5 MHz sideband that a duty error of the corrected reference leaves at ratio 16 and 1000 MHz. With a duty error, ``ref_n`` rises early or late against ``ref_p``, and the loop locks where the two cells' net charges cancel, so cell A puts +dQ and cell B -dQ on the filter every period. That train has a 62.5 MHz component of amplitude 4 dQ/T_ref.
+
+Each run takes its own mismatch sample through these steps:
+
+#. The bias cell runs for 64 reference cycles with ``settle`` high, which gives the offset current and the ladder levels (vmid, the hold levels vup and vdown, and vlo and vhi).
+#. The V-to-I and the drawn ring, fed by that offset current and loaded by the divider's clock input and the output buffer's input stages, are stepped through every band at vmid on the ``osc`` bench's segments. The band nearest 1000 MHz is kept, as the search keeps it, and is then stepped to vup and vdown. The pump code comes from those two frequencies by the integer arithmetic of ``bazlo_gain_code`` with the RTL's GAIN_TARGET. Of the codes that the count window's phase allows, the larger is taken. The lock point and Kvco come from the quadratic through the three points of the band.
+#. The transistor divider, clocked at 1000 MHz by a sine through 2 kohm and loaded by the detectors' input inverters, gives the offsets and rise times of ``fb_p`` and ``fb_n``, and the delay of the corrector's output driver is read in the same run.
+#. Both detector/pump cells, the pump buffer and the bias run at the calibrated code with the filter node held at the lock point by a source, and each cell's current is read on its own probe. ``ref_p`` and ``ref_n`` come from copies of the corrector's output drivers, fed by sources that carry duty 0.49 or 0.51, rather than from the corrector held at a trim. ``fb_p`` and ``fb_n`` are the divider's edges replayed. Four reference cycles place the feedback at two lags around each duty's expected lock. The lag at which the total charge is zero is interpolated, and dQ = (Q_A - Q_B)/2 is taken there.
+#. The filter is fitted to its AC impedance at the lock point (as in the ``model`` bench), and the ripple is Vm = (4 dQ/T_ref) ``|Z(62.5 MHz)|`` on vctrl. The spur is 20 log10(Kvco Vm / (2 f_ref)) dBc, and ``spur_dbc`` is the worse of the two duty signs.
+
+The detector run uses the simulator's own time steps with ``trtol=1``, which kept the net charge a cycle within 0.06 fC of a run with a 20 ps maximum step (tt, one mismatch sample), at about a tenth of its cost.
+
+Ratio 16 is the worst case. The duty error moves ``ref_n`` by a fixed 160 ps at every ratio, so dQ scales with the pump current and the spur with Icp Kvco. The calibration holds Icp Kvco/N to within one code step (12.5 %), so Icp Kvco at ratio 14 is at most 14/16 x 1.125 = 0.98 of its value at ratio 16, and at ratio 12 at most 0.84. The sideband in dBc does not depend on N.
+
+The figures below are from ``signoff sim`` of the ``spur`` bench, two mismatch samples at each corner, schematic with the ring extracted, on revision 93060e2 (the tt runs on the same code before the run end was moved 0.2 ns later).
+
+.. list-table:: Reference spur, ratio 16, 1000 MHz, two mismatch samples a corner
+   :header-rows: 1
+
+   * - Corner
+     - Band, code
+     - Kvco (MHz/V)
+     - Lock point (V)
+     - abs(Z) at 62.5 MHz (kohm)
+     - dQ at duty 0.49 and 0.51 (fC)
+     - Worst Vm (uV)
+     - spur_dbc (dBc)
+     - CPU a run (s)
+   * - tt
+     - 5, 17
+     - 369, 370
+     - 0.784, 0.774
+     - 0.633
+     - -1.70, +1.27 and -1.37, +1.59
+     - 269
+     - -62.0, -62.5
+     - 56
+   * - ss
+     - 7, 27 and 26
+     - 173, 173
+     - 0.837, 0.817
+     - 0.467
+     - -4.76, +3.24 and -3.73, +3.78
+     - 556
+     - -62.3, -64.2
+     - 63 to 64
+   * - ff
+     - 3, 10
+     - 635, 626
+     - 0.895, 0.888
+     - 0.830
+     - -0.97, +0.73 and -0.79, +0.61
+     - 202
+     - -59.8, -61.6
+     - 72 to 89
+
+The worst figure is -59.8 dBc at ff, 25 dB inside the -35 dBc limit. The lock lag lies between -110 and -49 ps at duty 0.49 and between +50 and +120 ps at duty 0.51, and the divider's ``fb_n`` lies -15 to +10 ps off half a period from ``fb_p`` over the six samples. The CPU figures were taken with two bench runs on the machine at a time and other work beside them, so they are above the 40 s aimed at (design notes, reference spur bench).
+
 Not yet built or not met
 ------------------------
 
-The jitter estimate, the ``spur`` and ``flow`` benches, the noise-path fault and the crossings runs are not built. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so the clean-clone CI run of 6fb12d3 took 56 minutes on 8 cores against its 30-minute aim, and ``make test`` 11036 s of one core against 2.5 hours (24773 s for the same benches in the run of 05550fd on a loaded machine; design notes, CI time). With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The jitter estimate, the ``flow`` bench, the noise-path fault and the crossings runs are not built. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so the clean-clone CI run of 6fb12d3 took 56 minutes on 8 cores against its 30-minute aim, and ``make test`` 11036 s of one core against 2.5 hours (24773 s for the same benches in the run of 05550fd on a loaded machine; design notes, CI time). With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.

@@ -481,7 +481,7 @@ Reference spur bench
 --------------------
 
 Detector run of the spur bench far over its time
-   Both detector/pump cells with the transistor divider clocked at 1 GHz and a 5 ps maximum step took 339 s of one core for three reference cycles (tt, one mismatch sample), and 80 s with a 20 ps step. The divider switches every nanosecond and holds the step small over the whole period, while the cells need fine steps only near their edges. The divider now runs alone for 2.5 feedback periods, and its ``fb_p`` and ``fb_n`` offsets and rise times are replayed into the detectors, which lets ngspice take its own steps. With the default ``trtol`` of 7 the net charge a cycle then moved by up to 0.46 fC against the 20 ps run, and with ``trtol=1`` by at most 0.06 fC, for 21 s of one core against 57 s. The whole bench takes about 55 s of one core a run, over the 40 s aimed at, half of it in the detector run.
+   Both detector/pump cells with the transistor divider clocked at 1 GHz and a 5 ps maximum step took 339 s of one core for three reference cycles (tt, one mismatch sample), and 80 s with a 20 ps step. The divider switches every nanosecond and holds the step small over the whole period, while the cells need fine steps only near their edges. The divider now runs alone for 2.5 feedback periods, and its ``fb_p`` and ``fb_n`` offsets and rise times are replayed into the detectors, which lets ngspice take its own steps. With the default ``trtol`` of 7 the net charge a cycle then moved by up to 0.46 fC against the 20 ps run, and with ``trtol=1`` by at most 0.06 fC, for 21 s of one core against 57 s. The whole bench takes 56 (tt) to 89 s (ff) of one core a run with two bench runs side by side on a shared machine, over the 40 s aimed at, and about 40 % of it is the detector run.
 
 Feedback lags of the spur bench missed the lock point
    The first detector runs placed the feedback lags from the source edges, and the corrector's output driver delays ``ref_p`` by about 79 ps at tt, so both lags of duty 0.51 lay on one side of the lock point and the interpolation had to reach 65 ps past them, which the bench refuses. The driver's delay is now read in the divider run and taken off the source edges.
