@@ -294,7 +294,7 @@ def pulse_points(edges, edge_time, start_high=False, high="{vdd}"):
     return points
 
 
-def cycle_plan(offsets, skew):
+def cycle_plan(skew):
     """(duty, feedback lag of ref_p) of each detector cycle, two lags around each duty's expected lock."""
     plan = []
     for duty in DUTIES:
@@ -384,7 +384,7 @@ def read_charges(path, plan, fb_rises, reference, vdd):
 
 def detector_run(bench, offsets, rise, vctrl, code, vdd):
     skew = offsets["n_rise"] - PERIOD / 2
-    plan = cycle_plan(offsets, skew)
+    plan = cycle_plan(skew)
     deck, fb_rises, reference = detector_deck(plan, offsets, rise, vctrl, code, vdd)
     stop = reference[-1] + PERIOD - WINDOW_LEAD + 0.2e-9
     bench.run("detector", deck, [f"tran 0.5n {stop:.4e} 0 0.5n",
