@@ -42,7 +42,6 @@ MODEL_LEAD = 2e-9
 PRESET_TRIALS = 4
 PRESET_TOLERANCE = 0.003
 
-SETTLE_VCTRL = 0.85
 RING_LEVEL_COLUMNS = ["v(o1)", "v(fb_p)"]
 # one run costs a quarter less than two side by side, which repeat the lead-in and tail
 STEP_RUNS = 1
@@ -62,28 +61,70 @@ CHARGE_GAIN_RANGE = (0.5, 2.0)
 
 # a 50 mV step puts tens of ps between the two edge-count lines
 TUNING_STEP = 0.05
-TUNING_EDGE = 0.1e-9
 TUNING_AT = 25e-9
 TUNING_SETTLE = 20e-9
 TUNING_SPAN = 15e-9
 TUNING_EDGES = 8
 CLOCK_PINS = ROOT / "benches" / "clock_pin.spice"
 TOP = ROOT / "cells" / "bazlo.spice"
-BIAS_CELL = ROOT / "cells" / "bias.spice"
+BENCHES = ROOT / "benches"
+
+# a block deck under benches/ is a whole ngspice deck, run by hand, by make crossings and by this script, which
+# sets its .param lines and the set lines of its control block and leaves the rest as it stands
+PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+VARIABLE = re.compile(r"^set\s+(\w+)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+PREAMBLE = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+STATE_MARK = "* settled state"
 
 
-# every output of the bias cell whose block is not in a deck ends in that block's own
-# input device (the osc bench's set), so each mirror sees the drain voltage it has in the loop
-def bias(consumers, ref_clk="0", probe=False):
-    terminations = osc.bias_terminations(consumers)
-    # the fine code is held at its top, as the block decks measure the pumps at the top code
-    nets = {"ref_clk": ref_clk, "ioff": "ioff_bias" if probe else "ioff", "vss": "0", **{f"g{bit}": "vdd" for bit in range(3)}}
-    ports = osc.subckt_ports(BIAS_CELL, "bias")
-    lines = ["xbias " + " ".join(nets.get(port, port) for port in ports) + " bias"]
-    if probe:
-        lines.append(osc.IOFF_PROBE)
-    lines.append(terminations)
-    return "\n".join(lines)
+def block_deck(name, parameters=None, variables=None, state=None):
+    """The netlist and control commands of benches/NAME.sp with its parameters set, as Bench.run takes them.
+
+    parameters and variables map names to the text of their values; state, when given, takes the
+    place of the settled-state mark.
+    """
+    path = BENCHES / f"{name}.sp"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as problem:
+        raise SimulationError(f"cannot read {path}: {problem}") from None
+    try:
+        start = lines.index(".control")
+        end = lines.index(".endc")
+    except ValueError:
+        raise SimulationError(f"{path} has no .control block") from None
+    netlist, control = lines[1:start], lines[start + 1:end]
+    if control[:len(PREAMBLE)] != PREAMBLE or not control or control[-1] != "quit":
+        raise SimulationError(f"{path}: the control block must open with {'; '.join(PREAMBLE)} and end with quit")
+    commands = control[len(PREAMBLE):-1]
+
+    def assign(lines, pattern, values, form):
+        found = set()
+        for k, line in enumerate(lines):
+            match = pattern.match(line)
+            if match and match.group(1) in values:
+                if match.group(1) in found:
+                    raise SimulationError(f"{path} sets {match.group(1)} twice")
+                found.add(match.group(1))
+                lines[k] = form.format(match.group(1), values[match.group(1)])
+        missing = sorted(set(values) - found)
+        if missing:
+            raise SimulationError(f"{path} has no parameter {', '.join(missing)}")
+
+    assign(netlist, PARAMETER, parameters or {}, ".param {}={}")
+    assign(commands, VARIABLE, variables or {}, "set {} = {}")
+
+    # includes are read beside the deck, as ngspice and signoff read them
+    for k, line in enumerate(netlist):
+        match = INCLUDE.match(line)
+        if match and not Path(match.group(1)).is_absolute():
+            netlist[k] = f".include {BENCHES / match.group(1)}"
+    if state is not None:
+        if netlist.count(STATE_MARK) != 1:
+            raise SimulationError(f"{path} has no single '{STATE_MARK}' line")
+        netlist[netlist.index(STATE_MARK)] = state
+    return "\n".join(netlist) + "\n", commands
 
 
 def clock_pins():
@@ -168,60 +209,14 @@ def divider_delay(runs, vdd):
 
 
 # pump current at the preset control voltage
-def pump_deck(vctrl):
-    return f"""
-vdd vdd 0 {{vdd}}
-venable enable 0 {{vdd}}
-vsettle settle 0 0
-vcp cp 0 {vctrl:.5f}
-vup up 0 0
-vupb upb 0 {{vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
-{bias(["ip_a", "in_a", "in_buf"])}
-xpump_a up upb dn dnb cp vbuf ip_a in_a vdd vdd vdd 0 pump
-xbuffer cp vbuf in_buf vdd vdd vdd 0 pump_buffer
-"""
-
-
 def pump_current(bench, vdd, vctrl):
-    lines = [
-        "op", "let i_idle = i(vcp)", 'echo "i_idle = $&i_idle"',
-        f"alter vup dc={vdd}", "alter vupb dc=0", "op", "let i_up = i(vcp)", 'echo "i_up = $&i_up"',
-        "alter vup dc=0", f"alter vupb dc={vdd}", f"alter vdn dc={vdd}", "alter vdnb dc=0", "op",
-        "let i_dn = i(vcp)", 'echo "i_dn = $&i_dn"',
-    ]
-    figures = bench.run("pump", pump_deck(vctrl), lines)
+    figures = bench.run("pump", *block_deck("pump_current", {"control": f"{vctrl:.5f}"}))
     return measure.pump_currents(figures["i_idle"], figures["i_up"], figures["i_dn"])
 
 
 # loop filter transfer at the corner
-def filter_deck(vctrl):
-    # the v2i and monitor gates belong to the third pole
-    return f"""
-vdd vdd 0 {{vdd}}
-venable enable 0 {{vdd}}
-vsettle settle 0 0
-vhold hold 0 0
-vhl0 hl0 0 0
-vhl1 hl1 0 0
-vcp_dc cp_dc 0 {vctrl:.5f}
-rcp_dc cp_dc cp 1g
-iin 0 cp dc 0 ac 1
-xfilter cp vctrl hold hl0 hl1 enable vmid vup vdown vdd 0 filter
-{bias(["ioff", "in_mon"])}
-xv2i vctrl ioff enable vp vn vdd 0 v2i
-xmonitor vctrl vlo vhi in_mon enable low high vdd 0 window_monitor
-"""
-
-
 def filter_values(bench, vctrl):
-    lines = [
-        "ac dec 20 10k 1g",
-        "let zr = real(v(cp))", "let zi = imag(v(cp))", "let hr = real(v(vctrl))", "let hi = imag(v(vctrl))",
-        "wrdata filter.txt zr zi hr hi",
-    ]
-    bench.run("filter", filter_deck(vctrl), lines)
+    bench.run("filter", *block_deck("filter_values", {"control": f"{vctrl:.5f}"}))
     table = measure.read_table(bench.path("filter.txt"), ["frequency", "zr", "zi", "hr", "hi"])
     return fit_filter(table["frequency"], table["zr"] + 1j * table["zi"], table["hr"] + 1j * table["hi"])
 
@@ -231,63 +226,20 @@ V2I_STEP = 10e-3
 IOFF_STEP = 2e-6
 
 
-def v2i_deck(vctrl, ioff):
-    return f"""
-vdd vdd 0 {{vdd}}
-venable enable 0 {{vdd}}
-vctl vctrl 0 {vctrl:.5f}
-iioff 0 ioff dc {ioff:.6g}
-xv2i vctrl ioff enable vp vn vdd 0 v2i
-"""
-
-
 def offset_shift(bench, vctrl, ioff):
     """Control voltage step that moves the starving gate as much as one ampere more offset current."""
-    lines = ["op", 'echo "vn_0 = $&v(vn)"', f"alter vctl dc={vctrl + V2I_STEP:.5f}", "op", 'echo "vn_v = $&v(vn)"',
-             f"alter vctl dc={vctrl:.5f}", f"alter iioff dc={ioff + IOFF_STEP:.6g}", "op", 'echo "vn_i = $&v(vn)"']
-    figures = bench.run("v2i", v2i_deck(vctrl, ioff), lines)
+    values = {"control": f"{vctrl:.5f}", "offset": f"{ioff:.6g}", "control_step": f"{V2I_STEP:g}",
+              "offset_step": f"{IOFF_STEP:g}"}
+    figures = bench.run("v2i", *block_deck("v2i", values))
     return measure.offset_shift(figures["vn_0"], figures["vn_v"], figures["vn_i"], V2I_STEP, IOFF_STEP)
 
-
-# reference pad and receiver, as in the loop
-RECEIVER = """vref ref_source 0 pulse(0 {vdd} 1n 300p 300p 7.7n 16n)
-rsource ref_source ref_in 50
-cpad ref_in 0 2p
-xdcc ref_in ref_clk ref_p ref_n vdd 0 dcc"""
 
 # nodes whose settled state carries over into the oscillator runs and the loop
 NODE = re.compile(r"^\.ic v\(([^)]*)\) = (\S+)$")
 
 
-# bias and corrector settled with the reference running, on the osc bench's schedule. The trim starts
-# where the split integrating capacitor leaves it after the supply ramp, which the operating point,
-# with the reference at a DC level, would put at a rail.
+# bias and corrector settled with the reference running, on the osc bench's schedule
 TRIM_START = 5 / 9
-
-
-def settle_deck(vdd):
-    high = osc.SETTLE_HIGH_CYCLES / F_REF
-    return f"""
-vdd vdd 0 {{vdd}}
-vload vddl 0 {{vdd}}
-venable enable 0 {{vdd}}
-vsettle settle 0 pwl(0 {{vdd}} {high * 1e9:.3f}n {{vdd}} {high * 1e9 + 0.2:.3f}n 0)
-vctl vctrl 0 {SETTLE_VCTRL}
-{RECEIVER}
-vfb fb 0 0
-vclear clear 0 {{vdd}}
-xpfd_a ref_p fb clear up_a upb_a dn_a dnb_a vdd 0 pfd
-xpfd_b ref_n fb clear up_b upb_b dn_b dnb_b vdd 0 pfd
-{bias(["ioff", "in_mon"], ref_clk="ref_clk", probe=True)}
-xv2i vctrl ioff enable vp vn vdd 0 v2i
-xmonitor vctrl vlo vhi in_mon enable low high vdd 0 window_monitor
-{clock_pins()}
-{REF_LOAD}
-.ic v(xdcc.vtrim)={TRIM_START * vdd:.4f}
-.save v(xbias.filtered) v(ref_in) v(ref_clk) v(ref_p) v(ref_n) v(xdcc.vtrim) v(xdcc.sense_p) v(xdcc.sense_n) i(vioff)
-* the corrector steps 1 ns between edges, which needs the tighter tolerance
-.options reltol=1e-4
-"""
 
 
 def settle_stop():
@@ -318,14 +270,7 @@ def carried_state(path):
 def settle(bench, vdd):
     """Corrector delays, trim state and bias settling with settle high, and the nodes at the end of the run."""
     stop = settle_stop()
-    commands = [f"tran 0.5n {stop:.4e} 0 0.5n"]
-    for k in range(osc.DRIFT_CYCLES):
-        start = (osc.SETTLE_CYCLES - osc.DRIFT_CYCLES + k) / F_REF
-        commands += [f"meas tran ioff_{k} avg i(vioff) from={start:.4e} to={start + 1 / F_REF:.4e}",
-                     f'echo "ioff_cycle_{k} = $&ioff_{k}"']
-    commands += ["wrdata settle.txt v(ref_in) v(ref_clk) v(ref_p) v(ref_n) v(xdcc.vtrim) v(xdcc.sense_p) "
-                 "v(xdcc.sense_n) i(vioff) v(xbias.filtered)", "wrnodev settled.ic"]
-    figures = bench.run("settle", settle_deck(vdd), commands)
+    figures = bench.run("settle", *block_deck("settle", {"trim_start": f"{TRIM_START * vdd:.4f}"}))
     ioff = [figures[f"ioff_cycle_{k}"] for k in range(osc.DRIFT_CYCLES)]
     drift = oscillator.settling_drift(ioff)
     if abs(drift) > osc.DRIFT_LIMIT:
@@ -361,16 +306,6 @@ def settle(bench, vdd):
                 gate=gate, gate_settled=gate_settled, state=state)
 
 
-def bias_deck():
-    return f"""
-vdd vdd 0 {{vdd}}
-venable enable 0 pwl(0 0 {BIAS_ENABLE * 1e9:.3f}n 0 {BIAS_ENABLE * 1e9 + 0.05:.3f}n {{vdd}})
-vsettle settle 0 0
-vref_clk ref_clk 0 pulse(0 {{vdd}} 1n 100p 100p 7.9n 16n)
-{bias([], ref_clk="ref_clk", probe=True)}
-"""
-
-
 def bias_settling(bench, settled):
     """Time constant of the offset current after enable rises with settle low.
 
@@ -379,7 +314,7 @@ def bias_settling(bench, settled):
     read and carried to the level at which the current is within 1 % of its final value.
     """
     stop = BIAS_ENABLE + BIAS_CYCLES / F_REF
-    bench.run("bias", bias_deck(), [f"tran 0.5n {stop:.4e} 0 0.5n", "wrdata bias.txt v(xbias.filtered)"])
+    bench.run("bias", *block_deck("bias_settling"))
     table = measure.read_table(bench.path("bias.txt"), ["time", "v(xbias.filtered)"])
     t, gate = table["time"], table["v(xbias.filtered)"]
     measure.reached_stop(t, stop)
@@ -393,27 +328,9 @@ def initial_conditions(nodes, prefix=""):
 
 
 # the detectors' latches have two stable states, so the operating point can leave a cell pumping
-# from the first instant; they start cleared, as the logic leaves them when hold falls
+# from the first instant; they start cleared, as the logic leaves them when hold falls (the loop decks
+# here, and the detector deck)
 PFD_IDLE = ("up_n", "dn_n", "up_latch", "dn_latch")
-
-
-# detector reset pulse and input thresholds, with ref and fb edges together
-def detector_deck(vctrl, edge, vdd, lead=0.0):
-    idle = initial_conditions({f"xpfd.{node}": vdd for node in PFD_IDLE})
-    return f"""
-vdd vdd 0 {{vdd}}
-venable enable 0 {{vdd}}
-vsettle settle 0 0
-vclear clear 0 0
-vref ref 0 pulse(0 {{vdd}} 2n {edge:.4e} {edge:.4e} 7.7n 16n)
-vfb fb 0 pulse(0 {{vdd}} {2e-9 + lead:.6e} {edge:.4e} {edge:.4e} 7.7n 16n)
-vcp cp 0 {vctrl:.5f}
-xpfd ref fb clear up upb dn dnb vdd 0 pfd
-xpump up upb dn dnb cp vbuf ip_a in_a vdd vdd vdd 0 pump
-xbuffer cp vbuf in_buf vdd vdd vdd 0 pump_buffer
-{bias(["ip_a", "in_a", "in_buf"])}
-{idle}
-"""
 
 
 def detector_stop():
@@ -422,8 +339,8 @@ def detector_stop():
 
 def detector_run(bench, vdd, vctrl, name, edge, lead=0.0):
     stop = detector_stop()
-    bench.run(name, detector_deck(vctrl, edge, vdd, lead),
-              [f"tran 5p {stop:.4e} 0 5p", f"wrdata {name}.txt v(up) v(dn) i(vcp)"])
+    values = {"control": f"{vctrl:.5f}", "edge": f"{edge:.4e}", "fb_start": f"{2e-9 + lead:.6e}"}
+    bench.run(name, *block_deck("detector", values, {"table": name}))
     table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(up)", "v(dn)", "i(vcp)"])
     measure.reached_stop(table["time"], stop)
     return table
@@ -465,24 +382,13 @@ def charge_gain(slope, icp_up, icp_dn):
 
 
 # ring frequency against a small vctrl step through the transistor V-to-I, with the settled bias
-def tuning_deck(bias_line, state, band, vctrl):
-    low, high = vctrl - 0.5 * TUNING_STEP, vctrl + 0.5 * TUNING_STEP
-    start, end = TUNING_AT - 0.5 * TUNING_EDGE, TUNING_AT + 0.5 * TUNING_EDGE
-    bits = "\n".join(f"vb{bit} b{bit} 0 {'{vdd}' if band >> bit & 1 else 0}" for bit in range(3))
-    return "\n".join([osc.SUPPLIES, bias_line, osc.IOFF_PROBE, osc.bias_terminations(["ioff"]), osc.RECEIVER,
-                      "vsettle settle 0 0", "venable enable 0 {vdd}", "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
-                      osc.ratio_sources(RATIO), bits,
-                      f"vctrl vctrl 0 pwl(0 {low:.5f} {start * 1e9:.4f}n {low:.5f} {end * 1e9:.4f}n {high:.5f})",
-                      osc.OSCILLATOR, f".include {osc.PINS}", state, ".ic v(o1)=0", ".save v(o1)", ".options klu"])
-
-
-def tuning_response(bench, vdd, bias_line, settled, band, vctrl):
+def tuning_response(bench, vdd, settled, band, vctrl):
     """Time constant of the ring frequency after a vctrl step, V-to-I and ring on transistors."""
     state, _ = osc.carried_state(settled)
     stop = TUNING_AT + TUNING_SPAN + TUNING_SETTLE
-    step = f"{osc.STEP * 1e12:g}p"
-    bench.run("tuning", tuning_deck(bias_line, state, band, vctrl),
-              [f"tran {step} {stop:.4e} 0 {step}", "wrdata tuning.txt v(o1)"])
+    values = {"band": str(band), "ratio_code": str({12: 0, 14: 1, 16: 2}[RATIO]),
+              "control_low": f"{vctrl - 0.5 * TUNING_STEP:.5f}", "control_high": f"{vctrl + 0.5 * TUNING_STEP:.5f}"}
+    bench.run("tuning", *block_deck("tuning", values, state=state))
     table = measure.read_table(bench.path("tuning.txt"), ["time", "v(o1)"])
     measure.reached_stop(table["time"], stop)
     rises = measure.crossings(table["time"], table["v(o1)"], vdd / 2, "rise")
@@ -548,7 +454,7 @@ def measure_blocks(bench, vdd, thresholds=True):
     (icp_up, icp_dn), shift, rc, (reset_delay, charge, slope, levels), tau_tuning = parallel(
         partial(pump_current, bench, vdd, vctrl), partial(offset_shift, bench, vctrl, settled["ioff"]),
         partial(filter_values, bench, vctrl), partial(detector, bench, vdd, vctrl, thresholds),
-        partial(tuning_response, bench, vdd, bias_line, bench.path("settled.ic"), band, vctrl))
+        partial(tuning_response, bench, vdd, bench.path("settled.ic"), band, vctrl))
     model = dict(
         band_vctrl=band_vctrl, band_freq=band_freq, icp_up=icp_up, icp_dn=icp_dn, reset_delay=reset_delay,
         divider_delay=divider, corrector_delay=settled["corrector_delay"], **rc, tau_bias=tau_bias,

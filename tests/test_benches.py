@@ -66,28 +66,57 @@ def test_a_bench_needs_its_netlist(tmp_path):
 
 # loop bench
 
-def test_bias_terminates_only_the_outputs_left_open():
-    lines = loop.bias(["ip_a", "in_a", "in_buf"]).splitlines()
-    assert lines[0].startswith("xbias ")
-    ends = {line.split()[1] for line in lines[1:]}
-    assert ends == {"ioff", "ip_b", "in_b", "in_mon"}
-    assert "xterm_ip_b ip_b ip_b vdd vdd sky130_fd_pr__pfet_01v8" in loop.bias([])
+def deck_text(name, parameters=None, variables=None, state=None):
+    body, commands = loop.block_deck(name, parameters, variables, state)
+    return body + "\n".join(commands)
+
+
+# every output of the bias cell whose block is not in a deck ends in that block's own input device (the
+# osc bench's set), with the fine code at its top, so each mirror sees the drain voltage it has in the loop
+BIAS_DECKS = {"pump_current": ("0", ["ip_a", "in_a", "in_buf"], False),
+              "filter_values": ("0", ["ioff", "in_mon"], False),
+              "detector": ("0", ["ip_a", "in_a", "in_buf"], False),
+              "bias_settling": ("ref_clk", [], True),
+              "settle": ("ref_clk", ["ioff", "in_mon"], True)}
+
+
+def bias_lines(ref_clk, consumers, probe):
+    nets = {"ref_clk": ref_clk, "ioff": "ioff_bias" if probe else "ioff", "vss": "0", "g0": "vdd", "g1": "vdd", "g2": "vdd"}
+    ports = osc.subckt_ports(ROOT / "cells" / "bias.spice", "bias")
+    lines = ["xbias " + " ".join(nets.get(port, port) for port in ports) + " bias"]
+    if probe:
+        lines.append(osc.IOFF_PROBE)
+    return lines + osc.bias_terminations(consumers).splitlines()
+
+
+@pytest.mark.parametrize("name", sorted(BIAS_DECKS))
+def test_block_decks_hold_the_bias_cell_on_its_ports_and_terminate_its_open_outputs(name):
+    lines = deck_text(name).splitlines()
+    start = [k for k, line in enumerate(lines) if line.startswith("xbias ")]
+    assert len(start) == 1
+    expected = bias_lines(*BIAS_DECKS[name])
+    assert lines[start[0]:start[0] + len(expected)] == expected
+
+
+def test_the_tuning_deck_holds_the_osc_bench_bias():
+    lines = deck_text("tuning").splitlines()
+    line = osc.bias_line(osc.subckt_ports(ROOT / "cells" / "bias.spice", "bias"))
+    expected = [line, osc.IOFF_PROBE] + osc.bias_terminations(["ioff"]).splitlines()
+    start = lines.index(line)
+    assert lines[start:start + len(expected)] == expected
+    for piece in (osc.RECEIVER, osc.OSCILLATOR):
+        text = "\n".join(line for line in piece.strip().splitlines() if line)
+        assert text in "\n".join(line for line in lines if line)
+
+
+def test_bias_terminations_reject_an_unknown_output():
+    assert {line.split()[1] for line in bias_lines("0", ["ip_a", "in_a", "in_buf"], False)[1:]} == {"ioff", "ip_b", "in_b", "in_mon"}
     with pytest.raises(SimulationError):
-        loop.bias(["ip_c"])
-
-
-def test_bias_follows_the_ports_of_the_bias_cell(tmp_path, monkeypatch):
-    cell = tmp_path / "bias.spice"
-    cell.write_text(".subckt bias enable settle ref_clk ioff ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup\n"
-                    "+ vdown g0 g1 g2 vdd vss\n.ends\n")
-    monkeypatch.setattr(loop, "BIAS_CELL", cell)
-    line = loop.bias(["ioff", "in_mon"], ref_clk="ref_clk", probe=True).splitlines()[0]
-    assert line == "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vup vdown vdd vdd vdd vdd 0 bias"
+        osc.bias_terminations(["ip_c"])
 
 
 def test_every_deck_terminates_every_bias_output():
-    decks = [loop.bias_deck(), loop.settle_deck(1.8), loop.pump_deck(0.85), loop.filter_deck(0.85),
-             loop.detector_deck(0.85, 100e-12, 1.8)]
+    decks = [deck_text(name) for name in BIAS_DECKS]
     bias_line = "xbias enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi vdd 0 bias"
     decks += [osc.trip_deck(bias_line, True), osc.settle_deck(bias_line, True, 0.85),
               osc.osc_deck(bias_line, True, [(0, "vmid", 0.85)], "")]
@@ -96,6 +125,68 @@ def test_every_deck_terminates_every_bias_output():
                  for word in line.split()[1:]}
         for output in osc.BIAS_TERMINATIONS:
             assert output in nodes, output
+
+
+# block decks as files
+
+def test_a_block_deck_takes_its_parameters_and_control_variables():
+    body, commands = loop.block_deck("v2i", {"control": "0.77418", "offset": "0.000126217"})
+    lines = body.splitlines()
+    assert ".param control=0.77418" in lines and ".param offset=0.000126217" in lines
+    assert ".param control_step=10m" in lines
+    assert "vctl vctrl 0 {control}" in lines
+    assert commands[:2] == ["op", 'echo "vn_0 = $&v(vn)"']
+    assert "set num_threads=1" not in commands and "quit" not in commands
+
+
+def test_a_block_deck_reads_its_includes_beside_it():
+    body, _ = loop.block_deck("settle", {"trim_start": "1.0000"})
+    assert f".include {ROOT / 'benches' / 'clock_pin.spice'}" in body.splitlines()
+    assert ".ic v(xdcc.vtrim)={trim_start}" in body.splitlines()
+
+
+def test_the_settle_deck_measures_the_drift_cycles_that_the_script_reads():
+    _, commands = loop.block_deck("settle")
+    stop = loop.settle_stop()
+    assert commands[0] == f"tran 0.5n {stop:.4e} 0 0.5n"
+    for k in range(osc.DRIFT_CYCLES):
+        start = (osc.SETTLE_CYCLES - osc.DRIFT_CYCLES + k) / loop.F_REF
+        assert f"meas tran ioff_{k} avg i(vioff) from={start:.4e} to={start + 1 / loop.F_REF:.4e}" in commands
+        assert f'echo "ioff_cycle_{k} = $&ioff_{k}"' in commands
+
+
+def test_the_bias_and_detector_decks_run_as_long_as_the_script_reads():
+    _, commands = loop.block_deck("bias_settling")
+    assert commands[0] == f"tran 0.5n {loop.BIAS_ENABLE + loop.BIAS_CYCLES / loop.F_REF:.4e} 0 0.5n"
+    body, _ = loop.block_deck("bias_settling")
+    high = loop.BIAS_ENABLE * 1e9
+    assert f"venable enable 0 pwl(0 0 {high:.3f}n 0 {high + 0.05:.3f}n {{vdd}})" in body.splitlines()
+    _, commands = loop.block_deck("detector")
+    assert f"tran 5p {loop.detector_stop():.4e} 0 5p" in commands
+
+
+@pytest.mark.parametrize("parameters, variables", [({"no_such": "1"}, None), (None, {"no_such": "x"})])
+def test_a_block_deck_without_the_named_parameter_fails(parameters, variables):
+    with pytest.raises(SimulationError, match="no_such"):
+        loop.block_deck("detector", parameters, variables)
+
+
+def test_a_missing_or_malformed_block_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "BENCHES", tmp_path)
+    with pytest.raises(SimulationError, match="cannot read"):
+        loop.block_deck("absent")
+    (tmp_path / "open.sp").write_text("open\nv1 a 0 1\n.end\n")
+    with pytest.raises(SimulationError, match="control"):
+        loop.block_deck("open")
+    (tmp_path / "bare.sp").write_text("bare\n.param a=1\n.param a=2\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(SimulationError, match="open with"):
+        loop.block_deck("bare")
+    (tmp_path / "twice.sp").write_text("twice\n.param a=1\n.param a=2\n.control\n" + "\n".join(loop.PREAMBLE)
+                                       + "\nop\nquit\n.endc\n.end\n")
+    with pytest.raises(SimulationError, match="twice"):
+        loop.block_deck("twice", {"a": "3"})
+    with pytest.raises(SimulationError, match="settled state"):
+        loop.block_deck("twice", state=".ic v(a)=1")
 
 
 def test_settled_state_is_carried(tmp_path):

@@ -156,14 +156,29 @@ def test_a_charge_slope_of_the_wrong_sign_or_size_fails(slope):
 
 
 def test_detector_deck_delays_fb_by_the_lead():
-    deck = loop.detector_deck(0.85, 100e-12, 1.8, lead=20e-12)
-    assert "vref ref 0 pulse(0 {vdd} 2n " in deck
-    assert "vfb fb 0 pulse(0 {vdd} 2.020000e-09 " in deck
+    body, commands = loop.block_deck("detector", {"fb_start": "2.020000e-09"}, {"table": "detector_lead"})
+    assert "vref ref 0 pulse(0 {vdd} 2n {edge} {edge} 7.7n 16n)" in body
+    assert "vfb fb 0 pulse(0 {vdd} {fb_start} {edge} {edge} 7.7n 16n)" in body
+    assert ".param fb_start=2.020000e-09" in body.splitlines()
+    assert commands[0] == "set table = detector_lead"
+    assert "wrdata {$table}.txt v(up) v(dn) i(vcp)" in commands
 
 
 def test_tuning_deck_steps_vctrl_about_the_lock_point():
-    deck = loop.tuning_deck("xbias bias_enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon vmid vlo vhi "
-                            "vdd 0 bias", ".ic v(xbias.filtered) = 1.1", 5, 0.86)
-    assert "vctrl vctrl 0 pwl(0 0.83500 24.9500n 0.83500 25.0500n 0.88500)" in deck
-    assert "vb0 b0 0 {vdd}" in deck and "vb1 b1 0 0" in deck and "vb2 b2 0 {vdd}" in deck
-    assert "xv2i vctrl ioff enable vp vn vdd_osc 0 v2i" in deck
+    values = {"band": "5", "ratio_code": "2", "control_low": "0.83500", "control_high": "0.88500"}
+    body, _ = loop.block_deck("tuning", values, state=".ic v(xbias.filtered) = 1.1")
+    lines = body.splitlines()
+    assert "vctrl vctrl 0 pwl(0 {control_low} 24.9500n {control_low} 25.0500n {control_high})" in lines
+    assert {".param band=5", ".param control_low=0.83500", ".param control_high=0.88500"} <= set(lines)
+    assert lines.index(".ic v(xbias.filtered) = 1.1") < lines.index(".ic v(o1)=0")
+    assert loop.STATE_MARK not in lines
+    assert "xv2i vctrl ioff enable vp vn vdd_osc 0 v2i" in lines
+
+
+def test_tuning_deck_steps_where_the_script_reads_the_step():
+    body, commands = loop.block_deck("tuning")
+    step = [line for line in body.splitlines() if line.startswith("vctrl ")][0]
+    start, end = (float(word[:-1]) * 1e-9 for word in step.split()[5:8:2])
+    assert 0.5 * (start + end) == pytest.approx(loop.TUNING_AT, rel=1e-9)
+    assert end - start == pytest.approx(0.1e-9, rel=1e-9)
+    assert commands[0] == f"tran 20p {loop.TUNING_AT + loop.TUNING_SPAN + loop.TUNING_SETTLE:.4e} 0 20p"

@@ -189,11 +189,8 @@ BLOCKS = {"band": 5, "gain": 19, "v_start": 0.85, "dcc_state": {"vtrim": 0.9, "s
 DECKS = {
     "osc": lambda: loop.osc.osc_deck(bias_line(), True, loop.osc_schedule.cases(0.56, 1.15, 0.85), ""),
     "trip": lambda: loop.osc.trip_deck(bias_line(), True),
-    "bias": lambda: loop.bias_deck(),
-    "pump": lambda: loop.pump_deck(0.85),
-    "filter": lambda: loop.filter_deck(0.85),
-    "settle": lambda: loop.settle_deck(1.8),
-    "detector": lambda: loop.detector_deck(0.85, loop.DETECTOR_EDGE, 1.8),
+    **{name: lambda name=name: loop.block_deck(name)[0]
+       for name in ("bias_settling", "pump_current", "filter_values", "v2i", "settle", "detector", "tuning")},
     "loop": lambda: loop.loop_deck("3.2e-9", BLOCKS, 1.8),
 }
 
@@ -228,9 +225,9 @@ def test_loop_deck_starts_both_detectors_cleared():
 
 
 def test_detector_deck_starts_the_detector_cleared():
-    deck = loop.detector_deck(0.85, loop.DETECTOR_EDGE, 1.71)
+    deck = loop.block_deck("detector")[0].splitlines()
     for node in loop.PFD_IDLE:
-        assert f".ic v(xpfd.{node})=1.71" in deck
+        assert f".ic v(xpfd.{node})={{vdd}}" in deck
 
 
 def test_loop_deck_under_the_control_logic_drives_only_the_ports(tmp_path):
