@@ -8,7 +8,7 @@ SIM := build/signoff/bazlo.sim
 # their block runs cores to themselves while two slots carry every other run
 JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores * 5 / 8)); echo $$((jobs > 0 ? jobs : 1)))
 
-.PHONY: lock full test unit signoff drift cpu osc dcc model logic blocks plots layout layout-plot deps tools clean
+.PHONY: lock full test unit signoff drift cpu osc dcc model logic blocks crossings plots layout layout-plot deps tools clean
 
 lock: deps tools layout
 	$(SIGNOFF) sim signoff/bazlo.toml loop --corner $(CORNER)
@@ -52,6 +52,10 @@ blocks: deps tools layout
 	@for bench in divider pump window_monitor powerup; do \
 		$(SIGNOFF) sim signoff/bazlo.toml $$bench --corner $(CORNER) || exit 1; \
 	done
+
+# every block's shortest bench at the crossings of benches/crossings.toml, two runs at a time; outside make test
+crossings: deps tools layout
+	$(PYTHON) benches/crossings.py run build/crossings doc/crossings.rst -j 2
 
 plots: deps tools layout
 	@for corner in tt ss ff; do \
