@@ -126,7 +126,9 @@ def verdict(bench, figures):
         counts = {name: values for name, values in figures.items() if name.startswith("count_error_")}
         if not counts or "divide_ok" not in figures:
             problems.append("no count errors or divide_ok")
-        problems += [f"{name} = {max(values, key=abs):g}" for name, values in sorted(counts.items()) if any(values)]
+        # count_error is the edge's distance from the exact count in input cycles, so half a cycle is a miscount
+        problems += [f"{name} = {max(values, key=abs):g}" for name, values in sorted(counts.items())
+                     if max(map(abs, values)) >= 0.5]
     if bench == "settle" and any(abs(value) > osc.DRIFT_LIMIT * 100 for value in figures.get("ioff_drift_pct", [])):
         problems.append(f"offset current still moves {max(figures['ioff_drift_pct'], key=abs):.3g} %")
     if bench == "window_monitor" and {"vlo_trip_v", "vhi_trip_v"} <= set(figures):
@@ -155,10 +157,15 @@ def sim_figures(text, bench):
         match = re.match(rf"^{re.escape(bench)} (\S+): (.*)$", line)
         if not match:
             continue
+        if "=" not in match.group(2):
+            raise CrossingError(f"{bench} {match.group(1)}: {match.group(2)}")
         for pair in match.group(2).split(", "):
+            # signoff sim shortens a long line, so the rest is read from the runs' own logs
+            pair = re.sub(r" and \d+ more$", "", pair)
             name, _, value = pair.partition("=")
+            # signoff prints the least and greatest of a figure that the deck printed several times as a..b
             try:
-                figures.setdefault(name.strip(), []).append(float(value))
+                figures.setdefault(name.strip(), []).extend(float(part) for part in value.split(".."))
             except ValueError:
                 raise CrossingError(f"{bench} {match.group(1)}: '{pair}' holds no number") from None
     return figures
@@ -173,7 +180,12 @@ def read_case(folder, bench, case):
     exit_line = re.search(r"(?m)^exit (-?\d+)$", text)
     if not exit_line:
         raise CrossingError(f"{path} has no exit line")
-    figures = {name: values for name, values in sim_figures(text, bench).items() if not name.endswith("cpu_s")}
+    figures = sim_figures(text, bench)
+    for log in sorted((Path(folder) / f"{bench}.{case}" / "spec" / bench).glob("*/run.log")):
+        for name, value in printed(log.read_text()).items():
+            if name not in figures:
+                figures[name] = [value]
+    figures = {name: values for name, values in figures.items() if not name.endswith("cpu_s")}
     return figures, int(exit_line.group(1))
 
 

@@ -44,7 +44,7 @@ make lock    # the loop bench at typical, and doc/plots/lock_transient.png
 make test    # the unit tests, the ring layout, signoff run on every configuration in signoff/, the drift check on its osc and model runs, and the CPU total
 ```
 
-Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss`, `make dcc CORNER=ff`, `make model CORNER=tt` and `make logic` run one bench at one corner while designing, `make full` runs the whole transistor loop at tt, ss and ff, `make plots` redraws the tuning curves at tt, ss and ff at both temperature ends, `make layout` draws the ring in Magic under `build/layout/`, and `make layout-plot` redraws `doc/plots/ring_layout.png` from it.
+Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss`, `make dcc CORNER=ff`, `make model CORNER=tt` and `make logic` run one bench at one corner while designing, `make full` runs the whole transistor loop at tt, ss and ff, `make plots` redraws the tuning curves at tt, ss and ff at both temperature ends, `make crossings` runs each block's shortest bench at the crossings of `benches/crossings.toml` and writes `doc/crossings.rst` (outside `make test`), `make layout` draws the ring in Magic under `build/layout/`, and `make layout-plot` redraws `doc/plots/ring_layout.png` from it.
 
 ## Tools
 
@@ -67,7 +67,7 @@ Both install the Python packages of `requirements.txt` first. `make osc CORNER=s
 | `cells/` | one leaf block a file, and `bazlo.spice`, the top that connects them |
 | `layout/` | the Magic script that draws the ring, and the script that draws its picture |
 | `rtl/`, `tb/` | the control logic `bazlo_ctrl` and its self-checking bench and reset test |
-| `benches/` | the command benches `osc.py`, `loop.py` (also the `model` bench), `logic.py` and `ring.py` (the drawn ring alone), the drift check `drift.py` on the `osc` runs, the deck `dcc.sp`, block benches (`pump.sp`, `divider.sp`, `window_monitor.sp`), the power-up deck and the shared clock-pin load `clock_pin.spice` |
+| `benches/` | the command benches `osc.py`, `loop.py` (also the `model` bench), `logic.py` and `ring.py` (the drawn ring alone), the drift check `drift.py` on the `osc` runs, the deck `dcc.sp`, block benches (`pump.sp`, `divider.sp`, `window_monitor.sp`), the loop bench's block decks (`detector.sp`, `pump_current.sp`, `filter_values.sp`, `v2i.sp`, `settle.sp`, `bias_settling.sp`, `tuning.sp`), the crossings (`crossings.py`, `crossings.toml`), the power-up deck and the shared clock-pin load `clock_pin.spice` |
 | `model/` | measurement code (`measure.py`, `oscillator.py`), the behavioural ngspice loop (`behavioural.py`, `oscillator.va`, `ctrl_cosim.sv`), the loop transfer function (`transfer.py`), the older Python event loop (`loop_model.py`), ngspice runner and plots |
 | `signoff/` | configuration, the copy of the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
