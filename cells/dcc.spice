@@ -8,27 +8,43 @@ xrx2p rx rx_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.487
 xclkn ref_clk rx_inv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 ff logic load
 xclkp ref_clk rx_inv vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n for mobility
 
-* reference current
-* the resistor feeds the diode straight from vdd, so the current is there as soon as the supply is.
-xrref vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 10 ua
+* floor reference
+* the current is the vgs of xfr1 over xfrr, so it falls where the devices are fast and the resistor is low.
+* a current from (vdd - vgs)/r rose 1.5 times from ss to ff at -40 c and narrowed the trim range there.
+xfrr fref_a vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ about 170k, 3.5 ua at tt
+xfr1 fref_b fref_a vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near threshold at 3.5 ua
+xfr2 fref_c fref_b fref_a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, wide, so fref_b stays under vdd at ss, -40 c
+xfp1 fref_c fref_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, so xfr2 keeps its drain voltage at ss, -40 c
+xfp2 fref_b fref_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one to one
+xfcc vdd fref_c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 30 ff, steadies the loop
+
+* start-up
+* st pulls the mirror gate down until xfr1 conducts. it needs no enable, so ref_clk and the edge
+* stage are biased from the first reference cycle.
+xsu1 fref_st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, sub-ua
+xsu2 fref_st fref_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xfr1, overpowers the pull-up
+xsu3 fref_c fref_st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so the kick leaves the mirror gate above fref_a
+
+* bias for the tail, floors and integrator
+xfp3 nbias fref_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three units, about 10 ua
 xnb1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, low overdrive for headroom
 xnb2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xnp1 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xnp2 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xpb1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit, long for matching
-xpb2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unit, long for matching
 
 * trim reference at five ninths of vdd
 xrvt vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=73 $ 80k
 xrvb vref vss vss sky130_fd_pr__res_high_po w=0.35 l=92 $ 100k
 
 * trim pair
-xtt1 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xtt1 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, eight for a fast edge at the rails
 xtt2 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xtt3 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 xtt4 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-xrtu trim_tail trim_su vss sky130_fd_pr__res_high_po w=0.35 l=9 $ widens trim range
-xrtd trim_tail trim_sd vss sky130_fd_pr__res_high_po w=0.35 l=9 $ widens trim range
+xtt5 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xtt6 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xtt7 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xtt8 trim_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+xrtu trim_tail trim_su vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ widens the linear range, short enough to steer the whole tail
+xrtd trim_tail trim_sd vss sky130_fd_pr__res_high_po w=0.35 l=4.5 $ widens the linear range, short enough to steer the whole tail
 xtu trim_up vtrim trim_su vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched pair
 xtd trim_dp vref trim_sd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched pair
 
@@ -38,11 +54,11 @@ xpu2 stage_p trim_up vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 
 xpd1 trim_dp trim_dp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vsg for pair headroom
 xpd2 trim_dn trim_dp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low vsg for pair headroom
 xnd1 trim_dn trim_dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units
-xnd2 stage_n trim_dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one to one
+xnd2 stage_n trim_dn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=1 ad=1.508 as=1.508 pd=11.38 ps=11.38 $ 1.3 times, balances the two stages at zero trim
 
 * floor currents
-xpmin stage_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 7.3 ua floor
-xnmin stage_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ 7.3 ua floor
+xpmin stage_p fref_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1.5 units, the floor edge passes in 6.4 ns at ss, -40 c
+xnmin stage_n nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ floor edge as long as the p one at ss, -40 c
 
 * starved edge stage
 xsp ramp rx stage_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch only
@@ -102,7 +118,10 @@ xcib vtrim vss sky130_fd_pr__cap_mim_m3_1 w=12.9 l=12.9 $ 0.33 pf
 cw_rx_inv rx_inv vss 1f
 cw_rx rx vss 1f
 cw_nbias nbias vss 3f
-cw_pbias pbias vss 2f
+cw_fref_a fref_a vss 1f
+cw_fref_b fref_b vss 1f
+cw_fref_c fref_c vss 2f
+cw_fref_st fref_st vss 0.5f
 cw_vref vref vss 1f
 cw_trim_tail trim_tail vss 1f
 cw_trim_su trim_su vss 0.5f
