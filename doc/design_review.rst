@@ -280,13 +280,13 @@ The revision that locked at every corner was read as netlists, RTL, benches and 
    * - R48
      - With 40 % in, the corrector's trim rail gave +13.2 % of duty at ff, -40 C, 3 % left for mismatch, because the floors from (vdd - Vgs)/R rose 1.5 times from ss to ff.
      - ``duty_cycle`` without margin
-     - Not repaired. The floors were raised to 7.3 uA under R38, which narrows the range at ff, -40 C to +15.9 % of duty. The row is met there in CI with one mismatch sample near its rail.
-     - ``dcc`` at tt, ss and ff with eight mismatch samples (``duty_cycle``); ``dcc_trim_margin`` in ``signoff/pending``.
+     - The floors, tail and integrator bias come from a Vgs-over-R reference with its own start-up (1.3 times from ss to ff at -40 C), the tail has eight units and the stages are balanced. The nominal range at ff, -40 C is +18.3 and -18.3 % of duty and the zero-trim offset within 2.2 %. The mismatch spread of the range is not measured.
+     - ``dcc`` at ff with eight mismatch samples on the revision that changed the cell (worst 0.36 %); tt and ss not yet rerun; ``dcc_trim_margin`` in ``signoff/pending``.
    * - R49
      - With 40 % and 60 % inputs and the trim at a rail after an outage, the floor edge (7.3 ns) outlasted the 6.4 ns short phase at ss, -40 C, so ``ref_p`` lost edges.
      - no ``ref_p`` edge after a reference outage
-     - The floor change of R38.
-     - ``benches/dcc_powerup.sp`` (R38).
+     - The floor change of R38, then the reference of R48, which keeps the floor edge at 6.2 ns (source to output) at ss, -40 C. The power-up deck also restarts with 40 and 60 % in.
+     - ``benches/dcc_powerup.sp`` (``restart_low_40_ok`` to ``restart_high_60_ok``), results in the design notes.
    * - R50
      - The zero-phase offset moved from +12.3 ps at 0.85 V to -14.0 ps at 1.2 V (ss, 125 C), and the DN gate pulse was 34 to 44 ps wider than UP, because each switch turned off on its weak edge and UP and DN went through different drivers.
      - static error, worse at low pump codes

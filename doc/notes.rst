@@ -267,6 +267,54 @@ Skew from an inversion-mode ramp load
 Higher floors slow the fast edge
    A higher floor lets the ramp swing further towards the rail during its slow phase, so the fast edge also slows (1.03 to 1.31 ns at ff, -40 C) and the trim range shrinks from both ends. 7.3 uA is the compromise between the floor edge at ss, -40 C and the range at ff, -40 C. With duty 0.4 at ff one of the eight mismatch samples ends with its trim at the rail, with 0.24 % duty error (``dcc_trim_margin`` in ``signoff/pending``).
 
+Floor reference that followed the supply
+   The floors came from (vdd - Vgs)/R and rose 1.5 times from ss to ff at -40 C, so the range at ff, -40 C and the floor edge at ss, -40 C could not both be met. The floors, the trim tail and the integrator now take their bias from a reference that holds the Vgs of one nfet across a res_high_po resistor (``xfr1``, ``xfr2``, ``xfrr``), which carries about 4.7 uA at ss, -40 C, 5.1 uA at tt and 6.1 uA at ff, -40 C, so only the resistor corner remains (1.3 times from ss to ff). It needs no enable and starts from a zero operating point through a weak pull-up that pulls the mirror gate down until ``fref_a`` rises. The first start-up device (W/L = 0.42/1) held the mirror gate below ``fref_a`` and latched the loop with no current in ``xfr2``, and a long one (0.42/8) fixed it. With pfet_01v8 mirrors the reference latched the same way at ss, -40 C, because Vsg of about 1.1 V and Vgs of 0.75 V leave ``xfr2`` no drain voltage at 1.71 V, so the mirror uses pfet_01v8_lvt.
+
+Range limited by the fast edge and by steering
+   With the floors fixed, the fast edge still took 1.3 to 1.8 ns at the rails with four tail units, which set the range as much as the floor did. Eight tail units speed it up, but with 9 um degeneration resistors the pair no longer steered the whole tail with ``vtrim`` at vdd, and the range towards low duty fell to -9.7 % at ff, -40 C. The degeneration is now halved. A 1.7 times ``stage_n`` mirror balanced zero trim but its drain charge sped the n floor edge at -40 C by charge sharing and cut the low-duty range to -14.9 % at ff, -40 C, where the ``dcc`` run at ff had one sample of eight at 1.15 % with 60 % in. The mirror is now 1.3 times and the n floor 0.8/1.
+
+Open-loop range after the repair
+   Nominal hand runs with ``vtrim`` forced to 0, 5/9 of vdd and vdd and 50 % in, on the schematic with the signoff ``.spiceinit``:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Duty at vtrim = 0
+        - Duty at zero trim
+        - Duty at vtrim = vdd
+        - Slowest floor edge, source to output
+      * - tt, 27 C
+        - 71.6 %
+        - 50.1 %
+        - 31.9 %
+        - 4.5 ns
+      * - ss, 1.71 V, -40 C
+        - 77.2 %
+        - 47.8 %
+        - 29.7 %
+        - 6.2 ns
+      * - ss, 1.71 V, 125 C
+        - 74.3 %
+        - 50.7 %
+        - 25.9 %
+        - 5.1 ns
+      * - ff, 1.89 V, -40 C
+        - 68.3 %
+        - 48.6 %
+        - 31.7 %
+        - 4.0 ns
+      * - ff, 1.89 V, 125 C
+        - 68.7 %
+        - 49.8 %
+        - 20.0 %
+        - 5.5 ns
+
+   The tt, ss, 125 C and ff, 125 C rows are from the cell with the 1.5 times ``stage_n`` mirror, the two -40 C rows from the final cell. The zero-trim offset is within 2.2 % against 2.6 % before. The range is at least +18.3 and -18.3 % at ff, -40 C, against +15.9 % before. The ``dcc`` run at ff with eight mismatch samples gave at most 0.36 % duty error (60 % in, sample 5) and 0.10 % with 40 % in (signoff sim at ff on revision 9dd10bc, schematic). The mismatch spread of the range itself was not measured. The power-up deck at ss, -40 C brought the trim to 0.004 and 1.61 V in the stops and passed every edge after each restart with 40, 50 and 60 % in (all six ``restart_*_ok`` figures 1, signoff sim at ss, -40 C on revision 9dd10bc, schematic). Its three corrector copies cost 415 s of one core there.
+
+Power-up deck out of date
+   The power-up deck still used the bias cell's ports from before the pump and hold changes, so ngspice stopped on too few parameters. It now gives the bias its current ports, held off.
+
 Divider
 -------
 
