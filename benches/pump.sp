@@ -51,7 +51,7 @@ xpump_b up_b upb_b dn_b dnb_b cp vbuf ip_b in_b g3 g4 vdd_pump 0 pump
 xbuffer cp vbuf in_buf g3 g4 vdd_buf 0 pump_buffer
 
 * bias, with diode stand-ins for the v2i and monitor references
-xbias vdd 0 0 ioff ip_a in_a ip_b in_b in_buf in_mon vmid_bias vlo vhi g0 g1 g2 vdd 0 bias
+xbias vdd 0 0 ioff ip_a in_a ip_b in_b in_buf in_mon vmid_bias vlo vhi vup vdown g0 g1 g2 vdd 0 bias
 xioff ioff ioff 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmon in_mon in_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -60,7 +60,7 @@ xmon in_mon in_mon 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * relaxing into cp through the third pole for several ns. vmid follows cp, and the bias cell's
 * own vmid is left on vmid_bias.
 vhold_filter hold_filter 0 0
-xfilter cp vctrl hold_filter vmid vdd 0 filter
+xfilter cp vctrl hold_filter 0 0 vdd vmid vup vdown vdd 0 filter
 vvmid vmid 0 {cp_level}
 vcp cp 0 {cp_level}
 

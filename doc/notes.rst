@@ -534,7 +534,7 @@ Calibrated bandwidth low at the top of a band on the drawn ring
    With the drawn ring the bands run 3 to 6 % slower at tt and ss, so 1000 MHz at tt, -40 C can lie in band 3 near the top of the judged window, where the band bends over (band 3 rises 397 MHz/V in the 150 mV below vmid and 347 MHz/V in the last 141 mV below the window top, ``osc`` run at tt, -40 C). The calibration reads the gain as the chord between the two hold levels about vmid, which is steeper than the band's slope at that lock point, so it picks too little pump current: the drift check gave 1.48 MHz against the 1.5 MHz floor with the code found at -40 C (clean-clone CI run of 05550fd), while every other case lay within 1.60 to 3.74 MHz. GAIN_TARGET 51 was chosen on the ring's schematic. Swept again by hand on the same run's ``osc`` and ``model`` figures (``benches/drift.py --gain-target`` and the model's loop sweep, no new simulation), 52 gives 1.58 to 3.74 MHz in the drift check and keeps the model's sweep at 2.09 to 2.87 (tt), 2.89 to 3.44 (ss) and 1.64 to 2.37 MHz (ff) with at least 47.4 deg, and 54 raises the drift check's top to 4.03 MHz. The RTL now holds 52; the logic bench, the unit tests and single-bench ``model`` runs at tt, ss and ff on the drawn ring were run with it before it was taken. The clean-clone CI run of 6fb12d3 with 52 gave 1.58 to 3.74 MHz in the drift check, 2.09 to 2.87 (tt), 2.89 to 3.44 (ss) and 1.64 to 2.37 MHz (ff) in the ``model`` runs with at least 47.4 deg, and the ``loop`` bench locked at tt, ss and ff.
 
 Block benches on the old bias ports
-   At the crossings (``make crossings``, first run on revision f55e25e) the window monitor, hold, pump and corrector power-up benches failed at every case before any analysis: "Too few parameters for subcircuit type bias". Their bias instances still hold the port list from before the fine pump code was added to the bias cell (``g0`` to ``g2``). The pump bench's filter instance lacks ports too. The fix is to tie those three ports to vdd in those decks and give the filter its hold-level ports, as the loop bench's block decks do, which holds the pumps at the top fine code. The unit test that checks the bias line of the block decks covers the loop bench's decks only.
+   At the crossings (``make crossings``, first run on revision f55e25e) the window monitor, hold, pump and corrector power-up benches failed at every case before any analysis: "Too few parameters for subcircuit type bias". Their bias instances still hold the port list from before the fine pump code was added to the bias cell (``g0`` to ``g2``). The pump bench's filter instance lacks ports too. Those three ports are now tied to vdd in the window monitor and hold decks, as the loop bench's block decks do, the pump bench's bias instance gains ``vup`` and ``vdown`` ahead of its own code ports, and its filter takes its hold-level and ladder ports with the hold level at vmid. The window monitor, hold and pump benches then ran through at tt. The unit test that checks the bias line of the block decks covers the loop bench's decks only.
 
 Control logic flow
 ------------------
