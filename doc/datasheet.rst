@@ -106,7 +106,7 @@ Every figure below names its bench and corner and whether it comes from the sche
      - model
    * - Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples
      - 50 +- 1 %
-     - worst 0.26 % off (ss, 60 % in)
+     - worst 0.98 % off (ss, 60 % in)
      - ``dcc``
      - schematic
    * - Closed loop reaches and holds lock under the logic, ratio 16 (settling run, then ten transistor cycles with the right count and sign)
@@ -254,6 +254,59 @@ The drawn ring runs 3 to 6 % slower than its schematic with the floorplan wire l
      - 71.1, 63.0
 
 ``signoff/ring.toml`` signs the drawn ring off as an analog block: zero DRC errors in Magic's full rules and the kit's KLayout deck, an LVS match (65 devices, 11 ports) and a capacitance-only extraction, which every bench of ``signoff/bazlo.toml`` simulates in place of the schematic. The extraction puts 23.2, 24.5 and 23.5 fF of wiring on o1, o2 and o3, coupling between each stage's input and output included, against the 18 fF that the schematic estimated before the ring was drawn. C0 is four units (37.0 fF nominal) where the schematic had three units and a smaller trim unit (32.2 fF). The ``ring`` bench runs band 7 at the top of the judged window, with the V-to-I, bias, monitor, divider and output buffer as schematics around the drawn ring.
+
+Duty-cycle corrector
+--------------------
+
+The corrector receives the pad reference in a self-biased inverter, delays each edge of ``ref_p`` in a starved stage whose current the integrated duty error trims, and gives ``ref_p`` and ``ref_n`` through equal output drivers. The floor currents of both stages, the trim tail and the integrator take their bias from a reference that holds the Vgs of one nfet across a res_high_po resistor. It carries about 4.7 uA at ss, -40 C, 5.1 uA at tt and 6.1 uA at ff, -40 C, so it rises 1.3 times from ss to ff where the earlier (vdd - Vgs)/R floors rose 1.5 times. It needs no ``enable`` and starts through a weak pull-up, so ``ref_clk`` runs from the first reference cycle after power-up.
+
+With ``vtrim`` forced to its rails and 50 % in, the corrector gives the duty below (nominal, schematic, hand decks with the sign-off ``.spiceinit``; design notes, open-loop range after the repair). The narrowest case is ff, -40 C with +18.3 and -18.3 % of duty, against the +-10 % that 40 and 60 % inputs need. The spread of that range under mismatch has not been measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Duty at vtrim = 0, at zero trim, at vtrim = vdd
+     - Slowest floor edge
+   * - tt, 27 C
+     - 71.6, 50.1, 31.9 %
+     - 4.5 ns
+   * - ss, 1.71 V, -40 C
+     - 77.2, 47.8, 29.7 %
+     - 6.2 ns
+   * - ss, 1.71 V, 125 C
+     - 74.3, 50.7, 25.9 %
+     - 5.1 ns
+   * - ff, 1.89 V, -40 C
+     - 68.3, 48.6, 31.7 %
+     - 4.0 ns
+   * - ff, 1.89 V, 125 C
+     - 68.7, 49.8, 20.0 %
+     - 5.5 ns
+
+The 125 C rows and tt come from the cell with a 1.5 times ``stage_n`` mirror, one step before the final 1.3 times. The ``dcc`` bench closes the loop with 40 and 60 % in and eight mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst duty error, 40 % in
+     - Worst duty error, 60 % in
+     - Run
+   * - tt
+     - 0.12 %
+     - 0.47 %
+     - ``signoff sim signoff/bazlo.toml dcc --corner tt,ss`` on revision 429c63a
+   * - ss
+     - 0.29 %
+     - 0.98 %
+     - the same run
+   * - ff
+     - 0.10 %
+     - 0.36 %
+     - ``signoff sim signoff/bazlo.toml dcc --corner ff`` on revision 9dd10bc
+
+The row holds at every corner, but at ss with 60 % in one sample leaves only 0.02 % of the 1 % allowed, against 0.26 % worst with the earlier cell. No sample ended with its trim at a rail (at least 41 mV inside the bench's margin window at tt and ss). ``benches/dcc_powerup.sp`` stops the reference until the trim reaches each rail and restarts it with 40, 50 and 60 % in. Every edge passed after all six restarts at ss, -40 C (signoff sim on revision 9dd10bc) and at tt, ss and ff (``signoff sim signoff/bazlo.toml powerup`` at each corner on revision 292be8b, schematic).
 
 Detectors and pumps
 -------------------
@@ -693,9 +746,9 @@ The figures below are from ``signoff sim`` of the ``spur`` bench, two mismatch s
      - -59.8, -61.6
      - 72 to 89
 
-The worst figure is -59.8 dBc at ff, 25 dB inside the -35 dBc limit. The lock lag lies between -110 and -49 ps at duty 0.49 and between +50 and +120 ps at duty 0.51, and the divider's ``fb_n`` lies -15 to +10 ps off half a period from ``fb_p`` over the six samples. The CPU figures were taken with two bench runs on the machine at a time and other work beside them, so they are above the 40 s aimed at (design notes, reference spur bench).
+With eight mismatch samples at each corner in the clean-clone CI run of 292be8b, 15 of the 24 runs gave -59.78 dBc at worst and 9 stopped with a bench error, so the ``reference_spur`` row is not met yet (design notes, spur bench runs that stop under mismatch). In the single-bench runs with two samples the worst figure is -59.8 dBc at ff, 25 dB inside the -35 dBc limit. The lock lag lies between -110 and -49 ps at duty 0.49 and between +50 and +120 ps at duty 0.51, and the divider's ``fb_n`` lies -15 to +10 ps off half a period from ``fb_p`` over the six samples. The CPU figures were taken with two bench runs on the machine at a time and other work beside them, so they are above the 40 s aimed at (design notes, reference spur bench).
 
 Not yet built or not met
 ------------------------
 
-The jitter estimate, the ``flow`` bench, the noise-path fault and the crossings runs are not built. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so the clean-clone CI run of 6fb12d3 took 56 minutes on 8 cores against its 30-minute aim, and ``make test`` 11036 s of one core against 2.5 hours (24773 s for the same benches in the run of 05550fd on a loaded machine; design notes, CI time). With duty 0.4 at ff one mismatch sample of the corrector ends with its trim at the rail. Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The jitter estimate and the noise-path fault are not built. The ``spur`` bench stops with an error on 9 of its 24 runs under mismatch (reference spur), and the corrector's trim range has not been measured under mismatch. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so the clean-clone CI run of 6fb12d3 took 56 minutes on 8 cores against its 30-minute aim, and ``make test`` 11036 s of one core against 2.5 hours (24773 s for the same benches in the run of 05550fd on a loaded machine; design notes, CI time). Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.

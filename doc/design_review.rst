@@ -281,7 +281,7 @@ The revision that locked at every corner was read as netlists, RTL, benches and 
      - With 40 % in, the corrector's trim rail gave +13.2 % of duty at ff, -40 C, 3 % left for mismatch, because the floors from (vdd - Vgs)/R rose 1.5 times from ss to ff.
      - ``duty_cycle`` without margin
      - The floors, tail and integrator bias come from a Vgs-over-R reference with its own start-up (1.3 times from ss to ff at -40 C), the tail has eight units and the stages are balanced. The nominal range at ff, -40 C is +18.3 and -18.3 % of duty and the zero-trim offset within 2.2 %. The mismatch spread of the range is not measured.
-     - ``dcc`` at ff with eight mismatch samples on the revision that changed the cell (worst 0.36 %); tt and ss not yet rerun; ``dcc_trim_margin`` in ``signoff/pending``.
+     - ``dcc`` at tt, ss and ff with eight mismatch samples (worst 0.47, 0.98 and 0.36 %, single-bench runs on revisions 429c63a and 9dd10bc); ``dcc_trim_margin`` in ``signoff/pending`` until the range is measured under mismatch.
    * - R49
      - With 40 % and 60 % inputs and the trim at a rail after an outage, the floor edge (7.3 ns) outlasted the 6.4 ns short phase at ss, -40 C, so ``ref_p`` lost edges.
      - no ``ref_p`` edge after a reference outage

@@ -556,3 +556,6 @@ Detector run of the spur bench far over its time
 
 Feedback lags of the spur bench missed the lock point
    The first detector runs placed the feedback lags from the source edges, and the corrector's output driver delays ``ref_p`` by about 79 ps at tt, so both lags of duty 0.51 lay on one side of the lock point and the interpolation had to reach 65 ps past them, which the bench refuses. The driver's delay is now read in the divider run and taken off the source edges.
+
+Spur bench runs that stop under mismatch (open)
+   In the clean-clone CI run of 292be8b, with eight mismatch samples at each corner, the spur bench stopped with an error on 9 of its 24 runs, while the 15 that ran through gave -59.78 dBc at worst. Before it was taken the bench had been run on two samples a corner only. Three runs (tt sample 8, ss sample 3 and ff sample 4) failed in the band step, which reads each band's frequency up to the end of its window: the last window ends with the run, so a gap after the last edge of nearly one period reads as a stopped ring. Four runs at tt (samples 1, 2, 4 and 6) found no rise of the total charge between the two feedback lags 60 ps apart around the expected lock, and two (tt sample 7 and ff sample 3) put the zero-charge lag outside the extrapolation that the bench allows. The band windows must end before the run does, and the two lags must be placed around a first measured lock estimate rather than from the duty error alone. Not yet mended.

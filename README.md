@@ -25,8 +25,8 @@ Figures from the clean-clone CI run of revision 6fb12d3 (GAIN_TARGET 52; `signof
 | Closed-loop bandwidth, every band and ratio, calibrated code | 1.5 to 4.5 MHz | 2.09 to 2.87 (tt), 2.89 to 3.44 (ss), 1.64 to 2.37 MHz (ff) | `model`, tt, ss, ff | model, fed by the extracted ring |
 | Least phase margin | at least 45 deg | 54.3 (tt), 52.5 (ss), 47.4 deg (ff) | `model`, tt, ss, ff | model, fed by the extracted ring |
 | Cold start to lock, calibration included, worst ratio | at most 10 us | 8.42 (tt), 7.70 (ss), 8.42 us (ff) | `model`, tt, ss, ff | model, fed by the extracted ring |
-| Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples | 50 +- 1 % | worst 0.26 % off (ss, 60 % in) | `dcc`, tt, ss, ff | schematic |
-| Closed loop reaches and holds lock under the logic, ratio 16 | locked | locked at tt, ss and ff; the logic's own `locked` output high at ss and ff, still low at the end of the run at tt | `loop`, tt, ss, ff | schematic with the ring extracted, and model |
+| Duty at the detector inputs, 40 and 60 % in, 8 mismatch samples | 50 +- 1 % | worst 0.98 % off (ss, 60 % in), on the corrector with its Vgs-over-R floor reference (clean-clone CI run of 292be8b) | `dcc`, tt, ss, ff | schematic |
+| Closed loop reaches and holds lock under the logic, ratio 16 | locked | locked at tt, ss and ff; the logic's own `locked` output high at ss and ff, still low at the end of the run at tt (in the clean-clone CI run of 292be8b, with the new corrector, low at tt and ff and high at ss) | `loop`, tt, ss, ff | schematic with the ring extracted, and model |
 | Model against the settling run on the phase step | at most 20 % | 3.9 % (tt), 9.1 % (ss), 4.0 % (ff), the oscillator replay included | `loop`, tt, ss, ff | model, and schematic with the ring extracted |
 | Power in lock at 1 GHz | at most 18 mW | 4.27 mW | `loop`, tt | schematic, ring extracted |
 | Margin of a searched band to the window after the drift from -40 to 125 C | inside the window | +51.1 mV (tt), +167.7 mV (ss), +119.5 mV (ff) | `drift` on the `osc` runs | schematic, ring extracted |
@@ -35,7 +35,10 @@ Figures from the clean-clone CI run of revision 6fb12d3 (GAIN_TARGET 52; `signof
 | Phase error at the end of the settling run, 3.2 us after reset | | +15.8 and +13.2 ps (tt), +3.9 and +6.7 ps (ss), -20.2 and -25.9 ps (ff), with vctrl moving -1.0, +0.5 and -2.2 mV/us | `loop`, tt, ss, ff | schematic and model |
 | Highest frequency of the drawn ring's band 7 at the window top | at least 1000 MHz | 1046 to 1611 MHz, least at ss, 125 C | `ring` (`signoff/ring.toml`), tt, ss, ff at -40 and 125 C | extracted |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 472 checks, 0 | `logic` | RTL |
-| Jitter, reference spur, logic flow | | not built | | |
+| Reference spur at 62.5 MHz, 8 mismatch samples | at most -35 dBc | not met: -59.78 dBc worst on the 15 of 24 runs that ran through, 9 stopped on bench errors (clean-clone CI run of 292be8b) | `spur`, tt, ss, ff | schematic, ring extracted |
+| Routing and antenna violations of the stock OpenROAD flow | 0 | 0 | `flow` | routed layout |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | +0.164 and +0.095 ns | `flow` | routed layout |
+| Jitter | | not built | | |
 
 ## Commands
 
@@ -44,7 +47,7 @@ make lock    # the loop bench at typical, and doc/plots/lock_transient.png
 make test    # the unit tests, the ring layout, signoff run on every configuration in signoff/, the drift check on its osc and model runs, and the CPU total
 ```
 
-Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss`, `make dcc CORNER=ff`, `make model CORNER=tt` and `make logic` run one bench at one corner while designing, `make full` runs the whole transistor loop at tt, ss and ff, `make plots` redraws the tuning curves at tt, ss and ff at both temperature ends, `make crossings` runs each block's shortest bench at the crossings of `benches/crossings.toml` and writes `doc/crossings.rst` (outside `make test`), `make layout` draws the ring in Magic under `build/layout/`, and `make layout-plot` redraws `doc/plots/ring_layout.png` from it.
+Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss`, `make dcc CORNER=ff`, `make model CORNER=tt`, `make logic` and `make flow` (the stock OpenROAD flow on `bazlo_ctrl` and its slack at the slow and fast corners) run one bench at one corner while designing, `make full` runs the whole transistor loop at tt, ss and ff, `make plots` redraws the tuning curves at tt, ss and ff at both temperature ends, `make crossings` runs each block's shortest bench at the crossings of `benches/crossings.toml` and writes `doc/crossings.rst` (outside `make test`), `make layout` draws the ring in Magic under `build/layout/`, and `make layout-plot` redraws `doc/plots/ring_layout.png` from it.
 
 ## Tools
 
