@@ -181,10 +181,14 @@ def read_case(folder, bench, case):
     if not exit_line:
         raise CrossingError(f"{path} has no exit line")
     figures = sim_figures(text, bench)
-    for log in sorted((Path(folder) / f"{bench}.{case}" / "spec" / bench).glob("*/run.log")):
+    # a bench's post script prints figures of its own, such as the divider's counts
+    runs = Path(folder) / f"{bench}.{case}" / "spec" / bench
+    # every run of the case counts, so a bench with mismatch samples is judged on each of them
+    logged = {}
+    for log in sorted(runs.glob("*/run.log")) + sorted(runs.glob("*/post.log")):
         for name, value in printed(log.read_text()).items():
-            if name not in figures:
-                figures[name] = [value]
+            logged.setdefault(name, []).append(value)
+    figures.update({name: values for name, values in logged.items() if name not in figures})
     figures = {name: values for name, values in figures.items() if not name.endswith("cpu_s")}
     return figures, int(exit_line.group(1))
 

@@ -559,3 +559,6 @@ Feedback lags of the spur bench missed the lock point
 
 Spur bench runs that stop under mismatch (open)
    In the clean-clone CI run of 292be8b, with eight mismatch samples at each corner, the spur bench stopped with an error on 9 of its 24 runs, while the 15 that ran through gave -59.78 dBc at worst. Before it was taken the bench had been run on two samples a corner only. Three runs (tt sample 8, ss sample 3 and ff sample 4) failed in the band step, which reads each band's frequency up to the end of its window: the last window ends with the run, so a gap after the last edge of nearly one period reads as a stopped ring. Four runs at tt (samples 1, 2, 4 and 6) found no rise of the total charge between the two feedback lags 60 ps apart around the expected lock, and two (tt sample 7 and ff sample 3) put the zero-charge lag outside the extrapolation that the bench allows. The band windows must end before the run does, and the two lags must be placed around a first measured lock estimate rather than from the duty error alone. Not yet mended.
+
+Crossings page that judged one sample
+   The first page of ``make crossings`` on 292be8b kept only the first run's value of a figure that no summary line carried, so the corrector was judged on one mismatch sample of sixteen at each case, and it read no figure of a post script, so the divider's counts were missing and the divider was reported as failing at every case. The page now keeps the figure of every run of a case and reads the post scripts' logs too (``tests/test_crossings.py``). Read again with that reader, the same runs gave a worst duty error of 0.85 % (ss transistors with passives low, 125 C) and exact counts at every case.

@@ -44,6 +44,28 @@ def test_a_case_reads_its_figures_less_cpu_time(tmp_path):
     assert crossings.read_case(tmp_path, "v2i", "slow_cold") == ({"vn_0": [0.87184], "ioff_shift_mv_per_ua": [11.414]}, 0)
 
 
+def test_a_case_keeps_the_figure_of_every_sample(tmp_path):
+    write_log(tmp_path, "dcc", "slow_cold", "dcc slow_cold duty=0.4 mismatch: duty_err_pct=0.2..1.3", 0)
+    for sample, error in (("a", "0.2"), ("b", "1.3")):
+        run = tmp_path / "dcc.slow_cold" / "spec" / "dcc" / sample
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"duty_err_pct = {error}\n")
+    figures, _ = crossings.read_case(tmp_path, "dcc", "slow_cold")
+    assert sorted(figures["duty_err_pct"]) == [0.2, 1.3]
+    assert crossings.verdict("dcc", figures)
+
+
+def test_a_case_reads_the_figures_of_its_post_script(tmp_path):
+    write_log(tmp_path, "divider", "slow_cold", "divider slow_cold: divide_ok=1", 0)
+    run = tmp_path / "divider.slow_cold" / "spec" / "divider" / "slow_cold"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("divide_ok = 1\n")
+    (run / "post.log").write_text("count_error_12_22 = 0.75\ncount_error_worst = 0.75\n")
+    figures, code = crossings.read_case(tmp_path, "divider", "slow_cold")
+    assert figures["count_error_12_22"] == [0.75] and code == 0
+    assert crossings.verdict("divider", figures) == ["count_error_12_22 = 0.75", "count_error_worst = 0.75"]
+
+
 @pytest.mark.parametrize("duty", [[0.3, -1.2], [-1.2, 0.3]])
 def test_the_corrector_fails_on_its_worst_sample_in_either_order(duty):
     problems = crossings.verdict("dcc", {"duty_err_pct": duty})
