@@ -748,6 +748,11 @@ The figures below are from ``signoff sim`` of the ``spur`` bench, two mismatch s
 
 With eight mismatch samples at each corner in the clean-clone CI run of 292be8b, 15 of the 24 runs gave -59.78 dBc at worst and 9 stopped with a bench error, so the ``reference_spur`` row is not met yet (design notes, spur bench runs that stop under mismatch). In the single-bench runs with two samples the worst figure is -59.8 dBc at ff, 25 dB inside the -35 dBc limit. The lock lag lies between -110 and -49 ps at duty 0.49 and between +50 and +120 ps at duty 0.51, and the divider's ``fb_n`` lies -15 to +10 ps off half a period from ``fb_p`` over the six samples. The CPU figures were taken with two bench runs on the machine at a time and other work beside them, so they are above the 40 s aimed at (design notes, reference spur bench).
 
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench at the crossings that the ranges allow beside the three corners: ss transistors at -40 C and 1.71 V, ff transistors at 125 C and 1.71 V, ss transistors with passives low and ff transistors with passives high. On revision 292be8b every block worked at every crossing, the corrector at worst 0.85 % of duty over its sixteen runs a case (ss transistors with passives low) and the divider with exact counts (``doc/crossings.rst``, schematic with the ring extracted).
+
 Not yet built or not met
 ------------------------
 
