@@ -14,9 +14,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np
 
-import loop
+import block_runs
 import measure
-import osc
+import osc_decks
 import oscillator
 from loop_model import ModelError, fit_filter
 
@@ -51,10 +51,10 @@ class CrossingError(RuntimeError):
 # figures that the block decks leave to their tables
 def detector_figures(folder, vdd):
     table = measure.read_table(Path(folder) / "detector.txt", ["time", "v(up)", "v(dn)", "i(vcp)"])
-    measure.reached_stop(table["time"], loop.detector_stop())
-    starts = 1e-9 + np.arange(1, loop.DETECTOR_CYCLES) / loop.F_REF
+    measure.reached_stop(table["time"], block_runs.detector_stop())
+    starts = 1e-9 + np.arange(1, block_runs.DETECTOR_CYCLES) / block_runs.F_REF
     delay = measure.reset_delay(table["time"], table["v(up)"], table["v(dn)"], vdd / 2)
-    charge = measure.cycle_charge(table["time"], table["i(vcp)"], starts, 1 / loop.F_REF)
+    charge = measure.cycle_charge(table["time"], table["i(vcp)"], starts, 1 / block_runs.F_REF)
     return {"reset_delay_ps": delay * 1e12, "zero_error_charge_fc": charge * 1e15}
 
 
@@ -71,12 +71,12 @@ def filter_figures(folder):
 
 
 def v2i_figures(figures):
-    shift = measure.offset_shift(figures["vn_0"], figures["vn_v"], figures["vn_i"], loop.V2I_STEP, loop.IOFF_STEP)
+    shift = measure.offset_shift(figures["vn_0"], figures["vn_v"], figures["vn_i"], block_runs.V2I_STEP, block_runs.IOFF_STEP)
     return {"ioff_shift_mv_per_ua": shift * 1e-3}
 
 
 def settle_figures(figures):
-    currents = [figures[f"ioff_cycle_{k}"] for k in range(osc.DRIFT_CYCLES)]
+    currents = [figures[f"ioff_cycle_{k}"] for k in range(osc_decks.DRIFT_CYCLES)]
     return {"ioff_ua": currents[-1] * 1e6, "ioff_drift_pct": oscillator.settling_drift(currents) * 100}
 
 
@@ -129,7 +129,7 @@ def verdict(bench, figures):
         # count_error is the edge's distance from the exact count in input cycles, so half a cycle is a miscount
         problems += [f"{name} = {max(values, key=abs):g}" for name, values in sorted(counts.items())
                      if max(map(abs, values)) >= 0.5]
-    if bench == "settle" and any(abs(value) > osc.DRIFT_LIMIT * 100 for value in figures.get("ioff_drift_pct", [])):
+    if bench == "settle" and any(abs(value) > osc_decks.DRIFT_LIMIT * 100 for value in figures.get("ioff_drift_pct", [])):
         problems.append(f"offset current still moves {max(figures['ioff_drift_pct'], key=abs):.3g} %")
     if bench == "window_monitor" and {"vlo_trip_v", "vhi_trip_v"} <= set(figures):
         if max(figures["vlo_trip_v"]) >= min(figures["vhi_trip_v"]):
@@ -250,6 +250,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (CrossingError, loop.SimulationError, measure.MeasureError, ModelError) as problem:
+    except (CrossingError, block_runs.SimulationError, measure.MeasureError, ModelError) as problem:
         print(f"crossings failed: {problem}", file=sys.stderr)
         sys.exit(1)

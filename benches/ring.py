@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure
 import oscillator
-import osc
+import osc_decks
 import osc_figures
 import osc_schedule
 from spice import Bench, SimulationError
@@ -39,10 +39,10 @@ def fixture():
 def top_deck(bias, clocked, vctrl, state):
     """The V-to-I and ring at one vctrl and the fastest band, with the divider on o1 and the buffer on o2."""
     bands = "\n".join(f"vb{bit} b{bit} 0 {{vdd}}" if BAND >> bit & 1 else f"vb{bit} b{bit} 0 0" for bit in range(3))
-    return "\n".join([osc.SUPPLIES, bias, osc.IOFF_PROBE, osc.bias_terminations(["ioff"]),
-                      osc.RECEIVER if clocked else "", "vsettle settle 0 0", "venable enable 0 {vdd}",
-                      "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)", osc.ratio_sources(osc_figures.RATIO), bands,
-                      f"vctrl vctrl 0 {vctrl:.5f}", osc.OSCILLATOR, f".include {osc.PINS}", state, ".ic v(o1)=0",
+    return "\n".join([osc_decks.SUPPLIES, bias, osc_decks.IOFF_PROBE, osc_decks.bias_terminations(["ioff"]),
+                      osc_decks.RECEIVER if clocked else "", "vsettle settle 0 0", "venable enable 0 {vdd}",
+                      "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)", osc_decks.ratio_sources(osc_figures.RATIO), bands,
+                      f"vctrl vctrl 0 {vctrl:.5f}", osc_decks.OSCILLATOR, f".include {osc_decks.PINS}", state, ".ic v(o1)=0",
                       ".save " + " ".join(COLUMNS[1:]), ".options klu"])
 
 
@@ -71,14 +71,14 @@ def read_frequency(folder, vdd, vctrl):
 def main():
     bench = Bench.from_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    ports = osc.subckt_ports(ROOT / "cells" / "bias.spice", "bias")
+    ports = osc_decks.subckt_ports(ROOT / "cells" / "bias.spice", "bias")
     blocks = fixture()
     clocked = "ref_clk" in ports
-    bias = osc.bias_line(ports)
+    bias = osc_decks.bias_line(ports)
 
     # window monitor trip points, as the osc bench finds them
     trip_stop = osc_schedule.trip_ramps()[1][1]
-    bench.run("trip", blocks + "\n" + osc.trip_deck(bias, clocked),
+    bench.run("trip", blocks + "\n" + osc_decks.trip_deck(bias, clocked),
               [f"tran 20n {trip_stop * 1e9:.3f}n 0 20n", "wrdata trip.txt " + " ".join(osc_figures.TRIP_COLUMNS[1:])])
     window = osc_figures.read_window(bench.folder)
     if abs(window["vdd"] - vdd) > osc_figures.SUPPLY_TOLERANCE:
@@ -88,13 +88,13 @@ def main():
     bench.figure("window_high_v", vctrl)
 
     # offset current settled with the reference running, at that vctrl
-    figures = bench.run("settle", blocks + "\n" + osc.settle_deck(bias, clocked, vctrl), osc.settle_commands())
-    averages = [figures[f"ioff_cycle_{k}"] for k in range(osc.DRIFT_CYCLES)]
+    figures = bench.run("settle", blocks + "\n" + osc_decks.settle_deck(bias, clocked, vctrl), osc_decks.settle_commands())
+    averages = [figures[f"ioff_cycle_{k}"] for k in range(osc_decks.DRIFT_CYCLES)]
     drift = oscillator.settling_drift(averages)
     bench.figure("ioff_ua", averages[-1] * 1e6)
-    if abs(drift) > osc.DRIFT_LIMIT:
+    if abs(drift) > osc_decks.DRIFT_LIMIT:
         raise SimulationError(f"the offset current still moves by {drift * 100:.3g} % at the end of its settling run")
-    state, _ = osc.carried_state(bench.path("settled.ic"))
+    state, _ = osc_decks.carried_state(bench.path("settled.ic"))
 
     # fastest band at the top of the window
     stop = stop_time()

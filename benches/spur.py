@@ -11,10 +11,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np
 
+import block_runs
 import calibration
 import measure
 import oscillator
-import osc
+import osc_decks
 import osc_schedule
 import transfer
 from spice import Bench, SimulationError, parallel
@@ -157,7 +158,7 @@ def calibrated_code(f_high, f_low, target):
 # decks
 
 def bias_line(ref_clk, code):
-    ports = osc.subckt_ports(BIAS_CELL, "bias")
+    ports = osc_decks.subckt_ports(BIAS_CELL, "bias")
     nets = {"ref_clk": ref_clk, "vss": "0", **{f"g{bit}": "vdd" if code >> bit & 1 else "0" for bit in range(3)}}
     return "xbias " + " ".join(nets.get(port, port) for port in ports) + " bias"
 
@@ -166,7 +167,7 @@ def bias_deck():
     return "\n".join([
         "vdd vdd 0 {vdd}", "venable enable 0 {vdd}", "vsettle settle 0 {vdd}",
         f"vref_clk ref_clk 0 pulse(0 {{vdd}} 1n 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
-        bias_line("ref_clk", 7).replace(" ioff ", " ioff_bias ", 1), osc.IOFF_PROBE, osc.bias_terminations([]),
+        bias_line("ref_clk", 7).replace(" ioff ", " ioff_bias ", 1), osc_decks.IOFF_PROBE, osc_decks.bias_terminations([]),
     ])
 
 
@@ -182,7 +183,7 @@ def settle_bias(bench):
     figures = bench.run("bias", bias_deck(), commands)
     ioff = [figures[f"ioff_cycle_{k}"] for k in range(DRIFT_CYCLES)]
     drift = oscillator.settling_drift(ioff)
-    if abs(drift) > osc.DRIFT_LIMIT:
+    if abs(drift) > osc_decks.DRIFT_LIMIT:
         raise SimulationError(f"the offset current still moves by {drift * 100:.3g} % at the end of the bias run")
     levels = {node: figures[f"{node}_v"] for node in ("vmid", "vup", "vdown", "vlo", "vhi")}
     if not levels["vlo"] < levels["vdown"] < levels["vmid"] < levels["vup"] < levels["vhi"]:
@@ -219,7 +220,7 @@ def divider_deck():
         "vdd vdd 0 {vdd}", "vload vddl 0 {vdd}", "venable enable 0 {vdd}",
         f"vo1 source 0 sin({{vdd/2}} {{vdd/2}} {F_TARGET:.6e})", "ro1 source o1 2k",
         f"vrst rst 0 pwl(0 {{vdd}} {DIVIDER_RELEASE:.4e} {{vdd}} {DIVIDER_RELEASE + 50e-12:.4e} 0)",
-        osc.ratio_sources(RATIO),
+        osc_decks.ratio_sources(RATIO),
         "xdivider o1 ratio0 ratio1 rst enable fb_p fb_n fb_clk fb_fast vdd 0 divider",
         f".include {PINS}", "xfb_load fb_clk vddl 0 clock_pins pins=1", "xfast_load fb_fast vddl 0 clock_pins pins=1",
         # each detector's fb input is its input inverter alone
@@ -343,7 +344,7 @@ def detector_deck(plan, offsets, rise, vctrl, code, vdd):
         "xbuffer cp vbuf in_buf g3 g4 vdd 0 pump_buffer",
         # the filter node held at the lock point; each cell's charge is read on its own probe
         "vq_a out_a cp 0", "vq_b out_b cp 0", f"vcp cp 0 {vctrl:.5f}",
-        bias_line("0", code), osc.bias_terminations(["ip_a", "in_a", "ip_b", "in_b", "in_buf"]),
+        bias_line("0", code), osc_decks.bias_terminations(["ip_a", "in_a", "ip_b", "in_b", "in_buf"]),
         *(f"vg{bit} g{bit} 0 {g[bit]}" for bit in (3, 4)),
         f".ic {idle}",
         # a tighter truncation tolerance holds the charge a cycle to the 20 ps fixed-step result within 0.1 fC
@@ -427,8 +428,7 @@ def main():
         bench.figure("codes_allowed", len(picked))
 
         # filter at the lock point, and the charge of each cell
-        import loop
-        values, (cycles, skew) = parallel(partial(loop.filter_values, bench, vctrl),
+        values, (cycles, skew) = parallel(partial(block_runs.filter_values, bench, vctrl),
                                           partial(detector_run, bench, offsets, rise, vctrl, code, vdd))
         impedance = transimpedance(F_REF, values)
         bench.figure("z_62m5_kohm", impedance / 1e3)

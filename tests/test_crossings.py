@@ -94,7 +94,7 @@ def test_post_figures_of_the_op_decks():
         {"icp_up_ua": 60.0, "icp_dn_ua": 60.0})
     with pytest.raises(crossings.measure.MeasureError):
         crossings.pump_current_figures({"i_idle": 0.0, "i_up": -60e-6, "i_dn": -60e-6})
-    currents = {f"ioff_cycle_{k}": (100 + k) * 1e-6 for k in range(crossings.osc.DRIFT_CYCLES)}
+    currents = {f"ioff_cycle_{k}": (100 + k) * 1e-6 for k in range(crossings.osc_decks.DRIFT_CYCLES)}
     figures = crossings.settle_figures(currents)
     assert figures["ioff_ua"] == pytest.approx(107)
     assert figures["ioff_drift_pct"] == pytest.approx(7 / 107 * 100)

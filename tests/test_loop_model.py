@@ -105,6 +105,7 @@ def test_recorded_reference_edges_replace_the_ideal_ones():
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import block_runs  # noqa: E402
 import loop  # noqa: E402
 
 
@@ -123,40 +124,40 @@ def first_order_rises(f_before, f_after, step, lag, stop):
 @pytest.mark.parametrize("f_after", [1.015e9, 0.985e9])
 def test_frequency_lag_of_a_first_order_step(f_after):
     rises = first_order_rises(1e9, f_after, 25e-9, 2e-9, 65e-9)
-    assert loop.frequency_lag(rises, 25e-9, 20e-9, 15e-9) == pytest.approx(2e-9, rel=0.02)
+    assert block_runs.frequency_lag(rises, 25e-9, 20e-9, 15e-9) == pytest.approx(2e-9, rel=0.02)
 
 
 def test_frequency_lag_of_an_instant_step_is_zero():
     rises = first_order_rises(1e9, 1.015e9, 25e-9, 0.0, 65e-9)
-    assert abs(loop.frequency_lag(rises, 25e-9, 20e-9, 15e-9)) < 0.05e-9
+    assert abs(block_runs.frequency_lag(rises, 25e-9, 20e-9, 15e-9)) < 0.05e-9
 
 
 def test_frequency_lag_fails_without_a_step_or_edges():
     rises = first_order_rises(1e9, 1e9, 25e-9, 2e-9, 65e-9)
     with pytest.raises(loop.SimulationError, match="does not move"):
-        loop.frequency_lag(rises, 25e-9, 20e-9, 15e-9)
+        block_runs.frequency_lag(rises, 25e-9, 20e-9, 15e-9)
     with pytest.raises(loop.SimulationError):
-        loop.frequency_lag(rises[:20], 25e-9, 20e-9, 15e-9)
+        block_runs.frequency_lag(rises[:20], 25e-9, 20e-9, 15e-9)
     gapped = np.delete(first_order_rises(1e9, 1.015e9, 25e-9, 2e-9, 65e-9), 40)
     with pytest.raises(loop.SimulationError, match="jumps"):
-        loop.frequency_lag(gapped, 25e-9, 20e-9, 15e-9)
+        block_runs.frequency_lag(gapped, 25e-9, 20e-9, 15e-9)
 
 
 def test_charge_gain_from_charges_either_side_of_zero():
     # 1.25 times 32 uA over +-20 ps about an offset of 0.25 fC
     lead, lag = 0.25e-15 + 1.25 * 32e-6 * 20e-12, 0.25e-15 - 1.25 * 32e-6 * 20e-12
-    slope = (lead - lag) / (2 * loop.CHARGE_OFFSET)
-    assert loop.charge_gain(slope, 31e-6, 33e-6) == pytest.approx(1.25)
+    slope = (lead - lag) / (2 * block_runs.CHARGE_OFFSET)
+    assert block_runs.charge_gain(slope, 31e-6, 33e-6) == pytest.approx(1.25)
 
 
 @pytest.mark.parametrize("slope", [-40e-6, 4e-6, 400e-6, float("nan")])
 def test_a_charge_slope_of_the_wrong_sign_or_size_fails(slope):
     with pytest.raises(loop.SimulationError):
-        loop.charge_gain(slope, 32e-6, 32e-6)
+        block_runs.charge_gain(slope, 32e-6, 32e-6)
 
 
 def test_detector_deck_delays_fb_by_the_lead():
-    body, commands = loop.block_deck("detector", {"fb_start": "2.020000e-09"}, {"table": "detector_lead"})
+    body, commands = block_runs.block_deck("detector", {"fb_start": "2.020000e-09"}, {"table": "detector_lead"})
     assert "vref ref 0 pulse(0 {vdd} 2n {edge} {edge} 7.7n 16n)" in body
     assert "vfb fb 0 pulse(0 {vdd} {fb_start} {edge} {edge} 7.7n 16n)" in body
     assert ".param fb_start=2.020000e-09" in body.splitlines()
@@ -166,19 +167,19 @@ def test_detector_deck_delays_fb_by_the_lead():
 
 def test_tuning_deck_steps_vctrl_about_the_lock_point():
     values = {"band": "5", "ratio_code": "2", "control_low": "0.83500", "control_high": "0.88500"}
-    body, _ = loop.block_deck("tuning", values, state=".ic v(xbias.filtered) = 1.1")
+    body, _ = block_runs.block_deck("tuning", values, state=".ic v(xbias.filtered) = 1.1")
     lines = body.splitlines()
     assert "vctrl vctrl 0 pwl(0 {control_low} 24.9500n {control_low} 25.0500n {control_high})" in lines
     assert {".param band=5", ".param control_low=0.83500", ".param control_high=0.88500"} <= set(lines)
     assert lines.index(".ic v(xbias.filtered) = 1.1") < lines.index(".ic v(o1)=0")
-    assert loop.STATE_MARK not in lines
+    assert block_runs.STATE_MARK not in lines
     assert "xv2i vctrl ioff enable vp vn vdd_osc 0 v2i" in lines
 
 
 def test_tuning_deck_steps_where_the_script_reads_the_step():
-    body, commands = loop.block_deck("tuning")
+    body, commands = block_runs.block_deck("tuning")
     step = [line for line in body.splitlines() if line.startswith("vctrl ")][0]
     start, end = (float(word[:-1]) * 1e-9 for word in step.split()[5:8:2])
-    assert 0.5 * (start + end) == pytest.approx(loop.TUNING_AT, rel=1e-9)
+    assert 0.5 * (start + end) == pytest.approx(block_runs.TUNING_AT, rel=1e-9)
     assert end - start == pytest.approx(0.1e-9, rel=1e-9)
-    assert commands[0] == f"tran 20p {loop.TUNING_AT + loop.TUNING_SPAN + loop.TUNING_SETTLE:.4e} 0 20p"
+    assert commands[0] == f"tran 20p {block_runs.TUNING_AT + block_runs.TUNING_SPAN + block_runs.TUNING_SETTLE:.4e} 0 20p"

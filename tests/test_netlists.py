@@ -8,7 +8,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import block_runs  # noqa: E402
 import loop  # noqa: E402
+import settling  # noqa: E402
+import loop_base  # noqa: E402
+import osc_decks  # noqa: E402
+import osc_schedule  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 CELLS = sorted((ROOT / "cells").glob("*.spice"))
@@ -182,16 +187,16 @@ STATE = {"xbias.filtered": 1.1, "xdcc.vtrim": 0.9}
 
 
 def bias_line():
-    return loop.osc.bias_line(loop.osc.subckt_ports(ROOT / "cells" / "bias.spice", "bias"))
+    return osc_decks.bias_line(osc_decks.subckt_ports(ROOT / "cells" / "bias.spice", "bias"))
 BLOCKS = {"band": 5, "gain": 19, "v_start": 0.85, "dcc_state": {"vtrim": 0.9, "sense_p": 0.9, "sense_n": 0.9},
           "bias_state": {"xbias.filtered": 1.1}}
 
 DECKS = {
-    "osc": lambda: loop.osc.osc_deck(bias_line(), True, loop.osc_schedule.cases(0.56, 1.15, 0.85), ""),
-    "trip": lambda: loop.osc.trip_deck(bias_line(), True),
-    **{name: lambda name=name: loop.block_deck(name)[0]
+    "osc": lambda: osc_decks.osc_deck(bias_line(), True, osc_schedule.cases(0.56, 1.15, 0.85), ""),
+    "trip": lambda: osc_decks.trip_deck(bias_line(), True),
+    **{name: lambda name=name: block_runs.block_deck(name)[0]
        for name in ("bias_settling", "pump_current", "filter_values", "v2i", "settle", "detector", "tuning")},
-    "loop": lambda: loop.loop_deck("3.2e-9", BLOCKS, 1.8),
+    "loop": lambda: loop_base.loop_deck("3.2e-9", BLOCKS, 1.8),
 }
 
 
@@ -216,24 +221,24 @@ def test_loop_deck_drives_only_the_ports():
 
 
 def test_loop_deck_starts_both_detectors_cleared():
-    deck = loop.loop_deck("3.2e-9", BLOCKS, 1.71)
+    deck = loop_base.loop_deck("3.2e-9", BLOCKS, 1.71)
     pfd = (ROOT / "cells" / "pfd.spice").read_text().split()
     for cell in "ab":
-        for node in loop.PFD_IDLE:
+        for node in block_runs.PFD_IDLE:
             assert node in pfd, node
             assert f".ic v(xpll.xpfd_{cell}.{node})=1.71" in deck
 
 
 def test_detector_deck_starts_the_detector_cleared():
-    deck = loop.block_deck("detector")[0].splitlines()
-    for node in loop.PFD_IDLE:
+    deck = block_runs.block_deck("detector")[0].splitlines()
+    for node in block_runs.PFD_IDLE:
         assert f".ic v(xpfd.{node})={{vdd}}" in deck
 
 
 def test_loop_deck_under_the_control_logic_drives_only_the_ports(tmp_path):
-    controls = loop.behavioural.transistor_logic(tmp_path, tmp_path / "bazlo_ctrl.vvp", 1.8, loop.logic_writes(5),
+    controls = loop.behavioural.transistor_logic(tmp_path, tmp_path / "bazlo_ctrl.vvp", 1.8, settling.logic_writes(5),
                                                  50e-9, 3e-6)
-    deck = loop.loop_deck("1e-9", BLOCKS, 1.8, controls, 0.85, loop.LOGIC_VECTORS)
+    deck = loop_base.loop_deck("1e-9", BLOCKS, 1.8, controls, 0.85, settling.LOGIC_VECTORS)
     cells = set(cell_netlist().subcircuits)
     # the control logic and its bridges are the only other elements at the top level
     logic = ("aregisters ", "alogic_in ", "alogic ", "alogic_out ")

@@ -460,7 +460,7 @@ def test_a_run_at_another_supply_fails(tmp_path):
 
 # bench helpers
 
-import osc  # noqa: E402
+import osc_decks  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 
@@ -469,14 +469,14 @@ def test_the_bias_line_follows_the_cell_ports(tmp_path):
     netlist.write_text("* cells\n.subckt v2i vctrl ioff enable vp vn vdd vss\n.ends\n"
                        ".subckt bias enable settle ref_clk ioff ip_a in_a ip_b in_b\n+ in_buf in_mon vmid vlo vhi vdd vss\n"
                        "r1 vdd vss 1k\n.ends bias\n")
-    ports = osc.subckt_ports(netlist, "bias")
+    ports = osc_decks.subckt_ports(netlist, "bias")
     assert ports[:4] == ["enable", "settle", "ref_clk", "ioff"] and ports[-1] == "vss"
-    assert osc.bias_line(ports) == ("xbias bias_enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon "
+    assert osc_decks.bias_line(ports) == ("xbias bias_enable settle ref_clk ioff_bias ip_a in_a ip_b in_b in_buf in_mon "
                                     "vmid vlo vhi vdd 0 bias")
     with pytest.raises(SimulationError):
-        osc.bias_line(ports + ["trim"])
+        osc_decks.bias_line(ports + ["trim"])
     with pytest.raises(SimulationError):
-        osc.subckt_ports(netlist, "ring")
+        osc_decks.subckt_ports(netlist, "ring")
 
 
 def test_the_settled_state_is_carried_over(tmp_path):
@@ -484,20 +484,20 @@ def test_the_settled_state_is_carried_over(tmp_path):
     path.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.8\n.ic v(vctrl) = 0.85\n.ic v(vmid) = 0.854915\n"
                     ".ic v(vlo) = 0.554383\n.ic v(vhi) = 1.15545\n.ic v(in_mon) = 0.722991\n"
                     ".ic v(xbias.scnode) = 0.5\n.ic v(xv2i.source) = 0.3\n.ic v(xdcc.vtrim) = 0.9\n")
-    state, values = osc.carried_state(path)
+    state, values = osc_decks.carried_state(path)
     assert state.splitlines() == [".ic v(vmid) = 0.854915", ".ic v(vlo) = 0.554383", ".ic v(vhi) = 1.15545",
                                   ".ic v(xbias.scnode) = 0.5", ".ic v(xdcc.vtrim) = 0.9"]
     assert values["in_mon"] == pytest.approx(0.722991)
     assert values["vlo"] == pytest.approx(0.554383)
     held = {"vmid": 0.8549, "vlo": 0.5544, "vhi": 1.1555, "in_mon": 0.7230}
-    osc.check_inputs(held, values)
+    osc_decks.check_inputs(held, values)
     with pytest.raises(SimulationError, match="vhi"):
-        osc.check_inputs({**held, "vhi": 1.1505}, values)
+        osc_decks.check_inputs({**held, "vhi": 1.1505}, values)
     path.write_text(".ic v(vdd) = 1.8\n")
     with pytest.raises(SimulationError):
-        osc.carried_state(path)
+        osc_decks.carried_state(path)
     with pytest.raises(OSError):
-        osc.carried_state(tmp_path / "missing.ic")
+        osc_decks.carried_state(tmp_path / "missing.ic")
 
 
 def test_settling_drift_has_its_sign():
