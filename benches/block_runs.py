@@ -48,6 +48,8 @@ TUNING_SPAN = 15e-9
 TUNING_EDGES = 8
 CLOCK_PINS = ROOT / "benches" / "clock_pin.spice"
 BENCHES = ROOT / "benches"
+CORRECTOR = ROOT / "cells" / "dcc.spice"
+DRIVERS = ("xdpn", "xdpp", "xdnn", "xdnp")
 
 # a block deck under benches/ is a whole ngspice deck, run by hand, by make crossings and by this script, which
 # sets its .param lines and the set lines of its control block and leaves the rest as it stands
@@ -113,6 +115,21 @@ def clock_pins():
     return f".include {CLOCK_PINS}"
 
 
+def corrector_drivers(names=DRIVERS, path=CORRECTOR):
+    """The corrector's output driver devices as the cell draws them, at deck level with vss on ground."""
+    try:
+        text = Path(path).read_text()
+    except OSError as problem:
+        raise SimulationError(f"cannot read {path}: {problem}") from None
+    found = {}
+    for line in osc_decks.joined_lines(text):
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in names:
+            found[words[0].lower()] = " ".join("0" if word == "vss" else word for word in words)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{path} draws no {', '.join(missing)}")
+    return [found[name] for name in names]
 
 
 # window, band table and divider delay, on the osc bench's trip and stepped runs

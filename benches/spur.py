@@ -45,9 +45,6 @@ WINDOW_LEAD = PERIOD / 4
 EXTRAPOLATION = 1.0
 
 DRIVER_SOURCE = 5e-9
-DRIVER = ["xdpn ref_p p2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-          "xdpp ref_p p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
-
 BIAS_CELL = ROOT / "cells" / "bias.spice"
 PINS = ROOT / "benches" / "clock_pin.spice"
 
@@ -231,7 +228,7 @@ def divider_deck():
         "cw_fbi_a fbi_a 0 0.5f", "cw_fbi_b fbi_b 0 0.5f",
         # the corrector's ref_p driver into a detector input, for the delay from source to ref_p
         f"vp2 p2 0 pulse({{vdd}} 0 {DRIVER_SOURCE:.4e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} {PERIOD / 2:.4e} {PERIOD:.4e})",
-        *DRIVER, "cw_ref_p ref_p 0 15f",
+        *block_runs.corrector_drivers(("xdpn", "xdpp")), "cw_ref_p ref_p 0 15f",
         "xrin refi ref_p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
         "xrip refi ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78",
         "cw_refi refi 0 0.5f", f"* {clock:.4e} s clock", ".options klu",
@@ -329,10 +326,7 @@ def detector_deck(plan, offsets, rise, vctrl, code, vdd):
         # drivers' edges.
         pwl("vp2", "p2 0", pulse_points(reference, SOURCE_EDGE, start_high=True)),
         pwl("vn2", "n2 0", pulse_points(reference, SOURCE_EDGE)),
-        "xdpn ref_p p2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xdpp ref_p p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xdnn ref_n n2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xdnp ref_n n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        *block_runs.corrector_drivers(),
         "cw_ref_p ref_p 0 15f", "cw_ref_n ref_n 0 15f",
         # the divider's own fb_p and fb_n edges at 1 GHz, replayed with their offsets and rise times
         pwl("vfb_p", "fb_p 0", pulse_points(fb_p, rise["p"] / 0.6)),

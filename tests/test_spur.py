@@ -128,3 +128,24 @@ def test_calibrated_code_takes_larger_current():
     code, picked = spur.calibrated_code(1.03e9 + 180e6, 1.03e9 - 180e6, target)
     assert code == max(picked)
     assert all(c <= code for c in picked)
+
+
+def test_corrector_drivers_come_from_the_cell(tmp_path):
+    lines = spur.block_runs.corrector_drivers()
+    assert [line.split()[0] for line in lines] == ["xdpn", "xdpp", "xdnn", "xdnp"]
+    assert lines[0].split()[1:5] == ["ref_p", "p2", "0", "0"]
+    assert lines[3].split()[1:5] == ["ref_n", "n2", "vdd", "vdd"]
+    # sizes as the cell draws them, its comments left out
+    cell = (ROOT / "cells" / "dcc.spice").read_text()
+    for line in lines:
+        size = " ".join(word for word in line.split() if word.startswith(("w=", "l=")))
+        assert any(row.startswith(line.split()[0] + " ") and size in row for row in cell.splitlines())
+        assert "$" not in line
+
+    # a cell that lacks a driver fails
+    short = tmp_path / "dcc.spice"
+    short.write_text("\n".join(row for row in cell.splitlines() if not row.startswith("xdnp")) + "\n")
+    with pytest.raises(spur.SimulationError, match="xdnp"):
+        spur.block_runs.corrector_drivers(path=short)
+    with pytest.raises(spur.SimulationError):
+        spur.block_runs.corrector_drivers(path=tmp_path / "absent.spice")
