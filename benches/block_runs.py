@@ -11,11 +11,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np
 
 import behavioural
+import calibration
+import detector_pair
 import measure
 import osc_decks
 import osc_figures
 import osc_schedule
 import oscillator
+from detector_pair import corrector_drivers  # noqa: F401
 from loop_model import fit_filter
 from spice import SimulationError, parallel
 
@@ -31,13 +34,10 @@ STEP_RUNS = 1
 BIAS_ENABLE = 32e-9
 BIAS_CYCLES = 96
 
-# from the second cycle on, the charge a cycle repeats to 0.01 fC of the 1.7 fC that a 20 ps lead
-# gives (tt decks of the clean-clone CI run of 9919ee7, six cycles), so two whole cycles after the
-# first, which starts from the operating point, are enough
-DETECTOR_CYCLES = 3
-DETECTOR_EDGE = 100e-12
-DETECTOR_SLOW_EDGE = 300e-12
-CHARGE_OFFSET = 20e-12
+# detector pair: a cycle from the operating point, then zero lag, feedback late and early, and zero
+# lag with every edge three times slower for the input levels
+CHARGE_LAG = 20e-12
+SLOW_EDGES = 3.0
 CHARGE_GAIN_RANGE = (0.5, 2.0)
 
 # a 50 mV step puts tens of ps between the two edge-count lines
@@ -48,8 +48,6 @@ TUNING_SPAN = 15e-9
 TUNING_EDGES = 8
 CLOCK_PINS = ROOT / "benches" / "clock_pin.spice"
 BENCHES = ROOT / "benches"
-CORRECTOR = ROOT / "cells" / "dcc.spice"
-DRIVERS = ("xdpn", "xdpp", "xdnn", "xdnp")
 
 # a block deck under benches/ is a whole ngspice deck, run by hand, by make crossings and by this script, which
 # sets its .param lines and the set lines of its control block and leaves the rest as it stands
@@ -113,23 +111,6 @@ def clock_pins():
     if not CLOCK_PINS.is_file():
         raise SimulationError(f"missing {CLOCK_PINS}")
     return f".include {CLOCK_PINS}"
-
-
-def corrector_drivers(names=DRIVERS, path=CORRECTOR):
-    """The corrector's output driver devices as the cell draws them, at deck level with vss on ground."""
-    try:
-        text = Path(path).read_text()
-    except OSError as problem:
-        raise SimulationError(f"cannot read {path}: {problem}") from None
-    found = {}
-    for line in osc_decks.joined_lines(text):
-        words = line.split("$")[0].split()
-        if words and words[0].lower() in names:
-            found[words[0].lower()] = " ".join("0" if word == "vss" else word for word in words)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SimulationError(f"{path} draws no {', '.join(missing)}")
-    return [found[name] for name in names]
 
 
 # window, band table and divider delay, on the osc bench's trip and stepped runs
@@ -323,52 +304,65 @@ def initial_conditions(nodes, prefix=""):
 PFD_IDLE = ("up_n", "dn_n", "up_latch", "dn_latch")
 
 
-def detector_stop():
-    return 2e-9 + DETECTOR_CYCLES / F_REF
+def detector_cycles(thresholds):
+    cycles = [detector_pair.Cycle(0.0), detector_pair.Cycle(0.0), detector_pair.Cycle(CHARGE_LAG),
+              detector_pair.Cycle(-CHARGE_LAG)]
+    return cycles + ([detector_pair.Cycle(0.0, slow=SLOW_EDGES)] if thresholds else [])
 
 
-def detector_run(bench, vdd, vctrl, name, edge, lead=0.0):
-    stop = detector_stop()
-    values = {"control": f"{vctrl:.5f}", "edge": f"{edge:.4e}", "fb_start": f"{2e-9 + lead:.6e}"}
-    bench.run(name, *block_deck("detector", values, {"table": name}))
-    table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(up)", "v(dn)", "i(vcp)"])
-    measure.reached_stop(table["time"], stop)
-    return table
+def input_level(table, fast, slow, port, vdd):
+    """Level at which a detector input switches, from the zero-lag cycles at both edge speeds."""
+    t = table["time"]
+    wave, output = {"ref": ("v(ref_p)", "v(up_a)"), "fb": ("v(fb_p)", "v(dn_a)")}[port]
+    edges = []
+    for cycle in (fast, slow):
+        centre = cycle["ref_p" if port == "ref" else "fb_p"]
+        rises = measure.crossings(t, table[output], vdd / 2, "rise")
+        rises = rises[(rises > centre - 0.5e-9) & (rises < centre + 2e-9)]
+        if rises.size == 0:
+            raise SimulationError(f"no {output} edge after the {port} edge at {centre * 1e9:.4g} ns")
+        near = (t > centre - 2e-9) & (t <= rises[0])
+        edges.append((t[near], table[wave][near], rises[0]))
+    return measure.switching_level(edges[0], edges[1], vdd)
 
 
-def detector(bench, vdd, vctrl, thresholds=True):
-    """Reset delay, pump charge a cycle with ref and fb edges together, the charge slope about that
-    point per second of reference lead, and the level at which each input switches."""
-    runs = [("detector", DETECTOR_EDGE, 0.0), ("detector_lead", DETECTOR_EDGE, CHARGE_OFFSET),
-            ("detector_lag", DETECTOR_EDGE, -CHARGE_OFFSET)]
-    if thresholds:
-        runs.append(("detector_slow", DETECTOR_SLOW_EDGE, 0.0))
-    tables = parallel(*[partial(detector_run, bench, vdd, vctrl, name, edge, lead) for name, edge, lead in runs])
-    fast = tables[0]
-
-    # whole cycles after the first, which starts from the operating point
-    starts = 1e-9 + np.arange(1, DETECTOR_CYCLES) / F_REF
-    reset_delay = measure.reset_delay(fast["time"], fast["v(up)"], fast["v(dn)"], vdd / 2)
-    charge, lead, lag = (measure.cycle_charge(table["time"], table["i(vcp)"], starts, 1 / F_REF) for table in tables[:3])
-    slope = (lead - lag) / (2 * CHARGE_OFFSET)
+def detector(bench, vdd, vctrl, code, feedback, thresholds=True):
+    """Reset delay, cell A's charge a cycle at zero lag, the charge slope per second of feedback lag
+    (both cells' mean) and the level at which each input switches, from one run of both cells at
+    the pump code, fed by the corrector's drivers and the divider's edges."""
+    offsets, rise = feedback
+    cycles = detector_cycles(thresholds)
+    table, found = detector_pair.pair_run(bench, "detector", cycles, offsets, rise, vctrl, code, vdd, outputs=True)
+    zero, late, early = found[1:4]
+    t = table["time"]
+    window = (t >= zero["start"]) & (t <= early["start"] + detector_pair.PERIOD)
+    reset_delay = measure.reset_delay(t[window], table["v(up_a)"][window], table["v(dn_a)"][window], vdd / 2)
+    slope = np.mean([(late[cell] - early[cell]) / (late["lag"] - early["lag"]) for cell in "ab"])
     levels = {}
-    if not thresholds:
-        return reset_delay, charge, slope, levels
-    slow = tables[3]
-    for port, output in (("ref", "v(up)"), ("fb", "v(dn)")):
-        rises = [measure.crossings(table["time"], table[output], vdd / 2, "rise") for table in (fast, slow)]
-        fast_rises, slow_rises = (edges[edges > starts[0]] for edges in rises)
-        levels[port] = measure.input_threshold(fast_rises, slow_rises, DETECTOR_EDGE, DETECTOR_SLOW_EDGE, vdd)
-    return reset_delay, charge, slope, levels
+    if thresholds:
+        levels = {port: input_level(table, zero, found[4], port, vdd) for port in ("ref", "fb")}
+    return reset_delay, zero["a"], float(slope), levels
 
 
-def charge_gain(slope, icp_up, icp_dn):
-    """Small-signal charge slope over the mean pump current; a lead of ref must give positive charge."""
-    gain = slope / (0.5 * (icp_up + icp_dn))
+def charge_gain(slope, current):
+    """Small-signal charge slope over the pump current at the same code; a late feedback must give positive charge."""
+    gain = slope / current
     if not np.isfinite(gain) or not CHARGE_GAIN_RANGE[0] < gain < CHARGE_GAIN_RANGE[1]:
         raise SimulationError(f"charge slope {slope:.4g} A is {gain:.3g} times the pump current, outside "
                               f"{CHARGE_GAIN_RANGE[0]} to {CHARGE_GAIN_RANGE[1]}")
     return float(gain)
+
+
+def lock_code(curves, vmid, band, ratio=RATIO):
+    """Pump code that bazlo_ctrl picks for band, by the counts at the two hold levels.
+
+    Of the codes that the window phase allows, the one from the difference nearest the exact
+    count difference is taken.
+    """
+    high, low = (behavioural.band_frequency(curves[band], vmid, vmid + sign * calibration.HOLD_STEP) for sign in (1, -1))
+    exact = calibration.WINDOW_CYCLES * (high - low) / (ratio / 2) / F_REF
+    picked = calibration.codes(high, low, ratio, F_REF, calibration.gain_target())
+    return min(sorted(picked), key=lambda code: min(abs(difference - exact) for difference in picked[code]))
 
 
 # ring frequency against a small vctrl step through the transistor V-to-I, with the settled bias
@@ -432,24 +426,29 @@ def lock_band(band_vctrl, band_freq, window):
     return band, point[0], point[1]
 
 
-def measure_blocks(bench, vdd, thresholds=True):
+def measure_blocks(bench, vdd, thresholds=True, every_band=True):
     """Block parameters at the corner in SI units; model holds behavioural's parameter dict."""
-    settled, (window, bias_line) = parallel(partial(settle, bench, vdd), partial(oscillator_window, bench))
-    (runs, steps), tau_bias = parallel(partial(oscillator_steps, bench, window, bias_line, bench.path("settled.ic")),
-                                       partial(bias_settling, bench, settled))
-    band_vctrl, band_freq = measure.band_grid([(s["band"], s["vctrl"], s["frequency"]) for s in steps])
+    settled, (window, bias_line), feedback = parallel(partial(settle, bench, vdd), partial(oscillator_window, bench),
+                                                      partial(detector_pair.divider_run, bench, vdd))
+    (runs, steps), tau_bias = parallel(
+        partial(oscillator_steps, bench, window, bias_line, bench.path("settled.ic"), every_band),
+        partial(bias_settling, bench, settled))
+    band_vctrl, band_freq = measure.band_grid([(s["band"], s["vctrl"], s["frequency"]) for s in steps],
+                                              holes=not every_band)
     band, vctrl, kvco = lock_band(band_vctrl, band_freq, window)
+    code = lock_code(behavioural.fit_bands(band_vctrl, band_freq, window["vmid"]), window["vmid"], band)
     divider = divider_delay(runs, vdd)
 
     (icp_up, icp_dn), shift, rc, (reset_delay, charge, slope, levels), tau_tuning = parallel(
         partial(pump_current, bench, vdd, vctrl), partial(offset_shift, bench, vctrl, settled["ioff"]),
-        partial(filter_values, bench, vctrl), partial(detector, bench, vdd, vctrl, thresholds),
+        partial(filter_values, bench, vctrl), partial(detector, bench, vdd, vctrl, code, feedback, thresholds),
         partial(tuning_response, bench, vdd, bench.path("settled.ic"), band, vctrl))
+    current = calibration.pump_current(code, 0.5 * (icp_up + icp_dn))
     model = dict(
         band_vctrl=band_vctrl, band_freq=band_freq, icp_up=icp_up, icp_dn=icp_dn, reset_delay=reset_delay,
         divider_delay=divider, corrector_delay=settled["corrector_delay"], **rc, tau_bias=tau_bias,
         tau_settle=settled["tau_settle"], vmid=window["vmid"], vctrl_low=window["trip_low"],
-        vctrl_high=window["trip_high"], f_ref=F_REF, charge_gain=charge_gain(slope, icp_up, icp_dn),
+        vctrl_high=window["trip_high"], f_ref=F_REF, charge_gain=charge_gain(slope, current),
         tau_tuning=tau_tuning,
     )
     # kept for a standalone run of the model: python3 model/behavioural.py FILE FOLDER
@@ -459,7 +458,7 @@ def measure_blocks(bench, vdd, thresholds=True):
         ratio=RATIO, f_ref=F_REF, band=band, f_band=[row[middle] for row in band_freq], v_start=vctrl, kvco=kvco,
         icp_up=icp_up, icp_dn=icp_dn, **rc, dcc_delay=settled["dcc_delay"], dcc_state=settled["dcc_state"],
         reset_delay=reset_delay, ref_threshold=levels.get("ref"), fb_threshold=levels.get("fb"),
-        zero_error_charge=charge, ioff=settled["ioff"], ioff_shift=shift,
+        zero_error_charge=charge, detector_code=code, ioff=settled["ioff"], ioff_shift=shift,
         bias_state={name: value for name, value in settled["state"].items() if name.startswith("xbias.")},
         model=model,
     )
@@ -468,8 +467,8 @@ def measure_blocks(bench, vdd, thresholds=True):
 
 
 BLOCK_KEYS = ("ratio", "f_ref", "band", "f_band", "v_start", "kvco", "icp_up", "icp_dn", "r1", "c1", "c2", "r3", "c3",
-              "dcc_delay", "dcc_state", "reset_delay", "ref_threshold", "fb_threshold", "zero_error_charge", "ioff",
-              "ioff_shift", "bias_state", "model")
+              "dcc_delay", "dcc_state", "reset_delay", "ref_threshold", "fb_threshold", "zero_error_charge",
+              "detector_code", "ioff", "ioff_shift", "bias_state", "model")
 
 
 def print_blocks(bench, blocks):
@@ -491,6 +490,7 @@ def print_blocks(bench, blocks):
         bench.figure("ref_threshold_v", blocks["ref_threshold"])
         bench.figure("fb_threshold_v", blocks["fb_threshold"])
     bench.figure("zero_error_charge_fc", blocks["zero_error_charge"] * 1e15)
+    bench.figure("detector_code", blocks["detector_code"])
     # a missing model parameter is reported by the model itself
     for key, name, scale in (("vmid", "vmid_v", 1), ("vctrl_low", "vctrl_low_v", 1), ("vctrl_high", "vctrl_high_v", 1),
                              ("divider_delay", "divider_delay_ns", 1e9), ("corrector_delay", "corrector_delay_ns", 1e9),

@@ -48,11 +48,19 @@ class CrossingError(RuntimeError):
     pass
 
 
+# the detector deck holds three cycles, of which the first starts from the operating point
+DETECTOR_CYCLES = 3
+
+
+def detector_stop():
+    return 2e-9 + DETECTOR_CYCLES / block_runs.F_REF
+
+
 # figures that the block decks leave to their tables
 def detector_figures(folder, vdd):
     table = measure.read_table(Path(folder) / "detector.txt", ["time", "v(up)", "v(dn)", "i(vcp)"])
-    measure.reached_stop(table["time"], block_runs.detector_stop())
-    starts = 1e-9 + np.arange(1, block_runs.DETECTOR_CYCLES) / block_runs.F_REF
+    measure.reached_stop(table["time"], detector_stop())
+    starts = 1e-9 + np.arange(1, DETECTOR_CYCLES) / block_runs.F_REF
     delay = measure.reset_delay(table["time"], table["v(up)"], table["v(dn)"], vdd / 2)
     charge = measure.cycle_charge(table["time"], table["i(vcp)"], starts, 1 / block_runs.F_REF)
     return {"reset_delay_ps": delay * 1e12, "zero_error_charge_fc": charge * 1e15}

@@ -270,15 +270,16 @@ def transistor_check(bench, vdd, blocks, state, offset, receiver):
     return count_ok, sign_ok
 
 
-# the settling run gives settling_locked, settle_us, logic_locked and model_err_pct, the static run
-# the phase offsets, the transistor run count_ok, correction_sign_ok and power_mw; locked needs the
-# settling run's lock, the count and the sign
-def two_runs(bench, vdd, blocks):
+# the settling run gives settling_locked, settle_us, logic_locked and model_err_pct, the transistor
+# run count_ok, correction_sign_ok and power_mw; locked needs the settling run's lock, the count and
+# the sign. The static run, which gates no row, runs only when asked for (make static).
+def two_runs(bench, vdd, blocks, static=False):
     settled = settling.settling_run(bench, vdd, blocks)
-    errors, oscillator, _, (count_ok, sign_ok) = parallel(
-        settled["comparison"], settled["replay"],
-        partial(settling.static_run, bench, vdd, blocks, settled["osdi"], settled["ioff"]),
-        partial(transistor_check, bench, vdd, blocks, settled["state"], settled["offset_a"], settled["receiver"]))
+    tasks = [settled["comparison"], settled["replay"],
+             partial(transistor_check, bench, vdd, blocks, settled["state"], settled["offset_a"], settled["receiver"])]
+    if static:
+        tasks.append(partial(settling.static_run, bench, vdd, blocks, settled["osdi"], settled["ioff"]))
+    errors, oscillator, (count_ok, sign_ok) = parallel(*tasks)[:3]
 
     # the settling run's oscillator is the Verilog-A one, so the replay's drift adds to the cells' worst
     bench.figure("model_err_loop_pct", measure.worst_cell_error(errors))
@@ -293,23 +294,21 @@ def preset_gain(model, band, ratio=RATIO):
     count difference is taken.
     """
     values = behavioural.check_parameters(model)
-    cases = [case for case in behavioural.loop_sweep(values)["cases"] if case["ratio"] == ratio and case["band"] == band]
-    if not cases:
+    if not any(case["ratio"] == ratio and case["band"] == band for case in behavioural.loop_sweep(values)["cases"]):
         raise SimulationError(f"band {band} holds ratio {ratio} nowhere inside the judged window")
-    curve, vmid = values["curves"][band], values["vmid"]
-    high, low = (behavioural.band_frequency(curve, vmid, vmid + sign * calibration.HOLD_STEP) for sign in (1, -1))
-    exact = calibration.WINDOW_CYCLES * (high - low) / (ratio / 2) / values["f_ref"]
-    return min(cases, key=lambda case: min(abs(difference - exact) for difference in case["differences"]))["code"]
+    return block_runs.lock_code(values["curves"], values["vmid"], band, ratio)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--model", action="store_true", help="stop after the blocks and the behavioural model")
     parser.add_argument("--full", action="store_true", help="whole transistor loop for RUN_TIME instead of the two runs")
+    parser.add_argument("--static", action="store_true", help="add the static run to the two runs")
     parser.add_argument("--blocks", help="blocks.json of an earlier run at the same corner, in place of the block runs")
     args = parser.parse_args(argv)
-    # make full runs the loop bench through signoff, which passes no arguments of its own
+    # make full and make static run the loop bench through signoff, which passes no arguments of its own
     args.full = args.full or os.environ.get("LOOP_FULL") == "1"
+    args.static = args.static or os.environ.get("LOOP_STATIC") == "1"
 
     bench = Bench.from_environment()
     try:
@@ -320,17 +319,21 @@ def main(argv=None):
         if args.blocks:
             blocks = block_runs.load_blocks(args.blocks)
         else:
-            blocks = block_runs.measure_blocks(bench, vdd, thresholds=not args.model)
+            # the loop steps only the lock band and its neighbours, the model every band
+            blocks = block_runs.measure_blocks(bench, vdd, thresholds=not args.model, every_band=args.model)
         block_runs.print_blocks(bench, blocks)
         if not args.model:
             blocks["gain"] = preset_gain(blocks["model"], blocks["band"])
             bench.figure("gain_code", blocks["gain"])
+            if blocks["gain"] != blocks["detector_code"]:
+                raise SimulationError(f"the logic picks code {blocks['gain']} but the detector ran at code "
+                                      f"{blocks['detector_code']}")
         if args.model:
             behavioural_model(bench, blocks)
         elif args.full:
             transistor_loop(bench, vdd, blocks)
         else:
-            two_runs(bench, vdd, blocks)
+            two_runs(bench, vdd, blocks, args.static)
     finally:
         bench.figure("cpu_s", bench.cpu)
 

@@ -82,27 +82,46 @@ def check_parameters(params):
 
 
 def fit_bands(vctrl, freq, vmid):
-    """Quadratic in vctrl - vmid for each band; returns (f0, k, q, low, high) a band."""
+    """Quadratic in vctrl - vmid for each band; returns (f0, k, q, low, high) a band.
+
+    A band stepped at fewer than two control voltages (nan elsewhere) takes the shape of the nearest
+    band that was stepped, scaled to its own frequency, because the bank moves a ring's frequency by
+    a factor that hardly depends on its current.
+    """
     v = np.asarray(vctrl, dtype=float)
     f = np.asarray(freq, dtype=float)
     if v.ndim != 1 or len(v) < 2 or not np.all(np.isfinite(v)) or np.any(np.diff(v) <= 0):
         raise ModelError("band_vctrl must be at least two increasing voltages")
-    if f.shape != (BANDS, len(v)) or not np.all(np.isfinite(f)) or np.any(f <= 0):
-        raise ModelError(f"band_freq must be {BANDS} rows of {len(v)} positive frequencies")
-    if np.any(f < 1e7):
+    measured = ~np.isnan(f) if f.shape == (BANDS, len(v)) else None
+    if measured is None or not np.all(np.isfinite(f[measured])) or np.any(f[measured] <= 0):
+        raise ModelError(f"band_freq must be {BANDS} rows of {len(v)} positive frequencies, nan where not stepped")
+    if np.any(f[measured] < 1e7):
         raise ModelError("band_freq holds values below 10 MHz; it must be in hertz")
-    order = 2 if len(v) >= 3 else 1
-    curves = []
-    for band in range(BANDS):
-        coefficients = np.polyfit(v - vmid, f[band], order)
+    counts = measured.sum(axis=1)
+    if np.any(counts == 0):
+        raise ModelError(f"band {int(np.flatnonzero(counts == 0)[0])} has no frequency")
+    fitted = [band for band in range(BANDS) if counts[band] >= 2]
+    if not fitted:
+        raise ModelError("no band is stepped at two control voltages or more")
+    curves = [None] * BANDS
+    for band in fitted:
+        x, y = v[measured[band]] - vmid, f[band][measured[band]]
+        order = 2 if len(x) >= 3 else 1
+        coefficients = np.polyfit(x, y, order)
         q, k, f0 = (coefficients if order == 2 else np.concatenate([[0.0], coefficients]))
-        fitted = np.polyval(coefficients, v - vmid)
-        if np.max(np.abs(fitted / f[band] - 1)) > 0.02:
+        if np.max(np.abs(np.polyval(coefficients, x) / y - 1)) > 0.02:
             raise ModelError(f"band {band} does not follow a quadratic in vctrl within 2 %")
         slopes = k + 2 * q * (v - vmid)
         if np.any(slopes <= 0):
             raise ModelError(f"band {band} frequency does not rise with vctrl")
-        curves.append((float(f0), float(k), float(q), float(v[0]), float(v[-1])))
+        curves[band] = (float(f0), float(k), float(q), float(v[0]), float(v[-1]))
+    for band in range(BANDS):
+        if curves[band] is not None:
+            continue
+        f0, k, q, low, high = curves[min(fitted, key=lambda other: (abs(other - band), other))]
+        x = v[measured[band]][0] - vmid
+        scale = f[band][measured[band]][0] / (f0 + k * x + q * x ** 2)
+        curves[band] = (f0 * scale, k * scale, q * scale, low, high)
     return curves
 
 

@@ -418,6 +418,44 @@ def input_threshold(fast_outputs, slow_outputs, fast_edge, slow_edge, vdd):
     return float(np.mean(fraction) * vdd)
 
 
+def switching_level(fast, slow, vdd, steps=60):
+    """Input level at which a gate switches, from one output edge under a fast and one under a slow input edge.
+
+    fast and slow are each (t, v, output): the input's samples around its rising edge and the time of
+    the output edge that it causes. The gate's own delay after its input crosses the level is taken
+    as the same under both edges, so the level is where the two delays agree.
+    """
+    vdd = _positive("vdd", vdd)
+    edges = []
+    for name, (t, v, output) in (("fast", fast), ("slow", slow)):
+        t, v = _waveform(t, v)
+        output = _number(f"{name} output", output)
+        edges.append((t, v, output))
+
+    def delay(edge, level):
+        t, v, output = edge
+        found = crossings(t, v, level, "rise")
+        found = found[found <= output]
+        if found.size == 0:
+            raise MeasureError(f"the input does not cross {level:.3g} V before its output edge")
+        return output - found[-1]
+
+    def gap(level):
+        return delay(edges[1], level) - delay(edges[0], level)
+
+    low, high = 0.1 * vdd, 0.9 * vdd
+    gap_low, gap_high = gap(low), gap(high)
+    if gap_low == 0 or gap_high == 0 or (gap_low > 0) == (gap_high > 0):
+        raise MeasureError("the two input edges give delays that agree at no level between 10 and 90 % of vdd")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if (gap(middle) > 0) == (gap_low > 0):
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def cycle_charge(t, current, starts, period):
     """Mean charge of current over the whole cycles that begin at starts."""
     t, current = _waveform(t, current)

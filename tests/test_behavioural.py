@@ -75,6 +75,36 @@ def test_quadratic_band_is_recovered():
     assert (f0, k, q) == pytest.approx((9e8, 2e8, -1e8), rel=1e-6)
 
 
+def test_unstepped_bands_take_the_nearest_stepped_band_shape():
+    # bands of one relative shape, stepped fully in 4 to 6 and at vmid alone elsewhere
+    def shape(v):
+        return 1 + 0.3 * (v - 0.85) - 0.1 * (v - 0.85) ** 2
+    scales = [7e8 + 5e7 * band for band in range(8)]
+    rows = [[scale * shape(v) if 4 <= band <= 6 or v == 0.85 else float("nan") for v in VCTRL] for band, scale in
+            enumerate(scales)]
+    curves = behavioural.fit_bands(VCTRL, rows, 0.85)
+    for band, scale in enumerate(scales):
+        assert curves[band][:3] == pytest.approx((scale, 0.3 * scale, -0.1 * scale), rel=1e-6)
+        assert curves[band][3:] == (0.55, 1.15)
+
+    # band 0 at 1.0 V alone scales the same shape from there
+    rows[0] = [float("nan"), float("nan"), float("nan"), scales[0] * shape(1.0), float("nan")]
+    assert behavioural.fit_bands(VCTRL, rows, 0.85)[0][0] == pytest.approx(scales[0], rel=1e-6)
+
+    # a band with no frequency, or no band stepped twice, fails
+    empty = [list(row) for row in rows]
+    empty[2] = [float("nan")] * 5
+    with pytest.raises(ModelError, match="band 2"):
+        behavioural.fit_bands(VCTRL, empty, 0.85)
+    single = [[value if v == 0.85 else float("nan") for v, value in zip(VCTRL, row)] for row in linear_bands()]
+    with pytest.raises(ModelError, match="two control voltages"):
+        behavioural.fit_bands(VCTRL, single, 0.85)
+    infinite = [list(row) for row in rows]
+    infinite[5][1] = float("inf")
+    with pytest.raises(ModelError):
+        behavioural.fit_bands(VCTRL, infinite, 0.85)
+
+
 def test_lock_point_of_a_linear_band():
     values = behavioural.check_parameters(parameters())
     vctrl, kvco = behavioural.lock_point(values, 6, 1.05e9)

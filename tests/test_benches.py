@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import block_runs  # noqa: E402
+import crossings  # noqa: E402
 import loop  # noqa: E402
 import settling  # noqa: E402
 import loop_base  # noqa: E402
@@ -165,7 +166,7 @@ def test_the_bias_and_detector_decks_run_as_long_as_the_script_reads():
     high = block_runs.BIAS_ENABLE * 1e9
     assert f"venable enable 0 pwl(0 0 {high:.3f}n 0 {high + 0.05:.3f}n {{vdd}})" in body.splitlines()
     _, commands = block_runs.block_deck("detector")
-    assert f"tran 5p {block_runs.detector_stop():.4e} 0 5p" in commands
+    assert f"tran 5p {crossings.detector_stop():.4e} 0 5p" in commands
 
 
 @pytest.mark.parametrize("parameters, variables", [({"no_such": "1"}, None), (None, {"no_such": "x"})])
@@ -492,7 +493,8 @@ MODEL = {"band_vctrl": GRID, "band_freq": [[band_frequency(b, v) for v in GRID] 
 BLOCKS = {"ratio": 16, "f_band": [1e9] * 8, "band": 5, "v_start": 0.85, "kvco": 300e6, "icp_up": 32e-6,
           "icp_dn": 32e-6, "r1": 1e4, "c1": 3e-11, "c2": 2e-12, "r3": 1e4, "c3": 4e-13, "dcc_delay": 3.2e-9,
           "dcc_state": {"vtrim": 0.9}, "reset_delay": 374e-12, "ref_threshold": None, "fb_threshold": None,
-          "zero_error_charge": -5.7e-15, "ioff": 125e-6, "ioff_shift": 1.1e4, "bias_state": {"xbias.filtered": 1.1}, "model": MODEL}
+          "zero_error_charge": -5.7e-15, "detector_code": 16, "ioff": 125e-6, "ioff_shift": 1.1e4,
+          "bias_state": {"xbias.filtered": 1.1}, "model": MODEL}
 
 
 def test_preset_gain_takes_the_code_of_the_nearest_count_difference():

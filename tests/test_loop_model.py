@@ -145,15 +145,16 @@ def test_frequency_lag_fails_without_a_step_or_edges():
 
 def test_charge_gain_from_charges_either_side_of_zero():
     # 1.25 times 32 uA over +-20 ps about an offset of 0.25 fC
-    lead, lag = 0.25e-15 + 1.25 * 32e-6 * 20e-12, 0.25e-15 - 1.25 * 32e-6 * 20e-12
-    slope = (lead - lag) / (2 * block_runs.CHARGE_OFFSET)
-    assert block_runs.charge_gain(slope, 31e-6, 33e-6) == pytest.approx(1.25)
+    late, early = 0.25e-15 + 1.25 * 32e-6 * 20e-12, 0.25e-15 - 1.25 * 32e-6 * 20e-12
+    slope = (late - early) / (2 * block_runs.CHARGE_LAG)
+    assert block_runs.charge_gain(slope, 32e-6) == pytest.approx(1.25)
+    assert block_runs.charge_gain(slope, 64e-6) == pytest.approx(0.625)
 
 
 @pytest.mark.parametrize("slope", [-40e-6, 4e-6, 400e-6, float("nan")])
 def test_a_charge_slope_of_the_wrong_sign_or_size_fails(slope):
     with pytest.raises(loop.SimulationError):
-        block_runs.charge_gain(slope, 32e-6, 32e-6)
+        block_runs.charge_gain(slope, 32e-6)
 
 
 def test_detector_deck_delays_fb_by_the_lead():
