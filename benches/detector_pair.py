@@ -26,7 +26,7 @@ DIVIDER_PERIODS = 2.5
 DRIVER_SOURCE = 5e-9
 
 # each detector cycle carries its own lag, duty and edges, and the pumps rest between pulses
-FIRST_EDGE = 3e-9
+FIRST_EDGE = 1e-9
 SOURCE_EDGE = 100e-12
 WINDOW_LEAD = PERIOD / 4
 OUTPUTS = ["v(up_a)", "v(dn_a)", "v(up_b)", "v(dn_b)"]
@@ -163,7 +163,8 @@ def pair_deck(cycles, offsets, rise, vctrl, code, vdd):
     duty, and fb_p and fb_n are the divider's own edges replayed with their offsets and rise times.
     Returns the deck, the fb_p rising edges and the reference source's edges.
     """
-    fb_rises = [FIRST_EDGE + 1e-9 + k * PERIOD for k in range(len(cycles))]
+    # the first cycle's charge window opens FIRST_EDGE after the start, less its lag and the driver's delay
+    fb_rises = [FIRST_EDGE + WINDOW_LEAD + k * PERIOD for k in range(len(cycles))]
     fb_p, fb_n, fb_p_edges, fb_n_edges = [], [], [], []
     for start, cycle in zip(fb_rises, cycles):
         fb_p += [start, start + offsets["p_fall"]]

@@ -397,27 +397,6 @@ def reset_delay(t, up, dn, level, minimum=3):
     return float(np.mean(widths))
 
 
-def input_threshold(fast_outputs, slow_outputs, fast_edge, slow_edge, vdd):
-    """Input level at which a gate switches, from its output edges under two input ramps.
-
-    Each ramp runs from 0 to vdd over its edge time, and both start at the same times, so
-    a gate that switches at level moves its output by level / vdd * (slow_edge - fast_edge).
-    """
-    fast = _increasing("fast_outputs", fast_outputs)
-    slow = _increasing("slow_outputs", slow_outputs)
-    if fast.size != slow.size:
-        raise MeasureError(f"{fast.size} output edges with fast inputs but {slow.size} with slow ones")
-    fast_edge, slow_edge = _positive("fast_edge", fast_edge), _positive("slow_edge", slow_edge)
-    if slow_edge <= fast_edge:
-        raise MeasureError(f"slow_edge {slow_edge:g} must exceed fast_edge {fast_edge:g}")
-    vdd = _positive("vdd", vdd)
-    fraction = (slow - fast) / (slow_edge - fast_edge)
-    if np.any(fraction <= 0) or np.any(fraction >= 1):
-        raise MeasureError(f"output shifts of {np.min(slow - fast):g} to {np.max(slow - fast):g} s do not fit "
-                           f"a threshold inside the ramp")
-    return float(np.mean(fraction) * vdd)
-
-
 def switching_level(fast, slow, vdd, steps=60):
     """Input level at which a gate switches, from one output edge under a fast and one under a slow input edge.
 
@@ -435,10 +414,9 @@ def switching_level(fast, slow, vdd, steps=60):
     def delay(edge, level):
         t, v, output = edge
         found = crossings(t, v, level, "rise")
-        found = found[found <= output]
         if found.size == 0:
-            raise MeasureError(f"the input does not cross {level:.3g} V before its output edge")
-        return output - found[-1]
+            raise MeasureError(f"the input does not cross {level:.3g} V")
+        return output - found[0]
 
     def gap(level):
         return delay(edges[1], level) - delay(edges[0], level)
@@ -453,7 +431,10 @@ def switching_level(fast, slow, vdd, steps=60):
             low = middle
         else:
             high = middle
-    return 0.5 * (low + high)
+    level = 0.5 * (low + high)
+    if min(delay(edge, level) for edge in edges) <= 0:
+        raise MeasureError(f"an output edge comes before its input crosses {level:.3g} V")
+    return level
 
 
 def cycle_charge(t, current, starts, period):

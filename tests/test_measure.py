@@ -23,7 +23,6 @@ from model.measure import (  # noqa: E402
     duty_error_pct,
     edge_spacing,
     frequency,
-    input_threshold,
     level_at,
     trimmed_preset,
     cycle_means,
@@ -40,6 +39,7 @@ from model.measure import (  # noqa: E402
     reached_stop,
     read_table,
     reset_delay,
+    switching_level,
     ring_delays,
     wrapped_delay_fit,
     settling_time,
@@ -444,33 +444,43 @@ def test_reset_delay_rejects():
         reset_delay(t, up[:-1], dn, 0.9)
 
 
-def gate_outputs(starts, edge, threshold, delay, vdd=1.8):
-    return starts + threshold / vdd * edge + delay
+def edge_and_output(shape, width, level, delay, vdd=1.8, start=1e-9):
+    """An input rising edge of the given shape and width, and the time a gate at level answers it."""
+    t = start - 0.5e-9 + np.arange(0, 3e-9, 2e-12)
+    x = np.clip((t - start) / width, 0, None)
+    v = vdd * (np.clip(x, 0, 1) if shape == "ramp" else 1 - np.exp(-x))
+    crossing = np.interp(level, v[t >= start], t[t >= start])
+    return t, v, crossing + delay
 
 
-def test_input_threshold():
-    starts = 2e-9 + np.arange(5) * REF_PERIOD
-    fast = gate_outputs(starts, 100e-12, 0.72, 85e-12)
-    slow = gate_outputs(starts, 300e-12, 0.72, 85e-12)
-    assert input_threshold(fast, slow, 100e-12, 300e-12, 1.8) == pytest.approx(0.72, abs=1e-6)
-    low = gate_outputs(starts, 300e-12, 0.5, 85e-12)
-    assert input_threshold(fast, low, 100e-12, 300e-12, 1.8) < input_threshold(fast, slow, 100e-12, 300e-12, 1.8)
+@pytest.mark.parametrize("shape", ["ramp", "exponential"])
+def test_switching_level_of_a_gate(shape):
+    fast = edge_and_output(shape, 100e-12, 0.72, 85e-12)
+    slow = edge_and_output(shape, 300e-12, 0.72, 85e-12)
+    assert switching_level(fast, slow, 1.8) == pytest.approx(0.72, abs=2e-3)
+    # either edge may come first
+    assert switching_level(slow, fast, 1.8) == pytest.approx(0.72, abs=2e-3)
+    low = edge_and_output(shape, 300e-12, 0.5, 85e-12)
+    assert switching_level(fast, low, 1.8) < 0.72 - 0.1
 
 
-def test_input_threshold_rejects():
-    starts = 2e-9 + np.arange(5) * REF_PERIOD
-    fast = gate_outputs(starts, 100e-12, 0.72, 85e-12)
-    slow = gate_outputs(starts, 300e-12, 0.72, 85e-12)
-    with pytest.raises(MeasureError, match="do not fit"):
-        input_threshold(slow, fast, 100e-12, 300e-12, 1.8)
-    with pytest.raises(MeasureError, match="exceed"):
-        input_threshold(fast, slow, 300e-12, 100e-12, 1.8)
-    with pytest.raises(MeasureError, match="edges"):
-        input_threshold(fast, slow[:-1], 100e-12, 300e-12, 1.8)
-    with pytest.raises(MeasureError, match="do not fit"):
-        input_threshold(fast, slow + 1e-9, 100e-12, 300e-12, 1.8)
+def test_switching_level_rejects():
+    fast = edge_and_output("ramp", 100e-12, 0.72, 85e-12)
+    slow = edge_and_output("ramp", 300e-12, 0.72, 85e-12)
+    with pytest.raises(MeasureError, match="agree at no level"):
+        switching_level(fast, fast, 1.8)
+    # outputs before their inputs have crossed
+    t, v, output = slow
+    early = edge_and_output("ramp", 300e-12, 0.72, -200e-12)
+    with pytest.raises(MeasureError, match="before its input"):
+        switching_level(edge_and_output("ramp", 100e-12, 0.72, -200e-12), early, 1.8)
+    # an input that never reaches the top of the range
+    with pytest.raises(MeasureError, match="does not cross"):
+        switching_level(fast, (t, 0.5 * v, output), 1.8)
     with pytest.raises(MeasureError):
-        input_threshold([], [], 100e-12, 300e-12, 1.8)
+        switching_level(fast, (t, v[:-1], output), 1.8)
+    with pytest.raises(MeasureError):
+        switching_level(fast, (t, v, float("nan")), 1.8)
 
 
 def test_cycle_charge():
