@@ -8,7 +8,7 @@ SIM := build/signoff/bazlo.sim
 # their block runs cores to themselves while two slots carry every other run
 JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores * 5 / 8)); echo $$((jobs > 0 ? jobs : 1)))
 
-.PHONY: lock full test unit signoff drift cpu osc dcc model logic flow blocks crossings plots layout layout-plot deps tools clean
+.PHONY: lock full static pump-check test unit signoff drift cpu osc dcc model logic flow blocks crossings plots layout layout-plot deps tools clean
 
 lock: deps tools layout
 	$(SIGNOFF) sim signoff/bazlo.toml loop --corner $(CORNER)
@@ -19,6 +19,14 @@ full: deps tools layout
 	@for corner in $(CORNERS); do \
 		LOOP_FULL=1 $(SIGNOFF) sim signoff/bazlo.toml loop --corner $$corner --out build/full/$$corner || exit 1; \
 	done
+
+# the loop bench with the static run added, which gates no row; the loop bench reads LOOP_STATIC
+static: deps tools layout
+	LOOP_STATIC=1 $(SIGNOFF) sim signoff/bazlo.toml loop --corner $(CORNER) --out build/static/$(CORNER)
+
+# the top-code pump current at tt against its design value, the check of the pump reference fault
+pump-check: deps tools
+	$(PYTHON) benches/pump_check.py
 
 test: unit signoff drift
 	$(PYTHON) benches/cpu_time.py total build/unit_cpu $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
