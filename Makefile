@@ -4,24 +4,40 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CORNERS ?= tt ss ff
 SIM := build/signoff/bazlo.sim
-# the three loop runs are the longest and take a slot each, so fewer slots than cores leave
-# their block runs cores to themselves while two slots carry every other run
-JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores * 5 / 8)); echo $$((jobs > 0 ? jobs : 1)))
+# signoff runs JOBS bench runs at once, and the other cores are pool tokens for the second and later
+# decks that a command bench runs side by side. JOBS keeps its rule of 5 of 8 cores, which rests on
+# the three loop runs, the longest, taking a slot each while two slots carry every other run. The
+# split was not measured. Both are expanded once, because make 4.4 hands exported variables to
+# $(shell) too.
+CORES := $(shell nproc)
+ifeq ($(origin JOBS),undefined)
+JOBS := $(shell jobs=$$(($(CORES) * 5 / 8)); echo $$((jobs > 0 ? jobs : 1)))
+endif
+TOKENS := $(shell tokens=$$(($(CORES) - $(JOBS))); echo $$((tokens > 0 ? tokens : 0)))
+POOL := $(CURDIR)/build/pool
+SIGNOFF_TARGETS := lock full signoff osc dcc model logic flow blocks plots
+
+# every signoff run of these targets shares one pool, fault copies of the project too
+$(SIGNOFF_TARGETS): export BAZLO_POOL = $(POOL)
+$(SIGNOFF_TARGETS): export BAZLO_POOL_TOKENS = $(TOKENS)
 
 .PHONY: lock full test unit signoff drift cpu osc dcc model logic flow blocks crossings plots layout layout-plot deps tools clean
 
 lock: deps tools layout
-	$(SIGNOFF) sim signoff/bazlo.toml loop --corner $(CORNER)
+	$(SIGNOFF) sim signoff/bazlo.toml loop --corner $(CORNER) -j $(JOBS)
 	$(PYTHON) model/plot_lock.py $(SIM).loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
 
 # whole transistor loop, about 40 minutes of one core a corner; the loop bench reads LOOP_FULL
 full: deps tools layout
 	@for corner in $(CORNERS); do \
-		LOOP_FULL=1 $(SIGNOFF) sim signoff/bazlo.toml loop --corner $$corner --out build/full/$$corner || exit 1; \
+		LOOP_FULL=1 $(SIGNOFF) sim signoff/bazlo.toml loop --corner $$corner --out build/full/$$corner -j $(JOBS) || exit 1; \
 	done
 
-test: unit signoff drift
+# the ngspice processes under make test are sampled over its whole run
+test: deps
+	$(PYTHON) benches/process_count.py watch build/ngspice_count -- $(MAKE) --no-print-directory unit signoff drift
 	$(PYTHON) benches/cpu_time.py total build/unit_cpu $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
+	$(PYTHON) benches/process_count.py report build/ngspice_count
 
 unit: deps
 	$(PYTHON) benches/cpu_time.py unit build/unit_cpu -- $(PYTHON) -m pytest -q tests
@@ -37,24 +53,24 @@ drift: deps
 	$(PYTHON) benches/drift.py build/signoff/bazlo
 
 osc: deps tools layout
-	$(SIGNOFF) sim signoff/bazlo.toml osc --corner $(CORNER)
+	$(SIGNOFF) sim signoff/bazlo.toml osc --corner $(CORNER) -j $(JOBS)
 
 dcc: deps tools layout
-	$(SIGNOFF) sim signoff/bazlo.toml dcc --corner $(CORNER)
+	$(SIGNOFF) sim signoff/bazlo.toml dcc --corner $(CORNER) -j $(JOBS)
 
 model: deps tools layout
-	$(SIGNOFF) sim signoff/bazlo.toml model --corner $(CORNER)
+	$(SIGNOFF) sim signoff/bazlo.toml model --corner $(CORNER) -j $(JOBS)
 
 logic: deps tools
-	$(SIGNOFF) sim signoff/bazlo.toml logic --corner tt
+	$(SIGNOFF) sim signoff/bazlo.toml logic --corner tt -j $(JOBS)
 
 # the stock OpenROAD flow on bazlo_ctrl, then slack at the slow and fast corners
 flow: deps tools
-	$(SIGNOFF) sim signoff/bazlo.toml flow --corner tt
+	$(SIGNOFF) sim signoff/bazlo.toml flow --corner tt -j $(JOBS)
 
 blocks: deps tools layout
 	@for bench in divider pump window_monitor powerup; do \
-		$(SIGNOFF) sim signoff/bazlo.toml $$bench --corner $(CORNER) || exit 1; \
+		$(SIGNOFF) sim signoff/bazlo.toml $$bench --corner $(CORNER) -j $(JOBS) || exit 1; \
 	done
 
 # every block's shortest bench at the crossings of benches/crossings.toml, two runs at a time; outside make test
@@ -63,7 +79,7 @@ crossings: deps tools layout
 
 plots: deps tools layout
 	@for corner in tt ss ff; do \
-		$(SIGNOFF) sim signoff/bazlo.toml osc --corner $$corner --out build/plots/osc_$$corner -j 1 || exit 1; \
+		$(SIGNOFF) sim signoff/bazlo.toml osc --corner $$corner --out build/plots/osc_$$corner -j $(JOBS) || exit 1; \
 	done
 	$(PYTHON) model/plot_bands.py doc/plots/tuning.png build/plots/osc_*/spec/osc/*_temp_*
 

@@ -1,3 +1,4 @@
+import fcntl
 import os
 import re
 import subprocess
@@ -13,15 +14,112 @@ FAILURE = re.compile(r"(^|\s)(error|fatal)\b|aborted|timestep too small|singular
                      r"could not find|unknown (subckt|model)", re.IGNORECASE)
 
 
+POOL = "BAZLO_POOL"
+POOL_TOKENS = "BAZLO_POOL_TOKENS"
+POLL_S = 0.1
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def wait_for_slot(condition, seconds):
+    condition.wait(seconds)
+
+
+class Slots:
+    """ngspice runs of one process: one on the signoff slot that the process runs in, any more on pool tokens.
+
+    A token is a flock on a file in the pool's folder, which every bench process of one make run shares.
+    It is held only while its ngspice process runs, so tasks that wait for other tasks hold none.
+    """
+
+    def __init__(self, folder=None, tokens=0):
+        self.folder = Path(folder) if folder else None
+        self.tokens = tokens
+        self.own_busy = False
+        self.condition = threading.Condition()
+        if self.tokens:
+            self.folder.mkdir(parents=True, exist_ok=True)
+
+    @classmethod
+    def from_environment(cls):
+        folder, count = os.environ.get(POOL), os.environ.get(POOL_TOKENS)
+        if folder is None and count is None:
+            return cls()
+        if not folder or count is None:
+            raise SimulationError(f"{POOL} and {POOL_TOKENS} must be set together")
+        # a relative folder would give each fault copy of the project a pool of its own
+        if not Path(folder).is_absolute():
+            raise SimulationError(f"{POOL} = {folder} is not an absolute path")
+        try:
+            tokens = int(count)
+        except ValueError:
+            raise SimulationError(f"{POOL_TOKENS} = {count!r} is not a count") from None
+        if tokens < 0:
+            raise SimulationError(f"{POOL_TOKENS} = {count!r} is not a count")
+        return cls(folder, tokens)
+
+    def free_token(self):
+        for index in range(self.tokens):
+            handle = open(self.folder / f"token{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        return None
+
+    def take(self):
+        """The process's own slot (None) when it is free, else a pool token; waits for either."""
+        with self.condition:
+            while True:
+                if not self.own_busy:
+                    self.own_busy = True
+                    return None
+                token = self.free_token()
+                if token:
+                    return token
+                # another process frees a token without notice, so the pool is polled
+                wait_for_slot(self.condition, POLL_S if self.tokens else None)
+
+    def give(self, token):
+        with self.condition:
+            if token is None:
+                self.own_busy = False
+            else:
+                token.close()
+            self.condition.notify_all()
+
+
+slots_by_setting = {}
+slots_lock = threading.Lock()
+
+
+def slots():
+    """The slots of this process under the pool that the environment names; none named runs decks one at a time."""
+    setting = (os.environ.get(POOL), os.environ.get(POOL_TOKENS))
+    with slots_lock:
+        if setting not in slots_by_setting:
+            slots_by_setting[setting] = Slots.from_environment()
+        return slots_by_setting[setting]
 
 
 def ngspice(folder, deck):
     """Runs one deck in batch mode; returns the exit code, the log and the CPU time of that process alone.
 
     The time comes from the process's own accounting, so runs side by side are each counted once.
+    The run waits for a slot first (see Slots).
     """
+    owner = slots()
+    token = owner.take()
+    try:
+        return run_deck(folder, deck)
+    finally:
+        owner.give(token)
+
+
+def run_deck(folder, deck):
     with tempfile.TemporaryFile("w+") as log:
         try:
             process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
