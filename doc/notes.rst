@@ -482,6 +482,9 @@ Shorter bias wait in the settling run
 Gain code in the loop decks
    The settling, static and check decks now take their blocks and pins from the top level, so the pump code, hold level and ``fb_fast`` pins reach them without a change to the bench. The logic is written the code that it would pick for the lock band, from the model's counts at the two hold levels, in manual mode, and the bench fails if the logic's ratio, band or gain pins differ from what the behavioural oscillator and the model run at. The check, static and whole-loop decks hold ``g0`` to ``g4`` at that code and ``hl0``, ``hl1`` low.
 
+Simulations beyond the cores
+   Under ``signoff run -j 5`` every command bench ran its independent decks side by side with no bound, so the three ``loop`` runs beside two other runs could start more ngspice processes than the machine has cores, and each then cost more CPU than alone. A command bench now runs one deck at a time on the signoff slot that it runs in, and a further deck at the same moment first takes a token from a pool of the remaining cores. The pool is a folder of token files locked with ``flock`` (``BAZLO_POOL``, an absolute path, so that the fault copies of the project share it, and ``BAZLO_POOL_TOKENS``), and the Makefile exports it to every target that runs signoff. A token is held only while its ngspice process runs, so tasks that wait for nested tasks hold none and cannot deadlock. Without the variables a bench runs its decks one after another. A probe command bench showed that both ``signoff sim`` and ``signoff run`` pass the variables through, in a fault copy too. ``make test`` samples the ngspice processes below it over the whole run and fails when the most at once exceeds the cores. A single-bench ``osc`` run at tt with one slot and one token (``make osc JOBS=1 TOKENS=1`` under ``benches/process_count.py``, revision 36badc5) had at most 2 ngspice processes at once in 2739 samples and took 364 and 326 s of one core at -40 and 125 C.
+
 Behavioural model
 -----------------
 
