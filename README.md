@@ -44,10 +44,10 @@ Figures from the clean-clone CI run of revision 6fb12d3 (GAIN_TARGET 52; `signof
 
 ```
 make lock    # the loop bench at typical, and doc/plots/lock_transient.png
-make test    # the unit tests, the ring layout, signoff run on every configuration in signoff/, the drift check on its osc and model runs, and the CPU total
+make test    # the unit tests, the ring layout, signoff run on every configuration in signoff/, the drift check on its osc and model runs, the CPU total and the most ngspice processes at once
 ```
 
-Both install the Python packages of `requirements.txt` first. `make osc CORNER=ss`, `make dcc CORNER=ff`, `make model CORNER=tt`, `make logic` and `make flow` (the stock OpenROAD flow on `bazlo_ctrl` and its slack at the slow and fast corners) run one bench at one corner while designing, `make full` runs the whole transistor loop at tt, ss and ff, `make plots` redraws the tuning curves at tt, ss and ff at both temperature ends, `make crossings` runs each block's shortest bench at the crossings of `benches/crossings.toml` and writes `doc/crossings.rst` (outside `make test`), `make layout` draws the ring in Magic under `build/layout/`, and `make layout-plot` redraws `doc/plots/ring_layout.png` from it.
+Both install the Python packages of `requirements.txt` first. Every target that runs signoff shares the machine's cores: signoff runs JOBS bench runs at once (5 of 8 cores, at least 1), and a command bench runs any deck beyond its first on a token from a pool of the remaining cores (`BAZLO_POOL`), so that no more ngspice processes run than there are cores. `make osc CORNER=ss`, `make dcc CORNER=ff`, `make model CORNER=tt`, `make logic` and `make flow` (the stock OpenROAD flow on `bazlo_ctrl` and its slack at the slow and fast corners) run one bench at one corner while designing, `make full` runs the whole transistor loop at tt, ss and ff, `make static CORNER=tt` runs the `loop` bench with the static run that reads the phase offsets with the offset current held (outside `make test`, because no row judges it), `make pump-check` checks the top-code pump current at tt against its design value, `make plots` redraws the tuning curves at tt, ss and ff at both temperature ends, `make crossings` runs each block's shortest bench at the crossings of `benches/crossings.toml` and writes `doc/crossings.rst` (outside `make test`), `make layout` draws the ring in Magic under `build/layout/`, and `make layout-plot` redraws `doc/plots/ring_layout.png` from it.
 
 ## Tools
 
@@ -70,7 +70,7 @@ Both install the Python packages of `requirements.txt` first. `make osc CORNER=s
 | `cells/` | one leaf block a file, and `bazlo.spice`, the top that connects them |
 | `layout/` | the Magic script that draws the ring, and the script that draws its picture |
 | `rtl/`, `tb/` | the control logic `bazlo_ctrl` and its self-checking bench and reset test |
-| `benches/` | the command benches `osc.py`, `loop.py` (also the `model` bench), `logic.py` and `ring.py` (the drawn ring alone), the drift check `drift.py` on the `osc` runs, the deck `dcc.sp`, block benches (`pump.sp`, `divider.sp`, `window_monitor.sp`), the loop bench's block decks (`detector.sp`, `pump_current.sp`, `filter_values.sp`, `v2i.sp`, `settle.sp`, `bias_settling.sp`, `tuning.sp`), the crossings (`crossings.py`, `crossings.toml`), the power-up deck and the shared clock-pin load `clock_pin.spice` |
+| `benches/` | the command benches `osc.py`, `loop.py` (also the `model` bench), `spur.py`, `logic.py` and `ring.py` (the drawn ring alone); the modules they share: `block_runs.py` (the block runs that set the model), `osc_decks.py` (the oscillator bench's decks), `detector_pair.py` (both detector/pump cells at a pump code, fed by the corrector's drivers and the divider's edges), `loop_base.py` (loop decks, lock figures and the model comparison) and `settling.py` (the settling, static and replay runs); the drift check `drift.py` on the `osc` runs, the deck `dcc.sp`, block benches (`pump.sp`, `divider.sp`, `window_monitor.sp`), the loop bench's block decks (`pump_current.sp`, `filter_values.sp`, `v2i.sp`, `settle.sp`, `bias_settling.sp`, `tuning.sp`), the detector deck `detector.sp` of `make crossings`, the crossings (`crossings.py`, `crossings.toml`), the power-up deck, the shared clock-pin load `clock_pin.spice`, the pump check `pump_check.py`, and the CPU and process counts of `make test` (`cpu_time.py`, `process_count.py`) |
 | `model/` | measurement code (`measure.py`, `oscillator.py`), the behavioural ngspice loop (`behavioural.py`, `oscillator.va`, `ctrl_cosim.sv`), the loop transfer function (`transfer.py`), the older Python event loop (`loop_model.py`), ngspice runner and plots |
 | `signoff/` | configuration, the copy of the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
