@@ -30,14 +30,17 @@ DUTIES = (0.49, 0.51)
 BIAS_CYCLES = 64
 DRIFT_CYCLES = 8
 
-# ring steps on the osc bench's segments
+# ring steps on the osc bench's segments. The run goes on past the last window, because a rise
+# that starts just inside it must still reach full swing to count as an edge.
 RING_STEP = 20e-12
+RING_OVERRUN = 2e-9
 
 # divider clocked by a sine through 2 kohm, the ring stand-in of the divider bench
 DIVIDER_RELEASE = 2.5e-9
 DIVIDER_PERIODS = 2.5
 
-# detector cycles: each one carries its own phase and duty, and the pumps rest between pulses
+# detector cycles: each one carries its own phase and duty, and the pumps rest between pulses.
+# The first charge window opens about FIRST_EDGE into the run, whatever the lag.
 FIRST_EDGE = 3e-9
 SOURCE_EDGE = 100e-12
 PHASE_SPAN = 30e-12
@@ -200,15 +203,24 @@ def ring_deck(ioff, steps):
     ])
 
 
+def ring_stop(count):
+    return osc_schedule.window(count - 1)[1] + RING_OVERRUN
+
+
+def step_frequencies(t, v, count, vdd):
+    """Ring frequency in the window of each of count steps, from a run that must reach ring_stop(count)."""
+    measure.reached_stop(t, ring_stop(count))
+    rises = oscillator.full_swing_rises(t, v, vdd)
+    return [oscillator.window_frequency(rises, *osc_schedule.window(k)) for k in range(count)]
+
+
 def ring_frequencies(bench, name, ioff, steps, vdd):
     """Ring frequency at each (band, label, vctrl) step, on the osc bench's segments."""
-    stop = osc_schedule.stop(len(steps)) - osc_schedule.TAIL
+    stop = ring_stop(len(steps))
     step = f"{RING_STEP * 1e12:g}p"
     bench.run(name, ring_deck(ioff, steps), [f"tran {step} {stop:.4e} 0 {step}", f"wrdata {name}.txt v(o1)"])
     table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(o1)"])
-    measure.reached_stop(table["time"], stop)
-    rises = oscillator.full_swing_rises(table["time"], table["v(o1)"], vdd)
-    return [oscillator.window_frequency(rises, *osc_schedule.window(k)) for k in range(len(steps))]
+    return step_frequencies(table["time"], table["v(o1)"], len(steps), vdd)
 
 
 def divider_deck():
@@ -292,19 +304,20 @@ def pulse_points(edges, edge_time, start_high=False, high="{vdd}"):
     return points
 
 
-def cycle_plan(skew):
-    """(duty, feedback lag of ref_p) of each detector cycle, two lags around each duty's expected lock."""
-    plan = []
-    for duty in DUTIES:
-        # cell B sees the lag plus the divider's skew less the duty's shift of ref_n, so the
-        # total charge is near zero where the two lags are equal and opposite
-        centre = 0.5 * ((duty - 0.5) * PERIOD - skew)
-        plan += [(duty, centre - PHASE_SPAN), (duty, centre + PHASE_SPAN)]
-    return plan
+def expected_lags(skew):
+    """Feedback lag of ref_p at which each duty's total charge should be zero."""
+    # cell B sees the lag plus the divider's skew less the duty's shift of ref_n, so the
+    # total charge is near zero where the two lags are equal and opposite
+    return {duty: 0.5 * ((duty - 0.5) * PERIOD - skew) for duty in DUTIES}
+
+
+def cycle_plan(centres):
+    """(duty, feedback lag of ref_p) of each detector cycle, two lags PHASE_SPAN either side of each duty's centre."""
+    return [(duty, centres[duty] + side * PHASE_SPAN) for duty in DUTIES if duty in centres for side in (-1, 1)]
 
 
 def detector_deck(plan, offsets, rise, vctrl, code, vdd):
-    fb_rises = [FIRST_EDGE + 1e-9 + k * PERIOD for k in range(len(plan))]
+    fb_rises = [WINDOW_LEAD + FIRST_EDGE + k * PERIOD for k in range(len(plan))]
     fb_p, fb_n = [], []
     for start in fb_rises:
         fb_p += [start, start + offsets["p_fall"]]
@@ -347,14 +360,19 @@ def detector_deck(plan, offsets, rise, vctrl, code, vdd):
 
 
 def cycle_charge(t, current, start):
-    """Net charge of one reference period from start, by trapezoids on the simulator's points."""
+    """Net charge of one reference period from start, by trapezoids over the simulator's own steps.
+
+    The probe current rings from point to point over ngspice's long trapezoidal steps while the
+    pump rests, and only a whole step carries its true charge, so each end of the period is moved
+    to the nearest time point rather than interpolated.
+    """
+    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
     end = start + PERIOD
-    if t[0] > start or t[-1] < end:
+    if t.size < 2 or t.shape != current.shape or t[0] > start or t[-1] < end:
         raise SpurError(f"the run does not cover {start * 1e9:.4g} to {end * 1e9:.4g} ns")
-    inside = (t > start) & (t < end)
-    times = np.concatenate([[start], t[inside], [end]])
-    values = np.interp(times, t, current)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+    first, last = (int(np.argmin(np.abs(t - time))) for time in (start, end))
+    span = slice(first, last + 1)
+    return float(np.sum(0.5 * (current[span][1:] + current[span][:-1]) * np.diff(t[span])))
 
 
 def read_charges(path, plan, fb_rises, reference, vdd):
@@ -364,27 +382,71 @@ def read_charges(path, plan, fb_rises, reference, vdd):
     t = table["time"]
     edges = {name: measure.crossings(t, table[f"v({name})"], vdd / 2, "rise") for name in ("ref_p", "ref_n", "fb_p")}
     cycles = []
-    for k, (duty, _) in enumerate(plan):
+    for k, (duty, planned) in enumerate(plan):
         ref_rise, ref_fall = reference[2 * k], reference[2 * k + 1]
         ref_p = edges["ref_p"][np.abs(edges["ref_p"] - ref_rise) < PERIOD / 4]
         ref_n = edges["ref_n"][np.abs(edges["ref_n"] - ref_fall) < PERIOD / 4]
         fb_p = edges["fb_p"][np.abs(edges["fb_p"] - fb_rises[k]) < PERIOD / 4]
         if ref_p.size != 1 or ref_n.size != 1 or fb_p.size != 1:
             raise SpurError(f"cycle {k} lacks a ref_p, ref_n or fb_p edge")
-        cycles.append(dict(duty=duty, lag=float(fb_p[0] - ref_p[0]),
+        cycles.append(dict(duty=duty, planned=planned, lag=float(fb_p[0] - ref_p[0]),
                            a=cycle_charge(t, table["i(vq_a)"], ref_rise - WINDOW_LEAD),
                            b=cycle_charge(t, table["i(vq_b)"], ref_fall - WINDOW_LEAD)))
     return cycles
 
 
-def detector_run(bench, offsets, rise, vctrl, code, vdd):
-    skew = offsets["n_rise"] - PERIOD / 2
-    plan = cycle_plan(skew)
+def detector_cycles(bench, name, plan, offsets, rise, vctrl, code, vdd):
     deck, fb_rises, reference = detector_deck(plan, offsets, rise, vctrl, code, vdd)
     stop = reference[-1] + PERIOD - WINDOW_LEAD + 0.2e-9
-    bench.run("detector", deck, [f"tran 0.5n {stop:.4e} 0 0.5n",
-                                 "wrdata detector.txt v(ref_p) v(ref_n) v(fb_p) v(fb_n) i(vq_a) i(vq_b)"])
-    return read_charges(bench.path("detector.txt"), plan, fb_rises, reference, vdd), skew
+    bench.run(name, deck, [f"tran 0.5n {stop:.4e} 0 0.5n",
+                           f"wrdata {name}.txt v(ref_p) v(ref_n) v(fb_p) v(fb_n) i(vq_a) i(vq_b)"])
+    return read_charges(bench.path(f"{name}.txt"), plan, fb_rises, reference, vdd)
+
+
+def duty_cycles(cycles, duty):
+    """Lags and each cell's charge of the two cycles of one duty."""
+    mine = [cycle for cycle in cycles if cycle["duty"] == duty]
+    if len(mine) != 2:
+        raise SpurError(f"{len(mine)} detector cycles of duty {duty}, two needed")
+    return [cycle["lag"] for cycle in mine], [cycle["a"] for cycle in mine], [cycle["b"] for cycle in mine]
+
+
+def measured_centres(cycles):
+    """Lag of each duty's zero total charge, as measured and as a planned lag for another run."""
+    centres, found = {}, {}
+    for duty in DUTIES:
+        phases, charge_a, charge_b = duty_cycles(cycles, duty)
+        found[duty] = lock_phase(phases, [a + b for a, b in zip(charge_a, charge_b)])
+        # the edges land a few ps off their plan, so the next plan is corrected by that amount
+        slip = np.mean([cycle["planned"] - cycle["lag"] for cycle in cycles if cycle["duty"] == duty])
+        centres[duty] = found[duty] + float(slip)
+    return centres, found
+
+
+def second_plan(cycles):
+    """Plan of a second detector run around the zero of each duty whose two lags do not straddle it, and every zero."""
+    centres, found = measured_centres(cycles)
+    outside = {}
+    for duty in DUTIES:
+        phases = duty_cycles(cycles, duty)[0]
+        if not min(phases) < found[duty] < max(phases):
+            outside[duty] = centres[duty]
+    return cycle_plan(outside), found
+
+
+def judged_cycles(first, second):
+    """Cycles of the first run, with those of each duty that the second run repeated taken from it."""
+    repeated = {cycle["duty"] for cycle in second}
+    return [cycle for cycle in first if cycle["duty"] not in repeated] + list(second)
+
+
+def detector_run(bench, offsets, rise, vctrl, code, vdd):
+    """Detector cycles whose two lags of each duty straddle its lock, and the zero that the first run found."""
+    skew = offsets["n_rise"] - PERIOD / 2
+    first = detector_cycles(bench, "detector", cycle_plan(expected_lags(skew)), offsets, rise, vctrl, code, vdd)
+    plan, found = second_plan(first)
+    second = detector_cycles(bench, "recentred", plan, offsets, rise, vctrl, code, vdd) if plan else []
+    return judged_cycles(first, second), found, len(plan) // 2
 
 
 def main():
@@ -422,19 +484,19 @@ def main():
         bench.figure("codes_allowed", len(picked))
 
         # filter at the lock point, and the charge of each cell
-        values, (cycles, skew) = parallel(partial(block_runs.filter_values, bench, vctrl),
-                                          partial(detector_run, bench, offsets, rise, vctrl, code, vdd))
+        values, (cycles, found, repeated) = parallel(partial(block_runs.filter_values, bench, vctrl),
+                                                     partial(detector_run, bench, offsets, rise, vctrl, code, vdd))
         impedance = transimpedance(F_REF, values)
         bench.figure("z_62m5_kohm", impedance / 1e3)
+        bench.figure("duties_recentred", repeated)
 
         cases = []
         for duty in DUTIES:
-            mine = [cycle for cycle in cycles if cycle["duty"] == duty]
-            phases = [cycle["lag"] for cycle in mine]
-            phase, dq = alternating_charge(phases, [cycle["a"] for cycle in mine], [cycle["b"] for cycle in mine])
+            phase, dq = alternating_charge(*duty_cycles(cycles, duty))
             ripple = ripple_current(dq) * impedance
             value = spur_dbc(kvco, ripple)
             label = f"duty{round(duty * 100)}"
+            bench.figure(f"lock_estimate_{label}_ps", found[duty] * 1e12)
             bench.figure(f"lock_phase_{label}_ps", phase * 1e12)
             bench.figure(f"dq_{label}_fc", dq * 1e15)
             bench.figure(f"vm_{label}_uv", ripple * 1e6)
