@@ -557,8 +557,38 @@ Detector run of the spur bench far over its time
 Feedback lags of the spur bench missed the lock point
    The first detector runs placed the feedback lags from the source edges, and the corrector's output driver delays ``ref_p`` by about 79 ps at tt, so both lags of duty 0.51 lay on one side of the lock point and the interpolation had to reach 65 ps past them, which the bench refuses. The driver's delay is now read in the divider run and taken off the source edges.
 
-Spur bench runs that stop under mismatch (open)
-   In the clean-clone CI run of 292be8b, with eight mismatch samples at each corner, the spur bench stopped with an error on 9 of its 24 runs, while the 15 that ran through gave -59.78 dBc at worst. Before it was taken the bench had been run on two samples a corner only. Three runs (tt sample 8, ss sample 3 and ff sample 4) failed in the band step, which reads each band's frequency up to the end of its window: the last window ends with the run, so a gap after the last edge of nearly one period reads as a stopped ring. Four runs at tt (samples 1, 2, 4 and 6) found no rise of the total charge between the two feedback lags 60 ps apart around the expected lock, and two (tt sample 7 and ff sample 3) put the zero-charge lag outside the extrapolation that the bench allows. The band windows must end before the run does, and the two lags must be placed around a first measured lock estimate rather than from the duty error alone. Not yet mended.
+Spur bench runs that stopped under mismatch
+   In the clean-clone CI run of 292be8b, with eight mismatch samples at each corner, the spur bench stopped with an error on 9 of its 24 runs, while the 15 that ran through gave -59.78 dBc at worst. Before it was taken the bench had been run on two samples a corner only. Sample k is the run with ngspice seed k, so ``signoff sim`` with eight samples repeats the CI runs, and on 2c51bd4 it repeated all nine failures. None of them came from the circuit. In three runs (tt sample 8, ss sample 3 and ff sample 4) the ring's last rise crossed mid-supply 88 to 148 ps before the run ended with the last band's window, but had not reached 80 % of the supply by then, so it was not counted and the gap after the edge before it read as a stopped ring. Those three band decks, rerun by hand with signoff's ``.spiceinit``, a 5 ps step and 2 ns more, kept the ring running to the end, with the last band at 1216.6, 1002.2 and 1435.3 MHz. The other six failures (tt samples 1, 2, 4, 6 and 7 and ff sample 3) came from the charge of cell B in the last detector cycle. While the pumps rest, ngspice takes 0.5 ns trapezoidal steps, and the current in a cell's probe source rings from point to point (by 13.8 uA in tt sample 7). Each whole step carries no charge, but the bench interpolated the end of the charge window between two points, which put about 1.4 fC into that cycle of tt sample 7. Only the last window ended in such a stretch, because in every other one a later pulse cuts the steps short. The detector decks of those six runs, rerun by hand with signoff's ``.spiceinit`` and a 5 ps maximum step (236 to 261 s of one core each), gave a slope of the total charge of 34 to 37 uA at tt and 18 uA at ff between the two lags, so there is no dead zone. Their zero-charge lags were -53 to -102 ps at duty 0.49 and 57 to 106 ps at duty 0.51 (-62 and 96 ps at ff), each between its two lags. Summed over whole steps, the bench's own runs of 2c51bd4 agree with these within 4.2 ps and 0.1 fC.
+
+   The charge of a period is now summed over whole simulator steps, with each end of the window moved to the nearest time point, and the ring runs go on 2 ns past their last window. The first detector run still places two lags 60 ps apart around each duty's expected lock, and where the zero that it gives lies outside them, a second run of two cycles places that duty's lags 30 ps either side of the zero. The judged pair therefore straddles a measured lock, and ``EXTRAPOLATION`` stays 1.0. The first charge window now opens 3 ns into the run whatever the lag, because a second run can hold duty 0.51 alone, whose ``ref_p`` leads the feedback. A first run with the default ``trtol`` would have cost 19 s against 26 s but read one cell's charge 1.25 fC off the 5 ps run (tt sample 7), so both runs keep ``trtol=1``. With these changes all 24 runs ran through and met -35 dBc, the worst at -59.78 dBc (ff sample 1). The table gives ``signoff sim`` of the ``spur`` bench on 224cde4 (the tt runs on the same bench before its tests were added), eight samples at each corner, schematic with the ring extracted, with three bench runs side by side. Two runs needed a second detector run for one duty (tt sample 6 and ff sample 6), which added 15 to 17 s.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Worst spur (sample)
+        - Lock lag, duty 0.49
+        - Lock lag, duty 0.51
+        - abs(dQ)
+        - CPU a run
+      * - tt
+        - -61.55 dBc (3)
+        - -101.9 to -48.8 ps
+        - 59.0 to 109.2 ps
+        - 1.27 to 1.97 fC
+        - 57 to 80 s
+      * - ss
+        - -61.78 dBc (5)
+        - -104.3 to -60.6 ps
+        - 59.2 to 96.8 ps
+        - 2.92 to 5.20 fC
+        - 56 to 61 s
+      * - ff
+        - -59.78 dBc (1)
+        - -109.5 to -61.8 ps
+        - 52.0 to 98.3 ps
+        - 0.55 to 0.97 fC
+        - 52 to 76 s
 
 Crossings page that judged one sample
    The first page of ``make crossings`` on 292be8b kept only the first run's value of a figure that no summary line carried, so the corrector was judged on one mismatch sample of sixteen at each case, and it read no figure of a post script, so the divider's counts were missing and the divider was reported as failing at every case. The page now keeps the figure of every run of a case and reads the post scripts' logs too (``tests/test_crossings.py``). Read again with that reader, the same runs gave a worst duty error of 0.85 % (ss transistors with passives low, 125 C) and exact counts at every case.
