@@ -18,7 +18,6 @@ import osc_decks
 import osc_figures
 import osc_schedule
 import oscillator
-from detector_pair import corrector_drivers  # noqa: F401
 from loop_model import fit_filter
 from spice import SimulationError, parallel
 

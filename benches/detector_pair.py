@@ -25,8 +25,9 @@ DIVIDER_RELEASE = 2.5e-9
 DIVIDER_PERIODS = 2.5
 DRIVER_SOURCE = 5e-9
 
-# each detector cycle carries its own lag, duty and edges, and the pumps rest between pulses
-FIRST_EDGE = 1e-9
+# each detector cycle carries its own lag, duty and edges, and the pumps rest between pulses. The
+# first charge window opens about FIRST_EDGE into the run, whatever the lag.
+FIRST_EDGE = 3e-9
 SOURCE_EDGE = 100e-12
 WINDOW_LEAD = PERIOD / 4
 OUTPUTS = ["v(up_a)", "v(dn_a)", "v(up_b)", "v(dn_b)"]
@@ -163,8 +164,7 @@ def pair_deck(cycles, offsets, rise, vctrl, code, vdd):
     duty, and fb_p and fb_n are the divider's own edges replayed with their offsets and rise times.
     Returns the deck, the fb_p rising edges and the reference source's edges.
     """
-    # the first cycle's charge window opens FIRST_EDGE after the start, less its lag and the driver's delay
-    fb_rises = [FIRST_EDGE + WINDOW_LEAD + k * PERIOD for k in range(len(cycles))]
+    fb_rises = [WINDOW_LEAD + FIRST_EDGE + k * PERIOD for k in range(len(cycles))]
     fb_p, fb_n, fb_p_edges, fb_n_edges = [], [], [], []
     for start, cycle in zip(fb_rises, cycles):
         fb_p += [start, start + offsets["p_fall"]]
@@ -211,18 +211,24 @@ def pair_deck(cycles, offsets, rise, vctrl, code, vdd):
 
 
 def cycle_charge(t, current, start):
-    """Net charge of one reference period from start, by trapezoids on the simulator's points."""
+    """Net charge of one reference period from start, by trapezoids over the simulator's own steps.
+
+    The probe current rings from point to point over ngspice's long trapezoidal steps while the
+    pump rests, and only a whole step carries its true charge, so each end of the period is moved
+    to the nearest time point rather than interpolated.
+    """
+    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
     end = start + PERIOD
-    if t[0] > start or t[-1] < end:
+    if t.size < 2 or t.shape != current.shape or t[0] > start or t[-1] < end:
         raise SimulationError(f"the run does not cover {start * 1e9:.4g} to {end * 1e9:.4g} ns")
-    inside = (t > start) & (t < end)
-    times = np.concatenate([[start], t[inside], [end]])
-    values = np.interp(times, t, current)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+    first, last = (int(np.argmin(np.abs(t - time))) for time in (start, end))
+    span = slice(first, last + 1)
+    return float(np.sum(0.5 * (current[span][1:] + current[span][:-1]) * np.diff(t[span])))
 
 
-def read_cycles(table, cycles, fb_rises, reference, vdd):
-    """Measured feedback lag, each cell's net charge and the cycle's window, for every cycle of the run."""
+def read_cycles(path, cycles, fb_rises, reference, vdd, columns=COLUMNS):
+    """The run's table, and the measured feedback lag, each cell's net charge and the window of every cycle."""
+    table = measure.read_table(path, columns)
     t = table["time"]
     edges = {name: measure.crossings(t, table[f"v({name})"], vdd / 2, "rise") for name in ("ref_p", "ref_n", "fb_p")}
     found = []
@@ -233,11 +239,11 @@ def read_cycles(table, cycles, fb_rises, reference, vdd):
         fb_p = edges["fb_p"][np.abs(edges["fb_p"] - fb_rises[k]) < PERIOD / 4]
         if ref_p.size != 1 or ref_n.size != 1 or fb_p.size != 1:
             raise SimulationError(f"cycle {k} lacks a ref_p, ref_n or fb_p edge")
-        found.append(dict(duty=cycle.duty, slow=cycle.slow, lag=float(fb_p[0] - ref_p[0]),
+        found.append(dict(duty=cycle.duty, planned=cycle.lag, slow=cycle.slow, lag=float(fb_p[0] - ref_p[0]),
                           start=ref_rise - WINDOW_LEAD, ref_p=float(ref_p[0]), fb_p=float(fb_p[0]),
                           a=cycle_charge(t, table["i(vq_a)"], ref_rise - WINDOW_LEAD),
                           b=cycle_charge(t, table["i(vq_b)"], ref_fall - WINDOW_LEAD)))
-    return found
+    return table, found
 
 
 def pair_run(bench, name, cycles, offsets, rise, vctrl, code, vdd, outputs=False):
@@ -246,6 +252,6 @@ def pair_run(bench, name, cycles, offsets, rise, vctrl, code, vdd, outputs=False
     stop = reference[-1] + PERIOD - WINDOW_LEAD + 0.2e-9
     columns = COLUMNS + (OUTPUTS if outputs else [])
     bench.run(name, deck, [f"tran 0.5n {stop:.4e} 0 0.5n", f"wrdata {name}.txt " + " ".join(columns[1:])])
-    table = measure.read_table(bench.path(f"{name}.txt"), columns)
+    table, found = read_cycles(bench.path(f"{name}.txt"), cycles, fb_rises, reference, vdd, columns)
     measure.reached_stop(table["time"], stop)
-    return table, read_cycles(table, cycles, fb_rises, reference, vdd)
+    return table, found

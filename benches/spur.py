@@ -13,6 +13,7 @@ import numpy as np
 
 import block_runs
 import calibration
+import detector_pair
 import measure
 import oscillator
 import osc_decks
@@ -35,21 +36,9 @@ DRIFT_CYCLES = 8
 RING_STEP = 20e-12
 RING_OVERRUN = 2e-9
 
-# divider clocked by a sine through 2 kohm, the ring stand-in of the divider bench
-DIVIDER_RELEASE = 2.5e-9
-DIVIDER_PERIODS = 2.5
-
-# detector cycles: each one carries its own phase and duty, and the pumps rest between pulses.
-# The first charge window opens about FIRST_EDGE into the run, whatever the lag.
-FIRST_EDGE = 3e-9
-SOURCE_EDGE = 100e-12
+# two lags either side of each duty's expected lock
 PHASE_SPAN = 30e-12
-WINDOW_LEAD = PERIOD / 4
 EXTRAPOLATION = 1.0
-
-DRIVER_SOURCE = 5e-9
-BIAS_CELL = ROOT / "cells" / "bias.spice"
-PINS = ROOT / "benches" / "clock_pin.spice"
 
 
 class SpurError(ValueError):
@@ -157,17 +146,11 @@ def calibrated_code(f_high, f_low, target):
 
 # decks
 
-def bias_line(ref_clk, code):
-    ports = osc_decks.subckt_ports(BIAS_CELL, "bias")
-    nets = {"ref_clk": ref_clk, "vss": "0", **{f"g{bit}": "vdd" if code >> bit & 1 else "0" for bit in range(3)}}
-    return "xbias " + " ".join(nets.get(port, port) for port in ports) + " bias"
-
-
 def bias_deck():
     return "\n".join([
         "vdd vdd 0 {vdd}", "venable enable 0 {vdd}", "vsettle settle 0 {vdd}",
         f"vref_clk ref_clk 0 pulse(0 {{vdd}} 1n 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
-        bias_line("ref_clk", 7).replace(" ioff ", " ioff_bias ", 1), osc_decks.IOFF_PROBE, osc_decks.bias_terminations([]),
+        detector_pair.bias_line("ref_clk", 7).replace(" ioff ", " ioff_bias ", 1), osc_decks.IOFF_PROBE, osc_decks.bias_terminations([]),
     ])
 
 
@@ -223,87 +206,6 @@ def ring_frequencies(bench, name, ioff, steps, vdd):
     return step_frequencies(table["time"], table["v(o1)"], len(steps), vdd)
 
 
-def divider_deck():
-    clock = 1 / F_TARGET
-    return "\n".join([
-        "vdd vdd 0 {vdd}", "vload vddl 0 {vdd}", "venable enable 0 {vdd}",
-        f"vo1 source 0 sin({{vdd/2}} {{vdd/2}} {F_TARGET:.6e})", "ro1 source o1 2k",
-        f"vrst rst 0 pwl(0 {{vdd}} {DIVIDER_RELEASE:.4e} {{vdd}} {DIVIDER_RELEASE + 50e-12:.4e} 0)",
-        osc_decks.ratio_sources(RATIO),
-        "xdivider o1 ratio0 ratio1 rst enable fb_p fb_n fb_clk fb_fast vdd 0 divider",
-        f".include {PINS}", "xfb_load fb_clk vddl 0 clock_pins pins=1", "xfast_load fb_fast vddl 0 clock_pins pins=1",
-        # each detector's fb input is its input inverter alone
-        "xfin_a fbi_a fb_p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-        "xfip_a fbi_a fb_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78",
-        "xfin_b fbi_b fb_n 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-        "xfip_b fbi_b fb_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78",
-        "cw_fbi_a fbi_a 0 0.5f", "cw_fbi_b fbi_b 0 0.5f",
-        # the corrector's ref_p driver into a detector input, for the delay from source to ref_p
-        f"vp2 p2 0 pulse({{vdd}} 0 {DRIVER_SOURCE:.4e} {SOURCE_EDGE:.4e} {SOURCE_EDGE:.4e} {PERIOD / 2:.4e} {PERIOD:.4e})",
-        *block_runs.corrector_drivers(("xdpn", "xdpp")), "cw_ref_p ref_p 0 15f",
-        "xrin refi ref_p 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-        "xrip refi ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78",
-        "cw_refi refi 0 0.5f", f"* {clock:.4e} s clock", ".options klu",
-    ])
-
-
-def feedback_edges(t, fb_p, fb_n, vdd):
-    """Edges of the last whole fb_p period, as offsets from its rising edge, and the 20-80 % rise times."""
-    mid = vdd / 2
-    rises = measure.crossings(t, fb_p, mid, "rise")
-    if rises.size < 2:
-        raise SpurError("the divider gave fewer than two fb_p rising edges")
-    start, end = rises[-2], rises[-1]
-    if abs(end - start - PERIOD) > 0.01 * PERIOD:
-        raise SpurError(f"fb_p period {(end - start) * 1e9:.4g} ns is not 16 clock cycles")
-    offsets = {}
-    for name, wave, edge in (("p_fall", fb_p, "fall"), ("n_rise", fb_n, "rise"), ("n_fall", fb_n, "fall")):
-        found = measure.crossings(t, wave, mid, edge)
-        found = found[(found > start - 0.1 * PERIOD) & (found < end - 0.1 * PERIOD)]
-        if found.size != 1:
-            raise SpurError(f"{found.size} {name} edges in one fb_p period")
-        offsets[name] = float(found[0] - start)
-    rise = {}
-    for name, wave in (("p", fb_p), ("n", fb_n)):
-        low = measure.crossings(t, wave, 0.2 * vdd, "rise")
-        high = measure.crossings(t, wave, 0.8 * vdd, "rise")
-        low = low[low > start - 0.1 * PERIOD][0]
-        high = high[high > low][0]
-        rise[name] = float(high - low)
-    return offsets, rise
-
-
-def divider_run(bench, vdd):
-    stop = DIVIDER_RELEASE + DIVIDER_PERIODS * PERIOD + 2e-9
-    bench.run("divider", divider_deck(), [f"tran 20p {stop:.4e} 0 20p", "wrdata divider.txt v(fb_p) v(fb_n) v(ref_p)"])
-    table = measure.read_table(bench.path("divider.txt"), ["time", "v(fb_p)", "v(fb_n)", "v(ref_p)"])
-    measure.reached_stop(table["time"], stop)
-    offsets, rise = feedback_edges(table["time"], table["v(fb_p)"], table["v(fb_n)"], vdd)
-    rises = measure.crossings(table["time"], table["v(ref_p)"], vdd / 2, "rise")
-    rises = rises[rises > DRIVER_SOURCE]
-    if rises.size == 0:
-        raise SpurError("the ref_p driver gave no rising edge")
-    offsets["driver"] = float(rises[0] - DRIVER_SOURCE - 0.5 * SOURCE_EDGE)
-    return offsets, rise
-
-
-def pwl(name, nodes, points):
-    text = [f"{time:.6e} {level}" for time, level in points]
-    lines = [f"{name} {nodes} pwl("] + ["+ " + " ".join(text[k:k + 6]) for k in range(0, len(text), 6)]
-    return "\n".join(lines + ["+ )"])
-
-
-def pulse_points(edges, edge_time, start_high=False, high="{vdd}"):
-    """PWL points of a logic wave crossing mid-supply at each edge time, alternately rising and falling."""
-    levels = (high, "0") if start_high else ("0", high)
-    points = [(0.0, levels[0])]
-    state = 0
-    for time in edges:
-        points += [(time - 0.5 * edge_time, levels[state]), (time + 0.5 * edge_time, levels[1 - state])]
-        state = 1 - state
-    return points
-
-
 def expected_lags(skew):
     """Feedback lag of ref_p at which each duty's total charge should be zero."""
     # cell B sees the lag plus the divider's skew less the duty's shift of ref_n, so the
@@ -316,91 +218,9 @@ def cycle_plan(centres):
     return [(duty, centres[duty] + side * PHASE_SPAN) for duty in DUTIES if duty in centres for side in (-1, 1)]
 
 
-def detector_deck(plan, offsets, rise, vctrl, code, vdd):
-    fb_rises = [WINDOW_LEAD + FIRST_EDGE + k * PERIOD for k in range(len(plan))]
-    fb_p, fb_n = [], []
-    for start in fb_rises:
-        fb_p += [start, start + offsets["p_fall"]]
-        fb_n += [start + offsets["n_rise"], start + offsets["n_fall"]]
-    reference = []
-    for start, (duty, lag) in zip(fb_rises, plan):
-        rise_time = start - lag - offsets["driver"]
-        reference += [rise_time, rise_time + duty * PERIOD]
-    # fb_n starts high when its fall comes before its rise in the period
-    n_first_fall = offsets["n_fall"] < offsets["n_rise"]
-    if n_first_fall:
-        fb_n = sorted(fb_n)
-    g = {bit: "{vdd}" if code >> bit & 1 else "0" for bit in range(5)}
-    idle = " ".join(f"v(xpfd_{cell}.{node})={vdd}" for cell in "ab" for node in ("up_n", "dn_n", "up_latch", "dn_latch"))
-    return "\n".join([
-        "vdd vdd 0 {vdd}", "venable enable 0 {vdd}", "vsettle settle 0 0", "vclear clear 0 0",
-        # the corrector's output drivers, from sources that carry its duty error. Holding the
-        # corrector's own trim would need its integrator cut open, and the detectors see only its
-        # drivers' edges.
-        pwl("vp2", "p2 0", pulse_points(reference, SOURCE_EDGE, start_high=True)),
-        pwl("vn2", "n2 0", pulse_points(reference, SOURCE_EDGE)),
-        *block_runs.corrector_drivers(),
-        "cw_ref_p ref_p 0 15f", "cw_ref_n ref_n 0 15f",
-        # the divider's own fb_p and fb_n edges at 1 GHz, replayed with their offsets and rise times
-        pwl("vfb_p", "fb_p 0", pulse_points(fb_p, rise["p"] / 0.6)),
-        pwl("vfb_n", "fb_n 0", pulse_points(fb_n, rise["n"] / 0.6, start_high=n_first_fall)),
-        "xpfd_a ref_p fb_p clear up_a upb_a dn_a dnb_a vdd 0 pfd",
-        "xpfd_b ref_n fb_n clear up_b upb_b dn_b dnb_b vdd 0 pfd",
-        "xpump_a up_a upb_a dn_a dnb_a out_a vbuf ip_a in_a g3 g4 vdd 0 pump",
-        "xpump_b up_b upb_b dn_b dnb_b out_b vbuf ip_b in_b g3 g4 vdd 0 pump",
-        "xbuffer cp vbuf in_buf g3 g4 vdd 0 pump_buffer",
-        # the filter node held at the lock point; each cell's charge is read on its own probe
-        "vq_a out_a cp 0", "vq_b out_b cp 0", f"vcp cp 0 {vctrl:.5f}",
-        bias_line("0", code), osc_decks.bias_terminations(["ip_a", "in_a", "ip_b", "in_b", "in_buf"]),
-        *(f"vg{bit} g{bit} 0 {g[bit]}" for bit in (3, 4)),
-        f".ic {idle}",
-        # a tighter truncation tolerance holds the charge a cycle to the 20 ps fixed-step result within 0.1 fC
-        ".options klu trtol=1",
-    ]), fb_rises, reference
-
-
-def cycle_charge(t, current, start):
-    """Net charge of one reference period from start, by trapezoids over the simulator's own steps.
-
-    The probe current rings from point to point over ngspice's long trapezoidal steps while the
-    pump rests, and only a whole step carries its true charge, so each end of the period is moved
-    to the nearest time point rather than interpolated.
-    """
-    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
-    end = start + PERIOD
-    if t.size < 2 or t.shape != current.shape or t[0] > start or t[-1] < end:
-        raise SpurError(f"the run does not cover {start * 1e9:.4g} to {end * 1e9:.4g} ns")
-    first, last = (int(np.argmin(np.abs(t - time))) for time in (start, end))
-    span = slice(first, last + 1)
-    return float(np.sum(0.5 * (current[span][1:] + current[span][:-1]) * np.diff(t[span])))
-
-
-def read_charges(path, plan, fb_rises, reference, vdd):
-    """Feedback lag and each cell's net charge in every cycle of the detector run."""
-    columns = ["time", "v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "i(vq_a)", "i(vq_b)"]
-    table = measure.read_table(path, columns)
-    t = table["time"]
-    edges = {name: measure.crossings(t, table[f"v({name})"], vdd / 2, "rise") for name in ("ref_p", "ref_n", "fb_p")}
-    cycles = []
-    for k, (duty, planned) in enumerate(plan):
-        ref_rise, ref_fall = reference[2 * k], reference[2 * k + 1]
-        ref_p = edges["ref_p"][np.abs(edges["ref_p"] - ref_rise) < PERIOD / 4]
-        ref_n = edges["ref_n"][np.abs(edges["ref_n"] - ref_fall) < PERIOD / 4]
-        fb_p = edges["fb_p"][np.abs(edges["fb_p"] - fb_rises[k]) < PERIOD / 4]
-        if ref_p.size != 1 or ref_n.size != 1 or fb_p.size != 1:
-            raise SpurError(f"cycle {k} lacks a ref_p, ref_n or fb_p edge")
-        cycles.append(dict(duty=duty, planned=planned, lag=float(fb_p[0] - ref_p[0]),
-                           a=cycle_charge(t, table["i(vq_a)"], ref_rise - WINDOW_LEAD),
-                           b=cycle_charge(t, table["i(vq_b)"], ref_fall - WINDOW_LEAD)))
-    return cycles
-
-
 def detector_cycles(bench, name, plan, offsets, rise, vctrl, code, vdd):
-    deck, fb_rises, reference = detector_deck(plan, offsets, rise, vctrl, code, vdd)
-    stop = reference[-1] + PERIOD - WINDOW_LEAD + 0.2e-9
-    bench.run(name, deck, [f"tran 0.5n {stop:.4e} 0 0.5n",
-                           f"wrdata {name}.txt v(ref_p) v(ref_n) v(fb_p) v(fb_n) i(vq_a) i(vq_b)"])
-    return read_charges(bench.path(f"{name}.txt"), plan, fb_rises, reference, vdd)
+    cycles = [detector_pair.Cycle(lag, duty) for duty, lag in plan]
+    return detector_pair.pair_run(bench, name, cycles, offsets, rise, vctrl, code, vdd)[1]
 
 
 def duty_cycles(cycles, duty):
@@ -458,7 +278,7 @@ def main():
 
     try:
         # offset current and ladder, and the divider's edges
-        (ioff, levels), (offsets, rise) = parallel(partial(settle_bias, bench), partial(divider_run, bench, vdd))
+        (ioff, levels), (offsets, rise) = parallel(partial(settle_bias, bench), partial(detector_pair.divider_run, bench, vdd))
         bench.figure("ioff_ua", ioff * 1e6)
         bench.figure("fb_skew_ps", (offsets["n_rise"] - PERIOD / 2) * 1e12)
         bench.figure("ref_driver_ps", offsets["driver"] * 1e12)

@@ -68,6 +68,13 @@ def pulse_current(t, times, charges, width=0.2e-9):
     return current
 
 
+def write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="")
+    return path
+
+
 def synthetic_run(cycles, charges_a, charges_b):
     deck, fb_rises, reference = detector_pair.pair_deck(cycles, OFFSETS, RISE, 0.85, 16, VDD)
     t = np.arange(0, reference[-1] + PERIOD, 1e-12)
@@ -80,11 +87,11 @@ def synthetic_run(cycles, charges_a, charges_b):
     return table, fb_rises, reference
 
 
-def test_read_cycles_gives_each_cell_its_own_charge_and_the_measured_lag():
+def test_read_cycles_gives_each_cell_its_own_charge_and_the_measured_lag(tmp_path):
     cycles = [Cycle(0.0), Cycle(20e-12), Cycle(-20e-12)]
     charges_a, charges_b = [1e-15, 3e-15, -2e-15], [0.5e-15, -4e-15, 2.5e-15]
     table, fb_rises, reference = synthetic_run(cycles, charges_a, charges_b)
-    found = detector_pair.read_cycles(table, cycles, fb_rises, reference, VDD)
+    _, found = detector_pair.read_cycles(write_table(tmp_path / "run.txt", table), cycles, fb_rises, reference, VDD)
     assert [cycle["lag"] for cycle in found] == pytest.approx([OFFSETS["driver"] + lag for lag in (0, 20e-12, -20e-12)],
                                                              abs=2e-12)
     assert [cycle["a"] for cycle in found] == pytest.approx(charges_a, rel=1e-2)
@@ -93,14 +100,14 @@ def test_read_cycles_gives_each_cell_its_own_charge_and_the_measured_lag():
     # a cycle whose reference edge is missing fails
     table["v(ref_p)"][t_index(table, reference[2]):] = 0.0
     with pytest.raises(SimulationError, match="cycle 1"):
-        detector_pair.read_cycles(table, cycles, fb_rises, reference, VDD)
+        detector_pair.read_cycles(write_table(tmp_path / "cut.txt", table), cycles, fb_rises, reference, VDD)
 
 
 def t_index(table, time):
     return int(np.searchsorted(table["time"], time - 1e-9))
 
 
-def test_detector_takes_the_slope_from_late_minus_early_of_both_cells(monkeypatch):
+def test_detector_takes_the_slope_from_late_minus_early_of_both_cells(monkeypatch, tmp_path):
     # cell A 1.2 times and cell B 1.4 times 30 uA over 40 ps of lag, about offsets of their own
     gain_a, gain_b, current = 1.2, 1.4, 30e-6
     cycles = block_runs.detector_cycles(False)
@@ -113,7 +120,10 @@ def test_detector_takes_the_slope_from_late_minus_early_of_both_cells(monkeypatc
     table["v(up_a)"] = square(t, [rise for rise in reference[0::2]], [rise + 300e-12 for rise in reference[0::2]])
     table["v(dn_a)"] = square(t, [rise + 50e-12 for rise in reference[0::2]],
                               [rise + 300e-12 for rise in reference[0::2]])
-    found = detector_pair.read_cycles(table, cycles, fb_rises, reference, VDD)
+    table["v(up_b)"], table["v(dn_b)"] = table["v(up_a)"], table["v(dn_a)"]
+    columns = detector_pair.COLUMNS + detector_pair.OUTPUTS
+    path = write_table(tmp_path / "run.txt", {name: table[name] for name in columns})
+    table, found = detector_pair.read_cycles(path, cycles, fb_rises, reference, VDD, columns)
     monkeypatch.setattr(detector_pair, "pair_run", lambda *args, **kwargs: (table, found))
 
     reset_delay, charge, slope, levels = block_runs.detector(None, VDD, 0.85, 16, (OFFSETS, RISE), False)

@@ -93,9 +93,9 @@ def test_lock_quadratic():
 def test_cycle_charge_of_a_pulse():
     t = np.array([0.0, 1e-9, 1.1e-9, 1.2e-9, 20e-9])
     current = np.array([0.0, 0.0, 50e-6, 0.0, 0.0])
-    assert spur.cycle_charge(t, current, 0.5e-9) == pytest.approx(5e-15)
-    with pytest.raises(spur.SpurError):
-        spur.cycle_charge(t, current, 10e-9)
+    assert spur.detector_pair.cycle_charge(t, current, 0.5e-9) == pytest.approx(5e-15)
+    with pytest.raises(spur.SimulationError):
+        spur.detector_pair.cycle_charge(t, current, 10e-9)
 
 
 def ringing_pulse(level):
@@ -115,12 +115,12 @@ def test_cycle_charge_ignores_trapezoidal_ringing():
     t, current, charge = ringing_pulse(14e-6)
     assert charge == pytest.approx(5.5e-15)
     for start in (1e-9, 1.1e-9, 1.2e-9, 1.25e-9, 1.3e-9, 1.4e-9):
-        assert spur.cycle_charge(t, current, start) == pytest.approx(charge, abs=1e-18)
+        assert spur.detector_pair.cycle_charge(t, current, start) == pytest.approx(charge, abs=1e-18)
 
     # without ringing, the end of the period on either side of a time point
     t, current, charge = ringing_pulse(0.0)
     for start in (1.1e-9, 1.4e-9):
-        assert spur.cycle_charge(t, current, start) == pytest.approx(2e-15, abs=1e-18)
+        assert spur.detector_pair.cycle_charge(t, current, start) == pytest.approx(2e-15, abs=1e-18)
 
 
 def test_cycle_charge_is_not_interpolated_into_the_ringing():
@@ -135,17 +135,17 @@ def test_cycle_charge_is_not_interpolated_into_the_ringing():
     values = np.interp(times, t, current)
     interpolated = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
     assert abs(interpolated - charge) > 1e-15
-    assert spur.cycle_charge(t, current, start) == pytest.approx(charge, abs=1e-18)
+    assert spur.detector_pair.cycle_charge(t, current, start) == pytest.approx(charge, abs=1e-18)
 
 
 def test_cycle_charge_needs_a_whole_trace():
     t, current, _ = ringing_pulse(14e-6)
-    with pytest.raises(spur.SpurError):
-        spur.cycle_charge(t, current[:-1], 1e-9)
-    with pytest.raises(spur.SpurError):
-        spur.cycle_charge(t[:1], current[:1], 0.0)
-    with pytest.raises(spur.SpurError):
-        spur.cycle_charge(t, current, -1e-9)
+    with pytest.raises(spur.SimulationError):
+        spur.detector_pair.cycle_charge(t, current[:-1], 1e-9)
+    with pytest.raises(spur.SimulationError):
+        spur.detector_pair.cycle_charge(t[:1], current[:1], 0.0)
+    with pytest.raises(spur.SimulationError):
+        spur.detector_pair.cycle_charge(t, current, -1e-9)
 
 
 def detector_table(path, lines):
@@ -154,23 +154,23 @@ def detector_table(path, lines):
 
 
 def test_missing_or_garbled_detector_output_fails(tmp_path):
-    plan = [(0.49, -50e-12)]
+    plan = [spur.detector_pair.Cycle(-50e-12, 0.49)]
     with pytest.raises(MeasureError):
-        spur.read_charges(tmp_path / "absent.txt", plan, [4e-9], [4e-9, 11.84e-9], 1.8)
+        spur.detector_pair.read_cycles(tmp_path / "absent.txt", plan, [4e-9], [4e-9, 11.84e-9], 1.8)
     garbled = detector_table(tmp_path / "garbled.txt", [
         "time v(ref_p) v(ref_n) v(fb_p) v(fb_n) i(vq_a) i(vq_b)", "0 0 1.8 0 1.8 0 0", "1e-9 0 1.8 nan 1.8 0 0"])
     with pytest.raises(MeasureError):
-        spur.read_charges(garbled, plan, [4e-9], [4e-9, 11.84e-9], 1.8)
+        spur.detector_pair.read_cycles(garbled, plan, [4e-9], [4e-9, 11.84e-9], 1.8)
     short = detector_table(tmp_path / "short.txt", ["time v(ref_p) v(fb_p) i(vq_a)", "0 0 0 0", "1e-9 0 0 0"])
     with pytest.raises(MeasureError):
-        spur.read_charges(short, plan, [4e-9], [4e-9, 11.84e-9], 1.8)
+        spur.detector_pair.read_cycles(short, plan, [4e-9], [4e-9, 11.84e-9], 1.8)
 
 
 def test_detector_output_without_edges_fails(tmp_path):
     flat = detector_table(tmp_path / "flat.txt", [
         "time v(ref_p) v(ref_n) v(fb_p) v(fb_n) i(vq_a) i(vq_b)", "0 0 1.8 0 1.8 0 0", "40e-9 0 1.8 0 1.8 0 0"])
-    with pytest.raises(spur.SpurError):
-        spur.read_charges(flat, [(0.49, -50e-12)], [4e-9], [4e-9, 11.84e-9], 1.8)
+    with pytest.raises(spur.SimulationError):
+        spur.detector_pair.read_cycles(flat, [spur.detector_pair.Cycle(-50e-12, 0.49)], [4e-9], [4e-9, 11.84e-9], 1.8)
 
 
 def test_calibrated_code_takes_larger_current():
@@ -181,7 +181,7 @@ def test_calibrated_code_takes_larger_current():
 
 
 def test_corrector_drivers_come_from_the_cell(tmp_path):
-    lines = spur.block_runs.corrector_drivers()
+    lines = spur.detector_pair.corrector_drivers()
     assert [line.split()[0] for line in lines] == ["xdpn", "xdpp", "xdnn", "xdnp"]
     assert lines[0].split()[1:5] == ["ref_p", "p2", "0", "0"]
     assert lines[3].split()[1:5] == ["ref_n", "n2", "vdd", "vdd"]
@@ -196,9 +196,9 @@ def test_corrector_drivers_come_from_the_cell(tmp_path):
     short = tmp_path / "dcc.spice"
     short.write_text("\n".join(row for row in cell.splitlines() if not row.startswith("xdnp")) + "\n")
     with pytest.raises(spur.SimulationError, match="xdnp"):
-        spur.block_runs.corrector_drivers(path=short)
+        spur.detector_pair.corrector_drivers(path=short)
     with pytest.raises(spur.SimulationError):
-        spur.block_runs.corrector_drivers(path=tmp_path / "absent.spice")
+        spur.detector_pair.corrector_drivers(path=tmp_path / "absent.spice")
 
 
 def ring_wave(frequency, stop, crossing, vdd=1.8, step=20e-12):
@@ -327,8 +327,9 @@ def test_first_charge_window_opens_inside_the_run():
     offsets = {"p_fall": 8e-9, "n_rise": 8.01e-9, "n_fall": 16e-9, "driver": 78e-12}
     rise = {"p": 40e-12, "n": 40e-12}
     for plan in ([(0.51, 60e-12), (0.51, 120e-12)], [(0.49, -200e-12), (0.49, -140e-12)], [(0.51, 250e-12)]):
-        deck, fb_rises, reference = spur.detector_deck(plan, offsets, rise, 0.8, 17, 1.8)
+        cycles = [spur.detector_pair.Cycle(lag, duty) for duty, lag in plan]
+        deck, fb_rises, reference = spur.detector_pair.pair_deck(cycles, offsets, rise, 0.8, 17, 1.8)
         assert len(reference) == 2 * len(plan)
-        assert reference[0] - spur.WINDOW_LEAD > 2e-9
+        assert reference[0] - spur.detector_pair.WINDOW_LEAD > 2e-9
         assert fb_rises[0] - reference[0] == pytest.approx(plan[0][1] + offsets["driver"])
         assert reference[1] - reference[0] == pytest.approx(plan[0][0] * spur.PERIOD)
