@@ -697,56 +697,44 @@ Each run takes its own mismatch sample through these steps:
 #. The bias cell runs for 64 reference cycles with ``settle`` high, which gives the offset current and the ladder levels (vmid, the hold levels vup and vdown, and vlo and vhi).
 #. The V-to-I and the drawn ring, fed by that offset current and loaded by the divider's clock input and the output buffer's input stages, are stepped through every band at vmid on the ``osc`` bench's segments. The band nearest 1000 MHz is kept, as the search keeps it, and is then stepped to vup and vdown. The pump code comes from those two frequencies by the integer arithmetic of ``bazlo_gain_code`` with the RTL's GAIN_TARGET. Of the codes that the count window's phase allows, the larger is taken. The lock point and Kvco come from the quadratic through the three points of the band.
 #. The transistor divider, clocked at 1000 MHz by a sine through 2 kohm and loaded by the detectors' input inverters, gives the offsets and rise times of ``fb_p`` and ``fb_n``, and the delay of the corrector's output driver is read in the same run.
-#. Both detector/pump cells, the pump buffer and the bias run at the calibrated code with the filter node held at the lock point by a source, and each cell's current is read on its own probe. ``ref_p`` and ``ref_n`` come from copies of the corrector's output drivers, fed by sources that carry duty 0.49 or 0.51, rather than from the corrector held at a trim. ``fb_p`` and ``fb_n`` are the divider's edges replayed. Four reference cycles place the feedback at two lags around each duty's expected lock. The lag at which the total charge is zero is interpolated, and dQ = (Q_A - Q_B)/2 is taken there.
+#. Both detector/pump cells, the pump buffer and the bias run at the calibrated code with the filter node held at the lock point by a source, and each cell's current is read on its own probe. ``ref_p`` and ``ref_n`` come from copies of the corrector's output drivers, fed by sources that carry duty 0.49 or 0.51, rather than from the corrector held at a trim. ``fb_p`` and ``fb_n`` are the divider's edges replayed. Four reference cycles place the feedback at two lags around each duty's expected lock. Where the zero of the total charge falls outside a duty's two lags, a second run of two cycles places them 30 ps either side of that zero, so the judged pair always straddles a measured lock. The lag at which the total charge is zero is interpolated, and dQ = (Q_A - Q_B)/2 is taken there.
 #. The filter is fitted to its AC impedance at the lock point (as in the ``model`` bench), and the ripple is Vm = (4 dQ/T_ref) ``|Z(62.5 MHz)|`` on vctrl. The spur is 20 log10(Kvco Vm / (2 f_ref)) dBc, and ``spur_dbc`` is the worse of the two duty signs.
 
-The detector run uses the simulator's own time steps with ``trtol=1``, which kept the net charge a cycle within 0.06 fC of a run with a 20 ps maximum step (tt, one mismatch sample), at about a tenth of its cost.
+The detector run uses the simulator's own time steps with ``trtol=1``. While the pumps rest ngspice takes 0.5 ns trapezoidal steps, over which the probe current rings from point to point, so each cycle's charge is summed over whole steps with its window ends moved to the nearest time point. Summed so, the bench's runs agree with reruns at a 5 ps maximum step within 4.2 ps of lock lag and 0.1 fC (hand reruns of seven tt and ff samples with signoff's ``.spiceinit``, design notes). The same deck, divider run and charge sum (``benches/detector_pair.py``) give the ``loop`` and ``model`` benches their detector figures.
 
 Ratio 16 is the worst case. The duty error moves ``ref_n`` by a fixed 160 ps at every ratio, so dQ scales with the pump current and the spur with Icp Kvco. The calibration holds Icp Kvco/N to within one code step (12.5 %), so Icp Kvco at ratio 14 is at most 14/16 x 1.125 = 0.98 of its value at ratio 16, and at ratio 12 at most 0.84. The sideband in dBc does not depend on N.
 
-The figures below are from ``signoff sim`` of the ``spur`` bench, two mismatch samples at each corner, schematic with the ring extracted, on revision 93060e2 (the tt runs on the same code before the run end was moved 0.2 ns later).
+The figures below are from ``signoff sim`` of the ``spur`` bench with the eight mismatch samples that the row judges at each corner (the samples of CI, seeds 1 to 8), schematic with the ring extracted, on revision 224cde4, whose detector deck equals the one that the merged bench builds.
 
-.. list-table:: Reference spur, ratio 16, 1000 MHz, two mismatch samples a corner
+.. list-table:: Reference spur, ratio 16, 1000 MHz, eight mismatch samples a corner
    :header-rows: 1
 
    * - Corner
-     - Band, code
-     - Kvco (MHz/V)
-     - Lock point (V)
-     - abs(Z) at 62.5 MHz (kohm)
-     - dQ at duty 0.49 and 0.51 (fC)
-     - Worst Vm (uV)
-     - spur_dbc (dBc)
+     - Worst spur_dbc (sample)
+     - Lock lag at duty 0.49 (ps)
+     - Lock lag at duty 0.51 (ps)
+     - abs(dQ) (fC)
      - CPU a run (s)
    * - tt
-     - 5, 17
-     - 369, 370
-     - 0.784, 0.774
-     - 0.633
-     - -1.70, +1.27 and -1.37, +1.59
-     - 269
-     - -62.0, -62.5
-     - 56
+     - -61.55 (3)
+     - -101.9 to -48.8
+     - +59.0 to +109.2
+     - 1.27 to 1.97
+     - 57 to 80
    * - ss
-     - 7, 27 and 26
-     - 173, 173
-     - 0.837, 0.817
-     - 0.467
-     - -4.76, +3.24 and -3.73, +3.78
-     - 556
-     - -62.3, -64.2
-     - 63 to 64
+     - -61.78 (5)
+     - -104.3 to -60.6
+     - +59.2 to +96.8
+     - 2.92 to 5.20
+     - 56 to 61
    * - ff
-     - 3, 10
-     - 635, 626
-     - 0.895, 0.888
-     - 0.830
-     - -0.97, +0.73 and -0.79, +0.61
-     - 202
-     - -59.8, -61.6
-     - 72 to 89
+     - -59.78 (1)
+     - -109.5 to -61.8
+     - +52.0 to +98.3
+     - 0.55 to 0.97
+     - 52 to 76
 
-With eight mismatch samples at each corner in the clean-clone CI run of 292be8b, 15 of the 24 runs gave -59.78 dBc at worst and 9 stopped with a bench error, so the ``reference_spur`` row is not met yet (design notes, spur bench runs that stop under mismatch). In the single-bench runs with two samples the worst figure is -59.8 dBc at ff, 25 dB inside the -35 dBc limit. The lock lag lies between -110 and -49 ps at duty 0.49 and between +50 and +120 ps at duty 0.51, and the divider's ``fb_n`` lies -15 to +10 ps off half a period from ``fb_p`` over the six samples. The CPU figures were taken with two bench runs on the machine at a time and other work beside them, so they are above the 40 s aimed at (design notes, reference spur bench).
+Every one of the 24 runs runs through, and the worst, -59.78 dBc at ff, lies 24.8 dB inside the -35 dBc limit. The second detector run was needed in tt sample 6 and ff sample 6, where its zero lay 3.4 to 4.2 ps from the first run's estimate. The CPU figures were taken with three bench runs on the machine at a time and other work beside them.
 
 Crossings
 ---------
@@ -756,4 +744,4 @@ Crossings
 Not yet built or not met
 ------------------------
 
-The jitter estimate and the noise-path fault are not built. The ``spur`` bench stops with an error on 9 of its 24 runs under mismatch (reference spur), and the corrector's trim range has not been measured under mismatch. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so the clean-clone CI run of 6fb12d3 took 56 minutes on 8 cores against its 30-minute aim, and ``make test`` 11036 s of one core against 2.5 hours (24773 s for the same benches in the run of 05550fd on a loaded machine; design notes, CI time). Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The jitter estimate and the noise-path fault are not built. The corrector's trim range has not been measured under mismatch. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long is caught by ``bandwidth_min`` (1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133). The sliced pumps made the ``loop`` bench's settling run about three times slower, so the clean-clone CI run of 6fb12d3 took 56 minutes on 8 cores against its 30-minute aim, and ``make test`` 11036 s of one core against 2.5 hours (24773 s for the same benches in the run of 05550fd on a loaded machine; design notes, CI time). Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
