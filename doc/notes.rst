@@ -485,6 +485,18 @@ Gain code in the loop decks
 Simulations beyond the cores
    Under ``signoff run -j 5`` every command bench ran its independent decks side by side with no bound, so the three ``loop`` runs beside two other runs could start more ngspice processes than the machine has cores, and each then cost more CPU than alone. A command bench now runs one deck at a time on the signoff slot that it runs in, and a further deck at the same moment first takes a token from a pool of the remaining cores. The pool is a folder of token files locked with ``flock`` (``BAZLO_POOL``, an absolute path, so that the fault copies of the project share it, and ``BAZLO_POOL_TOKENS``), and the Makefile exports it to every target that runs signoff. A token is held only while its ngspice process runs, so tasks that wait for nested tasks hold none and cannot deadlock. Without the variables a bench runs its decks one after another. A probe command bench showed that both ``signoff sim`` and ``signoff run`` pass the variables through, in a fault copy too. ``make test`` samples the ngspice processes below it over the whole run and fails when the most at once exceeds the cores. A single-bench ``osc`` run at tt with one slot and one token (``make osc JOBS=1 TOKENS=1`` under ``benches/process_count.py``, revision 36badc5) had at most 2 ngspice processes at once in 2739 samples and took 364 and 326 s of one core at -40 and 125 C.
 
+Static run in every CI run
+   The static run held the settling run's end state for 40 further cycles with the offset current held (about 280 s of one core a corner) and gates no row. The ``loop`` bench now adds it only under ``make static`` (``LOOP_STATIC=1``), and the datasheet's static phase errors name the run that made them.
+
+Detector figures from code 31 on ideal edges
+   The ``loop`` and ``model`` benches took the reset delay, the charge slope and the input thresholds from four runs of cell A alone at code 31, fed by ideal 100 and 300 ps ramps at a 5 ps step, about 50 s of one core each on an idle machine. The loop locks at codes 7 to 26, where the pump bench reads 1.18 to 1.67 times the current, so the model's one charge gain came from the wrong code. Both benches now run both cells once at the code that the logic picks for the lock band (the nearest count difference at the band's two hold levels, by the arithmetic of ``bazlo_gain_code``), fed by the corrector's own output drivers and the divider's replayed ``fb_p`` and ``fb_n`` edges, with ngspice's own steps and ``trtol=1``, as the spur bench does (``benches/detector_pair.py``). The run holds a cycle from the operating point, cycles at zero lag and 20 ps late and early, and for the ``loop`` bench a zero-lag cycle with every edge three times slower. The charge gain is the mean slope of both cells over the current at that code, and each input's switching level is where its output delays under the fast and the slow edge agree, read on the measured input waveform. The ``loop`` bench fails if the code that the logic is given differs from the detector's. At tt the pair run took 27 s of one core and read a switching level of 1.130 V, where the four old runs, 118 s each side by side on the same loaded machine, gave 1.189 V with ideal ramps (hand runs on the ``model`` bench's tt decks of c746883 with signoff's ``.spiceinit``). The first version summed each cycle's charge between interpolated window ends, and at ff, code 10, read a slope of 2.85 times the current, which stopped the ``model`` bench. The spur bench's whole-step sum (spur bench runs that stopped under mismatch) gives 1.28 on the same deck, and the ``model`` bench at ff then gave 1.71 to 2.50 MHz with at least 48.1 deg and lock within 8.43 us, against 1.63 to 2.37 MHz and 47.4 deg with the code-31 gain (``make model CORNER=ff`` on 9eb2548, charge gain 1.31).
+
+Stepped oscillator run of the loop bench
+   The ``loop`` bench stepped every band through the window, though the loop runs in one. It now runs every band at vmid, keeps the band nearest the target as the search does, and steps only that band and its neighbours. The band fit gives a band stepped at vmid alone the shape of the nearest stepped band, scaled to its own frequency, because the bank moves the frequency by a factor that hardly depends on the current. At tt the two runs took 70 and 104 s of one core against 307 to 328 s for the ``model`` bench's run of every band on the same machine (single-bench runs on c746883 and 9eb2548).
+
+Pump reference fault reran the model at three corners
+   ``pump_reference_resistor`` was aimed at ``bandwidth_min``, so the fault phase reran the ``model`` bench at tt, ss and ff one after another in one slot, 555 to 848 s each. It is now caught by an own check of the top-code pump current at tt (``make pump-check``, ``benches/pump_check.py``): 60.2 and 60.6 uA against 60 uA +-20 %, where the fault gives about half. The check takes 19 s (``signoff run --only faults`` on a configuration holding that fault alone). The noise-path fault that is still to be built is the circuit fault that must move a row of the model.
+
 Behavioural model
 -----------------
 
