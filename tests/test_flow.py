@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -56,3 +57,22 @@ def test_missing_or_garbled_slack_fails(text):
 def test_missing_or_garbled_check_fails(text):
     with pytest.raises(FlowError):
         read_violations(text)
+
+
+def flow_settings():
+    text = (ROOT / "flow" / "config.mk").read_text()
+    return dict(re.findall(r"^export (\w+) = (.*)$", text, re.MULTILINE))
+
+
+def test_detailed_route_keeps_the_seed():
+    settings = flow_settings()
+    assert settings["OR_SEED"] == "7"
+    arguments = settings["DETAILED_ROUTE_ARGS"].split()
+    assert arguments[arguments.index("-or_seed") + 1] == "$(OR_SEED)"
+
+
+def test_pin_access_runs_in_detailed_routing():
+    settings = flow_settings()
+    assert "-no_pin_access" not in settings["DETAILED_ROUTE_ARGS"].split()
+    hook = settings["PRE_GLOBAL_ROUTE_TCL"].replace("$(BAZLO_ROOT)", str(ROOT))
+    assert re.search(r"^proc pin_access ", Path(hook).read_text(), re.MULTILINE)
