@@ -545,8 +545,12 @@ Register names matched nothing in the SDC
 ``fb_fast`` counter short after the tree
    The 10-bit window counter of the ``fb_fast`` domain, an increment with saturation and a load, was 0.039 ns short at the slow corner after the timing repair that follows the tree, and 0.166 ns short after the repair at global routing, in the flow's own estimate with its platform RC. Timed on the routed layout with the kit's maximum RC rules it meets 3.158 ns with +0.164 ns and 5 % derate (``flow`` bench). The margin is small: a faster ring would leave this counter short first.
 
-Flow CPU over its budget (open)
-   The flow took 1334 s of CPU on two cores against the 5 minutes aimed at, because pin access runs in both global and detailed routing and detailed routing needed four passes from 850 violations. It stands in the pending list.
+Flow CPU over its budget
+   The flow took 1334 s of CPU on two cores (signoff sim on c852976) against the 300 s aimed at. Run again on a3baca5 (signoff sim, ``flow`` bench, routed layout) it took 1280 s for 1569 cells, no violations, +0.164 ns setup and +0.095 ns hold slack. Pin access ran three times, each with three access points a pin: 180 s of CPU in global routing, 259 s in detailed routing, and 214 s again after the antenna repair had inserted two diodes and detailed routing started over. Global routing put most horizontal wiring on met1 (17.6 mm on met1 against 1.4 mm on met3), where it crossed the pins' access vias, so the first pass of detailed routing left 848 violations (436 of them met1 shorts) and took four passes of 80 to 120 s each. Run alone on that global-routed layout with one thread, pin access took 210 s with three access points a pin and 63 s with one. The repair at global routing, 38 s, changed 5 cell sizes and added 2 buffers and did not clear the counter path that it worked on.
+
+   The attempts below are hand runs of ``flow/run_flow.py`` on a3baca5 with a copy of the configuration and one thread; each figure comes from the routed layout. (A) Global routing kept 80 % of met1 free (``FASTROUTE_TCL``, 20 % on the others as before), its repair was skipped (``SKIP_INCREMENTAL_REPAIR``), and detailed routing took the access points of global routing instead of its own (``-no_pin_access``): 1223 s, because detailed routing with three access points a pin took six passes and 901 s from 404 violations. (B) As A with one access point a pin in global routing: 311 s, 1571 cells, no violations, +0.162 ns and +0.097 ns, with passes from 420, 85 and 87 violations. (C) As B with 90 % of met1 kept free and routability-driven placement off: the antenna repair after routing inserted a diode, and detailed routing, run again on the access points of global routing, stopped with the diode pin outside its guide ("Guide is not connected to design", DRT-0218), so the access points of global routing cannot be reused where a diode may follow. (D) As B with one site of padding on each side of every cell in both placements and routability-driven placement off: 274 s, 1581 cells, no violations, +0.182 ns and +0.100 ns, with passes from 334, 36, 29 and 2 violations. (E) As D, but with pin access removed from global routing (``PRE_GLOBAL_ROUTE_TCL``) and run once in detailed routing with one access point a pin, which repeats it after a diode as the stock flow does: 279 s with the same slack, passes from 308, 62 and 29 violations. (F) As E with 20 % kept free on met1: 337 s, passes from 572, 215, 155 and 1 violations.
+
+   Configuration E is taken with one thread (``NUM_CORES = 1``), because with two threads (hand run on be712f8) it took 298 s with the same cells, violations and slack. The signoff sim of the ``flow`` bench on be712f8 took 250 s of CPU, with 1581 cells (15452 um2), no violations, +0.182 ns setup and +0.100 ns hold slack, and detailed routing converged in four passes from 308 violations.
 
 Reference spur bench
 --------------------
