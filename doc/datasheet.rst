@@ -151,7 +151,7 @@ Every figure below names its bench and corner and whether it comes from the sche
      - extracted
    * - Control logic after the stock flow: routing and antenna violations, worst setup and hold slack at the slow and fast corners with 5 % derate
      - 0, at least 0 ns, at least 0 ns
-     - 0, +0.164 ns (slow), +0.095 ns (fast)
+     - 0, +0.182 ns (slow), +0.100 ns (fast), signoff sim on revision be712f8
      - ``flow``
      - routed layout
    * - Integrated jitter, reference spur
@@ -554,29 +554,31 @@ The ``flow`` bench (``flow/run_flow.py``) takes ``bazlo_ctrl`` through the stock
 
 The window is launched on the falling ``ref_clk`` edge, and that half-cycle path is timed. Every crossing into a two-stage synchroniser is held to half a period of the capturing clock with no hold check, and so are the asynchronous inputs ``rst_n``, ``vctrl_low`` and ``vctrl_high``. The window counts reach ``window_count`` without a synchroniser, two ``ref_clk`` cycles after the acknowledge shows the counter stopped, so they are held to one reference period. The watchdog's reset is released from ``enable`` and ``div_rst`` while the divider holds ``fb_clk`` stopped, and is held to a quarter of the reference period. The watchdog's flag reaches ``hold``, ``hold_level`` and ``locked`` through gates alone and is held to half a reference period. The clocks are not grouped, so a crossing left out would fail setup. Register inputs and every output have 30 % of the reference period outside, and outputs drive 10 fF.
 
-.. list-table:: ``flow`` bench, ``signoff sim`` on revision c852976, routed layout
+Global routing keeps 80 % of met1 free for the pins' access vias, so the horizontal runs go to met3, and every cell has one free site beside it. Pin access runs once, in detailed routing, with one access point a pin, and again there after the antenna repair, as the stock flow does. The repair at global routing is skipped, because it repeats the one after the clock tree. The flow runs on one thread.
+
+.. list-table:: ``flow`` bench, ``signoff sim`` on revision be712f8, routed layout
    :header-rows: 1
 
    * - Figure
      - Slow corner
      - Fast corner
    * - Worst setup slack
-     - +0.164 ns (``fb_fast`` counter)
+     - +0.182 ns (``fb_fast`` counter)
      - +1.212 ns
    * - Worst hold slack
-     - +0.238 ns
-     - +0.095 ns
+     - +0.361 ns
+     - +0.100 ns
    * - Standard cells, fill and taps left out
-     - 1569
+     - 1581
      -
    * - Standard cell area
-     - 15367 um\ :sup:`2`
+     - 15452 um\ :sup:`2`
      -
    * - Routing and antenna violations
      - 0
      -
    * - CPU time of the flow and both timing runs
-     - 1334 s
+     - 250 s
      -
 
 Closed loop

@@ -345,5 +345,5 @@ The revision that locked at every corner was read as netlists, RTL, benches and 
    * - R61
      - The plan budgets 5 minutes of one core for the ``flow`` bench, but the stock flow took 1334 s of CPU for the 1569 cells of ``bazlo_ctrl`` on two cores, most of it in pin access and detailed routing.
      - overruns the CI time
-     - None yet. The figure stands in the pending list.
-     - ``flow`` bench (``cpu_s``).
+     - Global routing keeps most of met1 free for the pins' access vias, each cell gets a site of padding, pin access runs once with one point a pin, the repeated repair at global routing is skipped, and the flow runs on one thread. The bench took 250 s of CPU with the same three rows met (signoff sim on be712f8).
+     - ``flow`` bench (``cpu_s``, ``violations``, ``setup_slack_ns``, ``hold_slack_ns``); ``tests/test_flow.py`` checks that the seed and pin access reach detailed routing.

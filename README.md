@@ -37,7 +37,7 @@ Figures from the clean-clone CI run of revision 6fb12d3 (GAIN_TARGET 52; `signof
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 472 checks, 0 | `logic` | RTL |
 | Reference spur at 62.5 MHz, 8 mismatch samples | at most -35 dBc | -61.55 (tt), -61.78 (ss), -59.78 dBc (ff), every one of the 24 runs through (signoff sim on revision 224cde4) | `spur`, tt, ss, ff | schematic, ring extracted |
 | Routing and antenna violations of the stock OpenROAD flow | 0 | 0 | `flow` | routed layout |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | +0.164 and +0.095 ns | `flow` | routed layout |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | +0.182 and +0.100 ns (signoff sim on be712f8) | `flow` | routed layout |
 | Jitter | | not built | | |
 
 ## Commands
