@@ -347,3 +347,18 @@ The revision that locked at every corner was read as netlists, RTL, benches and 
      - overruns the CI time
      - Global routing keeps most of met1 free for the pins' access vias, each cell gets a site of padding, pin access runs once with one point a pin, the repeated repair at global routing is skipped, and the flow runs on one thread. The bench took 250 s of CPU with the same three rows met (signoff sim on be712f8).
      - ``flow`` bench (``cpu_s``, ``violations``, ``setup_slack_ns``, ``hold_slack_ns``); ``tests/test_flow.py`` checks that the seed and pin access reach detailed routing.
+   * - R62
+     - ``make test`` took 12741 s of one core on a clean clone of a3baca5, against the 9000 s that 2 cores can give in CI's 120 minutes. Each ``loop`` bench started four to five ngspice runs inside signoff's five slots, so 14 to 16 simulations shared 8 cores and the same bench cost up to three times its idle CPU. The fault of the pump reference reran the ``model`` bench at three corners one after another.
+     - the jitter estimate cannot land; a 2-core machine cannot land anything
+     - A command bench runs one deck on its own signoff slot and any more on tokens of a pool of the remaining cores, shared through ``flock`` by every bench of one ``make`` run. The static run left CI for ``make static``. The four detector runs became one short run of both cells (R63). The ``loop`` bench steps only the lock band and its neighbours. The pump reference fault is caught by an own check of the top-code pump current at tt.
+     - ``make test`` prints its CPU total and the most ngspice processes at once, and fails above the cores (``benches/process_count.py``); ``tests/test_spice.py``, ``tests/test_process_count.py`` and ``tests/test_make_pool.py``; the clean-clone CI run named in ``ci_time`` of the pending list.
+   * - R63
+     - ``charge_gain`` came from four runs of cell A at code 31 with ideal pulse sources, while the loop runs at codes 7 to 26, where the pump bench reads 1.18 to 1.67 times the current.
+     - bandwidth and margin rest on one unrepresentative number
+     - One run of both cells at the code that the logic picks for the lock band, fed by the corrector's own output drivers and the divider's replayed edges, with the spur bench's step settings and whole-step charge sum. The charge gain is the slope over the current at that code, and the input levels are read on the drivers' real edges.
+     - ``loop`` and ``model`` benches (``detector_code``, ``charge_gain``; the ``loop`` bench fails when the logic's code differs from the detector's); ``tests/test_detector_pair.py``. At ff, code 10, the gain is 1.31 and the model gives 1.71 to 2.50 MHz with at least 48.1 deg (``make model CORNER=ff`` on 9eb2548).
+   * - R64
+     - The ``spur`` bench stopped on 9 of its 24 mismatch runs in the clean-clone run of a3baca5: the ring read as stopped at three samples, the total charge did not rise with the lag at four, and the zero-charge lag lay far out at two.
+     - ``reference_spur`` unjudged
+     - Each failing sample was rerun alone on a 5 ps step. The charge rose by 34 to 37 uA at tt and 18 uA at ff and every zero lay between its lags, so neither a dead zone nor an offset was found. The ring run ended inside the last band window, and the last window's charge was read between interpolated ends while the probe current rang over 0.5 ns steps. The ring run now goes 2 ns past its last window, the charge is summed over whole steps, and a duty whose zero falls outside its two lags gets a second run around that zero.
+     - ``spur`` bench, eight samples at tt, ss and ff: every run through, worst -59.78 dBc (ff sample 1, signoff sim on 224cde4); ``tests/test_spur.py``.
