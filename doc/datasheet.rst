@@ -126,8 +126,8 @@ Every figure below names its bench and corner and whether it comes from the sche
      - schematic, ring extracted
    * - Static phase error in lock, cell A and cell B, at the detector's input threshold, offset current held
      -
-     - +13.3 and +11.3 ps (tt), +9.2 and +10.3 ps (ss), +5.9 and +1.2 ps (ff)
-     - ``loop``
+     - +16.6 and +9.7 ps (tt, ``make static`` on revision 52d6e48); +9.2 and +10.3 ps (ss) and +5.9 and +1.2 ps (ff) in the clean-clone CI run of 05550fd, when CI still ran the static run
+     - ``loop`` with ``LOOP_STATIC=1``
      - schematic and model
    * - Phase error at the end of the settling run, 3.2 us after reset, cell A and cell B
      -
@@ -636,14 +636,14 @@ The plot below is the settling run at tt of the clean-clone CI run of 05550fd, o
      - 4.88
      - 2522
 
-The transistor run counted exactly 16 in every period at every corner. Its lagging half put +4.5 fC of net charge on the filter at tt, +8.2 fC at ss and -0.2 fC at ff, and its leading half -9.6, -30.8 and -6.9 fC, so the later feedback always gave the more positive charge. At tt the logic's own ``locked`` output had not risen by the end of the settling run, as it had at ss and ff and at every corner on the ring's schematic (revision a35a133), and the phase settled within 50 ps later there than before (1.49 against 1.00 us after the first compared edge). The cause has not been traced. ``locked`` in the table is the bench's own reading over the last 0.5 us, which the ``lock`` rows judge. The static phase error is read in 40 further cycles from the settled state with the offset current that the behavioural ring sees held at its last value. What remains is the pumps' charge at zero phase at the lock point and the corrector's skew of ``ref_n`` against ``ref_p``. The sliced pumps made the bench two to three times slower than on revision 2a9a2f8, most of it in the settling run (2340 s at tt).
+The transistor run counted exactly 16 in every period at every corner. Its lagging half put +4.5 fC of net charge on the filter at tt, +8.2 fC at ss and -0.2 fC at ff, and its leading half -9.6, -30.8 and -6.9 fC, so the later feedback always gave the more positive charge. At tt the logic's own ``locked`` output had not risen by the end of the settling run, as it had at ss and ff and at every corner on the ring's schematic (revision a35a133), and the phase settled within 50 ps later there than before (1.49 against 1.00 us after the first compared edge). The cause has not been traced. ``locked`` in the table is the bench's own reading over the last 0.5 us, which the ``lock`` rows judge. The static phase error is read in 40 further cycles from the settled state with the offset current that the behavioural ring sees held at its last value. No row judges it, so the static run is left out of CI and runs under ``make static`` (the ``loop`` bench with ``LOOP_STATIC=1``); the run at tt on revision 52d6e48 gave +16.6 and +9.7 ps, with vctrl moving -0.06 mV/us, 483 s of one core. What remains is the pumps' charge at zero phase at the lock point and the corrector's skew of ``ref_n`` against ``ref_p``. The sliced pumps made the bench two to three times slower than on revision 2a9a2f8, most of it in the settling run (2340 s at tt).
 
 The whole transistor loop (``loop --full``, 2.5 us from a 1 ns phase error, trap with a 20 ps maximum step, sources in place of the logic) was also run at tt and ss on revision 41bfe09, before the bias and corrector changes of revisions 24ce234 and 2a9a2f8, and has not been run since. It locked at both, with +16.7 and +11.5 ps at tt and +27.7 and +24.7 ps at ss, settling in 0.36 and 0.31 us, and its model error was 8.3 % and 17.3 %. It took 2290 and 2090 s of one core for the transistor run alone. At ff it did not finish within the bench's 60 minutes on a loaded machine.
 
 Behavioural model
 -----------------
 
-The ``model`` bench measures, at its corner, the band table over the judged window, the pump currents at the top code, the detector's reset pulse and its charge slope near zero phase (runs with the feedback 20 ps late and early), the lag of the ring frequency behind a 50 mV vctrl step through the transistor V-to-I and ring, the divider's and corrector's delays, the filter (fitted to its AC impedance with the V-to-I and monitor gates on vctrl) and the offset current's settling with ``settle`` high and low. These set a behavioural loop in ngspice: the oscillator and divider in Verilog-A, compiled by OpenVAF, with ``fb_fast``, behavioural detectors and pumps with the measured delays and the current of the logic's code, the filter with hold switches on cp, C1 and vctrl to the selected level, and ``bazlo_ctrl`` through ``d_cosim`` in Icarus. Its cold start at ratios 12, 14 and 16, with the band search and the gain calibration, gives the lock time.
+The ``model`` bench measures, at its corner, the band table over the judged window, the pump currents at the top code, the detectors' reset pulse and the charge slope near zero phase at the pump code that the logic picks for the lock band (one run of both cells, fed by the corrector's own output drivers and the divider's replayed edges, with the feedback at zero lag and 20 ps late and early; the charge gain is the mean slope of both cells over the current at that code), the lag of the ring frequency behind a 50 mV vctrl step through the transistor V-to-I and ring, the divider's and corrector's delays, the filter (fitted to its AC impedance with the V-to-I and monitor gates on vctrl) and the offset current's settling with ``settle`` high and low. These set a behavioural loop in ngspice: the oscillator and divider in Verilog-A, compiled by OpenVAF, with ``fb_fast``, behavioural detectors and pumps with the measured delays and the current of the logic's code, the filter with hold switches on cp, C1 and vctrl to the selected level, and ``bazlo_ctrl`` through ``d_cosim`` in Icarus. Its cold start at ratios 12, 14 and 16, with the band search and the gain calibration, gives the lock time.
 
 The bandwidth and phase margin come from a sampled-data model of the loop. Each detector update delivers a charge packet of the measured charge slope times the timing error, and the path from packet to feedback timing (the filter with C2 and the third pole, the V-to-I and ring lag, the oscillator and the divider delay) is summed exactly over the 8 ns updates. The judged bandwidth is the closed-loop -3 dB frequency from reference phase to output phase. Every band that holds 750, 875 or 1000 MHz inside the judged window is swept at the vctrl where it would lock and at every code that the logic can pick from its two counts, computed by the same integer arithmetic as ``bazlo_gain_code`` from the fitted band curve. The drift check (``benches/drift.py``) repeats the sweep at each temperature end of the ``osc`` runs with the code found at the other end, using the pump current and filter that the ``osc`` bench prints at each end.
 

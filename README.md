@@ -15,7 +15,7 @@ ref_in --->| dcc |------->| pfd A |------------->| pump A |--+
 
 ## Results
 
-Figures from the clean-clone CI run of revision 6fb12d3 (GAIN_TARGET 52; `signoff run` on `signoff/bazlo.toml` and `signoff/ring.toml`, every bench at every corner, the oscillator rows at each corner's two temperature ends), with the drift margins from `benches/drift.py` on that run's `osc` logs. Schematic means the transistor netlists with junction areas and estimated wire loads, and ring extracted that the drawn ring's capacitance-only extraction stands in for its schematic; model means the behavioural ngspice loop fitted to block runs at the same corner. The `loop` bench uses the specification's two runs, because the whole transistor loop takes over 30 minutes a corner: a settling run under `bazlo_ctrl` with every block on transistors but the oscillator and divider, which are behavioural and fitted at the corner, then ten reference cycles of the whole loop on transistors from the settled state. The static phase error is read in a further 40 cycles after the settling run with the offset current that the behavioural ring sees held. The ring with its band bank is the one drawn block (`layout/ring.tcl`); every other block is simulated from its schematic. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). `signoff/pending` lists every row that is not met and every part of the specification that is not built.
+Figures from the clean-clone CI run of revision 6fb12d3 (GAIN_TARGET 52; `signoff run` on `signoff/bazlo.toml` and `signoff/ring.toml`, every bench at every corner, the oscillator rows at each corner's two temperature ends), with the drift margins from `benches/drift.py` on that run's `osc` logs. Schematic means the transistor netlists with junction areas and estimated wire loads, and ring extracted that the drawn ring's capacitance-only extraction stands in for its schematic; model means the behavioural ngspice loop fitted to block runs at the same corner. The `loop` bench uses the specification's two runs, because the whole transistor loop takes over 30 minutes a corner: a settling run under `bazlo_ctrl` with every block on transistors but the oscillator and divider, which are behavioural and fitted at the corner, then ten reference cycles of the whole loop on transistors from the settled state. The static phase error is read by `make static` in a further 40 cycles after the settling run with the offset current that the behavioural ring sees held; no row judges it, so CI leaves it out. The ring with its band bank is the one drawn block (`layout/ring.tcl`); every other block is simulated from its schematic. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, passives high), ff (1.89 V, -40 C, passives low). `signoff/pending` lists every row that is not met and every part of the specification that is not built.
 
 | Figure | Limit | Result | Bench, corners | Source |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ Figures from the clean-clone CI run of revision 6fb12d3 (GAIN_TARGET 52; `signof
 | Power in lock at 1 GHz | at most 18 mW | 4.27 mW | `loop`, tt | schematic, ring extracted |
 | Margin of a searched band to the window after the drift from -40 to 125 C | inside the window | +51.1 mV (tt), +167.7 mV (ss), +119.5 mV (ff) | `drift` on the `osc` runs | schematic, ring extracted |
 | Bandwidth at one temperature end with the code found at the other | 1.5 to 4.5 MHz | 1.58 to 3.63 (tt), 1.68 to 3.74 (ss), 1.63 to 3.62 MHz (ff) | `drift` on the `osc` and `model` runs | model |
-| Static phase error, cell A and cell B, offset current held | | +13.1 and +11.2 ps (tt), +8.8 and +10.4 ps (ss), +5.1 and +1.0 ps (ff) | `loop`, tt, ss, ff | schematic and model |
+| Static phase error, cell A and cell B, offset current held (outside CI) | | +16.6 and +9.7 ps (tt, `make static` on 52d6e48); +8.8 and +10.4 ps (ss) and +5.1 and +1.0 ps (ff) in the clean-clone CI run of 6fb12d3, when CI still ran the static run | `loop` with `LOOP_STATIC=1` | schematic and model |
 | Phase error at the end of the settling run, 3.2 us after reset | | +15.8 and +13.2 ps (tt), +3.9 and +6.7 ps (ss), -20.2 and -25.9 ps (ff), with vctrl moving -1.0, +0.5 and -2.2 mV/us | `loop`, tt, ss, ff | schematic and model |
 | Highest frequency of the drawn ring's band 7 at the window top | at least 1000 MHz | 1046 to 1611 MHz, least at ss, 125 C | `ring` (`signoff/ring.toml`), tt, ss, ff at -40 and 125 C | extracted |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 472 checks, 0 | `logic` | RTL |
