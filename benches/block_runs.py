@@ -18,12 +18,9 @@ import osc_decks
 import osc_figures
 import osc_schedule
 import oscillator
+from detector_pair import F_REF, F_TARGET, RATIO
 from loop_model import fit_filter
 from spice import SimulationError, parallel
-
-F_REF = 62.5e6
-RATIO = 16
-F_TARGET = F_REF * RATIO
 
 RING_LEVEL_COLUMNS = ["v(o1)", "v(fb_p)"]
 # one run costs a quarter less than two side by side, which repeat the lead-in and tail

@@ -19,12 +19,9 @@ import oscillator
 import osc_decks
 import osc_schedule
 import transfer
+from detector_pair import F_REF, F_TARGET, PERIOD, RATIO
 from spice import Bench, SimulationError, parallel
 
-F_REF = 62.5e6
-PERIOD = 1 / F_REF
-RATIO = 16
-F_TARGET = RATIO * F_REF
 DUTIES = (0.49, 0.51)
 
 # the bias gets the sequencer's 64-cycle wait with settle high, as in the osc bench
