@@ -317,7 +317,7 @@ def input_level(table, fast, slow, port, vdd):
         rises = rises[(rises > centre - 0.5e-9) & (rises < centre + 2e-9)]
         if rises.size == 0:
             raise SimulationError(f"no {output} edge after the {port} edge at {centre * 1e9:.4g} ns")
-        near = (t > centre - 2e-9) & (t <= rises[0])
+        near = (t > centre - 2e-9) & (t < centre + 2e-9)
         edges.append((t[near], table[wave][near], rises[0]))
     return measure.switching_level(edges[0], edges[1], vdd)
 

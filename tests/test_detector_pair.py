@@ -144,3 +144,28 @@ def test_lock_code_is_the_code_of_the_nearest_count_difference():
     # a steeper band gets a lower code
     steep = [(1008e6, 600e6, 0.0, 0.55, 1.15)] * 8
     assert block_runs.lock_code(steep, 0.85, 5) < code
+
+
+def test_input_level_reads_each_input_against_its_own_output():
+    # ref_p ramps over 100 and 300 ps, fb_p over 60 and 180 ps; UP answers ref at 1.1 V and DN answers fb at 0.8 V,
+    # each 70 ps after its input crosses
+    t = np.arange(0, 40e-9, 1e-12)
+    table = {"time": t}
+    fast, slow = {"ref_p": 5e-9, "fb_p": 5.01e-9}, {"ref_p": 25e-9, "fb_p": 25.01e-9}
+    for wave, output, widths, level in (("v(ref_p)", "v(up_a)", (100e-12, 300e-12), 1.1),
+                                        ("v(fb_p)", "v(dn_a)", (60e-12, 180e-12), 0.8)):
+        key = wave[2:-1]
+        v, out = np.zeros_like(t), np.zeros_like(t)
+        for cycle, width in ((fast, widths[0]), (slow, widths[1])):
+            start = cycle[key] - 0.5 * width
+            v += np.clip((t - start) / width, 0, 1) * VDD * (t < cycle[key] + 5e-9)
+            crossing = start + level / VDD * width
+            out[(t >= crossing + 70e-12) & (t < crossing + 1e-9)] = VDD
+        table[wave], table[output] = v, out
+    # the 1 ps grid of the outputs leaves about 10 mV of resolution
+    assert block_runs.input_level(table, fast, slow, "ref", VDD) == pytest.approx(1.1, abs=0.02)
+    assert block_runs.input_level(table, fast, slow, "fb", VDD) == pytest.approx(0.8, abs=0.02)
+    # an output that never answers fails
+    table["v(up_a)"] = np.zeros_like(t)
+    with pytest.raises(SimulationError, match="no v\\(up_a\\) edge"):
+        block_runs.input_level(table, fast, slow, "ref", VDD)
