@@ -127,7 +127,7 @@ def feedback_edges(t, fb_p, fb_n, vdd):
 def divider_run(bench, vdd):
     """The divider's fb_p and fb_n edges at the target frequency, and the corrector driver's delay."""
     stop = DIVIDER_RELEASE + DIVIDER_PERIODS * PERIOD + 2e-9
-    bench.run("divider", divider_deck(), [f"tran 20p {stop:.4e} 0 20p", "wrdata divider.txt v(fb_p) v(fb_n) v(ref_p)"])
+    bench.run("divider", divider_deck(), [f"tran 20p {stop:.6e} 0 20p", "wrdata divider.txt v(fb_p) v(fb_n) v(ref_p)"])
     table = measure.read_table(bench.path("divider.txt"), ["time", "v(fb_p)", "v(fb_n)", "v(ref_p)"])
     measure.reached_stop(table["time"], stop)
     offsets, rise = feedback_edges(table["time"], table["v(fb_p)"], table["v(fb_n)"], vdd)
@@ -249,9 +249,10 @@ def read_cycles(path, cycles, fb_rises, reference, vdd, columns=COLUMNS):
 def pair_run(bench, name, cycles, offsets, rise, vctrl, code, vdd, outputs=False):
     """Runs the pair deck; returns its table and the measured cycles."""
     deck, fb_rises, reference = pair_deck(cycles, offsets, rise, vctrl, code, vdd)
-    stop = reference[-1] + PERIOD - WINDOW_LEAD + 0.2e-9
+    # the stop is rounded as the deck prints it, so that a run that reaches it passes
+    stop = float(f"{reference[-1] + PERIOD - WINDOW_LEAD + 0.2e-9:.6e}")
     columns = COLUMNS + (OUTPUTS if outputs else [])
-    bench.run(name, deck, [f"tran 0.5n {stop:.4e} 0 0.5n", f"wrdata {name}.txt " + " ".join(columns[1:])])
+    bench.run(name, deck, [f"tran 0.5n {stop:.6e} 0 0.5n", f"wrdata {name}.txt " + " ".join(columns[1:])])
     table, found = read_cycles(bench.path(f"{name}.txt"), cycles, fb_rises, reference, vdd, columns)
     measure.reached_stop(table["time"], stop)
     return table, found

@@ -184,7 +184,8 @@ def ring_deck(ioff, steps):
 
 
 def ring_stop(count):
-    return osc_schedule.window(count - 1)[1] + RING_OVERRUN
+    # rounded as the deck prints it, so that a run that reaches it passes
+    return float(f"{osc_schedule.window(count - 1)[1] + RING_OVERRUN:.6e}")
 
 
 def step_frequencies(t, v, count, vdd):
@@ -198,7 +199,7 @@ def ring_frequencies(bench, name, ioff, steps, vdd):
     """Ring frequency at each (band, label, vctrl) step, on the osc bench's segments."""
     stop = ring_stop(len(steps))
     step = f"{RING_STEP * 1e12:g}p"
-    bench.run(name, ring_deck(ioff, steps), [f"tran {step} {stop:.4e} 0 {step}", f"wrdata {name}.txt v(o1)"])
+    bench.run(name, ring_deck(ioff, steps), [f"tran {step} {stop:.6e} 0 {step}", f"wrdata {name}.txt v(o1)"])
     table = measure.read_table(bench.path(f"{name}.txt"), ["time", "v(o1)"])
     return step_frequencies(table["time"], table["v(o1)"], len(steps), vdd)
 

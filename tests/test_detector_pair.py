@@ -169,3 +169,23 @@ def test_input_level_reads_each_input_against_its_own_output():
     table["v(up_a)"] = np.zeros_like(t)
     with pytest.raises(SimulationError, match="no v\\(up_a\\) edge"):
         block_runs.input_level(table, fast, slow, "ref", VDD)
+
+
+def test_pair_run_passes_a_run_that_ends_at_its_printed_stop(tmp_path):
+    # the spur bench's tt sample 3 ended at the stop that the deck printed, 0.5 ps short of the unrounded one
+    cycles = [Cycle(-90e-12, 0.49), Cycle(-30e-12, 0.49), Cycle(60e-12, 0.51), Cycle(114.6e-12, 0.51)]
+    table, fb_rises, reference = synthetic_run(cycles, [1e-15] * 4, [-1e-15] * 4)
+
+    class Bench:
+        def path(self, name):
+            return tmp_path / name
+
+        def run(self, name, deck, commands):
+            stop = float(commands[0].split()[2])
+            kept = table["time"] <= stop
+            ended = {key: np.append(values[kept], values[kept][-1]) for key, values in table.items()}
+            ended["time"][-1] = stop
+            write_table(tmp_path / f"{name}.txt", ended)
+
+    _, found = detector_pair.pair_run(Bench(), "detector", cycles, OFFSETS, RISE, 0.85, 16, VDD)
+    assert [cycle["duty"] for cycle in found] == [0.49, 0.49, 0.51, 0.51]
