@@ -706,7 +706,7 @@ The detector run uses the simulator's own time steps with ``trtol=1``. While the
 
 Ratio 16 is the worst case. The duty error moves ``ref_n`` by a fixed 160 ps at every ratio, so dQ scales with the pump current and the spur with Icp Kvco. The calibration holds Icp Kvco/N to within one code step (12.5 %), so Icp Kvco at ratio 14 is at most 14/16 x 1.125 = 0.98 of its value at ratio 16, and at ratio 12 at most 0.84. The sideband in dBc does not depend on N.
 
-The figures below are from ``signoff sim`` of the ``spur`` bench with the eight mismatch samples that the row judges at each corner (the samples of CI, seeds 1 to 8), schematic with the ring extracted, on revision 224cde4, whose detector deck equals the one that the merged bench builds.
+The figures below are from ``signoff sim`` of the ``spur`` bench with the eight mismatch samples that the row judges at each corner (the samples of CI, seeds 1 to 8), schematic with the ring extracted, on revision 224cde4. A run of all 24 on revision 3b41eec, where the bench shares its deck with the ``loop`` and ``model`` benches, gave the same worst figure, -59.78 dBc at ff sample 1, and 1645 s of one core for the 24 runs.
 
 .. list-table:: Reference spur, ratio 16, 1000 MHz, eight mismatch samples a corner
    :header-rows: 1

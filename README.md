@@ -35,7 +35,7 @@ Figures from the clean-clone CI run of revision 6fb12d3 (GAIN_TARGET 52; `signof
 | Phase error at the end of the settling run, 3.2 us after reset | | +15.8 and +13.2 ps (tt), +3.9 and +6.7 ps (ss), -20.2 and -25.9 ps (ff), with vctrl moving -1.0, +0.5 and -2.2 mV/us | `loop`, tt, ss, ff | schematic and model |
 | Highest frequency of the drawn ring's band 7 at the window top | at least 1000 MHz | 1046 to 1611 MHz, least at ss, 125 C | `ring` (`signoff/ring.toml`), tt, ss, ff at -40 and 125 C | extracted |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 of 472 checks, 0 | `logic` | RTL |
-| Reference spur at 62.5 MHz, 8 mismatch samples | at most -35 dBc | -61.55 (tt), -61.78 (ss), -59.78 dBc (ff), every one of the 24 runs through (signoff sim on revision 224cde4) | `spur`, tt, ss, ff | schematic, ring extracted |
+| Reference spur at 62.5 MHz, 8 mismatch samples | at most -35 dBc | -61.55 (tt), -61.78 (ss), -59.78 dBc (ff), every one of the 24 runs through (signoff sim on revisions 224cde4 and 3b41eec) | `spur`, tt, ss, ff | schematic, ring extracted |
 | Routing and antenna violations of the stock OpenROAD flow | 0 | 0 | `flow` | routed layout |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | +0.182 and +0.100 ns (signoff sim on be712f8) | `flow` | routed layout |
 | Jitter | | not built | | |
