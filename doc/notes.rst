@@ -497,6 +497,9 @@ Stepped oscillator run of the loop bench
 Pump reference fault reran the model at three corners
    ``pump_reference_resistor`` was aimed at ``bandwidth_min``, so the fault phase reran the ``model`` bench at tt, ss and ff one after another in one slot, 555 to 848 s each. It is now caught by an own check of the top-code pump current at tt (``make pump-check``, ``benches/pump_check.py``): 60.2 and 60.6 uA against 60 uA +-20 %, where the fault gives about half. The check takes 19 s (``signoff run --only faults`` on a configuration holding that fault alone). The noise-path fault that is still to be built is the circuit fault that must move a row of the model.
 
+CI time on 8 and on 2 cores (open)
+   A clean-clone run of ``.ci/run`` on dfad066, with the slot pool, the short detector run, the stepped run at the lock band, the static run and the pump fault out of the way and the flow on one thread, took 4091 s on 8 cores and stopped in its spec phase on a rounding fault of the spur bench (a run that reached its printed stop failed its own stop check; mended in 3b41eec). Its benches took 20668 s of one core: ``loop`` 12021, ``dcc`` 2612, ``osc`` 2103, ``model`` 1838, ``spur`` 1582, ``flow`` 288, ``logic`` 94 with its nine fault reruns, unit tests 129. The fault phase took 31 s against 792 s, and at most 8 ngspice processes ran at once in 16083 samples. The unchanged benches took 1.6 (``dcc``) to 2.6 times (``osc``, ``logic``) the CPU that the clean-clone run of a3baca5 reported for them, so this machine is that much slower and the figures of the two runs do not compare directly. Of the ``loop`` bench's 3645 to 4483 s a corner, the settling run alone took 2350 to 2670 s. Its 75690 time points (tt) lie evenly over the run, about 24000 a microsecond, so the logic's 64-cycle bias wait, with the pumps idle, costs a third of it and not the tenth once estimated (loop bench CPU). The run's length is set by that wait and by the 2 us that the model is compared over, and its step by the transistor core under the ``trtol`` of 1 that the XSPICE bridges impose, so the ``loop`` bench cannot fall under about 3000 s a corner on this machine without a different settling run, and ``make test`` stays above 9000 s of one core and 45 minutes on 8 cores. The loop benches' settling runs hold one core each for about 45 minutes, the other benches fill the remaining cores, and the run ends on the ``loop`` bench at ff, whose transistor check follows its settling run (ring trim, first edge and the ten-cycle run, 755 s one after another). JOBS stays at 5 of 8: more slots would finish the other benches earlier, but they are not on the longest path, and fewer tokens would slow the ``loop`` benches' block and replay phases.
+
 Behavioural model
 -----------------
 
