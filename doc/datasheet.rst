@@ -746,4 +746,4 @@ Crossings
 Not yet built or not met
 ------------------------
 
-The jitter estimate and the noise-path fault are not built. The corrector's trim range has not been measured under mismatch. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long moved ``bandwidth_min`` to 1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133, and is now caught by the own check of the top-code pump current at tt (``make pump-check``), because the row's rerun at three corners took most of the fault phase. The sliced pumps made the ``loop`` bench's settling run about three times slower, so the clean-clone CI run of 6fb12d3 took 56 minutes on 8 cores against its 30-minute aim, and ``make test`` 11036 s of one core against 2.5 hours (24773 s for the same benches in the run of 05550fd on a loaded machine; design notes, CI time). Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
+The jitter estimate and the noise-path fault are not built. The corrector's trim range has not been measured under mismatch. No block but the ring is drawn. The pumps' zero-phase offset reaches +47 to +61 ps at the top of the window at ss and at ss, -40 C against the 10 ps aimed at, and their charge slope near zero phase is 1.2 to 1.7 times the current, which the model takes from its own measurement. The V-to-I's zero point is 0.49 V at ss, -40 C against the 0.4 V planned. The planted fault that draws the pump reference's PTAT resistor twice as long moved ``bandwidth_min`` to 1.23 MHz at tt and 1.42 MHz at ss in the clean-clone CI run of a35a133, and is now caught by the own check of the top-code pump current at tt (``make pump-check``), because the row's rerun at three corners took most of the fault phase. The ``loop`` bench's settling run takes 2350 to 2670 s of one core a corner, so the clean-clone CI run of dfad066 took 4091 s on 8 cores and ``make test`` 20668 s of one core on this machine, against 45 minutes and 9000 s, with never more ngspice processes than cores (design notes, CI time on 8 and on 2 cores). Every row that is not met and every missing part is listed with its reason in ``signoff/pending``.
