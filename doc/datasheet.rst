@@ -3,7 +3,7 @@ Bazlo datasheet
 
 Bazlo is an integer-N charge-pump PLL for the transmit clock of a 2 Gb/s half-rate serializer lane on SKY130. It multiplies a 62.5 MHz single-ended reference by 12, 14 or 16. Two detector/pump cells drive one third-order passive filter, cell A on rising and cell B on falling reference edges, so the loop is updated at 125 MHz. A duty-cycle corrector squares the reference so that both edges carry the same phase. The oscillator is a three-stage current-starved ring with a 3-bit MIM band bank, fed by a resistor-degenerated V-to-I and an offset current from a switched-capacitor reference in the bias block, clocked by ``ref_clk``. The bias block also sets the pump current from a res_high_po reference, so the pump current tracks the filter resistor. The control logic ``bazlo_ctrl`` sequences start-up, searches the band and watches lock.
 
-Figures marked schematic come from the hand-written transistor netlists in ``cells/`` with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130A models. No block is drawn yet, so nothing here comes from an extracted layout. Figures marked model come from the behavioural ngspice loop of ``model/behavioural.py`` (a Verilog-A oscillator and divider, behavioural detectors and pumps, the fitted filter and ``bazlo_ctrl`` through ``d_cosim``), whose parameters the same bench measures on the transistor blocks at the same corner.
+Figures marked schematic come from the hand-written transistor netlists in ``cells/`` with junction areas and estimated wire loads, simulated in ngspice 45 with the SKY130A models. The ring with its band bank is drawn, and every figure marked ring extracted simulates its extraction in place of its schematic. Figures marked model come from the behavioural ngspice loop of ``model/behavioural.py`` (a Verilog-A oscillator and divider, behavioural detectors and pumps, the fitted filter and ``bazlo_ctrl`` through ``d_cosim``), whose parameters the same bench measures on the transistor blocks at the same corner.
 
 Ports
 -----
@@ -395,7 +395,7 @@ Loop gain calibration
 
 The oscillator gain at the lock point spreads about six times over the corners and bands, so the pump current is set by a code that the logic measures after the band search. With ``hold`` still asserted and the window monitor ignored, ``hold_level`` moves the hold to vmid + 0.25 V, and after 16 reference cycles ``fb_fast`` is counted over 64 cycles. The same is done at vmid - 0.25 V, and the hold then returns to vmid for 16 cycles before the divider restart. Both levels are taps of the ladder that sets vmid. The count difference dn = 64 Kvco (0.5 V) / ((N/2) f_ref) is proportional to Kvco/N, about 1.02 counts per MHz/V, so a pump current set inversely to dn holds Icp Kvco/N, and with it the bandwidth, at every ratio without a table.
 
-The pump current per cell and direction is I_unit M(g) for code g = 0 to 31, with M(g) = 2^c 8/(15 - f), coarse part c = g[4:3] and fine part f = g[2:0]. M runs from 8/15 to 8 in steps of at most 12.5 %. ``bazlo_gain_code`` takes the largest code with dn 8 2^c <= GAIN_TARGET (15 - f), that is M(g) <= GAIN_TARGET/dn, with GAIN_TARGET = 68. A difference above 127 gives code 0 and one below 9 gives code 31, and both set the status bit gain out of range. A difference of zero or less raises ``cal_fail``. A new search, a ratio write, a relock and a search started by the window monitor recalibrate. In manual mode the code written to register 4 is used instead.
+The pump current per cell and direction is I_unit M(g) for code g = 0 to 31, with M(g) = 2^c 8/(15 - f), coarse part c = g[4:3] and fine part f = g[2:0]. M runs from 8/15 to 8 in steps of at most 12.5 %. ``bazlo_gain_code`` takes the largest code with dn 8 2^c <= GAIN_TARGET (15 - f), that is M(g) <= GAIN_TARGET/dn, with GAIN_TARGET = 52. A difference above 97 gives code 0 and one below 7 gives code 31, and both set the status bit gain out of range. A difference of zero or less raises ``cal_fail``. A new search, a ratio write, a relock and a search started by the window monitor recalibrate. In manual mode the code written to register 4 is used instead.
 
 Lock is lost when two consecutive windows miscount or when ``vctrl_low`` or ``vctrl_high`` is asserted, and with relock set a new search starts. A write that changes the ratio restarts the search. A watchdog in the ``fb_clk`` domain clears ``locked``, asserts ``hold`` and returns ``hold_level`` to vmid after four ``fb_clk`` cycles without a ``ref_clk`` edge, and clears the window counters. When the reference returns the logic goes back through the 64-cycle bias wait with ``settle`` high, because the offset current's switched-capacitor reference stops with ``ref_clk``. A search or calibration that the loss cut short is run again in full. After a loss during acquisition or lock the band and code are kept, unless a restart or ratio write arrived meanwhile. While the reference is away the corrector's integrator runs to a rail, but the corrector still passes an edge of ``ref_p`` and ``ref_n`` in every cycle from the first one after the reference returns, and its duty error is back under 1 % within 80 cycles (ss, -40 C, nominal). ``cal_fail`` is raised when a search or calibration window does not close within twice its length. When the search ends on band 0 with a count above the window length, or on band 7 with a count below it, the band is kept and acquired as usual, because only the loop can show whether the band reaches the target inside the monitor window. ``cal_fail`` is then raised, with the band kept and ``hold`` asserted, if the monitor reports ``vctrl_low`` (band 0) or ``vctrl_high`` (band 7) for 64 consecutive reference cycles of that acquisition, or if lock is not reached within 64 acquisition windows.
 
